@@ -1,0 +1,83 @@
+# ------------------------------------------------------------------------------
+# slipr/arcs.py  Arc plans of the characterised pads
+# ------------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+from . import kit
+
+# Added first load of core-side outputs (design review R5)
+CORE_LOAD_PF = 0.005
+
+
+@dataclass
+class Arc:
+    related_pin:  str
+    pin:          str
+    timing_type:  str
+    timing_sense: str
+    tables:       tuple
+    slews:        list = field(default_factory=list)
+    loads:        list = field(default_factory=list)
+    side:         dict = field(default_factory=dict)
+
+    @property
+    def key(self):
+        return f"{self.related_pin}_to_{self.pin}_{self.timing_type}"
+
+
+@dataclass
+class CapacitancePin:
+    pin:   str
+    ramp:  float
+    side:  dict = field(default_factory=dict)
+    loads: dict = field(default_factory=dict)
+
+
+@dataclass
+class Plan:
+    cell:     str
+    supplies: dict
+    arcs:     list
+    pins:     list
+    r_kohm:   float
+    t0_ns:    float
+
+
+# Pin supply rails, from the kit's related_power_pin
+PAD_PINS  = {"pad"}
+ROUTINE   = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+# Output drive estimates, used only to size run windows and steps
+DRIVE = {
+    "sg13g2_IOPadIn":     (0.6, 0.3),
+    "sg13g2_IOPadOut4mA": (0.45, 1.5),
+}
+
+CELLS = tuple(DRIVE)
+
+
+def supply_of(pin):
+    return "iovdd" if pin in PAD_PINS else "vdd"
+
+
+def _combinational(cell, related_pin, pin, add_core_load):
+    slews, loads = kit.index_grid(cell, pin, related_pin)
+    if add_core_load and CORE_LOAD_PF < loads[0]:
+        loads = [CORE_LOAD_PF] + loads
+    return Arc(related_pin, pin, "combinational", "positive_unate", ROUTINE, slews, loads)
+
+
+def plan(cell):
+    """Arcs and pin capacitances of one cell."""
+    if cell == "sg13g2_IOPadIn":
+        arc = _combinational(cell, "pad", "p2c", add_core_load=True)
+        pins = [CapacitancePin("pad", arc.slews[0], loads={"p2c": arc.loads[0]})]
+    elif cell == "sg13g2_IOPadOut4mA":
+        arc = _combinational(cell, "c2p", "pad", add_core_load=False)
+        pins = [CapacitancePin("c2p", arc.slews[0], loads={"pad": arc.loads[0]})]
+    else:
+        raise KeyError(f"no arc plan for {cell}; planned cells are {', '.join(CELLS)}")
+    r_kohm, t0_ns = DRIVE[cell]
+    supplies = {p: supply_of(p) for p in (arc.related_pin, arc.pin)}
+    return Plan(cell, supplies, [arc], pins, r_kohm, t0_ns)

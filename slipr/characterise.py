@@ -1,0 +1,316 @@
+# ------------------------------------------------------------------------------
+# slipr/characterise.py  Table sweeps, capacitance runs and check N1
+# ------------------------------------------------------------------------------
+
+import json
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import arcs, jobs, kit, netlist, spice
+from .checks import diode_bias
+
+START_NS    = 0.2
+WINDOW_TAUS = 8.0
+STEP_TAUS   = 25.0
+ATTEMPTS    = 3
+
+
+# ==============================================================================
+# Stimulus
+# ==============================================================================
+
+def ramp_ns(slew, hdr):
+    """Full ramp of a straight input edge whose slew is the table index."""
+    span = (hdr["slew_upper_threshold_pct_rise"] - hdr["slew_lower_threshold_pct_rise"]) / 100.0
+    return slew * hdr["slew_derate_from_library"] / span
+
+
+def tau_ns(plan, load_pf):
+    return plan.t0_ns + plan.r_kohm * load_pf
+
+
+def edges(ramp, window):
+    """Rise start, fall start and stop time of a two-edge stimulus."""
+    rise = START_NS
+    fall = rise + ramp + window
+    return rise, fall, fall + ramp + window
+
+
+def pwl(low, high, ramp, window):
+    """Breakpoints in seconds and volts, and the stop time in ns."""
+    rise, fall, stop = edges(ramp, window)
+    points = [(0, low), (rise, low), (rise + ramp, high), (fall, high), (fall + ramp, low)]
+    return " ".join(f"{t * 1e-9:.6e} {v:.6g}" for t, v in points), stop
+
+
+def side_sources(side, corner):
+    lines = []
+    for pin, rail in side.items():
+        lines.append(f"Vside_{pin} {pin} 0 {corner.supply(rail):.6g}")
+    return "\n".join(lines)
+
+
+# ==============================================================================
+# Decks
+# ==============================================================================
+
+def diode_lines(diodes, tag):
+    """ngspice lines that print each diode's largest forward bias."""
+    pairs = sorted({(d["anode"], d["cathode"]) for d in diodes})
+    lines, names = [], []
+    for index, (anode, cathode) in enumerate(pairs):
+        name = f"forward_{tag}_{index}"
+        lines.append(f"let {name} = vecmax(v({anode})-v({cathode}))")
+        names.append(name)
+    lines.append("print " + " ".join(names))
+    return lines, names, pairs
+
+
+def combinational_deck(plan, arc, slew, corner, hdr, diodes, window_scale=1.0):
+    """One arc at one slew, loads swept with alter."""
+    ramp = ramp_ns(slew, hdr)
+    low, high = 0.0, corner.supply(plan.supplies[arc.related_pin])
+    out_high = corner.supply(plan.supplies[arc.pin])
+    in_mid = low + (high - low) * hdr["input_threshold_pct_rise"] / 100.0
+    in_mid_fall = low + (high - low) * hdr["input_threshold_pct_fall"] / 100.0
+    out_mid = out_high * hdr["output_threshold_pct_rise"] / 100.0
+    out_mid_fall = out_high * hdr["output_threshold_pct_fall"] / 100.0
+    lo_rise = out_high * hdr["slew_lower_threshold_pct_rise"] / 100.0
+    hi_rise = out_high * hdr["slew_upper_threshold_pct_rise"] / 100.0
+    lo_fall = out_high * hdr["slew_lower_threshold_pct_fall"] / 100.0
+    hi_fall = out_high * hdr["slew_upper_threshold_pct_fall"] / 100.0
+    positive = arc.timing_sense == "positive_unate"
+    out_first, out_second = ("rise", "fall") if positive else ("fall", "rise")
+
+    sweep, required, forward = [], [], []
+    for k, load in enumerate(arc.loads):
+        tau = tau_ns(plan, load)
+        window = (WINDOW_TAUS * tau + 0.5) * window_scale
+        shape, stop = pwl(low, high, ramp, window)
+        step = max(1e-3, min(tau / STEP_TAUS, ramp / 4.0))
+        out = f"v({arc.pin})"
+        inp = f"v({arc.related_pin})"
+        sweep += [
+            f"alter cload = {spice.number(load * 1e-12)}",
+            f"alter @vin[pwl] = [ {shape} ]",
+            f"tran {spice.number(step * 1e-9)} {spice.number(stop * 1e-9)}",
+            f"meas tran delay_{out_first}_{k} trig {inp} val={in_mid:.6g} rise=1 "
+            f"targ {out} val={out_mid if positive else out_mid_fall:.6g} {out_first}=1",
+            f"meas tran delay_{out_second}_{k} trig {inp} val={in_mid_fall:.6g} fall=1 "
+            f"targ {out} val={out_mid_fall if positive else out_mid:.6g} {out_second}=1",
+            f"meas tran slew_rise_{k} trig {out} val={lo_rise:.6g} rise=1 targ {out} val={hi_rise:.6g} rise=1",
+            f"meas tran slew_fall_{k} trig {out} val={hi_fall:.6g} fall=1 targ {out} val={lo_fall:.6g} fall=1",
+        ]
+        lines, names, pairs = diode_lines(diodes, k)
+        sweep += lines
+        sweep.append("destroy all")
+        required += [f"delay_rise_{k}", f"delay_fall_{k}", f"slew_rise_{k}", f"slew_fall_{k}"] + names
+        forward.append(names)
+    first_shape, _ = pwl(low, high, ramp, WINDOW_TAUS * tau_ns(plan, arc.loads[0]) + 0.5)
+    deck = spice.render(
+        "combinational",
+        cell=plan.cell, related_pin=arc.related_pin, pin=arc.pin, slew=f"{slew:g}",
+        corner=corner.name, models="\n".join(corner.model_lines()), temp=f"{corner.temp:g}",
+        vdd=f"{corner.vdd:g}", iovdd=f"{corner.iovdd:g}", pwl=first_shape,
+        side=side_sources(arc.side, corner), ports=" ".join(netlist.ports(plan.cell)),
+        first_load=f"{arc.loads[0]:g}p", sweep="\n".join(sweep),
+    )
+    return deck, required, forward, pairs
+
+
+def capacitance_deck(plan, pin, corner, hdr, diodes):
+    """Charge over swing into one input pin, both edges."""
+    ramp = pin.ramp * hdr["slew_derate_from_library"] / 0.8
+    high = corner.supply(plan.supplies.get(pin.pin, arcs.supply_of(pin.pin)))
+    tau = tau_ns(plan, max(pin.loads.values(), default=0.0))
+    window = WINDOW_TAUS * tau + 0.5
+    shape, stop = pwl(0.0, high, ramp, window)
+    rise, fall, _ = edges(ramp, window)
+    side = dict(pin.side)
+    loads = "\n".join(f"Cload_{name} {name} 0 {value:g}p" for name, value in pin.loads.items())
+    lines, names, pairs = diode_lines(diodes, "cap")
+    deck = spice.render(
+        "capacitance",
+        cell=plan.cell, pin=pin.pin, corner=corner.name,
+        models="\n".join(corner.model_lines()), temp=f"{corner.temp:g}",
+        vdd=f"{corner.vdd:g}", iovdd=f"{corner.iovdd:g}", pwl=shape,
+        side="\n".join(filter(None, [side_sources(side, corner), loads])),
+        ports=" ".join(netlist.ports(plan.cell)),
+        tstep=spice.number(max(1e-3, min(tau / STEP_TAUS, ramp / 4.0)) * 1e-9),
+        tstop=spice.number(stop * 1e-9),
+        rise_from=spice.number(rise * 1e-9), rise_to=spice.number((fall - 0.01) * 1e-9),
+        fall_from=spice.number(fall * 1e-9), fall_to=spice.number(stop * 1e-9),
+        diodes="\n".join(lines),
+    )
+    return deck, ["charge_rise", "charge_fall"] + names, high, names, pairs
+
+
+def diode_deck(cell, corner, diodes):
+    """DC sweep of each diode size found in the cell."""
+    sizes = sorted({(d["kind"], d["l"], d["w"]) for d in diodes})
+    lines, vectors = [], []
+    for index, (kind, length, width) in enumerate(sizes):
+        lines.append(f"Vmeter{index} forward anode{index} 0")
+        lines.append(f"Xdiode{index} anode{index} 0 {kind} l={length} w={width}")
+        vectors.append(f"i(vmeter{index})")
+    start, stop, step = -4.0, 0.7, 0.005
+    points = int(round((stop - start) / step)) + 1
+    deck = spice.render(
+        "diode_current", cell=cell, corner=corner.name,
+        models="\n".join(corner.model_lines()), temp=f"{corner.temp:g}",
+        diodes="\n".join(lines), start=start, stop=stop, step=step,
+        vectors=" ".join(vectors), points=points,
+    )
+    return deck, sizes, points
+
+
+# ==============================================================================
+# Workers
+# ==============================================================================
+
+def run_job(job):
+    """One deck in its own folder; retried with a longer window if cut short."""
+    for attempt in range(ATTEMPTS):
+        deck = job["make"](attempt)
+        try:
+            return spice.run(job["folder"], deck, job["files"], job["required"],
+                             keep=job["keep"], read=job.get("read"))
+        except spice.SpiceError as error:
+            if not error.missing or attempt == ATTEMPTS - 1:
+                raise
+    raise RuntimeError(f"{job['name']}: no attempt left")
+
+
+class _Maker:
+    """Picklable deck maker; attempt n doubles the window n times."""
+
+    def __init__(self, function, *args):
+        self.function, self.args = function, args
+
+    def __call__(self, attempt):
+        return self.function(*self.args, window_scale=2.0 ** attempt)[0]
+
+
+class _Fixed:
+    def __init__(self, deck):
+        self.deck = deck
+
+    def __call__(self, attempt):
+        return self.deck
+
+
+# ==============================================================================
+# Sweep
+# ==============================================================================
+
+def characterise(cell, corner, build, workers=None, keep=False, stream=None):
+    """Tables, pin capacitances and N1 figures of one cell at one corner."""
+    build = Path(build)
+    hdr = kit.header()
+    plan = arcs.plan(cell)
+    subckts = netlist.kit_subckts()
+    dut = netlist.render(cell, subckts)
+    diodes = netlist.diodes(cell, subckts)
+    files = {"dut.sp": dut}
+    runs = build / "runs" / corner.name / cell
+
+    job_list, meta = [], []
+    for arc in plan.arcs:
+        for i, slew in enumerate(arc.slews):
+            deck, required, forward, pairs = combinational_deck(plan, arc, slew, corner, hdr, diodes)
+            job_list.append({
+                "name": f"{cell} {arc.key} slew {slew:g}", "points": len(arc.loads),
+                "folder": str(runs / f"{arc.key}_slew{i}"), "files": files,
+                "required": required, "keep": keep,
+                "make": _Maker(combinational_deck, plan, arc, slew, corner, hdr, diodes),
+            })
+            meta.append(("arc", arc, i, forward, pairs))
+    for pin in plan.pins:
+        deck, required, swing, names, pairs = capacitance_deck(plan, pin, corner, hdr, diodes)
+        job_list.append({
+            "name": f"{cell} capacitance {pin.pin}", "points": 1,
+            "folder": str(runs / f"capacitance_{pin.pin}"), "files": files,
+            "required": required, "keep": keep, "make": _Fixed(deck),
+        })
+        meta.append(("pin", pin, swing, names, pairs))
+    deck, sizes, points = diode_deck(cell, corner, diodes)
+    job_list.append({
+        "name": f"{cell} diode current", "points": 1,
+        "folder": str(runs / "diode_current"), "files": files,
+        "required": ["diode_points"], "keep": keep,
+        "read": "diode_current.txt", "make": _Fixed(deck),
+    })
+    meta.append(("diode", sizes, points))
+
+    started = time.time()
+    kwargs = {} if stream is None else {"stream": stream}
+    results = jobs.run_all(run_job, job_list, f"{cell} {corner.name}", workers, **kwargs)
+    elapsed = time.time() - started
+
+    curves = diode_bias.read_curves(results[-1]["_file"], meta[-1][1], meta[-1][2])
+    tt = netlist.kit_transit_times()
+    on_pair = {}
+    for diode in diodes:
+        on_pair.setdefault((diode["anode"], diode["cathode"]), []).append(diode)
+
+    tables, capacitance, n1_rows = {}, {}, []
+    for result, item in zip(results, meta):
+        if item[0] == "arc":
+            _, arc, i, forward, pairs = item
+            entry = tables.setdefault(arc.key, _empty_table(arc))
+            out_swing = corner.supply(plan.supplies[arc.pin])
+            for k, load in enumerate(arc.loads):
+                derate = hdr["slew_derate_from_library"]
+                entry["cell_rise"][i][k] = result[f"delay_rise_{k}"] * 1e9
+                entry["cell_fall"][i][k] = result[f"delay_fall_{k}"] * 1e9
+                entry["rise_transition"][i][k] = result[f"slew_rise_{k}"] * 1e9 / derate
+                entry["fall_transition"][i][k] = result[f"slew_fall_{k}"] * 1e9 / derate
+                for name, pair in zip(forward[k], pairs):
+                    n1_rows.append(diode_bias.row(
+                        f"{arc.key} slew {arc.slews[i]:g} load {load:g}", pair, on_pair[pair],
+                        result[name], curves, tt, load * 1e-12 * out_swing))
+        elif item[0] == "pin":
+            _, pin, swing, names, pairs = item
+            rise = -result["charge_rise"] / swing * 1e12
+            fall = result["charge_fall"] / swing * 1e12
+            if not (rise > 0 and fall > 0):
+                raise spice.SpiceError(runs, f"capacitance of {pin.pin} not positive: {rise}, {fall}")
+            capacitance[pin.pin] = {"rise_capacitance": rise, "fall_capacitance": fall}
+            for name, pair in zip(names, pairs):
+                n1_rows.append(diode_bias.row(f"capacitance {pin.pin}", pair, on_pair[pair],
+                                              result[name], curves, tt, None))
+
+    data = {
+        "cell": cell,
+        "corner": corner.name,
+        "conditions": {"process": corner.process, "vdd": corner.vdd,
+                       "iovdd": corner.iovdd, "temp": corner.temp},
+        "arcs": tables,
+        "capacitance": capacitance,
+        "n1": diode_bias.summary(n1_rows),
+        "budget": {"decks": len(job_list), "points": sum(j["points"] for j in job_list),
+                   "wall_s": round(elapsed, 2)},
+    }
+    for entry in tables.values():
+        for kind in arcs.ROUTINE:
+            values = np.asarray(entry[kind], dtype=float)
+            if not np.all(np.isfinite(values)):
+                raise ValueError(f"{cell} {kind}: non-finite value in table")
+    out = build / "tables" / corner.name / f"{cell}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(data, indent=1))
+    return data
+
+
+def _empty_table(arc):
+    shape = [[None] * len(arc.loads) for _ in arc.slews]
+    entry = {
+        "related_pin": arc.related_pin, "pin": arc.pin,
+        "timing_type": arc.timing_type, "timing_sense": arc.timing_sense,
+        "index_1": list(arc.slews), "index_2": list(arc.loads),
+    }
+    for kind in arcs.ROUTINE:
+        entry[kind] = [list(row) for row in shape]
+    return entry

@@ -1,0 +1,81 @@
+# ------------------------------------------------------------------------------
+# slipr/cli.py  Command line of the characteriser
+# ------------------------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import arcs, characterise, corners, liberty, netlist, tables
+from .checks import diode_bias, kit_median
+
+
+def _cells(text):
+    cells = [c for c in text.replace(",", " ").split() if c]
+    for cell in cells:
+        if cell not in arcs.CELLS:
+            raise SystemExit(f"slipr: no arc plan for {cell}; planned cells are {', '.join(arcs.CELLS)}")
+    return cells
+
+
+def cmd_netlist(args):
+    for cell in _cells(args.cells):
+        path = netlist.write(cell, Path(args.build) / "netlist")
+        print(f"netlist: wrote {path}")
+    return 0
+
+
+def cmd_lib(args):
+    corner = corners.parse(args.corner)
+    build = Path(args.build)
+    status = 0
+    for cell in _cells(args.cells):
+        netlist.write(cell, build / "netlist")
+        data = characterise.characterise(cell, corner, build, args.workers, args.keep)
+        problems = diode_bias.failures(data["n1"])
+        report = build / "reports" / corner.name / f"{cell}.n1.txt"
+        report.parent.mkdir(parents=True, exist_ok=True)
+        report.write_text(diode_bias.report(cell, corner.name, data["n1"], problems))
+        print(report.read_text(), end="")
+        if problems:
+            status = 1
+            print(f"lib: {cell} left out of the library, N1 missed", file=sys.stderr)
+            continue
+        path = liberty.write_library(tables.load(build / "tables" / corner.name / f"{cell}.json"),
+                                     build / "lib" / corner.name / f"{cell}.lib")
+        print(f"lib: wrote {path}")
+    return status
+
+
+def cmd_k1(args):
+    corner = corners.parse(args.corner)
+    return kit_median.main(corner, _cells(args.cells), Path(args.build))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="slipr")
+    parser.add_argument("--build", default="build")
+    sub = parser.add_subparsers(dest="command", required=True)
+
+    p = sub.add_parser("netlist", help="write the sign-off netlists")
+    p.add_argument("--cells", default=" ".join(arcs.CELLS))
+    p.set_defaults(func=cmd_netlist)
+
+    p = sub.add_parser("lib", help="characterise and write Liberty")
+    p.add_argument("--corner", default=corners.DEFAULT)
+    p.add_argument("--cells", default=" ".join(arcs.CELLS))
+    p.add_argument("--workers", type=int, default=None)
+    p.add_argument("--keep", action="store_true", help="keep run folders of good runs")
+    p.set_defaults(func=cmd_lib)
+
+    p = sub.add_parser("k1", help="check K1 against the kit's tables")
+    p.add_argument("--corner", default=corners.DEFAULT)
+    p.add_argument("--cells", default=" ".join(arcs.CELLS))
+    p.set_defaults(func=cmd_k1)
+
+    args = parser.parse_args(argv)
+    return args.func(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,146 @@
+# ------------------------------------------------------------------------------
+# slipr/liberty.py  Liberty writer, one library a cell and corner
+# ------------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+
+from . import kit, tables
+
+RAILS = (
+    ("iovdd", "primary_power"),
+    ("iovss", "primary_ground"),
+    ("vdd",   "primary_power"),
+    ("vss",   "primary_ground"),
+)
+
+HEADER_KEYS = (
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+)
+
+
+def _num(value):
+    return f"{float(value):.6g}"
+
+
+def _row(values):
+    return ", ".join(_num(v) for v in values)
+
+
+def _template_name(index_1, index_2, names):
+    key = (tuple(index_1), tuple(index_2))
+    if key not in names:
+        names[key] = f"delay_template_{len(index_1)}x{len(index_2)}_{len(names) + 1}"
+    return names[key]
+
+
+def write_library(data, path, hdr=None, view=None):
+    """Liberty text of one cell at one corner from its tables."""
+    hdr = hdr or kit.header()
+    cell = data["cell"]
+    view = view or kit.cell_view(cell)
+    corner = data["corner"]
+    cond = data["conditions"]
+    templates = {}
+    for arc in data["arcs"].values():
+        _template_name(arc["index_1"], arc["index_2"], templates)
+
+    out = []
+    put = out.append
+    put(f"/* {cell} at {corner}, written by slipr.liberty from the project's ngspice runs */")
+    put(f"library ({cell}_{corner}) {{")
+    put(f'  comment : "slipr characterisation of {cell}, corner {corner}";')
+    put(f"  delay_model : {hdr['delay_model']};")
+    load_value, load_unit = hdr["capacitive_load_unit"]
+    put(f"  capacitive_load_unit ({_num(load_value)}, {load_unit});")
+    for key in ("current_unit", "leakage_power_unit", "pulling_resistance_unit",
+                "time_unit", "voltage_unit"):
+        put(f'  {key} : "{hdr[key]}";')
+    for key in HEADER_KEYS:
+        put(f"  {key} : {_num(hdr[key])};")
+    put(f"  voltage_map (vdd, {_num(cond['vdd'])});")
+    put(f"  voltage_map (iovdd, {_num(cond['iovdd'])});")
+    put("  voltage_map (vss, 0);")
+    put("  voltage_map (iovss, 0);")
+    put("  nom_process : 1;")
+    put(f"  nom_temperature : {_num(cond['temp'])};")
+    put(f"  nom_voltage : {_num(cond['vdd'])};")
+    put(f"  operating_conditions ({corner}) {{")
+    put("    process : 1;")
+    put(f"    temperature : {_num(cond['temp'])};")
+    put(f"    voltage : {_num(cond['vdd'])};")
+    put("  }")
+    put(f"  default_operating_conditions : {corner};")
+    for (index_1, index_2), name in templates.items():
+        put(f"  lu_table_template ({name}) {{")
+        put("    variable_1 : input_net_transition;")
+        put("    variable_2 : total_output_net_capacitance;")
+        put(f'    index_1 ("{_row(index_1)}");')
+        put(f'    index_2 ("{_row(index_2)}");')
+        put("  }")
+
+    put(f"  cell ({cell}) {{")
+    put(f"    area : {_num(view['area'])};")
+    put(f"    pad_cell : {'true' if view['pad_cell'] else 'false'};")
+    if view.get("dont_touch"):
+        put("    dont_touch : true;")
+    if view.get("dont_use"):
+        put("    dont_use : true;")
+    for rail, kind in RAILS:
+        put(f"    pg_pin ({rail}) {{")
+        put(f"      pg_type : {kind};")
+        put(f'      voltage_name : "{rail}";')
+        put("    }")
+    for pin, attrs in view["pins"].items():
+        put(f"    pin ({pin}) {{")
+        put(f'      direction : "{attrs["direction"]}";')
+        if attrs.get("is_pad") == "true":
+            put("      is_pad : true;")
+        if "function" in attrs:
+            put(f'      function : "{attrs["function"]}";')
+        if "three_state" in attrs:
+            put(f'      three_state : "{attrs["three_state"]}";')
+        if "drive_current" in attrs:
+            put(f"      drive_current : {_num(attrs['drive_current'])};")
+        put(f"      related_power_pin : {attrs['related_power_pin']};")
+        put(f"      related_ground_pin : {attrs['related_ground_pin']};")
+        caps = data["capacitance"].get(pin)
+        if caps:
+            rise, fall = caps["rise_capacitance"], caps["fall_capacitance"]
+            put(f"      capacitance : {_num((rise + fall) / 2)};")
+            put(f"      rise_capacitance : {_num(rise)};")
+            put(f"      fall_capacitance : {_num(fall)};")
+        elif attrs["direction"] in ("input", "inout"):
+            raise tables.TableError(f"{cell} {corner}: input pin {pin} has no measured capacitance")
+        for arc in data["arcs"].values():
+            if arc["pin"] != pin:
+                continue
+            name = _template_name(arc["index_1"], arc["index_2"], templates)
+            put("      timing () {")
+            put(f'        related_pin : "{arc["related_pin"]}";')
+            put(f"        timing_sense : {arc['timing_sense']};")
+            put(f"        timing_type : {arc['timing_type']};")
+            for kind in tables.TABLE_KINDS:
+                index_1, index_2, values = tables.table(arc, kind, where=f"{cell} {corner}")
+                put(f"        {kind} ({name}) {{")
+                put(f'          index_1 ("{_row(index_1)}");')
+                put(f'          index_2 ("{_row(index_2)}");')
+                rows = [f'"{_row(r)}"' for r in np.atleast_2d(values)]
+                put("          values ( \\")
+                put(",  \\\n".join(f"            {r}" for r in rows) + " \\")
+                put("          );")
+                put("        }")
+            put("      }")
+        put("    }")
+    put("  }")
+    put("}")
+    text = "\n".join(out) + "\n"
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path

@@ -1,0 +1,238 @@
+# ------------------------------------------------------------------------------
+# slipr/netlist.py  Cell hierarchies from the kit with swapped diodes
+# ------------------------------------------------------------------------------
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit
+
+SWAPPED      = {"dantenna": "slipr_dantenna"}
+CARD_NAMES   = {"darea": "slipr_darea", "dperim": "slipr_dperim"}
+DIODE_KINDS  = ("dantenna", "dpantenna", "slipr_dantenna")
+SUBSTRATE    = "sub!"
+SUBSTRATE_TIE = "Vslipr_substrate sub! iovss 0"
+
+_TT = re.compile(r"\s*\btt\s*=\s*[-+]?[0-9.]+(?:[eE][-+]?\d+)?", re.I)
+
+
+class NetlistError(RuntimeError):
+    """The kit netlist lacks a cell, or a card could not be copied."""
+
+
+@dataclass
+class Subckt:
+    name:  str
+    ports: list
+    lines: list = field(default_factory=list)
+
+
+@dataclass
+class Instance:
+    name:   str
+    nodes:  list
+    callee: str
+    params: dict
+
+
+# ==============================================================================
+# Parsing
+# ==============================================================================
+
+def parse_subckts(text):
+    """Subcircuits of a SPICE file, continuation lines joined."""
+    joined = []
+    for raw in text.splitlines():
+        line = raw.rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    subckts = {}
+    current = None
+    for line in joined:
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            ports = [w for w in words[2:] if "=" not in w]
+            current = Subckt(words[1], ports)
+        elif head == ".ends":
+            if current is None:
+                raise NetlistError(f".ends without .subckt: {line}")
+            subckts[current.name] = current
+            current = None
+        elif current is not None:
+            current.lines.append(line)
+    return subckts
+
+
+def parse_instance(line):
+    words = line.split()
+    plain = [w for w in words[1:] if "=" not in w]
+    params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+    return Instance(words[0], plain[:-1], plain[-1], params)
+
+
+def kit_subckts():
+    return parse_subckts(kit.io_spice().read_text())
+
+
+def hierarchy(cell, subckts):
+    """Subcircuits under cell, children before parents."""
+    if cell not in subckts:
+        raise NetlistError(f"kit netlist has no subcircuit {cell}")
+    order = []
+
+    def visit(name):
+        if name in order:
+            return
+        for line in subckts[name].lines:
+            if line[0] in "Xx":
+                callee = parse_instance(line).callee
+                if callee in subckts:
+                    visit(callee)
+        order.append(name)
+
+    visit(cell)
+    return order
+
+
+# ==============================================================================
+# Diode cards
+# ==============================================================================
+
+def _card(text, name):
+    match = re.search(rf"^\.MODEL\s+{name}\s+D\s*\(.*?\)", text, re.M | re.I | re.S)
+    if not match:
+        raise NetlistError(f"kit diode cards have no model {name}")
+    return match.group(0)
+
+
+def kit_transit_times():
+    """Transit time tt of each diode subcircuit's cards, in seconds."""
+    text = kit.diode_cards().read_text()
+    result = {}
+    for subckt, card in (("dantenna", "darea"), ("dpantenna", "dparea")):
+        match = re.search(r"\btt\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)", _card(text, card), re.I)
+        result[subckt] = float(match.group(1)) if match else 0.0
+    result["slipr_dantenna"] = result["dantenna"]
+    return result
+
+
+def swapped_cards():
+    """Project copies of darea, dperim and dantenna with tt removed."""
+    text = kit.diode_cards().read_text()
+    lines = ["* Copies of the kit's darea and dperim cards with tt removed (slipr.netlist)"]
+    for kit_name, own_name in CARD_NAMES.items():
+        card = _card(text, kit_name)
+        card = re.sub(rf"(\.MODEL\s+){kit_name}\b", rf"\g<1>{own_name}", card, flags=re.I)
+        card = _TT.sub("", card)
+        if re.search(r"\btt\s*=", card, re.I):
+            raise NetlistError(f"tt left in card {own_name}")
+        lines.append(card)
+    match = re.search(r"^\.subckt\s+dantenna\b.*?^\.ends\s+dantenna", text, re.M | re.S | re.I)
+    if not match:
+        raise NetlistError("kit diode cards have no subcircuit dantenna")
+    body = match.group(0)
+    body = re.sub(r"\bdantenna\b", "slipr_dantenna", body)
+    for kit_name, own_name in CARD_NAMES.items():
+        body = re.sub(rf"\b{kit_name}\b", own_name, body)
+    lines.append(body)
+    return "\n".join(lines) + "\n"
+
+
+# ==============================================================================
+# Rendering
+# ==============================================================================
+
+def swap_line(line):
+    """A device line with its diode subcircuit pointed at the project copy."""
+    if line[0] not in "Xx":
+        return line
+    instance = parse_instance(line)
+    if instance.callee not in SWAPPED:
+        return line
+    words = line.split()
+    index = max(i for i, w in enumerate(words) if w == instance.callee)
+    words[index] = SWAPPED[instance.callee]
+    return " ".join(words)
+
+
+def render(cell, subckts=None, swap=True):
+    """Netlist text of one cell: cards, then its hierarchy.
+
+    swap=False keeps the kit's own diode cards, for the convergence study.
+    """
+    subckts = subckts or kit_subckts()
+    out = [
+        f"* {cell}: kit hierarchy from sg13g2_io.spi, written by slipr.netlist",
+        "* Device lines are the kit's; dantenna instances use slipr_dantenna."
+        if swap else "* Device lines and diode cards are the kit's.",
+        "",
+    ]
+    if swap:
+        out.append(swapped_cards())
+    for name in hierarchy(cell, subckts):
+        sub = subckts[name]
+        out.append(f".subckt {sub.name} {' '.join(sub.ports)}")
+        out.extend(swap_line(line) if swap else line for line in sub.lines)
+        if any(SUBSTRATE in line.split() for line in sub.lines):
+            if "iovss" not in sub.ports:
+                raise NetlistError(f"{name} uses {SUBSTRATE} but has no iovss port")
+            # rppd body terminal, held by the cell's P guard ring on iovss
+            out.append(SUBSTRATE_TIE)
+        out.append(f".ends {sub.name}")
+        out.append("")
+    return "\n".join(out)
+
+
+def ports(cell, subckts=None):
+    subckts = subckts or kit_subckts()
+    if cell not in subckts:
+        raise NetlistError(f"kit netlist has no subcircuit {cell}")
+    return list(subckts[cell].ports)
+
+
+def write(cell, folder, subckts=None):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{cell}.sp"
+    path.write_text(render(cell, subckts))
+    return path
+
+
+# ==============================================================================
+# Diode instances
+# ==============================================================================
+
+def diodes(cell, subckts=None, top="xdut"):
+    """Every antenna and ESD diode under cell, with ngspice node names."""
+    subckts = subckts or kit_subckts()
+    found = []
+
+    def walk(name, path, nodes):
+        sub = subckts[name]
+        mapping = dict(zip(sub.ports, nodes))
+        for line in sub.lines:
+            if line[0] not in "Xx":
+                continue
+            instance = parse_instance(line)
+            resolved = [mapping.get(n, f"{path}.{n}") for n in instance.nodes]
+            child = f"{path}.{instance.name.lower()}"
+            if instance.callee in subckts:
+                walk(instance.callee, child, resolved)
+            elif instance.callee in DIODE_KINDS:
+                found.append({
+                    "path":    child,
+                    "kind":    instance.callee,
+                    "anode":   resolved[0],
+                    "cathode": resolved[1],
+                    "l":       instance.params.get("l"),
+                    "w":       instance.params.get("w"),
+                })
+
+    walk(cell, top, ports(cell, subckts))
+    return found

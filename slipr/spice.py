@@ -1,0 +1,106 @@
+# ------------------------------------------------------------------------------
+# slipr/spice.py  ngspice run folders, decks and log parsing
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+from string import Template
+
+from . import kit
+
+DECKS = Path(__file__).parent / "decks"
+
+_RESULT = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\b", re.I)
+_MEASURE = re.compile(r"\bmeas(ure)?\b.*\b(failed|out of interval)\b", re.I)
+_FAILURE = (
+    re.compile(r"\berror\b", re.I),
+    re.compile(r"\bfailed\b", re.I),
+    re.compile(r"timestep too small", re.I),
+    re.compile(r"\baborted\b", re.I),
+    re.compile(r"\bnan\b", re.I),
+)
+
+
+class SpiceError(RuntimeError):
+    """An ngspice run that failed, or lacks a measurement."""
+
+    def __init__(self, folder, reason, missing=False):
+        super().__init__(f"{reason} (run folder {folder})")
+        self.folder  = folder
+        self.reason  = reason
+        self.missing = missing
+
+    def __reduce__(self):
+        return (SpiceError, (self.folder, self.reason, self.missing))
+
+
+def template(name):
+    path = DECKS / f"{name}.sp"
+    if not path.exists():
+        raise FileNotFoundError(f"deck template missing: {path}")
+    return Template(path.read_text())
+
+
+def render(name, **values):
+    """Deck text from a template; a missing value is an error."""
+    return template(name).substitute(**values)
+
+
+def number(value):
+    """A SPICE number in plain exponent form."""
+    return f"{float(value):.6e}"
+
+
+def parse_log(text):
+    """Named results, failed measures and other failure lines of a log."""
+    results = {}
+    failures = []
+    measures = []
+    for line in text.splitlines():
+        if _MEASURE.search(line):
+            measures.append(line.strip())
+            continue
+        if any(p.search(line) for p in _FAILURE):
+            failures.append(line.strip())
+            continue
+        match = _RESULT.match(line)
+        if match:
+            results[match.group(1).lower()] = float(match.group(2))
+    return results, failures, measures
+
+
+def run(folder, deck, files, required, keep=False, read=None):
+    """Run one deck in its own folder and return its named results."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    for name, text in files.items():
+        (folder / name).write_text(text)
+    (folder / "deck.sp").write_text(deck)
+    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
+
+    env = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit.pdk_root()), OMP_NUM_THREADS="1")
+    with open(folder / "deck.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                                stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = (folder / "deck.log").read_text(errors="replace")
+    results, failures, measures = parse_log(text)
+    if status.returncode != 0:
+        raise SpiceError(folder, f"ngspice exited with {status.returncode}")
+    if failures:
+        raise SpiceError(folder, f"ngspice reported: {failures[0]}")
+    missing = [name for name in required if name.lower() not in results]
+    if measures:
+        raise SpiceError(folder, f"measure failed: {measures[0]}", missing=True)
+    if missing:
+        raise SpiceError(folder, f"measurements missing from log: {', '.join(missing[:4])}",
+                         missing=True)
+    if read is not None:
+        results["_file"] = (folder / read).read_text()
+    if not keep:
+        shutil.rmtree(folder)
+    return results
