@@ -172,11 +172,15 @@ def diode_deck(cell, corner, diodes):
 
 def run_job(job):
     """One deck in its own folder; retried with a longer window if cut short."""
+    started = time.perf_counter()
     for attempt in range(ATTEMPTS):
         deck = job["make"](attempt)
         try:
-            return spice.run(job["folder"], deck, job["files"], job["required"],
-                             keep=job["keep"], read=job.get("read"))
+            results = spice.run(job["folder"], deck, job["files"], job["required"],
+                                keep=job["keep"], read=job.get("read"))
+            results["_seconds"] = time.perf_counter() - started
+            results["_attempts"] = attempt + 1
+            return results
         except spice.SpiceError as error:
             if not error.missing or attempt == ATTEMPTS - 1:
                 raise
@@ -216,7 +220,7 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
     files = {"dut.sp": dut}
     runs = build / "runs" / corner.name / cell
 
-    job_list, meta = [], []
+    job_list, meta, budget_keys = [], [], []
     for arc in plan.arcs:
         for i, slew in enumerate(arc.slews):
             deck, required, forward, pairs = combinational_deck(plan, arc, slew, corner, hdr, diodes)
@@ -227,6 +231,7 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
                 "make": _Maker(combinational_deck, plan, arc, slew, corner, hdr, diodes),
             })
             meta.append(("arc", arc, i, forward, pairs))
+            budget_keys.append(arc.key)
     for pin in plan.pins:
         deck, required, swing, names, pairs = capacitance_deck(plan, pin, corner, hdr, diodes)
         job_list.append({
@@ -235,6 +240,7 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
             "required": required, "keep": keep, "make": _Fixed(deck),
         })
         meta.append(("pin", pin, swing, names, pairs))
+        budget_keys.append(f"capacitance {pin.pin}")
     deck, sizes, points = diode_deck(cell, corner, diodes)
     job_list.append({
         "name": f"{cell} diode current", "points": 1,
@@ -243,6 +249,7 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
         "read": "diode_current.txt", "make": _Fixed(deck),
     })
     meta.append(("diode", sizes, points))
+    budget_keys.append("diode current")
 
     started = time.time()
     kwargs = {} if stream is None else {"stream": stream}
@@ -290,8 +297,7 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
         "arcs": tables,
         "capacitance": capacitance,
         "n1": diode_bias.summary(n1_rows),
-        "budget": {"decks": len(job_list), "points": sum(j["points"] for j in job_list),
-                   "wall_s": round(elapsed, 2)},
+        "budget": _budget(job_list, results, budget_keys, elapsed),
     }
     for entry in tables.values():
         for kind in arcs.ROUTINE:
@@ -302,6 +308,23 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(data, indent=1))
     return data
+
+
+def _budget(job_list, results, keys, elapsed):
+    """Runs, retries and core-seconds per arc; one ngspice thread a run."""
+    parts = {}
+    for job, result, key in zip(job_list, results, keys):
+        part = parts.setdefault(key, {"decks": 0, "runs": 0, "attempts": 0, "core_s": 0.0})
+        part["decks"] += 1
+        part["runs"] += job["points"]
+        part["attempts"] += result["_attempts"]
+        part["core_s"] = round(part["core_s"] + result["_seconds"], 2)
+    return {
+        "parts":  parts,
+        "runs":   sum(p["runs"] for p in parts.values()),
+        "core_s": round(sum(p["core_s"] for p in parts.values()), 2),
+        "wall_s": round(elapsed, 2),
+    }
 
 
 def _empty_table(arc):

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from . import arcs, characterise, corners, liberty, netlist, tables
-from .checks import diode_bias, kit_median
+from .checks import diode_bias, kit_median, pending, views
 
 
 def _cells(text):
@@ -52,6 +52,15 @@ def cmd_k1(args):
     return kit_median.main(corner, _cells(args.cells), Path(args.build))
 
 
+def cmd_views(args):
+    corner = corners.parse(args.corner)
+    return views.main(corner, _cells(args.cells), Path(args.build))
+
+
+def cmd_pending(args):
+    return pending.main(args.file)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="slipr")
     parser.add_argument("--build", default="build")
@@ -72,6 +81,15 @@ def main(argv=None):
     p.add_argument("--corner", default=corners.DEFAULT)
     p.add_argument("--cells", default=" ".join(arcs.CELLS))
     p.set_defaults(func=cmd_k1)
+
+    p = sub.add_parser("views", help="check pin names and directions against the kit's views")
+    p.add_argument("--corner", default=corners.DEFAULT)
+    p.add_argument("--cells", default=" ".join(arcs.CELLS))
+    p.set_defaults(func=cmd_views)
+
+    p = sub.add_parser("pending", help="print the open items and screen them")
+    p.add_argument("--file", default="signoff/pending")
+    p.set_defaults(func=cmd_pending)
 
     args = parser.parse_args(argv)
     return args.func(args)

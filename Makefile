@@ -1,0 +1,36 @@
+# ------------------------------------------------------------------------------
+# Makefile  Set-up, characterisation and tests
+# ------------------------------------------------------------------------------
+
+CORNER ?= tt_1p20V_3p30V_25C
+CELLS  ?= sg13g2_IOPadIn sg13g2_IOPadOut4mA
+BUILD  ?= build
+PYTHON ?= python3
+SLIPR   = $(PYTHON) -m slipr --build $(BUILD)
+
+.PHONY: setup netlist lib signoff samples test clean
+
+setup:
+	bash .ci/setup
+
+netlist: setup
+	$(SLIPR) netlist --cells "$(CELLS)"
+
+lib: netlist
+	$(SLIPR) lib --corner $(CORNER) --cells "$(CELLS)"
+	$(SLIPR) k1 --corner $(CORNER) --cells "$(CELLS)"
+	$(SLIPR) views --corner $(CORNER) --cells "$(CELLS)"
+
+signoff:
+	signoff run signoff/sg13g2_io.toml
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf $(BUILD)
+
+# Committed samples of the written libraries at the default corner
+samples: lib
+	mkdir -p doc/samples/$(CORNER)
+	cp $(BUILD)/lib/$(CORNER)/*.lib doc/samples/$(CORNER)/

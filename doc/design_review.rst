@@ -1,0 +1,97 @@
+=====================================
+Slipr design review findings
+=====================================
+
+1 Scope
+=======
+
+This table follows the findings of the design review of the architecture (revision 1, findings R1 to R8) and the cases of the second review of the plan (S1 to S5). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the part that will carry its test, and that part stands in ``signoff/pending``.
+
+2 First review
+==============
+
+The findings of the first review are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - sg13g2_IOPadIn trips at 7 to 18% of the pad swing, so its rising pad to p2c delay is negative at large slews, and a log of the table turns to NaN.
+     - Delays are written as measured. Every table and N1 figure is checked finite before it is written, and a non-finite value is an error. The surrogate's shift to the start of the ramp comes with the surrogate.
+     - ``tests/test_negative_delay.py`` runs ngspice at 3.5 ns and 0.096 pF and asks for a negative rise delay. ``tests/test_tables.py`` asks that a NaN fails. The surrogate's zero-crossing test comes with the surrogate.
+   * - R2
+     - high
+     - H1 dropped missing held-out corners before judging, so the surrogate faults could not be caught.
+     - Not built yet. H1 is to score every held-out corner before any library is written.
+     - The surrogate part (``slipr:surrogate:model`` in ``signoff/pending``).
+   * - R3
+     - high
+     - N1 asked for reverse bias that diodes resting at a rail can't have.
+     - N1 bounds forward bias below 0.25 V and the tt charge share below 0.1%.
+     - ``tests/test_diode_bias.py``, and N1 on every characterised run in CI (``build/reports/<corner>/<cell>.n1.txt``).
+   * - R4
+     - high
+     - A disable delay timed through a 1 kohm pull resistor carries the fixture's RC.
+     - Not built yet. Disable delay is to be timed on a current, as case S1 refines.
+     - The tri-state cell (``slipr:arc:three_state_disable``).
+   * - R5
+     - high
+     - The path used a pad and buffers that had no library, and its core load sat below the first p2c index.
+     - The p2c load axis gains 0.005 pF before the kit's first point. The path itself is not built yet.
+     - ``tests/test_characterise_stimulus.py`` for the added load. The path part (``slipr:path:correlation``).
+   * - R6
+     - high
+     - The kit header's single template fits none of the pads.
+     - Index grids are read for each cell and arc from the kit's cell groups, and every table of an arc must share one grid.
+     - ``tests/test_characterise_stimulus.py``, and signoff's arcs items, which compare each arc at a grid point and between points.
+   * - R7
+     - high
+     - One configuration at three corners would overrun the CI budget.
+     - ``signoff/sg13g2_io.toml`` holds the pads at the typical kit corner only. The path and surrogate configurations come with their parts. The per-run time at ss and 30 pF comes with sg13g2_IOPadOut30mA.
+     - ``runs/budget.md`` for the typical corner.
+   * - R8
+     - medium
+     - C1 compared charge over swing with capacitance at one bias.
+     - Not built yet. C1 integrates the AC capacitance over a DC sweep across the swing.
+     - The capacitance check (``slipr:capacitance:second-method``).
+
+3 Second review
+===============
+
+The cases of the second review were found by reading the plan. The table below gives what each case showed and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - id
+     - case
+     - outcome
+     - covered by
+   * - S1
+     - With the pad held by a 1 kohm pull, the pad's own capacitance keeps a share of the pull current flowing after the driver is off, so a 10% current criterion adds the fixture's RC at light loads.
+     - Holds for the plan, by the charge split of the case. Not built yet. The disable arc is to hold the pad with an ideal source at its loaded driven level and time that source's current, and D1's second method is to be made at the smallest load.
+     - The tri-state cell (``slipr:arc:three_state_disable``).
+   * - S2
+     - A predicted library at a corner outside the split is written unchecked.
+     - Holds for the plan. Not built yet. Every predicted library is to be scored at its own corner on a fixed few fresh points before it is written.
+     - ``slipr:surrogate:predicted-corners``.
+   * - S3
+     - CI scores one held-out corner, so a new miss at another passes.
+     - Holds for the plan. Not built yet. CI is to predict every held-out corner and score each arc there at a fixed few off-grid points.
+     - ``slipr:surrogate:held-out-in-ci``.
+   * - S4
+     - One pooled median over all entries hides a cell whose tables are all wrong.
+     - Holds for the plan. Fixed. K1 bounds each cell's median as well as the pooled one.
+     - ``tests/test_kit_median.py`` (one cell 100% off among many at 3%).
+   * - S5
+     - Grid points added at one corner break the surrogate's entry-by-entry pairing of tables.
+     - Holds for the plan. The grids are read once from the kit's typical library for every corner, so all corners share them today. Adding points is not built yet, and added points are to go into the one grid that every corner of a cell, arc and table keeps.
+     - ``slipr:grid:added-points``.

@@ -1,0 +1,43 @@
+# Slipr
+
+Slipr characterises the IHP SG13G2 I/O pads (sg13g2_io) at operating points that the kit does not ship, and writes one Liberty file per cell and corner. Every table value comes from the project's own ngspice runs on the kit's transistor netlists. The design is described in the project's architecture (revision 2) and its design review, whose findings the project tracks in `doc/design_review.rst`.
+
+## 1 Use
+
+Two commands do all the set-up on a fresh machine, because each first installs every Debian and Python package that it uses (`.ci/setup`). They are listed below.
+
+| command | what it does |
+|---|---|
+| `make lib` | main job: writes the sign-off netlists, characterises the pads at one corner, writes their Liberty files and runs the own checks K1 and the pin-view check |
+| `make test` | the tests, with pytest; `.ci/run` calls it |
+
+`make lib` characterises sg13g2_IOPadIn and sg13g2_IOPadOut4mA at tt_1p20V_3p30V_25C (tt, vdd 1.20 V, iovdd 3.30 V, 25 C). `CORNER=` names another corner in the same pattern, for example `CORNER=ss_1p08V_3p00V_125C`, and `CELLS=` chooses the cells. The results land in `build/`. The table below lists what it holds.
+
+| path | holds |
+|---|---|
+| `build/netlist/<cell>.sp` | the sign-off netlist, the kit's hierarchy with the swapped diode cards |
+| `build/tables/<corner>/<cell>.json` | measured tables, pin capacitances, N1 figures and the run budget |
+| `build/lib/<corner>/<cell>.lib` | the Liberty library `<cell>_<corner>` |
+| `build/reports/<corner>/` | N1 reports, the K1 report and its histogram plot |
+
+## 2 Tools
+
+The project needs these tools of the machine on PATH: ngspice 45, OpenSTA (`sta`), Yosys, and `signoff`. The process kit is found through `PDK_ROOT`, which must hold `ihp-sg13g2`.
+
+`signoff` is the project's sign-off command. `signoff run signoff/sg13g2_io.toml` judges the written libraries, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in `signoff/pending`, which also lists every part of the design not built yet.
+
+## 3 Checks
+
+The project's own checks stand where signoff does not serve the pads. They are listed below.
+
+| id | check | bound | where |
+|---|---|---|---|
+| K1 | median error of delay and transition against the kit's shipped tables, pooled and per cell, with a histogram per arc class | 25% | `slipr/checks/kit_median.py` |
+| N1 | forward bias of every antenna and ESD diode in every run, and the largest tt times diode current as a share of the load charge | below 0.25 V and below 0.1% | `slipr/checks/diode_bias.py`, run by the characteriser |
+| views | Liberty pin names against the kit's Verilog, directions against the kit's Liberty | equal | `slipr/checks/views.py` |
+
+signoff's reference check compares only the kit's sg13g2_stdcell tables. On the first whole run of `signoff run signoff/sg13g2_io.toml` it answered N/A for the pads, with the words "the kit ships none of its cells at tt, 1.2 V, 25 C", so K1 stands in for it. signoff also asks Liberty and Verilog pin directions to be equal, while the kit's Verilog declares every pad pin inout. That item stands in `signoff/pending` with a reason that starts with 'tool:', and the views check stands in for it.
+
+## 4 Continuous integration
+
+`.ci/run` installs what it uses, runs `make test`, characterises the two pads afresh with `make lib`, runs `signoff run signoff/sg13g2_io.toml` whole and prints `signoff/pending` through `python3 -m slipr pending`. It fails when any step fails, when signoff ends with anything but SIGNOFF PASS or SIGNOFF OPEN, and when an accuracy gate stands on the pending list.
