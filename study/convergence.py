@@ -218,74 +218,71 @@ def report(results, context):
     out = ["# Convergence of the kit diode cards", ""]
 
     # 1. Design
-    out += [
-        "## 1. Design", "",
+    design = [
         "This study runs one transient deck of each pad's single arc twice, once with the kit's "
-        "own diode cards and once with the project's swapped cards. "
-        f"The kit cards darea and dperim in $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/diodes.lib "
-        f"carry tt={context['kit_tt_ns']:g} ns, and the swapped cards are project copies with tt removed. "
+        "own diode cards and once with the project's swapped cards.",
+        "The kit cards darea and dperim in $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/diodes.lib "
+        f"carry tt={context['kit_tt_ns']:g} ns, and the swapped cards are project copies with tt removed.",
         "Both netlists carry the same substrate tie, so the diode cards are the only difference.",
-        "",
-        f"The study was run with `{COMMAND}` at commit {context['commit']}, "
-        f"under ngspice {probe['version']}.",
     ]
+    run = [f"The study was run with `{COMMAND}` at commit {context['commit']}, "
+           f"under ngspice {probe['version']}."]
     if context["changed"]:
-        out += ["", "At run time the working tree differed from that commit in "
-                f"{listing(context['changed'])}."]
-    out.append("")
+        run.append(f"At run time the working tree differed from that commit in {listing(context['changed'])}.")
+    out += ["## 1. Design", "", " ".join(design), "", " ".join(run), ""]
 
     # 2. Conditions
-    out += ["## 2. Conditions", "",
-            f"Every run is at process tt, vdd 1.2 V and iovdd 3.3 V, at "
-            f"{listing(f'{t}' for t in TEMPS)} C. "
-            "Each deck drives the arc once, at the middle slew and the middle load of the kit's index grid."]
+    conditions = [
+        f"Every run is at process tt, vdd 1.2 V and iovdd 3.3 V, at {listing(str(t) for t in TEMPS)} C.",
+        "Each deck drives the arc once, at the middle slew and the middle load of the kit's index grid.",
+    ]
     for cell, c in context["conditions"].items():
-        out.append(f"{cell} runs {c['related_pin']} to {c['pin']} at {c['slew']:g} ns input slew "
-                   f"into {c['load']:g} pF.")
-    out += [
+        conditions.append(f"{cell} runs {c['related_pin']} to {c['pin']} at {c['slew']:g} ns "
+                          f"input slew into {c['load']:g} pF.")
+    conditions += [
         f"Delays are taken between the {hdr['input_threshold_pct_rise']:g} percent points of input "
         f"and output, and slews between {hdr['slew_lower_threshold_pct_rise']:g} and "
-        f"{hdr['slew_upper_threshold_pct_rise']:g} percent of the output swing, as measured "
-        f"before the library derate of {hdr['slew_derate_from_library']:g}.",
+        f"{hdr['slew_upper_threshold_pct_rise']:g} percent of the output swing, before the library "
+        f"derate of {hdr['slew_derate_from_library']:g}.",
         f"The runs went through a pool of {WORKERS} workers, each run in its own folder under "
-        "build/study/convergence with one ngspice thread. "
+        "build/study/convergence with one ngspice thread.",
         "Seconds are the wall time of each run, which stands for its CPU time since it has one thread.",
-        "",
     ]
-    # One paragraph, line breaks only in the source
-    start = out.index("## 2. Conditions") + 2
-    out[start:-1] = [" ".join(out[start:-1])]
+    out += ["## 2. Conditions", "", " ".join(conditions), ""]
 
     # 3. Step bound
+    bound = [
+        "The study needs a bound by count so that a stalled transient ends.",
+        "The itl4 option of ngspice bounds only the Newton iterations at each time point.",
+        f"Asked for itl5 on a small RC deck, this ngspice printed \"{probe['itl5']}\".",
+        f"The study decks therefore carry `stop after {context['bound']}` in their control block, "
+        "the ngspice breakpoint that interrupts a transient once that many time points are accepted.",
+        "They also print the count of accepted time points and the last time reached.",
+        "The product decks under slipr/decks are unchanged.",
+    ]
     points = [r["points"] for r in converged if r["points"]]
-    out += ["## 3. Step bound", "",
-            "The study needs a bound by count so that a stalled transient ends. "
-            "The itl4 option of ngspice bounds only the Newton iterations at each time point. "
-            f"Asked for itl5 on a small RC deck, this ngspice printed \"{probe['itl5']}\". "
-            f"The study decks therefore carry `stop after {context['bound']}` in their control block, "
-            "the ngspice breakpoint that interrupts a transient once that many time points are accepted. "
-            "They also print the count of accepted time points and the last time reached. "
-            "The product decks under slipr/decks are unchanged."]
     if points:
-        out[-1] += (f" The converged runs took between {min(points)} and {max(points)} time points, "
-                    f"so the bound is {context['bound'] / max(points):.0f} times the largest.")
-    out.append("")
+        bound.append(f"The converged runs took between {min(points)} and {max(points)} time points, "
+                     f"so the bound is {context['bound'] / max(points):.0f} times the largest.")
+    out += ["## 3. Step bound", "", " ".join(bound), ""]
 
     # 4. Results
     rows = []
     for r in results:
-        f = r["figures"]
-        values = [f"{f[name]:.4f}" if name in f else "" for name in FIGURES]
+        figures = r["figures"]
+        values = [f"{figures[name]:.4f}" if name in figures else "" for name in FIGURES]
         rows.append([r["cell"], r["temp"], r["cards"], r["outcome"], *values, f"{r['seconds']:.2f}"])
-    out += ["## 4. Results", "",
-            f"{len(converged)} of {len(results)} runs converged. "
-            "The table gives the outcome of each run and, where it converged, its four figures in ns.",
-            "",
-            table(["Cell", "Temperature (C)", "Cards", "Outcome", "Delay rise", "Delay fall",
-                   "Slew rise", "Slew fall", "Seconds"], rows),
-            ""]
+    out += [
+        "## 4. Results", "",
+        f"{len(converged)} of {len(results)} runs converged. "
+        "The table gives the outcome of each run and, where it converged, its four figures in ns.",
+        "",
+        table(["Cell", "Temperature (C)", "Cards", "Outcome", "Delay rise", "Delay fall",
+               "Slew rise", "Slew fall", "Seconds"], rows),
+        "",
+    ]
 
-    # 5. Failures
+    # 5. Failed runs
     out += ["## 5. Failed runs", ""]
     if failed:
         out += ["Each run that did not converge printed the first failure line below. "
@@ -301,25 +298,31 @@ def report(results, context):
     diffs = differences(results)
     out += ["## 6. Kit against swapped cards", ""]
     if diffs:
-        out += ["The table gives each kit-card figure less the swapped-card figure, in percent of the "
-                "swapped-card figure, wherever both card sets converged.", "",
-                table(["Cell", "Temperature (C)", "Delay rise", "Delay fall", "Slew rise", "Slew fall"],
-                      [[d["cell"], d["temp"], *(f"{d['pct'][n]:+.4f}" for n in FIGURES)]
-                       for d in diffs]),
-                ""]
+        out += [
+            "The table gives each kit-card figure less the swapped-card figure, in percent of the "
+            "swapped-card figure, wherever both card sets converged.",
+            "",
+            table(["Cell", "Temperature (C)", "Delay rise", "Delay fall", "Slew rise", "Slew fall"],
+                  [[d["cell"], d["temp"], *(f"{d['pct'][name]:+.4f}" for name in FIGURES)]
+                   for d in diffs]),
+            "",
+        ]
     else:
         out += ["No cell converged with both card sets at any temperature.", ""]
-    missing = [cell for cell in CELLS if not any(d["cell"] == cell and d["temp"] == -40 for d in diffs)]
-    for cell in missing:
-        out += [f"{cell} has no comparison at -40 C, because one of its card sets did not converge there.", ""]
+    for cell in CELLS:
+        if not any(d["cell"] == cell and d["temp"] == -40 for d in diffs):
+            out += [f"{cell} has no comparison at -40 C, because one of its card sets "
+                    "did not converge there.", ""]
 
     # 7. Scope
-    out += ["## 7. Scope", "",
-            "The study covers one slew and one load of each arc at process tt and the nominal supplies. "
-            "It does not run the other slews, loads, process corners or supplies, the capacitance and "
-            "diode current decks, or check N1. "
-            "It reports what each log shows and does not look into why a run failed.",
-            ""]
+    out += [
+        "## 7. Scope", "",
+        "The study covers one slew and one load of each arc at process tt and the nominal supplies. "
+        "It does not run the other slews, loads, process corners or supplies, the capacitance and "
+        "diode current decks, or check N1. "
+        "It reports what each log shows and does not look into why a run failed.",
+        "",
+    ]
     return "\n".join(out)
 
 

@@ -29,7 +29,7 @@ def diode(size, path="xdut.xdiode"):
 def linear_curves(siemens):
     """Curves whose current is siemens times bias, one a size."""
     bias = np.linspace(-1.0, 0.7, 18)
-    return {size: (bias, g * bias) for size, g in siemens.items()}
+    return {size: (bias, slope * bias) for size, slope in siemens.items()}
 
 
 def figures(forward, share):

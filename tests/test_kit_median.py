@@ -20,7 +20,7 @@ SCALE      = 1.10
 
 def rows_of(cell, errors, name="c2p to pad cell_rise"):
     return [{"cell": cell, "class": name, "slew": 0.1, "load": 1.0,
-             "ours": 1.0, "kit": 1.0, "error_pct": float(e)} for e in errors]
+             "ours": 1.0, "kit": 1.0, "error_pct": float(error)} for error in errors]
 
 
 def scaled_data(scale=SCALE):

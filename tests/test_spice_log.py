@@ -1,0 +1,166 @@
+# ------------------------------------------------------------------------------
+# tests/test_spice_log.py  ngspice log parsing and run judgement
+# ------------------------------------------------------------------------------
+
+import os
+import pickle
+from pathlib import Path
+
+import pytest
+
+from slipr import spice
+from slipr.spice import SpiceError
+
+CASES    = Path(__file__).parent / "cases"
+REQUIRED = ["delay_rise_0", "delay_fall_0", "slew_rise_0", "slew_fall_0", "forward_0_0"]
+
+# Stand-in ngspice, chosen log and status
+FAKE_NGSPICE = """#!/bin/sh
+cat "$SLIPR_FAKE_LOG"
+exit "${SLIPR_FAKE_STATUS:-0}"
+"""
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """Put a fake ngspice first on PATH; returns a setter for its log and status."""
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    script = bin_dir / "ngspice"
+    script.write_text(FAKE_NGSPICE)
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ.get('PATH', '')}")
+
+    def use(text, status=0):
+        log = tmp_path / "chosen.log"
+        log.write_text(text)
+        monkeypatch.setenv("SLIPR_FAKE_LOG", str(log))
+        monkeypatch.setenv("SLIPR_FAKE_STATUS", str(status))
+
+    return use
+
+
+def run(folder, keep=False):
+    return spice.run(folder, "* deck\n.end\n", {"dut.sp": "* dut\n"}, REQUIRED, keep=keep)
+
+
+# ==============================================================================
+# Log parsing
+# ==============================================================================
+
+def test_result_lines():
+    results, failures, measures = spice.parse_log(case("ngspice_results.txt"))
+    assert failures == []
+    assert measures == []
+    assert results["delay_rise_0"] == 1.345267e-09
+    assert results["delay_fall_0"] == 1.142711e-09
+    assert results["slew_fall_0"] == 2.2041e-09
+    assert results["forward_0_0"] == 1.23456e-02
+    assert results["forward_0_1"] == -3.5e-05
+
+
+def test_result_names_lowered():
+    results, _, _ = spice.parse_log("Delay_Rise_0 = 2.5e-10\n")
+    assert results == {"delay_rise_0": 2.5e-10}
+
+
+def test_failed_measure():
+    results, failures, measures = spice.parse_log(case("ngspice_measure_failed.txt"))
+    assert len(measures) == 2
+    assert measures[0] == "Error: measure  delay_rise_0  trig(TRIG) : out of interval"
+    assert measures[1].startswith("meas tran delay_rise_0 ")
+    assert measures[1].endswith("failed!")
+    assert failures == []
+    assert "delay_rise_0" not in results
+    assert results["delay_fall_0"] == 1.142711e-09
+
+
+def test_timestep_too_small():
+    _, failures, measures = spice.parse_log(case("ngspice_timestep.txt"))
+    assert any("Timestep too small" in line for line in failures)
+    assert measures == []
+
+
+def test_gmin_stepping_failed():
+    _, failures, measures = spice.parse_log(case("ngspice_gmin.txt"))
+    assert "Warning: Dynamic gmin stepping failed" in failures
+    assert measures == []
+
+
+def test_nan_result_is_a_failure():
+    results, failures, _ = spice.parse_log("delay_rise_0 = nan\n")
+    assert failures == ["delay_rise_0 = nan"]
+    assert results == {}
+
+
+# ==============================================================================
+# Run judgement with a fake ngspice
+# ==============================================================================
+
+def test_good_run(tmp_path, fake_ngspice):
+    fake_ngspice(case("ngspice_results.txt"))
+    folder = tmp_path / "run"
+    results = run(folder)
+    assert results["delay_rise_0"] == 1.345267e-09
+    assert not folder.exists()
+
+
+def test_good_run_kept(tmp_path, fake_ngspice):
+    fake_ngspice(case("ngspice_results.txt"))
+    folder = tmp_path / "run"
+    run(folder, keep=True)
+    for name in ("deck.sp", "dut.sp", ".spiceinit", "deck.log"):
+        assert (folder / name).exists()
+
+
+def test_missing_measurement(tmp_path, fake_ngspice):
+    text = "\n".join(line for line in case("ngspice_results.txt").splitlines()
+                     if not line.startswith("slew_fall_0"))
+    fake_ngspice(text)
+    with pytest.raises(SpiceError) as caught:
+        run(tmp_path / "run")
+    assert caught.value.missing is True
+    assert "slew_fall_0" in caught.value.reason
+
+
+def test_failed_measure_run(tmp_path, fake_ngspice):
+    fake_ngspice(case("ngspice_measure_failed.txt"))
+    with pytest.raises(SpiceError) as caught:
+        run(tmp_path / "run")
+    assert caught.value.missing is True
+    assert "delay_rise_0" in caught.value.reason
+
+
+@pytest.mark.parametrize("name", ["ngspice_timestep.txt", "ngspice_gmin.txt"])
+def test_error_line_run(tmp_path, fake_ngspice, name):
+    fake_ngspice(case("ngspice_results.txt") + case(name))
+    with pytest.raises(SpiceError) as caught:
+        run(tmp_path / "run")
+    assert caught.value.missing is False
+
+
+def test_non_zero_exit(tmp_path, fake_ngspice):
+    fake_ngspice(case("ngspice_results.txt"), status=1)
+    folder = tmp_path / "run"
+    with pytest.raises(SpiceError) as caught:
+        run(folder)
+    assert caught.value.missing is False
+    assert "exited with 1" in caught.value.reason
+    assert (folder / "deck.log").exists()
+
+
+def test_error_survives_pickling(tmp_path, fake_ngspice):
+    fake_ngspice(case("ngspice_measure_failed.txt"))
+    folder = tmp_path / "run"
+    with pytest.raises(SpiceError) as caught:
+        run(folder)
+    restored = pickle.loads(pickle.dumps(caught.value))
+    assert isinstance(restored, SpiceError)
+    assert Path(restored.folder) == folder
+    assert restored.missing is True
+    assert restored.reason == caught.value.reason
+    assert str(restored) == str(caught.value)
