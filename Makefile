@@ -6,6 +6,7 @@ CORNER ?= tt_1p20V_3p30V_25C
 CELLS  ?= sg13g2_IOPadIn sg13g2_IOPadOut4mA
 BUILD  ?= build
 PYTHON ?= python3
+WORKERS ?=
 SLIPR   = $(PYTHON) -m slipr --build $(BUILD)
 
 .PHONY: setup netlist lib signoff samples test clean
@@ -17,7 +18,7 @@ netlist: setup
 	$(SLIPR) netlist --cells "$(CELLS)"
 
 lib: netlist
-	$(SLIPR) lib --corner $(CORNER) --cells "$(CELLS)"
+	$(SLIPR) lib --corner $(CORNER) --cells "$(CELLS)" $(if $(WORKERS),--workers $(WORKERS))
 	$(SLIPR) k1 --corner $(CORNER) --cells "$(CELLS)"
 	$(SLIPR) views --corner $(CORNER) --cells "$(CELLS)"
 

@@ -29,14 +29,18 @@ def cmd_lib(args):
     corner = corners.parse(args.corner)
     build = Path(args.build)
     status = 0
+    reports = build / "reports" / corner.name
+    reports.mkdir(parents=True, exist_ok=True)
+    summary = []
     for cell in _cells(args.cells):
         netlist.write(cell, build / "netlist")
         data = characterise.characterise(cell, corner, build, args.workers, args.keep)
         problems = diode_bias.failures(data["n1"])
-        report = build / "reports" / corner.name / f"{cell}.n1.txt"
-        report.parent.mkdir(parents=True, exist_ok=True)
-        report.write_text(diode_bias.report(cell, corner.name, data["n1"], problems))
-        print(report.read_text(), end="")
+        text = diode_bias.report(cell, corner.name, data["n1"], problems)
+        (reports / f"{cell}.n1.txt").write_text(text)
+        summary.append(text)
+        (reports / "n1.txt").write_text("\n".join(summary))
+        print(text, end="")
         if problems:
             status = 1
             print(f"lib: {cell} left out of the library, N1 missed", file=sys.stderr)

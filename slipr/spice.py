@@ -19,6 +19,7 @@ _FAILURE = (
     re.compile(r"\berror\b", re.I),
     re.compile(r"\bfailed\b", re.I),
     re.compile(r"timestep too small", re.I),
+    re.compile(r"singular matrix", re.I),
     re.compile(r"\baborted\b", re.I),
     re.compile(r"\bnan\b", re.I),
 )

@@ -35,9 +35,12 @@ def table(arc, kind, where=""):
     """Index arrays and values of one table kind of an arc, checked."""
     if kind not in arc:
         raise TableError(f"{where}: no {kind} table")
-    index_1 = np.asarray(arc["index_1"], dtype=float)
-    index_2 = np.asarray(arc["index_2"], dtype=float)
-    values = np.asarray(arc[kind], dtype=float)
+    try:
+        index_1 = np.asarray(arc["index_1"], dtype=float)
+        index_2 = np.asarray(arc["index_2"], dtype=float)
+        values = np.asarray(arc[kind], dtype=float)
+    except (KeyError, TypeError, ValueError) as error:
+        raise TableError(f"{where}: {kind} can't be read as a table: {error}") from error
     if values.shape != (index_1.size, index_2.size):
         raise TableError(f"{where}: {kind} shape {values.shape} does not match its indices")
     if not (np.all(np.isfinite(values)) and np.all(np.isfinite(index_1)) and np.all(np.isfinite(index_2))):

@@ -69,8 +69,6 @@ def test_read_curves_wrong_column_count():
         diode_bias.read_curves(text, SIZES, POINTS)
 
 
-@pytest.mark.xfail(strict=True, reason="read_curves hands a ragged row list to numpy, which raises "
-                                       "a plain ValueError instead of DiodeBiasError")
 def test_read_curves_one_short_line():
     lines = curve_text().splitlines()
     lines[2] = " ".join(lines[2].split()[:3])

@@ -119,6 +119,16 @@ def test_swapped_edges_raise_the_median():
     assert swapped["cells"][CELL] > plain["cells"][CELL] + 1.0
 
 
+def test_one_entry_by_hand():
+    # Kit typical cell_rise 1.48454 and cell_fall 1.33709 ns at 0.02 ns, 1 pF
+    swapped = kit_median.entries(swapped_edges(scaled_data()), KIT_CORNER)
+    entry = next(r for r in swapped if r["class"] == "c2p to pad cell_rise"
+                 and r["slew"] == 0.02 and r["load"] == 1.0)
+    by_hand = 100.0 * abs(1.10 * 1.33709 - 1.48454) / 1.48454
+    assert entry["error_pct"] == pytest.approx(by_hand, rel=1e-4)
+    assert entry["error_pct"] < 1.0
+
+
 def test_swapped_edges_show_in_class_medians():
     plain, _ = kit_median.judge(kit_median.entries(scaled_data(), KIT_CORNER))
     swapped, _ = kit_median.judge(kit_median.entries(swapped_edges(scaled_data()), KIT_CORNER))

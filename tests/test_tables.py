@@ -199,8 +199,6 @@ def test_fault_in_file(tmp_path, fault):
         tables.load(write_json(tmp_path / "fault.json", data))
 
 
-@pytest.mark.xfail(strict=True, reason="tables.table passes a ragged row to numpy, which raises "
-                                       "a plain ValueError instead of TableError")
 def test_ragged_row_in_file(tmp_path):
     data = good_data()
     data["arcs"]["c2p_to_pad_combinational"]["cell_rise"][1].pop()

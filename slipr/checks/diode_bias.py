@@ -22,6 +22,8 @@ def read_curves(text, sizes, points):
             rows.append([float(word) for word in line.split()])
         except ValueError as error:
             raise DiodeBiasError(f"unparsed diode current line: {line.strip()}") from error
+    if len({len(r) for r in rows}) > 1:
+        raise DiodeBiasError("diode current lines differ in column count")
     data = np.asarray(rows, dtype=float)
     if data.ndim != 2 or data.shape != (points, 2 * len(sizes)):
         raise DiodeBiasError(f"diode current table has shape {data.shape}, "
