@@ -24,8 +24,8 @@ CARD_SETS  = ("kit", "swapped")
 FIGURES    = ("delay_rise", "delay_fall", "slew_rise", "slew_fall")
 WORKERS    = 4
 
-# Accepted time points before ngspice interrupts a transient. The swapped
-# cards finish this deck in well under a thousand points, see the report.
+# Accepted time points before ngspice interrupts a transient. ngspice has
+# no option for this bound, it parses itl5 and ignores it.
 STEP_BOUND = 100000
 
 _STOP  = re.compile(r"condition met: stop\s+after\s+(\d+)", re.I)
@@ -164,9 +164,10 @@ def probe_itl5():
     folder = BUILD / "itl5_probe"
     spice.run(folder, PROBE_DECK, {}, [], keep=True)
     text = (folder / "deck.log").read_text(errors="replace")
-    version = re.search(r"ngspice-(\S+) done", text)
-    warning = next((l.strip() for l in text.splitlines() if "itl5" in l.lower()), None)
-    return {"version": version.group(1) if version else None, "itl5": warning}
+    warning = next((line.strip() for line in text.splitlines() if "itl5" in line.lower()), None)
+    banner = subprocess.run(["ngspice", "--version"], capture_output=True, text=True).stdout
+    version = re.search(r"ngspice-(\S+)", banner)
+    return {"version": version.group(1) if version else "of unknown version", "itl5": warning}
 
 
 # ==============================================================================
@@ -254,7 +255,7 @@ def report(results, context):
     bound = [
         "The study needs a bound by count so that a stalled transient ends.",
         "The itl4 option of ngspice bounds only the Newton iterations at each time point.",
-        f"Asked for itl5 on a small RC deck, this ngspice printed \"{probe['itl5']}\".",
+        f"Asked for itl5 on a small RC deck, this ngspice printed \"{probe['itl5']}\" in its log.",
         f"The study decks therefore carry `stop after {context['bound']}` in their control block, "
         "the ngspice breakpoint that interrupts a transient once that many time points are accepted.",
         "They also print the count of accepted time points and the last time reached.",
@@ -332,12 +333,13 @@ def report(results, context):
 
 def git(*args):
     return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True,
-                          check=True).stdout.strip()
+                          check=True).stdout
 
 
 def main():
-    commit = git("rev-parse", "--short", "HEAD")
-    changed = sorted(line[3:] for line in git("status", "--porcelain", "--", "slipr", "study").splitlines())
+    commit = git("rev-parse", "--short", "HEAD").strip()
+    status = git("status", "--porcelain", "--untracked-files=all", "--", "slipr", "study")
+    changed = sorted(line[3:] for line in status.splitlines() if line.strip())
     hdr = kit.header()
     subckts = netlist.kit_subckts()
     job_list, conditions = jobs(subckts, hdr)
