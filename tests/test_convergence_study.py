@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -148,7 +149,8 @@ def test_report_sections_and_rows(study):
     assert "| timestep too small at 5.491 ns |" in text
     assert "-5.0000" in text
     assert "sg13g2_IOPadOut4mA has no comparison at -40 C" in text
-    assert "/opt" not in text and "/work" not in text
+    assert "$PDK_ROOT/ihp-sg13g2" in text
+    assert re.search(r"[\s(`]/\w", text) is None
 
 
 def test_table_columns_aligned(study):
