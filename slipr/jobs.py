@@ -9,7 +9,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 
 def workers(requested=None):
     """One worker a core unless asked for fewer."""
-    cores = os.cpu_count() or 1
+    cores = len(os.sched_getaffinity(0))
     if requested is None:
         return cores
     if requested < 1:

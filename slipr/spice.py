@@ -90,10 +90,10 @@ def run(folder, deck, files, required, keep=False, read=None):
                                 stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = (folder / "deck.log").read_text(errors="replace")
     results, failures, measures = parse_log(text)
-    if status.returncode != 0:
-        raise SpiceError(folder, f"ngspice exited with {status.returncode}")
     if failures:
         raise SpiceError(folder, f"ngspice reported: {failures[0]}")
+    if status.returncode != 0:
+        raise SpiceError(folder, f"ngspice exited with {status.returncode}")
     missing = [name for name in required if name.lower() not in results]
     if measures:
         raise SpiceError(folder, f"measure failed: {measures[0]}", missing=True)
