@@ -41,3 +41,12 @@ signoff's reference check compares only the kit's sg13g2_stdcell tables. On the 
 ## 4 Continuous integration
 
 `.ci/run` installs what it uses, runs `make test`, characterises the two pads afresh with `make lib`, runs `signoff run signoff/sg13g2_io.toml` whole and prints `signoff/pending` through `python3 -m slipr pending`. It fails when any step fails, when signoff ends with anything but SIGNOFF PASS or SIGNOFF OPEN, and when an accuracy gate stands on the pending list.
+
+## 5 Recorded runs
+
+Short reports of recorded runs stand under `runs/`, each naming the command and commit that made it. They are listed below.
+
+| report | what it holds |
+|---|---|
+| `runs/convergence.md` | ngspice with the kit's diode cards against the swapped cards, both pads at -40, 25, 125 and 150 C |
+| `runs/budget.md` | ngspice runs and core-seconds per arc and cell at the typical corner, and the time of each CI step on 2 and 8 cores |
