@@ -122,7 +122,7 @@ def combinational_deck(plan, arc, slew, corner, hdr, diodes, window_scale=1.0):
 
 def capacitance_deck(plan, pin, corner, hdr, diodes):
     """Charge over swing into one input pin, both edges."""
-    ramp = pin.ramp * hdr["slew_derate_from_library"] / 0.8
+    ramp = ramp_ns(pin.ramp, hdr)
     high = corner.supply(plan.supplies.get(pin.pin, arcs.supply_of(pin.pin)))
     tau = tau_ns(plan, max(pin.loads.values(), default=0.0))
     window = WINDOW_TAUS * tau + 0.5
