@@ -90,7 +90,7 @@ The cases of the second review were found by reading the plan. The table below g
    * - S4
      - One pooled median over all entries hides a cell whose tables are all wrong.
      - Holds for the plan. Fixed. K1 bounds each cell's median as well as the pooled one.
-     - ``tests/test_kit_median.py`` (one cell 100% off among many at 3%).
+     - ``tests/test_kit_median.py`` (one cell 100% off among many at 3%), and the fault ``dropped_fingers`` of ``signoff/sg13g2_io.toml``, a netlist render that loses every second clamp finger, which K1 must fail on the cell's median.
    * - S5
      - Grid points added at one corner break the surrogate's entry-by-entry pairing of tables.
      - Holds for the plan. The grids are read once from the kit's typical library for every corner, so all corners share them today. Adding points is not built yet, and added points are to go into the one grid that every corner of a cell, arc and table keeps.

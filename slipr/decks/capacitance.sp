@@ -1,3 +1,6 @@
+* ------------------------------------------------------------------------------
+* slipr/decks/capacitance.sp  Pin capacitance by charge over swing
+* ------------------------------------------------------------------------------
 * slipr deck: ${cell} pin ${pin} capacitance by charge over swing, ${corner}
 ${models}
 .include dut.sp

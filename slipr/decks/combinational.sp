@@ -1,3 +1,6 @@
+* ------------------------------------------------------------------------------
+* slipr/decks/combinational.sp  One arc at one slew, loads swept
+* ------------------------------------------------------------------------------
 * slipr deck: ${cell} ${related_pin} to ${pin}, input slew ${slew} ns, ${corner}
 ${models}
 .include dut.sp

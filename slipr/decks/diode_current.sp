@@ -1,3 +1,6 @@
+* ------------------------------------------------------------------------------
+* slipr/decks/diode_current.sp  DC current of each diode size
+* ------------------------------------------------------------------------------
 * slipr deck: DC current of the antenna and ESD diodes of ${cell}, ${corner}
 ${models}
 .include dut.sp
