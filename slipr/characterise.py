@@ -318,11 +318,14 @@ def _budget(job_list, results, keys, elapsed):
         part["decks"] += 1
         part["runs"] += job["points"]
         part["attempts"] += result["_attempts"]
-        part["core_s"] = round(part["core_s"] + result["_seconds"], 2)
+        part["core_s"] += result["_seconds"]
+    total = sum(p["core_s"] for p in parts.values())
+    for part in parts.values():
+        part["core_s"] = round(part["core_s"], 2)
     return {
         "parts":  parts,
         "runs":   sum(p["runs"] for p in parts.values()),
-        "core_s": round(sum(p["core_s"] for p in parts.values()), 2),
+        "core_s": round(total, 2),
         "wall_s": round(elapsed, 2),
     }
 

@@ -42,6 +42,11 @@ def liberty_pins(path, cell):
         group = library.get_group("cell", cell)
     except KeyError as error:
         raise ViewError(f"{path} has no cell {cell}") from error
+    return cell_pins(group)
+
+
+def cell_pins(group):
+    """Direction and pad flag of each pin of a Liberty cell group."""
     pins = {}
     for pin in group.get_groups("pin"):
         pins[str(pin.args[0]).strip('"')] = {
@@ -81,12 +86,7 @@ def main(corner, cells, build):
     verilog = kit.io_verilog().read_text()
     for cell in cells:
         ours = liberty_pins(Path(build) / "lib" / corner.name / f"{cell}.lib", cell)
-        theirs = {}
-        for pin in kit.cell_group(cell).get_groups("pin"):
-            theirs[str(pin.args[0]).strip('"')] = {
-                "direction": str(pin["direction"]).strip('"'),
-                "is_pad":    str(pin["is_pad"]).strip('"') == "true",
-            }
+        theirs = cell_pins(kit.cell_group(cell))
         misses += compare(cell, ours, theirs, verilog_ports(verilog, cell))
         print(f"views {cell}: {len(ours)} signal pins compared")
     for miss in misses:
