@@ -5,7 +5,7 @@ Slipr characteriser
 1 Design
 ========
 
-The characteriser reads a pad's hierarchy from the kit's ``sg13g2_io.spi``, simulates each table point in ngspice 45 with the kit's models, and writes one Liberty library per cell and corner. It covers sg13g2_IOPadIn and sg13g2_IOPadOut4mA today. The stages and their code are listed below.
+The characteriser reads a pad's hierarchy from the kit's ``sg13g2_io.spi``, simulates each table point in ngspice 45 with the kit's models, and writes one Liberty library per cell and corner. It covers sg13g2_IOPadIn, sg13g2_IOPadOut4mA and sg13g2_IOPadOut30mA today. The stages and their code are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -53,7 +53,24 @@ Each deck serves one arc at one input slew and sweeps the loads with ``alter``, 
    * - pin capacitance
      - charge that an ideal ramp delivers into the pin divided by the swing, rise and fall apart, with the outputs loaded by the table's smallest load; the Liberty ``capacitance`` is their mean
 
-Core pins swing between vss and vdd and pad pins between iovss and iovdd. The time after each edge is eight output time constants plus 0.5 ns, and the largest step is a twenty-fifth of the time constant or a quarter of the ramp, whichever is smaller. The time constant is an estimate per cell (``slipr/arcs.py``) and serves only to size the run. A run whose measures fall outside its window is run again with the window doubled, at most three times in all. Any other ngspice error, a failed measure on the last attempt or a missing measure fails the run, and the error names the run folder.
+Core pins swing between vss and vdd and pad pins between iovss and iovdd. The time after each edge is eight output time constants plus 0.5 ns. Each ``tran`` states its largest step, which is a quarter of the input ramp or a fortieth of the expected output transition, whichever is smaller, and never less than 1 fs. The delay never bounds the step, because the input pad's rising delay crosses zero. The time constant and the expected transition come from a drive estimate per cell (``slipr/arcs.py``), an unloaded transition plus 2.2 times a drive resistance times the load, which serves only to size the run.
+
+Two retries are counted, and each is written in the cell's run report (``build/reports/<corner>/<cell>.runs.txt``) and in the ``budget`` record of its tables. The table below lists them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - failure
+     - retry
+     - limit
+   * - ngspice stops with "Timestep too small"
+     - the same deck with gear integration
+     - once; a second such stop fails the run
+   * - a measure falls outside the window
+     - the window doubled
+     - twice
+
+Any other ngspice error, a result that is not a plain number, a failed measure after the last retry or a missing measure fails the run, and the error names the run folder and its log.
 
 Index grids are read for each cell and arc from the kit's typical library, and the same grid serves every corner. The p2c load axis gains a first point at 0.005 pF.
 
@@ -62,8 +79,43 @@ Index grids are read for each cell and arc from the kit's typical library, and t
 
 N1 judges every characterised run. Each run prints the largest forward bias of every antenna and ESD diode node pair. One DC sweep per cell and corner gives each diode size's current against bias, and the charge tt times current is summed over the diodes of each pair with the kit's tt of each card. N1 passes when every forward bias is below 0.25 V and the largest charge is below 0.1% of the load charge (load capacitance times output swing). A cell that misses is not written to the library.
 
-5 Parts not built
-=================
+5 Check C1
+==========
+
+C1 compares each pin capacitance with a second method at one point per pin, the pins being those that the characteriser measures. The second method sweeps the pin's DC bias across its swing in 513 points, takes the small-signal capacitance at each bias from an AC analysis at 100 kHz, integrates it over the swing and divides by the swing. Every other condition is that of the charge deck. C1 passes when rise and fall capacitance each lie within 5% of the second method, and its report (``build/reports/<corner>/c1.txt``) names the worse of the two.
+
+The c2p pin of each output pad gates the level shifters that drive the clamp gates, and each level shifter's latch flips by the full pad supply at one bias on the way up and at a lower one on the way down. A small-signal sweep can't follow that flip, and inside the hysteresis band an operating point may land on the latch's unstable middle state. A first deck therefore finds the latch node levels of the free circuit at both ends of the swing. The sweep then holds each latch node at its starting level with a voltage source, and at the last bias moves the latch nodes to their final levels in 129 steps, with the AC stimulus on the latch sources instead of the pin. The pin's small-signal current along that second leg gives the charge that the flip moves through the gate to drain capacitance of the latch transistor on c2p. Both legs together run from the free starting state to the free final state, so their charge is the charge over the swing. The latch nodes are named in ``slipr/arcs.py`` and checked against the netlist before the run.
+
+6 Check Y1
+==========
+
+Y1 maps a small design with Yosys. A register of the kit's standard cells sits between the p2c pin of sg13g2_IOPadIn and the c2p pin of each output pad, and each pad is read from the library written at the corner. The flip-flop comes from the kit's typical standard cell library at every corner, since only its area is used. Y1 passes when Yosys ends without an error, every written pad library is placed and read, and ``stat -liberty`` gives each pad the area of its written library and a chip area equal to the sum over the mapped cells. Any line of the ``stat`` output that the check can't parse fails it.
+
+7 Planted faults
+================
+
+Each planted fault is a patch in ``tests/faults/`` that ``signoff run`` applies to a copy of the project. The faults are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - patch touches
+     - build in the copy
+     - caught by
+   * - ``dropped_fingers``
+     - the netlist render loses every second clamp finger
+     - sg13g2_IOPadOut4mA re-characterised
+     - K1's median of that cell
+   * - ``predriver_length``
+     - the netlist render doubles the length of the pull-up (``Xp_lvld_n_inv``) of the level-up inverter that drives each clamp gate
+     - sg13g2_IOPadOut30mA re-characterised, ``build/netlist/`` left as written
+     - signoff's arcs check, which simulates the sign-off netlist
+
+``slipr lib`` does not write ``build/netlist/``, so a fault's build changes only what the characteriser simulated.
+
+8 Parts not built
+==================
 
 The rules below bind parts that are not built yet. Each part stands in ``signoff/pending``.
 

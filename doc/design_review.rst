@@ -5,7 +5,7 @@ Slipr design review findings
 1 Scope
 =======
 
-This table follows the findings of the design review of the architecture (revision 1, findings R1 to R8) and the cases of the second review of the plan (S1 to S5). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the part that will carry its test, and that part stands in ``signoff/pending``.
+This table follows the findings of the design review of the architecture (revision 1, findings R1 to R8), the cases of the second review of the plan (S1 to S5) and the findings of the review of revision 3 (T1 to T4). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the part that will carry its test, and that part stands in ``signoff/pending``.
 
 2 First review
 ==============
@@ -54,13 +54,13 @@ The findings of the first review are listed below.
    * - R7
      - high
      - One configuration at three corners would overrun the CI budget.
-     - ``signoff/sg13g2_io.toml`` holds the pads at the typical kit corner only. The path and surrogate configurations come with their parts. The per-run time at ss and 30 pF comes with sg13g2_IOPadOut30mA.
-     - ``runs/budget.md`` for the typical corner.
+     - ``signoff/sg13g2_io.toml`` holds the pads at the typical kit corner only. The path and surrogate configurations come with their parts.
+     - ``runs/budget.md``, with runs and core-seconds per arc at the typical and the slow corner, the time of one sg13g2_IOPadOut30mA run at 30 pF at ss_1p08V_3p00V_125C, and the CI step times.
    * - R8
      - medium
      - C1 compared charge over swing with capacitance at one bias.
-     - Not built yet. C1 integrates the AC capacitance over a DC sweep across the swing.
-     - The capacitance check (``slipr:capacitance:second-method``).
+     - C1 integrates the AC capacitance over a DC sweep across the swing and divides by the swing, with the 5% bound kept.
+     - ``tests/test_capacitance_check.py``, and C1 on every measured pin in CI (``build/reports/<corner>/c1.txt``).
 
 3 Second review
 ===============
@@ -95,3 +95,28 @@ The cases of the second review were found by reading the plan. The table below g
      - Grid points added at one corner break the surrogate's entry-by-entry pairing of tables.
      - Holds for the plan. The grids are read once from the kit's typical library for every corner, so all corners share them today. Adding points is not built yet, and added points are to go into the one grid that every corner of a cell, arc and table keeps.
      - ``slipr:grid:added-points``.
+
+4 Review of revision 3
+======================
+
+The findings of the review of revision 3 came from short ngspice runs on the project's netlist render. The table below gives those that bind parts built so far, with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - T2
+     - high
+     - The largest step followed the expected delay, which crosses zero on sg13g2_IOPadIn, and sg13g2_IOPadOut4mA at ff_1p65V_3p60V_m40C stopped with "Timestep too small" at the end of a falling ramp.
+     - Each transient states a largest step from the input ramp and the expected output transition. A run that stops with "Timestep too small" is run once more with gear integration, counted in its run report, and a second stop fails the run.
+     - ``tests/test_step_control.py``, which runs that point and sg13g2_IOPadIn at ss_1p08V_3p00V_125C and 3.5 ns in ngspice and tests the retry rules, and ``runs/kit_corners.md``, which lists every retry at the six shipped corners.
+   * - T3
+     - high
+     - sg13g2_IOPadIn's rising delay crosses zero between grid slews, and the crossing moves with the corner, so points added at one corner leave other corners' interpolation off.
+     - Not built yet. Points are to be chosen from a dense slew sweep over the bounding corners and kept in one grid for every corner.
+     - ``slipr:grid:added-points`` in ``signoff/pending``.

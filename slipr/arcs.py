@@ -28,10 +28,11 @@ class Arc:
 
 @dataclass
 class CapacitancePin:
-    pin:   str
-    ramp:  float
-    side:  dict = field(default_factory=dict)
-    loads: dict = field(default_factory=dict)
+    pin:     str
+    ramp:    float
+    side:    dict  = field(default_factory=dict)
+    loads:   dict  = field(default_factory=dict)
+    latches: tuple = ()
 
 
 @dataclass
@@ -42,16 +43,23 @@ class Plan:
     pins:     list
     r_kohm:   float
     t0_ns:    float
+    edge_ns:  float
 
+
+# Level shifter latch nodes under the output pads' c2p. A small-signal
+# sweep can't follow their flip, so check C1 holds and then moves them.
+GATE_LATCHES = ("xgatelu.xngate_levelup.lvld", "xgatelu.xpgate_levelup.lvld")
 
 # Pin supply rails, from the kit's related_power_pin
 PAD_PINS  = {"pad"}
 ROUTINE   = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
-# Output drive estimates, used only to size run windows and steps
+# Output drive estimates: kohm, intrinsic delay ns, unloaded transition ns.
+# They size run windows and steps only, and follow the kit's typical tables.
 DRIVE = {
-    "sg13g2_IOPadIn":     (0.6, 0.3),
-    "sg13g2_IOPadOut4mA": (0.45, 1.5),
+    "sg13g2_IOPadIn":      (0.6,  0.3, 0.05),
+    "sg13g2_IOPadOut4mA":  (0.45, 1.5, 0.2),
+    "sg13g2_IOPadOut30mA": (0.05, 1.5, 0.4),
 }
 
 CELLS = tuple(DRIVE)
@@ -73,11 +81,11 @@ def plan(cell):
     if cell == "sg13g2_IOPadIn":
         arc = _combinational(cell, "pad", "p2c", add_core_load=True)
         pins = [CapacitancePin("pad", arc.slews[0], loads={"p2c": arc.loads[0]})]
-    elif cell == "sg13g2_IOPadOut4mA":
+    elif cell in ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut30mA"):
         arc = _combinational(cell, "c2p", "pad", add_core_load=False)
-        pins = [CapacitancePin("c2p", arc.slews[0], loads={"pad": arc.loads[0]})]
+        pins = [CapacitancePin("c2p", arc.slews[0], loads={"pad": arc.loads[0]}, latches=GATE_LATCHES)]
     else:
         raise KeyError(f"no arc plan for {cell}; planned cells are {', '.join(CELLS)}")
-    r_kohm, t0_ns = DRIVE[cell]
+    r_kohm, t0_ns, edge_ns = DRIVE[cell]
     supplies = {p: supply_of(p) for p in (arc.related_pin, arc.pin)}
-    return Plan(cell, supplies, [arc], pins, r_kohm, t0_ns)
+    return Plan(cell, supplies, [arc], pins, r_kohm, t0_ns, edge_ns)

@@ -11,10 +11,14 @@ import numpy as np
 from . import arcs, jobs, kit, netlist, spice
 from .checks import diode_bias
 
-START_NS    = 0.2
-WINDOW_TAUS = 8.0
-STEP_TAUS   = 25.0
-ATTEMPTS    = 3
+START_NS         = 0.2
+WINDOW_TAUS      = 8.0
+WINDOW_RETRIES   = 2
+RAMP_STEPS       = 4.0
+TRANSITION_STEPS = 40.0
+MIN_STEP_NS      = 1e-3
+RC_TO_TRANSITION = 2.2
+METHODS          = ("trap", "gear")
 
 
 # ==============================================================================
@@ -29,6 +33,31 @@ def ramp_ns(slew, hdr):
 
 def tau_ns(plan, load_pf):
     return plan.t0_ns + plan.r_kohm * load_pf
+
+
+def transition_ns(plan, load_pf):
+    """Expected 10% to 90% output transition, from the drive estimate."""
+    return plan.edge_ns + RC_TO_TRANSITION * plan.r_kohm * load_pf
+
+
+def max_step_ns(ramp, transition):
+    """Largest transient step, from the ramp and the output transition.
+
+    The delay never bounds the step, since it crosses zero on the input pad.
+    """
+    return max(MIN_STEP_NS, min(ramp / RAMP_STEPS, transition / TRANSITION_STEPS))
+
+
+def tran_line(step, stop):
+    """A transient whose print step is also its largest step."""
+    return f"tran {spice.number(step * 1e-9)} {spice.number(stop * 1e-9)} 0 {spice.number(step * 1e-9)}"
+
+
+def method_line(method):
+    """Integration method; gear serves the one retry after a step failure."""
+    if method not in METHODS:
+        raise ValueError(f"integration method {method!r} is none of {METHODS}")
+    return f"option method={method}"
 
 
 def edges(ramp, window):
@@ -68,7 +97,7 @@ def diode_lines(diodes, tag):
     return lines, names, pairs
 
 
-def combinational_deck(plan, arc, slew, corner, hdr, diodes, window_scale=1.0):
+def combinational_deck(plan, arc, slew, corner, hdr, diodes, window_scale=1.0, method="trap"):
     """One arc at one slew, loads swept with alter."""
     ramp = ramp_ns(slew, hdr)
     low, high = 0.0, corner.supply(plan.supplies[arc.related_pin])
@@ -84,18 +113,18 @@ def combinational_deck(plan, arc, slew, corner, hdr, diodes, window_scale=1.0):
     positive = arc.timing_sense == "positive_unate"
     out_first, out_second = ("rise", "fall") if positive else ("fall", "rise")
 
-    sweep, required, forward = [], [], []
+    sweep, required, forward = [method_line(method)], [], []
     for k, load in enumerate(arc.loads):
         tau = tau_ns(plan, load)
         window = (WINDOW_TAUS * tau + 0.5) * window_scale
         shape, stop = pwl(low, high, ramp, window)
-        step = max(1e-3, min(tau / STEP_TAUS, ramp / 4.0))
+        step = max_step_ns(ramp, transition_ns(plan, load))
         out = f"v({arc.pin})"
         inp = f"v({arc.related_pin})"
         sweep += [
             f"alter cload = {spice.number(load * 1e-12)}",
             f"alter @vin[pwl] = [ {shape} ]",
-            f"tran {spice.number(step * 1e-9)} {spice.number(stop * 1e-9)}",
+            tran_line(step, stop),
             f"meas tran delay_{out_first}_{k} trig {inp} val={in_mid:.6g} rise=1 "
             f"targ {out} val={out_mid if positive else out_mid_fall:.6g} {out_first}=1",
             f"meas tran delay_{out_second}_{k} trig {inp} val={in_mid_fall:.6g} fall=1 "
@@ -120,12 +149,13 @@ def combinational_deck(plan, arc, slew, corner, hdr, diodes, window_scale=1.0):
     return deck, required, forward, pairs
 
 
-def capacitance_deck(plan, pin, corner, hdr, diodes):
+def capacitance_deck(plan, pin, corner, hdr, diodes, window_scale=1.0, method="trap"):
     """Charge over swing into one input pin, both edges."""
     ramp = ramp_ns(pin.ramp, hdr)
     high = corner.supply(plan.supplies.get(pin.pin, arcs.supply_of(pin.pin)))
-    tau = tau_ns(plan, max(pin.loads.values(), default=0.0))
-    window = WINDOW_TAUS * tau + 0.5
+    load = max(pin.loads.values(), default=0.0)
+    tau = tau_ns(plan, load)
+    window = (WINDOW_TAUS * tau + 0.5) * window_scale
     shape, stop = pwl(0.0, high, ramp, window)
     rise, fall, _ = edges(ramp, window)
     side = dict(pin.side)
@@ -138,8 +168,8 @@ def capacitance_deck(plan, pin, corner, hdr, diodes):
         vdd=f"{corner.vdd:g}", iovdd=f"{corner.iovdd:g}", pwl=shape,
         side="\n".join(filter(None, [side_sources(side, corner), loads])),
         ports=" ".join(netlist.ports(plan.cell)),
-        tstep=spice.number(max(1e-3, min(tau / STEP_TAUS, ramp / 4.0)) * 1e-9),
-        tstop=spice.number(stop * 1e-9),
+        method=method_line(method),
+        tran=tran_line(max_step_ns(ramp, transition_ns(plan, load)), stop),
         rise_from=spice.number(rise * 1e-9), rise_to=spice.number((fall - 0.01) * 1e-9),
         fall_from=spice.number(fall * 1e-9), fall_to=spice.number(stop * 1e-9),
         diodes="\n".join(lines),
@@ -171,37 +201,52 @@ def diode_deck(cell, corner, diodes):
 # ==============================================================================
 
 def run_job(job):
-    """One deck in its own folder; retried with a longer window if cut short."""
+    """One deck in its own folder, with counted retries.
+
+    A run whose measures fall outside the window is run again with the
+    window doubled, at most WINDOW_RETRIES times. A run that stops with
+    "Timestep too small" is run once more with gear integration.
+    """
     started = time.perf_counter()
-    for attempt in range(ATTEMPTS):
-        deck = job["make"](attempt)
+    scale, method, retries = 0, "trap", []
+    while True:
+        deck = job["make"](window_scale=2.0 ** scale, method=method)
         try:
             results = spice.run(job["folder"], deck, job["files"], job["required"],
                                 keep=job["keep"], read=job.get("read"))
-            results["_seconds"] = time.perf_counter() - started
-            results["_attempts"] = attempt + 1
-            return results
         except spice.SpiceError as error:
-            if not error.missing or attempt == ATTEMPTS - 1:
-                raise
-    raise RuntimeError(f"{job['name']}: no attempt left")
+            if error.timestep and method == "trap":
+                method = "gear"
+                retries.append(f"gear integration after: {error.reason}")
+                continue
+            if error.missing and scale < WINDOW_RETRIES:
+                scale += 1
+                retries.append(f"window doubled after: {error.reason}")
+                continue
+            raise
+        results["_seconds"] = time.perf_counter() - started
+        results["_attempts"] = len(retries) + 1
+        results["_retries"] = retries
+        return results
 
 
 class _Maker:
-    """Picklable deck maker; attempt n doubles the window n times."""
+    """Picklable deck maker of a window scale and an integration method."""
 
     def __init__(self, function, *args):
         self.function, self.args = function, args
 
-    def __call__(self, attempt):
-        return self.function(*self.args, window_scale=2.0 ** attempt)[0]
+    def __call__(self, window_scale=1.0, method="trap"):
+        return self.function(*self.args, window_scale=window_scale, method=method)[0]
 
 
 class _Fixed:
+    """A deck with no transient, the same on every attempt."""
+
     def __init__(self, deck):
         self.deck = deck
 
-    def __call__(self, attempt):
+    def __call__(self, window_scale=1.0, method="trap"):
         return self.deck
 
 
@@ -237,7 +282,8 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
         job_list.append({
             "name": f"{cell} capacitance {pin.pin}", "points": 1,
             "folder": str(runs / f"capacitance_{pin.pin}"), "files": files,
-            "required": required, "keep": keep, "make": _Fixed(deck),
+            "required": required, "keep": keep,
+            "make": _Maker(capacitance_deck, plan, pin, corner, hdr, diodes),
         })
         meta.append(("pin", pin, swing, names, pairs))
         budget_keys.append(f"capacitance {pin.pin}")
@@ -322,12 +368,33 @@ def _budget(job_list, results, keys, elapsed):
     total = sum(p["core_s"] for p in parts.values())
     for part in parts.values():
         part["core_s"] = round(part["core_s"], 2)
+    retries = [{"deck": job["name"], "retry": retry}
+               for job, result in zip(job_list, results) for retry in result["_retries"]]
     return {
-        "parts":  parts,
-        "runs":   sum(p["runs"] for p in parts.values()),
-        "core_s": round(total, 2),
-        "wall_s": round(elapsed, 2),
+        "parts":   parts,
+        "runs":    sum(p["runs"] for p in parts.values()),
+        "core_s":  round(total, 2),
+        "wall_s":  round(elapsed, 2),
+        "retries": retries,
     }
+
+
+def runs_report(cell, corner_name, budget):
+    """Runs, core-seconds and every counted retry of one cell."""
+    lines = [
+        f"runs {cell} {corner_name}",
+        f"  table points and runs   {budget['runs']}",
+        f"  core-seconds            {budget['core_s']:.2f}",
+        f"  wall seconds            {budget['wall_s']:.2f}",
+        "",
+        "  part                                 decks  runs  attempts  core-s",
+    ]
+    for name, part in budget["parts"].items():
+        lines.append(f"  {name:36s} {part['decks']:5d} {part['runs']:5d} {part['attempts']:9d} "
+                     f"{part['core_s']:7.2f}")
+    lines += ["", f"  retries                 {len(budget['retries'])}"]
+    lines += [f"    {r['deck']}: {r['retry']}" for r in budget["retries"]]
+    return "\n".join(lines) + "\n"
 
 
 def _empty_table(arc):

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from . import arcs, characterise, corners, liberty, netlist, tables
-from .checks import diode_bias, kit_median, pending, views
+from .checks import capacitance, diode_bias, kit_median, mapping, pending, views
 
 
 def _cells(text):
@@ -33,8 +33,10 @@ def cmd_lib(args):
     reports.mkdir(parents=True, exist_ok=True)
     summary = []
     for cell in _cells(args.cells):
-        netlist.write(cell, build / "netlist")
         data = characterise.characterise(cell, corner, build, args.workers, args.keep)
+        runs = characterise.runs_report(cell, corner.name, data["budget"])
+        (reports / f"{cell}.runs.txt").write_text(runs)
+        print(runs, end="")
         problems = diode_bias.failures(data["n1"])
         text = diode_bias.report(cell, corner.name, data["n1"], problems)
         (reports / f"{cell}.n1.txt").write_text(text)
@@ -59,6 +61,16 @@ def cmd_k1(args):
 def cmd_views(args):
     corner = corners.parse(args.corner)
     return views.main(corner, _cells(args.cells), Path(args.build))
+
+
+def cmd_c1(args):
+    corner = corners.parse(args.corner)
+    return capacitance.main(corner, _cells(args.cells), Path(args.build), args.workers)
+
+
+def cmd_y1(args):
+    corner = corners.parse(args.corner)
+    return mapping.main(corner, _cells(args.cells), Path(args.build))
 
 
 def cmd_pending(args):
@@ -90,6 +102,17 @@ def main(argv=None):
     p.add_argument("--corner", default=corners.DEFAULT)
     p.add_argument("--cells", default=" ".join(arcs.CELLS))
     p.set_defaults(func=cmd_views)
+
+    p = sub.add_parser("c1", help="check C1, pin capacitance against a second method")
+    p.add_argument("--corner", default=corners.DEFAULT)
+    p.add_argument("--cells", default=" ".join(arcs.CELLS))
+    p.add_argument("--workers", type=int, default=None)
+    p.set_defaults(func=cmd_c1)
+
+    p = sub.add_parser("y1", help="check Y1, Yosys maps a pad design with the libraries")
+    p.add_argument("--corner", default=corners.DEFAULT)
+    p.add_argument("--cells", default=" ".join(arcs.CELLS))
+    p.set_defaults(func=cmd_y1)
 
     p = sub.add_parser("pending", help="print the open items and screen them")
     p.add_argument("--file", default="signoff/pending")

@@ -57,6 +57,10 @@ def io_liberty(kit_corner):
     return _existing(io_dir() / "lib" / f"sg13g2_io_{kit_corner}.lib")
 
 
+def stdcell_liberty(kit_corner="typ_1p20V_25C"):
+    return _existing(kit_dir() / "libs.ref" / "sg13g2_stdcell" / "lib" / f"sg13g2_stdcell_{kit_corner}.lib")
+
+
 def model_dir():
     return _existing(kit_dir() / "libs.tech" / "ngspice" / "models")
 

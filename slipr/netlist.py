@@ -196,6 +196,29 @@ def ports(cell, subckts=None):
     return list(subckts[cell].ports)
 
 
+def has_node(cell, path, subckts=None):
+    """Whether a dotted instance path under cell ends on a node of its subcircuit."""
+    subckts = subckts or kit_subckts()
+    *instances, node = path.lower().split(".")
+    name = cell
+    for step in instances:
+        if name not in subckts:
+            return False
+        found = [parse_instance(line) for line in subckts[name].lines
+                 if line[0] in "Xx" and line.split()[0].lower() == step]
+        if len(found) != 1:
+            return False
+        name = found[0].callee
+    if name not in subckts:
+        return False
+    sub = subckts[name]
+    nodes = {p.lower() for p in sub.ports}
+    for line in sub.lines:
+        if line[0] in "Xx":
+            nodes.update(n.lower() for n in parse_instance(line).nodes)
+    return node in nodes
+
+
 def write(cell, folder, subckts=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -13,12 +13,14 @@ from . import kit
 
 DECKS = Path(__file__).parent / "decks"
 
-_RESULT = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\b", re.I)
+_RESULT = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)(?:\s|$)", re.I)
+_NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?", re.I)
+_TIMESTEP = re.compile(r"timestep too small", re.I)
 _MEASURE = re.compile(r"\bmeas(ure)?\b.*\b(failed|out of interval)\b", re.I)
 _FAILURE = (
     re.compile(r"\berror\b", re.I),
     re.compile(r"\bfailed\b", re.I),
-    re.compile(r"timestep too small", re.I),
+    _TIMESTEP,
     re.compile(r"singular matrix", re.I),
     re.compile(r"\baborted\b", re.I),
     re.compile(r"\bnan\b", re.I),
@@ -28,14 +30,15 @@ _FAILURE = (
 class SpiceError(RuntimeError):
     """An ngspice run that failed, or lacks a measurement."""
 
-    def __init__(self, folder, reason, missing=False):
+    def __init__(self, folder, reason, missing=False, timestep=False):
         super().__init__(f"{reason} (run folder {folder})")
-        self.folder  = folder
-        self.reason  = reason
-        self.missing = missing
+        self.folder   = folder
+        self.reason   = reason
+        self.missing  = missing
+        self.timestep = timestep
 
     def __reduce__(self):
-        return (SpiceError, (self.folder, self.reason, self.missing))
+        return (SpiceError, (self.folder, self.reason, self.missing, self.timestep))
 
 
 def template(name):
@@ -69,6 +72,9 @@ def parse_log(text):
             continue
         match = _RESULT.match(line)
         if match:
+            if not _NUMBER.fullmatch(match.group(2)):
+                failures.append(f"garbled number: {line.strip()}")
+                continue
             results[match.group(1).lower()] = float(match.group(2))
     return results, failures, measures
 
@@ -91,7 +97,8 @@ def run(folder, deck, files, required, keep=False, read=None):
     text = (folder / "deck.log").read_text(errors="replace")
     results, failures, measures = parse_log(text)
     if failures:
-        raise SpiceError(folder, f"ngspice reported: {failures[0]}")
+        timestep = any(_TIMESTEP.search(line) for line in failures)
+        raise SpiceError(folder, f"ngspice reported in deck.log: {failures[0]}", timestep=timestep)
     if status.returncode != 0:
         raise SpiceError(folder, f"ngspice exited with {status.returncode}")
     missing = [name for name in required if name.lower() not in results]

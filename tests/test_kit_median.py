@@ -106,7 +106,7 @@ def test_every_entry_ten_percent_off():
     assert len(rows) == 4 * 7 * 6
     errors = np.array([r["error_pct"] for r in rows])
     assert np.all(np.abs(errors - 10.0) < 1e-9)
-    assert {r["class"] for r in rows} == {f"c2p to pad {k}" for k in tables.TABLE_KINDS}
+    assert {r["class"] for r in rows} == {f"{CELL} c2p to pad {k}" for k in tables.TABLE_KINDS}
 
 
 @pytest.mark.xfail(strict=True, reason="K1 misses a swapped edge: with transitions 10% off and "
@@ -122,7 +122,7 @@ def test_swapped_edges_raise_the_median():
 def test_one_entry_by_hand():
     # Kit typical cell_rise 1.48454 and cell_fall 1.33709 ns at 0.02 ns, 1 pF
     swapped = kit_median.entries(swapped_edges(scaled_data()), KIT_CORNER)
-    entry = next(r for r in swapped if r["class"] == "c2p to pad cell_rise"
+    entry = next(r for r in swapped if r["class"] == f"{CELL} c2p to pad cell_rise"
                  and r["slew"] == 0.02 and r["load"] == 1.0)
     by_hand = 100.0 * abs(1.10 * 1.33709 - 1.48454) / 1.48454
     assert entry["error_pct"] == pytest.approx(by_hand, rel=1e-4)
@@ -132,7 +132,7 @@ def test_one_entry_by_hand():
 def test_swapped_edges_show_in_class_medians():
     plain, _ = kit_median.judge(kit_median.entries(scaled_data(), KIT_CORNER))
     swapped, _ = kit_median.judge(kit_median.entries(swapped_edges(scaled_data()), KIT_CORNER))
-    name = "c2p to pad cell_fall"
+    name = f"{CELL} c2p to pad cell_fall"
     assert plain["classes"][name]["median"] == pytest.approx(10.0)
     assert swapped["classes"][name]["median"] > 15.0
 

@@ -91,7 +91,11 @@ def test_substrate_users_by_cell(kit_subckts):
     users = {cell: [name for name in netlist.hierarchy(cell, kit_subckts)
                     if uses_substrate(kit_subckts[name])]
              for cell in arcs.CELLS}
-    assert users == {"sg13g2_IOPadIn": ["sg13g2_SecondaryProtection"], "sg13g2_IOPadOut4mA": []}
+    assert users == {
+        "sg13g2_IOPadIn":      ["sg13g2_SecondaryProtection"],
+        "sg13g2_IOPadOut4mA":  [],
+        "sg13g2_IOPadOut30mA": [],
+    }
 
 
 def test_render_without_swap_keeps_kit(kit_subckts):
@@ -213,3 +217,14 @@ def test_pdk_root_unset(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(kit.KitError):
         kit.io_spice()
+
+
+@pytest.mark.parametrize("cell", ["sg13g2_IOPadOut4mA", "sg13g2_IOPadOut30mA"])
+def test_latch_nodes_of_the_output_pads(kit_subckts, cell):
+    assert all(netlist.has_node(cell, path, kit_subckts) for path in arcs.GATE_LATCHES)
+
+
+@pytest.mark.parametrize("path", ["xgatelu.xngate_levelup.nonode", "xgatelu.xnone.lvld",
+                                  "xnone.xngate_levelup.lvld", "lvld"])
+def test_latch_node_not_found(kit_subckts, path):
+    assert not netlist.has_node("sg13g2_IOPadOut4mA", path, kit_subckts)

@@ -91,6 +91,21 @@ def test_gmin_stepping_failed():
     assert measures == []
 
 
+@pytest.mark.parametrize("value", ["1.345267e-09xyz", "1.2.3e-9", "1e-9e3", "--1e-9", "e-9"])
+def test_garbled_number_is_a_failure(value):
+    results, failures, _ = spice.parse_log(f"delay_rise_0 = {value} targ= 2e-09\n")
+    assert failures == [f"garbled number: delay_rise_0 = {value} targ= 2e-09"]
+    assert results == {}
+
+
+@pytest.mark.parametrize("value, number", [("1.345267e-09", 1.345267e-09), ("-3.5E-05", -3.5e-05),
+                                           ("+.5", 0.5), ("7", 7.0), ("2.", 2.0)])
+def test_plain_numbers_read(value, number):
+    results, failures, _ = spice.parse_log(f"forward_0_0 = {value}\n")
+    assert failures == []
+    assert results == {"forward_0_0": number}
+
+
 def test_nan_result_is_a_failure():
     results, failures, _ = spice.parse_log("delay_rise_0 = nan\n")
     assert failures == ["delay_rise_0 = nan"]
@@ -135,12 +150,24 @@ def test_failed_measure_run(tmp_path, fake_ngspice):
     assert "delay_rise_0" in caught.value.reason
 
 
-@pytest.mark.parametrize("name", ["ngspice_timestep.txt", "ngspice_gmin.txt"])
-def test_error_line_run(tmp_path, fake_ngspice, name):
+@pytest.mark.parametrize("name, timestep", [("ngspice_timestep.txt", True), ("ngspice_gmin.txt", False)])
+def test_error_line_run(tmp_path, fake_ngspice, name, timestep):
     fake_ngspice(case("ngspice_results.txt") + case(name))
     with pytest.raises(SpiceError) as caught:
         run(tmp_path / "run")
     assert caught.value.missing is False
+    assert caught.value.timestep is timestep
+
+
+def test_garbled_number_names_the_log(tmp_path, fake_ngspice):
+    text = case("ngspice_results.txt").replace("1.345267e-09", "1.345267e-09xyz")
+    fake_ngspice(text)
+    folder = tmp_path / "run"
+    with pytest.raises(SpiceError) as caught:
+        run(folder)
+    assert "deck.log" in str(caught.value)
+    assert str(folder) in str(caught.value)
+    assert "1.345267e-09xyz" in caught.value.reason
 
 
 def test_non_zero_exit(tmp_path, fake_ngspice):
@@ -162,5 +189,6 @@ def test_error_survives_pickling(tmp_path, fake_ngspice):
     assert isinstance(restored, SpiceError)
     assert Path(restored.folder) == folder
     assert restored.missing is True
+    assert restored.timestep is False
     assert restored.reason == caught.value.reason
     assert str(restored) == str(caught.value)

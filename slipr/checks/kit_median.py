@@ -34,7 +34,7 @@ def entries(data, kit_corner):
                     value = tables.interpolate(index_1, index_2, ours, slew, load)
                     rows.append({
                         "cell":  cell,
-                        "class": f"{arc['related_pin']} to {arc['pin']} {kind}",
+                        "class": f"{cell} {arc['related_pin']} to {arc['pin']} {kind}",
                         "slew":  float(slew),
                         "load":  float(load),
                         "ours":  value,
@@ -79,11 +79,11 @@ def report(corner, kit_corner, result, misses):
     ]
     for cell, median in result["cells"].items():
         lines.append(f"  {cell:28s} {median:8.2f}")
-    lines += ["", "  arc class                               median %   histogram of entries, bins in %",
-              "  " + " " * 48 + " ".join(f"{b:>6s}" for b in bins)]
+    lines += ["", f"  {'arc class':56s} median %   histogram of entries, bins in %",
+              "  " + " " * 68 + " ".join(f"{b:>6s}" for b in bins)]
     for name, entry in result["classes"].items():
         counts = " ".join(f"{c:6d}" for c in entry["histogram"])
-        lines.append(f"  {name:38s} {entry['median']:8.2f}   {counts}")
+        lines.append(f"  {name:58s} {entry['median']:8.2f}   {counts}")
     lines += ["", f"  verdict            {'FAIL' if misses else 'pass'}"]
     lines += [f"  {m}" for m in misses]
     return "\n".join(lines) + "\n"

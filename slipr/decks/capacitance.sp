@@ -22,7 +22,8 @@ Xdut ${ports} ${cell}
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-tran ${tstep} ${tstop}
+${method}
+${tran}
 meas tran charge_rise integ i(vpin) from=${rise_from} to=${rise_to}
 meas tran charge_fall integ i(vpin) from=${fall_from} to=${fall_to}
 ${diodes}

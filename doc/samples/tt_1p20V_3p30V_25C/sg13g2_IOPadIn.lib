@@ -70,52 +70,52 @@ library (sg13g2_IOPadIn_tt_1p20V_3p30V_25C) {
           index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
           index_2 ("0.005, 0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
-            "0.0566838, 0.0741168, 0.0929369, 0.126575, 0.159102, 0.191397, 0.223587",  \
-            "0.0437322, 0.0619124, 0.0806227, 0.115723, 0.149928, 0.18327, 0.215606",  \
-            "0.00259117, 0.0220364, 0.0412749, 0.0760202, 0.109614, 0.143001, 0.176187",  \
-            "-0.022063, -0.0019096, 0.0175723, 0.052395, 0.0859342, 0.119125, 0.152159",  \
-            "-0.164494, -0.141522, -0.120577, -0.0851174, -0.0516411, -0.0187099, 0.0140418",  \
-            "-0.493881, -0.46625, -0.442272, -0.404639, -0.370826, -0.338028, -0.305543",  \
-            "-0.819754, -0.788894, -0.762225, -0.72221, -0.687726, -0.654856, -0.622437" \
+            "0.0560725, 0.073846, 0.0927022, 0.12638, 0.158947, 0.191247, 0.223469",  \
+            "0.0434003, 0.0614885, 0.0803791, 0.115538, 0.149782, 0.183047, 0.215421",  \
+            "0.00247338, 0.0217711, 0.0409692, 0.0758042, 0.109482, 0.142829, 0.176016",  \
+            "-0.0220668, -0.00214296, 0.0172917, 0.0521546, 0.0857396, 0.118963, 0.152005",  \
+            "-0.16444, -0.141568, -0.120737, -0.0852591, -0.0518232, -0.0188832, 0.013885",  \
+            "-0.493808, -0.466182, -0.442306, -0.404745, -0.370979, -0.338178, -0.305663",  \
+            "-0.819701, -0.788817, -0.762207, -0.722271, -0.687844, -0.654963, -0.622565" \
           );
         }
         cell_fall (delay_template_7x7_1) {
           index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
           index_2 ("0.005, 0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
-            "0.39918, 0.430015, 0.456953, 0.497085, 0.530202, 0.559981, 0.587751",  \
-            "0.446355, 0.477072, 0.504143, 0.544442, 0.577315, 0.607076, 0.635058",  \
-            "0.564989, 0.595796, 0.622846, 0.663073, 0.696018, 0.725763, 0.753789",  \
-            "0.627594, 0.658378, 0.685424, 0.725667, 0.758583, 0.788344, 0.816394",  \
-            "0.948617, 0.979326, 1.00643, 1.04661, 1.07955, 1.10931, 1.13737",  \
-            "1.60008, 1.6308, 1.65776, 1.69794, 1.73085, 1.7606, 1.78866",  \
-            "2.19688, 2.22771, 2.25487, 2.29521, 2.32812, 2.35787, 2.38592" \
+            "0.39982, 0.430658, 0.45778, 0.49805, 0.53099, 0.560689, 0.588676",  \
+            "0.44672, 0.477532, 0.504637, 0.544905, 0.577849, 0.607575, 0.635596",  \
+            "0.565191, 0.595987, 0.623069, 0.663319, 0.696265, 0.726013, 0.754056",  \
+            "0.627728, 0.658527, 0.685606, 0.725848, 0.75879, 0.78854, 0.816589",  \
+            "0.948648, 0.979421, 1.00648, 1.04671, 1.07963, 1.10938, 1.13743",  \
+            "1.60008, 1.63081, 1.65782, 1.69796, 1.73086, 1.76059, 1.78865",  \
+            "2.19692, 2.22778, 2.25493, 2.2952, 2.32812, 2.35785, 2.38589" \
           );
         }
         rise_transition (delay_template_7x7_1) {
           index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
           index_2 ("0.005, 0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
-            "0.0317442, 0.0574735, 0.0903501, 0.156825, 0.224162, 0.292298, 0.360586",  \
-            "0.0346436, 0.0601634, 0.0937312, 0.161698, 0.229059, 0.297099, 0.365137",  \
-            "0.0420468, 0.0661232, 0.097964, 0.164154, 0.231994, 0.301038, 0.369433",  \
-            "0.0453792, 0.0684037, 0.0997312, 0.16552, 0.233086, 0.301363, 0.370074",  \
-            "0.0567535, 0.0808567, 0.110609, 0.172621, 0.238188, 0.304997, 0.372619",  \
-            "0.0787384, 0.104022, 0.131081, 0.188553, 0.250764, 0.315089, 0.380597",  \
-            "0.0954591, 0.122192, 0.149433, 0.203978, 0.262866, 0.325096, 0.389431" \
+            "0.0295082, 0.0565734, 0.0894838, 0.15639, 0.22407, 0.292081, 0.360311",  \
+            "0.0328098, 0.0591529, 0.0929361, 0.161126, 0.228778, 0.296759, 0.364978",  \
+            "0.0391038, 0.0643153, 0.0965515, 0.163424, 0.231794, 0.300817, 0.369204",  \
+            "0.0420316, 0.066947, 0.0986272, 0.164588, 0.23237, 0.300982, 0.370039",  \
+            "0.0551192, 0.0794907, 0.109145, 0.171883, 0.237395, 0.304324, 0.372151",  \
+            "0.0769972, 0.10231, 0.130065, 0.187938, 0.249871, 0.314246, 0.380039",  \
+            "0.0946432, 0.121095, 0.148489, 0.203235, 0.262346, 0.324538, 0.388631" \
           );
         }
         fall_transition (delay_template_7x7_1) {
           index_1 ("0.12, 0.24, 0.48, 0.6, 1.2, 2.4, 3.5");
           index_2 ("0.005, 0.024, 0.048, 0.096, 0.144, 0.192, 0.24");
           values ( \
-            "0.100346, 0.124153, 0.148422, 0.190547, 0.232441, 0.274583, 0.3182",  \
-            "0.100795, 0.123723, 0.148265, 0.190441, 0.232536, 0.274787, 0.31769",  \
-            "0.100474, 0.124299, 0.147606, 0.190241, 0.232422, 0.274607, 0.318058",  \
-            "0.10006, 0.124255, 0.147597, 0.190239, 0.232382, 0.274625, 0.318071",  \
-            "0.100546, 0.123719, 0.147419, 0.190501, 0.231987, 0.274616, 0.318126",  \
-            "0.100645, 0.124405, 0.148432, 0.191012, 0.232668, 0.274943, 0.317824",  \
-            "0.111394, 0.133628, 0.156073, 0.196241, 0.236511, 0.278183, 0.320646" \
+            "0.0994723, 0.123128, 0.147127, 0.189773, 0.231571, 0.274079, 0.317412",  \
+            "0.0993208, 0.122994, 0.14699, 0.189595, 0.231462, 0.273903, 0.317363",  \
+            "0.0991475, 0.122797, 0.146834, 0.189482, 0.231381, 0.27389, 0.317235",  \
+            "0.0990925, 0.122749, 0.146813, 0.189432, 0.231355, 0.273846, 0.317236",  \
+            "0.099014, 0.122692, 0.146743, 0.189419, 0.23137, 0.273816, 0.317238",  \
+            "0.0991497, 0.122992, 0.147181, 0.189971, 0.231798, 0.274213, 0.317569",  \
+            "0.110495, 0.132365, 0.154872, 0.195412, 0.235922, 0.277523, 0.320113" \
           );
         }
       }
@@ -125,9 +125,9 @@ library (sg13g2_IOPadIn_tt_1p20V_3p30V_25C) {
       is_pad : true;
       related_power_pin : iovdd;
       related_ground_pin : iovss;
-      capacitance : 0.111471;
-      rise_capacitance : 0.111444;
-      fall_capacitance : 0.111498;
+      capacitance : 0.111484;
+      rise_capacitance : 0.111477;
+      fall_capacitance : 0.111492;
     }
   }
 }

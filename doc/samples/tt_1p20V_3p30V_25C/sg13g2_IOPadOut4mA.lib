@@ -73,12 +73,12 @@ library (sg13g2_IOPadOut4mA_tt_1p20V_3p30V_25C) {
           index_2 ("1, 2, 3, 4, 7, 10");
           values ( \
             "1.31503, 1.75136, 2.18389, 2.61538, 3.90801, 5.19982",  \
-            "1.3443, 1.78055, 2.21307, 2.64454, 3.93716, 5.22895",  \
-            "1.37536, 1.8115, 2.24396, 2.6754, 3.968, 5.2598",  \
-            "1.45845, 1.88455, 2.32983, 2.76107, 4.05368, 5.34532",  \
-            "1.60495, 2.03559, 2.47392, 2.90557, 4.19603, 5.46818",  \
-            "1.91579, 2.34927, 2.77353, 3.20289, 4.49515, 5.77835",  \
-            "2.51563, 2.95115, 3.37945, 3.80781, 5.09157, 6.37724" \
+            "1.34565, 1.78055, 2.21307, 2.64454, 3.93716, 5.22895",  \
+            "1.37568, 1.8115, 2.24396, 2.6754, 3.968, 5.2598",  \
+            "1.45316, 1.88734, 2.32637, 2.76107, 4.05368, 5.34532",  \
+            "1.608, 2.04375, 2.47269, 2.90595, 4.19101, 5.46818",  \
+            "1.9175, 2.35235, 2.78202, 3.21429, 4.49845, 5.77817",  \
+            "2.51478, 2.95098, 3.38277, 3.81203, 5.09242, 6.36517" \
           );
         }
         cell_fall (delay_template_7x6_1) {
@@ -86,12 +86,12 @@ library (sg13g2_IOPadOut4mA_tt_1p20V_3p30V_25C) {
           index_2 ("1, 2, 3, 4, 7, 10");
           values ( \
             "1.14271, 1.56737, 1.99234, 2.41752, 3.69371, 4.97029",  \
-            "1.15656, 1.58109, 2.00601, 2.43117, 3.70732, 4.9839",  \
-            "1.16975, 1.59412, 2.01893, 2.44403, 3.7201, 4.99664",  \
-            "1.19008, 1.61831, 2.04197, 2.46695, 3.74277, 5.01917",  \
-            "1.20165, 1.62724, 2.05573, 2.49759, 3.76795, 5.00597",  \
-            "1.23179, 1.65542, 2.07889, 2.50475, 3.77785, 5.06604",  \
-            "1.29164, 1.71595, 2.13902, 2.56637, 3.83607, 5.07797" \
+            "1.15724, 1.58109, 2.00601, 2.43117, 3.70732, 4.9839",  \
+            "1.16777, 1.59412, 2.01893, 2.44403, 3.7201, 4.99664",  \
+            "1.18299, 1.61292, 2.03763, 2.46695, 3.74277, 5.01917",  \
+            "1.20142, 1.62796, 2.05044, 2.49185, 3.77643, 5.00597",  \
+            "1.22811, 1.6538, 2.0794, 2.50743, 3.76566, 5.03561",  \
+            "1.28961, 1.71486, 2.14058, 2.56632, 3.85088, 5.12695" \
           );
         }
         rise_transition (delay_template_7x6_1) {
@@ -99,12 +99,12 @@ library (sg13g2_IOPadOut4mA_tt_1p20V_3p30V_25C) {
           index_2 ("1, 2, 3, 4, 7, 10");
           values ( \
             "1.03285, 1.9178, 2.80888, 3.7013, 6.38062, 9.06074",  \
-            "1.03335, 1.91793, 2.80902, 3.70145, 6.38068, 9.06074",  \
-            "1.03451, 1.9183, 2.80907, 3.70166, 6.38079, 9.0608",  \
-            "1.03599, 1.9184, 2.81018, 3.70177, 6.38124, 9.06111",  \
-            "1.03694, 1.91944, 2.81045, 3.70253, 6.38157, 9.06095",  \
-            "1.03699, 1.91836, 2.80897, 3.70287, 6.38239, 9.06317",  \
-            "1.03646, 1.91978, 2.81038, 3.70244, 6.3818, 9.06298" \
+            "1.03316, 1.91793, 2.80902, 3.70145, 6.38068, 9.06074",  \
+            "1.03344, 1.9183, 2.80907, 3.70166, 6.38079, 9.0608",  \
+            "1.0332, 1.91792, 2.80895, 3.70177, 6.38124, 9.06111",  \
+            "1.03348, 1.91833, 2.80937, 3.70213, 6.38224, 9.06095",  \
+            "1.03321, 1.91826, 2.80939, 3.70154, 6.38205, 9.06231",  \
+            "1.0332, 1.91843, 2.80928, 3.70224, 6.38166, 9.06126" \
           );
         }
         fall_transition (delay_template_7x6_1) {
@@ -112,12 +112,12 @@ library (sg13g2_IOPadOut4mA_tt_1p20V_3p30V_25C) {
           index_2 ("1, 2, 3, 4, 7, 10");
           values ( \
             "0.94182, 1.75844, 2.58346, 3.40946, 5.88841, 8.36784",  \
-            "0.942139, 1.75863, 2.58354, 3.40955, 5.88851, 8.36791",  \
-            "0.943127, 1.75907, 2.58353, 3.40962, 5.88865, 8.36798",  \
-            "0.944492, 1.76073, 2.58396, 3.41052, 5.88909, 8.36839",  \
-            "0.946061, 1.76032, 2.58503, 3.41034, 5.89086, 8.36975",  \
-            "0.94503, 1.76087, 2.58546, 3.41134, 5.89122, 8.37018",  \
-            "0.943576, 1.7602, 2.58501, 3.41131, 5.89076, 8.37109" \
+            "0.9423, 1.75863, 2.58354, 3.40955, 5.88851, 8.36791",  \
+            "0.942295, 1.75907, 2.58353, 3.40962, 5.88865, 8.36798",  \
+            "0.942315, 1.75913, 2.58437, 3.41052, 5.88909, 8.36839",  \
+            "0.942295, 1.75912, 2.58456, 3.41029, 5.88992, 8.36975",  \
+            "0.942402, 1.75922, 2.58395, 3.41057, 5.89009, 8.37067",  \
+            "0.94243, 1.75936, 2.58399, 3.41083, 5.89071, 8.36916" \
           );
         }
       }

@@ -1,0 +1,400 @@
+# ------------------------------------------------------------------------------
+# slipr/checks/capacitance.py  Check C1, pin capacitance by small signal
+# ------------------------------------------------------------------------------
+
+import math
+import shutil
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from .. import arcs, characterise, jobs, netlist, spice, tables
+
+BOUND_PCT       = 5.0
+FREQUENCY_HZ    = 1e5
+EDGES           = ("rise", "fall")
+
+# The input pad's figure moves 0.03% on every other one of these points
+BIAS_POINTS     = 513
+
+# Iteration limit of one gmin step (ngspice itl2, default 50)
+STEP_ITERATIONS = 500
+
+# Steps of the held latch nodes from their start to their end level
+LATCH_POINTS    = 129
+
+
+class CapacitanceCheckError(ValueError):
+    """A C1 figure that is missing, garbled, not finite or not positive."""
+
+
+# ==============================================================================
+# Deck
+# ==============================================================================
+
+def swing_of(plan, pin, corner):
+    return corner.supply(plan.supplies.get(pin.pin, arcs.supply_of(pin.pin)))
+
+
+def biases(swing, points=BIAS_POINTS):
+    """Evenly spaced biases from 0 V to the swing, both ends included.
+
+    An odd count keeps every other point on the same grid, so that the
+    integral on half the points is a convergence figure.
+    """
+    if points < 3 or points % 2 == 0:
+        raise ValueError(f"bias points must be odd and at least 3, not {points}")
+    if not swing > 0:
+        raise ValueError(f"swing must be positive, not {swing}")
+    return np.linspace(0.0, swing, points)
+
+
+def result_name(index):
+    return f"cap_ac_{index}"
+
+
+def latch_name(index):
+    return f"cap_latch_{index}"
+
+
+def level_name(edge, index):
+    return f"level_{edge}_{index}"
+
+
+def latch_source(index):
+    return f"vlatch_{index}"
+
+
+def _kept(name, value):
+    """Lines that hold a result for the echo after the last analysis."""
+    return [f"let {name} = {value}", f'set {name} = "$&{name}"']
+
+
+def sweep_lines(bias_values, frequency=FREQUENCY_HZ):
+    """ngspice lines of one AC point a bias, capacitance kept in a variable.
+
+    ngspice writes its convergence notes to stderr unbuffered while the log
+    on stdout is buffered, so a note can land inside a printed line. The
+    results are therefore held in variables and echoed after the last
+    analysis, when no note follows.
+    """
+    hertz = spice.number(frequency)
+    lines = []
+    for index, bias in enumerate(bias_values):
+        # ngspice counts source current into the + node, so the pin draws -i(vpin)
+        lines += [f"alter vpin dc = {spice.number(bias)}", f"ac lin 1 {hertz} {hertz}"]
+        lines += _kept(result_name(index), f"-imag(i(vpin)) / (2 * pi * {hertz})")
+        lines += ["destroy all"]
+    lines += [f"echo {result_name(k)} = ${result_name(k)}" for k in range(len(bias_values))]
+    return lines
+
+
+def latch_lines(levels, steps, frequency=FREQUENCY_HZ):
+    """ngspice lines that move the held latch nodes at the pin's last bias.
+
+    The AC stimulus moves every latch node by its whole step at once, so
+    the pin's small-signal current is the charge per unit of the path.
+    """
+    hertz = spice.number(frequency)
+    lines = ["alter vpin acmag = 0"]
+    for index, (start, end) in enumerate(levels):
+        source = latch_source(index)
+        lines += [f"alter {source} acmag = {spice.number(abs(end - start))}",
+                  f"alter {source} acphase = {180 if end < start else 0}"]
+    for step, share in enumerate(steps):
+        lines += [f"alter {latch_source(k)} dc = {spice.number(start + share * (end - start))}"
+                  for k, (start, end) in enumerate(levels)]
+        lines += [f"ac lin 1 {hertz} {hertz}"]
+        lines += _kept(latch_name(step), f"-imag(i(vpin)) / (2 * pi * {hertz})")
+        lines += ["destroy all"]
+    lines += [f"echo {latch_name(k)} = ${latch_name(k)}" for k in range(len(steps))]
+    return lines
+
+
+def latch_nodes(plan, pin, subckts=None):
+    """Top-level names of the latch nodes under a pin, each checked in the netlist."""
+    nodes = []
+    for path in pin.latches:
+        if not netlist.has_node(plan.cell, path, subckts):
+            raise CapacitanceCheckError(f"{plan.cell} has no latch node {path}")
+        nodes.append(f"xdut.{path}")
+    return nodes
+
+
+def _render(plan, pin, corner, purpose, latches, sweep):
+    loads = "\n".join(f"Cload_{name} {name} 0 {value:g}p" for name, value in pin.loads.items())
+    return spice.render(
+        "capacitance_ac",
+        cell=plan.cell, pin=pin.pin, purpose=purpose,
+        corner=corner.name, models="\n".join(corner.model_lines()), temp=f"{corner.temp:g}",
+        vdd=f"{corner.vdd:g}", iovdd=f"{corner.iovdd:g}",
+        side="\n".join(filter(None, [characterise.side_sources(pin.side, corner), loads])),
+        latches="\n".join(latches), ports=" ".join(netlist.ports(plan.cell)),
+        step_iterations=STEP_ITERATIONS, sweep="\n".join(sweep),
+    )
+
+
+def levels_deck(plan, pin, corner, subckts=None):
+    """Free operating points at both ends of the swing, latch node levels echoed."""
+    nodes = latch_nodes(plan, pin, subckts)
+    sweep, names = [], []
+    for edge, bias in (("start", 0.0), ("end", swing_of(plan, pin, corner))):
+        sweep += [f"alter vpin dc = {spice.number(bias)}", "op"]
+        for index, node in enumerate(nodes):
+            sweep += _kept(level_name(edge, index), f"v({node})")
+            names.append(level_name(edge, index))
+        sweep += ["destroy all"]
+    sweep += [f"echo {name} = ${name}" for name in names]
+    return _render(plan, pin, corner, "latch levels at both ends of the swing", [], sweep), names
+
+
+def ac_deck(plan, pin, corner, points=BIAS_POINTS, frequency=FREQUENCY_HZ, levels=None,
+            latch_points=LATCH_POINTS, subckts=None):
+    """Small-signal capacitance of one pin at each bias, as the charge deck loads it.
+
+    With latch levels, the latch nodes are held at their start levels while
+    the pin is swept, and then moved to their end levels at the last bias.
+    """
+    swing = swing_of(plan, pin, corner)
+    values = biases(swing, points)
+    sweep, latches, steps = sweep_lines(values, frequency), [], np.zeros(0)
+    if pin.latches:
+        nodes = latch_nodes(plan, pin, subckts)
+        if levels is None or len(levels) != len(nodes):
+            raise CapacitanceCheckError(f"{plan.cell} {pin.pin}: latch levels missing")
+        latches = [f"Vlatch_{k} {node} 0 dc {spice.number(start)} ac 0"
+                   for k, (node, (start, _)) in enumerate(zip(nodes, levels))]
+        steps = np.linspace(0.0, 1.0, latch_points)
+        sweep += latch_lines(levels, steps, frequency)
+    purpose = f"small-signal capacitance at {points} biases, {frequency:g} Hz"
+    deck = _render(plan, pin, corner, purpose, latches, sweep)
+    required = [result_name(k) for k in range(points)] + [latch_name(k) for k in range(steps.size)]
+    return deck, required, values, steps
+
+
+# ==============================================================================
+# Figures
+# ==============================================================================
+
+def _number(value, what, unit="", positive=True):
+    """A finite float, positive unless asked otherwise, or CapacitanceCheckError."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise CapacitanceCheckError(f"{what} is not a number: {value!r}")
+    if not math.isfinite(value):
+        raise CapacitanceCheckError(f"{what} is not finite: {value!r}")
+    if positive and value <= 0:
+        raise CapacitanceCheckError(f"{what} is not positive: {value:.6g}{unit}")
+    return float(value)
+
+
+def read_capacitances(results, names, where, folder, positive=True):
+    """Capacitance of each named result in pF, from one run."""
+    values = []
+    for name, place in zip(names, where, strict=True):
+        label = f"{name} at {place}"
+        if name not in results:
+            raise CapacitanceCheckError(f"{label} missing from the log (run folder {folder})")
+        value = results[name]
+        try:
+            values.append(_number(value * 1e12 if isinstance(value, float) else value, label, " pF",
+                                  positive))
+        except CapacitanceCheckError as error:
+            raise CapacitanceCheckError(f"{error} (run folder {folder})") from None
+    return np.asarray(values)
+
+
+def read_levels(results, names, folder):
+    """Start and end level of each latch node in volts."""
+    values = {}
+    for name in names:
+        if name not in results:
+            raise CapacitanceCheckError(f"{name} missing from the log (run folder {folder})")
+        values[name] = _number(results[name], name, " V", positive=False)
+    count = len(names) // 2
+    return [(values[level_name("start", k)], values[level_name("end", k)]) for k in range(count)]
+
+
+def integrate(bias, capacitance):
+    """Mean capacitance over the swing, trapezoid rule on the bias points."""
+    bias = np.asarray(bias, dtype=float)
+    capacitance = np.asarray(capacitance, dtype=float)
+    if bias.ndim != 1 or bias.shape != capacitance.shape or bias.size < 2:
+        raise CapacitanceCheckError(f"{bias.size} biases and {capacitance.size} capacitances can't be integrated")
+    if not (np.all(np.isfinite(bias)) and np.all(np.isfinite(capacitance))):
+        raise CapacitanceCheckError("a bias or capacitance is not finite")
+    if np.any(np.diff(bias) <= 0):
+        raise CapacitanceCheckError("biases are not increasing")
+    area = np.sum(0.5 * (capacitance[1:] + capacitance[:-1]) * np.diff(bias))
+    return float(area / (bias[-1] - bias[0]))
+
+
+def charge_figures(path, pins):
+    """Rise and fall capacitance of each pin in pF, from a characterised table file."""
+    try:
+        data = tables.load(path)
+    except tables.TableError as error:
+        raise CapacitanceCheckError(str(error)) from error
+    if not isinstance(data["capacitance"], dict):
+        raise CapacitanceCheckError(f"{path}: capacitance is not a table of pins")
+    figures = {}
+    for pin in pins:
+        entry = data["capacitance"].get(pin)
+        if not isinstance(entry, dict):
+            raise CapacitanceCheckError(f"{path}: no capacitance for pin {pin}")
+        figures[pin] = {}
+        for edge in EDGES:
+            key = f"{edge}_capacitance"
+            if key not in entry:
+                raise CapacitanceCheckError(f"{path}: pin {pin} has no {key}")
+            figures[pin][edge] = _number(entry[key], f"{path}: {pin} {key}")
+    return figures
+
+
+# ==============================================================================
+# Judgement
+# ==============================================================================
+
+def difference_pct(value, reference):
+    return 100.0 * (value - reference) / reference
+
+
+def judge(rows, bound=BOUND_PCT):
+    """Worst edge of each pin against the small-signal figure, and the misses."""
+    misses = []
+    for row in rows:
+        spread = {edge: difference_pct(row[edge], row["small_signal"]) for edge in EDGES}
+        worst = max(EDGES, key=lambda edge: abs(spread[edge]))
+        row["rise_pct"], row["fall_pct"] = spread["rise"], spread["fall"]
+        row["worst_edge"], row["worst_pct"] = worst, spread[worst]
+        if not abs(spread[worst]) <= bound:
+            misses.append(f"C1 {row['cell']} {row['pin']}: {worst} capacitance {row[worst]:.5f} pF "
+                          f"is {spread[worst]:+.2f}% from the small-signal {row['small_signal']:.5f} pF, "
+                          f"beyond {bound:g}%")
+    return rows, misses
+
+
+def report(corner, rows, problems, seconds, points=BIAS_POINTS, frequency=FREQUENCY_HZ):
+    """Short C1 report of one corner."""
+    lines = [
+        f"C1 {corner}, pin capacitance by charge against small signal",
+        f"  bias points            {points}, one AC point each at {frequency / 1e3:g} kHz",
+        f"  latch path steps       {LATCH_POINTS}, on pins over a level shifter latch",
+        f"  bound                  {BOUND_PCT:g} % on each of rise and fall",
+        f"  AC run wall seconds    {seconds['wall']:.1f}",
+        f"  AC run core-seconds    {seconds['core']:.1f}",
+    ]
+    if rows:
+        lines += [
+            "",
+            "  AC is the small-signal figure, latch its share from moving the held latch",
+            "  nodes. AC half integrates every other bias point and path step.",
+            f"  {'cell':20s} {'pin':6s} {'rise pF':>9s} {'fall pF':>9s} {'AC pF':>9s} {'latch pF':>9s} "
+            f"{'AC half pF':>11s} {'rise %':>8s} {'fall %':>8s}  worst",
+        ]
+    for row in rows:
+        lines.append(f"  {row['cell']:20s} {row['pin']:6s} {row['rise']:9.5f} {row['fall']:9.5f} "
+                     f"{row['small_signal']:9.5f} {row['latch']:9.5f} {row['half']:11.5f} "
+                     f"{row['rise_pct']:+8.2f} {row['fall_pct']:+8.2f}  {row['worst_edge']}")
+    lines += ["", f"  verdict                {'FAIL' if problems else 'pass'}"]
+    lines += [f"  {p}" for p in problems]
+    return "\n".join(lines) + "\n"
+
+
+# ==============================================================================
+# Runs
+# ==============================================================================
+
+def run_job(job):
+    """Decks of one pin in their own folder; a failure comes back as its reason.
+
+    A pin over latches runs a deck of free operating points first, whose
+    latch levels the small-signal deck holds and then moves.
+    """
+    started = time.perf_counter()
+    folder = Path(job["folder"])
+    plan, pin, corner = job["plan"], job["pin"], job["corner"]
+    points, latch_points = job.get("bias_points", BIAS_POINTS), job.get("latch_points", LATCH_POINTS)
+    try:
+        levels = None
+        if pin.latches:
+            deck, names = levels_deck(plan, pin, corner)
+            results = spice.run(folder / "levels", deck, job["files"], names, keep=True)
+            levels = read_levels(results, names, folder / "levels")
+        deck, required, bias, steps = ac_deck(plan, pin, corner, points, levels=levels,
+                                               latch_points=latch_points)
+        results = spice.run(folder / "ac", deck, job["files"], required, keep=True)
+        pin_values = read_capacitances(results, required[:points], [f"{v:.4f} V" for v in bias],
+                                       folder / "ac")
+        latch_values = read_capacitances(results, required[points:], [f"share {t:.4f}" for t in steps],
+                                         folder / "ac", positive=False)
+    except (spice.SpiceError, CapacitanceCheckError) as error:
+        return {"error": str(error), "seconds": time.perf_counter() - started}
+    shutil.rmtree(folder)
+    return {"bias": bias, "capacitance": pin_values, "steps": steps, "latch": latch_values,
+            "seconds": time.perf_counter() - started}
+
+
+def latch_share(steps, values, swing):
+    """Latch charge over the swing in pF, trapezoid rule on the path steps."""
+    if steps.size == 0:
+        return 0.0
+    if steps.size < 2 or steps.shape != values.shape:
+        raise CapacitanceCheckError(f"{steps.size} latch steps and {values.size} values can't be integrated")
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(steps)) / swing)
+
+
+def main(corner, cells, build, workers=None):
+    build = Path(build)
+    subckts = netlist.kit_subckts()
+    problems, job_list, meta = [], [], []
+    for cell in cells:
+        plan = arcs.plan(cell)
+        path = build / "tables" / corner.name / f"{cell}.json"
+        try:
+            charges = charge_figures(path, [pin.pin for pin in plan.pins])
+        except CapacitanceCheckError as error:
+            problems.append(f"C1 {cell}: {error}")
+            continue
+        files = {"dut.sp": netlist.render(cell, subckts)}
+        for pin in plan.pins:
+            job_list.append({
+                "name": f"{cell} C1 {pin.pin}", "points": 1,
+                "folder": str(build / "runs" / corner.name / cell / f"c1_{pin.pin}"),
+                "files": files, "plan": plan, "pin": pin, "corner": corner,
+            })
+            meta.append((cell, pin.pin, swing_of(plan, pin, corner), charges[pin.pin]))
+
+    started = time.time()
+    if len(job_list) > 1:
+        results = jobs.run_all(run_job, job_list, f"C1 {corner.name}", workers)
+    else:
+        results = [run_job(job) for job in job_list]
+    seconds = {"wall": time.time() - started, "core": sum(r["seconds"] for r in results)}
+
+    rows = []
+    for (cell, pin, swing, charge), result in zip(meta, results):
+        if "error" in result:
+            problems.append(f"C1 {cell} {pin}: {result['error']}")
+            continue
+        bias, values = result["bias"], result["capacitance"]
+        steps, latch = result["steps"], result["latch"]
+        share, half_share = latch_share(steps, latch, swing), latch_share(steps[::2], latch[::2], swing)
+        rows.append({
+            "cell": cell, "pin": pin, "rise": charge["rise"], "fall": charge["fall"],
+            "latch": share,
+            "small_signal": integrate(bias, values) + share,
+            "half": integrate(bias[::2], values[::2]) + half_share,
+        })
+    rows, misses = judge(rows)
+    problems += misses
+    if not rows and not problems:
+        problems.append("C1 judged no pin")
+
+    text = report(corner.name, rows, problems, seconds)
+    out = build / "reports" / corner.name
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "c1.txt").write_text(text)
+    sys.stdout.write(text)
+    return 1 if problems else 0

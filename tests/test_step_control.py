@@ -1,0 +1,226 @@
+# ------------------------------------------------------------------------------
+# tests/test_step_control.py  Transient step bound and counted retries
+# ------------------------------------------------------------------------------
+
+import dataclasses
+import re
+
+import pytest
+
+from slipr import arcs, characterise, corners, kit, netlist, spice
+from slipr.spice import SpiceError
+
+_TRAN = re.compile(r"^tran (\S+) (\S+) 0 (\S+)$", re.M)
+
+
+@pytest.fixture(scope="module")
+def hdr():
+    return kit.header()
+
+
+def deck_of(cell, corner_name, slew, loads, hdr, **kwargs):
+    plan = arcs.plan(cell)
+    arc = dataclasses.replace(plan.arcs[0], slews=[slew], loads=list(loads))
+    corner = corners.parse(corner_name)
+    return plan, arc, characterise.combinational_deck(
+        plan, arc, slew, corner, hdr, netlist.diodes(cell), **kwargs)
+
+
+# ==============================================================================
+# Step bound
+# ==============================================================================
+
+def test_step_bound_by_ramp():
+    assert characterise.max_step_ns(0.025, 10.0) == pytest.approx(0.025 / 4)
+
+
+def test_step_bound_by_transition():
+    assert characterise.max_step_ns(4.375, 0.08) == pytest.approx(0.08 / 40)
+
+
+@pytest.mark.parametrize("ramp, transition", [(1.0, 2.0), (2.0, 1.0)])
+def test_step_takes_the_smaller_bound_in_either_order(ramp, transition):
+    expected = min(ramp / characterise.RAMP_STEPS, transition / characterise.TRANSITION_STEPS)
+    assert characterise.max_step_ns(ramp, transition) == pytest.approx(expected)
+
+
+def test_step_floor():
+    assert characterise.max_step_ns(1e-6, 1e-6) == characterise.MIN_STEP_NS
+
+
+def test_transition_estimate_of_the_output_pad():
+    # 0.2 ns unloaded, 2.2 times 0.45 kohm times 2 pF
+    plan = arcs.plan("sg13g2_IOPadOut4mA")
+    assert characterise.transition_ns(plan, 2.0) == pytest.approx(0.2 + 2.2 * 0.45 * 2.0)
+
+
+def test_step_does_not_follow_the_delay(hdr):
+    # Two input pad decks whose delays differ in sign share one step
+    _, _, (fast, _, _, _) = deck_of("sg13g2_IOPadIn", corners.DEFAULT, 0.12, [0.096], hdr)
+    _, _, (slow, _, _, _) = deck_of("sg13g2_IOPadIn", corners.DEFAULT, 3.5, [0.096], hdr)
+    assert _TRAN.search(fast).group(3) == _TRAN.search(slow).group(3)
+
+
+def test_every_tran_states_its_largest_step(hdr):
+    plan, arc, (deck, _, _, _) = deck_of("sg13g2_IOPadOut4mA", corners.DEFAULT, 0.64,
+                                         [1.0, 2.0, 10.0], hdr)
+    found = _TRAN.findall(deck)
+    assert len(found) == 3
+    ramp = characterise.ramp_ns(0.64, hdr)
+    for (step, _, largest), load in zip(found, arc.loads):
+        expected = characterise.max_step_ns(ramp, characterise.transition_ns(plan, load)) * 1e-9
+        assert float(largest) == pytest.approx(expected, rel=1e-6)
+        assert float(step) == float(largest)
+
+
+@pytest.mark.parametrize("method", ["trap", "gear"])
+def test_method_line(hdr, method):
+    _, _, (deck, _, _, _) = deck_of("sg13g2_IOPadOut4mA", corners.DEFAULT, 0.64, [2.0], hdr,
+                                    method=method)
+    assert re.findall(r"^option method=(\w+)$", deck, re.M) == [method]
+
+
+def test_unknown_method(hdr):
+    with pytest.raises(ValueError):
+        deck_of("sg13g2_IOPadOut4mA", corners.DEFAULT, 0.64, [2.0], hdr, method="euler")
+
+
+def test_capacitance_deck_states_its_largest_step(hdr):
+    plan = arcs.plan("sg13g2_IOPadOut4mA")
+    deck, *_ = characterise.capacitance_deck(plan, plan.pins[0], corners.parse(corners.DEFAULT),
+                                             hdr, netlist.diodes(plan.cell), method="gear")
+    assert len(_TRAN.findall(deck)) == 1
+    assert "option method=gear" in deck
+
+
+# ==============================================================================
+# Retries
+# ==============================================================================
+
+class Recorder:
+    """Deck maker that records the window scale and method of each call."""
+
+    def __init__(self):
+        self.calls = []
+
+    def __call__(self, window_scale=1.0, method="trap"):
+        self.calls.append((window_scale, method))
+        return f"* deck {window_scale} {method}\n"
+
+
+def job(tmp_path):
+    return {"name": "cell arc slew 1", "points": 1, "folder": str(tmp_path / "run"),
+            "files": {}, "required": [], "keep": False, "make": Recorder()}
+
+
+def scripted(monkeypatch, outcomes):
+    """spice.run that raises or returns each outcome in turn."""
+    queue = list(outcomes)
+
+    def run(folder, deck, files, required, keep=False, read=None):
+        outcome = queue.pop(0)
+        if isinstance(outcome, Exception):
+            raise outcome
+        return dict(outcome)
+
+    monkeypatch.setattr(spice, "run", run)
+    return queue
+
+
+TIMESTEP = SpiceError("run", "ngspice reported in deck.log: Timestep too small", timestep=True)
+MISSING  = SpiceError("run", "measure failed: delay_rise_0", missing=True)
+OTHER    = SpiceError("run", "ngspice reported in deck.log: singular matrix")
+
+
+def test_timestep_failure_retried_once_with_gear(tmp_path, monkeypatch):
+    scripted(monkeypatch, [TIMESTEP, {"delay_rise_0": 1e-9}])
+    one = job(tmp_path)
+    results = characterise.run_job(one)
+    assert one["make"].calls == [(1.0, "trap"), (1.0, "gear")]
+    assert results["_attempts"] == 2
+    assert len(results["_retries"]) == 1
+    assert results["_retries"][0].startswith("gear integration after")
+
+
+def test_second_timestep_failure_fails_the_run(tmp_path, monkeypatch):
+    scripted(monkeypatch, [TIMESTEP, TIMESTEP, {"delay_rise_0": 1e-9}])
+    one = job(tmp_path)
+    with pytest.raises(SpiceError) as caught:
+        characterise.run_job(one)
+    assert caught.value.timestep is True
+    assert one["make"].calls == [(1.0, "trap"), (1.0, "gear")]
+
+
+def test_window_doubled_at_most_twice(tmp_path, monkeypatch):
+    scripted(monkeypatch, [MISSING, MISSING, MISSING, {"delay_rise_0": 1e-9}])
+    one = job(tmp_path)
+    with pytest.raises(SpiceError) as caught:
+        characterise.run_job(one)
+    assert caught.value.missing is True
+    assert one["make"].calls == [(1.0, "trap"), (2.0, "trap"), (4.0, "trap")]
+
+
+def test_gear_then_longer_window(tmp_path, monkeypatch):
+    scripted(monkeypatch, [TIMESTEP, MISSING, {"delay_rise_0": 1e-9}])
+    one = job(tmp_path)
+    results = characterise.run_job(one)
+    assert one["make"].calls == [(1.0, "trap"), (1.0, "gear"), (2.0, "gear")]
+    assert results["_attempts"] == 3
+
+
+def test_other_failure_not_retried(tmp_path, monkeypatch):
+    scripted(monkeypatch, [OTHER, {"delay_rise_0": 1e-9}])
+    one = job(tmp_path)
+    with pytest.raises(SpiceError):
+        characterise.run_job(one)
+    assert one["make"].calls == [(1.0, "trap")]
+
+
+def test_retries_in_the_budget_and_report():
+    jobs = [{"name": "a", "points": 6}, {"name": "b", "points": 6}]
+    results = [{"_attempts": 1, "_seconds": 1.0, "_retries": []},
+               {"_attempts": 2, "_seconds": 3.0, "_retries": ["gear integration after: x"]}]
+    budget = characterise._budget(jobs, results, ["arc", "arc"], 2.5)
+    assert budget["retries"] == [{"deck": "b", "retry": "gear integration after: x"}]
+    assert budget["parts"]["arc"] == {"decks": 2, "runs": 12, "attempts": 3, "core_s": 4.0}
+    text = characterise.runs_report("cell", "corner", budget)
+    assert "retries                 1" in text
+    assert "b: gear integration after: x" in text
+
+
+# ==============================================================================
+# Points that stopped ngspice before
+# ==============================================================================
+
+def point_job(tmp_path, cell, corner_name, slew, loads, hdr):
+    """A run_job entry for one slew of a cell's arc at chosen loads."""
+    plan = arcs.plan(cell)
+    arc = plan.arcs[0] if loads is None else dataclasses.replace(plan.arcs[0], loads=list(loads))
+    corner = corners.parse(corner_name)
+    diodes = netlist.diodes(cell)
+    _, required, _, _ = characterise.combinational_deck(plan, arc, slew, corner, hdr, diodes)
+    return arc, {
+        "name": f"{cell} slew {slew:g}", "points": len(arc.loads), "folder": str(tmp_path / "run"),
+        "files": {"dut.sp": netlist.render(cell)}, "required": required, "keep": False,
+        "make": characterise._Maker(characterise.combinational_deck, plan, arc, slew, corner,
+                                    hdr, diodes),
+    }
+
+
+@pytest.mark.spice
+def test_fast_cold_output_pad_converges(tmp_path, hdr):
+    # Stopped with "Timestep too small" at the end of the falling ramp at
+    # 2 pF, run after 1 pF, when the step was a twenty-fifth of the tau
+    _, one = point_job(tmp_path, "sg13g2_IOPadOut4mA", "ff_1p65V_3p60V_m40C", 0.64, [1.0, 2.0], hdr)
+    results = characterise.run_job(one)
+    assert 0.5e-9 < results["delay_fall_1"] < 1.5e-9
+    assert results["_attempts"] <= 2
+
+
+@pytest.mark.spice
+def test_slow_hot_input_pad_converges(tmp_path, hdr):
+    # Largest slew at the slow hot corner, every load of the grid
+    arc, one = point_job(tmp_path, "sg13g2_IOPadIn", "ss_1p08V_3p00V_125C", 3.5, None, hdr)
+    results = characterise.run_job(one)
+    assert all(results[f"delay_rise_{k}"] < 0 for k in range(len(arc.loads)))
+    assert results["_attempts"] <= 2

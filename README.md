@@ -8,17 +8,18 @@ Two commands do all the set-up on a fresh machine, because each first installs e
 
 | command | what it does |
 |---|---|
-| `make lib` | main job: writes the sign-off netlists, characterises the pads at one corner, writes their Liberty files and runs the own checks K1 and the pin-view check |
+| `make lib` | main job: writes the sign-off netlists, characterises the pads at one corner, writes their Liberty files and runs the own checks K1, C1, Y1 and the pin-view check |
 | `make test` | the tests, with pytest; `.ci/run` calls it |
 
-`make lib` characterises sg13g2_IOPadIn and sg13g2_IOPadOut4mA at tt_1p20V_3p30V_25C (tt, vdd 1.20 V, iovdd 3.30 V, 25 C). `CORNER=` names another corner in the same pattern, for example `CORNER=ss_1p08V_3p00V_125C`, and `CELLS=` chooses the cells. The results land in `build/`. The table below lists what it holds.
+`make lib` characterises sg13g2_IOPadIn, sg13g2_IOPadOut4mA and sg13g2_IOPadOut30mA at tt_1p20V_3p30V_25C (tt, vdd 1.20 V, iovdd 3.30 V, 25 C). `CORNER=` names another corner in the same pattern, for example `CORNER=ss_1p08V_3p00V_125C`, and `CELLS=` chooses the cells. The results land in `build/`. The table below lists what it holds.
 
 | path | holds |
 |---|---|
 | `build/netlist/<cell>.sp` | the sign-off netlist, the kit's hierarchy with the swapped diode cards |
 | `build/tables/<corner>/<cell>.json` | measured tables, pin capacitances, N1 figures and the run budget |
 | `build/lib/<corner>/<cell>.lib` | the Liberty library `<cell>_<corner>` |
-| `build/reports/<corner>/` | N1 reports, the K1 report and its histogram plot |
+| `build/reports/<corner>/` | N1 and run reports per cell, the K1 report and its histogram plot, and the C1 and Y1 reports |
+| `build/yosys/<corner>/` | the Y1 design, script, log and `stat` output |
 
 ## 2 Tools
 
@@ -34,6 +35,8 @@ The project's own checks stand where signoff does not serve the pads. They are l
 |---|---|---|---|
 | K1 | median error of delay and transition against the kit's shipped tables, pooled and per cell, with a histogram per arc class | 25% | `slipr/checks/kit_median.py` |
 | N1 | forward bias of every antenna and ESD diode in every run, and the largest tt times diode current as a share of the load charge | below 0.25 V and below 0.1% | `slipr/checks/diode_bias.py`, run by the characteriser |
+| C1 | rise and fall pin capacitance by charge over swing against the small-signal capacitance integrated over a DC sweep across the swing, one point per pin | 5% | `slipr/checks/capacitance.py` |
+| Y1 | Yosys maps a register between sg13g2_IOPadIn and the output pads with the written libraries, and `stat -liberty` reports each pad's area from them | no error, areas equal | `slipr/checks/mapping.py` |
 | views | Liberty pin names against the kit's Verilog, directions against the kit's Liberty | equal | `slipr/checks/views.py` |
 
 signoff's reference check compares only the kit's sg13g2_stdcell tables. On the first whole run of `signoff run signoff/sg13g2_io.toml` it answered N/A for the pads, with the words "the kit ships none of its cells at tt, 1.2 V, 25 C", so K1 stands in for it. signoff also asks Liberty and Verilog pin directions to be equal, while the kit's Verilog declares every pad pin inout. That item stands in `signoff/pending` with a reason that starts with 'tool:', and the views check stands in for it.
@@ -49,4 +52,5 @@ Short reports of recorded runs stand under `runs/`, each naming the command and 
 | report | what it holds |
 |---|---|
 | `runs/convergence.md` | ngspice with the kit's diode cards against the swapped cards, both pads at -40, 25, 125 and 150 C |
-| `runs/budget.md` | ngspice runs and core-seconds per arc and cell at the typical corner, and the time of each CI step on 2 and 8 cores |
+| `runs/budget.md` | ngspice runs and core-seconds per arc and cell at the typical and the slow corner, the time of one run of sg13g2_IOPadOut30mA at 30 pF, and the time of each CI step on 2 and 8 cores |
+| `runs/kit_corners.md` | K1 of the three built pads at the six shipped kit corners, written by `study/kit_corners.py` |
