@@ -171,8 +171,21 @@ def report(corner_results, slow_rows, context):
         out += [f"- {corner}, {r['deck']}: {r['retry']}" for corner, r in retries]
         out += [""]
 
+    slow = next(c for c in corner_results if c["corner"] == SLOW_CORNER)
     out += [
-        f"## 5. One run at {SLOW_LOAD:g} pF at {SLOW_CORNER}",
+        f"## 5. Runs per arc at {SLOW_CORNER}",
+        "",
+        "The table gives the decks, table points, attempts and core-seconds of each part of each cell "
+        f"at {SLOW_CORNER}. One deck serves one slew of an arc and sweeps its loads.",
+        "",
+        table(["Cell", "Part", "Decks", "Runs", "Attempts", "Core-s"],
+              [[cell, part, p["decks"], p["runs"], p["attempts"], f"{p['core_s']:.2f}"]
+               for cell, b in slow["budgets"].items() for part, p in b["parts"].items()]),
+        "",
+    ]
+
+    out += [
+        f"## 6. One run at {SLOW_LOAD:g} pF at {SLOW_CORNER}",
         "",
         f"Each row is one transient of {SLOW_CELL}, c2p to pad, with both edges at {SLOW_LOAD:g} pF, "
         "run alone in its own deck, timed in wall seconds on one ngspice thread.",

@@ -1,0 +1,64 @@
+# ------------------------------------------------------------------------------
+# tests/test_kit_corners_study.py  Report of the shipped-corner K1 study
+# ------------------------------------------------------------------------------
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from slipr.checks import kit_median
+
+SCRIPT = Path(__file__).resolve().parent.parent / "study" / "kit_corners.py"
+
+
+@pytest.fixture(scope="module")
+def study():
+    spec = importlib.util.spec_from_file_location("kit_corners", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def corner_result(study, name, cell_errors):
+    """One corner's K1 judgement of rows with given errors per cell."""
+    rows = [{"cell": cell, "class": f"{cell} c2p to pad cell_rise", "slew": 0.1, "load": 1.0,
+             "ours": 1.0, "kit": 1.0, "error_pct": error}
+            for cell, errors in cell_errors.items() for error in errors]
+    result, misses = kit_median.judge(rows)
+    part = {"decks": 7, "runs": 42, "attempts": 7, "core_s": 10.0}
+    budget = {"parts": {"c2p_to_pad_combinational": part}, "runs": 42, "core_s": 10.0,
+              "wall_s": 5.0, "retries": []}
+    return {"corner": name, "kit_corner": "kit_" + name, "result": result, "misses": misses,
+            "budgets": {cell: budget for cell in study.CELLS}}
+
+
+def report(study, errors_of_last):
+    good = {cell: [3.0, 4.0, 5.0] for cell in study.CELLS}
+    last = dict(good, **{study.CELLS[-1]: errors_of_last})
+    results = [corner_result(study, study.SLOW_CORNER, good), corner_result(study, "ff_corner", last)]
+    slow = [{"slew": 0.02, "seconds": 2.0, "attempts": 1, "delay_rise": 5.6, "delay_fall": 5.2},
+            {"slew": 2.5, "seconds": 1.0, "attempts": 2, "delay_rise": 6.9, "delay_fall": 5.4}]
+    context = {"commit": "abc1234", "changed": [], "workers": 2, "seconds": 1.0}
+    return study.report(results, slow, context)
+
+
+def test_every_corner_passes(study):
+    text = report(study, [3.0, 4.0, 5.0])
+    assert "Every corner met the bound" in text
+    assert "FAIL" not in text
+    assert "run at commit abc1234." in text
+    assert "The mean is 1.50 s a run and the largest 2.00 s." in text
+
+
+def test_a_cell_just_past_the_bound_fails_its_corner(study):
+    text = report(study, [20.0, 25.01, 90.0])
+    assert "The corners below missed the bound." in text
+    assert f"- ff_corner: K1 median of {study.CELLS[-1]} 25.01% exceeds 25%" in text
+    assert text.count("| FAIL") == 1
+
+
+def test_slow_corner_parts_listed(study):
+    text = report(study, [3.0])
+    section = text.split(f"## 5. Runs per arc at {study.SLOW_CORNER}")[1].split("## 6.")[0]
+    assert section.count("c2p_to_pad_combinational") == len(study.CELLS)
