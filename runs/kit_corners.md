@@ -1,6 +1,6 @@
 # K1 at the shipped kit corners
 
-This file is written by `python3 study/kit_corners.py`. It was run at commit 3b1964e, with uncommitted changes to slipr/arcs.py, slipr/characterise.py, slipr/checks/kit_median.py, slipr/checks/mapping.py, slipr/cli.py, slipr/decks/capacitance.sp, slipr/decks/capacitance_ac.sp, slipr/kit.py, slipr/spice.py, slipr/yosys/pad_ring.v, slipr/yosys/pad_ring.ys, study/kit_corners.py.
+This file is written by `python3 study/kit_corners.py`. It was run at commit 3664add.
 
 ## 1. Design
 
@@ -133,41 +133,57 @@ The table gives the table points run and the core-seconds of each cell's decks a
 
 | Corner              | Cell                | Runs | Core-s | Retries |
 |---------------------|---------------------|------|--------|---------|
-| tt_1p20V_3p30V_25C  | sg13g2_IOPadIn      | 51   | 8.77   | 0       |
-| tt_1p20V_3p30V_25C  | sg13g2_IOPadOut4mA  | 44   | 22.85  | 0       |
-| tt_1p20V_3p30V_25C  | sg13g2_IOPadOut30mA | 44   | 52.87  | 0       |
-| tt_1p50V_3p30V_25C  | sg13g2_IOPadIn      | 51   | 9.21   | 0       |
-| tt_1p50V_3p30V_25C  | sg13g2_IOPadOut4mA  | 44   | 24.38  | 1       |
-| tt_1p50V_3p30V_25C  | sg13g2_IOPadOut30mA | 44   | 50.06  | 0       |
-| ss_1p08V_3p00V_125C | sg13g2_IOPadIn      | 51   | 8.33   | 0       |
-| ss_1p08V_3p00V_125C | sg13g2_IOPadOut4mA  | 44   | 21.91  | 0       |
-| ss_1p08V_3p00V_125C | sg13g2_IOPadOut30mA | 44   | 58.09  | 0       |
-| ss_1p35V_3p00V_125C | sg13g2_IOPadIn      | 51   | 10.72  | 0       |
-| ss_1p35V_3p00V_125C | sg13g2_IOPadOut4mA  | 44   | 22.16  | 0       |
-| ss_1p35V_3p00V_125C | sg13g2_IOPadOut30mA | 44   | 49.84  | 0       |
-| ff_1p32V_3p60V_m40C | sg13g2_IOPadIn      | 51   | 8.41   | 0       |
-| ff_1p32V_3p60V_m40C | sg13g2_IOPadOut4mA  | 44   | 24.67  | 0       |
-| ff_1p32V_3p60V_m40C | sg13g2_IOPadOut30mA | 44   | 61.68  | 0       |
-| ff_1p65V_3p60V_m40C | sg13g2_IOPadIn      | 51   | 9.17   | 0       |
-| ff_1p65V_3p60V_m40C | sg13g2_IOPadOut4mA  | 44   | 22.71  | 0       |
-| ff_1p65V_3p60V_m40C | sg13g2_IOPadOut30mA | 44   | 56.24  | 0       |
+| tt_1p20V_3p30V_25C  | sg13g2_IOPadIn      | 51   | 8.98   | 0       |
+| tt_1p20V_3p30V_25C  | sg13g2_IOPadOut4mA  | 44   | 22.06  | 0       |
+| tt_1p20V_3p30V_25C  | sg13g2_IOPadOut30mA | 44   | 55.23  | 0       |
+| tt_1p50V_3p30V_25C  | sg13g2_IOPadIn      | 51   | 9.34   | 0       |
+| tt_1p50V_3p30V_25C  | sg13g2_IOPadOut4mA  | 44   | 24.52  | 1       |
+| tt_1p50V_3p30V_25C  | sg13g2_IOPadOut30mA | 44   | 53.75  | 0       |
+| ss_1p08V_3p00V_125C | sg13g2_IOPadIn      | 51   | 8.45   | 0       |
+| ss_1p08V_3p00V_125C | sg13g2_IOPadOut4mA  | 44   | 21.98  | 0       |
+| ss_1p08V_3p00V_125C | sg13g2_IOPadOut30mA | 44   | 51.37  | 0       |
+| ss_1p35V_3p00V_125C | sg13g2_IOPadIn      | 51   | 8.07   | 0       |
+| ss_1p35V_3p00V_125C | sg13g2_IOPadOut4mA  | 44   | 19.48  | 0       |
+| ss_1p35V_3p00V_125C | sg13g2_IOPadOut30mA | 44   | 44.43  | 0       |
+| ff_1p32V_3p60V_m40C | sg13g2_IOPadIn      | 51   | 7.79   | 0       |
+| ff_1p32V_3p60V_m40C | sg13g2_IOPadOut4mA  | 44   | 20.41  | 0       |
+| ff_1p32V_3p60V_m40C | sg13g2_IOPadOut30mA | 44   | 52.82  | 0       |
+| ff_1p65V_3p60V_m40C | sg13g2_IOPadIn      | 51   | 9.71   | 0       |
+| ff_1p65V_3p60V_m40C | sg13g2_IOPadOut4mA  | 44   | 24.31  | 0       |
+| ff_1p65V_3p60V_m40C | sg13g2_IOPadOut30mA | 44   | 50.30  | 0       |
 
 The retries are listed below.
 
-- tt_1p50V_3p30V_25C, sg13g2_IOPadOut4mA c2p_to_pad_combinational slew 2.5: gear integration after: ngspice reported: doAnalyses: TRAN:  Timestep too small; time = 5.41716e-08, timestep = 3.15625e-22: trouble with slipr_darea-instance d.xdut.xdcndiode.xdcdiode[0].d1
+- tt_1p50V_3p30V_25C, sg13g2_IOPadOut4mA c2p_to_pad_combinational slew 2.5: gear integration after: ngspice reported in deck.log: doAnalyses: TRAN:  Timestep too small; time = 5.41716e-08, timestep = 3.15625e-22: trouble with slipr_darea-instance d.xdut.xdcndiode.xdcdiode[0].d1
 
-## 5. One run at 30 pF at ss_1p08V_3p00V_125C
+## 5. Runs per arc at ss_1p08V_3p00V_125C
+
+The table gives the decks, table points, attempts and core-seconds of each part of each cell at ss_1p08V_3p00V_125C. One deck serves one slew of an arc and sweeps its loads.
+
+| Cell                | Part                     | Decks | Runs | Attempts | Core-s |
+|---------------------|--------------------------|-------|------|----------|--------|
+| sg13g2_IOPadIn      | pad_to_p2c_combinational | 7     | 49   | 7        | 7.98   |
+| sg13g2_IOPadIn      | capacitance pad          | 1     | 1    | 1        | 0.34   |
+| sg13g2_IOPadIn      | diode current            | 1     | 1    | 1        | 0.13   |
+| sg13g2_IOPadOut4mA  | c2p_to_pad_combinational | 7     | 42   | 7        | 20.67  |
+| sg13g2_IOPadOut4mA  | capacitance c2p          | 1     | 1    | 1        | 1.16   |
+| sg13g2_IOPadOut4mA  | diode current            | 1     | 1    | 1        | 0.14   |
+| sg13g2_IOPadOut30mA | c2p_to_pad_combinational | 7     | 42   | 7        | 48.58  |
+| sg13g2_IOPadOut30mA | capacitance c2p          | 1     | 1    | 1        | 2.63   |
+| sg13g2_IOPadOut30mA | diode current            | 1     | 1    | 1        | 0.15   |
+
+## 6. One run at 30 pF at ss_1p08V_3p00V_125C
 
 Each row is one transient of sg13g2_IOPadOut30mA, c2p to pad, with both edges at 30 pF, run alone in its own deck, timed in wall seconds on one ngspice thread.
 
 | Slew (ns) | Seconds | Attempts | Delay rise (ns) | Delay fall (ns) |
 |-----------|---------|----------|-----------------|-----------------|
-| 0.02      | 4.96    | 1        | 5.6206          | 5.2073          |
-| 0.1       | 1.29    | 1        | 5.6467          | 5.2168          |
-| 0.17      | 0.92    | 1        | 5.6693          | 5.2209          |
-| 0.33      | 0.64    | 1        | 5.7402          | 5.2368          |
-| 0.64      | 0.64    | 1        | 5.9055          | 5.2718          |
-| 1.26      | 0.66    | 1        | 6.2346          | 5.3013          |
-| 2.5       | 0.69    | 1        | 6.9193          | 5.3523          |
+| 0.02      | 4.68    | 1        | 5.6206          | 5.2073          |
+| 0.1       | 1.26    | 1        | 5.6467          | 5.2168          |
+| 0.17      | 0.84    | 1        | 5.6693          | 5.2209          |
+| 0.33      | 0.60    | 1        | 5.7402          | 5.2368          |
+| 0.64      | 0.60    | 1        | 5.9055          | 5.2718          |
+| 1.26      | 0.62    | 1        | 6.2346          | 5.3013          |
+| 2.5       | 0.63    | 1        | 6.9193          | 5.3523          |
 
-The mean is 1.40 s a run and the largest 4.96 s.
+The mean is 1.32 s a run and the largest 4.68 s.
