@@ -5,7 +5,6 @@
 import dataclasses
 import json
 import math
-import os
 
 import numpy as np
 import pytest
@@ -22,31 +21,6 @@ OUT_CELL = "sg13g2_IOPadOut4mA"
 CJ0_PF   = 1.0
 VJ       = 0.8
 GRADING  = 0.5
-
-# Stand-in ngspice, chosen log and status
-FAKE_NGSPICE = """#!/bin/sh
-cat "$SLIPR_FAKE_LOG"
-exit "${SLIPR_FAKE_STATUS:-0}"
-"""
-
-
-@pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
-    """Put a fake ngspice first on PATH; returns a setter for its log."""
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    script = bin_dir / "ngspice"
-    script.write_text(FAKE_NGSPICE)
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ.get('PATH', '')}")
-
-    def use(text):
-        log = tmp_path / "chosen.log"
-        log.write_text(text)
-        monkeypatch.setenv("SLIPR_FAKE_LOG", str(log))
-
-    return use
-
 
 # Latch node levels of the output pad's fake logs, both latches 3.3 V to 0 V
 LEVELS = [(3.3, 0.0), (3.3, 0.0)]

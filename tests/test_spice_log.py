@@ -2,7 +2,6 @@
 # tests/test_spice_log.py  ngspice log parsing and run judgement
 # ------------------------------------------------------------------------------
 
-import os
 import pickle
 from pathlib import Path
 
@@ -14,34 +13,9 @@ from slipr.spice import SpiceError
 CASES    = Path(__file__).parent / "cases"
 REQUIRED = ["delay_rise_0", "delay_fall_0", "slew_rise_0", "slew_fall_0", "forward_0_0"]
 
-# Stand-in ngspice, chosen log and status
-FAKE_NGSPICE = """#!/bin/sh
-cat "$SLIPR_FAKE_LOG"
-exit "${SLIPR_FAKE_STATUS:-0}"
-"""
-
 
 def case(name):
     return (CASES / name).read_text()
-
-
-@pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
-    """Put a fake ngspice first on PATH; returns a setter for its log and status."""
-    bin_dir = tmp_path / "bin"
-    bin_dir.mkdir()
-    script = bin_dir / "ngspice"
-    script.write_text(FAKE_NGSPICE)
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ.get('PATH', '')}")
-
-    def use(text, status=0):
-        log = tmp_path / "chosen.log"
-        log.write_text(text)
-        monkeypatch.setenv("SLIPR_FAKE_LOG", str(log))
-        monkeypatch.setenv("SLIPR_FAKE_STATUS", str(status))
-
-    return use
 
 
 def run(folder, keep=False):
