@@ -55,7 +55,7 @@ PAD_PINS  = {"pad"}
 ROUTINE   = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 # Output drive estimates: kohm, intrinsic delay ns, unloaded transition ns.
-# They size run windows and steps only, and follow the kit's typical tables.
+# Rough fits to the kit's typical tables, used only to size run windows and steps.
 DRIVE = {
     "sg13g2_IOPadIn":      (0.6,  0.3, 0.05),
     "sg13g2_IOPadOut4mA":  (0.45, 1.5, 0.2),

@@ -149,17 +149,27 @@ def combinational_deck(plan, arc, slew, corner, hdr, diodes, window_scale=1.0, m
     return deck, required, forward, pairs
 
 
+def pin_swing(plan, pin, corner):
+    """Swing of a capacitance pin, from its related supply."""
+    return corner.supply(plan.supplies.get(pin.pin, arcs.supply_of(pin.pin)))
+
+
+def load_lines(pin):
+    """Load capacitors on the outputs while a pin's capacitance is measured."""
+    return "\n".join(f"Cload_{name} {name} 0 {value:g}p" for name, value in pin.loads.items())
+
+
 def capacitance_deck(plan, pin, corner, hdr, diodes, window_scale=1.0, method="trap"):
     """Charge over swing into one input pin, both edges."""
     ramp = ramp_ns(pin.ramp, hdr)
-    high = corner.supply(plan.supplies.get(pin.pin, arcs.supply_of(pin.pin)))
+    high = pin_swing(plan, pin, corner)
     load = max(pin.loads.values(), default=0.0)
     tau = tau_ns(plan, load)
     window = (WINDOW_TAUS * tau + 0.5) * window_scale
     shape, stop = pwl(0.0, high, ramp, window)
     rise, fall, _ = edges(ramp, window)
     side = dict(pin.side)
-    loads = "\n".join(f"Cload_{name} {name} 0 {value:g}p" for name, value in pin.loads.items())
+    loads = load_lines(pin)
     lines, names, pairs = diode_lines(diodes, "cap")
     deck = spice.render(
         "capacitance",

@@ -34,10 +34,6 @@ class CapacitanceCheckError(ValueError):
 # Deck
 # ==============================================================================
 
-def swing_of(plan, pin, corner):
-    return corner.supply(plan.supplies.get(pin.pin, arcs.supply_of(pin.pin)))
-
-
 def biases(swing, points=BIAS_POINTS):
     """Evenly spaced biases from 0 V to the swing, both ends included.
 
@@ -124,13 +120,13 @@ def latch_nodes(plan, pin, subckts=None):
 
 
 def _render(plan, pin, corner, purpose, latches, sweep):
-    loads = "\n".join(f"Cload_{name} {name} 0 {value:g}p" for name, value in pin.loads.items())
     return spice.render(
         "capacitance_ac",
         cell=plan.cell, pin=pin.pin, purpose=purpose,
         corner=corner.name, models="\n".join(corner.model_lines()), temp=f"{corner.temp:g}",
         vdd=f"{corner.vdd:g}", iovdd=f"{corner.iovdd:g}",
-        side="\n".join(filter(None, [characterise.side_sources(pin.side, corner), loads])),
+        side="\n".join(filter(None, [characterise.side_sources(pin.side, corner),
+                                      characterise.load_lines(pin)])),
         latches="\n".join(latches), ports=" ".join(netlist.ports(plan.cell)),
         step_iterations=STEP_ITERATIONS, sweep="\n".join(sweep),
     )
@@ -140,7 +136,7 @@ def levels_deck(plan, pin, corner, subckts=None):
     """Free operating points at both ends of the swing, latch node levels echoed."""
     nodes = latch_nodes(plan, pin, subckts)
     sweep, names = [], []
-    for edge, bias in (("start", 0.0), ("end", swing_of(plan, pin, corner))):
+    for edge, bias in (("start", 0.0), ("end", characterise.pin_swing(plan, pin, corner))):
         sweep += [f"alter vpin dc = {spice.number(bias)}", "op"]
         for index, node in enumerate(nodes):
             sweep += _kept(level_name(edge, index), f"v({node})")
@@ -157,7 +153,7 @@ def ac_deck(plan, pin, corner, points=BIAS_POINTS, frequency=FREQUENCY_HZ, level
     With latch levels, the latch nodes are held at their start levels while
     the pin is swept, and then moved to their end levels at the last bias.
     """
-    swing = swing_of(plan, pin, corner)
+    swing = characterise.pin_swing(plan, pin, corner)
     values = biases(swing, points)
     sweep, latches, steps = sweep_lines(values, frequency), [], np.zeros(0)
     if pin.latches:
@@ -338,11 +334,9 @@ def run_job(job):
 
 def latch_share(steps, values, swing):
     """Latch charge over the swing in pF, trapezoid rule on the path steps."""
-    if steps.size == 0:
+    if len(steps) == 0:
         return 0.0
-    if steps.size < 2 or steps.shape != values.shape:
-        raise CapacitanceCheckError(f"{steps.size} latch steps and {values.size} values can't be integrated")
-    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(steps)) / swing)
+    return integrate(steps, values) * (steps[-1] - steps[0]) / swing
 
 
 def main(corner, cells, build, workers=None):
@@ -364,7 +358,7 @@ def main(corner, cells, build, workers=None):
                 "folder": str(build / "runs" / corner.name / cell / f"c1_{pin.pin}"),
                 "files": files, "plan": plan, "pin": pin, "corner": corner,
             })
-            meta.append((cell, pin.pin, swing_of(plan, pin, corner), charges[pin.pin]))
+            meta.append((cell, pin.pin, characterise.pin_swing(plan, pin, corner), charges[pin.pin]))
 
     started = time.time()
     if len(job_list) > 1:
