@@ -9,6 +9,9 @@ PYTHON ?= python3
 WORKERS ?=
 SLIPR   = $(PYTHON) -m slipr --build $(BUILD)
 
+# The checkout's Python environment, made by setup, comes first on PATH
+export PATH := $(CURDIR)/.venv/bin:$(PATH)
+
 .PHONY: setup netlist lib signoff samples test clean
 
 setup:

@@ -4,7 +4,7 @@ Slipr characterises the IHP SG13G2 I/O pads (sg13g2_io) at operating points that
 
 ## 1 Use
 
-Two commands do all the set-up on a fresh machine, because each first installs every Debian and Python package that it uses (`.ci/setup`). They are listed below.
+Two commands do all the set-up on a fresh machine, because each first installs every Debian and Python package that it uses (`.ci/setup`). The Python packages go into a virtual environment under the checkout, `.venv`, which the first call makes and later calls reuse. The install is editable and is redone only when `pyproject.toml` changes. The two commands are listed below.
 
 | command | what it does |
 |---|---|
@@ -25,7 +25,7 @@ Two commands do all the set-up on a fresh machine, because each first installs e
 
 The project needs these tools of the machine on PATH: ngspice 45, OpenSTA (`sta`), Yosys, and `signoff`. The process kit is found through `PDK_ROOT`, which must hold `ihp-sg13g2`.
 
-`signoff` is the project's sign-off command. `signoff run signoff/sg13g2_io.toml` judges the written libraries, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failed item stands in `signoff/pending`, which also lists every part of the design not built yet.
+`signoff` is the project's sign-off command. `signoff run signoff/sg13g2_io.toml` judges the written libraries, and only a last line of SIGNOFF PASS is signed off. `make signoff` runs it with `.venv/bin` first on PATH, since the planted faults' commands call `python3 -m slipr`. SIGNOFF OPEN means that every failed item stands in `signoff/pending`, which also lists every part of the design not built yet.
 
 ## 3 Checks
 
@@ -43,7 +43,7 @@ signoff's reference check compares only the kit's sg13g2_stdcell tables. On the 
 
 ## 4 Continuous integration
 
-`.ci/run` installs what it uses, runs `make test`, characterises the two pads afresh with `make lib`, runs `signoff run signoff/sg13g2_io.toml` whole and prints `signoff/pending` through `python3 -m slipr pending`. It fails when any step fails, when signoff ends with anything but SIGNOFF PASS or SIGNOFF OPEN, and when an accuracy gate stands on the pending list.
+`.ci/run` installs what it uses, runs `make test`, characterises the three pads afresh with `make lib`, runs `signoff run signoff/sg13g2_io.toml` whole and prints `signoff/pending` through `python3 -m slipr pending`. It fails when any step fails, when signoff ends with anything but SIGNOFF PASS or SIGNOFF OPEN, and when an accuracy gate stands on the pending list.
 
 ## 5 Recorded runs
 
