@@ -4,7 +4,7 @@
 
 from dataclasses import dataclass, field
 
-from . import kit
+from . import grids, kit
 
 # Added first load of core-side outputs (design review R5)
 CORE_LOAD_PF = 0.005
@@ -70,10 +70,14 @@ def supply_of(pin):
 
 
 def _combinational(cell, related_pin, pin, add_core_load):
+    arc = Arc(related_pin, pin, "combinational", "positive_unate", ROUTINE)
     slews, loads = kit.index_grid(cell, pin, related_pin)
-    if add_core_load and CORE_LOAD_PF < loads[0]:
-        loads = [CORE_LOAD_PF] + loads
-    return Arc(related_pin, pin, "combinational", "positive_unate", ROUTINE, slews, loads)
+    where = f"{cell} {arc.key}"
+    arc.slews = grids.merge(slews, grids.added(cell, arc.key, "index_1"), where)
+    arc.loads = grids.merge(loads, grids.added(cell, arc.key, "index_2"), where)
+    if add_core_load and CORE_LOAD_PF < arc.loads[0]:
+        arc.loads = [CORE_LOAD_PF] + arc.loads
+    return arc
 
 
 def plan(cell):
