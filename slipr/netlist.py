@@ -18,7 +18,7 @@ _TT = re.compile(r"\s*\btt\s*=\s*[-+]?[0-9.]+(?:[eE][-+]?\d+)?", re.I)
 
 
 class NetlistError(RuntimeError):
-    """The kit netlist lacks a cell, or a card could not be copied."""
+    """Kit netlist or diode card unusable"""
 
 
 @dataclass
@@ -41,7 +41,7 @@ class Instance:
 # ==============================================================================
 
 def parse_subckts(text):
-    """Subcircuits of a SPICE file, continuation lines joined."""
+    """Subcircuits of a SPICE file"""
     joined = []
     for raw in text.splitlines():
         line = raw.rstrip()
@@ -81,7 +81,7 @@ def kit_subckts():
 
 
 def hierarchy(cell, subckts):
-    """Subcircuits under cell, children before parents."""
+    """Hierarchy under a cell, children first"""
     if cell not in subckts:
         raise NetlistError(f"kit netlist has no subcircuit {cell}")
     order = []
@@ -112,7 +112,7 @@ def _card(text, name):
 
 
 def kit_transit_times():
-    """Transit time tt of each diode subcircuit's cards, in seconds."""
+    """Diode transit times in seconds"""
     text = kit.diode_cards().read_text()
     result = {}
     for subckt, card in (("dantenna", "darea"), ("dpantenna", "dparea")):
@@ -123,7 +123,7 @@ def kit_transit_times():
 
 
 def swapped_cards():
-    """Project copies of darea, dperim and dantenna with tt removed."""
+    """Diode cards without transit time"""
     text = kit.diode_cards().read_text()
     lines = ["* Copies of the kit's darea and dperim cards with tt removed (slipr.netlist)"]
     for kit_name, own_name in CARD_NAMES.items():
@@ -149,7 +149,7 @@ def swapped_cards():
 # ==============================================================================
 
 def swap_line(line):
-    """A device line with its diode subcircuit pointed at the project copy."""
+    """Device line on the swapped diode"""
     if line[0] not in "Xx":
         return line
     instance = parse_instance(line)
@@ -162,10 +162,7 @@ def swap_line(line):
 
 
 def render(cell, subckts=None, swap=True):
-    """Netlist text of one cell: cards, then its hierarchy.
-
-    swap=False keeps the kit's own diode cards, for the convergence study.
-    """
+    """Netlist text of one cell"""
     subckts = subckts or kit_subckts()
     out = [
         f"* {cell}: kit hierarchy from sg13g2_io.spi, written by slipr.netlist",
@@ -197,7 +194,7 @@ def ports(cell, subckts=None):
 
 
 def has_node(cell, path, subckts=None):
-    """Whether a dotted instance path under cell ends on a node of its subcircuit."""
+    """Dotted node path found under a cell"""
     subckts = subckts or kit_subckts()
     *instances, node = path.lower().split(".")
     name = cell
@@ -232,7 +229,7 @@ def write(cell, folder, subckts=None):
 # ==============================================================================
 
 def diodes(cell, subckts=None, top="xdut"):
-    """Every antenna and ESD diode under cell, with ngspice node names."""
+    """Antenna and ESD diodes of a cell"""
     subckts = subckts or kit_subckts()
     found = []
 

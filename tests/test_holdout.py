@@ -1,0 +1,119 @@
+# ------------------------------------------------------------------------------
+# tests/test_holdout.py  Off-grid tolerance, brackets and one point
+# ------------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from slipr.checks import holdout
+
+
+# ==============================================================================
+# Tolerance
+# ==============================================================================
+
+@pytest.mark.parametrize("direct_ps, table_ps, passes", [
+    (100.0, 104.99, True),     # 5% of 100 ps is 5 ps
+    (100.0, 105.01, False),
+    (100.0, 94.99,  False),
+    (-100.0, -95.01, True),    # negative delays take 5% of their size
+    (-100.0, -94.99, False),
+    (10.0,  11.99,  True),     # 2 ps floor
+    (10.0,  12.01,  False),
+    (-15.18, -17.17, True),
+    (-15.18, -17.19, False),
+])
+def test_tolerance_just_inside_and_past(direct_ps, table_ps, passes):
+    assert holdout.within(table_ps * 1e-3, direct_ps * 1e-3) is passes
+
+
+def test_margin_in_both_orders_uses_the_direct_value():
+    # 2 ps against 100 ps allows 5 ps, against 2 ps allows 2 ps
+    assert holdout.margin(0.002, 0.100) == pytest.approx(98 / 5)
+    assert holdout.margin(0.100, 0.002) == pytest.approx(98 / 2)
+    assert holdout.margin(0.100, 0.104) == pytest.approx(4 / 5.2)
+    assert holdout.margin(0.104, 0.100) == pytest.approx(4 / 5)
+
+
+@pytest.mark.parametrize("table, direct", [(math.nan, 0.1), (0.1, math.inf), (None, 0.1)])
+def test_value_not_finite_fails(table, direct):
+    with pytest.raises(holdout.HoldoutError):
+        holdout.margin(table, direct)
+
+
+# ==============================================================================
+# Brackets
+# ==============================================================================
+
+def test_bracket_inside_on_a_point_and_past_the_end():
+    index = [0.12, 0.6, 0.9, 1.2]
+    assert holdout.bracket(index, 0.885) == (0.6, 0.9)
+    assert holdout.bracket(index, 0.9) == (0.6, 0.9)
+    assert holdout.bracket(index, 1.1) == (0.9, 1.2)
+    assert holdout.bracket(index, 3.0) == (0.9, 1.2)
+    assert holdout.bracket(index, 0.05) == (0.12, 0.6)
+
+
+@pytest.mark.parametrize("index, value", [([0.5], 0.4), ([0.1, 0.2], -0.1), ([0.1, 0.2], math.nan)])
+def test_bracket_refuses_bad_input(index, value):
+    with pytest.raises(holdout.HoldoutError):
+        holdout.bracket(index, value)
+
+
+# ==============================================================================
+# One point from made-up runs
+# ==============================================================================
+
+def run(values):
+    """Results of one deck with one figure set per load, in seconds."""
+    out = {}
+    for k, (rise, fall, slew_rise, slew_fall) in enumerate(values):
+        out.update({f"delay_rise_{k}": rise * 1e-9, f"delay_fall_{k}": fall * 1e-9,
+                    f"slew_rise_{k}": slew_rise * 1e-9, f"slew_fall_{k}": slew_fall * 1e-9})
+    return out
+
+
+# Corners of one grid cell, all different, ns
+LOW  = run([(0.010, 0.80, 0.15, 0.18), (0.030, 0.90, 0.25, 0.28)])
+HIGH = run([(0.050, 1.00, 0.35, 0.38), (0.110, 1.30, 0.55, 0.68)])
+
+
+def hand_bilinear(corner_values, u, v):
+    (a, b), (c, d) = corner_values
+    return a * (1 - u) * (1 - v) + b * (1 - u) * v + c * u * (1 - v) + d * u * v
+
+
+def test_point_off_the_grid_in_both_axes():
+    # u = 0.25 along slew, v = 0.75 along load
+    slews, loads, slew, load = (0.6, 1.0), (0.04, 0.08), 0.7, 0.07
+    expected_rise = hand_bilinear(((0.010, 0.030), (0.050, 0.110)), 0.25, 0.75)
+    point = run([(expected_rise, 0.9, 0.3, 0.3)])
+    rows = holdout.judge_point([LOW, HIGH, point], slews, loads, slew, load, 1.0)
+    rise = next(r for r in rows if r["kind"] == "cell_rise")
+    assert rise["table"] == pytest.approx(expected_rise)
+    assert rise["margin"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_point_in_the_last_interval_past_the_end():
+    # u = 1.5 and v = 1.25 extend the last interval of each axis
+    slews, loads, slew, load = (0.6, 1.0), (0.04, 0.08), 1.2, 0.09
+    rows = holdout.judge_point([LOW, HIGH, run([(0.0, 0.0, 0.0, 0.0)])], slews, loads, slew, load, 1.0)
+    fall = next(r for r in rows if r["kind"] == "cell_fall")
+    assert fall["table"] == pytest.approx(hand_bilinear(((0.80, 0.90), (1.00, 1.30)), 1.5, 1.25))
+
+
+def test_derate_scales_transitions_only():
+    slews, loads = (0.6, 1.0), (0.04, 0.08)
+    point = run([(0.010, 0.80, 0.15, 0.18)])
+    rows = {r["kind"]: r for r in holdout.judge_point([LOW, HIGH, point], slews, loads, 0.6, 0.04, 0.5)}
+    assert rows["cell_rise"]["direct"] == pytest.approx(0.010)
+    assert rows["rise_transition"]["direct"] == pytest.approx(0.30)
+    assert rows["fall_transition"]["table"] == pytest.approx(0.36)
+
+
+def test_missing_measure_fails():
+    point = run([(0.01, 0.8, 0.15, 0.18)])
+    del point["delay_fall_0"]
+    with pytest.raises(KeyError):
+        holdout.judge_point([LOW, HIGH, point], (0.6, 1.0), (0.04, 0.08), 0.7, 0.07, 1.0)
