@@ -12,6 +12,25 @@ sg13g2_io:liberty:cell/corner/pins   tool: the views disagree
 slipr:cell:sg13g2_IOPadOut30mA       not built yet
 """
 
+NOT_BUILT = "not built yet; comes with its part"
+
+
+@pytest.fixture
+def checkout(tmp_path):
+    """An empty checkout with its signoff folder."""
+    (tmp_path / "signoff").mkdir()
+    return tmp_path
+
+
+def build(root, relative):
+    path = root / relative
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("")
+
+
+# ==============================================================================
+# Rows
+# ==============================================================================
 
 def test_rows_skip_comments():
     rows = pending.rows(LIST)
@@ -29,29 +48,140 @@ def test_row_without_key_fails():
         pending.rows("a row with no key\n")
 
 
+# ==============================================================================
+# Gate words
+# ==============================================================================
+
+# Gate word, the file that builds it, a key holding it inside a part
+GATES = [
+    ("median",    "slipr/checks/kit_median.py",    "slipr:k-check:kit_median-per-class"),
+    ("held-out",  "signoff/surrogate.toml",        "slipr:surrogate:held-out-in-ci"),
+    ("held-out",  "signoff/surrogate.toml",        "slipr:surrogate:held_out_corners"),
+    ("held-out",  "signoff/surrogate.toml",        "slipr:surrogate:HeldOut-scores"),
+    ("holdout",   "slipr/checks/holdout.py",       "slipr:surrogate:holdout-scores"),
+    ("off-grid",  "slipr/checks/holdout.py",       "slipr:grid:off-grid-points"),
+    ("off-grid",  "slipr/checks/holdout.py",       "slipr:grid:scored_off_grid"),
+    ("off-grid",  "slipr/checks/holdout.py",       "slipr:grid:OFFGRID-points"),
+    ("unseen",    "signoff/surrogate.toml",        "slipr:surrogate:unseen-corners"),
+    ("path",      "signoff/path.toml",             "slipr:sta:path-correlation"),
+    ("dcalc",     "signoff/path.toml",             "slipr:sta:report_dcalc-pads"),
+    ("k1",        "slipr/checks/kit_median.py",    "slipr:K1-typ"),
+    ("h1",        "slipr/checks/holdout.py",       "slipr:h1-offgrid"),
+    ("d1",        "slipr/checks/disable_delay.py", "slipr:arc:d1_second_method"),
+    ("c1",        "slipr/checks/capacitance.py",   "slipr:pin:sg13g2_IOPadIn/C1.pad"),
+    ("p1",        "slipr/checks/paths.py",         "slipr:sta:p1-ss"),
+    ("p2",        "slipr/checks/paths.py",         "slipr:sta:P2_ff"),
+]
+IDS = [key for _, _, key in GATES]
+
+
+@pytest.mark.parametrize("word, builder, key", GATES, ids=IDS)
+def test_gate_word_inside_a_part(word, builder, key):
+    assert pending.gate_words(key)[word] == builder
+
+
+@pytest.mark.parametrize("word, builder, key", GATES, ids=IDS)
+def test_built_gate_fails(checkout, word, builder, key):
+    build(checkout, builder)
+    assert pending.accuracy_rows([(key, NOT_BUILT)], checkout) == [(key, NOT_BUILT)]
+    assert builder in pending.problem(key, NOT_BUILT, checkout)
+
+
+@pytest.mark.parametrize("word, builder, key", GATES, ids=IDS)
+def test_gate_not_built_passes(checkout, word, builder, key):
+    assert pending.accuracy_rows([(key, NOT_BUILT)], checkout) == []
+
+
+@pytest.mark.parametrize("word, builder, key", GATES, ids=IDS)
+def test_gate_not_built_without_reason_fails(checkout, word, builder, key):
+    reason = "missed by 3.6 ps at 0.885 ns"
+    assert pending.accuracy_rows([(key, reason)], checkout) == [(key, reason)]
+
+
 @pytest.mark.parametrize("key", [
     "sg13g2_io:reference",
     "sg13g2_io:arcs:sg13g2_IOPadIn/tt/delay/pad-p2c/rise",
-    "slipr:K1:tt_1p20V_3p30V_25C",
-    "slipr:h1:ss_1p08V_3p00V_125C",
-    "slipr:P1",
+    "slipr:reference-tables",
+    "slipr:table:ARCS",
 ])
-def test_accuracy_rows_found(key):
-    assert pending.accuracy_rows([(key, "missed")]) == [(key, "missed")]
+def test_signoff_items_always_fail(checkout, key):
+    assert pending.accuracy_rows([(key, NOT_BUILT)], checkout) == [(key, NOT_BUILT)]
 
 
-def test_part_rows_pass():
-    assert pending.accuracy_rows(pending.rows(LIST)) == []
+@pytest.mark.parametrize("key", [
+    "sg13g2_io:liberty:sg13g2_IOPadIn/tt_1p20V_3p30V_25C/pins",
+    "slipr:pin:sg13g2_IOPadIn/p2c",
+    "slipr:arc:pad-p2c",
+    "slipr:arc:c2p_en",
+    "slipr:cell:sg13g2_IOPadIn/h1x",
+    "slipr:arc:three_state_disable",
+])
+def test_near_misses_hold_no_gate(checkout, key):
+    assert pending.gate_words(key) == {}
+    for builder in set(pending.CODES.values()) | {b for b in pending.WORDS.values() if b}:
+        build(checkout, builder)
+    assert pending.accuracy_rows([(key, "tool: the views disagree")], checkout) == []
 
 
-def test_main_fails_on_accuracy_row(tmp_path):
-    path = tmp_path / "pending"
+def test_two_gates_in_either_order(checkout):
+    build(checkout, "slipr/checks/paths.py")
+    for key in ("slipr:sta:unseen-p1", "slipr:sta:p1-unseen"):
+        assert pending.accuracy_rows([(key, NOT_BUILT)], checkout) == [(key, NOT_BUILT)]
+    for key in ("slipr:sta:unseen-k1", "slipr:sta:k1-unseen"):
+        assert pending.accuracy_rows([(key, NOT_BUILT)], checkout) == []
+
+
+def test_part_rows_pass(checkout):
+    assert pending.accuracy_rows(pending.rows(LIST), checkout) == []
+
+
+# ==============================================================================
+# Main
+# ==============================================================================
+
+def test_main_fails_on_accuracy_row(checkout):
+    path = checkout / "signoff" / "pending"
     path.write_text(LIST + "slipr:k1:tt   median missed\n")
     assert pending.main(path) == 1
     path.write_text(LIST)
     assert pending.main(path) == 0
 
 
-def test_missing_list_fails(tmp_path):
+def test_main_fails_once_the_gate_is_built(checkout):
+    path = checkout / "signoff" / "pending"
+    path.write_text(LIST + "slipr:surrogate:held-out-in-ci   not built yet; CI scores it\n")
+    assert pending.main(path) == 0
+    build(checkout, "signoff/surrogate.toml")
+    assert pending.main(path) == 1
+
+
+def test_missing_list_fails(checkout):
     with pytest.raises(pending.PendingError):
-        pending.main(tmp_path / "pending")
+        pending.main(checkout / "signoff" / "pending")
+
+
+@pytest.mark.parametrize("text", [
+    LIST + "slipr:cell:sg13g2_IOPadIn\n",
+    LIST + "a row with no key\n",
+    "",
+    "# comments only\n",
+], ids=["no reason", "no key", "empty", "comments only"])
+def test_garbled_list_fails(checkout, text):
+    path = checkout / "signoff" / "pending"
+    path.write_text(text)
+    with pytest.raises(pending.PendingError):
+        pending.main(path)
+
+
+def test_binary_list_fails(checkout):
+    path = checkout / "signoff" / "pending"
+    path.write_bytes(b"slipr:cell:x \xff\xfe not built yet\n")
+    with pytest.raises(pending.PendingError):
+        pending.main(path)
+
+
+def test_list_outside_signoff_folder_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(LIST)
+    with pytest.raises(pending.PendingError):
+        pending.main(path)

@@ -6,9 +6,40 @@ import re
 import sys
 from pathlib import Path
 
-# Accuracy gates never stand on the open list
-ACCURACY = {"reference", "arcs", "k1", "h1", "p1", "p2", "kit_median", "kit-median",
-            "holdout", "unseen", "paths", "dcalc"}
+NOT_BUILT = "not built yet"
+
+# ==============================================================================
+# Accuracy gates and the files that build them
+# ==============================================================================
+
+# Gate words found inside a key part, case-insensitive
+WORDS = {
+    "median":    "slipr/checks/kit_median.py",
+    "held-out":  "signoff/surrogate.toml",
+    "holdout":   "slipr/checks/holdout.py",
+    "off-grid":  "slipr/checks/holdout.py",
+    "unseen":    "signoff/surrogate.toml",
+    "path":      "signoff/path.toml",
+    "dcalc":     "signoff/path.toml",
+    "reference": None,
+    "arcs":      None,
+}
+
+# Gate codes matched only as whole tokens of a part, so pin p2c is not P2
+# D1 has no file in the architecture, so it takes the name its check will have.
+# P2 runs report_dcalc inside the path flow of architecture section 9.
+CODES = {
+    "k1": "slipr/checks/kit_median.py",
+    "h1": "slipr/checks/holdout.py",
+    "d1": "slipr/checks/disable_delay.py",
+    "c1": "slipr/checks/capacitance.py",
+    "p1": "slipr/checks/paths.py",
+    "p2": "slipr/checks/paths.py",
+}
+
+# held-out and off-grid also as held_out, heldout, off_grid, offgrid
+_WORD_PATTERNS = {word: re.compile(re.escape(word).replace(r"\-", "[-_]?"), re.IGNORECASE)
+                  for word in WORDS}
 
 _ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 
@@ -16,6 +47,10 @@ _ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 class PendingError(ValueError):
     """A pending row that can't be read."""
 
+
+# ==============================================================================
+# Rows
+# ==============================================================================
 
 def rows(text):
     """Key and reason of each row; comments and blank lines skipped."""
@@ -30,25 +65,63 @@ def rows(text):
     return out
 
 
-def accuracy_rows(entries):
-    """Rows whose key names an accuracy gate."""
-    found = []
-    for key, reason in entries:
-        parts = {part.lower() for part in re.split(r"[:/]", key)}
-        if parts & ACCURACY:
-            found.append((key, reason))
+# ==============================================================================
+# Screen
+# ==============================================================================
+
+def gate_words(key):
+    """Gate words and codes that a key holds, with the file that builds each."""
+    found = {}
+    for part in re.split(r"[:/]", key):
+        for word, pattern in _WORD_PATTERNS.items():
+            if pattern.search(part):
+                found[word] = WORDS[word]
+        for token in re.split(r"[^0-9a-z]+", part.lower()):
+            if token in CODES:
+                found[token] = CODES[token]
     return found
+
+
+def problem(key, reason, root):
+    """Why a row may not stand on the list, or None."""
+    for word, builder in sorted(gate_words(key).items()):
+        if builder is None:
+            return f"gate word {word} names a signoff item, which is always built"
+        if (Path(root) / builder).exists():
+            return f"gate word {word} names a built gate, {builder} exists"
+        if not reason.startswith(NOT_BUILT):
+            return f"gate word {word} and the reason does not start with '{NOT_BUILT}'"
+    return None
+
+
+def accuracy_rows(entries, root):
+    """Rows that hold an accuracy gate which may not stand on the list."""
+    return [(key, reason) for key, reason in entries if problem(key, reason, root) is not None]
 
 
 def main(path="signoff/pending"):
     path = Path(path)
     if not path.exists():
         raise PendingError(f"pending list missing: {path}")
-    entries = rows(path.read_text())
+
+    # The list lives in signoff/ of the checkout it screens
+    if path.resolve().parent.name != "signoff":
+        raise PendingError(f"pending list is not in a signoff folder of a checkout: {path}")
+    root = path.resolve().parent.parent
+
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as error:
+        raise PendingError(f"pending list is not text: {path}") from error
+    entries = rows(text)
+    if not entries:
+        raise PendingError(f"pending list holds no row: {path}")
     print(f"signoff/pending: {len(entries)} open rows")
     for key, reason in entries:
         print(f"  {key:42s} {reason}")
-    gates = accuracy_rows(entries)
-    for key, _ in gates:
-        print(f"pending: accuracy gate {key} stands on the open list", file=sys.stderr)
+
+    gates = accuracy_rows(entries, root)
+    for key, reason in gates:
+        why = problem(key, reason, root)
+        print(f"pending: accuracy gate {key} stands on the open list, {why}", file=sys.stderr)
     return 1 if gates else 0
