@@ -98,7 +98,11 @@ def test_read_curves_bias_not_increasing():
 # Bounds
 # ==============================================================================
 
-@pytest.mark.parametrize("forward, fails", [(0.2501, True), (0.2499, False)])
+FORWARD = diode_bias.FORWARD_LIMIT_V
+SHARE   = diode_bias.SHARE_LIMIT
+
+
+@pytest.mark.parametrize("forward, fails", [(FORWARD + 1e-4, True), (FORWARD - 1e-4, False)])
 def test_forward_bias_bound(forward, fails):
     problems = diode_bias.failures(figures(forward, 1e-5))
     assert bool(problems) == fails
@@ -106,7 +110,7 @@ def test_forward_bias_bound(forward, fails):
         assert "forward bias" in problems[0]
 
 
-@pytest.mark.parametrize("share, fails", [(1.0001e-3, True), (0.9999e-3, False)])
+@pytest.mark.parametrize("share, fails", [(SHARE * 1.0001, True), (SHARE * 0.9999, False)])
 def test_share_bound(share, fails):
     problems = diode_bias.failures(figures(0.1, share))
     assert bool(problems) == fails
@@ -216,3 +220,42 @@ def test_row_size_without_curve():
     with pytest.raises(DiodeBiasError):
         diode_bias.row("run", ("iovss", "pad"), [diode(P_SIZE)], 0.2, curves,
                        {"dpantenna": 1e-12}, 1e-12)
+
+
+# ==============================================================================
+# Report
+# ==============================================================================
+
+def report_lines(forward, share):
+    found = figures(forward, share)
+    return diode_bias.report("sg13g2_IOPadIn", "tt_1p20V_3p30V_25C", found,
+                             diode_bias.failures(found)).splitlines()
+
+
+def test_report_lines_carry_units():
+    lines = report_lines(0.1046, 2.586e-8)
+    bias = next(line for line in lines if "largest forward bias" in line)
+    share = next(line for line in lines if "largest tt charge share" in line)
+    assert "104.600 mV" in bias
+    assert f"(limit {FORWARD * 1e3:g} mV)" in bias
+    assert "2.586e-06 % of the load charge" in share
+    assert f"(limit {100 * SHARE:g} %)" in share
+    assert "node pairs" in next(line for line in lines if "diode rows judged" in line)
+
+
+def test_failure_lines_carry_units():
+    lines = report_lines(FORWARD + 1e-4, SHARE * 1.0001)
+    bias = next(line for line in lines if "N1 forward bias" in line)
+    share = next(line for line in lines if "N1 tt charge share" in line)
+    assert f"{FORWARD + 1e-4:.4f} V" in bias and f"below {FORWARD} V" in bias
+    assert f"{100 * SHARE * 1.0001:.3e} % of the load charge" in share
+    assert f"below {100 * SHARE:g} %" in share
+    assert lines[-3].endswith("FAIL")
+
+
+@pytest.mark.parametrize("key", ["forward_v", "share", "forward_at", "share_at", "rows"])
+def test_report_of_missing_figure(key):
+    broken = figures(0.1, 1e-5)
+    del broken[key]
+    with pytest.raises(KeyError):
+        diode_bias.report("sg13g2_IOPadIn", "tt_1p20V_3p30V_25C", broken, [])

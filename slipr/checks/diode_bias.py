@@ -99,8 +99,8 @@ def failures(figures):
         out.append(f"N1 forward bias {figures['forward_v']:.4f} V at {figures['forward_at']} "
                    f"is not below {FORWARD_LIMIT_V} V")
     if figures["share"] >= SHARE_LIMIT:
-        out.append(f"N1 tt charge share {figures['share']:.3e} at {figures['share_at']} "
-                   f"is not below {SHARE_LIMIT:g}")
+        out.append(f"N1 tt charge share {100 * figures['share']:.3e} % of the load charge at "
+                   f"{figures['share_at']} is not below {100 * SHARE_LIMIT:g} %")
     return out
 
 
@@ -108,10 +108,11 @@ def report(cell, corner, figures, problems):
     """Short N1 report of one cell at one corner."""
     lines = [
         f"N1 {cell} {corner}",
-        f"  diode rows judged       {figures['rows']}",
-        f"  largest forward bias    {figures['forward_v'] * 1e3:.3f} mV   (limit {FORWARD_LIMIT_V * 1e3:.0f} mV)",
+        f"  diode rows judged       {figures['rows']} node pairs, counted once a run",
+        f"  largest forward bias    {figures['forward_v'] * 1e3:.3f} mV   (limit {FORWARD_LIMIT_V * 1e3:g} mV)",
         f"    at {figures['forward_at']}",
-        f"  largest tt charge share {figures['share']:.3e}   (limit {SHARE_LIMIT:g})",
+        f"  largest tt charge share {100 * figures['share']:.3e} % of the load charge   "
+        f"(limit {100 * SHARE_LIMIT:g} %)",
         f"    at {figures['share_at']}",
         f"  verdict                 {'FAIL' if problems else 'pass'}",
     ]
