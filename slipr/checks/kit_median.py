@@ -9,8 +9,14 @@ import numpy as np
 
 from .. import kit, tables
 
-BOUND_PCT = 25.0
-BINS_PCT  = (0, 2, 5, 10, 15, 20, 25, 35, 50, 75, 100, np.inf)
+BOUND_PCT          = 25.0
+BINS_PCT           = (0, 2, 5, 10, 15, 20, 25, 35, 50, 75, 100, np.inf)
+
+# Kit values moving less than this along an axis are a fill
+NEAR_CONSTANT_PCT  = 1.0
+
+# Drawn width of the open bin above the last edge
+OPEN_BIN_DRAWN_PCT = 10.0
 
 
 class KitMedianError(ValueError):
@@ -67,7 +73,117 @@ def judge(rows, bound=BOUND_PCT):
     return result, misses
 
 
-def report(corner, kit_corner, result, misses):
+# ==============================================================================
+# Cause of a class above the bound
+# ==============================================================================
+
+def _grid(group):
+    """Slews, loads and the kit and measured values of one class."""
+    for r in group:
+        missing = [key for key in ("class", "slew", "load", "kit", "ours") if key not in r]
+        if missing:
+            raise KitMedianError(f"a K1 entry has no {', '.join(missing)}")
+    slews = sorted({r["slew"] for r in group})
+    loads = sorted({r["load"] for r in group})
+    if len(slews) < 2 or len(loads) < 2 or len(group) != len(slews) * len(loads):
+        raise KitMedianError(f"{group[0]['class']}: entries do not form a grid of two or more "
+                             f"slews and loads")
+    theirs = np.full((len(slews), len(loads)), np.nan)
+    ours = np.full((len(slews), len(loads)), np.nan)
+    for r in group:
+        i, j = slews.index(r["slew"]), loads.index(r["load"])
+        if np.isfinite(theirs[i, j]):
+            raise KitMedianError(f"{r['class']}: two entries at {r['slew']:g} ns, {r['load']:g} pF")
+        theirs[i, j], ours[i, j] = r["kit"], r["ours"]
+    if not (np.all(np.isfinite(theirs)) and np.all(np.isfinite(ours))):
+        raise KitMedianError(f"{group[0]['class']}: a kit or measured value is not finite")
+    if np.any(theirs <= 0):
+        raise KitMedianError(f"{group[0]['class']}: a kit value is not positive")
+    return np.array(slews), np.array(loads), theirs, ours
+
+
+def _spread_pct(lines):
+    """Largest (max - min) / median over lines of kit values, in percent."""
+    return max(100.0 * (line.max() - line.min()) / np.median(line) for line in lines)
+
+
+def _sign_changes(steps, values):
+    """Neighbouring steps between which values change sign."""
+    negative = values < 0
+    return [(steps[k], steps[k + 1]) for k in range(len(steps) - 1)
+            if negative[k] != negative[k + 1]]
+
+
+def _ranges(pairs, unit):
+    """Intervals of sign change, neighbouring fixed values with the same ones merged."""
+    groups = []
+    for fixed, intervals in pairs:
+        if groups and groups[-1][2] == intervals:
+            groups[-1][1] = fixed
+        else:
+            groups.append([fixed, fixed, intervals])
+    out = []
+    for first, last, intervals in groups:
+        at = f"{first:g} {unit}" if first == last else f"{first:g} to {last:g} {unit}"
+        out += [f"{interval} at {at}" for interval in intervals]
+    return out
+
+
+def cause(group):
+    """Kit fill and measured sign changes of one arc class."""
+    if not group:
+        raise KitMedianError("no entry of the class to find a cause")
+    slews, loads, theirs, ours = _grid(group)
+    spread = {"slew": _spread_pct(theirs.T), "load": _spread_pct(theirs)}
+
+    # Lines without a change stay in, so only neighbours merge
+    along_slew = []
+    for j, load in enumerate(loads):
+        found = _sign_changes(slews, ours[:, j])
+        along_slew.append((load, [f"between {lo:g} and {hi:g} ns" for lo, hi in found]))
+    along_load = []
+    for i, slew in enumerate(slews):
+        found = _sign_changes(loads, ours[i, :])
+        along_load.append((slew, [f"between {lo:g} and {hi:g} pF" for lo, hi in found]))
+    sign_slew = _ranges(along_slew, "pF")
+    sign_load = _ranges(along_load, "ns")
+
+    flat = [axis for axis in ("slew", "load") if spread[axis] < NEAR_CONSTANT_PCT]
+    fill = f"kit table near-constant along {' and '.join(flat)}"
+    crossing = bool(sign_slew or sign_load)
+    if flat and crossing:
+        text = f"{fill} while measured values change sign"
+    elif flat:
+        text = fill
+    elif crossing:
+        text = "measured values change sign"
+    else:
+        text = "cause not determined"
+    return {
+        "spread_slew_pct": spread["slew"],
+        "spread_load_pct": spread["load"],
+        "near_constant":   flat,
+        "sign_slew":       sign_slew,
+        "sign_load":       sign_load,
+        "text":            text,
+    }
+
+
+def marks(result, rows, bound=BOUND_PCT):
+    """Cause of every arc class whose median is above the bound."""
+    out = {}
+    for name, entry in result["classes"].items():
+        if entry["median"] > bound:
+            out[name] = cause([r for r in rows if r["class"] == name])
+    return out
+
+
+# ==============================================================================
+# Report and plot
+# ==============================================================================
+
+def report(corner, kit_corner, result, misses, rows):
+    marked = marks(result, rows)
     bins = [f"{lo:g}-{hi:g}" if np.isfinite(hi) else f">{lo:g}"
             for lo, hi in zip(BINS_PCT[:-1], BINS_PCT[1:])]
     lines = [
@@ -83,30 +199,72 @@ def report(corner, kit_corner, result, misses):
               "  " + " " * 68 + " ".join(f"{b:>6s}" for b in bins)]
     for name, entry in result["classes"].items():
         counts = " ".join(f"{c:6d}" for c in entry["histogram"])
-        lines.append(f"  {name:58s} {entry['median']:8.2f}   {counts}")
+        flag = "*" if name in marked else " "
+        lines.append(f"  {name:58s} {entry['median']:8.2f}{flag}  {counts}")
+
+    if marked:
+        lines += ["", f"  * class median above {BOUND_PCT:g} %, reported and not bound"]
+    for name, found in marked.items():
+        lines += ["", f"  {name:58s} {result['classes'][name]['median']:8.2f} %",
+                  f"    kit spread, slew      {found['spread_slew_pct']:.3g} %  "
+                  f"(largest over loads, near-constant below {NEAR_CONSTANT_PCT:g} %)",
+                  f"    kit spread, load      {found['spread_load_pct']:.3g} %  "
+                  "(largest over slews)"]
+        for title, places in (("sign change, slew", found["sign_slew"]),
+                              ("sign change, load", found["sign_load"])):
+            for number, place in enumerate(places):
+                lines.append(f"    {title if number == 0 else '':21s} {place}")
+        if not found["sign_slew"] and not found["sign_load"]:
+            lines.append(f"    {'sign change':21s} none")
+        lines.append(f"    {'cause':21s} {found['text']}")
+
     lines += ["", f"  verdict            {'FAIL' if misses else 'pass'}"]
     lines += [f"  {m}" for m in misses]
     return "\n".join(lines) + "\n"
 
 
-def plot(result, path):
+def plot(result, path, corner, kit_corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     names = list(result["classes"])
-    figure, axes = plt.subplots(len(names), 1, figsize=(7, 1.6 * len(names)), sharex=True)
+    if not names:
+        raise KitMedianError("no arc class to plot")
+    lows = np.array(BINS_PCT[:-1], dtype=float)
+    highs = np.array(BINS_PCT[1:], dtype=float)
+    last = lows[-1]
+    widths = np.where(np.isfinite(highs), highs - lows, OPEN_BIN_DRAWN_PCT)
+    open_bin = ~np.isfinite(highs)
+
+    figure, axes = plt.subplots(len(names), 1, figsize=(7, 1.0 + 1.6 * len(names)), sharex=True)
     axes = np.atleast_1d(axes)
-    labels = [f"{lo:g}" for lo in BINS_PCT[:-1]]
     for axis, name in zip(axes, names):
-        axis.bar(range(len(labels)), result["classes"][name]["histogram"], color="0.4")
+        entry = result["classes"][name]
+        counts = np.asarray(entry["histogram"])
+        if counts.shape != lows.shape:
+            raise KitMedianError(f"{name}: histogram has {counts.size} bins, expected {lows.size}")
+        axis.bar(lows[~open_bin], counts[~open_bin], width=widths[~open_bin],
+                 align="edge", color="0.4", edgecolor="white")
+        axis.bar(lows[open_bin], counts[open_bin], width=widths[open_bin],
+                 align="edge", color="0.7", edgecolor="0.4", hatch="//")
+        axis.axvline(BOUND_PCT, color="tab:red", linestyle="--", linewidth=1.0,
+                     label=f"K1 bound {BOUND_PCT:g} %")
+        above = "  (above bound)" if entry["median"] > BOUND_PCT else ""
+        axis.set_title(f"{name}, median {entry['median']:.2f} %{above}", fontsize=8)
         axis.set_ylabel("entries", fontsize=7)
-        axis.set_title(name, fontsize=8)
-    axes[-1].set_xticks(range(len(labels)), labels)
-    axes[-1].set_xlabel("error against the kit table, lower bin edge in %")
+    axes[0].legend(fontsize=7, loc="upper right")
+
+    ticks = [edge for edge in BINS_PCT if np.isfinite(edge)] + [last + OPEN_BIN_DRAWN_PCT / 2]
+    labels = [f"{edge:g}" for edge in ticks[:-1]] + [f">{last:g}"]
+    axes[-1].set_xticks(ticks, labels, fontsize=7)
+    axes[-1].set_xlim(0, last + OPEN_BIN_DRAWN_PCT)
+    axes[-1].set_xlabel(f"error against the kit table (%), open bin above {last:g} % hatched")
+    figure.suptitle(f"K1 error histograms, {corner} against kit corner {kit_corner}", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)
+    return figure
 
 
 def main(corner, cells, build):
@@ -118,10 +276,10 @@ def main(corner, cells, build):
         data = tables.load(Path(build) / "tables" / corner.name / f"{cell}.json")
         rows += entries(data, kit_corner)
     result, misses = judge(rows)
-    text = report(corner.name, kit_corner, result, misses)
+    text = report(corner.name, kit_corner, result, misses, rows)
     out = Path(build) / "reports" / corner.name
     out.mkdir(parents=True, exist_ok=True)
     (out / "k1.txt").write_text(text)
-    plot(result, out / "k1.png")
+    plot(result, out / "k1.png", corner.name, kit_corner)
     sys.stdout.write(text)
     return 1 if misses else 0
