@@ -55,11 +55,11 @@ def characterise_corner(name, workers):
         rows += kit_median.entries(data, corner.kit_name)
         budgets[cell] = data["budget"]
     result, misses = kit_median.judge(rows)
-    text = kit_median.report(name, corner.kit_name, result, misses)
+    text = kit_median.report(name, corner.kit_name, result, misses, rows)
     out = BUILD / "reports" / name
     out.mkdir(parents=True, exist_ok=True)
     (out / "k1.txt").write_text(text)
-    kit_median.plot(result, out / "k1.png")
+    kit_median.plot(result, out / "k1.png", name, corner.kit_name)
     return {"corner": name, "kit_corner": corner.kit_name, "result": result,
             "misses": misses, "budgets": budgets}
 
