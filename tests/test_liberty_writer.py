@@ -13,6 +13,26 @@ CELL    = "sg13g2_IOPadOut4mA"
 CORNER  = "ss_1p08V_3p00V_125C"
 ARC_KEY = "c2p_to_pad_combinational"
 
+# Header of the kit's sg13g2_io_typ_1p2V_3p3V_25C.lib
+KIT_HEADER = {
+    "input_threshold_pct_rise":      50,
+    "input_threshold_pct_fall":      50,
+    "output_threshold_pct_rise":     50,
+    "output_threshold_pct_fall":     50,
+    "slew_lower_threshold_pct_rise": 10,
+    "slew_lower_threshold_pct_fall": 10,
+    "slew_upper_threshold_pct_rise": 90,
+    "slew_upper_threshold_pct_fall": 90,
+    "slew_derate_from_library":      1,
+}
+KIT_UNITS = {
+    "current_unit":            "1uA",
+    "leakage_power_unit":      "1pW",
+    "pulling_resistance_unit": "1kohm",
+    "time_unit":               "1ns",
+    "voltage_unit":            "1V",
+}
+
 # Six significant digits, written exactly
 VALUES = {
     "cell_rise":       [[1.31503, 2.61538], [2.51563, 3.80781]],
@@ -93,10 +113,12 @@ def test_voltage_map_from_conditions(written):
 
 
 def test_kit_header_thresholds(written):
-    hdr = kit.header()
-    for key in liberty.HEADER_KEYS:
-        assert f"  {key} : {hdr[key]:g};" in written
-    assert f"  time_unit : \"{hdr['time_unit']}\";" in written
+    for key, value in KIT_HEADER.items():
+        assert f"  {key} : {value};" in written
+    for key, value in KIT_UNITS.items():
+        assert f'  {key} : "{value}";' in written
+    assert "  capacitive_load_unit (1, pf);" in written
+    assert "  delay_model : table_lookup;" in written
 
 
 def test_input_capacitance(written):
