@@ -154,40 +154,59 @@ def kit_table(cell, pin, related_pin, kind, kit_corner=HEADER_LIB):
 
 def index_grid(cell, pin, related_pin):
     """Slew and load indices of an arc, read from the kit's cell group."""
-    grids = []
+    grids = {}
     for kind in TABLE_KINDS:
         index_1, index_2, _ = kit_table(cell, pin, related_pin, kind)
-        grids.append((tuple(index_1), tuple(index_2)))
-    if len(set(grids)) != 1:
-        raise KitError(f"kit tables of {cell} {related_pin} to {pin} differ in grid")
-    return list(grids[0][0]), list(grids[0][1])
+        grids[kind] = (tuple(index_1), tuple(index_2))
+    if len(set(grids.values())) != 1:
+        kinds = ", ".join(f"{kind} {len(i1)}x{len(i2)}" for kind, (i1, i2) in grids.items())
+        raise KitError(f"kit tables of {cell} {related_pin} to {pin} differ in grid: {kinds}")
+    index_1, index_2 = grids[TABLE_KINDS[0]]
+    return list(index_1), list(index_2)
 
 
 def cell_view(cell):
-    """Area, pad attributes and pin attributes from the kit's views."""
+    """Area, pad attributes and pin attributes from the kit's views.
+
+    An attribute that the kit's cell group lacks is left out of the view,
+    so that the writer leaves it out rather than writing false.
+    """
     group = cell_group(cell)
-    view = {
-        "area":       float(group["area"]),
-        "pad_cell":   _unquote(group["pad_cell"]) == "true",
-        "dont_touch": _unquote(group["dont_touch"] or "false") == "true",
-        "dont_use":   _unquote(group["dont_use"] or "false") == "true",
-        "pins":       {},
-    }
+
+    def flag(value, where):
+        text = _unquote(value)
+        if text not in ("true", "false"):
+            raise KitError(f"kit Liberty {where} is {text!r}, neither true nor false")
+        return text == "true"
+
+    # Cell attributes
+    if group["area"] is None:
+        raise KitError(f"kit Liberty cell {cell} has no area")
+    view = {"area": float(group["area"]), "pins": {}}
+    for key in ("pad_cell", "dont_touch", "dont_use"):
+        if group[key] is not None:
+            view[key] = flag(group[key], f"{cell} {key}")
+
+    # Pin attributes
     for pin in group.get_groups("pin"):
         name = _unquote(pin.args[0])
-        entry = {
-            "direction":          _unquote(pin["direction"]),
-            "related_power_pin":  _unquote(pin["related_power_pin"]),
-            "related_ground_pin": _unquote(pin["related_ground_pin"]),
-        }
-        for key in ("function", "three_state", "is_pad", "drive_current",
+        entry = {}
+        for key in ("direction", "related_power_pin", "related_ground_pin"):
+            if pin[key] is None:
+                raise KitError(f"kit Liberty cell {cell} pin {name} has no {key}")
+            entry[key] = _unquote(pin[key])
+        if pin["is_pad"] is not None:
+            entry["is_pad"] = flag(pin["is_pad"], f"{cell} pin {name} is_pad")
+        for key in ("function", "three_state", "drive_current",
                     "input_voltage", "output_voltage"):
             if pin[key] is not None:
                 entry[key] = _unquote(pin[key])
         view["pins"][name] = entry
-    lef_area = lef_size(cell)
-    if abs(lef_area[0] * lef_area[1] - view["area"]) > 1e-6 * view["area"]:
-        raise KitError(f"{cell}: LEF size {lef_area} disagrees with Liberty area {view['area']}")
+
+    # Area against the LEF
+    width, height = lef_size(cell)
+    if abs(width * height - view["area"]) > 1e-6 * view["area"]:
+        raise KitError(f"{cell}: LEF size {width} by {height} disagrees with Liberty area {view['area']}")
     return view
 
 
@@ -197,8 +216,12 @@ def _lef_text():
 
 
 def lef_size(cell):
-    match = re.search(rf"MACRO {re.escape(cell)}\s.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)",
-                      _lef_text(), re.S)
-    if not match:
+    """Width and height of one LEF macro, read between MACRO and its END."""
+    macro = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$",
+                      _lef_text(), re.S | re.M)
+    if not macro:
         raise KitError(f"kit LEF has no MACRO {cell}")
-    return float(match.group(1)), float(match.group(2))
+    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", macro.group(1), re.M)
+    if not size:
+        raise KitError(f"kit LEF MACRO {cell} has no SIZE")
+    return float(size.group(1)), float(size.group(2))

@@ -15,6 +15,9 @@ RAILS = (
     ("vss",   "primary_ground"),
 )
 
+# Written only where the kit's cell group has them
+CELL_FLAGS = ("pad_cell", "dont_touch", "dont_use")
+
 HEADER_KEYS = (
     "input_threshold_pct_rise", "input_threshold_pct_fall",
     "output_threshold_pct_rise", "output_threshold_pct_fall",
@@ -22,6 +25,10 @@ HEADER_KEYS = (
     "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
     "slew_derate_from_library",
 )
+
+
+def _flag(value):
+    return "true" if value else "false"
 
 
 def _num(value):
@@ -86,11 +93,9 @@ def write_library(data, path, hdr=None, view=None):
 
     put(f"  cell ({cell}) {{")
     put(f"    area : {_num(view['area'])};")
-    put(f"    pad_cell : {'true' if view['pad_cell'] else 'false'};")
-    if view.get("dont_touch"):
-        put("    dont_touch : true;")
-    if view.get("dont_use"):
-        put("    dont_use : true;")
+    for key in CELL_FLAGS:
+        if key in view:
+            put(f"    {key} : {_flag(view[key])};")
     for rail, kind in RAILS:
         put(f"    pg_pin ({rail}) {{")
         put(f"      pg_type : {kind};")
@@ -99,8 +104,8 @@ def write_library(data, path, hdr=None, view=None):
     for pin, attrs in view["pins"].items():
         put(f"    pin ({pin}) {{")
         put(f'      direction : "{attrs["direction"]}";')
-        if attrs.get("is_pad") == "true":
-            put("      is_pad : true;")
+        if "is_pad" in attrs:
+            put(f"      is_pad : {_flag(attrs['is_pad'])};")
         if "function" in attrs:
             put(f'      function : "{attrs["function"]}";')
         if "three_state" in attrs:

@@ -1,0 +1,235 @@
+# ------------------------------------------------------------------------------
+# tests/test_kit.py  Kit views, LEF sizes and index grids
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from slipr import kit, liberty
+
+CELL = "sg13g2_IOPadOut4mA"
+
+# A made-up cell group with every attribute that the writer copies
+GROUP = """
+library (nokit) {
+  cell (sg13g2_IOPadOut4mA) {
+    area : 14400;
+    pad_cell : true;
+    dont_touch : true;
+    dont_use : true;
+    pin (pad) {
+      direction : "output";
+      is_pad : true;
+      function : "c2p";
+      drive_current : 4;
+      related_power_pin : iovdd;
+      related_ground_pin : iovss;
+    }
+    pin (c2p) {
+      direction : "input";
+      related_power_pin : vdd;
+      related_ground_pin : vss;
+    }
+  }
+}
+"""
+
+LEF = """
+MACRO sg13g2_IOPadOut4mAx
+    CLASS PAD ;
+    SIZE 1.000 BY 1.000 ;
+END sg13g2_IOPadOut4mAx
+
+MACRO sg13g2_IOPadOut4mA
+    CLASS PAD ;
+    ORIGIN 0 0 ;
+    SIZE 80.000 BY 180.000 ;
+END sg13g2_IOPadOut4mA
+"""
+
+SLEWS = (0.02, 0.1, 0.5)
+LOADS = (1.0, 4.0)
+
+
+def use_group(monkeypatch, text):
+    """Serve a made-up cell group in place of the kit's."""
+    group = parse_liberty(text).get_group("cell", CELL)
+    monkeypatch.setattr(kit, "cell_group", lambda cell, kit_corner=kit.HEADER_LIB: group)
+
+
+def without(line):
+    assert GROUP.count(line) == 1, line
+    return GROUP.replace(line, "")
+
+
+def written_cell(tmp_path, view):
+    """Cell text of a library written with a view, no arcs."""
+    data = {
+        "cell":        CELL,
+        "corner":      "tt_1p20V_3p30V_25C",
+        "conditions":  {"vdd": 1.2, "iovdd": 3.3, "temp": 25},
+        "arcs":        {},
+        "capacitance": {"c2p": {"rise_capacitance": 0.004, "fall_capacitance": 0.004}},
+    }
+    text = liberty.write_library(data, tmp_path / f"{CELL}.lib", view=view).read_text()
+    return text[text.index(f"  cell ({CELL})"):]
+
+
+# ==============================================================================
+# Cell view
+# ==============================================================================
+
+def test_view_of_a_full_group(monkeypatch):
+    use_group(monkeypatch, GROUP)
+    view = kit.cell_view(CELL)
+    assert view["area"] == 14400.0
+    assert (view["pad_cell"], view["dont_touch"], view["dont_use"]) == (True, True, True)
+    assert view["pins"]["pad"] == {
+        "direction": "output", "is_pad": True, "function": "c2p", "drive_current": "4",
+        "related_power_pin": "iovdd", "related_ground_pin": "iovss",
+    }
+    assert view["pins"]["c2p"] == {
+        "direction": "input", "related_power_pin": "vdd", "related_ground_pin": "vss",
+    }
+
+
+@pytest.mark.parametrize("key", ["pad_cell", "dont_touch", "dont_use"])
+def test_absent_cell_attribute_is_left_out(monkeypatch, tmp_path, key):
+    use_group(monkeypatch, without(f"    {key} : true;\n"))
+    view = kit.cell_view(CELL)
+    assert key not in view
+    text = written_cell(tmp_path, view)
+    assert f"{key} :" not in text
+    for other in {"pad_cell", "dont_touch", "dont_use"} - {key}:
+        assert f"    {other} : true;\n" in text
+
+
+@pytest.mark.parametrize("key", ["pad_cell", "dont_touch", "dont_use"])
+def test_false_cell_attribute_is_written_false(monkeypatch, tmp_path, key):
+    use_group(monkeypatch, GROUP.replace(f"    {key} : true;", f"    {key} : false;"))
+    view = kit.cell_view(CELL)
+    assert view[key] is False
+    assert f"    {key} : false;\n" in written_cell(tmp_path, view)
+
+
+def test_absent_is_pad_is_left_out(monkeypatch, tmp_path):
+    use_group(monkeypatch, without("      is_pad : true;\n"))
+    view = kit.cell_view(CELL)
+    assert "is_pad" not in view["pins"]["pad"]
+    assert "is_pad" not in written_cell(tmp_path, view)
+
+
+def test_garbled_flag_fails(monkeypatch):
+    use_group(monkeypatch, GROUP.replace("    dont_use : true;", "    dont_use : maybe;"))
+    with pytest.raises(kit.KitError, match="dont_use"):
+        kit.cell_view(CELL)
+
+
+def test_pin_without_direction_fails(monkeypatch):
+    use_group(monkeypatch, without('      direction : "input";\n'))
+    with pytest.raises(kit.KitError, match=f"{CELL} pin c2p has no direction"):
+        kit.cell_view(CELL)
+
+
+@pytest.mark.parametrize("key", ["related_power_pin", "related_ground_pin"])
+def test_pin_without_rail_fails(monkeypatch, key):
+    line = {"related_power_pin": "      related_power_pin : iovdd;\n",
+            "related_ground_pin": "      related_ground_pin : iovss;\n"}[key]
+    use_group(monkeypatch, without(line))
+    with pytest.raises(kit.KitError, match=f"{CELL} pin pad has no {key}"):
+        kit.cell_view(CELL)
+
+
+def test_cell_without_area_fails(monkeypatch):
+    use_group(monkeypatch, without("    area : 14400;\n"))
+    with pytest.raises(kit.KitError, match="no area"):
+        kit.cell_view(CELL)
+
+
+# ==============================================================================
+# LEF size against the Liberty area
+# ==============================================================================
+
+@pytest.mark.parametrize("scale", [1 + 2e-6, 1 - 2e-6])
+def test_lef_area_just_past_tolerance_fails(monkeypatch, scale):
+    use_group(monkeypatch, GROUP)
+    monkeypatch.setattr(kit, "lef_size", lambda cell: (80.0, 180.0 * scale))
+    with pytest.raises(kit.KitError, match="disagrees with Liberty area"):
+        kit.cell_view(CELL)
+
+
+@pytest.mark.parametrize("scale", [1 + 0.5e-6, 1 - 0.5e-6])
+def test_lef_area_just_inside_tolerance_passes(monkeypatch, scale):
+    use_group(monkeypatch, GROUP)
+    monkeypatch.setattr(kit, "lef_size", lambda cell: (80.0, 180.0 * scale))
+    assert kit.cell_view(CELL)["area"] == 14400.0
+
+
+def test_lef_area_mismatch_in_lef_text(monkeypatch):
+    use_group(monkeypatch, GROUP)
+    monkeypatch.setattr(kit, "_lef_text", lambda: LEF.replace("SIZE 80.000 BY", "SIZE 40.000 BY"))
+    with pytest.raises(kit.KitError, match="disagrees with Liberty area"):
+        kit.cell_view(CELL)
+
+
+def test_lef_size_reads_its_own_macro(monkeypatch):
+    monkeypatch.setattr(kit, "_lef_text", lambda: LEF)
+    assert kit.lef_size(CELL) == (80.0, 180.0)
+    assert kit.lef_size(f"{CELL}x") == (1.0, 1.0)
+
+
+def test_lef_macro_without_size_fails(monkeypatch):
+    # The next macro's SIZE must not be taken for this one's
+    text = LEF.replace("    SIZE 1.000 BY 1.000 ;\n", "")
+    monkeypatch.setattr(kit, "_lef_text", lambda: text)
+    with pytest.raises(kit.KitError, match="has no SIZE"):
+        kit.lef_size(f"{CELL}x")
+
+
+def test_lef_without_macro_fails(monkeypatch):
+    monkeypatch.setattr(kit, "_lef_text", lambda: LEF)
+    with pytest.raises(kit.KitError, match="no MACRO"):
+        kit.lef_size("sg13g2_IOPadIn")
+
+
+def test_kit_lef_sizes():
+    for cell in ("sg13g2_IOPadIn", "sg13g2_IOPadOut4mA", "sg13g2_IOPadOut30mA"):
+        assert kit.lef_size(cell) == (80.0, 180.0)
+
+
+# ==============================================================================
+# Index grids
+# ==============================================================================
+
+def use_grids(monkeypatch, grids):
+    """Serve one made-up grid for each table kind in place of the kit's."""
+    def table(cell, pin, related_pin, kind, kit_corner=kit.HEADER_LIB):
+        index_1, index_2 = grids.get(kind, (SLEWS, LOADS))
+        return np.array(index_1), np.array(index_2), np.ones((len(index_1), len(index_2)))
+    monkeypatch.setattr(kit, "kit_table", table)
+
+
+def test_equal_grids_pass(monkeypatch):
+    use_grids(monkeypatch, {})
+    assert kit.index_grid(CELL, "pad", "c2p") == (list(SLEWS), list(LOADS))
+
+
+@pytest.mark.parametrize("kind", kit.TABLE_KINDS)
+def test_slews_differ_in_one_table(monkeypatch, kind):
+    use_grids(monkeypatch, {kind: ((0.02, 0.1, 0.6), LOADS)})
+    with pytest.raises(kit.KitError, match="differ in grid"):
+        kit.index_grid(CELL, "pad", "c2p")
+
+
+@pytest.mark.parametrize("kind", kit.TABLE_KINDS)
+def test_loads_differ_in_one_table(monkeypatch, kind):
+    use_grids(monkeypatch, {kind: (SLEWS, (1.0, 4.0, 7.0))})
+    with pytest.raises(kit.KitError, match="differ in grid"):
+        kit.index_grid(CELL, "pad", "c2p")
+
+
+def test_kit_grid_of_an_output_pad():
+    slews, loads = kit.index_grid(CELL, "pad", "c2p")
+    assert slews == [0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5]
+    assert loads == [1.0, 2.0, 3.0, 4.0, 7.0, 10.0]
