@@ -1,21 +1,29 @@
 # ------------------------------------------------------------------------------
-# slipr/checks/views.py  Pin names and directions against kit views
+# slipr/checks/views.py  Pins and pad attributes against kit views
 # ------------------------------------------------------------------------------
 
 import re
 import sys
 from pathlib import Path
 
-from liberty.parser import parse_liberty
+from liberty.parser import LibertyParserError, parse_liberty
 
 from .. import kit
 
-SUPPLIES = {"iovdd", "iovss", "vdd", "vss"}
+SUPPLIES   = {"iovdd", "iovss", "vdd", "vss"}
+CELL_KEYS  = ("area", "pad_cell", "dont_touch", "dont_use")
+PIN_KEYS   = ("direction", "is_pad", "function", "three_state", "drive_current",
+              "related_power_pin", "related_ground_pin")
+NUMBERS    = {"area", "drive_current"}
 
 
 class ViewError(ValueError):
     """A view that lacks the cell or can't be read."""
 
+
+# ==============================================================================
+# Verilog
+# ==============================================================================
 
 def verilog_ports(text, cell):
     """Signal ports of one Verilog module with their directions."""
@@ -33,27 +41,73 @@ def verilog_ports(text, cell):
     return {n: directions[n] for n in names if n not in SUPPLIES}
 
 
-def liberty_pins(path, cell):
+# ==============================================================================
+# Liberty
+# ==============================================================================
+
+def _value(key, value):
+    """Attribute text without quotes; areas and currents as numbers."""
+    if value is None:
+        return None
+    text = str(value).strip().strip('"')
+    if key in NUMBERS:
+        try:
+            return float(text)
+        except ValueError as error:
+            raise ViewError(f"{key} {text!r} is not a number") from error
+    return text
+
+
+def read_library(path):
+    """One Liberty file, parsed."""
     path = Path(path)
     if not path.exists():
         raise ViewError(f"Liberty file missing: {path}")
-    library = parse_liberty(path.read_text())
     try:
-        group = library.get_group("cell", cell)
-    except KeyError as error:
-        raise ViewError(f"{path} has no cell {cell}") from error
-    return cell_pins(group)
+        return parse_liberty(path.read_text())
+    except LibertyParserError as error:
+        raise ViewError(f"{path} can't be parsed: {error}") from error
 
 
-def cell_pins(group):
-    """Direction and pad flag of each pin of a Liberty cell group."""
+def library_cell(library, cell, where):
+    """Cell attributes and pin attributes of one cell of a parsed library."""
+    # get_group asserts rather than raising KeyError on a missing group
+    groups = library.get_groups("cell", cell)
+    if len(groups) != 1:
+        raise ViewError(f"{where} has {len(groups)} cell groups {cell}, not one")
+    return cell_attributes(groups[0])
+
+
+def liberty_cell(path, cell):
+    return library_cell(read_library(path), cell, path)
+
+
+def cell_attributes(group):
+    """The attributes that the writer copies, absent ones as None."""
+    attributes = {key: _value(key, group[key]) for key in CELL_KEYS}
     pins = {}
     for pin in group.get_groups("pin"):
-        pins[str(pin.args[0]).strip('"')] = {
-            "direction": str(pin["direction"]).strip('"'),
-            "is_pad":    str(pin["is_pad"]).strip('"') == "true",
-        }
-    return pins
+        name = str(pin.args[0]).strip('"')
+        pins[name] = {key: _value(key, pin[key]) for key in PIN_KEYS}
+    return {"attributes": attributes, "pins": pins}
+
+
+def kit_liberty(corner):
+    """The kit's io Liberty file at a corner the kit ships."""
+    kit_corner = corner.kit_name
+    if kit_corner is None:
+        raise ViewError(f"the kit ships no io Liberty at {corner.name}")
+    return kit.io_liberty(kit_corner)
+
+
+# ==============================================================================
+# Comparison
+# ==============================================================================
+
+def _shown(value):
+    if value is None:
+        return "absent"
+    return f"{value:g}" if isinstance(value, float) else value
 
 
 def compare(cell, ours, theirs, verilog):
@@ -63,19 +117,28 @@ def compare(cell, ours, theirs, verilog):
     kit's Verilog, which declares every pad pin so.
     """
     misses = []
-    if set(ours) != set(theirs):
-        misses.append(f"{cell}: Liberty pins {sorted(ours)} differ from the kit's {sorted(theirs)}")
-    if set(ours) != set(verilog):
-        misses.append(f"{cell}: Liberty pins {sorted(ours)} differ from Verilog ports {sorted(verilog)}")
-    for pin in sorted(set(ours) & set(theirs)):
-        if ours[pin]["direction"] != theirs[pin]["direction"]:
-            misses.append(f"{cell}: {pin} is {ours[pin]['direction']} here, "
-                          f"{theirs[pin]['direction']} in the kit's Liberty")
-    for pin in sorted(set(ours) & set(verilog)):
-        mine, other = ours[pin]["direction"], verilog[pin]
+    for key in CELL_KEYS:
+        mine, other = ours["attributes"][key], theirs["attributes"][key]
+        if mine != other:
+            misses.append(f"{cell}: {key} is {_shown(mine)} here, {_shown(other)} in the kit's Liberty")
+
+    pins, kit_pins = ours["pins"], theirs["pins"]
+    if set(pins) != set(kit_pins):
+        misses.append(f"{cell}: Liberty pins {sorted(pins)} differ from the kit's {sorted(kit_pins)}")
+    if set(pins) != set(verilog):
+        misses.append(f"{cell}: Liberty pins {sorted(pins)} differ from Verilog ports {sorted(verilog)}")
+    for pin in sorted(set(pins) & set(kit_pins)):
+        for key in PIN_KEYS:
+            mine, other = pins[pin][key], kit_pins[pin][key]
+            if mine != other:
+                misses.append(f"{cell}: {pin} {key} is {_shown(mine)} here, "
+                              f"{_shown(other)} in the kit's Liberty")
+
+    for pin in sorted(set(pins) & set(verilog)):
+        mine, other = pins[pin]["direction"], verilog[pin]
         if mine == other:
             continue
-        if other == "inout" and ours[pin]["is_pad"] and mine in ("input", "output"):
+        if other == "inout" and pins[pin]["is_pad"] == "true" and mine in ("input", "output"):
             continue
         misses.append(f"{cell}: {pin} is {mine} in Liberty and {other} in Verilog")
     return misses
@@ -83,12 +146,14 @@ def compare(cell, ours, theirs, verilog):
 
 def main(corner, cells, build):
     misses = []
+    kit_path = kit_liberty(corner)
+    kit_library = read_library(kit_path)
     verilog = kit.io_verilog().read_text()
     for cell in cells:
-        ours = liberty_pins(Path(build) / "lib" / corner.name / f"{cell}.lib", cell)
-        theirs = cell_pins(kit.cell_group(cell))
+        ours = liberty_cell(Path(build) / "lib" / corner.name / f"{cell}.lib", cell)
+        theirs = library_cell(kit_library, cell, kit_path)
         misses += compare(cell, ours, theirs, verilog_ports(verilog, cell))
-        print(f"views {cell}: {len(ours)} signal pins compared")
+        print(f"views {cell}: {len(ours['pins'])} signal pins compared with {kit_path.name}")
     for miss in misses:
         print(f"views: {miss}", file=sys.stderr)
     print(f"views: {'FAIL' if misses else 'pass'}")
