@@ -5,7 +5,6 @@
 import copy
 import json
 
-import numpy as np
 import pytest
 
 from slipr import tables
@@ -55,9 +54,14 @@ def write_json(path, data):
 # Interpolation on a bilinear surface
 # ==============================================================================
 
-def test_grid_corners_and_entries_all_differ():
-    values = np.asarray(bilinear_values())
-    assert np.unique(values).size == values.size
+def test_grid_entries_read_back_all_differ():
+    # Every entry distinct, so a swap of axes or of two entries would show
+    arc = good_arc()
+    for offset, kind in enumerate(tables.TABLE_KINDS):
+        index_1, index_2, values = tables.table(arc, kind, where="test")
+        read = [tables.interpolate(index_1, index_2, values, x, y) for x in SLEWS for y in LOADS]
+        assert read == pytest.approx([surface(x, y) + offset for x in SLEWS for y in LOADS], rel=1e-12)
+        assert len(set(read)) == len(read)
 
 
 def test_point_off_grid_in_both_axes():
