@@ -70,6 +70,35 @@ def test_pooled_median_hides_a_wrong_cell():
     assert "pooled" not in misses[0]
 
 
+def test_cell_median_just_past_bound():
+    rows = rows_of(CELL, [10.0, 25.0001, 60.0]) + rows_of(OTHER, [1.0] * 5, "pad to p2c cell_rise")
+    result, misses = kit_median.judge(rows)
+    assert result["cells"][CELL] == pytest.approx(25.0001)
+    assert result["pooled"] < 25.0
+    assert len(misses) == 1 and f"K1 median of {CELL}" in misses[0]
+
+
+def test_cell_median_just_inside_bound():
+    rows = rows_of(CELL, [10.0, 24.9999, 60.0]) + rows_of(OTHER, [1.0] * 5, "pad to p2c cell_rise")
+    result, misses = kit_median.judge(rows)
+    assert result["cells"][CELL] == pytest.approx(24.9999)
+    assert misses == []
+
+
+PAST   = 25.0001
+INSIDE = 24.9999
+
+
+@pytest.mark.parametrize("first, second", [(CELL, OTHER), (OTHER, CELL)], ids=["cell first", "other first"])
+@pytest.mark.parametrize("past", [CELL, OTHER])
+def test_cell_medians_either_side_of_bound(first, second, past):
+    median = {CELL: INSIDE, OTHER: INSIDE, past: PAST}
+    rows = rows_of(first, [median[first]] * 3) + rows_of(second, [median[second]] * 3, "other class")
+    result, misses = kit_median.judge(rows)
+    assert result["cells"] == pytest.approx(median)
+    assert [m for m in misses if "pooled" not in m] == [f"K1 median of {past} {PAST:.2f}% exceeds 25%"]
+
+
 def test_empty_rows():
     with pytest.raises(KitMedianError):
         kit_median.judge([])
