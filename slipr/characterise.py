@@ -319,28 +319,22 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
         on_pair.setdefault((diode["anode"], diode["cathode"]), []).append(diode)
 
     tables, capacitance, n1_rows = {}, {}, []
+    derate = hdr["slew_derate_from_library"]
     for result, item in zip(results, meta):
         if item[0] == "arc":
             _, arc, i, forward, pairs = item
             entry = tables.setdefault(arc.key, _empty_table(arc))
             out_swing = corner.supply(plan.supplies[arc.pin])
+            for kind, row in slew_row(result, len(arc.loads), derate).items():
+                entry[kind][i] = row
             for k, load in enumerate(arc.loads):
-                derate = hdr["slew_derate_from_library"]
-                entry["cell_rise"][i][k] = result[f"delay_rise_{k}"] * 1e9
-                entry["cell_fall"][i][k] = result[f"delay_fall_{k}"] * 1e9
-                entry["rise_transition"][i][k] = result[f"slew_rise_{k}"] * 1e9 / derate
-                entry["fall_transition"][i][k] = result[f"slew_fall_{k}"] * 1e9 / derate
                 for name, pair in zip(forward[k], pairs):
                     n1_rows.append(diode_bias.row(
-                        f"{arc.key} slew {arc.slews[i]:g} load {load:g}", pair, on_pair[pair],
+                        n1_label(arc.key, arc.slews[i], load), pair, on_pair[pair],
                         result[name], curves, tt, load * 1e-12 * out_swing))
         elif item[0] == "pin":
             _, pin, swing, names, pairs = item
-            rise = -result["charge_rise"] / swing * 1e12
-            fall = result["charge_fall"] / swing * 1e12
-            if not (rise > 0 and fall > 0):
-                raise spice.SpiceError(runs, f"capacitance of {pin.pin} not positive: {rise}, {fall}")
-            capacitance[pin.pin] = {"rise_capacitance": rise, "fall_capacitance": fall}
+            capacitance[pin.pin] = pin_capacitance(pin.pin, result, swing, runs)
             for name, pair in zip(names, pairs):
                 n1_rows.append(diode_bias.row(f"capacitance {pin.pin}", pair, on_pair[pair],
                                               result[name], curves, tt, None))
@@ -364,6 +358,41 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(data, indent=1))
     return data
+
+
+# ==============================================================================
+# Results
+# ==============================================================================
+
+def slew_row(result, count, derate):
+    """One slew's row of each table in ns, from a run's measures.
+
+    A transition is the measured slew divided by the derate, since a
+    Liberty reader multiplies the table value by it.
+    """
+    return {
+        "cell_rise":       [result[f"delay_rise_{k}"] * 1e9 for k in range(count)],
+        "cell_fall":       [result[f"delay_fall_{k}"] * 1e9 for k in range(count)],
+        "rise_transition": [result[f"slew_rise_{k}"] * 1e9 / derate for k in range(count)],
+        "fall_transition": [result[f"slew_fall_{k}"] * 1e9 / derate for k in range(count)],
+    }
+
+
+def pin_capacitance(pin, result, swing, folder):
+    """Rise and fall capacitance in pF, charge over swing.
+
+    The source current runs out of the source into the pin on a rising
+    edge, so charge_rise is negative.
+    """
+    rise = -result["charge_rise"] / swing * 1e12
+    fall = result["charge_fall"] / swing * 1e12
+    if not (rise > 0 and fall > 0):
+        raise spice.SpiceError(folder, f"capacitance of {pin} not positive: {rise}, {fall}")
+    return {"rise_capacitance": rise, "fall_capacitance": fall}
+
+
+def n1_label(arc_key, slew, load):
+    return f"{arc_key} slew {slew:g} ns load {load:g} pF"
 
 
 def _budget(job_list, results, keys, elapsed):
