@@ -203,11 +203,12 @@ def test_drive_current_not_a_number_fails(tmp_path):
         views.main(CORNER, [OUT4], tmp_path)
 
 
-def test_corner_the_kit_does_not_ship_fails(tmp_path):
+def test_corner_the_kit_does_not_ship_reads_the_typical_views(tmp_path):
     corner = corners.parse("tt_1p20V_3p30V_85C")
     write_cell(tmp_path, OUT4, corner)
-    with pytest.raises(views.ViewError):
-        views.main(corner, [OUT4], tmp_path)
+    assert views.main(corner, [OUT4], tmp_path) == 0
+    edit(write_cell(tmp_path, OUT4, corner), '      direction : "output";', '      direction : "inout";')
+    assert views.main(corner, [OUT4], tmp_path) == 1
 
 
 def test_kit_not_installed_fails(tmp_path, monkeypatch):

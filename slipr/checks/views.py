@@ -93,11 +93,9 @@ def cell_attributes(group):
 
 
 def kit_liberty(corner):
-    """The kit's io Liberty file at a corner the kit ships."""
-    kit_corner = corner.kit_name
-    if kit_corner is None:
-        raise ViewError(f"the kit ships no io Liberty at {corner.name}")
-    return kit.io_liberty(kit_corner)
+    """The kit's io Liberty at the corner, else its typical one"""
+    # Cell and pin attributes are the same in every shipped corner
+    return kit.io_liberty(corner.kit_name or kit.HEADER_LIB)
 
 
 # ==============================================================================
