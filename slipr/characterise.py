@@ -25,10 +25,10 @@ METHODS          = ("trap", "gear")
 # Stimulus
 # ==============================================================================
 
-def ramp_ns(slew, hdr):
+def ramp_ns(slew, header):
     """Full ramp of a straight input edge whose slew is the table index."""
-    span = (hdr["slew_upper_threshold_pct_rise"] - hdr["slew_lower_threshold_pct_rise"]) / 100.0
-    return slew * hdr["slew_derate_from_library"] / span
+    span = (header["slew_upper_threshold_pct_rise"] - header["slew_lower_threshold_pct_rise"]) / 100.0
+    return slew * header["slew_derate_from_library"] / span
 
 
 def tau_ns(plan, load_pf):
@@ -97,19 +97,19 @@ def diode_lines(diodes, tag):
     return lines, names, pairs
 
 
-def combinational_deck(plan, arc, slew, corner, hdr, diodes, window_scale=1.0, method="trap"):
+def combinational_deck(plan, arc, slew, corner, header, diodes, window_scale=1.0, method="trap"):
     """One arc at one slew, loads swept with alter."""
-    ramp = ramp_ns(slew, hdr)
+    ramp = ramp_ns(slew, header)
     low, high = 0.0, corner.supply(plan.supplies[arc.related_pin])
     out_high = corner.supply(plan.supplies[arc.pin])
-    in_mid = low + (high - low) * hdr["input_threshold_pct_rise"] / 100.0
-    in_mid_fall = low + (high - low) * hdr["input_threshold_pct_fall"] / 100.0
-    out_mid = out_high * hdr["output_threshold_pct_rise"] / 100.0
-    out_mid_fall = out_high * hdr["output_threshold_pct_fall"] / 100.0
-    lo_rise = out_high * hdr["slew_lower_threshold_pct_rise"] / 100.0
-    hi_rise = out_high * hdr["slew_upper_threshold_pct_rise"] / 100.0
-    lo_fall = out_high * hdr["slew_lower_threshold_pct_fall"] / 100.0
-    hi_fall = out_high * hdr["slew_upper_threshold_pct_fall"] / 100.0
+    in_mid = low + (high - low) * header["input_threshold_pct_rise"] / 100.0
+    in_mid_fall = low + (high - low) * header["input_threshold_pct_fall"] / 100.0
+    out_mid = out_high * header["output_threshold_pct_rise"] / 100.0
+    out_mid_fall = out_high * header["output_threshold_pct_fall"] / 100.0
+    lo_rise = out_high * header["slew_lower_threshold_pct_rise"] / 100.0
+    hi_rise = out_high * header["slew_upper_threshold_pct_rise"] / 100.0
+    lo_fall = out_high * header["slew_lower_threshold_pct_fall"] / 100.0
+    hi_fall = out_high * header["slew_upper_threshold_pct_fall"] / 100.0
     positive = arc.timing_sense == "positive_unate"
     out_first, out_second = ("rise", "fall") if positive else ("fall", "rise")
 
@@ -159,9 +159,9 @@ def load_lines(pin):
     return "\n".join(f"Cload_{name} {name} 0 {value:g}p" for name, value in pin.loads.items())
 
 
-def capacitance_deck(plan, pin, corner, hdr, diodes, window_scale=1.0, method="trap"):
+def capacitance_deck(plan, pin, corner, header, diodes, window_scale=1.0, method="trap"):
     """Charge over swing into one input pin, both edges."""
-    ramp = ramp_ns(pin.ramp, hdr)
+    ramp = ramp_ns(pin.ramp, header)
     high = pin_swing(plan, pin, corner)
     load = max(pin.loads.values(), default=0.0)
     tau = tau_ns(plan, load)
@@ -267,7 +267,7 @@ class _Fixed:
 def characterise(cell, corner, build, workers=None, keep=False, stream=None):
     """Tables, pin capacitances and N1 figures of one cell at one corner."""
     build = Path(build)
-    hdr = kit.header()
+    header = kit.header()
     plan = arcs.plan(cell)
     subckts = netlist.kit_subckts()
     dut = netlist.render(cell, subckts)
@@ -278,22 +278,22 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
     job_list, meta, budget_keys = [], [], []
     for arc in plan.arcs:
         for i, slew in enumerate(arc.slews):
-            deck, required, forward, pairs = combinational_deck(plan, arc, slew, corner, hdr, diodes)
+            deck, required, forward, pairs = combinational_deck(plan, arc, slew, corner, header, diodes)
             job_list.append({
                 "name": f"{cell} {arc.key} slew {slew:g}", "points": len(arc.loads),
                 "folder": str(runs / f"{arc.key}_slew{i}"), "files": files,
                 "required": required, "keep": keep,
-                "make": _Maker(combinational_deck, plan, arc, slew, corner, hdr, diodes),
+                "make": _Maker(combinational_deck, plan, arc, slew, corner, header, diodes),
             })
             meta.append(("arc", arc, i, forward, pairs))
             budget_keys.append(arc.key)
     for pin in plan.pins:
-        deck, required, swing, names, pairs = capacitance_deck(plan, pin, corner, hdr, diodes)
+        deck, required, swing, names, pairs = capacitance_deck(plan, pin, corner, header, diodes)
         job_list.append({
             "name": f"{cell} capacitance {pin.pin}", "points": 1,
             "folder": str(runs / f"capacitance_{pin.pin}"), "files": files,
             "required": required, "keep": keep,
-            "make": _Maker(capacitance_deck, plan, pin, corner, hdr, diodes),
+            "make": _Maker(capacitance_deck, plan, pin, corner, header, diodes),
         })
         meta.append(("pin", pin, swing, names, pairs))
         budget_keys.append(f"capacitance {pin.pin}")
@@ -319,7 +319,7 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
         on_pair.setdefault((diode["anode"], diode["cathode"]), []).append(diode)
 
     tables, capacitance, n1_rows = {}, {}, []
-    derate = hdr["slew_derate_from_library"]
+    derate = header["slew_derate_from_library"]
     for result, item in zip(results, meta):
         if item[0] == "arc":
             _, arc, i, forward, pairs = item

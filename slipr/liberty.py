@@ -46,13 +46,13 @@ def _template_name(index_1, index_2, names):
     return names[key]
 
 
-def write_library(data, path, hdr=None, view=None):
+def write_library(data, path, header=None, view=None):
     """Liberty text of one cell at one corner from its tables."""
-    hdr = hdr or kit.header()
+    header = header or kit.header()
     cell = data["cell"]
     view = view or kit.cell_view(cell)
     corner = data["corner"]
-    cond = data["conditions"]
+    conditions = data["conditions"]
     templates = {}
     for arc in data["arcs"].values():
         _template_name(arc["index_1"], arc["index_2"], templates)
@@ -62,25 +62,25 @@ def write_library(data, path, hdr=None, view=None):
     put(f"/* {cell} at {corner}, written by slipr.liberty from the project's ngspice runs */")
     put(f"library ({cell}_{corner}) {{")
     put(f'  comment : "slipr characterisation of {cell}, corner {corner}";')
-    put(f"  delay_model : {hdr['delay_model']};")
-    load_value, load_unit = hdr["capacitive_load_unit"]
+    put(f"  delay_model : {header['delay_model']};")
+    load_value, load_unit = header["capacitive_load_unit"]
     put(f"  capacitive_load_unit ({_num(load_value)}, {load_unit});")
     for key in ("current_unit", "leakage_power_unit", "pulling_resistance_unit",
                 "time_unit", "voltage_unit"):
-        put(f'  {key} : "{hdr[key]}";')
+        put(f'  {key} : "{header[key]}";')
     for key in HEADER_KEYS:
-        put(f"  {key} : {_num(hdr[key])};")
-    put(f"  voltage_map (vdd, {_num(cond['vdd'])});")
-    put(f"  voltage_map (iovdd, {_num(cond['iovdd'])});")
+        put(f"  {key} : {_num(header[key])};")
+    put(f"  voltage_map (vdd, {_num(conditions['vdd'])});")
+    put(f"  voltage_map (iovdd, {_num(conditions['iovdd'])});")
     put("  voltage_map (vss, 0);")
     put("  voltage_map (iovss, 0);")
     put("  nom_process : 1;")
-    put(f"  nom_temperature : {_num(cond['temp'])};")
-    put(f"  nom_voltage : {_num(cond['vdd'])};")
+    put(f"  nom_temperature : {_num(conditions['temp'])};")
+    put(f"  nom_voltage : {_num(conditions['vdd'])};")
     put(f"  operating_conditions ({corner}) {{")
     put("    process : 1;")
-    put(f"    temperature : {_num(cond['temp'])};")
-    put(f"    voltage : {_num(cond['vdd'])};")
+    put(f"    temperature : {_num(conditions['temp'])};")
+    put(f"    voltage : {_num(conditions['vdd'])};")
     put("  }")
     put(f"  default_operating_conditions : {corner};")
     for (index_1, index_2), name in templates.items():

@@ -67,7 +67,7 @@ def characterise_corner(name, workers):
 def slow_point(workers):
     """Seconds of one run of each slew at the slow corner's largest load."""
     corner = corners.parse(SLOW_CORNER)
-    hdr = kit.header()
+    header = kit.header()
     plan = arcs.plan(SLOW_CELL)
     arc = plan.arcs[0]
     if SLOW_LOAD not in arc.loads:
@@ -78,13 +78,13 @@ def slow_point(workers):
     files = {"dut.sp": netlist.render(SLOW_CELL, subckts)}
     rows = []
     for index, slew in enumerate(single.slews):
-        deck, required, _, _ = characterise.combinational_deck(plan, single, slew, corner, hdr, diodes)
+        deck, required, _, _ = characterise.combinational_deck(plan, single, slew, corner, header, diodes)
         job = {
             "name": f"{SLOW_CELL} slew {slew:g} load {SLOW_LOAD:g}", "points": 1,
             "folder": str(BUILD / "slow_point" / f"slew{index}"), "files": files,
             "required": required, "keep": False,
             "make": characterise._Maker(characterise.combinational_deck, plan, single, slew,
-                                        corner, hdr, diodes),
+                                        corner, header, diodes),
         }
         result = characterise.run_job(job)
         rows.append({"slew": slew, "seconds": result["_seconds"], "attempts": result["_attempts"],

@@ -88,7 +88,7 @@ def candidates(slews, grid, step=ROUND_NS):
 
 def job_list(corner_names, slews, loads, keep=False):
     """One product deck a corner and slew, all loads swept."""
-    hdr = kit.header()
+    header = kit.header()
     plan = arcs.plan(CELL)
     arc = replace(plan.arcs[0], slews=list(slews), loads=list(loads))
     subckts = netlist.kit_subckts()
@@ -98,13 +98,13 @@ def job_list(corner_names, slews, loads, keep=False):
     for name in corner_names:
         corner = corners.parse(name)
         for index, slew in enumerate(slews):
-            deck, required, _, _ = characterise.combinational_deck(plan, arc, slew, corner, hdr, diodes)
+            deck, required, _, _ = characterise.combinational_deck(plan, arc, slew, corner, header, diodes)
             out.append({
                 "name": f"{CELL} {name} slew {slew:g}", "points": len(loads),
                 "folder": str(BUILD / "runs" / name / f"slew{index}"), "files": files,
                 "required": required, "keep": keep, "corner": name, "slew_index": index,
                 "make": characterise._Maker(characterise.combinational_deck, plan, arc, slew,
-                                            corner, hdr, diodes),
+                                            corner, header, diodes),
             })
     return out
 
@@ -373,13 +373,14 @@ def main(argv=None):
     if args.again:
         values, context = read_saved(saved, slews, loads)
     else:
+        commit = git("rev-parse", "--short", "HEAD")
         work = job_list(names, slews, loads)
         started = time.time()
         results = jobs.run_all(characterise.run_job, work, f"{CELL} sweep", args.workers)
         wall = time.time() - started
         values = collect(work, results, slews, loads, derate)
         context = {
-            "command": COMMAND, "commit": git("rev-parse", "--short", "HEAD"),
+            "command": COMMAND, "commit": commit,
             "ngspice": ngspice_version(), "workers": args.workers, "wall_s": wall,
             "core_s": sum(r["_seconds"] for r in results),
             "runs": sum(job["points"] for job in work),

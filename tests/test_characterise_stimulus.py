@@ -13,16 +13,16 @@ _MEAS = re.compile(r"^meas tran (\w+) trig (\S+) val=(\S+) (rise|fall)=1 "
 
 
 @pytest.fixture(scope="module")
-def hdr():
+def header():
     return kit.header()
 
 
-def sweep_deck(cell, hdr):
+def sweep_deck(cell, header):
     plan = arcs.plan(cell)
     arc = plan.arcs[0]
     corner = corners.parse(corners.DEFAULT)
     deck, required, forward, pairs = characterise.combinational_deck(
-        plan, arc, arc.slews[0], corner, hdr, netlist.diodes(cell))
+        plan, arc, arc.slews[0], corner, header, netlist.diodes(cell))
     return arc, deck, required
 
 
@@ -46,14 +46,14 @@ def breakpoints(shape):
 # Ramps and breakpoints
 # ==============================================================================
 
-def test_ramp_of_kit_header(hdr):
+def test_ramp_of_kit_header(header):
     # 10-90 slew of 1 ns is 80% of the full ramp
-    assert characterise.ramp_ns(1.0, hdr) == pytest.approx(1.25, rel=1e-12)
-    assert characterise.ramp_ns(0.02, hdr) == pytest.approx(0.025, rel=1e-12)
+    assert characterise.ramp_ns(1.0, header) == pytest.approx(1.25, rel=1e-12)
+    assert characterise.ramp_ns(0.02, header) == pytest.approx(0.025, rel=1e-12)
 
 
-def test_ramp_follows_thresholds_and_derate(hdr):
-    other = dict(hdr, slew_lower_threshold_pct_rise=20.0, slew_upper_threshold_pct_rise=80.0,
+def test_ramp_follows_thresholds_and_derate(header):
+    other = dict(header, slew_lower_threshold_pct_rise=20.0, slew_upper_threshold_pct_rise=80.0,
                  slew_derate_from_library=0.5)
     assert characterise.ramp_ns(1.2, other) == pytest.approx(1.2 * 0.5 / 0.6, rel=1e-12)
 
@@ -83,8 +83,8 @@ def test_pwl_breakpoints():
 # Sweep deck of the output pad
 # ==============================================================================
 
-def test_one_tran_per_load(hdr):
-    arc, deck, required = sweep_deck("sg13g2_IOPadOut4mA", hdr)
+def test_one_tran_per_load(header):
+    arc, deck, required = sweep_deck("sg13g2_IOPadOut4mA", header)
     lines = [line.strip() for line in deck.splitlines()]
     assert sum(line.startswith("tran ") for line in lines) == len(arc.loads)
     assert not any(line.lower().startswith(".tran") for line in lines)
@@ -95,8 +95,8 @@ def test_one_tran_per_load(hdr):
             assert f"{name}_{k}" in required
 
 
-def test_output_pad_thresholds(hdr):
-    arc, deck, _ = sweep_deck("sg13g2_IOPadOut4mA", hdr)
+def test_output_pad_thresholds(header):
+    arc, deck, _ = sweep_deck("sg13g2_IOPadOut4mA", header)
     found = measures(deck)
     assert found["delay_rise_0"] == ("v(c2p)", 0.6, "rise", "v(pad)", 1.65, "rise")
     assert found["delay_fall_0"] == ("v(c2p)", 0.6, "fall", "v(pad)", 1.65, "fall")
@@ -105,8 +105,8 @@ def test_output_pad_thresholds(hdr):
     assert len(found) == 4 * len(arc.loads)
 
 
-def test_output_pad_loads_in_order(hdr):
-    arc, deck, _ = sweep_deck("sg13g2_IOPadOut4mA", hdr)
+def test_output_pad_loads_in_order(header):
+    arc, deck, _ = sweep_deck("sg13g2_IOPadOut4mA", header)
     loads = [float(v) for v in re.findall(r"^alter cload = (\S+)$", deck, re.M)]
     assert loads == pytest.approx([load * 1e-12 for load in arc.loads], rel=1e-6)
 
@@ -115,8 +115,8 @@ def test_output_pad_loads_in_order(hdr):
 # Sweep deck of the input pad
 # ==============================================================================
 
-def test_input_pad_first_load_added(hdr):
-    arc, deck, _ = sweep_deck("sg13g2_IOPadIn", hdr)
+def test_input_pad_first_load_added(header):
+    arc, deck, _ = sweep_deck("sg13g2_IOPadIn", header)
     _, kit_loads = kit.index_grid("sg13g2_IOPadIn", "p2c", "pad")
     assert kit_loads[0] == pytest.approx(0.024)
     assert arc.loads[0] == 0.005
@@ -126,8 +126,8 @@ def test_input_pad_first_load_added(hdr):
     assert loads[:2] == pytest.approx([0.005e-12, 0.024e-12], rel=1e-6)
 
 
-def test_input_pad_thresholds(hdr):
-    _, deck, _ = sweep_deck("sg13g2_IOPadIn", hdr)
+def test_input_pad_thresholds(header):
+    _, deck, _ = sweep_deck("sg13g2_IOPadIn", header)
     found = measures(deck)
     assert found["delay_rise_0"] == ("v(pad)", 1.65, "rise", "v(p2c)", 0.6, "rise")
     assert found["slew_rise_0"] == ("v(p2c)", 0.12, "rise", "v(p2c)", 1.08, "rise")

@@ -14,16 +14,16 @@ _TRAN = re.compile(r"^tran (\S+) (\S+) 0 (\S+)$", re.M)
 
 
 @pytest.fixture(scope="module")
-def hdr():
+def header():
     return kit.header()
 
 
-def deck_of(cell, corner_name, slew, loads, hdr, **kwargs):
+def deck_of(cell, corner_name, slew, loads, header, **kwargs):
     plan = arcs.plan(cell)
     arc = dataclasses.replace(plan.arcs[0], slews=[slew], loads=list(loads))
     corner = corners.parse(corner_name)
     return plan, arc, characterise.combinational_deck(
-        plan, arc, slew, corner, hdr, netlist.diodes(cell), **kwargs)
+        plan, arc, slew, corner, header, netlist.diodes(cell), **kwargs)
 
 
 # ==============================================================================
@@ -54,19 +54,19 @@ def test_transition_estimate_of_the_output_pad():
     assert characterise.transition_ns(plan, 2.0) == pytest.approx(0.2 + 2.2 * 0.45 * 2.0)
 
 
-def test_step_does_not_follow_the_delay(hdr):
+def test_step_does_not_follow_the_delay(header):
     # Two input pad decks whose delays differ in sign share one step
-    _, _, (fast, _, _, _) = deck_of("sg13g2_IOPadIn", corners.DEFAULT, 0.12, [0.096], hdr)
-    _, _, (slow, _, _, _) = deck_of("sg13g2_IOPadIn", corners.DEFAULT, 3.5, [0.096], hdr)
+    _, _, (fast, _, _, _) = deck_of("sg13g2_IOPadIn", corners.DEFAULT, 0.12, [0.096], header)
+    _, _, (slow, _, _, _) = deck_of("sg13g2_IOPadIn", corners.DEFAULT, 3.5, [0.096], header)
     assert _TRAN.search(fast).group(3) == _TRAN.search(slow).group(3)
 
 
-def test_every_tran_states_its_largest_step(hdr):
+def test_every_tran_states_its_largest_step(header):
     plan, arc, (deck, _, _, _) = deck_of("sg13g2_IOPadOut4mA", corners.DEFAULT, 0.64,
-                                         [1.0, 2.0, 10.0], hdr)
+                                         [1.0, 2.0, 10.0], header)
     found = _TRAN.findall(deck)
     assert len(found) == 3
-    ramp = characterise.ramp_ns(0.64, hdr)
+    ramp = characterise.ramp_ns(0.64, header)
     for (step, _, largest), load in zip(found, arc.loads):
         expected = characterise.max_step_ns(ramp, characterise.transition_ns(plan, load)) * 1e-9
         assert float(largest) == pytest.approx(expected, rel=1e-6)
@@ -74,21 +74,21 @@ def test_every_tran_states_its_largest_step(hdr):
 
 
 @pytest.mark.parametrize("method", ["trap", "gear"])
-def test_method_line(hdr, method):
-    _, _, (deck, _, _, _) = deck_of("sg13g2_IOPadOut4mA", corners.DEFAULT, 0.64, [2.0], hdr,
+def test_method_line(header, method):
+    _, _, (deck, _, _, _) = deck_of("sg13g2_IOPadOut4mA", corners.DEFAULT, 0.64, [2.0], header,
                                     method=method)
     assert re.findall(r"^option method=(\w+)$", deck, re.M) == [method]
 
 
-def test_unknown_method(hdr):
+def test_unknown_method(header):
     with pytest.raises(ValueError):
-        deck_of("sg13g2_IOPadOut4mA", corners.DEFAULT, 0.64, [2.0], hdr, method="euler")
+        deck_of("sg13g2_IOPadOut4mA", corners.DEFAULT, 0.64, [2.0], header, method="euler")
 
 
-def test_capacitance_deck_states_its_largest_step(hdr):
+def test_capacitance_deck_states_its_largest_step(header):
     plan = arcs.plan("sg13g2_IOPadOut4mA")
     deck, *_ = characterise.capacitance_deck(plan, plan.pins[0], corners.parse(corners.DEFAULT),
-                                             hdr, netlist.diodes(plan.cell), method="gear")
+                                             header, netlist.diodes(plan.cell), method="gear")
     assert len(_TRAN.findall(deck)) == 1
     assert "option method=gear" in deck
 
@@ -192,35 +192,35 @@ def test_retries_in_the_budget_and_report():
 # Points that stopped ngspice before
 # ==============================================================================
 
-def point_job(tmp_path, cell, corner_name, slew, loads, hdr):
+def point_job(tmp_path, cell, corner_name, slew, loads, header):
     """A run_job entry for one slew of a cell's arc at chosen loads."""
     plan = arcs.plan(cell)
     arc = plan.arcs[0] if loads is None else dataclasses.replace(plan.arcs[0], loads=list(loads))
     corner = corners.parse(corner_name)
     diodes = netlist.diodes(cell)
-    _, required, _, _ = characterise.combinational_deck(plan, arc, slew, corner, hdr, diodes)
+    _, required, _, _ = characterise.combinational_deck(plan, arc, slew, corner, header, diodes)
     return arc, {
         "name": f"{cell} slew {slew:g}", "points": len(arc.loads), "folder": str(tmp_path / "run"),
         "files": {"dut.sp": netlist.render(cell)}, "required": required, "keep": False,
         "make": characterise._Maker(characterise.combinational_deck, plan, arc, slew, corner,
-                                    hdr, diodes),
+                                    header, diodes),
     }
 
 
 @pytest.mark.spice
-def test_fast_cold_output_pad_converges(tmp_path, hdr):
+def test_fast_cold_output_pad_converges(tmp_path, header):
     # Stopped with "Timestep too small" at the end of the falling ramp at
     # 2 pF, run after 1 pF, when the step was a twenty-fifth of the tau
-    _, one = point_job(tmp_path, "sg13g2_IOPadOut4mA", "ff_1p65V_3p60V_m40C", 0.64, [1.0, 2.0], hdr)
+    _, one = point_job(tmp_path, "sg13g2_IOPadOut4mA", "ff_1p65V_3p60V_m40C", 0.64, [1.0, 2.0], header)
     results = characterise.run_job(one)
     assert 0.5e-9 < results["delay_fall_1"] < 1.5e-9
     assert results["_attempts"] <= 2
 
 
 @pytest.mark.spice
-def test_slow_hot_input_pad_converges(tmp_path, hdr):
+def test_slow_hot_input_pad_converges(tmp_path, header):
     # Largest slew at the slow hot corner, every load of the grid
-    arc, one = point_job(tmp_path, "sg13g2_IOPadIn", "ss_1p08V_3p00V_125C", 3.5, None, hdr)
+    arc, one = point_job(tmp_path, "sg13g2_IOPadIn", "ss_1p08V_3p00V_125C", 3.5, None, header)
     results = characterise.run_job(one)
     assert all(results[f"delay_rise_{k}"] < 0 for k in range(len(arc.loads)))
     assert results["_attempts"] <= 2

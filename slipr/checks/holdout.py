@@ -57,7 +57,7 @@ def bracket(index, value):
 
 def point_jobs(cell, corner, slew, load, folder):
     """Decks at the bracketing slews and loads, and one at the point."""
-    hdr = kit.header()
+    header = kit.header()
     plan = arcs.plan(cell)
     arc = plan.arcs[0]
     slews = bracket(arc.slews, slew)
@@ -69,15 +69,15 @@ def point_jobs(cell, corner, slew, load, folder):
     for name, at_slew, at_loads in (("low", slews[0], loads), ("high", slews[1], loads),
                                     ("point", slew, (load,))):
         single = replace(arc, slews=[at_slew], loads=list(at_loads))
-        deck, required, _, _ = characterise.combinational_deck(plan, single, at_slew, corner, hdr, diodes)
+        deck, required, _, _ = characterise.combinational_deck(plan, single, at_slew, corner, header, diodes)
         out.append({
             "name": f"{cell} {corner.name} off-grid {name} slew {at_slew:g}", "points": len(at_loads),
             "folder": str(Path(folder) / f"{cell}_{name}"), "files": files,
             "required": required, "keep": False,
             "make": characterise._Maker(characterise.combinational_deck, plan, single, at_slew,
-                                        corner, hdr, diodes),
+                                        corner, header, diodes),
         })
-    return out, slews, loads, hdr["slew_derate_from_library"]
+    return out, slews, loads, header["slew_derate_from_library"]
 
 
 def _figures(result, k, derate):
