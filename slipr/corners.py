@@ -8,6 +8,18 @@ from dataclasses import dataclass
 PROCESSES = ("ss", "tt", "ff")
 DEFAULT   = "tt_1p20V_3p30V_25C"
 
+# Accepted conditions, bounds included
+# The corner grid and kit corners span vdd 1.08 to 1.65 V and iovdd 3.0 to
+# 3.6 V. Supplies may reach 10 % past those ends, rounded outward to the
+# 10 mV step of a corner name. Temperature stops at the grid's 150 C point,
+# which is already past the models' stated 125 C.
+VDD_MIN   =   0.97
+VDD_MAX   =   1.82
+IOVDD_MIN =   2.70
+IOVDD_MAX =   3.96
+TEMP_MIN  = -40
+TEMP_MAX  = 150
+
 # Kit corner names of the shipped sg13g2_io libraries
 KIT_CORNERS = {
     "typ_1p2V_3p3V_25C":    ("tt", 1.20, 3.30, 25),
@@ -34,9 +46,13 @@ class Corner:
 
     def __post_init__(self):
         if self.process not in PROCESSES:
-            raise CornerError(f"process {self.process!r} is none of {PROCESSES}")
-        if not 0.5 < self.vdd < 2.0 or not 2.0 < self.iovdd < 4.0:
-            raise CornerError(f"supplies vdd={self.vdd} iovdd={self.iovdd} out of range")
+            raise CornerError(f"process {self.process!r} is none of {', '.join(PROCESSES)}")
+        if not VDD_MIN <= self.vdd <= VDD_MAX:
+            raise CornerError(f"vdd {self.vdd:g} V is outside {VDD_MIN:.2f} to {VDD_MAX:.2f} V")
+        if not IOVDD_MIN <= self.iovdd <= IOVDD_MAX:
+            raise CornerError(f"iovdd {self.iovdd:g} V is outside {IOVDD_MIN:.2f} to {IOVDD_MAX:.2f} V")
+        if not TEMP_MIN <= self.temp <= TEMP_MAX:
+            raise CornerError(f"temperature {self.temp:g} C is outside {TEMP_MIN} to {TEMP_MAX} C")
 
     @property
     def name(self):
@@ -56,7 +72,7 @@ class Corner:
         return f"dio_{self.process}"
 
     def model_lines(self):
-        """Model library sections of architecture section 3."""
+        """Kit model sections, MOS and diodes at the process, passives typical."""
         mos = f"mos_{self.process}"
         return [
             f".lib cornerMOSlv.lib {mos}",
@@ -73,8 +89,8 @@ class Corner:
 
 
 def _volts(value):
-    whole, frac = f"{value:.2f}".split(".")
-    return f"{whole}p{frac}"
+    whole, fraction = f"{value:.2f}".split(".")
+    return f"{whole}p{fraction}"
 
 
 def parse(name):
@@ -83,9 +99,13 @@ def parse(name):
         return Corner(*KIT_CORNERS[name])
     match = _NAME.match(name)
     if not match:
-        raise CornerError(f"corner name {name!r} does not follow process_<vdd>V_<iovdd>V_<temp>C")
-    process, vw, vf, iw, if_, minus, temp = match.groups()
-    vdd   = float(f"{vw}.{vf}")
-    iovdd = float(f"{iw}.{if_}")
-    value = -int(temp) if minus else int(temp)
-    return Corner(process, vdd, iovdd, value)
+        raise CornerError(f"corner {name!r} does not follow process_<vdd>V_<iovdd>V_<temp>C, "
+                          f"for example {DEFAULT}")
+    process, vdd_whole, vdd_fraction, iovdd_whole, iovdd_fraction, minus, degrees = match.groups()
+    vdd   = float(f"{vdd_whole}.{vdd_fraction}")
+    iovdd = float(f"{iovdd_whole}.{iovdd_fraction}")
+    temp  = -int(degrees) if minus else int(degrees)
+    try:
+        return Corner(process, vdd, iovdd, temp)
+    except CornerError as error:
+        raise CornerError(f"corner {name!r}: {error}") from error
