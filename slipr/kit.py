@@ -8,11 +8,17 @@ from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
+from liberty.parser import ExceptionWithLineNum, parse_liberty
+from liberty.tokenized import ParserError, UnexpectedEndOfFile, UnexpectedToken
 
 KIT          = "ihp-sg13g2"
 HEADER_LIB   = "typ_1p2V_3p3V_25C"
 TABLE_KINDS  = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+# One group opening or simple attribute a line, as the kit writes them
+_GROUP_LINE  = re.compile(r'^\s*(\w+)\s*\(\s*"?([^")]*?)"?\s*\)\s*\{')
+_SIMPLE_LINE = re.compile(r'^\s*(\w+)\s*:\s*"?([^";]*?)"?\s*;')
+_QUOTED      = re.compile(r'"[^"]*"')
 
 
 class KitError(RuntimeError):
@@ -25,11 +31,14 @@ class KitError(RuntimeError):
 
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitError("PDK_ROOT is not set")
-    path = Path(root) / KIT
-    if not path.is_dir():
-        raise KitError(f"kit {KIT} not found under PDK_ROOT={root}")
+    if root is None:
+        raise KitError(f"PDK_ROOT is not set, set it to the folder that holds {KIT}")
+    if not root.strip():
+        raise KitError(f"PDK_ROOT is empty, set it to the folder that holds {KIT}")
+    if not Path(root).is_dir():
+        raise KitError(f"PDK_ROOT={root} is not a folder")
+    if not (Path(root) / KIT).is_dir():
+        raise KitError(f"PDK_ROOT={root} holds no {KIT} folder")
     return Path(root)
 
 
@@ -86,15 +95,72 @@ def _existing(path):
 @lru_cache(maxsize=8)
 def liberty(kit_corner):
     """Parsed kit Liberty library of one shipped corner."""
-    return parse_liberty(io_liberty(kit_corner).read_text())
+    path = io_liberty(kit_corner)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except UnicodeDecodeError as error:
+        line = path.read_bytes()[:error.start].count(b"\n") + 1
+        raise KitError(f"{_place(path, line)}: not UTF-8 text") from error
+    except OSError as error:
+        raise KitError(f"{_place(path)} can't be read: {error.strerror or error}") from error
+    try:
+        return parse_liberty(text)
+    except ExceptionWithLineNum as error:
+        # The parser counts lines from 0, and past the last at the end of file
+        line = min(error.line_num + 1, max(len(text.splitlines()), 1))
+        raise KitError(f"{_place(path, line)}: {_parse_reason(error.e)}") from error
+    except ParserError as error:
+        raise KitError(f"{_place(path)} does not hold exactly one library group") from error
+
+
+def _parse_reason(error):
+    """What the Liberty parser tripped on, in words."""
+    if isinstance(error, UnexpectedEndOfFile):
+        return "the file ends inside a statement"
+    if isinstance(error, UnexpectedToken):
+        return f"expected {_token(error.expected)}, found {_token(error.actual)}"
+    return f"{type(error).__name__} {error}".strip()
+
+
+def _token(value):
+    if value is None:
+        return "the end of the file"
+    if isinstance(value, (list, tuple)):
+        value = "".join(str(part) for part in value)
+    value = str(value)
+    return value if value.startswith("'") else f"'{value}'"
+
+
+def _place(path, line=None):
+    return f"kit Liberty {path}" if line is None else f"kit Liberty {path} line {line}"
+
+
+def _line_of(path, pattern):
+    """First line, counted from 1, that matches pattern, or None."""
+    compiled = re.compile(pattern)
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if compiled.search(line):
+            return number
+    return None
 
 
 def _unquote(value):
     return str(value).strip().strip('"')
 
 
+def _header_value(lib, key, path):
+    values = lib.get_attributes(key)
+    if not values:
+        raise KitError(f"{_place(path)} header has no {key}")
+    if len(values) > 1:
+        line = _line_of(path, rf"^\s*{key}\s*[:(]")
+        raise KitError(f"{_place(path, line)}: header states {key} {len(values)} times")
+    return values[0]
+
+
 def header():
     """Units, thresholds and derate of the kit's Liberty header."""
+    path = io_liberty(HEADER_LIB)
     lib = liberty(HEADER_LIB)
     keys = (
         "delay_model", "time_unit", "voltage_unit", "current_unit",
@@ -107,49 +173,147 @@ def header():
     )
     out = {}
     for key in keys:
-        value = lib[key]
-        if value is None:
-            raise KitError(f"kit Liberty header has no {key}")
-        out[key] = _unquote(value)
-    load = lib.get_attributes("capacitive_load_unit")
-    if not load:
-        raise KitError("kit Liberty header has no capacitive_load_unit")
-    out["capacitive_load_unit"] = tuple(load[0])
+        out[key] = _unquote(_header_value(lib, key, path))
+    out["capacitive_load_unit"] = tuple(_header_value(lib, "capacitive_load_unit", path))
     for key in keys[6:]:
-        out[key] = float(out[key])
+        try:
+            value = float(out[key])
+        except ValueError:
+            value = np.nan
+        if not np.isfinite(value):
+            line = _line_of(path, rf"^\s*{key}\s*:")
+            raise KitError(f"{_place(path, line)}: header {key} {out[key]!r} is not a number")
+        out[key] = value
     return out
 
 
 def cell_group(cell, kit_corner=HEADER_LIB):
-    lib = liberty(kit_corner)
-    try:
-        return lib.get_group("cell", cell)
-    except KeyError as error:
-        raise KitError(f"kit Liberty {kit_corner} has no cell {cell}") from error
+    groups = liberty(kit_corner).get_groups("cell", cell)
+    if len(groups) != 1:
+        count = len(groups) or "no"
+        raise KitError(f"{_place(io_liberty(kit_corner))} has {count} cell {cell}")
+    return groups[0]
 
 
 def timing_group(cell, pin, related_pin, kit_corner=HEADER_LIB, timing_type="combinational"):
-    group = cell_group(cell, kit_corner).get_group("pin", pin)
-    for timing in group.get_groups("timing"):
+    pins = cell_group(cell, kit_corner).get_groups("pin", pin)
+    if len(pins) != 1:
+        count = len(pins) or "no"
+        raise KitError(f"{_place(io_liberty(kit_corner))}: cell {cell} has {count} pin {pin}")
+    for timing in pins[0].get_groups("timing"):
         kind = _unquote(timing["timing_type"] or "combinational")
         if _unquote(timing["related_pin"]) == related_pin and kind == timing_type:
             return timing
-    raise KitError(f"kit {kit_corner} has no {timing_type} arc {related_pin} to {pin} on {cell}")
+    raise KitError(f"{_place(io_liberty(kit_corner))}: cell {cell} has no {timing_type} arc "
+                   f"{related_pin} to {pin}")
 
 
 def kit_table(cell, pin, related_pin, kind, kit_corner=HEADER_LIB):
     """Index and values of one kit table, for comparison and grids only."""
+    path = io_liberty(kit_corner)
     timing = timing_group(cell, pin, related_pin, kit_corner)
-    try:
-        table = timing.get_group(kind)
-    except KeyError as error:
-        raise KitError(f"kit {kit_corner} {cell} {related_pin} to {pin} has no {kind}") from error
-    index_1 = np.asarray(table.get_array("index_1")).ravel().astype(float)
-    index_2 = np.asarray(table.get_array("index_2")).ravel().astype(float)
-    values = np.asarray(table.get_array("values"), dtype=float)
-    if values.shape != (index_1.size, index_2.size):
-        raise KitError(f"kit table {cell} {kind} has shape {values.shape}")
-    return index_1, index_2, values
+    what = f"cell {cell} pin {pin} related pin {related_pin} {kind}"
+    groups = timing.get_groups(kind)
+    if len(groups) != 1:
+        raise KitError(f"{_place(path)}: {what} appears {len(groups)} times, not once")
+    table = groups[0]
+
+    def fail(message, key, row=None):
+        line = _table_line(path, cell, pin, related_pin, kind, key, row)
+        raise KitError(f"{_place(path, line)}: {what} {message}")
+
+    rows = {key: _table_rows(table, key, fail) for key in ("index_1", "index_2", "values")}
+    for key in ("index_1", "index_2"):
+        if len(rows[key]) != 1:
+            fail(f"{key} has {len(rows[key])} rows, not one", key)
+    index_1 = np.array(rows["index_1"][0])
+    index_2 = np.array(rows["index_2"][0])
+
+    if len(rows["values"]) != index_1.size:
+        fail(f"values has {len(rows['values'])} rows, index_1 has {index_1.size} entries", "values")
+    for number, row in enumerate(rows["values"], 1):
+        if len(row) != index_2.size:
+            fail(f"values row {number} has {len(row)} entries, index_2 has {index_2.size}",
+                 "values", number)
+    return index_1, index_2, np.array(rows["values"])
+
+
+def _table_rows(table, key, fail):
+    """Rows of numbers of one table attribute, failing on text or a gap."""
+    found = table.get_attributes(key)
+    if len(found) != 1:
+        fail(f"has {len(found) or 'no'} {key}", key)
+    strings = found[0] if isinstance(found[0], list) else [found[0]]
+    rows = []
+    for number, item in enumerate(strings, 1):
+        row = []
+        text = str(getattr(item, "value", item)).replace("\\\n", "")
+        for position, entry in enumerate(text.split(","), 1):
+            try:
+                value = float(entry)
+            except ValueError:
+                value = np.nan
+            if not np.isfinite(value):
+                fail(f"{key} row {number} entry {position} is {entry.strip()!r}, not a number",
+                     key, number)
+            row.append(value)
+        rows.append(row)
+    return rows
+
+
+def _table_line(path, cell, pin, related_pin, kind, key, row=None):
+    """Line of a table attribute or one of its rows, else of the table.
+
+    A scan of one group opening or attribute a line, as the kit writes
+    its files. None where the scan does not find the table.
+    """
+    lines = path.read_text(errors="replace").splitlines()
+    start = re.compile(rf"^\s*{key}\s*\(")
+    stack = []
+    for number, line in enumerate(lines, 1):
+        group = _GROUP_LINE.match(line)
+        simple = _SIMPLE_LINE.match(line)
+        if group:
+            stack.append({"name": group[1], "arg": group[2], "attributes": {}})
+            if _in_table(stack, cell, pin, kind):
+                stack[-2]["found"] = number
+        elif simple and stack:
+            stack[-1]["attributes"][simple[1]] = simple[2]
+        elif start.match(line) and _in_table(stack, cell, pin, kind):
+            stack[-2]["found"] = _row_line(lines, number, row)
+        for _ in range(_QUOTED.sub("", line).count("}")):
+            if not stack:
+                return None
+            frame = stack.pop()
+            attributes = frame["attributes"]
+            if ("found" in frame and attributes.get("related_pin") == related_pin
+                    and attributes.get("timing_type", "combinational") == "combinational"):
+                return frame["found"]
+    return None
+
+
+def _in_table(stack, cell, pin, kind):
+    if len(stack) < 4:
+        return False
+    frames = [(frame["name"], frame["arg"]) for frame in stack[-4:-1]]
+    return frames == [("cell", cell), ("pin", pin), ("timing", "")] and stack[-1]["name"] == kind
+
+
+def _row_line(lines, start, row):
+    """Line of the row-th quoted string from line start, else start itself."""
+    if row is None:
+        return start
+    count = 0
+    for number in range(start, len(lines) + 1):
+        text = lines[number - 1]
+        if number == start:
+            text = text.split("(", 1)[1]
+        count += len(_QUOTED.findall(text))
+        if count >= row:
+            return number
+        if ")" in _QUOTED.sub("", text):
+            break
+    return start
 
 
 def index_grid(cell, pin, related_pin):
