@@ -6,8 +6,27 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import arcs, characterise, corners, liberty, netlist, tables
+from . import arcs, characterise, corners, kit, liberty, netlist, spice, tables
 from .checks import capacitance, diode_bias, kit_median, mapping, pending, views
+
+# Project errors, printed as one line without a traceback
+KNOWN_ERRORS = (
+    corners.CornerError,
+    kit.KitError,
+    tables.TableError,
+    netlist.NetlistError,
+    spice.SpiceError,
+    pending.PendingError,
+    capacitance.CapacitanceCheckError,
+    diode_bias.DiodeBiasError,
+    kit_median.KitMedianError,
+    mapping.MappingError,
+    mapping.StatError,
+    views.ViewError,
+)
+
+# Exit status of a project error, a failed check gives 1
+ERROR_STATUS = 2
 
 
 def _cells(text):
@@ -119,7 +138,12 @@ def main(argv=None):
     p.set_defaults(func=cmd_pending)
 
     args = parser.parse_args(argv)
-    return args.func(args)
+    try:
+        return args.func(args)
+    except KNOWN_ERRORS as error:
+        text = " ".join(line.strip() for line in str(error).splitlines() if line.strip())
+        print(f"slipr: {text}", file=sys.stderr)
+        return ERROR_STATUS
 
 
 if __name__ == "__main__":
