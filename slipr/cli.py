@@ -6,14 +6,17 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import arcs, characterise, corners, kit, liberty, netlist, spice, tables
-from .checks import capacitance, diode_bias, kit_median, mapping, pending, views
+from . import arcs, characterise, corners, grids, jobs, kit, liberty, netlist, spice, tables
+from .checks import capacitance, diode_bias, holdout, kit_median, mapping, pending, views
 
 # Project errors, printed as one line without a traceback
 KNOWN_ERRORS = (
     corners.CornerError,
+    jobs.JobError,
     kit.KitError,
     tables.TableError,
+    grids.GridError,
+    holdout.HoldoutError,
     netlist.NetlistError,
     spice.SpiceError,
     pending.PendingError,
@@ -35,6 +38,16 @@ def _cells(text):
         if cell not in arcs.CELLS:
             raise SystemExit(f"slipr: no arc plan for {cell}; planned cells are {', '.join(arcs.CELLS)}")
     return cells
+
+
+def _workers(text):
+    try:
+        count = int(text)
+    except ValueError:
+        count = 0
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"{text} is not a count of one or more")
+    return count
 
 
 def cmd_netlist(args):
@@ -108,7 +121,7 @@ def main(argv=None):
     p = sub.add_parser("lib", help="characterise and write Liberty")
     p.add_argument("--corner", default=corners.DEFAULT)
     p.add_argument("--cells", default=" ".join(arcs.CELLS))
-    p.add_argument("--workers", type=int, default=None)
+    p.add_argument("--workers", type=_workers, default=None)
     p.add_argument("--keep", action="store_true", help="keep run folders of good runs")
     p.set_defaults(func=cmd_lib)
 
@@ -125,7 +138,7 @@ def main(argv=None):
     p = sub.add_parser("c1", help="check C1, pin capacitance against a second method")
     p.add_argument("--corner", default=corners.DEFAULT)
     p.add_argument("--cells", default=" ".join(arcs.CELLS))
-    p.add_argument("--workers", type=int, default=None)
+    p.add_argument("--workers", type=_workers, default=None)
     p.set_defaults(func=cmd_c1)
 
     p = sub.add_parser("y1", help="check Y1, Yosys maps a pad design with the libraries")

@@ -11,8 +11,8 @@ DEFAULT   = "tt_1p20V_3p30V_25C"
 # Accepted conditions, bounds included
 # The corner grid and kit corners span vdd 1.08 to 1.65 V and iovdd 3.0 to
 # 3.6 V. Supplies may reach 10 % past those ends, rounded outward to the
-# 10 mV step of a corner name. Temperature stops at the grid's 150 C point,
-# which is already past the models' stated 125 C.
+# 10 mV step of a corner name. Temperature stops at the one 150 C point,
+# past the 125 C of the kit's slow corners.
 VDD_MIN   =   0.97
 VDD_MAX   =   1.82
 IOVDD_MIN =   2.70

@@ -7,13 +7,17 @@ import sys
 from concurrent.futures import ProcessPoolExecutor, as_completed
 
 
+class JobError(RuntimeError):
+    """One or more decks of a pool failed."""
+
+
 def workers(requested=None):
     """One worker a core unless asked for fewer."""
     cores = len(os.sched_getaffinity(0))
     if requested is None:
         return cores
     if requested < 1:
-        raise ValueError(f"workers must be at least 1, not {requested}")
+        raise JobError(f"workers must be at least 1, not {requested}")
     return requested
 
 
@@ -40,5 +44,5 @@ def run_all(function, jobs, label, workers_count=None, stream=sys.stdout):
             done += jobs[index]["points"]
             print(f"{label}: {done} of {planned} runs done", file=stream, flush=True)
     if failures:
-        raise RuntimeError(f"{len(failures)} of {len(jobs)} decks failed:\n  " + "\n  ".join(failures))
+        raise JobError(f"{len(failures)} of {len(jobs)} decks failed:\n  " + "\n  ".join(failures))
     return results

@@ -38,7 +38,7 @@ def test_results_in_job_order(tmp_path):
 @pytest.mark.parametrize("failing", [(2, 5), (6, 1)], ids=["middle", "last and first"])
 def test_two_failures_collected(tmp_path, failing):
     stream = io.StringIO()
-    with pytest.raises(RuntimeError) as caught:
+    with pytest.raises(jobs.JobError) as caught:
         jobs.run_all(square, job_list(tmp_path, failing), "test", 2, stream=stream)
     message = str(caught.value)
     assert message.startswith("2 of 6 decks failed")
@@ -51,6 +51,6 @@ def test_two_failures_collected(tmp_path, failing):
 
 
 def test_workers_below_one_fail():
-    with pytest.raises(ValueError):
+    with pytest.raises(jobs.JobError):
         jobs.workers(0)
     assert jobs.workers(1) == 1

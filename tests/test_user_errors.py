@@ -182,6 +182,18 @@ def test_stand_in_ngspice_is_reached(tmp_path, ngspice_calls):
     result = lib(tmp_path)
     assert result.returncode != 0
     assert ngspice_calls.read_text().count("-b deck.sp") > 0
+    assert "Traceback" not in result.stderr
+    assert re.search(r"^slipr: \d+ of \d+ decks failed", result.stderr, re.M)
+
+
+def test_workers_below_one_refused(tmp_path, ngspice_calls):
+    command = lib_command(tmp_path)
+    command[-1] = "0"
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "Traceback" not in result.stderr
+    assert "--workers: 0 is not a count of one or more" in result.stderr
+    assert not ngspice_calls.exists()
 
 
 # ==============================================================================
