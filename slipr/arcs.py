@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 from . import grids, kit
 
-# Added first load of core-side outputs (design review R5)
+# First load of core-side outputs, a core gate input being far below 0.024 pF
 CORE_LOAD_PF = 0.005
 
 

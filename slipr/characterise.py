@@ -26,7 +26,7 @@ METHODS          = ("trap", "gear")
 # ==============================================================================
 
 def ramp_ns(slew, header):
-    """Full ramp of a straight input edge whose slew is the table index."""
+    """Full ramp of a table slew"""
     span = (header["slew_upper_threshold_pct_rise"] - header["slew_lower_threshold_pct_rise"]) / 100.0
     return slew * header["slew_derate_from_library"] / span
 
@@ -36,39 +36,37 @@ def tau_ns(plan, load_pf):
 
 
 def transition_ns(plan, load_pf):
-    """Expected 10% to 90% output transition, from the drive estimate."""
+    """Expected output transition"""
     return plan.edge_ns + RC_TO_TRANSITION * plan.r_kohm * load_pf
 
 
 def max_step_ns(ramp, transition):
-    """Largest transient step, from the ramp and the output transition.
-
-    The delay never bounds the step, since it crosses zero on the input pad.
-    """
+    """Largest transient step"""
+    # Never bounded by the delay, which crosses zero on the input pad
     return max(MIN_STEP_NS, min(ramp / RAMP_STEPS, transition / TRANSITION_STEPS))
 
 
 def tran_line(step, stop):
-    """A transient whose print step is also its largest step."""
+    """Transient, print step as largest step"""
     return f"tran {spice.number(step * 1e-9)} {spice.number(stop * 1e-9)} 0 {spice.number(step * 1e-9)}"
 
 
 def method_line(method):
-    """Integration method; gear serves the one retry after a step failure."""
+    """Integration method line"""
     if method not in METHODS:
         raise ValueError(f"integration method {method!r} is none of {METHODS}")
     return f"option method={method}"
 
 
 def edges(ramp, window):
-    """Rise start, fall start and stop time of a two-edge stimulus."""
+    """Rise start, fall start and stop"""
     rise = START_NS
     fall = rise + ramp + window
     return rise, fall, fall + ramp + window
 
 
 def pwl(low, high, ramp, window):
-    """Breakpoints in seconds and volts, and the stop time in ns."""
+    """Input breakpoints and stop time"""
     rise, fall, stop = edges(ramp, window)
     points = [(0, low), (rise, low), (rise + ramp, high), (fall, high), (fall + ramp, low)]
     return " ".join(f"{t * 1e-9:.6e} {v:.6g}" for t, v in points), stop
@@ -86,7 +84,7 @@ def side_sources(side, corner):
 # ==============================================================================
 
 def diode_lines(diodes, tag):
-    """ngspice lines that print each diode's largest forward bias."""
+    """Largest forward bias of each diode"""
     pairs = sorted({(d["anode"], d["cathode"]) for d in diodes})
     lines, names = [], []
     for index, (anode, cathode) in enumerate(pairs):
@@ -98,7 +96,7 @@ def diode_lines(diodes, tag):
 
 
 def combinational_deck(plan, arc, slew, corner, header, diodes, window_scale=1.0, method="trap"):
-    """One arc at one slew, loads swept with alter."""
+    """One arc at one slew, all loads"""
     ramp = ramp_ns(slew, header)
     low, high = 0.0, corner.supply(plan.supplies[arc.related_pin])
     out_high = corner.supply(plan.supplies[arc.pin])
@@ -150,17 +148,17 @@ def combinational_deck(plan, arc, slew, corner, header, diodes, window_scale=1.0
 
 
 def pin_swing(plan, pin, corner):
-    """Swing of a capacitance pin, from its related supply."""
+    """Swing of a capacitance pin"""
     return corner.supply(plan.supplies.get(pin.pin, arcs.supply_of(pin.pin)))
 
 
 def load_lines(pin):
-    """Load capacitors on the outputs while a pin's capacitance is measured."""
+    """Output loads of a capacitance run"""
     return "\n".join(f"Cload_{name} {name} 0 {value:g}p" for name, value in pin.loads.items())
 
 
 def capacitance_deck(plan, pin, corner, header, diodes, window_scale=1.0, method="trap"):
-    """Charge over swing into one input pin, both edges."""
+    """Charge into one input pin"""
     ramp = ramp_ns(pin.ramp, header)
     high = pin_swing(plan, pin, corner)
     load = max(pin.loads.values(), default=0.0)
@@ -188,7 +186,7 @@ def capacitance_deck(plan, pin, corner, header, diodes, window_scale=1.0, method
 
 
 def diode_deck(cell, corner, diodes):
-    """DC sweep of each diode size found in the cell."""
+    """DC sweep of each diode size"""
     sizes = sorted({(d["kind"], d["l"], d["w"]) for d in diodes})
     lines, vectors = [], []
     for index, (kind, length, width) in enumerate(sizes):
@@ -211,12 +209,7 @@ def diode_deck(cell, corner, diodes):
 # ==============================================================================
 
 def run_job(job):
-    """One deck in its own folder, with counted retries.
-
-    A run whose measures fall outside the window is run again with the
-    window doubled, at most WINDOW_RETRIES times. A run that stops with
-    "Timestep too small" is run once more with gear integration.
-    """
+    """One deck in its own folder, with counted retries"""
     started = time.perf_counter()
     scale, method, retries = 0, "trap", []
     while True:
@@ -241,7 +234,7 @@ def run_job(job):
 
 
 class _Maker:
-    """Picklable deck maker of a window scale and an integration method."""
+    """Picklable deck maker"""
 
     def __init__(self, function, *args):
         self.function, self.args = function, args
@@ -251,7 +244,7 @@ class _Maker:
 
 
 class _Fixed:
-    """A deck with no transient, the same on every attempt."""
+    """Deck without transient"""
 
     def __init__(self, deck):
         self.deck = deck
@@ -265,7 +258,7 @@ class _Fixed:
 # ==============================================================================
 
 def characterise(cell, corner, build, workers=None, keep=False, stream=None):
-    """Tables, pin capacitances and N1 figures of one cell at one corner."""
+    """One cell at one corner"""
     build = Path(build)
     header = kit.header()
     plan = arcs.plan(cell)
@@ -365,11 +358,8 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
 # ==============================================================================
 
 def slew_row(result, count, derate):
-    """One slew's row of each table in ns, from a run's measures.
-
-    A transition is the measured slew divided by the derate, since a
-    Liberty reader multiplies the table value by it.
-    """
+    """One slew's row of each table in ns"""
+    # A Liberty reader multiplies a transition by the derate
     return {
         "cell_rise":       [result[f"delay_rise_{k}"] * 1e9 for k in range(count)],
         "cell_fall":       [result[f"delay_fall_{k}"] * 1e9 for k in range(count)],
@@ -379,11 +369,8 @@ def slew_row(result, count, derate):
 
 
 def pin_capacitance(pin, result, swing, folder):
-    """Rise and fall capacitance in pF, charge over swing.
-
-    The source current runs out of the source into the pin on a rising
-    edge, so charge_rise is negative.
-    """
+    """Rise and fall capacitance in pF"""
+    # Source current is negative while it charges the pin
     rise = -result["charge_rise"] / swing * 1e12
     fall = result["charge_fall"] / swing * 1e12
     if not (rise > 0 and fall > 0):
@@ -396,7 +383,7 @@ def n1_label(arc_key, slew, load):
 
 
 def _budget(job_list, results, keys, elapsed):
-    """Runs, retries and core-seconds per arc; one ngspice thread a run."""
+    """Runs, retries and core-seconds per arc"""
     parts = {}
     for job, result, key in zip(job_list, results, keys):
         part = parts.setdefault(key, {"decks": 0, "runs": 0, "attempts": 0, "core_s": 0.0})
@@ -419,7 +406,7 @@ def _budget(job_list, results, keys, elapsed):
 
 
 def runs_report(cell, corner_name, budget):
-    """Runs, core-seconds and every counted retry of one cell."""
+    """Run report of one cell"""
     lines = [
         f"runs {cell} {corner_name}",
         f"  table points and runs   {budget['runs']}",

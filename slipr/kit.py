@@ -22,7 +22,7 @@ _QUOTED      = re.compile(r'"[^"]*"')
 
 
 class KitError(RuntimeError):
-    """The kit is missing, or one of its files lacks what is asked."""
+    """Kit missing or incomplete"""
 
 
 # ==============================================================================
@@ -94,7 +94,7 @@ def _existing(path):
 
 @lru_cache(maxsize=8)
 def liberty(kit_corner):
-    """Parsed kit Liberty library of one shipped corner."""
+    """Parsed kit Liberty of one corner"""
     path = io_liberty(kit_corner)
     try:
         text = path.read_text(encoding="utf-8")
@@ -114,7 +114,7 @@ def liberty(kit_corner):
 
 
 def _parse_reason(error):
-    """What the Liberty parser tripped on, in words."""
+    """Parser failure in words"""
     if isinstance(error, UnexpectedEndOfFile):
         return "the file ends inside a statement"
     if isinstance(error, UnexpectedToken):
@@ -136,7 +136,7 @@ def _place(path, line=None):
 
 
 def _line_of(path, pattern):
-    """First line, counted from 1, that matches pattern, or None."""
+    """First matching line from 1, or None"""
     compiled = re.compile(pattern)
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         if compiled.search(line):
@@ -159,7 +159,7 @@ def _header_value(lib, key, path):
 
 
 def header():
-    """Units, thresholds and derate of the kit's Liberty header."""
+    """Units, thresholds and derate"""
     path = io_liberty(HEADER_LIB)
     lib = liberty(HEADER_LIB)
     keys = (
@@ -209,7 +209,7 @@ def timing_group(cell, pin, related_pin, kit_corner=HEADER_LIB, timing_type="com
 
 
 def kit_table(cell, pin, related_pin, kind, kit_corner=HEADER_LIB):
-    """Index and values of one kit table, for comparison and grids only."""
+    """Index and values of one kit table"""
     path = io_liberty(kit_corner)
     timing = timing_group(cell, pin, related_pin, kit_corner)
     what = f"cell {cell} pin {pin} related pin {related_pin} {kind}"
@@ -239,7 +239,7 @@ def kit_table(cell, pin, related_pin, kind, kit_corner=HEADER_LIB):
 
 
 def _table_rows(table, key, fail):
-    """Rows of numbers of one table attribute, failing on text or a gap."""
+    """Rows of numbers of a table attribute"""
     found = table.get_attributes(key)
     if len(found) != 1:
         fail(f"has {len(found) or 'no'} {key}", key)
@@ -262,11 +262,7 @@ def _table_rows(table, key, fail):
 
 
 def _table_line(path, cell, pin, related_pin, kind, key, row=None):
-    """Line of a table attribute or one of its rows, else of the table.
-
-    A scan of one group opening or attribute a line, as the kit writes
-    its files. None where the scan does not find the table.
-    """
+    """Line of a table attribute or row, else None"""
     lines = path.read_text(errors="replace").splitlines()
     start = re.compile(rf"^\s*{key}\s*\(")
     stack = []
@@ -300,7 +296,7 @@ def _in_table(stack, cell, pin, kind):
 
 
 def _row_line(lines, start, row):
-    """Line of the row-th quoted string from line start, else start itself."""
+    """Line of one quoted row"""
     if row is None:
         return start
     count = 0
@@ -317,7 +313,7 @@ def _row_line(lines, start, row):
 
 
 def index_grid(cell, pin, related_pin):
-    """Slew and load indices of an arc, read from the kit's cell group."""
+    """Slew and load indices of an arc"""
     grids = {}
     for kind in TABLE_KINDS:
         index_1, index_2, _ = kit_table(cell, pin, related_pin, kind)
@@ -330,11 +326,8 @@ def index_grid(cell, pin, related_pin):
 
 
 def cell_view(cell):
-    """Area, pad attributes and pin attributes from the kit's views.
-
-    An attribute that the kit's cell group lacks is left out of the view,
-    so that the writer leaves it out rather than writing false.
-    """
+    """Area, pad and pin attributes of a cell"""
+    # An attribute the kit lacks stays out, so it is never written as false
     group = cell_group(cell)
 
     def flag(value, where):
@@ -380,7 +373,7 @@ def _lef_text():
 
 
 def lef_size(cell):
-    """Width and height of one LEF macro, read between MACRO and its END."""
+    """Width and height of one LEF macro"""
     macro = re.search(rf"^MACRO {re.escape(cell)}\s*$(.*?)^END {re.escape(cell)}\s*$",
                       _lef_text(), re.S | re.M)
     if not macro:

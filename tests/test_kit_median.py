@@ -59,7 +59,7 @@ def test_pooled_median_just_under_bound():
 
 
 def test_pooled_median_hides_a_wrong_cell():
-    # Issue case: K1's pooled median hides a cell whose netlist is wrong
+    # A pooled median can hide one cell whose netlist is wrong
     rows = rows_of(CELL, [100.0] * 168) + rows_of(OTHER, [3.0] * 1300, "pad to p2c cell_rise")
     result, misses = kit_median.judge(rows)
     assert result["pooled"] == pytest.approx(3.0)

@@ -15,8 +15,8 @@ LOAD  = 0.096
 
 @pytest.mark.spice
 def test_rise_delay_negative_at_large_slew(tmp_path):
-    # Design review finding R1. On a slow pad ramp, p2c crosses 0.6 V
-    # before pad crosses 1.65 V, so the rise delay is below zero.
+    # On a slow pad ramp, p2c crosses 0.6 V before pad crosses 1.65 V,
+    # so the rise delay is below zero.
     plan = arcs.plan(CELL)
     arc = dataclasses.replace(plan.arcs[0], slews=[SLEW], loads=[LOAD])
     corner = corners.parse(corners.DEFAULT)

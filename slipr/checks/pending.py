@@ -26,8 +26,8 @@ WORDS = {
 }
 
 # Gate codes matched only as whole tokens of a part, so pin p2c is not P2
-# D1 has no file in the architecture, so it takes the name its check will have.
-# P2 runs report_dcalc inside the path flow of architecture section 9.
+# D1 and the path checks take the file names they will be built under.
+# P2 runs report_dcalc inside the path flow, so it shares P1's file.
 CODES = {
     "k1": "slipr/checks/kit_median.py",
     "h1": "slipr/checks/holdout.py",
