@@ -1,6 +1,6 @@
 # Slipr
 
-Slipr characterises the IHP SG13G2 I/O pads (sg13g2_io) at operating points that the kit does not ship, and writes one Liberty file per cell and corner. Every table value comes from the project's own ngspice runs on the kit's transistor netlists. The design is described in the project's architecture (revision 2) and its design review, whose findings the project tracks in `doc/design_review.rst`.
+Slipr characterises the IHP SG13G2 I/O pads (sg13g2_io) at operating points that the kit does not ship, and writes one Liberty file per cell and corner. Every table value comes from the project's own ngspice runs on the kit's transistor netlists. The design is described in the project's architecture (revision 3) and its design review, whose findings the project tracks in `doc/design_review.rst`.
 
 ## 1 Use
 
@@ -11,7 +11,7 @@ Two commands do all the set-up on a fresh machine, because each first installs e
 | `make lib` | main job: writes the sign-off netlists, characterises the pads at one corner, writes their Liberty files and runs the own checks K1, C1, Y1 and the pin-view check |
 | `make test` | the tests, with pytest; `.ci/run` calls it |
 
-`make lib` characterises sg13g2_IOPadIn, sg13g2_IOPadOut4mA and sg13g2_IOPadOut30mA at tt_1p20V_3p30V_25C (tt, vdd 1.20 V, iovdd 3.30 V, 25 C). `CORNER=` names another corner in the same pattern, for example `CORNER=ss_1p08V_3p00V_125C`, and `CELLS=` chooses the cells. The results land in `build/`. The table below lists what it holds.
+`make lib` characterises sg13g2_IOPadIn, sg13g2_IOPadOut4mA and sg13g2_IOPadOut30mA at tt_1p20V_3p30V_25C (tt, vdd 1.20 V, iovdd 3.30 V, 25 C). `CORNER=` names another corner in the same pattern, for example `CORNER=ss_1p08V_3p00V_125C`, and `CELLS=` chooses the cells. A corner is refused before any run when vdd lies outside 0.97 to 1.82 V, iovdd outside 2.70 to 3.96 V or the temperature outside -40 to 150 C. A wrong corner, cell, worker count or kit install ends the command with one line on stderr that starts with `slipr:` and exit status 2. The results land in `build/`. The table below lists what it holds.
 
 | path | holds |
 |---|---|
@@ -37,7 +37,7 @@ The project's own checks stand where signoff does not serve the pads. They are l
 | N1 | forward bias of every antenna and ESD diode in every run, and the largest tt times diode current as a share of the load charge | below 0.25 V and below 0.1% | `slipr/checks/diode_bias.py`, run by the characteriser |
 | C1 | rise and fall pin capacitance by charge over swing against the small-signal capacitance integrated over a DC sweep across the swing, one point per pin | 5% | `slipr/checks/capacitance.py` |
 | Y1 | Yosys maps a register between sg13g2_IOPadIn and the output pads with the written libraries, and `stat -liberty` reports each pad's area from them | no error, areas equal | `slipr/checks/mapping.py` |
-| views | Liberty pin names against the kit's Verilog, directions against the kit's Liberty | equal | `slipr/checks/views.py` |
+| views | Liberty pin names against the kit's Verilog, and the cell's area and pad flags and each pin's direction, pad flag, function, three-state condition, drive current and rails against the kit's Liberty, which the check parses itself | equal | `slipr/checks/views.py` |
 
 signoff's reference check compares only the kit's sg13g2_stdcell tables. On the first whole run of `signoff run signoff/sg13g2_io.toml` it answered N/A for the pads, with the words "the kit ships none of its cells at tt, 1.2 V, 25 C", so K1 stands in for it. signoff also asks Liberty and Verilog pin directions to be equal, while the kit's Verilog declares every pad pin inout. That item stands in `signoff/pending` with a reason that starts with 'tool:', and the views check stands in for it.
 
