@@ -1,35 +1,37 @@
 # ------------------------------------------------------------------------------
-# study/convergence.py  Kit against swapped diode cards in ngspice
+# study/convergence.py  Product decks and diode cards at shipped corners
 # ------------------------------------------------------------------------------
 
 import json
+import math
 import re
+import resource
 import subprocess
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
-from slipr import arcs, characterise, corners, kit, netlist, spice
+from slipr import arcs, characterise, corners, jobs, kit, netlist, spice
 
 ROOT       = Path(__file__).resolve().parent.parent
 BUILD      = ROOT / "build" / "study" / "convergence"
 REPORT     = ROOT / "runs" / "convergence.md"
 COMMAND    = "python3 study/convergence.py"
 
-CELLS      = ("sg13g2_IOPadIn", "sg13g2_IOPadOut4mA")
-TEMPS      = (-40, 25, 125, 150)
+CELLS      = arcs.CELLS
+CORNERS    = tuple(corners.Corner(*values) for values in corners.KIT_CORNERS.values())
 CARD_SETS  = ("kit", "swapped")
 FIGURES    = ("delay_rise", "delay_fall", "slew_rise", "slew_fall")
 WORKERS    = 4
 
-# Accepted time points before ngspice interrupts a transient. ngspice has
-# no option for this bound, it parses itl5 and ignores it.
+# Accepted time points before ngspice interrupts a comparison transient.
+# ngspice has no option for this bound, it parses itl5 and ignores it.
 STEP_BOUND = 100000
 
-_STOP  = re.compile(r"condition met: stop\s+after\s+(\d+)", re.I)
-_SMALL = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.I)
+_STOP    = re.compile(r"condition met: stop\s+after\s+(\d+)", re.I)
+_SMALL   = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.I)
+_VERSION = re.compile(r"ngspice-(\S+)")
 
 PROBE_DECK = """\
 * slipr study: does ngspice honour itl5
@@ -44,9 +46,136 @@ tran 10p 40n
 .end
 """
 
+PRODUCT_FIELDS = {
+    "kind": str, "cell": str, "corner": str, "deck": str, "points": int, "folder": str,
+    "converged": bool, "attempts": list, "error": (str, type(None)),
+    "failure": (str, type(None)), "seconds": float, "cpu_seconds": float,
+}
+COMPARE_FIELDS = {
+    "kind": str, "cell": str, "corner": str, "cards": str, "folder": str,
+    "converged": bool, "outcome": str, "failure": (str, type(None)),
+    "error": (str, type(None)), "figures": dict, "points": (int, type(None)),
+    "seconds": float, "cpu_seconds": float,
+}
+
+
+class StudyError(RuntimeError):
+    """A study result that is missing, doubled or garbled."""
+
 
 # ==============================================================================
-# Study decks
+# Product decks
+# ==============================================================================
+
+class Attempts:
+    """Deck maker that records each attempt of run_job.
+
+    run_job asks for the next deck before spice.run clears the run folder,
+    so the log of the attempt before is still there to read.
+    """
+
+    def __init__(self, make, folder):
+        self.make, self.folder, self.record = make, Path(folder), []
+
+    def __call__(self, window_scale=1.0, method="trap"):
+        before = None
+        if self.record:
+            before = first_failure(log_text(self.folder)) or "deck.log shows no failure line"
+        self.record.append({"method": method, "window_scale": window_scale, "before": before})
+        return self.make(window_scale=window_scale, method=method)
+
+
+def product_jobs(subckts, hdr):
+    """Every transient deck of each cell and corner, as the characteriser runs it."""
+    job_list = []
+    for corner in CORNERS:
+        for cell in CELLS:
+            plan = arcs.plan(cell)
+            diodes = netlist.diodes(cell, subckts)
+            files = {"dut.sp": netlist.render(cell, subckts, swap=True)}
+            folder = BUILD / "product" / corner.name / cell
+            for arc in plan.arcs:
+                for index, slew in enumerate(arc.slews):
+                    _, required, _, _ = characterise.combinational_deck(
+                        plan, arc, slew, corner, hdr, diodes)
+                    make = characterise._Maker(characterise.combinational_deck,
+                                               plan, arc, slew, corner, hdr, diodes)
+                    job_list.append(product_job(
+                        cell, corner, f"{arc.key} slew {slew:g}", len(arc.loads),
+                        folder / f"{arc.key}_slew{index}", files, required, make))
+            for pin in plan.pins:
+                _, required, _, _, _ = characterise.capacitance_deck(plan, pin, corner, hdr, diodes)
+                make = characterise._Maker(characterise.capacitance_deck,
+                                           plan, pin, corner, hdr, diodes)
+                job_list.append(product_job(
+                    cell, corner, f"capacitance {pin.pin}", 1,
+                    folder / f"capacitance_{pin.pin}", files, required, make))
+    return job_list
+
+
+def product_job(cell, corner, deck, points, folder, files, required, make):
+    return {
+        "kind":     "product",
+        "name":     f"{corner.name} {cell} {deck}",
+        "cell":     cell,
+        "corner":   corner.name,
+        "deck":     deck,
+        "points":   points,
+        "folder":   str(folder),
+        "files":    files,
+        "required": required,
+        "keep":     False,
+        "make":     make,
+    }
+
+
+def run_product(job):
+    """One product deck through run_job, failures kept as results."""
+    attempts = Attempts(job["make"], job["folder"])
+    started, cpu = time.perf_counter(), child_cpu()
+    try:
+        values = characterise.run_job(dict(job, make=attempts))
+        error = None
+    except spice.SpiceError as failure:
+        values, error = None, failure.reason
+    seconds, cpu = time.perf_counter() - started, child_cpu() - cpu
+
+    converged = values is not None
+    if converged and values["_attempts"] != len(attempts.record):
+        raise StudyError(f"{job['name']}: run_job counted {values['_attempts']} attempts, "
+                         f"the study {len(attempts.record)}")
+    return {
+        "kind":        "product",
+        "cell":        job["cell"],
+        "corner":      job["corner"],
+        "deck":        job["deck"],
+        "points":      job["points"],
+        "folder":      str(Path(job["folder"]).relative_to(ROOT)),
+        "converged":   converged,
+        "attempts":    attempts.record,
+        "error":       error,
+        "failure":     None if converged else first_failure(log_text(job["folder"])),
+        "seconds":     seconds,
+        "cpu_seconds": cpu,
+    }
+
+
+def retries(result):
+    """Each retry of a product run with the failure that caused it."""
+    listed = []
+    record = result["attempts"]
+    for before, attempt in zip(record, record[1:]):
+        if attempt["method"] != before["method"]:
+            kind = f"{attempt['method']} integration"
+        else:
+            kind = "window doubled"
+        listed.append({"corner": result["corner"], "cell": result["cell"],
+                       "deck": result["deck"], "retry": kind, "after": attempt["before"]})
+    return listed
+
+
+# ==============================================================================
+# Comparison decks
 # ==============================================================================
 
 def bounded(deck, bound=STEP_BOUND):
@@ -65,8 +194,8 @@ def middle(values):
     return float(values[len(values) // 2])
 
 
-def jobs(subckts, hdr):
-    """One deck a cell, temperature and card set."""
+def compare_jobs(subckts, hdr):
+    """One deck a cell, corner and card set, at the middle grid point."""
     job_list, conditions = [], {}
     for cell in CELLS:
         plan = arcs.plan(cell)
@@ -75,19 +204,23 @@ def jobs(subckts, hdr):
         single = replace(arc, slews=[slew], loads=[load])
         diodes = netlist.diodes(cell, subckts)
         conditions[cell] = {"related_pin": arc.related_pin, "pin": arc.pin,
-                            "slew": slew, "load": load}
+                            "slew": slew, "load": load,
+                            "slews": len(arc.slews), "loads": len(arc.loads),
+                            "pins": [pin.pin for pin in plan.pins]}
         netlists = {cards: netlist.render(cell, subckts, swap=(cards == "swapped"))
                     for cards in CARD_SETS}
-        for temp in TEMPS:
-            corner = corners.Corner("tt", 1.2, 3.3, temp)
+        for corner in CORNERS:
             deck, required, _, _ = characterise.combinational_deck(
                 plan, single, slew, corner, hdr, diodes)
             for cards in CARD_SETS:
                 job_list.append({
+                    "kind":     "compare",
+                    "name":     f"{corner.name} {cell} {cards} cards",
                     "cell":     cell,
-                    "temp":     temp,
+                    "corner":   corner.name,
                     "cards":    cards,
-                    "folder":   str(BUILD / f"{cell}_{corner.name}_{cards}"),
+                    "points":   1,
+                    "folder":   str(BUILD / "compare" / corner.name / f"{cell}_{cards}"),
                     "deck":     bounded(deck),
                     "files":    {"dut.sp": netlists[cards]},
                     "required": required,
@@ -95,9 +228,59 @@ def jobs(subckts, hdr):
     return job_list, conditions
 
 
+def run_compare(job):
+    """One bounded deck in its own folder, run once."""
+    folder = Path(job["folder"])
+    started, cpu = time.perf_counter(), child_cpu()
+    try:
+        values = spice.run(folder, job["deck"], job["files"], job["required"], keep=True)
+        error = None
+    except spice.SpiceError as failure:
+        values, error = None, failure.reason
+    seconds, cpu = time.perf_counter() - started, child_cpu() - cpu
+
+    text = log_text(folder)
+    logged = spice.parse_log(text)[0]
+    converged = values is not None
+    figures = {name: values[f"{name}_0"] * 1e9 for name in FIGURES} if converged else {}
+    return {
+        "kind":        "compare",
+        "cell":        job["cell"],
+        "corner":      job["corner"],
+        "cards":       job["cards"],
+        "folder":      str(folder.relative_to(ROOT)),
+        "converged":   converged,
+        "outcome":     outcome(text, converged),
+        "failure":     None if converged else first_failure(text),
+        "error":       error,
+        "figures":     figures,
+        "points":      int(logged["points"]) if "points" in logged else None,
+        "seconds":     seconds,
+        "cpu_seconds": cpu,
+    }
+
+
 # ==============================================================================
-# Log reading
+# Workers and logs
 # ==============================================================================
+
+def run_one(job):
+    if job["kind"] == "product":
+        return run_product(job)
+    if job["kind"] == "compare":
+        return run_compare(job)
+    raise StudyError(f"job {job.get('name')} has unknown kind {job['kind']!r}")
+
+
+def child_cpu():
+    """User and system seconds of this worker's finished ngspice runs."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def log_text(folder):
+    return (Path(folder) / "deck.log").read_text(errors="replace")
+
 
 def first_failure(text):
     """The first line of a log that reports a failure or the bound."""
@@ -125,54 +308,134 @@ def outcome(text, converged):
     return "failed"
 
 
-# ==============================================================================
-# Worker
-# ==============================================================================
-
-def run_one(job):
-    """One deck in its own folder, timed by the wall clock."""
-    folder = Path(job["folder"])
-    started = time.perf_counter()
-    try:
-        values = spice.run(folder, job["deck"], job["files"], job["required"], keep=True)
-        error = None
-    except spice.SpiceError as failure:
-        values, error = None, failure.reason
-    seconds = time.perf_counter() - started
-
-    text = (folder / "deck.log").read_text(errors="replace")
-    logged = spice.parse_log(text)[0]
-    converged = values is not None
-    figures = {name: values[f"{name}_0"] * 1e9 for name in FIGURES} if converged else {}
-    return {
-        "cell":      job["cell"],
-        "temp":      job["temp"],
-        "cards":     job["cards"],
-        "folder":    str(folder.relative_to(ROOT)),
-        "converged": converged,
-        "outcome":   outcome(text, converged),
-        "failure":   None if converged else first_failure(text),
-        "error":     error,
-        "figures":   figures,
-        "points":    int(logged["points"]) if "points" in logged else None,
-        "seconds":   seconds,
-    }
-
-
 def probe_itl5():
     """ngspice version and its answer to itl5, from a small RC deck."""
     folder = BUILD / "itl5_probe"
     spice.run(folder, PROBE_DECK, {}, [], keep=True)
-    text = (folder / "deck.log").read_text(errors="replace")
+    text = log_text(folder)
     warning = next((line.strip() for line in text.splitlines() if "itl5" in line.lower()), None)
+    if warning is None:
+        raise StudyError(f"ngspice printed nothing on itl5 in {folder / 'deck.log'}")
     banner = subprocess.run(["ngspice", "--version"], capture_output=True, text=True).stdout
-    version = re.search(r"ngspice-(\S+)", banner)
-    return {"version": version.group(1) if version else "of unknown version", "itl5": warning}
+    return {"version": ngspice_version(banner), "itl5": warning}
+
+
+def ngspice_version(banner):
+    version = _VERSION.search(banner)
+    if not version:
+        raise StudyError("ngspice --version printed no version")
+    return version.group(1)
 
 
 # ==============================================================================
-# Report
+# Result checks
 # ==============================================================================
+
+def key(result):
+    if result["kind"] == "product":
+        return ("product", result["corner"], result["cell"], result["deck"])
+    return ("compare", result["corner"], result["cell"], result["cards"])
+
+
+def check(planned, results):
+    """Every planned run once, each result whole and well formed."""
+    seen = set()
+    for result in results:
+        if not isinstance(result, dict) or result.get("kind") not in ("product", "compare"):
+            raise StudyError(f"result of unknown kind: {result!r}")
+        fields = PRODUCT_FIELDS if result["kind"] == "product" else COMPARE_FIELDS
+        for name, kind in fields.items():
+            if name not in result:
+                raise StudyError(f"result {key_text(result)} has no {name}")
+            if kind is float and isinstance(result[name], int) and not isinstance(result[name], bool):
+                continue
+            if not isinstance(result[name], kind):
+                raise StudyError(f"result {key_text(result)} has a garbled {name}: {result[name]!r}")
+        for name in ("seconds", "cpu_seconds"):
+            if not math.isfinite(result[name]) or result[name] < 0:
+                raise StudyError(f"result {key_text(result)} has {name} {result[name]!r}")
+        if result["kind"] == "product":
+            check_product(result)
+        else:
+            check_compare(result)
+        if key(result) in seen:
+            raise StudyError(f"result {key_text(result)} appears twice")
+        seen.add(key(result))
+    missing = [item for item in planned if item not in seen]
+    if missing:
+        raise StudyError(f"{len(missing)} planned runs have no result, first {' '.join(missing[0][1:])}")
+    extra = [item for item in seen if item not in set(planned)]
+    if extra:
+        raise StudyError(f"result {' '.join(extra[0][1:])} was not planned")
+
+
+def check_product(result):
+    if not result["attempts"] or result["points"] < 1:
+        raise StudyError(f"result {key_text(result)} has no attempt or no table point")
+    for index, attempt in enumerate(result["attempts"]):
+        if attempt.get("method") not in characterise.METHODS:
+            raise StudyError(f"result {key_text(result)} attempt {index + 1} has a garbled method")
+        if index and not attempt.get("before"):
+            raise StudyError(f"result {key_text(result)} attempt {index + 1} has no failure before it")
+    if result["converged"] == (result["error"] is not None):
+        raise StudyError(f"result {key_text(result)} has an error that disagrees with its outcome")
+
+
+def check_compare(result):
+    if result["cards"] not in CARD_SETS:
+        raise StudyError(f"result {key_text(result)} has unknown cards")
+    if result["converged"]:
+        for name in FIGURES:
+            value = result["figures"].get(name)
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise StudyError(f"result {key_text(result)} has a garbled {name}: {value!r}")
+    elif result["figures"] or result["error"] is None:
+        raise StudyError(f"result {key_text(result)} failed but carries figures or no error")
+
+
+def key_text(result):
+    return " ".join(str(result.get(name)) for name in ("corner", "cell", "deck", "cards")
+                    if name in result)
+
+
+def planned(job_list):
+    return [key(job) for job in job_list]
+
+
+# ==============================================================================
+# Summaries
+# ==============================================================================
+
+def budget(results):
+    """Runs, attempts and seconds per cell and corner of the product decks."""
+    rows = {}
+    for result in results:
+        if result["kind"] != "product":
+            continue
+        row = rows.setdefault((result["cell"], result["corner"]), {
+            "decks": 0, "runs": 0, "attempts": 0, "retries": 0, "failures": 0,
+            "core_s": 0.0, "cpu_s": 0.0, "slowest": None, "slowest_s": -1.0})
+        row["decks"]    += 1
+        row["runs"]     += result["points"]
+        row["attempts"] += len(result["attempts"])
+        row["retries"]  += len(result["attempts"]) - 1
+        row["failures"] += 0 if result["converged"] else 1
+        row["core_s"]   += result["seconds"]
+        row["cpu_s"]    += result["cpu_seconds"]
+        if result["seconds"] > row["slowest_s"]:
+            row["slowest"], row["slowest_s"] = result["deck"], result["seconds"]
+    return rows
+
+
+def corner_totals(rows):
+    totals = {}
+    for (_, corner), row in rows.items():
+        total = totals.setdefault(corner, {"decks": 0, "runs": 0, "attempts": 0, "retries": 0,
+                                           "failures": 0, "core_s": 0.0, "cpu_s": 0.0})
+        for name in total:
+            total[name] += row[name]
+    return totals
+
 
 def difference_pct(kit_value, swapped_value):
     return 100.0 * (kit_value - swapped_value) / swapped_value
@@ -180,19 +443,35 @@ def difference_pct(kit_value, swapped_value):
 
 def differences(results):
     """Kit against swapped figures wherever both card sets converged."""
-    runs = {(r["cell"], r["temp"], r["cards"]): r for r in results}
+    runs = {(r["cell"], r["corner"], r["cards"]): r for r in results if r["kind"] == "compare"}
     rows = []
-    for (cell, temp, cards), result in runs.items():
+    for (cell, corner, cards), result in runs.items():
         if cards != "kit" or not result["converged"]:
             continue
-        other = runs.get((cell, temp, "swapped"))
+        other = runs.get((cell, corner, "swapped"))
         if other is None or not other["converged"]:
             continue
-        rows.append({"cell": cell, "temp": temp,
+        rows.append({"cell": cell, "corner": corner,
                      "pct": {name: difference_pct(result["figures"][name], other["figures"][name])
                              for name in FIGURES}})
     return rows
 
+
+def largest_differences(rows):
+    """Greatest absolute difference of each cell, with its corner and figure."""
+    largest = {}
+    for row in rows:
+        for name in FIGURES:
+            value = row["pct"][name]
+            best = largest.get(row["cell"])
+            if best is None or abs(value) > abs(best["pct"]):
+                largest[row["cell"]] = {"corner": row["corner"], "figure": name, "pct": value}
+    return largest
+
+
+# ==============================================================================
+# Report
+# ==============================================================================
 
 def table(header, rows):
     """A Markdown table with columns padded to one width."""
@@ -214,113 +493,219 @@ def listing(names):
 def report(results, context):
     """The datasheet text of one study run."""
     hdr, probe = context["header"], context["probe"]
-    converged = [r for r in results if r["converged"]]
-    failed = [r for r in results if not r["converged"]]
-    out = ["# Convergence of the kit diode cards", ""]
+    product = [r for r in results if r["kind"] == "product"]
+    compare = [r for r in results if r["kind"] == "compare"]
+    rows = budget(results)
+    totals = corner_totals(rows)
+    out = ["# Convergence at the shipped corners", ""]
 
     # 1. Design
     design = [
-        "This study runs one transient deck of each pad's single arc twice, once with the kit's "
-        "own diode cards and once with the project's swapped cards.",
+        f"This study runs every transient deck of {listing(CELLS)} at the six corners that the kit "
+        "ships, with the project's swapped diode cards, through the characteriser's own run_job "
+        "and its retries.",
+        "It also runs each pad's middle grid point once with the kit's own diode cards and once "
+        "with the swapped cards, to compare the two card sets.",
         "The kit cards darea and dperim in $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/diodes.lib "
         f"carry tt={context['kit_tt_ns']:g} ns, and the swapped cards are project copies with tt removed.",
         "Both netlists carry the same substrate tie, so the diode cards are the only difference.",
     ]
-    run = [f"The study was run with `{COMMAND}` at commit {context['commit']}, "
-           f"under ngspice {probe['version']}."]
-    if context["changed"]:
-        run.append(f"At run time the working tree differed from that commit in {listing(context['changed'])}.")
-    out += ["## 1. Design", "", " ".join(design), "", " ".join(run), ""]
+    out += ["## 1. Design", "", " ".join(design), ""]
 
-    # 2. Conditions
-    conditions = [
-        f"Every run is at process tt, vdd 1.2 V and iovdd 3.3 V, at {listing(str(t) for t in TEMPS)} C.",
-        "Each deck drives the arc once, at the middle slew and the middle load of the kit's index grid.",
+    # 2. Run
+    run_rows = [
+        ["Command",      f"`{COMMAND}`"],
+        ["Commit",       context["commit"]],
+        ["ngspice",      probe["version"]],
+        ["Workers",      f"{context['workers']}, one ngspice thread each"],
+        ["Run folder",   context["folder"]],
+        ["Wall time",    f"{context['wall_s']:.1f} s"],
+        ["Core-seconds", f"{sum(r['seconds'] for r in results):.1f}"],
+        ["CPU seconds",  f"{sum(r['cpu_seconds'] for r in results):.1f}"],
     ]
+    run = ["The table names the run that wrote this file."]
+    if context["changed"]:
+        run.append(f"At run time the working tree differed from that commit in "
+                   f"{listing(context['changed'])}.")
+    run += [
+        "Core-seconds are the wall time of each single-threaded run, summed, as the characteriser "
+        "counts them in its budget.",
+        "CPU seconds are the user and system time of the ngspice processes, which the wall time "
+        "exceeds when other work shares the cores.",
+    ]
+    out += ["## 2. Run", "", run[0], "", table(["Item", "Value"], run_rows), "",
+            " ".join(run[1:]), ""]
+
+    # 3. Conditions
+    corner_rows = [[c.name, c.kit_name, c.process, f"{c.vdd:g}", f"{c.iovdd:g}", f"{c.temp:g}"]
+                   for c in CORNERS]
+    grid_rows = []
     for cell, c in context["conditions"].items():
-        conditions.append(f"{cell} runs {c['related_pin']} to {c['pin']} at {c['slew']:g} ns "
-                          f"input slew into {c['load']:g} pF.")
-    conditions += [
+        grid_rows.append([cell, f"{c['related_pin']} to {c['pin']}", c["slews"], c["loads"],
+                          listing(c["pins"]), f"{c['slew']:g}", f"{c['load']:g}"])
+    conditions = [
         f"Delays are taken between the {hdr['input_threshold_pct_rise']:g} percent points of input "
         f"and output, and slews between {hdr['slew_lower_threshold_pct_rise']:g} and "
         f"{hdr['slew_upper_threshold_pct_rise']:g} percent of the output swing, before the library "
         f"derate of {hdr['slew_derate_from_library']:g}.",
-        f"The runs went through a pool of {WORKERS} workers, each run in its own folder under "
-        "build/study/convergence with one ngspice thread.",
-        "Seconds are the wall time of each run, which stands for its CPU time since it has one thread.",
+        "The slews and loads of each arc come from slipr.arcs.plan, so a grid that gains points is "
+        "run in full on the next run of the study.",
     ]
-    out += ["## 2. Conditions", "", " ".join(conditions), ""]
+    out += [
+        "## 3. Conditions", "",
+        "The study runs at the six corners below.", "",
+        table(["Corner", "Kit corner", "Process", "vdd (V)", "iovdd (V)", "Temperature (C)"],
+              corner_rows), "",
+        "The table below gives each cell's arc, the size of its index grid, its capacitance pins "
+        "and the middle point that the card comparison runs.", "",
+        table(["Cell", "Arc", "Slews", "Loads", "Capacitance pins", "Middle slew (ns)",
+               "Middle load (pF)"], grid_rows), "",
+        " ".join(conditions), "",
+    ]
 
-    # 3. Step bound
+    # 4. Product decks
+    failed = [r for r in product if not r["converged"]]
+    listed = [retry for r in product for retry in retries(r)]
+    method = [
+        "Each slew deck sweeps every load of its arc with alter, and each capacitance deck ramps "
+        "its pin once in each direction.",
+        f"Every transient states a largest step of the smaller of a {characterise.RAMP_STEPS:g}th "
+        f"of the input ramp and a {characterise.TRANSITION_STEPS:g}th of the expected output "
+        f"transition, and no less than {characterise.MIN_STEP_NS * 1e3:g} ps.",
+        "run_job runs a deck with the trapezoid rule first, once more with gear integration after "
+        "\"Timestep too small\", and up to twice more with the window doubled when a measure falls "
+        "outside it. Any other failure, or a second step failure, fails the deck.",
+        "A run is one table point with both edges.",
+    ]
+    product_rows = []
+    for cell in CELLS:
+        for corner in CORNERS:
+            row = rows.get((cell, corner.name))
+            if row is None:
+                continue
+            product_rows.append([cell, corner.name, row["decks"], row["runs"], row["attempts"],
+                                 row["retries"], row["failures"], f"{row['core_s']:.1f}",
+                                 f"{row['cpu_s']:.1f}", row["slowest"], f"{row['slowest_s']:.2f}"])
+    total_rows = [[corner.name, t["decks"], t["runs"], t["attempts"], t["retries"], t["failures"],
+                   f"{t['core_s']:.1f}", f"{t['cpu_s']:.1f}"]
+                  for corner in CORNERS for t in [totals.get(corner.name)] if t is not None]
+    out += [
+        "## 4. Product decks", "",
+        " ".join(method), "",
+        f"{len(product) - len(failed)} of {len(product)} product decks converged, with "
+        f"{len(listed)} retries. The table gives the decks, runs, attempts, retries, failures and "
+        "seconds of each cell at each corner, and its slowest deck.", "",
+        table(["Cell", "Corner", "Decks", "Runs", "Attempts", "Retries", "Failures", "Core-s",
+               "CPU-s", "Slowest deck", "Its seconds"], product_rows), "",
+        "The table below gives the same counts summed over the cells of each corner.", "",
+        table(["Corner", "Decks", "Runs", "Attempts", "Retries", "Failures", "Core-s", "CPU-s"],
+              total_rows), "",
+    ]
+
+    # 5. Retries
+    out += ["## 5. Retries of product decks", ""]
+    if listed:
+        out += ["Each retry is listed with the first failure line that ngspice printed in the "
+                "attempt before it.", ""]
+        out += [f"- {r['corner']} {r['cell']} {r['deck']}: {r['retry']} after `{r['after']}`."
+                for r in listed]
+    else:
+        out.append("No product deck needed a retry.")
+    out.append("")
+
+    # 6. Failures
+    out += ["## 6. Failed product decks", ""]
+    if failed:
+        out += ["Each deck below failed after its retries. The first failure line of its last "
+                "attempt and the error raised by run_job follow, and its run folder is kept.", ""]
+        for r in failed:
+            line = f"`{r['failure']}`" if r["failure"] else "no failure line in deck.log"
+            methods = listing(a["method"] for a in r["attempts"])
+            out.append(f"- {r['corner']} {r['cell']} {r['deck']}, {len(r['attempts'])} attempts "
+                       f"({methods}), printed {line} ({r['error']}), in {r['folder']}.")
+    else:
+        out.append("Every product deck converged.")
+    out.append("")
+
+    # 7. Comparison runs
+    converged = [r for r in compare if r["converged"]]
     bound = [
-        "The study needs a bound by count so that a stalled transient ends.",
-        "The itl4 option of ngspice bounds only the Newton iterations at each time point.",
+        "The comparison runs the product's deck at one slew and one load, once with each card set, "
+        "with the trapezoid rule and without retries, so each card set is seen on the product's "
+        "first attempt.",
+        "A stalled transient must end, and the itl4 option of ngspice bounds only the Newton "
+        "iterations at each time point.",
         f"Asked for itl5 on a small RC deck, this ngspice printed \"{probe['itl5']}\" in its log.",
-        f"The study decks therefore carry `stop after {context['bound']}` in their control block, "
-        "the ngspice breakpoint that interrupts a transient once that many time points are accepted.",
-        "They also print the count of accepted time points and the last time reached.",
-        "The product decks under slipr/decks are unchanged.",
+        f"The comparison decks therefore carry `stop after {context['bound']}` in their control "
+        "block, the ngspice breakpoint that interrupts a transient once that many time points are "
+        "accepted, and print the count of accepted time points and the last time reached.",
     ]
     points = [r["points"] for r in converged if r["points"]]
     if points:
-        bound.append(f"The converged runs took between {min(points)} and {max(points)} time points, "
-                     f"so the bound is {context['bound'] / max(points):.0f} times the largest.")
-    out += ["## 3. Step bound", "", " ".join(bound), ""]
-
-    # 4. Results
-    rows = []
-    for r in results:
+        bound.append(f"The converged comparison runs took between {min(points)} and {max(points)} "
+                     f"time points, so the bound is {context['bound'] / max(points):.0f} times the "
+                     "largest.")
+    compare_rows = []
+    for r in compare:
         figures = r["figures"]
         values = [f"{figures[name]:.4f}" if name in figures else "" for name in FIGURES]
-        rows.append([r["cell"], r["temp"], r["cards"], r["outcome"], *values, f"{r['seconds']:.2f}"])
+        compare_rows.append([r["cell"], r["corner"], r["cards"], r["outcome"], *values,
+                             f"{r['seconds']:.2f}"])
     out += [
-        "## 4. Results", "",
-        f"{len(converged)} of {len(results)} runs converged. "
-        "The table gives the outcome of each run and, where it converged, its four figures in ns.",
-        "",
-        table(["Cell", "Temperature (C)", "Cards", "Outcome", "Delay rise", "Delay fall",
-               "Slew rise", "Slew fall", "Seconds"], rows),
-        "",
+        "## 7. Kit and swapped cards at the middle point", "",
+        " ".join(bound), "",
+        f"{len(converged)} of {len(compare)} comparison runs converged. The table gives the outcome "
+        "of each run and, where it converged, its four figures in ns.", "",
+        table(["Cell", "Corner", "Cards", "Outcome", "Delay rise", "Delay fall", "Slew rise",
+               "Slew fall", "Seconds"], compare_rows), "",
     ]
 
-    # 5. Failed runs
-    out += ["## 5. Failed runs", ""]
-    if failed:
-        out += ["Each run that did not converge printed the first failure line below. "
+    # 8. Failed comparison runs
+    stopped = [r for r in compare if not r["converged"]]
+    out += ["## 8. Failed comparison runs", ""]
+    if stopped:
+        out += ["Each comparison run that did not converge printed the first failure line below. "
                 "The error raised by spice.run follows in parentheses.", ""]
-        for r in failed:
-            out.append(f"- {r['cell']} at {r['temp']} C with {r['cards']} cards printed "
-                       f"`{r['failure']}` after {r['points']} time points ({r['error']}).")
+        for r in stopped:
+            line = f"`{r['failure']}`" if r["failure"] else "no failure line"
+            out.append(f"- {r['cell']} at {r['corner']} with {r['cards']} cards printed {line} "
+                       f"after {r['points']} time points ({r['error']}).")
     else:
-        out.append("No run failed.")
+        out.append("No comparison run failed.")
     out.append("")
 
-    # 6. Card sets compared
+    # 9. Differences
     diffs = differences(results)
-    out += ["## 6. Kit against swapped cards", ""]
+    out += ["## 9. Kit against swapped cards", ""]
     if diffs:
+        largest = largest_differences(diffs)
         out += [
             "The table gives each kit-card figure less the swapped-card figure, in percent of the "
-            "swapped-card figure, wherever both card sets converged.",
-            "",
-            table(["Cell", "Temperature (C)", "Delay rise", "Delay fall", "Slew rise", "Slew fall"],
-                  [[d["cell"], d["temp"], *(f"{d['pct'][name]:+.4f}" for name in FIGURES)]
-                   for d in diffs]),
-            "",
+            "swapped-card figure, wherever both card sets converged.", "",
+            table(["Cell", "Corner", "Delay rise", "Delay fall", "Slew rise", "Slew fall"],
+                  [[d["cell"], d["corner"], *(f"{d['pct'][name]:+.4f}" for name in FIGURES)]
+                   for d in diffs]), "",
+            "The table below gives the largest difference of each cell in size, over its corners "
+            "and figures.", "",
+            table(["Cell", "Corner", "Figure", "Difference (%)"],
+                  [[cell, v["corner"], v["figure"].replace("_", " "), f"{v['pct']:+.4f}"]
+                   for cell, v in largest.items()]), "",
         ]
     else:
-        out += ["No cell converged with both card sets at any temperature.", ""]
+        out += ["No cell converged with both card sets at any corner.", ""]
     for cell in CELLS:
-        if not any(d["cell"] == cell and d["temp"] == -40 for d in diffs):
-            out += [f"{cell} has no comparison at -40 C, because one of its card sets "
-                    "did not converge there.", ""]
+        lacking = [c.name for c in CORNERS
+                   if not any(d["cell"] == cell and d["corner"] == c.name for d in diffs)]
+        if lacking:
+            out += [f"{cell} has no comparison at {listing(lacking)}, because one of its card "
+                    "sets did not converge there.", ""]
 
-    # 7. Scope
+    # 10. Scope
     out += [
-        "## 7. Scope", "",
-        "The study covers one slew and one load of each arc at process tt and the nominal supplies. "
-        "It does not run the other slews, loads, process corners or supplies, the capacitance and "
-        "diode current decks, or check N1. "
+        "## 10. Scope", "",
+        "The study runs the transient decks of the built cells at the six shipped corners. "
+        "It does not run the diode current sweep, which has no transient, the small-signal decks "
+        "of check C1, or corners outside the six. "
         "It reports what each log shows and does not look into why a run failed.",
         "",
     ]
@@ -337,19 +722,19 @@ def git(*args):
 
 
 def main():
+    started = time.perf_counter()
     commit = git("rev-parse", "--short", "HEAD").strip()
     status = git("status", "--porcelain", "--untracked-files=all", "--", "slipr", "study")
     changed = sorted(line[3:] for line in status.splitlines() if line.strip())
     hdr = kit.header()
     subckts = netlist.kit_subckts()
-    job_list, conditions = jobs(subckts, hdr)
+    compare_list, conditions = compare_jobs(subckts, hdr)
+    job_list = compare_list + product_jobs(subckts, hdr)
 
     BUILD.mkdir(parents=True, exist_ok=True)
     probe = probe_itl5()
-    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(run_one, job_list))
-    for r in results:
-        print(f"{r['cell']} {r['temp']} C {r['cards']}: {r['outcome']} ({r['seconds']:.2f} s)")
+    results = jobs.run_all(run_one, job_list, "convergence", WORKERS)
+    check(planned(job_list), results)
 
     context = {
         "commit":     commit,
@@ -357,14 +742,22 @@ def main():
         "header":     hdr,
         "probe":      probe,
         "bound":      STEP_BOUND,
+        "workers":    WORKERS,
+        "folder":     str(BUILD.relative_to(ROOT)),
+        "wall_s":     time.perf_counter() - started,
         "conditions": conditions,
         "kit_tt_ns":  netlist.kit_transit_times()["dantenna"] * 1e9,
     }
     (BUILD / "results.json").write_text(json.dumps({"context": context, "results": results}, indent=1))
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text(report(results, context))
+
+    failed = [r for r in results if r["kind"] == "product" and not r["converged"]]
+    for r in failed:
+        print(f"convergence: product deck failed: {r['corner']} {r['cell']} {r['deck']}: "
+              f"{r['failure'] or r['error']}", file=sys.stderr)
     print(f"convergence: wrote {REPORT.relative_to(ROOT)}")
-    return 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

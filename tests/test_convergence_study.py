@@ -8,6 +8,9 @@ from pathlib import Path
 
 import pytest
 
+from slipr import spice
+from slipr.spice import SpiceError
+
 SCRIPT = Path(__file__).resolve().parent.parent / "study" / "convergence.py"
 
 DECK = """\
@@ -38,8 +41,15 @@ points = 1.000000e+05
 reached = 4.228000e-10
 """
 
+GOOD_LOG = "delay_rise_0 = 1.000000e-09\n"
+
 FIGURES_KIT     = {"delay_rise": 0.0313, "delay_fall": 0.7400, "slew_rise": 0.1520, "slew_fall": 0.1842}
 FIGURES_SWAPPED = {"delay_rise": 0.0310, "delay_fall": 0.7400, "slew_rise": 0.1600, "slew_fall": 0.1842}
+
+CELL   = "sg13g2_IOPadIn"
+CORNER = "tt_1p20V_3p30V_25C"
+OTHER  = "ss_1p08V_3p00V_125C"
+SMALL  = "doAnalyses: TRAN:  Timestep too small; time = 5.49126e-09"
 
 
 @pytest.fixture(scope="module")
@@ -50,16 +60,38 @@ def study():
     return module
 
 
-def result(cell, temp, cards, converged, figures=None, outcome="converged", failure=None):
+def compared(cell, corner, cards, converged, figures=None, outcome="converged", failure=None):
     return {
-        "cell": cell, "temp": temp, "cards": cards, "folder": "build/study/convergence/x",
-        "converged": converged, "outcome": outcome, "failure": failure,
-        "error": None if converged else "ngspice exited with 1",
-        "figures": figures or {}, "points": 608 if converged else 407, "seconds": 0.5,
+        "kind": "compare", "cell": cell, "corner": corner, "cards": cards,
+        "folder": "build/study/convergence/x", "converged": converged, "outcome": outcome,
+        "failure": failure, "error": None if converged else "ngspice exited with 1",
+        "figures": figures or {}, "points": 608 if converged else 407,
+        "seconds": 0.5, "cpu_seconds": 0.4,
     }
 
 
+def attempt(method="trap", before=None):
+    return {"method": method, "window_scale": 1.0, "before": before}
+
+
+def product(cell, corner, deck, converged=True, attempts=None, seconds=1.0, failure=None):
+    return {
+        "kind": "product", "cell": cell, "corner": corner, "deck": deck, "points": 7,
+        "folder": "build/study/convergence/product/x", "converged": converged,
+        "attempts": attempts or [attempt()],
+        "error": None if converged else f"ngspice reported in deck.log: {failure}",
+        "failure": None if converged else failure, "seconds": seconds, "cpu_seconds": seconds,
+    }
+
+
+def failed_product(cell=CELL, corner=CORNER, deck="arc slew 0.64"):
+    return product(cell, corner, deck, converged=False, failure=SMALL,
+                   attempts=[attempt(), attempt("gear", SMALL)])
+
+
 def context():
+    conditions = {"related_pin": "pad", "pin": "p2c", "slew": 0.6, "load": 0.096,
+                  "slews": 7, "loads": 7, "pins": ["pad"]}
     return {
         "commit":     "abc1234",
         "changed":    [],
@@ -67,14 +99,16 @@ def context():
                        "slew_upper_threshold_pct_rise": 90.0, "slew_derate_from_library": 1.0},
         "probe":      {"version": "45", "itl5": "Warning: option itl5 is currently unsupported."},
         "bound":      100000,
-        "conditions": {"sg13g2_IOPadIn": {"related_pin": "pad", "pin": "p2c",
-                                          "slew": 0.6, "load": 0.096}},
+        "workers":    4,
+        "folder":     "build/study/convergence",
+        "wall_s":     12.5,
+        "conditions": {CELL: conditions},
         "kit_tt_ns":  700.9,
     }
 
 
 # ==============================================================================
-# Study decks
+# Comparison decks
 # ==============================================================================
 
 def test_bound_follows_thread_setting(study):
@@ -91,6 +125,13 @@ def test_count_printed_before_destroy(study):
 def test_sweep_deck_refused(study):
     with pytest.raises(ValueError):
         study.bounded(DECK.replace("destroy all", "destroy all\ndestroy all"))
+
+
+def test_six_shipped_corners_and_built_cells(study):
+    from slipr import arcs, corners
+    assert len(study.CORNERS) == 6
+    assert {c.kit_name for c in study.CORNERS} == set(corners.KIT_CORNERS)
+    assert study.CELLS == arcs.CELLS
 
 
 # ==============================================================================
@@ -112,9 +153,238 @@ def test_converged_outcome(study):
     assert study.first_failure("points = 6.080000e+02\n") is None
 
 
+def test_ngspice_version(study):
+    assert study.ngspice_version("** ngspice-45 : Circuit level simulation program") == "45"
+
+
+def test_garbled_ngspice_banner_fails(study):
+    with pytest.raises(study.StudyError):
+        study.ngspice_version("** circuit simulator\n")
+
+
 # ==============================================================================
-# Report
+# Product runs
 # ==============================================================================
+
+class Maker:
+    """Deck maker of run_job, any window scale and method."""
+
+    def __call__(self, window_scale=1.0, method="trap"):
+        return f"* deck {window_scale} {method}\n"
+
+
+def scripted(monkeypatch, outcomes):
+    """spice.run that writes each log in turn and raises or returns."""
+    queue = list(outcomes)
+
+    def run(folder, deck, files, required, keep=False, read=None):
+        text, outcome = queue.pop(0)
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        (Path(folder) / "deck.log").write_text(text)
+        if isinstance(outcome, Exception):
+            raise outcome
+        return dict(outcome)
+
+    monkeypatch.setattr(spice, "run", run)
+
+
+def product_job(study, tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "ROOT", tmp_path)
+    return {"kind": "product", "name": f"{CORNER} {CELL} arc slew 0.64", "cell": CELL,
+            "corner": CORNER, "deck": "arc slew 0.64", "points": 7,
+            "folder": str(tmp_path / "run"), "files": {}, "required": [], "keep": False,
+            "make": Maker()}
+
+
+STEP_FAILURE = SpiceError("run", f"ngspice reported in deck.log: {SMALL}", timestep=True)
+
+
+def test_retry_listed_with_the_line_before_it(study, tmp_path, monkeypatch):
+    job = product_job(study, tmp_path, monkeypatch)
+    scripted(monkeypatch, [(TIMESTEP_LOG, STEP_FAILURE), (GOOD_LOG, {"delay_rise_0": 1e-9})])
+    result = study.run_product(job)
+    assert result["converged"] is True
+    assert [a["method"] for a in result["attempts"]] == ["trap", "gear"]
+    listed = study.retries(result)
+    assert len(listed) == 1
+    assert listed[0]["retry"] == "gear integration"
+    assert listed[0]["after"].startswith("doAnalyses: TRAN:  Timestep too small")
+
+
+def test_converged_run_has_no_retry(study, tmp_path, monkeypatch):
+    job = product_job(study, tmp_path, monkeypatch)
+    scripted(monkeypatch, [(GOOD_LOG, {"delay_rise_0": 1e-9})])
+    result = study.run_product(job)
+    assert len(result["attempts"]) == 1
+    assert study.retries(result) == []
+
+
+def test_second_step_failure_kept_as_a_failure(study, tmp_path, monkeypatch):
+    job = product_job(study, tmp_path, monkeypatch)
+    scripted(monkeypatch, [(TIMESTEP_LOG, STEP_FAILURE), (TIMESTEP_LOG, STEP_FAILURE)])
+    result = study.run_product(job)
+    assert result["converged"] is False
+    assert len(result["attempts"]) == 2
+    assert result["failure"].startswith("doAnalyses: TRAN:  Timestep too small")
+    assert "Timestep too small" in result["error"]
+
+
+def test_failed_product_run_listed_in_the_report(study):
+    results = [product(CELL, CORNER, "arc slew 0.12"), failed_product()]
+    text = study.report(results, context())
+    failures = text.split("## 6. Failed product decks")[1].split("## 7.")[0]
+    assert f"- {CORNER} {CELL} arc slew 0.64, 2 attempts (trap and gear)" in failures
+    assert SMALL in failures
+    retries = text.split("## 5. Retries of product decks")[1].split("## 6.")[0]
+    assert f"- {CORNER} {CELL} arc slew 0.64: gear integration after `{SMALL}`." in retries
+    assert "1 of 2 product decks converged, with 1 retries" in text
+
+
+def isolated(study, tmp_path, monkeypatch):
+    """Study folders under tmp_path and a fixed commit."""
+    monkeypatch.setattr(study, "ROOT", tmp_path)
+    monkeypatch.setattr(study, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(study, "REPORT", tmp_path / "runs" / "convergence.md")
+    monkeypatch.setattr(study, "git", lambda *args: "abc1234\n" if args[0] == "rev-parse" else "")
+
+
+def test_failed_product_run_fails_the_study(study, tmp_path, monkeypatch):
+    failure = failed_product()
+    planned = [{"kind": "product", "corner": CORNER, "cell": CELL, "deck": failure["deck"]}]
+    isolated(study, tmp_path, monkeypatch)
+    monkeypatch.setattr(study, "compare_jobs", lambda subckts, hdr: ([], context()["conditions"]))
+    monkeypatch.setattr(study, "product_jobs", lambda subckts, hdr: planned)
+    monkeypatch.setattr(study, "probe_itl5", lambda: context()["probe"])
+    monkeypatch.setattr(study.jobs, "run_all", lambda *args, **kwargs: [failure])
+    assert study.main() == 1
+    assert "arc slew 0.64, 2 attempts" in (tmp_path / "runs" / "convergence.md").read_text()
+
+    monkeypatch.setattr(study.jobs, "run_all",
+                        lambda *args, **kwargs: [product(CELL, CORNER, failure["deck"])])
+    assert study.main() == 0
+
+
+def test_comparison_failure_does_not_fail_the_study(study, tmp_path, monkeypatch):
+    run = compared(CELL, CORNER, "kit", False, outcome="timestep too small at 5.491 ns",
+                   failure=SMALL)
+    planned = [{"kind": "compare", "corner": CORNER, "cell": CELL, "cards": "kit"}]
+    isolated(study, tmp_path, monkeypatch)
+    monkeypatch.setattr(study, "compare_jobs", lambda subckts, hdr: (planned, context()["conditions"]))
+    monkeypatch.setattr(study, "product_jobs", lambda subckts, hdr: [])
+    monkeypatch.setattr(study, "probe_itl5", lambda: context()["probe"])
+    monkeypatch.setattr(study.jobs, "run_all", lambda *args, **kwargs: [run])
+    assert study.main() == 0
+
+
+# ==============================================================================
+# Result checks
+# ==============================================================================
+
+def planned_of(results, study):
+    return [study.key(r) for r in results]
+
+
+def test_whole_results_pass(study):
+    results = [product(CELL, CORNER, "arc slew 0.12"), failed_product(),
+               compared(CELL, CORNER, "kit", True, FIGURES_KIT)]
+    study.check(planned_of(results, study), results)
+
+
+def test_missing_result_fails(study):
+    results = [product(CELL, CORNER, "arc slew 0.12"), product(CELL, CORNER, "arc slew 0.24")]
+    with pytest.raises(study.StudyError, match="no result"):
+        study.check(planned_of(results, study), results[:1])
+
+
+def test_doubled_result_fails(study):
+    results = [product(CELL, CORNER, "arc slew 0.12")]
+    with pytest.raises(study.StudyError, match="twice"):
+        study.check(planned_of(results, study), results * 2)
+
+
+def test_unplanned_result_fails(study):
+    results = [product(CELL, CORNER, "arc slew 0.12"), product(CELL, OTHER, "arc slew 0.12")]
+    with pytest.raises(study.StudyError, match="not planned"):
+        study.check(planned_of(results[:1], study), results)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("seconds",   "1.0"),
+    ("seconds",   float("nan")),
+    ("seconds",   -0.1),
+    ("points",    0),
+    ("attempts",  []),
+    ("attempts",  [attempt("euler")]),
+    ("attempts",  [attempt(), attempt("gear", None)]),
+    ("converged", "yes"),
+    ("error",     "ngspice exited with 1"),
+])
+def test_garbled_product_result_fails(study, name, value):
+    result = product(CELL, CORNER, "arc slew 0.12")
+    result[name] = value
+    with pytest.raises(study.StudyError):
+        study.check(planned_of([result], study), [result])
+
+
+@pytest.mark.parametrize("name", ["attempts", "seconds", "deck", "kind"])
+def test_product_result_without_a_field_fails(study, name):
+    result = product(CELL, CORNER, "arc slew 0.12")
+    planned = planned_of([result], study)
+    del result[name]
+    with pytest.raises(study.StudyError):
+        study.check(planned, [result])
+
+
+@pytest.mark.parametrize("figures", [
+    {**FIGURES_KIT, "slew_fall": float("inf")},
+    {name: value for name, value in FIGURES_KIT.items() if name != "delay_fall"},
+    {**FIGURES_KIT, "delay_rise": "0.0313"},
+])
+def test_garbled_comparison_figures_fail(study, figures):
+    result = compared(CELL, CORNER, "kit", True, figures)
+    with pytest.raises(study.StudyError):
+        study.check(planned_of([result], study), [result])
+
+
+def test_failed_comparison_with_figures_fails(study):
+    result = compared(CELL, CORNER, "kit", False, FIGURES_KIT)
+    with pytest.raises(study.StudyError):
+        study.check(planned_of([result], study), [result])
+
+
+def test_result_of_unknown_kind_fails(study):
+    with pytest.raises(study.StudyError):
+        study.check([], [{"kind": "other"}])
+
+
+# ==============================================================================
+# Summaries
+# ==============================================================================
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_slowest_deck_in_either_order(study, order):
+    decks = [product(CELL, CORNER, "arc slew 0.12", seconds=2.0),
+             product(CELL, CORNER, "arc slew 3.5", seconds=2.5)]
+    rows = study.budget([decks[i] for i in order])
+    row = rows[(CELL, CORNER)]
+    assert row["slowest"] == "arc slew 3.5"
+    assert row["slowest_s"] == pytest.approx(2.5)
+    assert row["core_s"] == pytest.approx(4.5)
+
+
+def test_budget_counts_runs_attempts_retries_and_failures(study):
+    results = [product(CELL, CORNER, "arc slew 0.12"),
+               product(CELL, CORNER, "arc slew 0.24", attempts=[attempt(), attempt("gear", SMALL)]),
+               failed_product(),
+               product(CELL, OTHER, "arc slew 0.12"),
+               compared(CELL, CORNER, "kit", True, FIGURES_KIT)]
+    rows = study.budget(results)
+    assert {k: rows[(CELL, CORNER)][k] for k in ("decks", "runs", "attempts", "retries", "failures")} \
+        == {"decks": 3, "runs": 21, "attempts": 5, "retries": 2, "failures": 1}
+    totals = study.corner_totals(rows)
+    assert totals[OTHER]["decks"] == 1
+    assert totals[CORNER]["failures"] == 1
+
 
 def test_difference_in_percent(study):
     assert study.difference_pct(1.01, 1.0) == pytest.approx(1.0)
@@ -123,34 +393,62 @@ def test_difference_in_percent(study):
 
 def test_differences_need_both_card_sets(study):
     results = [
-        result("sg13g2_IOPadIn", -40, "kit",     True,  FIGURES_KIT),
-        result("sg13g2_IOPadIn", -40, "swapped", True,  FIGURES_SWAPPED),
-        result("sg13g2_IOPadIn", 25,  "kit",     False, outcome="timestep too small at 5.491 ns"),
-        result("sg13g2_IOPadIn", 25,  "swapped", True,  FIGURES_SWAPPED),
+        compared(CELL, OTHER,  "kit",     True,  FIGURES_KIT),
+        compared(CELL, OTHER,  "swapped", True,  FIGURES_SWAPPED),
+        compared(CELL, CORNER, "kit",     False, outcome="timestep too small at 5.491 ns"),
+        compared(CELL, CORNER, "swapped", True,  FIGURES_SWAPPED),
     ]
     rows = study.differences(results)
-    assert [(row["cell"], row["temp"]) for row in rows] == [("sg13g2_IOPadIn", -40)]
+    assert [(row["cell"], row["corner"]) for row in rows] == [(CELL, OTHER)]
     assert rows[0]["pct"]["slew_rise"] == pytest.approx(-5.0)
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_largest_difference_in_either_order(study, order):
+    rows = [{"cell": CELL, "corner": CORNER,
+             "pct": {"delay_rise": 0.5, "delay_fall": 0.1, "slew_rise": 0.0, "slew_fall": 0.0}},
+            {"cell": CELL, "corner": OTHER,
+             "pct": {"delay_rise": 0.0, "delay_fall": -0.7, "slew_rise": 0.0, "slew_fall": 0.0}}]
+    largest = study.largest_differences([rows[i] for i in order])
+    assert largest[CELL] == {"corner": OTHER, "figure": "delay_fall", "pct": -0.7}
+
+
+# ==============================================================================
+# Report
+# ==============================================================================
+
 def test_report_sections_and_rows(study):
     results = [
-        result("sg13g2_IOPadIn", -40, "kit",     True,  FIGURES_KIT),
-        result("sg13g2_IOPadIn", -40, "swapped", True,  FIGURES_SWAPPED),
-        result("sg13g2_IOPadIn", 25,  "kit",     False, outcome="timestep too small at 5.491 ns",
-               failure="doAnalyses: TRAN:  Timestep too small; time = 5.49126e-09"),
+        product(CELL, CORNER, "arc slew 0.12"),
+        compared(CELL, OTHER,  "kit",     True,  FIGURES_KIT),
+        compared(CELL, OTHER,  "swapped", True,  FIGURES_SWAPPED),
+        compared(CELL, CORNER, "kit",     False, outcome="timestep too small at 5.491 ns",
+                 failure=SMALL),
     ]
     text = study.report(results, context())
     titles = [line for line in text.splitlines() if line.startswith("## ")]
     assert titles[0] == "## 1. Design"
     assert [title.split()[1] for title in titles] == [f"{n}." for n in range(1, len(titles) + 1)]
-    assert "`python3 study/convergence.py` at commit abc1234" in text
-    assert "2 of 3 runs converged" in text
+    assert "| Command      | `python3 study/convergence.py` |" in text
+    assert "| Commit       | abc1234" in text
+    assert "| Workers      | 4, one ngspice thread each" in text
+    assert "| Run folder   | build/study/convergence" in text
+    assert "2 of 3 comparison runs converged" in text
+    assert "1 of 1 product decks converged, with 0 retries" in text
+    assert "No product deck needed a retry." in text
+    assert "Every product deck converged." in text
     assert "| timestep too small at 5.491 ns |" in text
     assert "-5.0000" in text
-    assert "sg13g2_IOPadOut4mA has no comparison at -40 C" in text
+    assert f"{CELL} has no comparison at {CORNER}," in text
+    assert "sg13g2_IOPadOut4mA has no comparison at" in text
     assert "$PDK_ROOT/ihp-sg13g2" in text
     assert re.search(r"[\s(`]/\w", text) is None
+
+
+def test_report_names_every_corner(study):
+    text = study.report([product(CELL, CORNER, "arc slew 0.12")], context())
+    for corner in study.CORNERS:
+        assert f"| {corner.name}" in text
 
 
 def test_table_columns_aligned(study):
