@@ -490,6 +490,18 @@ def listing(names):
     return ", ".join(names[:-1]) + " and " + names[-1]
 
 
+def plural(number, one, many):
+    return f"{number} {one if number == 1 else many}"
+
+
+def raised(result):
+    """The error in parentheses, unless it repeats the failure line."""
+    repeated = f"ngspice reported in deck.log: {result['failure']}"
+    if result["error"] is None or result["error"] == repeated:
+        return ""
+    return f" ({result['error']})"
+
+
 def report(results, context):
     """The datasheet text of one study run."""
     hdr, probe = context["header"], context["probe"]
@@ -528,6 +540,7 @@ def report(results, context):
         run.append(f"At run time the working tree differed from that commit in "
                    f"{listing(context['changed'])}.")
     run += [
+        "Core-seconds and CPU seconds in the table cover the product and comparison runs.",
         "Core-seconds are the wall time of each single-threaded run, summed, as the characteriser "
         "counts them in its budget.",
         "CPU seconds are the user and system time of the ngspice processes, which the wall time "
@@ -569,9 +582,9 @@ def report(results, context):
     method = [
         "Each slew deck sweeps every load of its arc with alter, and each capacitance deck ramps "
         "its pin once in each direction.",
-        f"Every transient states a largest step of the smaller of a {characterise.RAMP_STEPS:g}th "
-        f"of the input ramp and a {characterise.TRANSITION_STEPS:g}th of the expected output "
-        f"transition, and no less than {characterise.MIN_STEP_NS * 1e3:g} ps.",
+        "Every transient states a largest step, the smaller of the input ramp divided by "
+        f"{characterise.RAMP_STEPS:g} and the expected output transition divided by "
+        f"{characterise.TRANSITION_STEPS:g}, and no less than {characterise.MIN_STEP_NS * 1e3:g} ps.",
         "run_job runs a deck with the trapezoid rule first, once more with gear integration after "
         "\"Timestep too small\", and up to twice more with the window doubled when a measure falls "
         "outside it. Any other failure, or a second step failure, fails the deck.",
@@ -593,8 +606,8 @@ def report(results, context):
         "## 4. Product decks", "",
         " ".join(method), "",
         f"{len(product) - len(failed)} of {len(product)} product decks converged, with "
-        f"{len(listed)} retries. The table gives the decks, runs, attempts, retries, failures and "
-        "seconds of each cell at each corner, and its slowest deck.", "",
+        f"{plural(len(listed), 'retry', 'retries')}. The table gives the decks, runs, attempts, "
+        "retries, failures and seconds of each cell at each corner, and its slowest deck.", "",
         table(["Cell", "Corner", "Decks", "Runs", "Attempts", "Retries", "Failures", "Core-s",
                "CPU-s", "Slowest deck", "Its seconds"], product_rows), "",
         "The table below gives the same counts summed over the cells of each corner.", "",
@@ -617,12 +630,13 @@ def report(results, context):
     out += ["## 6. Failed product decks", ""]
     if failed:
         out += ["Each deck below failed after its retries. The first failure line of its last "
-                "attempt and the error raised by run_job follow, and its run folder is kept.", ""]
+                "attempt follows, then in parentheses the error raised by run_job where it names "
+                "another line. Its run folder is kept.", ""]
         for r in failed:
             line = f"`{r['failure']}`" if r["failure"] else "no failure line in deck.log"
             methods = listing(a["method"] for a in r["attempts"])
             out.append(f"- {r['corner']} {r['cell']} {r['deck']}, {len(r['attempts'])} attempts "
-                       f"({methods}), printed {line} ({r['error']}), in {r['folder']}.")
+                       f"({methods}), printed {line}{raised(r)}, in {r['folder']}.")
     else:
         out.append("Every product deck converged.")
     out.append("")
@@ -665,11 +679,12 @@ def report(results, context):
     out += ["## 8. Failed comparison runs", ""]
     if stopped:
         out += ["Each comparison run that did not converge printed the first failure line below. "
-                "The error raised by spice.run follows in parentheses.", ""]
+                "The error raised by spice.run follows in parentheses where it names another line.",
+                ""]
         for r in stopped:
             line = f"`{r['failure']}`" if r["failure"] else "no failure line"
             out.append(f"- {r['cell']} at {r['corner']} with {r['cards']} cards printed {line} "
-                       f"after {r['points']} time points ({r['error']}).")
+                       f"after {r['points']} time points{raised(r)}.")
     else:
         out.append("No comparison run failed.")
     out.append("")
@@ -694,11 +709,15 @@ def report(results, context):
     else:
         out += ["No cell converged with both card sets at any corner.", ""]
     for cell in CELLS:
-        lacking = [c.name for c in CORNERS
-                   if not any(d["cell"] == cell and d["corner"] == c.name for d in diffs)]
-        if lacking:
-            out += [f"{cell} has no comparison at {listing(lacking)}, because one of its card "
-                    "sets did not converge there.", ""]
+        for cards in CARD_SETS:
+            lacking = [r["corner"] for r in stopped if r["cell"] == cell and r["cards"] == cards]
+            if lacking:
+                out += [f"{cell} has no comparison at {listing(lacking)}, where its {cards}-card "
+                        "run did not converge.", ""]
+        absent = [c.name for c in CORNERS
+                  if not any(r["cell"] == cell and r["corner"] == c.name for r in compare)]
+        if absent:
+            out += [f"{cell} has no comparison runs at {listing(absent)}.", ""]
 
     # 10. Scope
     out += [

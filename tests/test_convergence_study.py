@@ -237,7 +237,7 @@ def test_failed_product_run_listed_in_the_report(study):
     assert SMALL in failures
     retries = text.split("## 5. Retries of product decks")[1].split("## 6.")[0]
     assert f"- {CORNER} {CELL} arc slew 0.64: gear integration after `{SMALL}`." in retries
-    assert "1 of 2 product decks converged, with 1 retries" in text
+    assert "1 of 2 product decks converged, with 1 retry." in text
 
 
 def isolated(study, tmp_path, monkeypatch):
@@ -434,13 +434,13 @@ def test_report_sections_and_rows(study):
     assert "| Workers      | 4, one ngspice thread each" in text
     assert "| Run folder   | build/study/convergence" in text
     assert "2 of 3 comparison runs converged" in text
-    assert "1 of 1 product decks converged, with 0 retries" in text
+    assert "1 of 1 product decks converged, with 0 retries." in text
     assert "No product deck needed a retry." in text
     assert "Every product deck converged." in text
     assert "| timestep too small at 5.491 ns |" in text
     assert "-5.0000" in text
-    assert f"{CELL} has no comparison at {CORNER}," in text
-    assert "sg13g2_IOPadOut4mA has no comparison at" in text
+    assert f"{CELL} has no comparison at {CORNER}, where its kit-card run did not converge." in text
+    assert "sg13g2_IOPadOut4mA has no comparison runs at tt_1p20V_3p30V_25C," in text
     assert "$PDK_ROOT/ihp-sg13g2" in text
     assert re.search(r"[\s(`]/\w", text) is None
 
@@ -449,6 +449,13 @@ def test_report_names_every_corner(study):
     text = study.report([product(CELL, CORNER, "arc slew 0.12")], context())
     for corner in study.CORNERS:
         assert f"| {corner.name}" in text
+
+
+def test_error_shown_only_when_it_names_another_line(study):
+    failure = failed_product()
+    assert study.raised(failure) == ""
+    failure["error"] = "ngspice exited with 1"
+    assert study.raised(failure) == " (ngspice exited with 1)"
 
 
 def test_table_columns_aligned(study):
