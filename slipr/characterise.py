@@ -257,17 +257,10 @@ class _Fixed:
 # Sweep
 # ==============================================================================
 
-def characterise(cell, corner, build, workers=None, keep=False, stream=None):
-    """One cell at one corner"""
-    build = Path(build)
-    header = kit.header()
-    plan = arcs.plan(cell)
-    subckts = netlist.kit_subckts()
-    dut = netlist.render(cell, subckts)
-    diodes = netlist.diodes(cell, subckts)
-    files = {"dut.sp": dut}
-    runs = build / "runs" / corner.name / cell
-
+def transient_jobs(plan, corner, header, diodes, files, runs, keep=False):
+    """Every transient deck of one cell, with its meaning and budget part"""
+    cell = plan.cell
+    runs = Path(runs)
     job_list, meta, budget_keys = [], [], []
     for arc in plan.arcs:
         for i, slew in enumerate(arc.slews):
@@ -290,6 +283,21 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
         })
         meta.append(("pin", pin, swing, names, pairs))
         budget_keys.append(f"capacitance {pin.pin}")
+    return job_list, meta, budget_keys
+
+
+def characterise(cell, corner, build, workers=None, keep=False, stream=None):
+    """One cell at one corner"""
+    build = Path(build)
+    header = kit.header()
+    plan = arcs.plan(cell)
+    subckts = netlist.kit_subckts()
+    dut = netlist.render(cell, subckts)
+    diodes = netlist.diodes(cell, subckts)
+    files = {"dut.sp": dut}
+    runs = build / "runs" / corner.name / cell
+
+    job_list, meta, budget_keys = transient_jobs(plan, corner, header, diodes, files, runs, keep)
     deck, sizes, points = diode_deck(cell, corner, diodes)
     job_list.append({
         "name": f"{cell} diode current", "points": 1,

@@ -85,8 +85,8 @@ class Attempts:
         return self.make(window_scale=window_scale, method=method)
 
 
-def product_jobs(subckts, hdr):
-    """Every transient deck of each cell and corner, as the characteriser runs it."""
+def product_jobs(subckts, header):
+    """Every transient deck of each cell and corner, as the characteriser runs it"""
     job_list = []
     for corner in CORNERS:
         for cell in CELLS:
@@ -94,22 +94,11 @@ def product_jobs(subckts, hdr):
             diodes = netlist.diodes(cell, subckts)
             files = {"dut.sp": netlist.render(cell, subckts, swap=True)}
             folder = BUILD / "product" / corner.name / cell
-            for arc in plan.arcs:
-                for index, slew in enumerate(arc.slews):
-                    _, required, _, _ = characterise.combinational_deck(
-                        plan, arc, slew, corner, hdr, diodes)
-                    make = characterise._Maker(characterise.combinational_deck,
-                                               plan, arc, slew, corner, hdr, diodes)
-                    job_list.append(product_job(
-                        cell, corner, f"{arc.key} slew {slew:g}", len(arc.loads),
-                        folder / f"{arc.key}_slew{index}", files, required, make))
-            for pin in plan.pins:
-                _, required, _, _, _ = characterise.capacitance_deck(plan, pin, corner, hdr, diodes)
-                make = characterise._Maker(characterise.capacitance_deck,
-                                           plan, pin, corner, hdr, diodes)
-                job_list.append(product_job(
-                    cell, corner, f"capacitance {pin.pin}", 1,
-                    folder / f"capacitance_{pin.pin}", files, required, make))
+            work, _, _ = characterise.transient_jobs(plan, corner, header, diodes, files, folder)
+            for job in work:
+                deck = job["name"][len(cell) + 1:]
+                job_list.append(product_job(cell, corner, deck, job["points"], job["folder"],
+                                            files, job["required"], job["make"]))
     return job_list
 
 
@@ -194,7 +183,7 @@ def middle(values):
     return float(values[len(values) // 2])
 
 
-def compare_jobs(subckts, hdr):
+def compare_jobs(subckts, header):
     """One deck a cell, corner and card set, at the middle grid point."""
     job_list, conditions = [], {}
     for cell in CELLS:
@@ -211,7 +200,7 @@ def compare_jobs(subckts, hdr):
                     for cards in CARD_SETS}
         for corner in CORNERS:
             deck, required, _, _ = characterise.combinational_deck(
-                plan, single, slew, corner, hdr, diodes)
+                plan, single, slew, corner, header, diodes)
             for cards in CARD_SETS:
                 job_list.append({
                     "kind":     "compare",
@@ -504,7 +493,7 @@ def raised(result):
 
 def report(results, context):
     """The datasheet text of one study run."""
-    hdr, probe = context["header"], context["probe"]
+    header, probe = context["header"], context["probe"]
     product = [r for r in results if r["kind"] == "product"]
     compare = [r for r in results if r["kind"] == "compare"]
     rows = budget(results)
@@ -557,10 +546,10 @@ def report(results, context):
         grid_rows.append([cell, f"{c['related_pin']} to {c['pin']}", c["slews"], c["loads"],
                           listing(c["pins"]), f"{c['slew']:g}", f"{c['load']:g}"])
     conditions = [
-        f"Delays are taken between the {hdr['input_threshold_pct_rise']:g} percent points of input "
-        f"and output, and slews between {hdr['slew_lower_threshold_pct_rise']:g} and "
-        f"{hdr['slew_upper_threshold_pct_rise']:g} percent of the output swing, before the library "
-        f"derate of {hdr['slew_derate_from_library']:g}.",
+        f"Delays are taken between the {header['input_threshold_pct_rise']:g} percent points of input "
+        f"and output, and slews between {header['slew_lower_threshold_pct_rise']:g} and "
+        f"{header['slew_upper_threshold_pct_rise']:g} percent of the output swing, before the library "
+        f"derate of {header['slew_derate_from_library']:g}.",
         "The slews and loads of each arc come from slipr.arcs.plan, so a grid that gains points is "
         "run in full on the next run of the study.",
     ]
@@ -745,10 +734,10 @@ def main():
     commit = git("rev-parse", "--short", "HEAD").strip()
     status = git("status", "--porcelain", "--untracked-files=all", "--", "slipr", "study")
     changed = sorted(line[3:] for line in status.splitlines() if line.strip())
-    hdr = kit.header()
+    header = kit.header()
     subckts = netlist.kit_subckts()
-    compare_list, conditions = compare_jobs(subckts, hdr)
-    job_list = compare_list + product_jobs(subckts, hdr)
+    compare_list, conditions = compare_jobs(subckts, header)
+    job_list = compare_list + product_jobs(subckts, header)
 
     BUILD.mkdir(parents=True, exist_ok=True)
     probe = probe_itl5()
@@ -758,7 +747,7 @@ def main():
     context = {
         "commit":     commit,
         "changed":    changed,
-        "header":     hdr,
+        "header":     header,
         "probe":      probe,
         "bound":      STEP_BOUND,
         "workers":    WORKERS,
