@@ -20,10 +20,15 @@ BUILD     = ROOT / "build" / "study" / "slew_sweep"
 REPORT    = ROOT / "runs" / "slew_sweep.md"
 COMMAND   = "python3 study/slew_sweep.py"
 
-CELL      = "sg13g2_IOPadIn"
-WORKERS   = 4
-RASTER_NS = 0.05
-ROUND_NS  = 0.1
+CELL           = "sg13g2_IOPadIn"
+WORKERS        = 4
+RASTER_NS      = 0.05
+ROUND_NS       = 0.1
+LOAD_RASTER_PF = 0.004
+LOAD_TOP_PF    = 0.1
+
+# A first sweep with only the middles of the load intervals missed between
+# loads below 0.1 pF, where the rising delay bends, so loads are rastered there.
 
 # Fastest to slowest, cold to hot, with the shipped corners among them
 CORNERS = (
@@ -64,21 +69,23 @@ def dense_slews(grid, raster=RASTER_NS, extra=()):
     return sorted(points)
 
 
-def dense_loads(grid, extra=()):
-    """The grid's loads, the middle of each interval, and extra loads."""
+def dense_loads(grid, extra=(), raster=LOAD_RASTER_PF, top=LOAD_TOP_PF):
+    """The grid's loads, interval middles, a raster up to top, and extra loads."""
     grid = [float(g) for g in grid]
     middles = [(a + b) / 2.0 for a, b in zip(grid[:-1], grid[1:])]
-    return sorted({round(v, 6) for v in grid + middles + list(extra)})
+    start, stop = int(np.ceil(grid[0] / raster - 1e-9)), int(np.floor(min(top, grid[-1]) / raster + 1e-9))
+    rastered = [raster * k for k in range(start, stop + 1)]
+    return sorted({round(v, 6) for v in grid + middles + rastered + list(extra)})
 
 
-def candidates(slews, grid, step=ROUND_NS):
-    """Round slews of the sweep that the grid does not hold."""
-    held = {round(float(g), 6) for g in grid}
+def candidates(points, grid, step, excluded=()):
+    """Points of the sweep on a step's raster, off the grid and the cases."""
+    held = {round(float(g), 6) for g in list(grid) + list(excluded)}
     out = []
-    for slew in slews:
-        steps = slew / step
-        if abs(steps - round(steps)) < 1e-6 and round(slew, 6) not in held:
-            out.append(slew)
+    for point in points:
+        steps = point / step
+        if abs(steps - round(steps)) < 1e-6 and round(point, 6) not in held:
+            out.append(point)
     return out
 
 
@@ -152,51 +159,111 @@ def _positions(axis, points):
     return [index[round(float(p), 6)] for p in points]
 
 
-def misses(values, slews, loads, grid_slews, grid_loads, only_grid_loads=False):
-    """Every sweep point that the grid's interpolation misses."""
+def interpolate_all(grid_slews, grid_loads, grid_values, slews, loads):
+    """Bilinear values at every slew and load, as tables.interpolate reads"""
+    grid_slews = np.asarray(grid_slews, dtype=float)
+    grid_loads = np.asarray(grid_loads, dtype=float)
+    grid_values = np.asarray(grid_values, dtype=float)
+    slews = np.asarray(slews, dtype=float)
+    loads = np.asarray(loads, dtype=float)
+    i = np.clip(np.searchsorted(grid_slews, slews) - 1, 0, grid_slews.size - 2)
+    j = np.clip(np.searchsorted(grid_loads, loads) - 1, 0, grid_loads.size - 2)
+    u = ((slews - grid_slews[i]) / (grid_slews[i + 1] - grid_slews[i]))[:, None]
+    v = ((loads - grid_loads[j]) / (grid_loads[j + 1] - grid_loads[j]))[None, :]
+    ii, jj = i[:, None], j[None, :]
+    return (grid_values[ii, jj] * (1 - u) * (1 - v) + grid_values[ii + 1, jj] * u * (1 - v)
+            + grid_values[ii, jj + 1] * (1 - u) * v + grid_values[ii + 1, jj + 1] * u * v)
+
+
+def margins(table, direct):
+    """Error over allowance at every point, as holdout.margin judges one"""
+    if not (np.all(np.isfinite(table)) and np.all(np.isfinite(direct))):
+        raise SweepError("a swept or interpolated value is not finite")
+    allowance = np.maximum(holdout.TOLERANCE_PS, holdout.TOLERANCE_PCT / 100.0 * np.abs(direct) * 1e3)
+    return np.abs(table - direct) * 1e3 / allowance
+
+
+def judged(values, slews, loads, grid_slews, grid_loads, only_grid_loads=False):
+    """Interpolated values, margins and the judged points of each table"""
     rows_at = _positions(slews, grid_slews)
     columns_at = _positions(loads, grid_loads)
-    held_slews = {round(float(s), 6) for s in grid_slews}
-    held_loads = {round(float(l), 6) for l in grid_loads}
+    on_slew = np.isin(np.round(slews, 6), np.round(grid_slews, 6))
+    on_load = np.isin(np.round(loads, 6), np.round(grid_loads, 6))
+    mask = ~(on_slew[:, None] & on_load[None, :])
+    if only_grid_loads:
+        mask &= on_load[None, :]
     out = []
     for name, corner in values.items():
         for kind, table in corner.items():
-            sub = table[np.ix_(rows_at, columns_at)]
-            for i, slew in enumerate(slews):
-                for k, load in enumerate(loads):
-                    on_slew = round(slew, 6) in held_slews
-                    on_load = round(load, 6) in held_loads
-                    if on_slew and on_load:
-                        continue
-                    if only_grid_loads and not on_load:
-                        continue
-                    ours = tables.interpolate(grid_slews, grid_loads, sub, slew, load)
-                    ratio = holdout.margin(ours, table[i, k])
-                    out.append({"corner": name, "kind": kind, "slew": slew, "load": load,
-                                "table": ours, "direct": float(table[i, k]), "margin": ratio})
-    return [row for row in out if row["margin"] > 1.0], out
+            ours = interpolate_all(grid_slews, grid_loads, table[np.ix_(rows_at, columns_at)],
+                                   slews, loads)
+            out.append((name, kind, ours, table, margins(ours, table), mask))
+    return out
 
 
-def choose(values, slews, loads, grid_slews, grid_loads, limit=6):
-    """Round slews added one at a time, each clearing the most misses."""
+def score(values, slews, loads, grid_slews, grid_loads, only_grid_loads=False):
+    """Count of misses and the worst margin"""
+    count, worst = 0, 0.0
+    for _, _, _, _, margin, mask in judged(values, slews, loads, grid_slews, grid_loads, only_grid_loads):
+        count += int(np.sum(margin[mask] > 1.0))
+        worst = max(worst, float(np.max(margin[mask], initial=0.0)))
+    return count, worst
+
+
+def misses(values, slews, loads, grid_slews, grid_loads, only_grid_loads=False):
+    """Every judged sweep point, and those the grid's interpolation misses"""
+    rows = []
+    for name, kind, ours, table, margin, mask in judged(values, slews, loads, grid_slews,
+                                                        grid_loads, only_grid_loads):
+        for i, k in zip(*np.nonzero(mask)):
+            rows.append({"corner": name, "kind": kind, "slew": slews[i], "load": loads[k],
+                         "table": float(ours[i, k]), "direct": float(table[i, k]),
+                         "margin": float(margin[i, k])})
+    return [row for row in rows if row["margin"] > 1.0], rows
+
+
+def _greedy(score_of, options, limit, what):
+    """Options added one at a time, each leaving the fewest misses."""
     added = []
     for _ in range(limit):
-        grid = sorted(set(grid_slews) | set(added))
-        missed, _ = misses(values, slews, loads, grid, grid_loads, only_grid_loads=True)
-        if not missed:
+        left, _ = score_of(added)
+        if left == 0:
             return added
         best = None
-        for candidate in candidates(slews, grid):
-            trial = sorted(grid + [candidate])
-            left, rows = misses(values, slews, loads, trial, grid_loads, only_grid_loads=True)
-            worst = max((r["margin"] for r in rows), default=0.0)
-            score = (len(left), worst)
+        for option in options(added):
+            score = score_of(added + [option])
             if best is None or score < best[0]:
-                best = (score, candidate)
+                best = (score, option)
         if best is None:
-            raise SweepError("no round slew is left to add")
+            raise SweepError(f"no round {what} is left to add")
         added.append(best[1])
-    raise SweepError(f"{limit} added slews still leave misses")
+    if score_of(added)[0] == 0:
+        return added
+    raise SweepError(f"{limit} added {what}s still leave misses")
+
+
+def choose(values, slews, loads, grid_slews, grid_loads, excluded=(), limit=6):
+    """Round slews added until no slew point at a grid load misses."""
+    def score_of(added):
+        grid = sorted(set(grid_slews) | set(added))
+        return score(values, slews, loads, grid, grid_loads, only_grid_loads=True)
+
+    def options(added):
+        return candidates(slews, sorted(set(grid_slews) | set(added)), ROUND_NS, excluded)
+
+    return sorted(_greedy(score_of, options, limit, "slew"))
+
+
+def choose_loads(values, slews, loads, grid_slews, grid_loads, excluded=(), limit=6):
+    """Rastered loads added until no point between loads misses."""
+    def score_of(added):
+        grid = sorted(set(grid_loads) | set(added))
+        return score(values, slews, loads, grid_slews, grid)
+
+    def options(added):
+        return candidates(loads, sorted(set(grid_loads) | set(added)), LOAD_RASTER_PF, excluded)
+
+    return sorted(_greedy(score_of, options, limit, "load"))
 
 
 # ==============================================================================
@@ -251,25 +318,44 @@ def case_rows(values, slews, loads, grid_slews, grid_loads):
     return rows
 
 
-def report(context, values, slews, loads, kit_slews, grid_loads, added):
-    chosen = sorted(set(kit_slews) | set(added))
-    before, before_all = misses(values, slews, loads, kit_slews, grid_loads, only_grid_loads=True)
-    after, after_all = misses(values, slews, loads, chosen, grid_loads, only_grid_loads=True)
-    between, between_all = misses(values, slews, loads, chosen, grid_loads)
-    worst_before = worst_by_corner(before_all)
-    worst_after = worst_by_corner(after_all)
-    worst_between = worst_by_corner(between_all)
+def _worst_table(rows, names):
+    worst = worst_by_corner(rows)
+    return [ROW_HEAD] + [_row_text(worst[name]) for name in names if name in worst]
+
+
+def _values(points, unit):
+    return ", ".join(f"{p:g} {unit}" for p in points) if points else "none"
+
+
+def report(context, values, slews, loads, base, chosen):
+    """The study's report, from its values and the chosen grid"""
+    names = [name for name in CORNERS if name in values]
+    base_slews, base_loads = base
+    grid_slews, grid_loads = chosen
+    added_slews = sorted(set(grid_slews) - set(base_slews))
+    added_loads = sorted(set(grid_loads) - set(base_loads))
+    slew_missed, slew_rows = misses(values, slews, loads, base_slews, base_loads, only_grid_loads=True)
+    base_missed, base_rows = misses(values, slews, loads, base_slews, base_loads)
+    step_missed, step_rows = misses(values, slews, loads, grid_slews, base_loads, only_grid_loads=True)
+    load_missed, load_rows = misses(values, slews, loads, grid_slews, base_loads)
+    final_missed, final_rows = misses(values, slews, loads, grid_slews, grid_loads)
+    excluded = sorted({slew for _, slew, _ in CASES}) + sorted({load for _, _, load in CASES})
     lines = [
-        f"# Dense slew sweep of {CELL}",
+        f"# Dense slew and load sweep of {CELL}",
         "",
         "## 1. Design",
         "",
-        f"This study runs {CELL}'s pad to p2c arc at every slew of a dense raster, at {len(CORNERS)} "
-        "corners from ff -40 C to ss 150 C, with the product's own decks, step bound and retries. "
-        "It compares each off-grid point with the bilinear interpolation of the grid's points from "
-        "the same runs, within 5% or 2 ps, and chooses the slews to add to the grid from those misses. "
-        "A miss is an error over its allowance above 1, the allowance being the larger of 5% of the "
-        "direct value and 2 ps.",
+        f"This study runs {CELL}'s pad to p2c arc on a dense raster of slews and loads, at "
+        f"{len(names)} corners from ff -40 C to ss 150 C, with the product's own decks, step bound "
+        "and retries. It compares each point off the grid with the bilinear interpolation of the "
+        "grid's points from the same runs, and chooses the points to add to the grid from the misses. "
+        "A point misses when its error exceeds the larger of 5% of the direct value and 2 ps.",
+        "",
+        f"Slews are added first, on a {ROUND_NS:g} ns raster, until no slew point at a grid load misses. "
+        f"Loads are added next, on a {LOAD_RASTER_PF:g} pF raster, until no point between loads misses. "
+        "Each added point is the one that leaves the fewest misses and then the smallest worst error. "
+        f"The slews and loads of the off-grid cases ({_values(excluded, '')}) are never added, so that "
+        "the cases stay between grid points.",
         "",
         f"The study was run with `{context['command']}` at commit {context['commit']}, under "
         f"{context['ngspice']}, on {context['workers']} workers with one ngspice thread a run. "
@@ -278,74 +364,80 @@ def report(context, values, slews, loads, kit_slews, grid_loads, added):
         "",
         "## 2. Points",
         "",
-        "The sweep covers the slews and loads below. The kit's slews and the project's loads are "
-        "the grid. The extra slew and load are those of the off-grid cases.",
+        "The sweep covers the slews and loads below. The base grid is the kit's slews and the "
+        "project's loads, which are the kit's with a first load of 0.005 pF.",
         "",
         "| axis | points |",
         "|---|---|",
-        f"| kit slews (ns) | {', '.join(f'{s:g}' for s in kit_slews)} |",
-        f"| swept slews (ns) | {len(slews)}, from {slews[0]:g} to {slews[-1]:g} on a {RASTER_NS:g} ns "
-        f"raster and the kit's slews |",
-        f"| grid loads (pF) | {', '.join(f'{l:g}' for l in grid_loads)} |",
-        f"| swept loads (pF) | {', '.join(f'{l:g}' for l in loads)} |",
-        f"| corners | {', '.join(CORNERS)} |",
+        f"| base slews (ns) | {', '.join(f'{v:g}' for v in base_slews)} |",
+        f"| base loads (pF) | {', '.join(f'{v:g}' for v in base_loads)} |",
+        f"| swept slews | {len(slews)}, from {slews[0]:g} to {slews[-1]:g} ns on a {RASTER_NS:g} ns "
+        "raster, with the base slews and the cases' slews |",
+        f"| swept loads | {len(loads)}, the base loads, the middle of each interval, a "
+        f"{LOAD_RASTER_PF:g} pF raster up to {LOAD_TOP_PF:g} pF and the cases' load |",
+        f"| corners | {', '.join(names)} |",
         "",
-        "## 3. The kit's slews",
+        "## 3. Base grid",
         "",
-        f"On the kit's slews, {len(before)} of {len(before_all)} off-grid slew points at grid loads "
-        "miss. The worst point of each corner is given below.",
+        f"On the base grid, {len(slew_missed)} of {len(slew_rows)} slew points at grid loads miss, and "
+        f"{len(base_missed)} of {len(base_rows)} points off the grid in either axis. The worst point of "
+        "each corner at grid loads is given below.",
         "",
-        ROW_HEAD,
-    ]
-    lines += [_row_text(worst_before[name]) for name in CORNERS if name in worst_before]
-    lines += [
+        *_worst_table(slew_rows, names),
         "",
         "## 4. Added slews",
         "",
-        f"Round slews on a {ROUND_NS:g} ns raster were added one at a time, each time the one that "
-        "leaves the fewest misses and then the smallest worst error. "
-        + (f"The added slews are {', '.join(f'{s:g} ns' for s in added)}." if added
-           else "No slew was needed."),
+        f"The added slews are {_values(added_slews, 'ns')}. With them, {len(step_missed)} of "
+        f"{len(step_rows)} slew points at grid loads miss. The worst point of each corner is given below.",
         "",
-        f"With them, {len(after)} of {len(after_all)} off-grid slew points at grid loads miss. "
-        "The worst point of each corner is given below.",
+        *_worst_table(step_rows, names),
         "",
-        ROW_HEAD,
-    ]
-    lines += [_row_text(worst_after[name]) for name in CORNERS if name in worst_after]
-    lines += [
+        f"Between loads, {len(load_missed)} of {len(load_rows)} points still miss on these slews and "
+        "the base loads.",
         "",
-        "## 5. Between loads",
+        "## 5. Added loads",
         "",
-        f"Off the grid in both axes, at the middle of each load interval, {len(between)} of "
-        f"{len(between_all)} points miss on the grid with the added slews. The worst point of each "
+        f"The added loads are {_values(added_loads, 'pF')}. With the added slews and loads, "
+        f"{len(final_missed)} of {len(final_rows)} points off the grid miss. The worst point of each "
         "corner is given below.",
         "",
-        ROW_HEAD,
+        *_worst_table(final_rows, names),
     ]
-    lines += [_row_text(worst_between[name]) for name in CORNERS if name in worst_between]
-    missed_between = [r for r in between if round(r["load"], 6) not in {round(l, 6) for l in grid_loads}]
-    if missed_between:
-        lines += ["", "The points that miss between loads are listed below.", "", ROW_HEAD]
-        lines += [_row_text(r) for r in missed_between]
-    cases_before = case_rows(values, slews, loads, kit_slews, grid_loads)
-    cases_after = case_rows(values, slews, loads, chosen, grid_loads)
+    if final_missed:
+        lines += ["", "The points that still miss are listed below.", "", ROW_HEAD]
+        lines += [_row_text(r) for r in final_missed]
     lines += [
         "",
         "## 6. Off-grid cases",
         "",
-        "The two cases of the design review, finding T3 and the drawn point, are given below on the "
-        "kit's slews and then with the added slews.",
+        "The two off-grid cases, the drawn point at the typical corner and the slow corner's point, "
+        "are given below on the base grid and then on the grid with the added points.",
         "",
         ROW_HEAD,
+        *[_row_text(r) for r in case_rows(values, slews, loads, base_slews, base_loads)],
+        "",
+        ROW_HEAD,
+        *[_row_text(r) for r in case_rows(values, slews, loads, grid_slews, grid_loads)],
+        "",
+        "## 7. Retries",
+        "",
     ]
-    lines += [_row_text(r) for r in cases_before]
-    lines += ["", ROW_HEAD]
-    lines += [_row_text(r) for r in cases_after]
     if context["retries"]:
-        lines += ["", "## 7. Retries", "", "Each counted retry is listed below.", ""]
-        lines += [f"- {r}" for r in context["retries"]]
+        lines += ["Each counted retry is listed below.", ""] + [f"- {r}" for r in context["retries"]]
+    else:
+        lines += ["No run was retried."]
     return "\n".join(lines) + "\n"
+
+
+def grid_entries(added_slews, added_loads, shown_by):
+    """TOML entries of the added points, for slipr/grids.toml"""
+    key = arcs.plan(CELL).arcs[0].key
+    out = []
+    for axis, points in (("index_1", added_slews), ("index_2", added_loads)):
+        for value in points:
+            out += ["[[added]]", f'cell     = "{CELL}"', f'arc      = "{key}"',
+                    f'axis     = "{axis}"', f"value    = {value:g}", f'shown_by = "{shown_by}"', ""]
+    return "\n".join(out)
 
 
 # ==============================================================================
@@ -362,11 +454,11 @@ def main(argv=None):
 
     names = args.corners.split()
     arc = arcs.plan(CELL).arcs[0]
-    kit_slews, _ = kit.index_grid(CELL, arc.pin, arc.related_pin)
-    kit_slews = [float(s) for s in kit_slews]
-    grid_loads = [float(l) for l in arc.loads]
-    slews = dense_slews(kit_slews, extra=[slew for _, slew, _ in CASES])
-    loads = dense_loads(grid_loads, extra=[load for _, _, load in CASES])
+    kit_slews, kit_loads = kit.index_grid(CELL, arc.pin, arc.related_pin)
+    base_slews = [float(v) for v in kit_slews]
+    base_loads = [arcs.CORE_LOAD_PF] + [float(v) for v in kit_loads]
+    slews = dense_slews(base_slews, extra=[slew for _, slew, _ in CASES])
+    loads = dense_loads(base_loads, extra=[load for _, _, load in CASES])
     derate = kit.header()["slew_derate_from_library"]
 
     saved = BUILD / "sweep.json"
@@ -391,11 +483,18 @@ def main(argv=None):
         saved.write_text(json.dumps({
             "slews": slews, "loads": loads, "context": context,
             "values": {n: {k: t.tolist() for k, t in c.items()} for n, c in values.items()}}))
-    added = choose(values, slews, loads, kit_slews, grid_loads)
-    text = report(context, values, slews, loads, kit_slews, grid_loads, added)
+
+    excluded_slews = [slew for _, slew, _ in CASES]
+    excluded_loads = [load for _, _, load in CASES]
+    added_slews = choose(values, slews, loads, base_slews, base_loads, excluded_slews)
+    grid_slews = sorted(base_slews + added_slews)
+    added_loads = choose_loads(values, slews, loads, grid_slews, base_loads, excluded_loads)
+    grid_loads = sorted(base_loads + added_loads)
+    text = report(context, values, slews, loads, (base_slews, base_loads), (grid_slews, grid_loads))
     REPORT.write_text(text)
     print(text)
-    print(f"slew sweep: added {added}; grid in slipr/grids.toml holds {grids.added(CELL, arc.key)}")
+    shown_by = f"runs/slew_sweep.md, {COMMAND} at {context['commit']}"
+    print(grid_entries(added_slews, added_loads, shown_by))
     return 0
 
 
