@@ -222,48 +222,37 @@ def misses(values, slews, loads, grid_slews, grid_loads, only_grid_loads=False):
     return [row for row in rows if row["margin"] > 1.0], rows
 
 
-def _greedy(score_of, options, limit, what):
-    """Options added one at a time, each leaving the fewest misses."""
-    added = []
+def choose(values, slews, loads, base, excluded=((), ()), limit=10):
+    """Points added one at a time until no point off the grid misses
+
+    Each step tries every round slew and every rastered load, and keeps the
+    one that leaves the fewest misses and then the smallest worst margin.
+    """
+    grid_slews, grid_loads = sorted(base[0]), sorted(base[1])
+    steps = []
     for _ in range(limit):
-        left, _ = score_of(added)
-        if left == 0:
-            return added
+        if score(values, slews, loads, grid_slews, grid_loads)[0] == 0:
+            return grid_slews, grid_loads, steps
         best = None
-        for option in options(added):
-            score = score_of(added + [option])
-            if best is None or score < best[0]:
-                best = (score, option)
+        for point in candidates(slews, grid_slews, ROUND_NS, excluded[0]):
+            found = score(values, slews, loads, sorted(grid_slews + [point]), grid_loads)
+            if best is None or found < best[0]:
+                best = (found, "slew", point)
+        for point in candidates(loads, grid_loads, LOAD_RASTER_PF, excluded[1]):
+            found = score(values, slews, loads, grid_slews, sorted(grid_loads + [point]))
+            if best is None or found < best[0]:
+                best = (found, "load", point)
         if best is None:
-            raise SweepError(f"no round {what} is left to add")
-        added.append(best[1])
-    if score_of(added)[0] == 0:
-        return added
-    raise SweepError(f"{limit} added {what}s still leave misses")
-
-
-def choose(values, slews, loads, grid_slews, grid_loads, excluded=(), limit=6):
-    """Round slews added until no slew point at a grid load misses."""
-    def score_of(added):
-        grid = sorted(set(grid_slews) | set(added))
-        return score(values, slews, loads, grid, grid_loads, only_grid_loads=True)
-
-    def options(added):
-        return candidates(slews, sorted(set(grid_slews) | set(added)), ROUND_NS, excluded)
-
-    return sorted(_greedy(score_of, options, limit, "slew"))
-
-
-def choose_loads(values, slews, loads, grid_slews, grid_loads, excluded=(), limit=6):
-    """Rastered loads added until no point between loads misses."""
-    def score_of(added):
-        grid = sorted(set(grid_loads) | set(added))
-        return score(values, slews, loads, grid_slews, grid)
-
-    def options(added):
-        return candidates(loads, sorted(set(grid_loads) | set(added)), LOAD_RASTER_PF, excluded)
-
-    return sorted(_greedy(score_of, options, limit, "load"))
+            raise SweepError("no round slew or rastered load is left to add")
+        (left, worst), axis, point = best
+        if axis == "slew":
+            grid_slews = sorted(grid_slews + [point])
+        else:
+            grid_loads = sorted(grid_loads + [point])
+        steps.append({"axis": axis, "value": point, "misses": left, "worst": worst})
+    if score(values, slews, loads, grid_slews, grid_loads)[0] == 0:
+        return grid_slews, grid_loads, steps
+    raise SweepError(f"{limit} added points still leave misses")
 
 
 # ==============================================================================
@@ -327,7 +316,7 @@ def _values(points, unit):
     return ", ".join(f"{p:g} {unit}" for p in points) if points else "none"
 
 
-def report(context, values, slews, loads, base, chosen):
+def report(context, values, slews, loads, base, chosen, steps):
     """The study's report, from its values and the chosen grid"""
     names = [name for name in CORNERS if name in values]
     base_slews, base_loads = base
@@ -336,8 +325,6 @@ def report(context, values, slews, loads, base, chosen):
     added_loads = sorted(set(grid_loads) - set(base_loads))
     slew_missed, slew_rows = misses(values, slews, loads, base_slews, base_loads, only_grid_loads=True)
     base_missed, base_rows = misses(values, slews, loads, base_slews, base_loads)
-    step_missed, step_rows = misses(values, slews, loads, grid_slews, base_loads, only_grid_loads=True)
-    load_missed, load_rows = misses(values, slews, loads, grid_slews, base_loads)
     final_missed, final_rows = misses(values, slews, loads, grid_slews, grid_loads)
     excluded = sorted({slew for _, slew, _ in CASES}) + sorted({load for _, _, load in CASES})
     lines = [
@@ -351,16 +338,18 @@ def report(context, values, slews, loads, base, chosen):
         "grid's points from the same runs, and chooses the points to add to the grid from the misses. "
         "A point misses when its error exceeds the larger of 5% of the direct value and 2 ps.",
         "",
-        f"Slews are added first, on a {ROUND_NS:g} ns raster, until no slew point at a grid load misses. "
-        f"Loads are added next, on a {LOAD_RASTER_PF:g} pF raster, until no point between loads misses. "
-        "Each added point is the one that leaves the fewest misses and then the smallest worst error. "
+        f"Points are added one at a time, each the round slew on a {ROUND_NS:g} ns raster or the "
+        f"load on a {LOAD_RASTER_PF:g} pF raster that leaves the fewest misses and then the smallest "
+        "worst error, until no point off the grid misses. "
         f"The slews and loads of the off-grid cases ({_values(excluded, '')}) are never added, so that "
         "the cases stay between grid points.",
         "",
         f"The study was run with `{context['command']}` at commit {context['commit']}, under "
         f"{context['ngspice']}, on {context['workers']} workers with one ngspice thread a run. "
         f"It took {context['wall_s']:.0f} s of wall time and {context['core_s']:.0f} core-seconds "
-        f"for {context['runs']} runs, with {len(context['retries'])} retries.",
+        f"for {context['runs']} runs, with {len(context['retries'])} retries."
+        + (f" The points were chosen and this report written from the saved runs with "
+           f"`{context['command']} --again` at commit {context['again']}." if context.get("again") else ""),
         "",
         "## 2. Points",
         "",
@@ -381,25 +370,23 @@ def report(context, values, slews, loads, base, chosen):
         "",
         f"On the base grid, {len(slew_missed)} of {len(slew_rows)} slew points at grid loads miss, and "
         f"{len(base_missed)} of {len(base_rows)} points off the grid in either axis. The worst point of "
-        "each corner at grid loads is given below.",
+        "each corner off the grid in either axis is given below.",
         "",
-        *_worst_table(slew_rows, names),
+        *_worst_table(base_rows, names),
         "",
-        "## 4. Added slews",
+        "## 4. Added points",
         "",
-        f"The added slews are {_values(added_slews, 'ns')}. With them, {len(step_missed)} of "
-        f"{len(step_rows)} slew points at grid loads miss. The worst point of each corner is given below.",
+        "The points were added in the order below. Each row gives the misses left and the worst "
+        "error over its allowance once the point is in the grid.",
         "",
-        *_worst_table(step_rows, names),
+        "| step | axis | point | misses left | worst error over allowance |",
+        "|---|---|---|---|---|",
+        *[f"| {n} | {step['axis']} | {step['value']:g} {'ns' if step['axis'] == 'slew' else 'pF'} | "
+          f"{step['misses']} | {step['worst']:.2f} |" for n, step in enumerate(steps, 1)],
         "",
-        f"Between loads, {len(load_missed)} of {len(load_rows)} points still miss on these slews and "
-        "the base loads.",
-        "",
-        "## 5. Added loads",
-        "",
-        f"The added loads are {_values(added_loads, 'pF')}. With the added slews and loads, "
-        f"{len(final_missed)} of {len(final_rows)} points off the grid miss. The worst point of each "
-        "corner is given below.",
+        f"The added slews are {_values(added_slews, 'ns')}, and the added loads are "
+        f"{_values(added_loads, 'pF')}. On the grid with them, {len(final_missed)} of "
+        f"{len(final_rows)} points off the grid miss. The worst point of each corner is given below.",
         "",
         *_worst_table(final_rows, names),
     ]
@@ -408,7 +395,7 @@ def report(context, values, slews, loads, base, chosen):
         lines += [_row_text(r) for r in final_missed]
     lines += [
         "",
-        "## 6. Off-grid cases",
+        "## 5. Off-grid cases",
         "",
         "The two off-grid cases, the drawn point at the typical corner and the slow corner's point, "
         "are given below on the base grid and then on the grid with the added points.",
@@ -419,7 +406,7 @@ def report(context, values, slews, loads, base, chosen):
         ROW_HEAD,
         *[_row_text(r) for r in case_rows(values, slews, loads, grid_slews, grid_loads)],
         "",
-        "## 7. Retries",
+        "## 6. Retries",
         "",
     ]
     if context["retries"]:
@@ -464,6 +451,7 @@ def main(argv=None):
     saved = BUILD / "sweep.json"
     if args.again:
         values, context = read_saved(saved, slews, loads)
+        context["again"] = git("rev-parse", "--short", "HEAD")
     else:
         commit = git("rev-parse", "--short", "HEAD")
         work = job_list(names, slews, loads)
@@ -484,13 +472,12 @@ def main(argv=None):
             "slews": slews, "loads": loads, "context": context,
             "values": {n: {k: t.tolist() for k, t in c.items()} for n, c in values.items()}}))
 
-    excluded_slews = [slew for _, slew, _ in CASES]
-    excluded_loads = [load for _, _, load in CASES]
-    added_slews = choose(values, slews, loads, base_slews, base_loads, excluded_slews)
-    grid_slews = sorted(base_slews + added_slews)
-    added_loads = choose_loads(values, slews, loads, grid_slews, base_loads, excluded_loads)
-    grid_loads = sorted(base_loads + added_loads)
-    text = report(context, values, slews, loads, (base_slews, base_loads), (grid_slews, grid_loads))
+    excluded = ([slew for _, slew, _ in CASES], [load for _, _, load in CASES])
+    grid_slews, grid_loads, steps = choose(values, slews, loads, (base_slews, base_loads), excluded)
+    added_slews = sorted(set(grid_slews) - set(base_slews))
+    added_loads = sorted(set(grid_loads) - set(base_loads))
+    text = report(context, values, slews, loads, (base_slews, base_loads), (grid_slews, grid_loads),
+                  steps)
     REPORT.write_text(text)
     print(text)
     shown_by = f"runs/slew_sweep.md, {COMMAND} at {context['commit']}"

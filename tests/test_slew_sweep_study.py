@@ -104,7 +104,9 @@ def test_bend_is_missed_and_cleared(study):
     values = sweep(lambda s, l: 1.0 + max(0.0, s - 0.5), slews, loads)
     missed, _ = study.misses(values, slews, loads, [0.1, 0.9], loads, only_grid_loads=True)
     assert {row["slew"] for row in missed} >= {0.5}
-    assert study.choose(values, slews, loads, [0.1, 0.9], loads) == [0.5]
+    grid_slews, grid_loads, steps = study.choose(values, slews, loads, ([0.1, 0.9], loads))
+    assert grid_slews == [0.1, 0.5, 0.9] and grid_loads == loads
+    assert steps == [{"axis": "slew", "value": 0.5, "misses": 0, "worst": pytest.approx(0.0)}]
 
 
 def test_choice_does_not_depend_on_corner_order(study):
@@ -112,9 +114,9 @@ def test_choice_does_not_depend_on_corner_order(study):
     loads = [1.0, 2.0]
     first = sweep(lambda s, l: 1.0 + max(0.0, s - 0.5), slews, loads)["c"]
     second = sweep(lambda s, l: 1.0 + 2.0 * max(0.0, s - 0.3), slews, loads)["c"]
-    one = study.choose({"a": first, "b": second}, slews, loads, [0.1, 0.9], loads)
-    two = study.choose({"b": second, "a": first}, slews, loads, [0.1, 0.9], loads)
-    assert one == two and len(one) == 2
+    one = study.choose({"a": first, "b": second}, slews, loads, ([0.1, 0.9], loads))
+    two = study.choose({"b": second, "a": first}, slews, loads, ([0.1, 0.9], loads))
+    assert one == two and len(one[2]) == 2
 
 
 def test_grid_point_missing_from_sweep_fails(study):
@@ -129,22 +131,23 @@ def test_load_bend_is_cleared_by_a_load(study):
     slews = [0.1, 0.2]
     loads = [round(0.004 * k, 6) for k in range(1, 11)]
     values = sweep(lambda s, l: 1.0 + 50.0 * max(0.0, l - 0.02), slews, loads)
-    assert study.choose_loads(values, slews, loads, slews, [0.004, 0.04]) == [0.02]
+    grid_slews, grid_loads, _ = study.choose(values, slews, loads, (slews, [0.004, 0.04]))
+    assert grid_slews == slews and grid_loads == [0.004, 0.02, 0.04]
 
 
 def test_excluded_point_is_never_added(study):
     slews = [round(0.1 * k, 6) for k in range(1, 10)]
     loads = [1.0, 2.0]
     values = sweep(lambda s, l: 1.0 + 0.8 * max(0.0, s - 0.5), slews, loads)
-    added = study.choose(values, slews, loads, [0.1, 0.9], loads, excluded=[0.5])
-    assert added == [0.4, 0.6]
+    grid_slews, _, _ = study.choose(values, slews, loads, ([0.1, 0.9], loads), excluded=([0.5], []))
+    assert grid_slews == [0.1, 0.4, 0.6, 0.9]
 
 
 def test_nothing_left_to_add_fails(study):
     slews, loads = [0.1, 0.15, 0.2], [1.0, 2.0]
     values = sweep(lambda s, l: 1.0 + (10.0 if s == 0.15 else 0.0), slews, loads)
     with pytest.raises(study.SweepError):
-        study.choose(values, slews, loads, [0.1, 0.2], loads)
+        study.choose(values, slews, loads, ([0.1, 0.2], loads))
 
 
 def test_missing_result_fails(study):
@@ -162,9 +165,9 @@ def test_report_from_a_smooth_sweep(study):
     context = {"command": "study", "commit": "abc1234", "ngspice": "ngspice-45", "workers": 2,
                "wall_s": 10.0, "core_s": 20.0, "runs": 48, "retries": []}
     base = ([0.12, 0.6, 1.2, 2.4], [0.005, 0.05, 0.1])
-    text = study.report(context, values, slews, loads, base, base)
-    for title in ("## 3. Base grid", "## 4. Added slews", "## 5. Added loads", "## 6. Off-grid cases"):
+    text = study.report(context, values, slews, loads, base, base, [])
+    for title in ("## 3. Base grid", "## 4. Added points", "## 5. Off-grid cases"):
         assert title in text
-    assert "The added slews are none" in text
+    assert "The added slews are none, and the added loads are none" in text
     assert "0 of" in text and "No run was retried." in text
     assert "| tt_1p20V_3p30V_25C | cell_rise | 0.885 | 0.088 |" in text
