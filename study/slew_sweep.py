@@ -265,9 +265,9 @@ def git(*args):
 
 def ngspice_version():
     text = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
-    for line in text.splitlines():
-        if "ngspice-" in line:
-            return line.strip(" *")
+    for word in text.split():
+        if word.startswith("ngspice-"):
+            return word
     raise SweepError("ngspice printed no version")
 
 
@@ -326,7 +326,8 @@ def report(context, values, slews, loads, base, chosen, steps):
     slew_missed, slew_rows = misses(values, slews, loads, base_slews, base_loads, only_grid_loads=True)
     base_missed, base_rows = misses(values, slews, loads, base_slews, base_loads)
     final_missed, final_rows = misses(values, slews, loads, grid_slews, grid_loads)
-    excluded = sorted({slew for _, slew, _ in CASES}) + sorted({load for _, _, load in CASES})
+    case_slews = sorted({slew for _, slew, _ in CASES})
+    case_loads = sorted({load for _, _, load in CASES})
     lines = [
         f"# Dense slew and load sweep of {CELL}",
         "",
@@ -341,8 +342,8 @@ def report(context, values, slews, loads, base, chosen, steps):
         f"Points are added one at a time, each the round slew on a {ROUND_NS:g} ns raster or the "
         f"load on a {LOAD_RASTER_PF:g} pF raster that leaves the fewest misses and then the smallest "
         "worst error, until no point off the grid misses. "
-        f"The slews and loads of the off-grid cases ({_values(excluded, '')}) are never added, so that "
-        "the cases stay between grid points.",
+        f"The off-grid cases' slews ({_values(case_slews, 'ns')}) and load ({_values(case_loads, 'pF')}) "
+        "are never added, so that the cases stay between grid points.",
         "",
         f"The study was run with `{context['command']}` at commit {context['commit']}, under "
         f"{context['ngspice']}, on {context['workers']} workers with one ngspice thread a run. "
