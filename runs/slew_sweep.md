@@ -4,9 +4,9 @@
 
 This study runs sg13g2_IOPadIn's pad to p2c arc on a dense raster of slews and loads, at 11 corners from ff -40 C to ss 150 C, with the product's own decks, step bound and retries. It compares each point off the grid with the bilinear interpolation of the grid's points from the same runs, and chooses the points to add to the grid from the misses. A point misses when its error exceeds the larger of 5% of the direct value and 2 ps.
 
-Points are added one at a time, each the round slew on a 0.1 ns raster or the load on a 0.004 pF raster that leaves the fewest misses and then the smallest worst error, until no point off the grid misses. The slews and loads of the off-grid cases (0.885 , 1.7 , 0.088 ) are never added, so that the cases stay between grid points.
+Points are added one at a time, each the round slew on a 0.1 ns raster or the load on a 0.004 pF raster that leaves the fewest misses and then the smallest worst error, until no point off the grid misses. The off-grid cases' slews (0.885 ns, 1.7 ns) and load (0.088 pF) are never added, so that the cases stay between grid points.
 
-The study was run with `python3 study/slew_sweep.py` at commit daa9c8b, under ngspice-45 : Circuit level simulation program, on 7 workers with one ngspice thread a run. It took 2005 s of wall time and 13977 core-seconds for 25344 runs, with 0 retries. The points were chosen and this report written from the saved runs with `python3 study/slew_sweep.py --again` at commit e25dfb9.
+The study was run with `python3 study/slew_sweep.py` at commit daa9c8b, under ngspice-45, on 7 workers with one ngspice thread a run. It took 2005 s of wall time and 13977 core-seconds for 25344 runs, with 0 retries. The points were chosen and this report written from the saved runs with `python3 study/slew_sweep.py --again` at commit 765174c.
 
 ## 2. Points
 
