@@ -389,11 +389,12 @@ def test_plot_bound_line_and_title(tmp_path):
         assert axis.get_title()
     assert "%" in axes[-1].get_xlabel()
 
-    # Bars at their true widths, the open bin last
+    # Bars at their true widths, each area the count of its bin
     widths = [patch.get_width() for patch in axes[0].patches]
-    assert widths == [2, 3, 5, 5, 5, 5, 10, 15, 25, 25, kit_median.OPEN_BIN_DRAWN_PCT]
-    heights = [patch.get_height() for patch in axes[0].patches]
-    assert heights == [1, 1, 0, 0, 0, 0, 1, 0, 0, 0, 1]
+    assert widths == [2, 3, 5, 5, 5, 5, 10, 15, 25, 25]
+    areas = [patch.get_width() * patch.get_height() for patch in axes[0].patches]
+    assert areas == pytest.approx([1, 1, 0, 0, 0, 0, 1, 0, 0, 0])
+    assert "1 entries above 100 %" in [text.get_text() for text in axes[0].texts]
 
 
 def test_plot_of_garbled_histogram(tmp_path):

@@ -15,9 +15,6 @@ BINS_PCT           = (0, 2, 5, 10, 15, 20, 25, 35, 50, 75, 100, np.inf)
 # Kit values moving less than this along an axis are a fill
 NEAR_CONSTANT_PCT  = 1.0
 
-# Drawn width of the open bin above the last edge
-OPEN_BIN_DRAWN_PCT = 10.0
-
 
 class KitMedianError(ValueError):
     """K1 can't be judged: a table or kit corner is missing."""
@@ -233,10 +230,11 @@ def plot(result, path, corner, kit_corner):
         raise KitMedianError("no arc class to plot")
     lows = np.array(BINS_PCT[:-1], dtype=float)
     highs = np.array(BINS_PCT[1:], dtype=float)
-    last = lows[-1]
-    widths = np.where(np.isfinite(highs), highs - lows, OPEN_BIN_DRAWN_PCT)
-    open_bin = ~np.isfinite(highs)
+    closed = np.isfinite(highs)
+    widths = highs[closed] - lows[closed]
+    last = lows[~closed][0]
 
+    # Bins differ in width, so bar areas, not heights, count the entries
     figure, axes = plt.subplots(len(names), 1, figsize=(7, 1.0 + 1.6 * len(names)), sharex=True)
     axes = np.atleast_1d(axes)
     for axis, name in zip(axes, names):
@@ -244,24 +242,23 @@ def plot(result, path, corner, kit_corner):
         counts = np.asarray(entry["histogram"])
         if counts.shape != lows.shape:
             raise KitMedianError(f"{name}: histogram has {counts.size} bins, expected {lows.size}")
-        axis.bar(lows[~open_bin], counts[~open_bin], width=widths[~open_bin],
+        axis.bar(lows[closed], counts[closed] / widths, width=widths,
                  align="edge", color="0.4", edgecolor="white")
-        axis.bar(lows[open_bin], counts[open_bin], width=widths[open_bin],
-                 align="edge", color="0.7", edgecolor="0.4", hatch="//")
         axis.axvline(BOUND_PCT, color="tab:red", linestyle="--", linewidth=1.0,
                      label=f"K1 bound {BOUND_PCT:g} %")
+        axis.text(0.99, 0.9, f"{int(counts[~closed][0])} entries above {last:g} %",
+                  transform=axis.transAxes, ha="right", va="top", fontsize=7)
         above = "  (above bound)" if entry["median"] > BOUND_PCT else ""
         axis.set_title(f"{name}, median {entry['median']:.2f} %{above}", fontsize=8)
-        axis.set_ylabel("entries", fontsize=7)
-    axes[0].legend(fontsize=7, loc="upper right")
+        axis.set_ylabel("entries per %", fontsize=7)
+    axes[0].legend(fontsize=7, loc="center right")
 
-    ticks = [edge for edge in BINS_PCT if np.isfinite(edge)] + [last + OPEN_BIN_DRAWN_PCT / 2]
-    labels = [f"{edge:g}" for edge in ticks[:-1]] + [f">{last:g}"]
-    axes[-1].set_xticks(ticks, labels, fontsize=7)
-    axes[-1].set_xlim(0, last + OPEN_BIN_DRAWN_PCT)
-    axes[-1].set_xlabel(f"error against the kit table (%), open bin above {last:g} % hatched")
+    ticks = [edge for edge in BINS_PCT if np.isfinite(edge)]
+    axes[-1].set_xticks(ticks, [f"{edge:g}" for edge in ticks], fontsize=7)
+    axes[-1].set_xlim(0, last)
+    axes[-1].set_xlabel("error against the kit table (%)")
     figure.suptitle(f"K1 error histograms, {corner} against kit corner {kit_corner}", fontsize=9)
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0, 1, 0.98))
     figure.savefig(path, dpi=90)
     plt.close(figure)
     return figure
