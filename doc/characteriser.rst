@@ -72,7 +72,25 @@ Two retries are counted, and each is written in the cell's run report (``build/r
 
 Any other ngspice error, a result that is not a plain number, a failed measure after the last retry or a missing measure fails the run, and the error names the run folder and its log.
 
-Index grids are read for each cell and arc from the kit's typical library, and the same grid serves every corner. The p2c load axis gains a first point at 0.005 pF.
+Index grids are read for each cell and arc from the kit's typical library, and the same grid serves every corner. The p2c load axis gains a first point at 0.005 pF. Points added to a kit grid stand in ``slipr/grids.toml``, each with its cell, arc, axis and the run that showed its need, and ``slipr/arcs.py`` merges them into the grid of every corner. A point that the kit's grid already holds, a repeated point or a point without its run is refused. The added points are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell and arc
+     - axis
+     - added points
+     - shown by
+   * - sg13g2_IOPadIn pad to p2c
+     - slew
+     - 0.3, 0.9, 1.6, 1.8 ns
+     - ``runs/slew_sweep.md``
+   * - sg13g2_IOPadIn pad to p2c
+     - load
+     - 0.012 pF
+     - ``runs/slew_sweep.md``
+
+sg13g2_IOPadIn's rising delay crosses zero between the kit's slews, and the crossing moves from about 0.4 ns of slew at ff -40 C to about 1.7 ns at ss 150 C. The points were therefore chosen from one sweep of the arc on a dense raster of slews and loads at eleven corners from ff -40 C to ss 150 C (``study/slew_sweep.py``). Each point was added where it left the fewest misses between grid points, a miss being an error above the larger of 5% and 2 ps, until none was left. The slews and load of the two off-grid cases below were never candidates, so that the cases stay between grid points. The cases are sg13g2_IOPadIn at tt_1p20V_3p30V_25C, 0.885 ns and 0.088 pF, and at ss_1p08V_3p00V_125C, 1.7 ns and 0.088 pF. ``tests/test_offgrid_cases.py`` runs both in ngspice in CI, each against the bilinear value of its four neighbouring grid points run afresh, within 5% or 2 ps in every table. Their figures on the kit's grid and on the grid with the added points are in section 5 of ``runs/slew_sweep.md``.
 
 4 Check N1
 ==========
@@ -120,6 +138,6 @@ Each planted fault is a patch in ``tests/faults/`` that ``signoff run`` applies 
 The rules below bind parts that are not built yet. Each part stands in ``signoff/pending``.
 
 1. A disable arc holds the pad with an ideal voltage source at its loaded driven level and times that source's current falling to 10% of its held value, so that no capacitive current of the pad or the load flows through the fixture. D1 compares it once with a second method at the smallest load.
-2. Grid points added where a between-point comparison misses go into the one grid of that cell, arc and table, and the nominal, training and target tables are all run on it.
+2. Check H1 compares a fixed list of off-grid points on every arc with direct runs, and its misses add points to ``slipr/grids.toml``. The nominal, training and target tables are all run on that one grid.
 3. Before a predicted library is written, each of its cells and arcs is scored at that corner on a fixed few fresh ngspice points, and what misses is left out and listed.
 4. CI predicts every held-out corner of the split and scores each arc there at a fixed few off-grid points against fresh runs.

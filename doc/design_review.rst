@@ -93,8 +93,8 @@ The cases of the second review were found by reading the plan. The table below g
      - ``tests/test_kit_median.py`` (one cell 100% off among many at 3%), and the fault ``dropped_fingers`` of ``signoff/sg13g2_io.toml``, a netlist render that loses every second clamp finger, which K1 must fail on the cell's median.
    * - S5
      - Grid points added at one corner break the surrogate's entry-by-entry pairing of tables.
-     - Holds for the plan. The grids are read once from the kit's typical library for every corner, so all corners share them today. Adding points is not built yet, and added points are to go into the one grid that every corner of a cell, arc and table keeps.
-     - ``slipr:grid:added-points``.
+     - Holds for the plan. Fixed. The grids are read once from the kit's typical library, and added points stand in ``slipr/grids.toml``, which ``slipr/arcs.py`` merges into the grid of every corner. H1's points on every arc are not built yet.
+     - ``tests/test_grids.py``, which asks that every committed point lies in its arc's grid, and ``slipr:grid:every-arc`` in ``signoff/pending``.
 
 4 Review of revision 3
 ======================
@@ -118,5 +118,5 @@ The findings of the review of revision 3 came from short ngspice runs on the pro
    * - T3
      - high
      - sg13g2_IOPadIn's rising delay crosses zero between grid slews, and the crossing moves with the corner, so points added at one corner leave other corners' interpolation off.
-     - Not built yet. Points are to be chosen from a dense slew sweep over the bounding corners and kept in one grid for every corner.
-     - ``slipr:grid:added-points`` in ``signoff/pending``.
+     - Points are chosen from one dense sweep of slews and loads at eleven corners from ff -40 C to ss 150 C and kept in ``slipr/grids.toml``, which every corner's grid takes in. The sweep added 0.3, 0.9, 1.6 and 1.8 ns and 0.012 pF.
+     - ``runs/slew_sweep.md``, ``tests/test_offgrid_cases.py``, which runs the typical corner's drawn point and the slow corner's point in ngspice, and ``tests/test_grids.py``.
