@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from slipr import arcs, characterise, corners, kit, netlist
+from slipr import arcs, characterise, corners, grids, kit, netlist
 
 _MEAS = re.compile(r"^meas tran (\w+) trig (\S+) val=(\S+) (rise|fall)=1 "
                    r"targ (\S+) val=(\S+) (rise|fall)=1$")
@@ -119,11 +119,12 @@ def test_input_pad_first_load_added(header):
     arc, deck, _ = sweep_deck("sg13g2_IOPadIn", header)
     _, kit_loads = kit.index_grid("sg13g2_IOPadIn", "p2c", "pad")
     assert kit_loads[0] == pytest.approx(0.024)
+    added = grids.added("sg13g2_IOPadIn", arc.key, "index_2")
     assert arc.loads[0] == 0.005
-    assert arc.loads[1:] == kit_loads
+    assert arc.loads[1:] == sorted(list(kit_loads) + added)
     assert re.search(r"^Cload p2c 0 0\.005p$", deck, re.M)
     loads = [float(v) for v in re.findall(r"^alter cload = (\S+)$", deck, re.M)]
-    assert loads[:2] == pytest.approx([0.005e-12, 0.024e-12], rel=1e-6)
+    assert loads == pytest.approx([v * 1e-12 for v in arc.loads], rel=1e-6)
 
 
 def test_input_pad_thresholds(header):
