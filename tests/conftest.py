@@ -1,10 +1,14 @@
 # ------------------------------------------------------------------------------
-# tests/conftest.py  Shared fixtures, a stand-in ngspice
+# tests/conftest.py  Shared fixtures, stand-in ngspice and study loader
 # ------------------------------------------------------------------------------
 
+import importlib.util
 import os
+from pathlib import Path
 
 import pytest
+
+STUDY = Path(__file__).resolve().parent.parent / "study"
 
 # Stand-in ngspice, chosen log and status
 FAKE_NGSPICE = """#!/bin/sh
@@ -30,3 +34,16 @@ def fake_ngspice(tmp_path, monkeypatch):
         monkeypatch.setenv("SLIPR_FAKE_STATUS", str(status))
 
     return use
+
+
+def load_study(name):
+    """A study script under study/, loaded as a module"""
+    spec = importlib.util.spec_from_file_location(name, STUDY / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="session")
+def study_script():
+    return load_study

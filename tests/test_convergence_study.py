@@ -2,7 +2,6 @@
 # tests/test_convergence_study.py  Helpers of the convergence study script
 # ------------------------------------------------------------------------------
 
-import importlib.util
 import re
 from pathlib import Path
 
@@ -11,7 +10,6 @@ import pytest
 from slipr import spice
 from slipr.spice import SpiceError
 
-SCRIPT = Path(__file__).resolve().parent.parent / "study" / "convergence.py"
 
 DECK = """\
 * slipr deck
@@ -53,11 +51,8 @@ SMALL  = "doAnalyses: TRAN:  Timestep too small; time = 5.49126e-09"
 
 
 @pytest.fixture(scope="module")
-def study():
-    spec = importlib.util.spec_from_file_location("convergence", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def study(study_script):
+    return study_script("convergence")
 
 
 def compared(cell, corner, cards, converged, figures=None, outcome="converged", failure=None):

@@ -2,22 +2,14 @@
 # tests/test_kit_corners_study.py  Report of the shipped-corner K1 study
 # ------------------------------------------------------------------------------
 
-import importlib.util
-from pathlib import Path
-
 import pytest
 
 from slipr.checks import kit_median
 
-SCRIPT = Path(__file__).resolve().parent.parent / "study" / "kit_corners.py"
-
 
 @pytest.fixture(scope="module")
-def study():
-    spec = importlib.util.spec_from_file_location("kit_corners", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def study(study_script):
+    return study_script("kit_corners")
 
 
 def corner_result(study, name, cell_errors):

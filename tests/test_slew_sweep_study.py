@@ -2,23 +2,15 @@
 # tests/test_slew_sweep_study.py  Points and choices of the slew sweep
 # ------------------------------------------------------------------------------
 
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
-
-SCRIPT = Path(__file__).resolve().parent.parent / "study" / "slew_sweep.py"
 
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 @pytest.fixture(scope="module")
-def study():
-    spec = importlib.util.spec_from_file_location("slew_sweep", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def study(study_script):
+    return study_script("slew_sweep")
 
 
 def sweep(function, slews, loads):
