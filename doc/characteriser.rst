@@ -53,7 +53,7 @@ Each deck serves one arc at one input slew and sweeps the loads with ``alter``, 
    * - pin capacitance
      - charge that an ideal ramp delivers into the pin divided by the swing, rise and fall apart, with the outputs loaded by the table's smallest load; the Liberty ``capacitance`` is their mean
 
-Core pins swing between vss and vdd and pad pins between iovss and iovdd. The time after each edge is eight output time constants plus 0.5 ns. Each ``tran`` states its largest step, which is a quarter of the input ramp or a fortieth of the expected output transition, whichever is smaller, and never less than 1 fs. The delay never bounds the step, because the input pad's rising delay crosses zero. The time constant and the expected transition come from a drive estimate per cell (``slipr/arcs.py``), an unloaded transition plus 2.2 times a drive resistance times the load, which serves only to size the run.
+Core pins swing between vss and vdd and pad pins between iovss and iovdd. The time after each edge is eight output time constants plus 0.5 ns. Each ``tran`` states its largest step, which is a quarter of the input ramp or a fortieth of the expected output transition, whichever is smaller, and never less than 1 ps. The delay never bounds the step, because the input pad's rising delay crosses zero. The time constant and the expected transition come from a drive estimate per cell (``slipr/arcs.py``), an unloaded transition plus 2.2 times a drive resistance times the load, which serves only to size the run.
 
 Two retries are counted, and each is written in the cell's run report (``build/reports/<corner>/<cell>.runs.txt``) and in the ``budget`` record of its tables. The table below lists them.
 
