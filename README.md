@@ -53,5 +53,5 @@ Short reports of recorded runs stand under `runs/`, each naming the command and 
 |---|---|
 | `runs/convergence.md` | every transient deck of the three pads at the six shipped corners through the characteriser's retries, and the kit's diode cards against the swapped cards at each pad's middle point |
 | `runs/slew_sweep.md` | sg13g2_IOPadIn's pad to p2c arc on a dense raster of slews and loads at eleven corners from ff -40 C to ss 150 C, the misses between grid points and the points added to `slipr/grids.toml` |
-| `runs/budget.md` | ngspice runs and core-seconds per arc and cell at the typical and the slow corner, the time of each CI step on 2 cores, and the set-up time before and after the checkout's own Python environment |
+| `runs/budget.md` | ngspice runs and core-seconds per arc and cell at the typical and the slow corner, the time of one run of sg13g2_IOPadOut30mA at 30 pF, the time of each CI step on 2 cores, and the set-up time before and after the checkout's own Python environment |
 | `runs/kit_corners.md` | K1 of the three built pads at the six shipped kit corners, written by `study/kit_corners.py` |
