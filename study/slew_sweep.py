@@ -94,40 +94,35 @@ def candidates(points, grid, step, excluded=()):
 # ==============================================================================
 
 def job_list(corner_names, slews, loads, keep=False):
-    """One product deck a corner and slew, all loads swept."""
+    """The characteriser's decks on the sweep's points, one a corner and slew"""
     header = kit.header()
     plan = arcs.plan(CELL)
-    arc = replace(plan.arcs[0], slews=list(slews), loads=list(loads))
+    swept = replace(plan, arcs=[replace(plan.arcs[0], slews=list(slews), loads=list(loads))], pins=[])
     subckts = netlist.kit_subckts()
     diodes = netlist.diodes(CELL, subckts)
     files = {"dut.sp": netlist.render(CELL, subckts)}
     out = []
     for name in corner_names:
-        corner = corners.parse(name)
-        for index, slew in enumerate(slews):
-            deck, required, _, _ = characterise.combinational_deck(plan, arc, slew, corner, header, diodes)
-            out.append({
-                "name": f"{CELL} {name} slew {slew:g}", "points": len(loads),
-                "folder": str(BUILD / "runs" / name / f"slew{index}"), "files": files,
-                "required": required, "keep": keep, "corner": name, "slew_index": index,
-                "make": characterise._Maker(characterise.combinational_deck, plan, arc, slew,
-                                            corner, header, diodes),
-            })
+        work, _, _ = characterise.transient_jobs(swept, corners.parse(name), header, diodes, files,
+                                                 BUILD / "runs" / name, keep)
+        for index, job in enumerate(work):
+            out.append(dict(job, name=f"{name} {job['name']}", corner=name, slew_index=index))
     return out
 
 
 def collect(job_list, results, slews, loads, derate):
-    """Tables in ns of each corner, keyed by table kind."""
+    """Tables in ns of each corner, keyed by table kind"""
     values = {}
     for job, result in zip(job_list, results):
         corner = values.setdefault(job["corner"], {
             kind: np.full((len(slews), len(loads)), np.nan) for kind in tables.TABLE_KINDS})
-        i = job["slew_index"]
-        for k in range(len(loads)):
-            corner["cell_rise"][i, k]       = result[f"delay_rise_{k}"] * 1e9
-            corner["cell_fall"][i, k]       = result[f"delay_fall_{k}"] * 1e9
-            corner["rise_transition"][i, k] = result[f"slew_rise_{k}"] * 1e9 / derate
-            corner["fall_transition"][i, k] = result[f"slew_fall_{k}"] * 1e9 / derate
+        try:
+            row = characterise.slew_row(result, len(loads), derate)
+        except KeyError as error:
+            raise SweepError(f"{job['corner']} slew {slews[job['slew_index']]:g}: "
+                             f"no measure {error}") from error
+        for kind, values_of_row in row.items():
+            corner[kind][job["slew_index"]] = values_of_row
     for name, corner in values.items():
         for kind, table in corner.items():
             if not np.all(np.isfinite(table)):
@@ -176,11 +171,11 @@ def interpolate_all(grid_slews, grid_loads, grid_values, slews, loads):
 
 
 def margins(table, direct):
-    """Error over allowance at every point, as holdout.margin judges one"""
-    if not (np.all(np.isfinite(table)) and np.all(np.isfinite(direct))):
-        raise SweepError("a swept or interpolated value is not finite")
-    allowance = np.maximum(holdout.TOLERANCE_PS, holdout.TOLERANCE_PCT / 100.0 * np.abs(direct) * 1e3)
-    return np.abs(table - direct) * 1e3 / allowance
+    """Error over allowance at every point"""
+    try:
+        return holdout.margin(table, direct)
+    except holdout.HoldoutError as error:
+        raise SweepError(f"a swept or interpolated value is not finite: {error}") from error
 
 
 def judged(values, slews, loads, grid_slews, grid_loads, only_grid_loads=False):

@@ -7,6 +7,8 @@ import os
 from dataclasses import replace
 from pathlib import Path
 
+import numpy as np
+
 from .. import arcs, characterise, jobs, kit, netlist, tables
 
 TOLERANCE_PCT = 5.0
@@ -22,16 +24,22 @@ class HoldoutError(ValueError):
 # ==============================================================================
 
 def allowance_ps(direct_ns):
-    """The larger of 5% of the direct value and 2 ps."""
-    return max(TOLERANCE_PS, TOLERANCE_PCT / 100.0 * abs(direct_ns) * 1e3)
+    """The larger of 5% of the direct value and 2 ps"""
+    return np.maximum(TOLERANCE_PS, TOLERANCE_PCT / 100.0 * np.abs(direct_ns) * 1e3)
 
 
 def margin(table_ns, direct_ns):
-    """Error over its allowance; above 1 is a miss."""
-    for value in (table_ns, direct_ns):
-        if value is None or not math.isfinite(value):
-            raise HoldoutError(f"off-grid value {value!r} is not a finite number")
-    return abs(table_ns - direct_ns) * 1e3 / allowance_ps(direct_ns)
+    """Error over its allowance, above 1 a miss; for numbers or arrays"""
+    try:
+        table = np.asarray(table_ns, dtype=float)
+        direct = np.asarray(direct_ns, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise HoldoutError(f"off-grid values are not numbers: {error}") from error
+    bad = int(np.sum(~np.isfinite(table)) + np.sum(~np.isfinite(direct)))
+    if bad:
+        raise HoldoutError(f"{bad} off-grid value{'s' if bad > 1 else ''} not finite")
+    found = np.abs(table - direct) * 1e3 / allowance_ps(direct)
+    return float(found) if found.ndim == 0 else found
 
 
 def within(table_ns, direct_ns):
@@ -56,7 +64,7 @@ def bracket(index, value):
 
 
 def point_jobs(cell, corner, slew, load, folder):
-    """Decks at the bracketing slews and loads, and one at the point."""
+    """Decks at the bracketing slews and loads, and one at the point"""
     header = kit.header()
     plan = arcs.plan(cell)
     arc = plan.arcs[0]
@@ -66,38 +74,22 @@ def point_jobs(cell, corner, slew, load, folder):
     diodes = netlist.diodes(cell, subckts)
     files = {"dut.sp": netlist.render(cell, subckts)}
     out = []
-    for name, at_slew, at_loads in (("low", slews[0], loads), ("high", slews[1], loads),
-                                    ("point", slew, (load,))):
-        single = replace(arc, slews=[at_slew], loads=list(at_loads))
-        deck, required, _, _ = characterise.combinational_deck(plan, single, at_slew, corner, header, diodes)
-        out.append({
-            "name": f"{cell} {corner.name} off-grid {name} slew {at_slew:g}", "points": len(at_loads),
-            "folder": str(Path(folder) / f"{cell}_{name}"), "files": files,
-            "required": required, "keep": False,
-            "make": characterise._Maker(characterise.combinational_deck, plan, single, at_slew,
-                                        corner, header, diodes),
-        })
+    for name, at_slews, at_loads in (("grid", slews, loads), ("point", (slew,), (load,))):
+        single = replace(plan, arcs=[replace(arc, slews=list(at_slews), loads=list(at_loads))], pins=[])
+        work, _, _ = characterise.transient_jobs(single, corner, header, diodes, files,
+                                                 Path(folder) / name)
+        out += work
     return out, slews, loads, header["slew_derate_from_library"]
 
 
-def _figures(result, k, derate):
-    return {
-        "cell_rise":       result[f"delay_rise_{k}"] * 1e9,
-        "cell_fall":       result[f"delay_fall_{k}"] * 1e9,
-        "rise_transition": result[f"slew_rise_{k}"] * 1e9 / derate,
-        "fall_transition": result[f"slew_fall_{k}"] * 1e9 / derate,
-    }
-
-
 def judge_point(results, slews, loads, slew, load, derate):
-    """Bilinear table value against the direct run, each table kind."""
-    low, high, point = results
+    """Bilinear table value against the direct run, each table kind"""
+    low, high, point = (characterise.slew_row(result, count, derate)
+                        for result, count in zip(results, (2, 2, 1)))
     rows = []
     for kind in tables.TABLE_KINDS:
-        corners_of = [[_figures(low, k, derate)[kind] for k in range(2)],
-                      [_figures(high, k, derate)[kind] for k in range(2)]]
-        ours = tables.interpolate(slews, loads, corners_of, slew, load)
-        direct = _figures(point, 0, derate)[kind]
+        ours = tables.interpolate(slews, loads, [low[kind], high[kind]], slew, load)
+        direct = point[kind][0]
         rows.append({"kind": kind, "slew": slew, "load": load, "table": ours, "direct": direct,
                      "margin": margin(ours, direct)})
     return rows
