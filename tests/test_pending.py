@@ -163,14 +163,21 @@ def test_missing_list_fails(checkout):
 @pytest.mark.parametrize("text", [
     LIST + "slipr:cell:sg13g2_IOPadIn\n",
     LIST + "a row with no key\n",
-    "",
-    "# comments only\n",
-], ids=["no reason", "no key", "empty", "comments only"])
+], ids=["no reason", "no key"])
 def test_garbled_list_fails(checkout, text):
     path = checkout / "signoff" / "pending"
     path.write_text(text)
     with pytest.raises(pending.PendingError):
         pending.main(path)
+
+
+@pytest.mark.parametrize("text", ["", "# comments only\n"], ids=["empty", "comments only"])
+def test_list_with_nothing_open_passes(checkout, capsys, text):
+    # The list is empty once every part is built, as a release needs
+    path = checkout / "signoff" / "pending"
+    path.write_text(text)
+    assert pending.main(path) == 0
+    assert "0 open rows" in capsys.readouterr().out
 
 
 def test_binary_list_fails(checkout):

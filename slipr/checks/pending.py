@@ -114,8 +114,6 @@ def main(path="signoff/pending"):
     except UnicodeDecodeError as error:
         raise PendingError(f"pending list is not text: {path}") from error
     entries = rows(text)
-    if not entries:
-        raise PendingError(f"pending list holds no row: {path}")
     print(f"signoff/pending: {len(entries)} open rows")
     for key, reason in entries:
         print(f"  {key:42s} {reason}")
