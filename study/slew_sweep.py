@@ -302,6 +302,19 @@ def case_rows(values, slews, loads, grid_slews, grid_loads):
     return rows
 
 
+def crossings(values, slews, loads, load):
+    """Slews where each corner's rising delay crosses zero at one load"""
+    k = _positions(loads, [load])[0]
+    out = {}
+    for name, corner in values.items():
+        delay = corner["cell_rise"][:, k]
+        found = []
+        for i in np.nonzero(np.sign(delay[:-1]) != np.sign(delay[1:]))[0]:
+            found.append(slews[i] - delay[i] * (slews[i + 1] - slews[i]) / (delay[i + 1] - delay[i]))
+        out[name] = found
+    return out
+
+
 def _worst_table(rows, names):
     worst = worst_by_corner(rows)
     return [ROW_HEAD] + [_row_text(worst[name]) for name in names if name in worst]
@@ -389,6 +402,18 @@ def report(context, values, slews, loads, base, chosen, steps):
     if final_missed:
         lines += ["", "The points that still miss are listed below.", "", ROW_HEAD]
         lines += [_row_text(r) for r in final_missed]
+    crossing_load = CASES[0][2]
+    found = crossings(values, slews, loads, crossing_load)
+    lines = lines[:lines.index("## 3. Base grid")] + [
+        "The rising delay crosses zero where the output's 50% point comes before the input's. The "
+        f"table below gives the slews where it does so at {crossing_load:g} pF, by straight lines "
+        "between the swept slews.",
+        "",
+        "| corner | zero crossing of cell_rise (ns) |",
+        "|---|---|",
+        *[f"| {name} | {', '.join(f'{x:.2f}' for x in found[name]) or 'none'} |" for name in names],
+        "",
+    ] + lines[lines.index("## 3. Base grid"):]
     lines += [
         "",
         "## 5. Off-grid cases",

@@ -163,3 +163,15 @@ def test_report_from_a_smooth_sweep(study):
     assert "The added slews are none, and the added loads are none" in text
     assert "0 of" in text and "No run was retried." in text
     assert "| tt_1p20V_3p30V_25C | cell_rise | 0.885 | 0.088 |" in text
+
+
+def test_zero_crossings_by_straight_lines(study):
+    # Crossing at 0.35 on one corner, none on the other, both orders
+    slews, loads = [0.1, 0.2, 0.4, 0.6], [0.05, 0.088]
+    falling = sweep(lambda s, l: 0.07 - 0.2 * s, slews, loads)["c"]
+    positive = sweep(lambda s, l: 0.1 + s, slews, loads)["c"]
+    for order in (("a", "b"), ("b", "a")):
+        values = {name: {"a": falling, "b": positive}[name] for name in order}
+        found = study.crossings(values, slews, loads, 0.088)
+        assert found["a"] == pytest.approx([0.35])
+        assert found["b"] == []
