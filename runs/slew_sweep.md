@@ -6,7 +6,7 @@ This study runs sg13g2_IOPadIn's pad to p2c arc on a dense raster of slews and l
 
 Points are added one at a time, each the round slew on a 0.1 ns raster or the load on a 0.004 pF raster that leaves the fewest misses and then the smallest worst error, until no point off the grid misses. The off-grid cases' slews (0.885 ns, 1.7 ns) and load (0.088 pF) are never added, so that the cases stay between grid points.
 
-The study was run with `python3 study/slew_sweep.py` at commit daa9c8b, under ngspice-45, on 7 workers with one ngspice thread a run. It took 2005 s of wall time and 13977 core-seconds for 25344 runs, with 0 retries. The points were chosen and this report written from the saved runs with `python3 study/slew_sweep.py --again` at commit 765174c.
+The study was run with `python3 study/slew_sweep.py` at commit daa9c8b, under ngspice-45, on 7 workers with one ngspice thread a run. It took 2005 s of wall time and 13977 core-seconds for 25344 runs, with 0 retries. The points were chosen and this report written from the saved runs with `python3 study/slew_sweep.py --again` at commit 750326e.
 
 ## 2. Points
 
@@ -19,6 +19,22 @@ The sweep covers the slews and loads below. The base grid is the kit's slews and
 | swept slews | 72, from 0.12 to 3.5 ns on a 0.05 ns raster, with the base slews and the cases' slews |
 | swept loads | 32, the base loads, the middle of each interval, a 0.004 pF raster up to 0.1 pF and the cases' load |
 | corners | ff_1p65V_3p60V_m40C, ff_1p32V_3p60V_m40C, ff_1p32V_3p60V_150C, tt_1p20V_3p30V_m40C, tt_1p50V_3p30V_25C, tt_1p20V_3p30V_25C, tt_1p20V_3p30V_150C, ss_1p08V_3p00V_m40C, ss_1p35V_3p00V_125C, ss_1p08V_3p00V_125C, ss_1p08V_3p00V_150C |
+
+The rising delay crosses zero where the output's 50% point comes before the input's. The table below gives the slews where it does so at 0.088 pF, by straight lines between the swept slews.
+
+| corner | zero crossing of cell_rise (ns) |
+|---|---|
+| ff_1p65V_3p60V_m40C | 0.45 |
+| ff_1p32V_3p60V_m40C | 0.47 |
+| ff_1p32V_3p60V_150C | 0.65 |
+| tt_1p20V_3p30V_m40C | 0.72 |
+| tt_1p50V_3p30V_25C | 0.75 |
+| tt_1p20V_3p30V_25C | 0.82 |
+| tt_1p20V_3p30V_150C | 0.95 |
+| ss_1p08V_3p00V_m40C | 1.23 |
+| ss_1p35V_3p00V_125C | 1.38 |
+| ss_1p08V_3p00V_125C | 1.51 |
+| ss_1p08V_3p00V_150C | 1.52 |
 
 ## 3. Base grid
 
