@@ -10,6 +10,7 @@ import numpy as np
 
 from . import arcs, jobs, kit, netlist, spice
 from .checks import diode_bias
+from .tables import kinds as table_kinds
 
 START_NS         = 0.2
 WINDOW_TAUS      = 8.0
@@ -351,7 +352,7 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
         "budget": _budget(job_list, results, budget_keys, elapsed),
     }
     for entry in tables.values():
-        for kind in arcs.ROUTINE:
+        for kind in table_kinds(entry):
             values = np.asarray(entry[kind], dtype=float)
             if not np.all(np.isfinite(values)):
                 raise ValueError(f"{cell} {kind}: non-finite value in table")

@@ -208,18 +208,19 @@ def timing_group(cell, pin, related_pin, kit_corner=HEADER_LIB, timing_type="com
                    f"{related_pin} to {pin}")
 
 
-def kit_table(cell, pin, related_pin, kind, kit_corner=HEADER_LIB):
+def kit_table(cell, pin, related_pin, kind, kit_corner=HEADER_LIB, timing_type="combinational"):
     """Index and values of one kit table"""
     path = io_liberty(kit_corner)
-    timing = timing_group(cell, pin, related_pin, kit_corner)
-    what = f"cell {cell} pin {pin} related pin {related_pin} {kind}"
+    timing = timing_group(cell, pin, related_pin, kit_corner, timing_type)
+    arc = related_pin if timing_type == "combinational" else f"{related_pin} {timing_type}"
+    what = f"cell {cell} pin {pin} related pin {arc} {kind}"
     groups = timing.get_groups(kind)
     if len(groups) != 1:
         raise KitError(f"{_place(path)}: {what} appears {len(groups)} times, not once")
     table = groups[0]
 
     def fail(message, key, row=None):
-        line = _table_line(path, cell, pin, related_pin, kind, key, row)
+        line = _table_line(path, cell, pin, related_pin, kind, key, row, timing_type)
         raise KitError(f"{_place(path, line)}: {what} {message}")
 
     rows = {key: _table_rows(table, key, fail) for key in ("index_1", "index_2", "values")}
@@ -261,7 +262,7 @@ def _table_rows(table, key, fail):
     return rows
 
 
-def _table_line(path, cell, pin, related_pin, kind, key, row=None):
+def _table_line(path, cell, pin, related_pin, kind, key, row=None, timing_type="combinational"):
     """Line of a table attribute or row, else None"""
     lines = path.read_text(errors="replace").splitlines()
     start = re.compile(rf"^\s*{key}\s*\(")
@@ -283,7 +284,7 @@ def _table_line(path, cell, pin, related_pin, kind, key, row=None):
             frame = stack.pop()
             attributes = frame["attributes"]
             if ("found" in frame and attributes.get("related_pin") == related_pin
-                    and attributes.get("timing_type", "combinational") == "combinational"):
+                    and attributes.get("timing_type", "combinational") == timing_type):
                 return frame["found"]
     return None
 
@@ -312,16 +313,16 @@ def _row_line(lines, start, row):
     return start
 
 
-def index_grid(cell, pin, related_pin):
+def index_grid(cell, pin, related_pin, timing_type="combinational", kinds=TABLE_KINDS):
     """Slew and load indices of an arc"""
     grids = {}
-    for kind in TABLE_KINDS:
-        index_1, index_2, _ = kit_table(cell, pin, related_pin, kind)
+    for kind in kinds:
+        index_1, index_2, _ = kit_table(cell, pin, related_pin, kind, timing_type=timing_type)
         grids[kind] = (tuple(index_1), tuple(index_2))
     if len(set(grids.values())) != 1:
-        kinds = ", ".join(f"{kind} {len(i1)}x{len(i2)}" for kind, (i1, i2) in grids.items())
-        raise KitError(f"kit tables of {cell} {related_pin} to {pin} differ in grid: {kinds}")
-    index_1, index_2 = grids[TABLE_KINDS[0]]
+        shapes = ", ".join(f"{kind} {len(i1)}x{len(i2)}" for kind, (i1, i2) in grids.items())
+        raise KitError(f"kit tables of {cell} {related_pin} to {pin} {timing_type} differ in grid: {shapes}")
+    index_1, index_2 = grids[kinds[0]]
     return list(index_1), list(index_2)
 
 

@@ -130,7 +130,7 @@ def write_library(data, path, header=None, view=None):
             put(f'        related_pin : "{arc["related_pin"]}";')
             put(f"        timing_sense : {arc['timing_sense']};")
             put(f"        timing_type : {arc['timing_type']};")
-            for kind in tables.TABLE_KINDS:
+            for kind in tables.kinds(arc):
                 index_1, index_2, values = tables.table(arc, kind, where=f"{cell} {corner}")
                 put(f"        {kind} ({name}) {{")
                 put(f'          index_1 ("{_row(index_1)}");')

@@ -204,7 +204,7 @@ def test_kit_lef_sizes():
 
 def use_grids(monkeypatch, grids):
     """Serve one made-up grid for each table kind in place of the kit's."""
-    def table(cell, pin, related_pin, kind, kit_corner=kit.HEADER_LIB):
+    def table(cell, pin, related_pin, kind, kit_corner=kit.HEADER_LIB, timing_type="combinational"):
         index_1, index_2 = grids.get(kind, (SLEWS, LOADS))
         return np.array(index_1), np.array(index_2), np.ones((len(index_1), len(index_2)))
     monkeypatch.setattr(kit, "kit_table", table)
