@@ -21,6 +21,14 @@ MIN_STEP_NS      = 1e-3
 RC_TO_TRANSITION = 2.2
 METHODS          = ("trap", "gear")
 
+# Three-state fixtures
+HOLD_OHM         = 1.0
+OPEN_OHM         = 1e15
+HELD_OHM         = 1e-3
+PULL_OHM         = 1e3
+RELEASE_NS       = 1e-3
+CURRENT_SHARE    = 0.1
+
 
 # ==============================================================================
 # Stimulus
@@ -71,6 +79,19 @@ def pwl(low, high, ramp, window):
     rise, fall, stop = edges(ramp, window)
     points = [(0, low), (rise, low), (rise + ramp, high), (fall, high), (fall + ramp, low)]
     return " ".join(f"{t * 1e-9:.6e} {v:.6g}" for t, v in points), stop
+
+
+def step_pwl(start, end, ramp, window):
+    """One input edge and stop time"""
+    points = [(0, start), (START_NS, start), (START_NS + ramp, end)]
+    text = " ".join(f"{t * 1e-9:.6e} {v:.6g}" for t, v in points)
+    return text, START_NS + ramp + window
+
+
+def release_pwl():
+    """Hold switch control, opening as the ramp starts"""
+    points = [(0, 1), (START_NS, 1), (START_NS + RELEASE_NS, 0)]
+    return " ".join(f"{t * 1e-9:.6e} {v:g}" for t, v in points)
 
 
 def side_sources(side, corner):
@@ -146,6 +167,138 @@ def combinational_deck(plan, arc, slew, corner, header, diodes, window_scale=1.0
         first_load=f"{arc.loads[0]:g}p", sweep="\n".join(sweep),
     )
     return deck, required, forward, pairs
+
+
+def _thresholds(header, low, high):
+    """Delay and slew levels of a swing"""
+    swing = high - low
+    level = lambda key: low + swing * header[key] / 100.0
+    return {
+        "mid_rise": level("output_threshold_pct_rise"),
+        "mid_fall": level("output_threshold_pct_fall"),
+        "in_rise":  level("input_threshold_pct_rise"),
+        "in_fall":  level("input_threshold_pct_fall"),
+        "lo_rise":  level("slew_lower_threshold_pct_rise"),
+        "hi_rise":  level("slew_upper_threshold_pct_rise"),
+        "lo_fall":  level("slew_lower_threshold_pct_fall"),
+        "hi_fall":  level("slew_upper_threshold_pct_fall"),
+    }
+
+
+def enable_deck(plan, arc, slew, corner, header, diodes, window_scale=1.0, method="trap"):
+    """One enable arc at one slew, all loads, both data levels"""
+    ramp = ramp_ns(slew, header)
+    high = corner.supply(plan.supplies[arc.related_pin])
+    data_high = corner.supply(plan.supplies[arc.data_pin])
+    out_high = corner.supply(plan.supplies[arc.pin])
+    enable = _thresholds(header, 0.0, high)
+    pad = _thresholds(header, 0.0, out_high)
+    out, inp = f"v({arc.pin})", f"v({arc.related_pin})"
+
+    # Pad rises from iovss with data high, falls from iovdd with data low
+    cases = (("rise", data_high, 0.0, "lo_rise", "hi_rise"),
+             ("fall", 0.0, out_high, "hi_fall", "lo_fall"))
+    sweep, required, forward = [method_line(method)], [], []
+    for k, load in enumerate(arc.loads):
+        window = (WINDOW_TAUS * tau_ns(plan, load) + 0.5) * window_scale
+        shape, stop = step_pwl(0.0, high, ramp, window)
+        step = max_step_ns(ramp, transition_ns(plan, load))
+        names = []
+        for edge, data_level, hold_level, first, second in cases:
+            sweep += [
+                f"alter cload = {spice.number(load * 1e-12)}",
+                f"alter vdata dc = {data_level:.6g}",
+                f"alter vhold dc = {hold_level:.6g}",
+                f"alter @vin[pwl] = [ {shape} ]",
+                tran_line(step, stop),
+                f"meas tran delay_{edge}_{k} trig {inp} val={enable['in_rise']:.6g} rise=1 "
+                f"targ {out} val={pad['mid_' + edge]:.6g} {edge}=1",
+                f"meas tran slew_{edge}_{k} trig {out} val={pad[first]:.6g} {edge}=1 "
+                f"targ {out} val={pad[second]:.6g} {edge}=1",
+            ]
+            lines, diode_names, pairs = diode_lines(diodes, f"{edge}_{k}")
+            sweep += lines
+            sweep.append("destroy all")
+            required += [f"delay_{edge}_{k}", f"slew_{edge}_{k}"] + diode_names
+            names += diode_names
+        forward.append(names)
+    first_shape, _ = step_pwl(0.0, high, ramp, WINDOW_TAUS * tau_ns(plan, arc.loads[0]) + 0.5)
+    deck = spice.render(
+        "enable",
+        cell=plan.cell, related_pin=arc.related_pin, pin=arc.pin, slew=f"{slew:g}",
+        corner=corner.name, models="\n".join(corner.model_lines()), temp=f"{corner.temp:g}",
+        vdd=f"{corner.vdd:g}", iovdd=f"{corner.iovdd:g}", pwl=first_shape,
+        data_pin=arc.data_pin, data_level=f"{data_high:g}",
+        side=side_sources(arc.side, corner), ports=" ".join(netlist.ports(plan.cell)),
+        first_load=f"{arc.loads[0]:g}p", release=release_pwl(),
+        hold_ohm=f"{HOLD_OHM:g}", open_ohm=f"{OPEN_OHM:g}", sweep="\n".join(sweep),
+    )
+    return deck, required, forward, pairs
+
+
+def disable_deck(plan, arc, slew, corner, header, diodes, window_scale=1.0, method="trap"):
+    """One disable arc at one slew, from both rails"""
+    ramp = ramp_ns(slew, header)
+    high = corner.supply(plan.supplies[arc.related_pin])
+    data_high = corner.supply(plan.supplies[arc.data_pin])
+    out_high = corner.supply(plan.supplies[arc.pin])
+    enable = _thresholds(header, 0.0, high)
+    window = (WINDOW_TAUS * plan.t0_ns + 0.5) * window_scale
+    shape, stop = step_pwl(high, 0.0, ramp, window)
+    step = max_step_ns(ramp, transition_ns(plan, 0.0))
+    current = "i(vsense)"
+
+    # Low to Z pulls up against a sinking driver, high to Z down against a
+    # sourcing one. Source current counts into its + node, the cell side.
+    cases = (("rise", 0.0, out_high, "rise"), ("fall", data_high, 0.0, "fall"))
+    sweep, required, names, echoes = [method_line(method)], [], [], []
+    for edge, data_level, pull_level, direction in cases:
+        level, held, tenth = f"held_level_{edge}", f"held_current_{edge}", f"tenth_{edge}"
+        sweep += [
+            f"alter vdata dc = {data_level:.6g}",
+            f"alter vpull dc = {pull_level:.6g}",
+            f"alter rpull = {PULL_OHM:g}",
+            f"alter rhold = {OPEN_OHM:g}",
+            "op",
+            f"let {level} = v({arc.pin})",
+            f"let {held} = {current}",
+            f"let {tenth} = {CURRENT_SHARE:g} * {current}",
+            f'set {level} = "$&{level}"',
+            f'set {held} = "$&{held}"',
+            f'set {tenth} = "$&{tenth}"',
+            "destroy all",
+            f"alter rpull = {OPEN_OHM:g}",
+            f"alter rhold = {HELD_OHM:g}",
+            f"alter vhold dc = ${level}",
+            tran_line(step, stop),
+            f"meas tran delay_{edge} trig v({arc.related_pin}) val={enable['in_fall']:.6g} fall=1 "
+            f"targ {current} val=${tenth} {direction}=1",
+        ]
+        lines, diode_names, pairs = diode_lines(diodes, edge)
+        sweep += lines
+        sweep.append("destroy all")
+        echoes += [f"echo {level} = ${level}", f"echo {held} = ${held}"]
+        required += [f"delay_{edge}", level, held] + diode_names
+        names += diode_names
+    sweep += echoes
+    deck = spice.render(
+        "disable",
+        cell=plan.cell, related_pin=arc.related_pin, pin=arc.pin, slew=f"{slew:g}",
+        corner=corner.name, models="\n".join(corner.model_lines()), temp=f"{corner.temp:g}",
+        vdd=f"{corner.vdd:g}", iovdd=f"{corner.iovdd:g}", pwl=shape,
+        data_pin=arc.data_pin, side=side_sources(arc.side, corner),
+        ports=" ".join(f"{arc.pin}_cell" if p == arc.pin else p for p in netlist.ports(plan.cell)),
+        first_load=f"{arc.loads[0]:g}p", pull_ohm=f"{PULL_OHM:g}", open_ohm=f"{OPEN_OHM:g}",
+        sweep="\n".join(sweep),
+    )
+    return deck, required, [names], pairs
+
+
+DECKS = {
+    "combinational":       combinational_deck,
+    "three_state_enable":  enable_deck,
+    "three_state_disable": disable_deck,
+}
 
 
 def pin_swing(plan, pin, corner):
@@ -264,13 +417,15 @@ def transient_jobs(plan, corner, header, diodes, files, runs, keep=False):
     runs = Path(runs)
     job_list, meta, budget_keys = [], [], []
     for arc in plan.arcs:
+        make = DECKS[arc.timing_type]
+        points = 2 if arc.timing_type == "three_state_disable" else len(arc.loads)
         for i, slew in enumerate(arc.slews):
-            deck, required, forward, pairs = combinational_deck(plan, arc, slew, corner, header, diodes)
+            deck, required, forward, pairs = make(plan, arc, slew, corner, header, diodes)
             job_list.append({
-                "name": f"{cell} {arc.key} slew {slew:g}", "points": len(arc.loads),
+                "name": f"{cell} {arc.key} slew {slew:g}", "points": points,
                 "folder": str(runs / f"{arc.key}_slew{i}"), "files": files,
                 "required": required, "keep": keep,
-                "make": _Maker(combinational_deck, plan, arc, slew, corner, header, diodes),
+                "make": _Maker(make, plan, arc, slew, corner, header, diodes),
             })
             meta.append(("arc", arc, i, forward, pairs))
             budget_keys.append(arc.key)
@@ -323,14 +478,22 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
     tables, capacitance, n1_rows = {}, {}, []
     derate = header["slew_derate_from_library"]
     for result, item in zip(results, meta):
-        if item[0] == "arc":
+        if item[0] == "arc" and item[1].timing_type == "three_state_disable":
+            _, arc, i, forward, pairs = item
+            entry = tables.setdefault(arc.key, _empty_table(arc))
+            for kind, row in disable_row(result, len(arc.loads), runs / f"{arc.key}_slew{i}").items():
+                entry[kind][i] = row
+            for name, pair in forward_pairs(forward[0], pairs):
+                n1_rows.append(diode_bias.row(f"{arc.key} slew {arc.slews[i]:g} ns", pair,
+                                              on_pair[pair], result[name], curves, tt, None))
+        elif item[0] == "arc":
             _, arc, i, forward, pairs = item
             entry = tables.setdefault(arc.key, _empty_table(arc))
             out_swing = corner.supply(plan.supplies[arc.pin])
             for kind, row in slew_row(result, len(arc.loads), derate).items():
                 entry[kind][i] = row
             for k, load in enumerate(arc.loads):
-                for name, pair in zip(forward[k], pairs):
+                for name, pair in forward_pairs(forward[k], pairs):
                     n1_rows.append(diode_bias.row(
                         n1_label(arc.key, arc.slews[i], load), pair, on_pair[pair],
                         result[name], curves, tt, load * 1e-12 * out_swing))
@@ -375,6 +538,26 @@ def slew_row(result, count, derate):
         "rise_transition": [result[f"slew_rise_{k}"] * 1e9 / derate for k in range(count)],
         "fall_transition": [result[f"slew_fall_{k}"] * 1e9 / derate for k in range(count)],
     }
+
+
+def disable_row(result, count, folder):
+    """One slew's disable delays in ns, the same at every load"""
+    # Low to Z holds a sinking driver, so its current is negative
+    if not result["held_current_rise"] < 0 < result["held_current_fall"]:
+        raise spice.SpiceError(folder, "held driver currents have the wrong sign: "
+                               f"{result['held_current_rise']:.4g} A low, "
+                               f"{result['held_current_fall']:.4g} A high")
+    return {
+        "cell_rise": [result["delay_rise"] * 1e9] * count,
+        "cell_fall": [result["delay_fall"] * 1e9] * count,
+    }
+
+
+def forward_pairs(names, pairs):
+    """Each forward-bias result with its diode pair, over every run of a deck"""
+    if not pairs or len(names) % len(pairs):
+        raise ValueError(f"{len(names)} forward-bias results do not fit {len(pairs)} diode pairs")
+    return list(zip(names, pairs * (len(names) // len(pairs))))
 
 
 def pin_capacitance(pin, result, swing, folder):
@@ -439,6 +622,6 @@ def _empty_table(arc):
         "timing_type": arc.timing_type, "timing_sense": arc.timing_sense,
         "index_1": list(arc.slews), "index_2": list(arc.loads),
     }
-    for kind in arcs.ROUTINE:
+    for kind in arc.tables:
         entry[kind] = [list(row) for row in shape]
     return entry

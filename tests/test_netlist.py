@@ -92,9 +92,11 @@ def test_substrate_users_by_cell(kit_subckts):
                     if uses_substrate(kit_subckts[name])]
              for cell in arcs.CELLS}
     assert users == {
-        "sg13g2_IOPadIn":      ["sg13g2_SecondaryProtection"],
-        "sg13g2_IOPadOut4mA":  [],
-        "sg13g2_IOPadOut30mA": [],
+        "sg13g2_IOPadIn":         ["sg13g2_SecondaryProtection"],
+        "sg13g2_IOPadOut4mA":     [],
+        "sg13g2_IOPadOut30mA":    [],
+        "sg13g2_IOPadTriOut16mA": [],
+        "sg13g2_IOPadInOut30mA":  ["sg13g2_SecondaryProtection"],
     }
 
 
