@@ -21,6 +21,7 @@ class Arc:
     loads:        list = field(default_factory=list)
     side:         dict = field(default_factory=dict)
     data_pin:     str  = ""
+    drive:        tuple = ()
 
     @property
     def key(self):
@@ -128,6 +129,9 @@ def plan(cell):
     elif cell == "sg13g2_IOPadInOut30mA":
         arc_list, pins = _three_state(cell)
         arc = _kit_arc(cell, "pad", "p2c", add_core_load=True, side=DISABLED)
+
+        # p2c comes from the same level-down stage as sg13g2_IOPadIn's
+        arc.drive = DRIVE["sg13g2_IOPadIn"]
         arc_list.append(arc)
         pins.append(CapacitancePin("pad", PAD_RAMP_NS, side=DISABLED, loads={"p2c": arc.loads[0]}))
     else:

@@ -2,6 +2,7 @@
 # slipr/characterise.py  Table sweeps, capacitance runs and check N1
 # ------------------------------------------------------------------------------
 
+import dataclasses
 import json
 import time
 from pathlib import Path
@@ -38,6 +39,14 @@ def ramp_ns(slew, header):
     """Full ramp of a table slew"""
     span = (header["slew_upper_threshold_pct_rise"] - header["slew_lower_threshold_pct_rise"]) / 100.0
     return slew * header["slew_derate_from_library"] / span
+
+
+def sized(plan, arc):
+    """Plan with the arc's own drive estimate, where it has one"""
+    if not arc.drive:
+        return plan
+    r_kohm, t0_ns, edge_ns = arc.drive
+    return dataclasses.replace(plan, r_kohm=r_kohm, t0_ns=t0_ns, edge_ns=edge_ns)
 
 
 def tau_ns(plan, load_pf):
@@ -119,6 +128,7 @@ def diode_lines(diodes, tag):
 
 def combinational_deck(plan, arc, slew, corner, header, diodes, window_scale=1.0, method="trap"):
     """One arc at one slew, all loads"""
+    plan = sized(plan, arc)
     ramp = ramp_ns(slew, header)
     low, high = 0.0, corner.supply(plan.supplies[arc.related_pin])
     out_high = corner.supply(plan.supplies[arc.pin])
@@ -187,6 +197,7 @@ def _thresholds(header, low, high):
 
 def enable_deck(plan, arc, slew, corner, header, diodes, window_scale=1.0, method="trap"):
     """One enable arc at one slew, all loads, both data levels"""
+    plan = sized(plan, arc)
     ramp = ramp_ns(slew, header)
     high = corner.supply(plan.supplies[arc.related_pin])
     data_high = corner.supply(plan.supplies[arc.data_pin])
@@ -238,6 +249,7 @@ def enable_deck(plan, arc, slew, corner, header, diodes, window_scale=1.0, metho
 
 def disable_deck(plan, arc, slew, corner, header, diodes, window_scale=1.0, method="trap"):
     """One disable arc at one slew, from both rails"""
+    plan = sized(plan, arc)
     ramp = ramp_ns(slew, header)
     high = corner.supply(plan.supplies[arc.related_pin])
     data_high = corner.supply(plan.supplies[arc.data_pin])
@@ -475,7 +487,7 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
     for diode in diodes:
         on_pair.setdefault((diode["anode"], diode["cathode"]), []).append(diode)
 
-    tables, capacitance, n1_rows = {}, {}, []
+    tables, capacitance, n1_parts = {}, {}, {}
     derate = header["slew_derate_from_library"]
     for result, item in zip(results, meta):
         if item[0] == "arc" and item[1].timing_type == "three_state_disable":
@@ -484,7 +496,7 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
             for kind, row in disable_row(result, len(arc.loads), runs / f"{arc.key}_slew{i}").items():
                 entry[kind][i] = row
             for name, pair in forward_pairs(forward[0], pairs):
-                n1_rows.append(diode_bias.row(f"{arc.key} slew {arc.slews[i]:g} ns", pair,
+                n1_parts.setdefault(arc.key, []).append(diode_bias.row(f"{arc.key} slew {arc.slews[i]:g} ns", pair,
                                               on_pair[pair], result[name], curves, tt, None))
         elif item[0] == "arc":
             _, arc, i, forward, pairs = item
@@ -494,15 +506,24 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
                 entry[kind][i] = row
             for k, load in enumerate(arc.loads):
                 for name, pair in forward_pairs(forward[k], pairs):
-                    n1_rows.append(diode_bias.row(
+                    n1_parts.setdefault(arc.key, []).append(diode_bias.row(
                         n1_label(arc.key, arc.slews[i], load), pair, on_pair[pair],
                         result[name], curves, tt, load * 1e-12 * out_swing))
         elif item[0] == "pin":
             _, pin, swing, names, pairs = item
             capacitance[pin.pin] = pin_capacitance(pin.pin, result, swing, runs)
             for name, pair in zip(names, pairs):
-                n1_rows.append(diode_bias.row(f"capacitance {pin.pin}", pair, on_pair[pair],
+                n1_parts.setdefault("capacitance", []).append(diode_bias.row(f"capacitance {pin.pin}", pair, on_pair[pair],
                                               result[name], curves, tt, None))
+
+    # An arc whose runs miss N1 stays out of the arcs that are written
+    left_out, n1_rows = {}, []
+    for part, rows in n1_parts.items():
+        misses = diode_bias.part_failures(rows) if part in tables else []
+        if misses:
+            left_out[part] = {"misses": misses, "table": tables.pop(part)}
+        else:
+            n1_rows += rows
 
     data = {
         "cell": cell,
@@ -512,6 +533,7 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
         "arcs": tables,
         "capacitance": capacitance,
         "n1": diode_bias.summary(n1_rows),
+        "left_out": left_out,
         "budget": _budget(job_list, results, budget_keys, elapsed),
     }
     for entry in tables.values():

@@ -57,8 +57,25 @@ def cmd_netlist(args):
     return 0
 
 
+def left_out_key(cell, arc_key):
+    """Pending key of an arc left out of a library"""
+    return f"slipr:arc:{cell}/{arc_key}"
+
+
+def left_out_report(cell, left_out, listed):
+    """N1 report lines of the arcs left out"""
+    lines = []
+    for key, entry in left_out.items():
+        state = "listed" if left_out_key(cell, key) in listed else "NOT LISTED"
+        lines.append(f"  left out {key}, {state} as {left_out_key(cell, key)}")
+        lines += [f"    {miss}" for miss in entry["misses"]]
+    return "\n".join(lines) + "\n" if lines else ""
+
+
 def cmd_lib(args):
     corner = corners.parse(args.corner)
+    listed = {key for key, _ in pending.rows(Path(args.pending).read_text())} \
+        if Path(args.pending).exists() else set()
     build = Path(args.build)
     status = 0
     reports = build / "reports" / corner.name
@@ -71,10 +88,16 @@ def cmd_lib(args):
         print(runs, end="")
         problems = diode_bias.failures(data["n1"])
         text = diode_bias.report(cell, corner.name, data["n1"], problems)
+        text += left_out_report(cell, data.get("left_out", {}), listed)
         (reports / f"{cell}.n1.txt").write_text(text)
         summary.append(text)
         (reports / "n1.txt").write_text("\n".join(summary))
         print(text, end="")
+        for key in data.get("left_out", {}):
+            if left_out_key(cell, key) not in listed:
+                status = 1
+                print(f"lib: {cell} {key} left out, N1 missed, and {args.pending} does not list "
+                      f"{left_out_key(cell, key)}", file=sys.stderr)
         if problems:
             status = 1
             print(f"lib: {cell} left out of the library, N1 missed", file=sys.stderr)
@@ -83,6 +106,16 @@ def cmd_lib(args):
                                      build / "lib" / corner.name / f"{cell}.lib")
         print(f"lib: wrote {path}")
     return status
+
+
+def cmd_write(args):
+    corner = corners.parse(args.corner)
+    build = Path(args.build)
+    for cell in _cells(args.cells):
+        path = liberty.write_library(tables.load(build / "tables" / corner.name / f"{cell}.json"),
+                                     build / "lib" / corner.name / f"{cell}.lib")
+        print(f"write: wrote {path}")
+    return 0
 
 
 def cmd_k1(args):
@@ -123,7 +156,13 @@ def main(argv=None):
     p.add_argument("--cells", default=" ".join(arcs.CELLS))
     p.add_argument("--workers", type=_workers, default=None)
     p.add_argument("--keep", action="store_true", help="keep run folders of good runs")
+    p.add_argument("--pending", default="signoff/pending", help="open list that names left-out arcs")
     p.set_defaults(func=cmd_lib)
+
+    p = sub.add_parser("write", help="write Liberty from characterised tables")
+    p.add_argument("--corner", default=corners.DEFAULT)
+    p.add_argument("--cells", default=" ".join(arcs.CELLS))
+    p.set_defaults(func=cmd_write)
 
     p = sub.add_parser("k1", help="check K1 against the kit's tables")
     p.add_argument("--corner", default=corners.DEFAULT)

@@ -87,6 +87,25 @@ def summary(rows):
     }
 
 
+def part_failures(rows):
+    """Lines naming each N1 bound that the runs of one arc or pin miss"""
+    if not rows:
+        raise DiodeBiasError("no diode rows to judge")
+    out = []
+    worst = max(rows, key=lambda r: r["forward_v"])
+    if worst["forward_v"] >= FORWARD_LIMIT_V:
+        out.append(f"N1 forward bias {worst['forward_v']:.4f} V at {worst['run']}: "
+                   f"{worst['anode']} to {worst['cathode']} is not below {FORWARD_LIMIT_V} V")
+    shared = [r for r in rows if r["share"] is not None]
+    if shared:
+        worst = max(shared, key=lambda r: r["share"])
+        if worst["share"] >= SHARE_LIMIT:
+            out.append(f"N1 tt charge share {100 * worst['share']:.3e} % of the load charge at "
+                       f"{worst['run']}: {worst['anode']} to {worst['cathode']} "
+                       f"is not below {100 * SHARE_LIMIT:g} %")
+    return out
+
+
 def failures(figures):
     """Lines naming each N1 bound that a summary misses."""
     out = []
