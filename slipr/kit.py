@@ -239,6 +239,53 @@ def kit_table(cell, pin, related_pin, kind, kit_corner=HEADER_LIB, timing_type="
     return index_1, index_2, np.array(rows["values"])
 
 
+def pin_capacitance(cell, pin, kit_corner=HEADER_LIB):
+    """Rise and fall capacitance of one kit pin, in pF"""
+    path = io_liberty(kit_corner)
+    pins = cell_group(cell, kit_corner).get_groups("pin", pin)
+    if len(pins) != 1:
+        count = len(pins) or "no"
+        raise KitError(f"{_place(path)}: cell {cell} has {count} pin {pin}")
+
+    out = {}
+    for key in ("rise_capacitance", "fall_capacitance"):
+        found = pins[0].get_attributes(key)
+        if not found:
+            raise KitError(f"{_place(path)}: cell {cell} pin {pin} has no {key}")
+        if len(found) > 1:
+            line = _pin_line(path, cell, pin, key)
+            raise KitError(f"{_place(path, line)}: cell {cell} pin {pin} states {key} "
+                           f"{len(found)} times")
+        text = _unquote(found[0])
+        try:
+            value = float(text)
+        except ValueError:
+            value = np.nan
+        if not np.isfinite(value):
+            line = _pin_line(path, cell, pin, key)
+            raise KitError(f"{_place(path, line)}: cell {cell} pin {pin} {key} {text!r} "
+                           "is not a number")
+        out[key] = value
+    return out
+
+
+def _pin_line(path, cell, pin, key):
+    """Line of a pin attribute, else None"""
+    start = re.compile(rf"^\s*{key}\s*:")
+    stack = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        group = _GROUP_LINE.match(line)
+        if group:
+            stack.append((group[1], group[2]))
+        elif start.match(line) and stack[-2:] == [("cell", cell), ("pin", pin)]:
+            return number
+        for _ in range(_QUOTED.sub("", line).count("}")):
+            if not stack:
+                return None
+            stack.pop()
+    return None
+
+
 def _table_rows(table, key, fail):
     """Rows of numbers of a table attribute"""
     found = table.get_attributes(key)

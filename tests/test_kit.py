@@ -233,3 +233,92 @@ def test_kit_grid_of_an_output_pad():
     slews, loads = kit.index_grid(CELL, "pad", "c2p")
     assert slews == [0.02, 0.1, 0.17, 0.33, 0.64, 1.26, 2.5]
     assert loads == [1.0, 2.0, 3.0, 4.0, 7.0, 10.0]
+
+
+# ==============================================================================
+# Pin capacitance
+# ==============================================================================
+
+# A made-up library with one pin's capacitance, rise and fall unequal
+CAPACITANCE = """library (nokit) {
+  cell (sg13g2_IOPadOut4mA) {
+    pin (pad) {
+      direction : "output";
+    }
+    pin (c2p) {
+      direction : "input";
+      capacitance : 0.0262;
+      rise_capacitance : 0.0271;
+      fall_capacitance : 0.0253;
+    }
+  }
+}
+"""
+
+
+@pytest.fixture
+def made_up_kit(tmp_path, monkeypatch):
+    """Serve a made-up Liberty text as the kit's header corner."""
+    kit.liberty.cache_clear()
+    folder = tmp_path / "pdk" / kit.KIT / "libs.ref" / "sg13g2_io" / "lib"
+    folder.mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+
+    def use(text):
+        kit.liberty.cache_clear()
+        path = folder / f"sg13g2_io_{kit.HEADER_LIB}.lib"
+        path.write_text(text)
+        return path
+
+    yield use
+    kit.liberty.cache_clear()
+
+
+def test_capacitance_of_a_pin(made_up_kit):
+    made_up_kit(CAPACITANCE)
+    assert kit.pin_capacitance(CELL, "c2p") == {"rise_capacitance": 0.0271,
+                                               "fall_capacitance": 0.0253}
+
+
+@pytest.mark.parametrize("key", ["rise_capacitance", "fall_capacitance"])
+def test_capacitance_missing(made_up_kit, key):
+    made_up_kit("".join(line + "\n" for line in CAPACITANCE.splitlines() if key not in line))
+    with pytest.raises(kit.KitError, match=f"cell {CELL} pin c2p has no {key}$"):
+        kit.pin_capacitance(CELL, "c2p")
+
+
+@pytest.mark.parametrize("key, line", [("rise_capacitance", 9), ("fall_capacitance", 10)])
+@pytest.mark.parametrize("garbled", ["abc", "nan", "inf"])
+def test_capacitance_not_a_number(made_up_kit, key, line, garbled):
+    path = made_up_kit(CAPACITANCE.replace(f"{key} : 0.02", f"{key} : {garbled} ; x : 0.02"))
+    with pytest.raises(kit.KitError) as error:
+        kit.pin_capacitance(CELL, "c2p")
+    assert str(error.value) == (f"kit Liberty {path} line {line}: cell {CELL} pin c2p {key} "
+                                f"'{garbled}' is not a number")
+
+
+def test_capacitance_stated_twice(made_up_kit):
+    made_up_kit(CAPACITANCE.replace("      fall_capacitance : 0.0253;\n",
+                                    "      fall_capacitance : 0.0253;\n"
+                                    "      fall_capacitance : 0.0254;\n"))
+    message = f"line 10: cell {CELL} pin c2p states fall_capacitance 2 times"
+    with pytest.raises(kit.KitError, match=message):
+        kit.pin_capacitance(CELL, "c2p")
+
+
+@pytest.mark.parametrize("cell, pin, found", [(CELL, "c2p_en", "no pin c2p_en"),
+                                              ("sg13g2_IOPadIn", "pad", "no cell sg13g2_IOPadIn")])
+def test_capacitance_of_a_missing_pin_or_cell(made_up_kit, cell, pin, found):
+    made_up_kit(CAPACITANCE)
+    with pytest.raises(kit.KitError, match=found):
+        kit.pin_capacitance(cell, pin)
+
+
+def test_kit_capacitance_of_a_tri_state_pad():
+    # The pad pin of the tri-state cells states both edges, the output pad's none
+    values = kit.pin_capacitance("sg13g2_IOPadTriOut16mA", "pad")
+    assert set(values) == {"rise_capacitance", "fall_capacitance"}
+    assert values["rise_capacitance"] != values["fall_capacitance"]
+    assert all(0 < value < 1 for value in values.values())
+    with pytest.raises(kit.KitError, match="pin pad has no rise_capacitance"):
+        kit.pin_capacitance(CELL, "pad")
