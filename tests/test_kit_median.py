@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import copy
+import json
 
 import numpy as np
 import pytest
@@ -13,9 +14,15 @@ from slipr.checks.kit_median import KitMedianError
 
 CELL       = "sg13g2_IOPadOut4mA"
 OTHER      = "sg13g2_IOPadIn"
+TRI_STATE  = "sg13g2_IOPadTriOut16mA"
+DISABLE    = "c2p_en_to_pad_three_state_disable"
 KIT_CORNER = "typ_1p2V_3p3V_25C"
 ARC_KEY    = "c2p_to_pad_combinational"
 SCALE      = 1.10
+
+# Made-up capacitance ratios, none marked
+EVEN       = [{"cell": CELL, "pin": "c2p", "edge": edge, "ours": 0.04, "kit": 0.04, "ratio": 1.0}
+              for edge in kit_median.EDGES]
 
 
 def rows_of(cell, errors, name="c2p to pad cell_rise"):
@@ -33,6 +40,33 @@ def scaled_data(scale=SCALE):
         arc["index_2"] = index_2.tolist()
         arc[kind] = (values * scale).tolist()
     return {"cell": CELL, "corner": corners.DEFAULT, "arcs": {ARC_KEY: arc}, "capacitance": {}}
+
+
+def tri_state_arc(timing_type, related_pin="c2p_en", sense="positive_unate"):
+    """One arc of TRI_STATE on the kit's grid, kit values times SCALE"""
+    arc = {"related_pin": related_pin, "pin": "pad",
+           "timing_type": timing_type, "timing_sense": sense}
+    for kind in tables.kinds(arc):
+        index_1, index_2, values = kit.kit_table(TRI_STATE, "pad", related_pin, kind, KIT_CORNER,
+                                                 timing_type=timing_type)
+        arc["index_1"] = index_1.tolist()
+        arc["index_2"] = index_2.tolist()
+        arc[kind] = (values * SCALE).tolist()
+    return arc
+
+
+def tri_state_data():
+    """TRI_STATE with its three arcs and made-up pin capacitances"""
+    arcs = {
+        "c2p_to_pad_combinational":         tri_state_arc("combinational", "c2p"),
+        "c2p_en_to_pad_three_state_enable": tri_state_arc("three_state_enable"),
+        DISABLE:                            tri_state_arc("three_state_disable",
+                                                          sense="negative_unate"),
+    }
+    capacitance = {pin: {"rise_capacitance": 0.03, "fall_capacitance": 0.03}
+                   for pin in ("c2p", "c2p_en")}
+    capacitance["pad"] = {"rise_capacitance": 0.25, "fall_capacitance": 0.25}
+    return {"cell": TRI_STATE, "corner": corners.DEFAULT, "arcs": arcs, "capacitance": capacitance}
 
 
 def swapped_edges(data):
@@ -193,6 +227,196 @@ def test_main_on_corner_without_kit_library(tmp_path):
 
 
 # ==============================================================================
+# Enable and disable arcs
+# ==============================================================================
+
+@pytest.mark.parametrize("timing_type, name", [
+    ("combinational",       f"{TRI_STATE} c2p to pad cell_rise"),
+    ("three_state_enable",  f"{TRI_STATE} c2p_en to pad three_state_enable cell_rise"),
+    ("three_state_disable", f"{TRI_STATE} c2p_en to pad three_state_disable cell_rise"),
+])
+def test_class_name_of_each_timing_type(timing_type, name):
+    related_pin = "c2p" if timing_type == "combinational" else "c2p_en"
+    arc = {"related_pin": related_pin, "pin": "pad", "timing_type": timing_type}
+    assert kit_median.class_name(TRI_STATE, arc, "cell_rise") == name
+
+
+def test_every_tri_state_entry_ten_percent_off():
+    rows = kit_median.entries(tri_state_data(), KIT_CORNER)
+    assert len(rows) == (4 + 4 + 2) * 7 * 6
+    errors = np.array([r["error_pct"] for r in rows])
+    assert np.all(np.abs(errors - 10.0) < 1e-9)
+    disable = {r["class"] for r in rows if "three_state_disable" in r["class"]}
+    assert disable == {f"{TRI_STATE} c2p_en to pad three_state_disable cell_rise",
+                       f"{TRI_STATE} c2p_en to pad three_state_disable cell_fall"}
+
+
+def test_disable_arc_compared_on_cell_tables_only():
+    # The kit's disable arc has transition tables, ours none
+    data = tri_state_data()
+    assert "rise_transition" not in data["arcs"][DISABLE]
+    kinds = {r["class"].rsplit(" ", 1)[1] for r in kit_median.entries(data, KIT_CORNER)
+             if "three_state_disable" in r["class"]}
+    assert kinds == {"cell_rise", "cell_fall"}
+    assert kit.kit_table(TRI_STATE, "pad", "c2p_en", "rise_transition", KIT_CORNER,
+                         timing_type="three_state_disable")[2].size == 7 * 6
+
+
+@pytest.mark.parametrize("timing_type", ["three_state_enable", "three_state_disable"])
+def test_kit_arc_of_the_same_timing_type(timing_type):
+    rows = kit_median.entries(tri_state_data(), KIT_CORNER)
+    other = ({"three_state_enable", "three_state_disable"} - {timing_type}).pop()
+    for kind in tables.DISABLE_KINDS:
+        _, _, own = kit.kit_table(TRI_STATE, "pad", "c2p_en", kind, KIT_CORNER,
+                                  timing_type=timing_type)
+        _, _, wrong = kit.kit_table(TRI_STATE, "pad", "c2p_en", kind, KIT_CORNER,
+                                    timing_type=other)
+        assert abs(own[0, 0] - wrong[0, 0]) > 0.1 and abs(own[-1, -1] - wrong[-1, -1]) > 0.1
+        name = f"{TRI_STATE} c2p_en to pad {timing_type} {kind}"
+        found = np.array([r["kit"] for r in rows if r["class"] == name]).reshape(own.shape)
+        assert np.array_equal(found, own)
+
+
+def test_disable_entry_by_hand():
+    # Kit typical disable cell_rise 1.14816 and cell_fall 1.3591 ns at 0.02 ns, 1 pF
+    data = tri_state_data()
+    arc = data["arcs"][DISABLE]
+    arc["cell_rise"] = [[1.30] * 6] * 7
+    arc["cell_fall"] = [[1.30] * 6] * 7
+    rows = kit_median.entries(data, KIT_CORNER)
+    at = {r["class"].rsplit(" ", 1)[1]: r for r in rows if "three_state_disable" in r["class"]
+          and r["slew"] == 0.02 and r["load"] == 1.0}
+    assert at["cell_rise"]["error_pct"] == pytest.approx(100.0 * 0.15184 / 1.14816, rel=1e-6)
+    assert at["cell_fall"]["error_pct"] == pytest.approx(100.0 * 0.0591 / 1.3591, rel=1e-6)
+    assert at["cell_rise"]["error_pct"] == pytest.approx(13.22, abs=0.01)
+
+
+@pytest.mark.parametrize("timing_type", [None, "three_state", "Combinational"])
+def test_unknown_timing_type(timing_type):
+    data = tri_state_data()
+    if timing_type is None:
+        del data["arcs"][DISABLE]["timing_type"]
+    else:
+        data["arcs"][DISABLE]["timing_type"] = timing_type
+    with pytest.raises(KitMedianError, match=f"{TRI_STATE} {DISABLE}: timing type"):
+        kit_median.entries(data, KIT_CORNER)
+
+
+def test_disable_without_a_cell_table():
+    data = tri_state_data()
+    del data["arcs"][DISABLE]["cell_fall"]
+    with pytest.raises(tables.TableError):
+        kit_median.entries(data, KIT_CORNER)
+
+
+def rescaled(arc, kinds, scale):
+    for kind in kinds:
+        arc[kind] = (np.array(arc[kind]) / SCALE * scale).tolist()
+
+
+def test_medians_cover_every_class():
+    # Enable tables 10 and 40 % off give 25 % alone, and 40 % with disable tables 60 % off
+    data = tri_state_data()
+    data["arcs"].pop("c2p_to_pad_combinational")
+    rescaled(data["arcs"]["c2p_en_to_pad_three_state_enable"], tables.DISABLE_KINDS, 1.40)
+    rescaled(data["arcs"][DISABLE], tables.DISABLE_KINDS, 1.60)
+    rows = kit_median.entries(data, KIT_CORNER)
+    result, misses = kit_median.judge(rows)
+    assert result["entries"] == 6 * 42
+    assert result["cells"][TRI_STATE] == pytest.approx(40.0)
+    assert result["pooled"] == pytest.approx(40.0)
+    assert result["classes"][f"{TRI_STATE} c2p_en to pad three_state_disable cell_fall"]["median"] \
+        == pytest.approx(60.0)
+    assert misses == ["K1 pooled median 40.00% exceeds 25%",
+                      f"K1 median of {TRI_STATE} 40.00% exceeds 25%"]
+
+
+def disable_rows(ours_of, kind="cell_rise"):
+    """One disable class against the kit's table, measured values from the kit's"""
+    slews, loads, theirs = kit.kit_table(TRI_STATE, "pad", "c2p_en", kind, KIT_CORNER,
+                                         timing_type="three_state_disable")
+    ours = ours_of(slews, loads, theirs)
+    name = f"{TRI_STATE} c2p_en to pad three_state_disable {kind}"
+    errors = 100.0 * np.abs(ours - theirs) / theirs
+    return [{"cell": TRI_STATE, "class": name, "slew": float(slew), "load": float(load),
+             "ours": float(ours[i, j]), "kit": float(theirs[i, j]),
+             "error_pct": float(errors[i, j])}
+            for i, slew in enumerate(slews) for j, load in enumerate(loads)]
+
+
+def test_cause_of_a_flat_disable_class():
+    # Both tables flat along load, so the kit's flatness is no fill
+    rows = disable_rows(lambda slews, loads, theirs: np.repeat(2.0 * theirs[:, :1], loads.size, 1))
+    found = kit_median.cause(rows)
+    assert found["near_constant"] == ["load"]
+    assert found["shared_constant"] == ["load"]
+    assert found["spread_load_pct"] < 0.01
+    assert found["spread_slew_pct"] > 15.0
+    assert found["text"] == "cause not determined"
+
+
+def spread_along_load(theirs, loads, spread_pct, sign=1.0):
+    """Measured rows twice the kit's first column, each spread by the given share of its median"""
+    steps = np.linspace(-0.5, 0.5, loads.size)
+    return sign * 2.0 * theirs[:, :1] * (1 + spread_pct / 100 * steps[None, :])
+
+
+@pytest.mark.parametrize("factor, shared", [(1.001, False), (0.999, True)])
+@pytest.mark.parametrize("sign", [1.0, -1.0], ids=["positive", "negative"])
+def test_measured_near_constant_at_its_limit(factor, shared, sign):
+    spread = kit_median.NEAR_CONSTANT_PCT * factor
+    found = kit_median.cause(disable_rows(
+        lambda slews, loads, theirs: spread_along_load(theirs, loads, spread, sign)))
+    assert found["near_constant"] == ["load"]
+    assert (found["shared_constant"] == ["load"]) == shared
+
+
+@pytest.mark.parametrize("wide", ["first", "last"])
+def test_measured_spread_is_the_largest_over_lines(wide):
+    def ours_of(slews, loads, theirs):
+        ours = spread_along_load(theirs, loads, 0.5)
+        row = 0 if wide == "first" else -1
+        ours[row] = spread_along_load(theirs, loads, 3.0)[row]
+        return ours
+    found = kit_median.cause(disable_rows(ours_of))
+    assert found["shared_constant"] == []
+    assert found["text"] == "kit table near-constant along load"
+
+
+def test_measured_line_about_zero_is_not_flat():
+    # A median of zero leaves any width unbounded
+    def ours_of(slews, loads, theirs):
+        ours = np.repeat(theirs[:, :1], loads.size, 1)
+        ours[2] = np.linspace(-0.01, 0.01, loads.size) * np.array([1, 1, 0, 0, 1, 1])
+        return ours
+    found = kit_median.cause(disable_rows(ours_of))
+    assert found["shared_constant"] == []
+
+
+def test_cause_of_a_disable_class_rising_with_load():
+    # Measured values rising 0.105 ns per pF, as a 1 kohm pull to a 10 % move would add
+    rows = disable_rows(lambda slews, loads, theirs: theirs + 0.105 * loads[None, :] + 0.4)
+    found = kit_median.cause(rows)
+    assert found["near_constant"] == ["load"]
+    assert found["shared_constant"] == []
+    assert found["text"] == "kit table near-constant along load"
+
+
+def test_report_of_a_marked_disable_class():
+    rows = disable_rows(lambda slews, loads, theirs: np.repeat(2.0 * theirs[:, :1], loads.size, 1))
+    result, misses = kit_median.judge(rows, capacitance=EVEN)
+    name = rows[0]["class"]
+    lines = kit_median.report(corners.DEFAULT, KIT_CORNER, result, misses, rows).splitlines()
+    at = lines.index(next(line for line in lines if line.strip().startswith(name)
+                          and line.rstrip().endswith("%")))
+    assert lines[at + 3].split() == ["sign", "change", "none"]
+    assert lines[at + 4].split(None, 2) == ["both", "near-constant", "kit and measured, along load"]
+    assert lines[at + 5].split(None, 1) == ["cause", "cause not determined"]
+    marked = next(line for line in lines if line.strip().startswith(name) and "*" in line)
+    assert len(marked.split()) == len(name.split()) + 1 + len(kit_median.BINS_PCT) - 1
+
+
+# ==============================================================================
 # Classes above the bound and their cause
 # ==============================================================================
 
@@ -220,7 +444,7 @@ def class_rows(theirs, ours, error=60.0, name=NAME, slews=SLEWS, loads=LOADS):
 @pytest.mark.parametrize("error, marked", [(25.0001, True), (24.9999, False), (25.0, False)])
 def test_class_mark_at_bound(error, marked):
     rows = class_rows(FILL, CROSS, error) + rows_of(CELL, [3.0] * 12)
-    result, _ = kit_median.judge(rows)
+    result, _ = kit_median.judge(rows, capacitance=EVEN)
     assert (NAME in kit_median.marks(result, rows)) == marked
     text = kit_median.report(corners.DEFAULT, KIT_CORNER, result, [], rows)
     class_line = next(line for line in text.splitlines() if line.strip().startswith(NAME))
@@ -233,7 +457,7 @@ def test_mark_is_not_a_gate():
     # One class of the cell at 67 %, the cell's median at 3 %
     rows = class_rows(FILL, CROSS, 67.0)
     rows += rows_of(OTHER, [3.0] * 40, f"{OTHER} pad to p2c cell_fall")
-    result, misses = kit_median.judge(rows)
+    result, misses = kit_median.judge(rows, capacitance=EVEN)
     text = kit_median.report(corners.DEFAULT, KIT_CORNER, result, misses, rows)
     assert misses == []
     assert NAME in kit_median.marks(result, rows)
@@ -351,14 +575,14 @@ def test_cause_of_garbled_class(damage):
 
 def test_report_without_rows_of_a_marked_class():
     rows = class_rows(FILL, CROSS)
-    result, misses = kit_median.judge(rows)
+    result, misses = kit_median.judge(rows, capacitance=EVEN)
     with pytest.raises(KitMedianError):
         kit_median.report(corners.DEFAULT, KIT_CORNER, result, misses, rows_of(CELL, [3.0]))
 
 
 def test_report_of_a_marked_class():
     rows = class_rows(FILL, CROSS) + rows_of(CELL, [3.0] * 20)
-    result, misses = kit_median.judge(rows)
+    result, misses = kit_median.judge(rows, capacitance=EVEN)
     lines = kit_median.report(corners.DEFAULT, KIT_CORNER, result, misses, rows).splitlines()
     at = lines.index(next(line for line in lines if line.strip().startswith(NAME)
                           and line.rstrip().endswith("%")))
@@ -366,6 +590,160 @@ def test_report_of_a_marked_class():
     assert "sign change, slew     between 0.6 and 1.2 ns at 0.024 to 0.24 pF" in lines[at + 3]
     assert lines[at + 4].split(None, 1) == ["cause", "kit table near-constant along slew while "
                                                      "measured values change sign"]
+
+
+# ==============================================================================
+# Pin capacitance against the kit
+# ==============================================================================
+
+def capacitance_data(cell=CELL, pin="c2p", rise=0.04, fall=0.04):
+    return {"cell": cell, "corner": corners.DEFAULT, "arcs": {},
+            "capacitance": {pin: {"rise_capacitance": rise, "fall_capacitance": fall}}}
+
+
+@pytest.fixture
+def kit_even(monkeypatch):
+    """Kit capacitance of 0.1 pF for every pin and edge"""
+    monkeypatch.setattr(kit, "pin_capacitance", lambda cell, pin, kit_corner=kit.HEADER_LIB:
+                        {"rise_capacitance": 0.1, "fall_capacitance": 0.1})
+
+
+def judged_ratios(data):
+    measured = kit_median.ratios(data, KIT_CORNER)
+    result, _ = kit_median.judge(rows_of(CELL, [3.0]), capacitance=measured)
+    return {row["edge"]: row for row in result["capacitance"]}
+
+
+def test_ratio_by_hand():
+    # Kit typical c2p of sg13g2_IOPadOut4mA, rise 0.0380628 and fall 0.0403686 pF
+    found = judged_ratios(capacitance_data(rise=0.0400, fall=0.0300))
+    assert found["rise"]["ratio"] == pytest.approx(0.0400 / 0.0380628, rel=1e-9)
+    assert found["fall"]["ratio"] == pytest.approx(0.0300 / 0.0403686, rel=1e-9)
+    assert found["rise"]["ratio"] == pytest.approx(1.0509, abs=1e-4)
+    assert found["fall"]["ratio"] == pytest.approx(0.7432, abs=1e-4)
+    assert (found["rise"]["marked"], found["fall"]["marked"]) == (False, True)
+    assert (found["rise"]["cause"], found["fall"]["cause"]) == (None, "unknown, not measured")
+
+
+@pytest.mark.parametrize("ratio, marked", [(1.2501, True), (1.25, False), (1.2499, False),
+                                           (0.7999, True), (0.8, False), (0.8001, False)])
+def test_ratio_at_the_bound(kit_even, ratio, marked):
+    found = judged_ratios(capacitance_data(rise=0.1 * ratio, fall=0.1 * ratio))
+    for edge in kit_median.EDGES:
+        assert found[edge]["ratio"] == pytest.approx(ratio, rel=1e-12)
+        assert found[edge]["marked"] == marked
+
+
+@pytest.mark.parametrize("rise, fall", [(0.13, 0.10), (0.10, 0.13), (0.07, 0.10), (0.10, 0.07)])
+def test_unequal_rise_and_fall(kit_even, rise, fall):
+    found = judged_ratios(capacitance_data(rise=rise, fall=fall))
+    assert found["rise"]["ratio"] == pytest.approx(rise / 0.1)
+    assert found["fall"]["ratio"] == pytest.approx(fall / 0.1)
+    assert found["rise"]["marked"] == (rise != 0.10)
+    assert found["fall"]["marked"] == (fall != 0.10)
+
+
+def test_ratios_of_every_pin():
+    rows = kit_median.ratios(tri_state_data(), KIT_CORNER)
+    assert [(r["pin"], r["edge"]) for r in rows] == [(pin, edge) for pin in ("c2p", "c2p_en", "pad")
+                                                     for edge in kit_median.EDGES]
+    assert all(r["cell"] == TRI_STATE for r in rows)
+    assert rows[4]["kit"] != rows[5]["kit"]
+
+
+@pytest.mark.parametrize("cell, pin", [(CELL, "pad"), (CELL, "c2p_en")],
+                         ids=["pin without capacitance", "pin not in the kit"])
+def test_missing_kit_capacitance(cell, pin):
+    with pytest.raises(KitMedianError, match=f"^{cell} pin {pin}: no kit capacitance"):
+        kit_median.ratios(capacitance_data(cell, pin), KIT_CORNER)
+
+
+def test_kit_corner_without_capacitance():
+    with pytest.raises(KitMedianError, match=f"^{CELL} pin c2p"):
+        kit_median.ratios(capacitance_data(), "nokit")
+
+
+@pytest.mark.parametrize("value", [0.0, -0.02, float("nan"), float("inf"), "0.04", None, True])
+@pytest.mark.parametrize("side", ["ours", "kit"])
+@pytest.mark.parametrize("edge", kit_median.EDGES)
+def test_garbled_or_non_positive_capacitance(monkeypatch, value, side, edge):
+    key = f"{edge}_capacitance"
+    theirs = {"rise_capacitance": 0.1, "fall_capacitance": 0.1}
+    data = capacitance_data(rise=0.1, fall=0.1)
+    (data["capacitance"]["c2p"] if side == "ours" else theirs)[key] = value
+    monkeypatch.setattr(kit, "pin_capacitance", lambda cell, pin, kit_corner=kit.HEADER_LIB: theirs)
+    with pytest.raises(KitMedianError, match=f"^{CELL} pin c2p"):
+        kit_median.ratios(data, KIT_CORNER)
+
+
+@pytest.mark.parametrize("side", ["ours", "kit"])
+def test_capacitance_key_missing(monkeypatch, side):
+    theirs = {"rise_capacitance": 0.1}
+    data = capacitance_data()
+    if side == "ours":
+        theirs["fall_capacitance"] = 0.1
+        del data["capacitance"]["c2p"]["fall_capacitance"]
+    monkeypatch.setattr(kit, "pin_capacitance", lambda cell, pin, kit_corner=kit.HEADER_LIB: theirs)
+    with pytest.raises(KitMedianError, match=f"^{CELL} pin c2p .*no fall_capacitance"):
+        kit_median.ratios(data, KIT_CORNER)
+
+
+@pytest.mark.parametrize("capacitance", [{}, None, [0.04], {"c2p": 0.04}],
+                         ids=["empty", "none", "list", "bare number"])
+def test_no_measured_capacitance(kit_even, capacitance):
+    data = capacitance_data()
+    data["capacitance"] = capacitance
+    with pytest.raises(KitMedianError, match=CELL):
+        kit_median.ratios(data, KIT_CORNER)
+
+
+@pytest.mark.parametrize("damage", ["empty", "no ratio", "nan ratio"])
+def test_garbled_ratio_rows(damage):
+    given = [dict(row) for row in EVEN]
+    if damage == "empty":
+        given = []
+    elif damage == "no ratio":
+        del given[1]["ratio"]
+    else:
+        given[1]["ratio"] = float("nan")
+    with pytest.raises(KitMedianError):
+        kit_median.judge(rows_of(CELL, [3.0]), capacitance=given)
+
+
+def test_report_capacitance_section(kit_even):
+    data = capacitance_data(rise=0.13, fall=0.10)
+    result, misses = kit_median.judge(rows_of(CELL, [3.0]),
+                                      capacitance=kit_median.ratios(data, KIT_CORNER))
+    lines = kit_median.report(corners.DEFAULT, KIT_CORNER, result, misses,
+                              rows_of(CELL, [3.0])).splitlines()
+    at = lines.index("  Each pin's capacitance is listed with the kit's and their ratio, "
+                     "rise and fall apart.")
+    assert lines[at + 1].split() == ["cell", "pin", "edge", "ours", "pF", "kit", "pF",
+                                     "ratio", "cause"]
+    assert lines[at + 2].split(None, 6) == [CELL, "c2p", "rise", "0.13000", "0.10000", "1.3000*",
+                                            "unknown, not measured"]
+    assert lines[at + 3].split() == [CELL, "c2p", "fall", "0.10000", "0.10000", "1.0000"]
+    assert "  * ratio above 1.25 or below 0.8, reported and not bound" in lines
+    assert misses == []
+
+
+def test_report_without_capacitance():
+    result, misses = kit_median.judge(rows_of(CELL, [3.0]))
+    with pytest.raises(KitMedianError, match="capacitance"):
+        kit_median.report(corners.DEFAULT, KIT_CORNER, result, misses, rows_of(CELL, [3.0]))
+
+
+def test_main_writes_both_sections(tmp_path):
+    folder = tmp_path / "tables" / corners.DEFAULT
+    folder.mkdir(parents=True)
+    (folder / f"{TRI_STATE}.json").write_text(json.dumps(tri_state_data()))
+    status = kit_median.main(corners.parse(corners.DEFAULT), [TRI_STATE], tmp_path)
+    text = (tmp_path / "reports" / corners.DEFAULT / "k1.txt").read_text()
+    assert status == 0
+    assert f"{TRI_STATE} c2p_en to pad three_state_disable cell_fall" in text
+    assert "Each pin's capacitance is listed" in text
+    assert [line.split()[:3] for line in text.splitlines()].count([TRI_STATE, "pad", "fall"]) == 1
+    assert (tmp_path / "reports" / corners.DEFAULT / "k1.png").exists()
 
 
 # ==============================================================================
@@ -410,3 +788,40 @@ def test_plot_of_no_class(tmp_path):
     with pytest.raises(KitMedianError):
         kit_median.plot(result, tmp_path / "k1.png", corners.DEFAULT, KIT_CORNER)
     assert not (tmp_path / "k1.png").exists()
+
+
+def test_plot_of_five_cells(tmp_path):
+    cells = {
+        OTHER:                   [("pad", "p2c", "combinational")],
+        CELL:                    [("c2p", "pad", "combinational")],
+        "sg13g2_IOPadOut30mA":   [("c2p", "pad", "combinational")],
+        TRI_STATE:                     [("c2p", "pad", "combinational"),
+                                  ("c2p_en", "pad", "three_state_enable"),
+                                  ("c2p_en", "pad", "three_state_disable")],
+        "sg13g2_IOPadInOut30mA": [("c2p", "pad", "combinational"),
+                                  ("c2p_en", "pad", "three_state_enable"),
+                                  ("c2p_en", "pad", "three_state_disable"),
+                                  ("pad", "p2c", "combinational")],
+    }
+    rows = []
+    for cell, arcs in cells.items():
+        for related_pin, pin, timing_type in arcs:
+            arc = {"related_pin": related_pin, "pin": pin, "timing_type": timing_type}
+            for number, kind in enumerate(tables.kinds(arc)):
+                name = kit_median.class_name(cell, arc, kind)
+                rows += rows_of(cell, [1.0 + 10 * number, 30.0], name)
+    result, _ = kit_median.judge(rows)
+    assert len(result["classes"]) == 4 + 4 + 4 + 10 + 14
+
+    path = tmp_path / "k1.png"
+    figure = kit_median.plot(result, path, corners.DEFAULT, KIT_CORNER)
+    assert path.exists() and path.stat().st_size > 10_000
+    axes = figure.get_axes()
+    assert len(axes) == len(result["classes"])
+    assert sorted(axis.get_title().split(",")[0] for axis in axes) == sorted(result["classes"])
+    for axis in axes:
+        bound = [line for line in axis.get_lines() if list(line.get_xdata()) == [25.0, 25.0]]
+        assert len(bound) == 1
+    width, height = figure.get_size_inches()
+    assert height < 30.0
+    assert sum("%" in axis.get_xlabel() for axis in axes) == 2

@@ -11,13 +11,31 @@ from .. import kit, tables
 
 BOUND_PCT          = 25.0
 BINS_PCT           = (0, 2, 5, 10, 15, 20, 25, 35, 50, 75, 100, np.inf)
+TIMING_TYPES       = ("combinational", "three_state_enable", "three_state_disable")
+EDGES              = ("rise", "fall")
 
 # Kit values moving less than this along an axis are a fill
 NEAR_CONSTANT_PCT  = 1.0
 
+# K1 measures nothing that could explain a capacitance ratio
+RATIO_CAUSE        = "unknown, not measured"
+
+# Histogram panels, one column up to this many classes
+ONE_COLUMN_CLASSES = 4
+PANEL_HEIGHT_IN    = 1.25
+MARGIN_IN          = {"row": 0.4, "column": 0.8}
+
 
 class KitMedianError(ValueError):
     """K1 can't be judged: a table or kit corner is missing."""
+
+
+def class_name(cell, arc, kind):
+    """Arc class, timing type named unless combinational"""
+    name = f"{cell} {arc['related_pin']} to {arc['pin']}"
+    if arc["timing_type"] != "combinational":
+        name += f" {arc['timing_type']}"
+    return f"{name} {kind}"
 
 
 def entries(data, kit_corner):
@@ -26,18 +44,26 @@ def entries(data, kit_corner):
     cell = data["cell"]
     if not data["arcs"]:
         raise KitMedianError(f"{cell}: no arc in the tables")
-    for arc in data["arcs"].values():
-        for kind in tables.TABLE_KINDS:
+    for key, arc in data["arcs"].items():
+        timing_type = arc.get("timing_type")
+        if timing_type not in TIMING_TYPES:
+            raise KitMedianError(f"{cell} {key}: timing type {timing_type!r} is not one of "
+                                 f"{', '.join(TIMING_TYPES)}")
+
+        # The kit's disable arc has transitions too, but ours ends in high impedance
+        for kind in tables.kinds(arc):
             index_1, index_2, ours = tables.table(arc, kind, where=f"{cell} {data['corner']}")
-            kit_1, kit_2, theirs = kit.kit_table(cell, arc["pin"], arc["related_pin"], kind, kit_corner)
+            kit_1, kit_2, theirs = kit.kit_table(cell, arc["pin"], arc["related_pin"], kind,
+                                                 kit_corner, timing_type=timing_type)
+            name = class_name(cell, arc, kind)
             for i, slew in enumerate(kit_1):
                 for j, load in enumerate(kit_2):
                     if theirs[i, j] <= 0:
-                        raise KitMedianError(f"{cell} {kind}: kit value {theirs[i, j]} is not positive")
+                        raise KitMedianError(f"{name}: kit value {theirs[i, j]} is not positive")
                     value = tables.interpolate(index_1, index_2, ours, slew, load)
                     rows.append({
                         "cell":  cell,
-                        "class": f"{cell} {arc['related_pin']} to {arc['pin']} {kind}",
+                        "class": name,
                         "slew":  float(slew),
                         "load":  float(load),
                         "ours":  value,
@@ -47,7 +73,66 @@ def entries(data, kit_corner):
     return rows
 
 
-def judge(rows, bound=BOUND_PCT):
+# ==============================================================================
+# Pin capacitance against the kit
+# ==============================================================================
+
+def _positive(values, key, what):
+    """One capacitance that must be a positive number"""
+    value = values.get(key) if isinstance(values, dict) else None
+    if value is None:
+        raise KitMedianError(f"{what} has no {key}")
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise KitMedianError(f"{what} {key} {value!r} is not a number")
+    if not (np.isfinite(value) and value > 0):
+        raise KitMedianError(f"{what} {key} {value!r} is not a positive number")
+    return float(value)
+
+
+def ratios(data, kit_corner):
+    """Measured pin capacitance over the kit's, each pin and edge."""
+    cell = data["cell"]
+    measured = data.get("capacitance")
+    if not isinstance(measured, dict) or not measured:
+        raise KitMedianError(f"{cell}: no pin capacitance in the tables")
+    rows = []
+    for pin in sorted(measured):
+        try:
+            theirs = kit.pin_capacitance(cell, pin, kit_corner)
+        except kit.KitError as error:
+            raise KitMedianError(f"{cell} pin {pin}: no kit capacitance, {error}") from error
+        for edge in EDGES:
+            key = f"{edge}_capacitance"
+            ours = _positive(measured[pin], key, f"{cell} pin {pin} measured")
+            kit_value = _positive(theirs, key, f"{cell} pin {pin} kit")
+            rows.append({"cell": cell, "pin": pin, "edge": edge,
+                         "ours": ours, "kit": kit_value, "ratio": ours / kit_value})
+    return rows
+
+
+def _marked_ratios(ratio_rows, bound):
+    """Ratio rows with their mark, beyond the bound either way"""
+    if not ratio_rows:
+        raise KitMedianError("no pin capacitance ratio to report")
+    high = 1.0 + bound / 100.0
+    out = []
+    for row in ratio_rows:
+        missing = [key for key in ("cell", "pin", "edge", "ours", "kit", "ratio") if key not in row]
+        if missing:
+            raise KitMedianError(f"a capacitance ratio has no {', '.join(missing)}")
+        if not (np.isfinite(row["ratio"]) and row["ratio"] > 0):
+            raise KitMedianError(f"{row['cell']} pin {row['pin']} {row['edge']}: capacitance "
+                                 f"ratio {row['ratio']} is not a positive number")
+        marked = row["ratio"] > high or row["ratio"] < 1.0 / high
+        out.append(dict(row, marked=marked, cause=RATIO_CAUSE if marked else None))
+    return out
+
+
+# ==============================================================================
+# Medians
+# ==============================================================================
+
+def judge(rows, bound=BOUND_PCT, capacitance=None):
     """Pooled and per-cell medians, and the lines that miss the bound."""
     if not rows:
         raise KitMedianError("no kit entry to compare")
@@ -61,6 +146,8 @@ def judge(rows, bound=BOUND_PCT):
         group = [r["error_pct"] for r in rows if r["class"] == name]
         counts, _ = np.histogram(group, bins=BINS_PCT)
         result["classes"][name] = {"median": float(np.median(group)), "histogram": counts.tolist()}
+    if capacitance is not None:
+        result["capacitance"] = _marked_ratios(capacitance, bound)
     misses = []
     if result["pooled"] > bound:
         misses.append(f"K1 pooled median {result['pooled']:.2f}% exceeds {bound:g}%")
@@ -104,6 +191,21 @@ def _spread_pct(lines):
     return max(100.0 * (line.max() - line.min()) / np.median(line) for line in lines)
 
 
+def _measured_spread_pct(lines):
+    """As _spread_pct, over the size of the median, for values that may be negative."""
+    spreads = []
+    for line in lines:
+        width = line.max() - line.min()
+        middle = abs(np.median(line))
+        if width == 0:
+            spreads.append(0.0)
+        elif middle == 0:
+            spreads.append(np.inf)
+        else:
+            spreads.append(100.0 * width / middle)
+    return max(spreads)
+
+
 def _sign_changes(steps, values):
     """Neighbouring steps between which values change sign."""
     negative = values < 0
@@ -132,6 +234,7 @@ def cause(group):
         raise KitMedianError("no entry of the class to find a cause")
     slews, loads, theirs, ours = _grid(group)
     spread = {"slew": _spread_pct(theirs.T), "load": _spread_pct(theirs)}
+    measured = {"slew": _measured_spread_pct(ours.T), "load": _measured_spread_pct(ours)}
 
     # Lines without a change stay in, so only neighbours merge
     along_slew = []
@@ -145,12 +248,15 @@ def cause(group):
     sign_slew = _ranges(along_slew, "pF")
     sign_load = _ranges(along_load, "ns")
 
+    # A disable delay is flat along load in both tables, so that is no fill
     flat = [axis for axis in ("slew", "load") if spread[axis] < NEAR_CONSTANT_PCT]
-    fill = f"kit table near-constant along {' and '.join(flat)}"
+    shared = [axis for axis in flat if measured[axis] < NEAR_CONSTANT_PCT]
+    fill_axes = [axis for axis in flat if axis not in shared]
+    fill = f"kit table near-constant along {' and '.join(fill_axes)}"
     crossing = bool(sign_slew or sign_load)
-    if flat and crossing:
+    if fill_axes and crossing:
         text = f"{fill} while measured values change sign"
-    elif flat:
+    elif fill_axes:
         text = fill
     elif crossing:
         text = "measured values change sign"
@@ -160,6 +266,7 @@ def cause(group):
         "spread_slew_pct": spread["slew"],
         "spread_load_pct": spread["load"],
         "near_constant":   flat,
+        "shared_constant": shared,
         "sign_slew":       sign_slew,
         "sign_load":       sign_load,
         "text":            text,
@@ -180,9 +287,12 @@ def marks(result, rows, bound=BOUND_PCT):
 # ==============================================================================
 
 def report(corner, kit_corner, result, misses, rows):
+    if "capacitance" not in result:
+        raise KitMedianError("K1 result has no pin capacitance ratios to report")
     marked = marks(result, rows)
     bins = [f"{lo:g}-{hi:g}" if np.isfinite(hi) else f">{lo:g}"
             for lo, hi in zip(BINS_PCT[:-1], BINS_PCT[1:])]
+    width = max([58] + [len(name) for name in result["classes"]])
     lines = [
         f"K1 {corner} against kit corner {kit_corner}",
         f"  entries compared   {result['entries']}",
@@ -192,17 +302,20 @@ def report(corner, kit_corner, result, misses, rows):
     ]
     for cell, median in result["cells"].items():
         lines.append(f"  {cell:28s} {median:8.2f}")
-    lines += ["", f"  {'arc class':56s} median %   histogram of entries, bins in %",
-              "  " + " " * 68 + " ".join(f"{b:>6s}" for b in bins)]
+
+    # Arc classes
+    lines += ["", f"  {'arc class':{width - 2}s} median %   histogram of entries, bins in %",
+              "  " + " " * (width + 10) + " ".join(f"{b:>6s}" for b in bins)]
     for name, entry in result["classes"].items():
         counts = " ".join(f"{c:6d}" for c in entry["histogram"])
         flag = "*" if name in marked else " "
-        lines.append(f"  {name:58s} {entry['median']:8.2f}{flag}  {counts}")
+        lines.append(f"  {name:{width}s} {entry['median']:8.2f}{flag}  {counts}")
 
+    # Causes of marked classes
     if marked:
         lines += ["", f"  * class median above {BOUND_PCT:g} %, reported and not bound"]
     for name, found in marked.items():
-        lines += ["", f"  {name:58s} {result['classes'][name]['median']:8.2f} %",
+        lines += ["", f"  {name:{width}s} {result['classes'][name]['median']:8.2f} %",
                   f"    kit spread, slew      {found['spread_slew_pct']:.3g} %  "
                   f"(largest over loads, near-constant below {NEAR_CONSTANT_PCT:g} %)",
                   f"    kit spread, load      {found['spread_load_pct']:.3g} %  "
@@ -213,7 +326,24 @@ def report(corner, kit_corner, result, misses, rows):
                 lines.append(f"    {title if number == 0 else '':21s} {place}")
         if not found["sign_slew"] and not found["sign_load"]:
             lines.append(f"    {'sign change':21s} none")
+        if found["shared_constant"]:
+            lines.append(f"    {'both near-constant':21s} kit and measured, along "
+                         f"{' and '.join(found['shared_constant'])}")
         lines.append(f"    {'cause':21s} {found['text']}")
+
+    # Pin capacitance
+    high = 1.0 + BOUND_PCT / 100.0
+    beyond = any(row["marked"] for row in result["capacitance"])
+    lines += ["", "  Each pin's capacitance is listed with the kit's and their ratio, "
+                  "rise and fall apart.",
+              f"  {'cell':28s} {'pin':8s} {'edge':5s} {'ours pF':>10s} {'kit pF':>10s} "
+              f"{'ratio':>8s}   {'cause' if beyond else ''}".rstrip()]
+    for row in result["capacitance"]:
+        flag = "*" if row["marked"] else " "
+        lines.append(f"  {row['cell']:28s} {row['pin']:8s} {row['edge']:5s} {row['ours']:10.5f} "
+                     f"{row['kit']:10.5f} {row['ratio']:8.4f}{flag}  {row['cause'] or ''}".rstrip())
+    if beyond:
+        lines += ["", f"  * ratio above {high:g} or below {1.0 / high:g}, reported and not bound"]
 
     lines += ["", f"  verdict            {'FAIL' if misses else 'pass'}"]
     lines += [f"  {m}" for m in misses]
@@ -234,9 +364,16 @@ def plot(result, path, corner, kit_corner):
     widths = highs[closed] - lows[closed]
     last = lows[~closed][0]
 
+    # Panels run down the first column, then the second
+    columns = 1 if len(names) <= ONE_COLUMN_CLASSES else 2
+    rows = -(-len(names) // columns)
+    figure, grid = plt.subplots(rows, columns, squeeze=False, sharex=True,
+                                figsize=(7 * columns, 1.0 + PANEL_HEIGHT_IN * rows))
+    axes = [grid[k % rows, k // rows] for k in range(len(names))]
+    for spare in range(len(names), rows * columns):
+        figure.delaxes(grid[spare % rows, spare // rows])
+
     # Bins differ in width, so bar areas, not heights, count the entries
-    figure, axes = plt.subplots(len(names), 1, figsize=(7, 1.0 + 1.6 * len(names)), sharex=True)
-    axes = np.atleast_1d(axes)
     for axis, name in zip(axes, names):
         entry = result["classes"][name]
         counts = np.asarray(entry["histogram"])
@@ -251,14 +388,28 @@ def plot(result, path, corner, kit_corner):
         above = "  (above bound)" if entry["median"] > BOUND_PCT else ""
         axis.set_title(f"{name}, median {entry['median']:.2f} %{above}", fontsize=8)
         axis.set_ylabel("entries per %", fontsize=7)
+        axis.tick_params(axis="y", labelsize=7)
     axes[0].legend(fontsize=7, loc="center right")
 
+    # A column's last panel may sit above a removed spare
     ticks = [edge for edge in BINS_PCT if np.isfinite(edge)]
     axes[-1].set_xticks(ticks, [f"{edge:g}" for edge in ticks], fontsize=7)
     axes[-1].set_xlim(0, last)
-    axes[-1].set_xlabel("error against the kit table (%)")
-    figure.suptitle(f"K1 error histograms, {corner} against kit corner {kit_corner}", fontsize=9)
-    figure.tight_layout(rect=(0, 0, 1, 0.98))
+    for column in range(columns):
+        bottom = axes[min((column + 1) * rows, len(axes)) - 1]
+        bottom.xaxis.set_tick_params(labelbottom=True, labelsize=7)
+        bottom.set_xlabel("error against the kit table (%)", fontsize=8)
+
+    # Margins in inches, since a fitted layout slows with many panels
+    width, height = figure.get_size_inches()
+    figure.suptitle(f"K1 error histograms, {corner} against kit corner {kit_corner}",
+                    fontsize=9, y=1 - 0.2 / height)
+    panel_width = (width - 0.95 - MARGIN_IN["column"] * (columns - 1)) / columns
+    panel_height = (height - 1.1 - MARGIN_IN["row"] * (rows - 1)) / rows
+    figure.subplots_adjust(left=0.75 / width, right=1 - 0.2 / width,
+                           bottom=0.5 / height, top=1 - 0.6 / height,
+                           wspace=MARGIN_IN["column"] / panel_width,
+                           hspace=MARGIN_IN["row"] / panel_height)
     figure.savefig(path, dpi=90)
     plt.close(figure)
     return figure
@@ -268,11 +419,12 @@ def main(corner, cells, build):
     kit_corner = corner.kit_name
     if kit_corner is None:
         raise KitMedianError(f"the kit ships no library at {corner.name}")
-    rows = []
+    rows, capacitance = [], []
     for cell in cells:
         data = tables.load(Path(build) / "tables" / corner.name / f"{cell}.json")
         rows += entries(data, kit_corner)
-    result, misses = judge(rows)
+        capacitance += ratios(data, kit_corner)
+    result, misses = judge(rows, capacitance=capacitance)
     text = report(corner.name, kit_corner, result, misses, rows)
     out = Path(build) / "reports" / corner.name
     out.mkdir(parents=True, exist_ok=True)
