@@ -48,13 +48,14 @@ def characterise_corner(name, workers):
     if status != 0:
         raise RuntimeError(f"characterisation at {name} ended with status {status}")
     corner = corners.parse(name)
-    rows = []
+    rows, capacitance = [], []
     budgets = {}
     for cell in CELLS:
         data = json.loads((BUILD / "tables" / name / f"{cell}.json").read_text())
         rows += kit_median.entries(data, corner.kit_name)
+        capacitance += kit_median.ratios(data, corner.kit_name)
         budgets[cell] = data["budget"]
-    result, misses = kit_median.judge(rows)
+    result, misses = kit_median.judge(rows, capacitance=capacitance)
     text = kit_median.report(name, corner.kit_name, result, misses, rows)
     out = BUILD / "reports" / name
     out.mkdir(parents=True, exist_ok=True)
