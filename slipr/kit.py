@@ -14,6 +14,8 @@ from liberty.tokenized import ParserError, UnexpectedEndOfFile, UnexpectedToken
 KIT          = "ihp-sg13g2"
 HEADER_LIB   = "typ_1p2V_3p3V_25C"
 TABLE_KINDS  = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CELL_FLAGS   = ("pad_cell", "dont_touch", "dont_use")
+CELL_AREAS   = ("pad_drivers", "bond_pads")
 
 # One group opening or simple attribute a line, as the kit writes them
 _GROUP_LINE  = re.compile(r'^\s*(\w+)\s*\(\s*"?([^")]*?)"?\s*\)\s*\{')
@@ -175,6 +177,7 @@ def header():
     for key in keys:
         out[key] = _unquote(_header_value(lib, key, path))
     out["capacitive_load_unit"] = tuple(_header_value(lib, "capacitive_load_unit", path))
+    out["define_cell_area"] = _cell_areas(lib, path)
     for key in keys[6:]:
         try:
             value = float(out[key])
@@ -185,6 +188,25 @@ def header():
             raise KitError(f"{_place(path, line)}: header {key} {out[key]!r} is not a number")
         out[key] = value
     return out
+
+
+def _cell_areas(lib, path):
+    """Resource of each pad area attribute"""
+    # Liberty allows pad_drivers and bond_pads only after their define_cell_area
+    areas = {}
+    for statement in lib.get_attributes("define_cell_area"):
+        if not isinstance(statement, list) or len(statement) != 2:
+            line = _line_of(path, r"^\s*define_cell_area\s*\((?![^,()]*,[^,()]*\))")
+            raise KitError(f"{_place(path, line)}: define_cell_area {statement!r} "
+                           "does not name an area and a resource")
+        name, resource = (_unquote(part) for part in statement)
+        if name not in CELL_AREAS:
+            continue
+        if name in areas:
+            line = _line_of(path, rf"^\s*define_cell_area\s*\(\s*{name}\s*,")
+            raise KitError(f"{_place(path, line)}: header defines cell area {name} twice")
+        areas[name] = resource
+    return areas
 
 
 def cell_group(cell, kit_corner=HEADER_LIB):
@@ -337,13 +359,28 @@ def cell_view(cell):
             raise KitError(f"kit Liberty {where} is {text!r}, neither true nor false")
         return text == "true"
 
+    def count(value, where):
+        text = _unquote(value)
+        try:
+            number = float(text)
+        except ValueError:
+            number = np.nan
+        if not (np.isfinite(number) and number >= 0 and number == int(number)):
+            raise KitError(f"kit Liberty {where} is {text!r}, not a count")
+        return int(number)
+
     # Cell attributes
     if group["area"] is None:
         raise KitError(f"kit Liberty cell {cell} has no area")
     view = {"area": float(group["area"]), "pins": {}}
-    for key in ("pad_cell", "dont_touch", "dont_use"):
+    for key in CELL_FLAGS:
         if group[key] is not None:
             view[key] = flag(group[key], f"{cell} {key}")
+    if group["cell_footprint"] is not None:
+        view["cell_footprint"] = _unquote(group["cell_footprint"])
+    for key in CELL_AREAS:
+        if group[key] is not None:
+            view[key] = count(group[key], f"{cell} {key}")
 
     # Pin attributes
     for pin in group.get_groups("pin"):

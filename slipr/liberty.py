@@ -16,7 +16,15 @@ RAILS = (
 )
 
 # Written only where the kit's cell group has them
-CELL_FLAGS = ("pad_cell", "dont_touch", "dont_use")
+CELL_FLAGS = kit.CELL_FLAGS
+CELL_AREAS = kit.CELL_AREAS
+
+# Lower and upper levels of each pin voltage group
+VOLTAGE_LEVELS = {
+    "input_voltage":  (("vil", "vimin"), ("vih", "vimax")),
+    "output_voltage": (("vol", "vomin"), ("voh", "vomax")),
+}
+POWER_RAILS = {rail for rail, kind in RAILS if kind == "primary_power"}
 
 HEADER_KEYS = (
     "input_threshold_pct_rise", "input_threshold_pct_fall",
@@ -46,6 +54,83 @@ def _template_name(index_1, index_2, names):
     return names[key]
 
 
+def voltage_groups(view, conditions, where):
+    """Supply level of each input_voltage and output_voltage group the pins name"""
+    groups = {}
+    for pin, attrs in view["pins"].items():
+        for kind in VOLTAGE_LEVELS:
+            name = attrs.get(kind)
+            if name is None:
+                continue
+            rail = attrs["related_power_pin"]
+            if rail not in POWER_RAILS:
+                raise kit.KitError(f"{where}: pin {pin} names {kind} {name} "
+                                   f"on {rail}, which is no supply rail")
+            first = groups.setdefault((kind, name), (rail, pin))
+            if first[0] != rail:
+                raise kit.KitError(f"{where}: pins {first[1]} and {pin} name {kind} {name}, "
+                                   f"one on {first[0]} and one on {rail}")
+
+    levels = {}
+    for rail in {rail for rail, _ in groups.values()}:
+        try:
+            levels[rail] = float(conditions[rail])
+        except (KeyError, TypeError, ValueError):
+            levels[rail] = np.nan
+        if not np.isfinite(levels[rail]):
+            raise tables.TableError(f"{where}: conditions give no {rail} level")
+
+    order = list(VOLTAGE_LEVELS)
+    ordered = sorted(groups.items(), key=lambda item: order.index(item[0][0]))
+    return {key: levels[rail] for key, (rail, _) in ordered}
+
+
+def pin_limits(data, view, where):
+    """max_transition and max_capacitance of each pin, from its arcs' last points"""
+    # The least of the arcs' last points, so no table extrapolates within the limit
+    arcs = data["arcs"]
+    for key, arc in arcs.items():
+        for end in ("related_pin", "pin"):
+            if not isinstance(arc.get(end), str):
+                raise tables.TableError(f"{where} {key}: arc has no {end}")
+
+    limits = {}
+    for pin, attrs in view["pins"].items():
+        direction = attrs["direction"]
+        entry = {}
+        if direction in ("input", "inout"):
+            slews = [_last(arc, "index_1", key, where) for key, arc in arcs.items()
+                     if arc.get("related_pin") == pin]
+            if not slews:
+                raise tables.TableError(f"{where}: {direction} pin {pin} is related pin of no arc, "
+                                        "so it has no max_transition")
+            entry["max_transition"] = min(slews)
+        if direction in ("output", "inout"):
+            loads = [_last(arc, "index_2", key, where) for key, arc in arcs.items()
+                     if arc.get("pin") == pin]
+            if not loads:
+                raise tables.TableError(f"{where}: {direction} pin {pin} ends no arc, "
+                                        "so it has no max_capacitance")
+            entry["max_capacitance"] = min(loads)
+        limits[pin] = entry
+    return limits
+
+
+def _last(arc, axis, key, where):
+    """Last point of one checked index of an arc"""
+    index_1, index_2, _ = tables.table(arc, tables.kinds(arc)[0], where=f"{where} {key}")
+    return float({"index_1": index_1, "index_2": index_2}[axis][-1])
+
+
+def default_max_transition(view, limits, where):
+    # The least, so a net without a limit of its own stays inside every input's grid
+    slews = [limits[pin]["max_transition"] for pin, attrs in view["pins"].items()
+             if attrs["direction"] in ("input", "inout")]
+    if not slews:
+        raise tables.TableError(f"{where}: no input or inout pin to set default_max_transition")
+    return min(slews)
+
+
 def write_library(data, path, header=None, view=None):
     """Liberty text of one cell at one corner from its tables."""
     header = header or kit.header()
@@ -53,6 +138,16 @@ def write_library(data, path, header=None, view=None):
     view = view or kit.cell_view(cell)
     corner = data["corner"]
     conditions = data["conditions"]
+    where = f"{cell} {corner}"
+
+    # Limits, voltage groups and area resources
+    limits = pin_limits(data, view, where)
+    groups = voltage_groups(view, conditions, where)
+    for key in CELL_AREAS:
+        if key in view and key not in header["define_cell_area"]:
+            raise kit.KitError(f"{where}: cell has {key} and the kit header no define_cell_area for it")
+
+    # Templates
     templates = {}
     for arc in data["arcs"].values():
         _template_name(arc["index_1"], arc["index_2"], templates)
@@ -68,8 +163,11 @@ def write_library(data, path, header=None, view=None):
     for key in ("current_unit", "leakage_power_unit", "pulling_resistance_unit",
                 "time_unit", "voltage_unit"):
         put(f'  {key} : "{header[key]}";')
+    for name, resource in header["define_cell_area"].items():
+        put(f"  define_cell_area ({name}, {resource});")
     for key in HEADER_KEYS:
         put(f"  {key} : {_num(header[key])};")
+    put(f"  default_max_transition : {_num(default_max_transition(view, limits, where))};")
     put(f"  voltage_map (vdd, {_num(conditions['vdd'])});")
     put(f"  voltage_map (iovdd, {_num(conditions['iovdd'])});")
     put("  voltage_map (vss, 0);")
@@ -83,6 +181,14 @@ def write_library(data, path, header=None, view=None):
     put(f"    voltage : {_num(conditions['vdd'])};")
     put("  }")
     put(f"  default_operating_conditions : {corner};")
+    for (kind, name), level in groups.items():
+        (low, least), (high, most) = VOLTAGE_LEVELS[kind]
+        put(f"  {kind} ({name}) {{")
+        put(f"    {low} : 0;")
+        put(f"    {high} : {_num(level)};")
+        put(f"    {least} : 0;")
+        put(f"    {most} : {_num(level)};")
+        put("  }")
     for (index_1, index_2), name in templates.items():
         put(f"  lu_table_template ({name}) {{")
         put("    variable_1 : input_net_transition;")
@@ -96,6 +202,11 @@ def write_library(data, path, header=None, view=None):
     for key in CELL_FLAGS:
         if key in view:
             put(f"    {key} : {_flag(view[key])};")
+    if "cell_footprint" in view:
+        put(f'    cell_footprint : "{view["cell_footprint"]}";')
+    for key in CELL_AREAS:
+        if key in view:
+            put(f"    {key} : {_num(view[key])};")
     for rail, kind in RAILS:
         put(f"    pg_pin ({rail}) {{")
         put(f"      pg_type : {kind};")
@@ -112,8 +223,13 @@ def write_library(data, path, header=None, view=None):
             put(f'      three_state : "{attrs["three_state"]}";')
         if "drive_current" in attrs:
             put(f"      drive_current : {_num(attrs['drive_current'])};")
+        for kind in VOLTAGE_LEVELS:
+            if kind in attrs:
+                put(f'      {kind} : "{attrs[kind]}";')
         put(f"      related_power_pin : {attrs['related_power_pin']};")
         put(f"      related_ground_pin : {attrs['related_ground_pin']};")
+        for key, value in limits[pin].items():
+            put(f"      {key} : {_num(value)};")
         caps = data["capacitance"].get(pin)
         if caps:
             rise, fall = caps["rise_capacitance"], caps["fall_capacitance"]
@@ -121,7 +237,7 @@ def write_library(data, path, header=None, view=None):
             put(f"      rise_capacitance : {_num(rise)};")
             put(f"      fall_capacitance : {_num(fall)};")
         elif attrs["direction"] in ("input", "inout"):
-            raise tables.TableError(f"{cell} {corner}: input pin {pin} has no measured capacitance")
+            raise tables.TableError(f"{where}: input pin {pin} has no measured capacitance")
         for arc in data["arcs"].values():
             if arc["pin"] != pin:
                 continue
@@ -131,7 +247,7 @@ def write_library(data, path, header=None, view=None):
             put(f"        timing_sense : {arc['timing_sense']};")
             put(f"        timing_type : {arc['timing_type']};")
             for kind in tables.kinds(arc):
-                index_1, index_2, values = tables.table(arc, kind, where=f"{cell} {corner}")
+                index_1, index_2, values = tables.table(arc, kind, where=where)
                 put(f"        {kind} ({name}) {{")
                 put(f'          index_1 ("{_row(index_1)}");')
                 put(f'          index_2 ("{_row(index_2)}");')

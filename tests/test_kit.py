@@ -18,16 +18,21 @@ library (nokit) {
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
+    cell_footprint : "inout";
+    pad_drivers : 1;
+    bond_pads : 1;
     pin (pad) {
       direction : "output";
       is_pad : true;
       function : "c2p";
       drive_current : 4;
+      output_voltage : "pad";
       related_power_pin : iovdd;
       related_ground_pin : iovss;
     }
     pin (c2p) {
       direction : "input";
+      input_voltage : "core";
       related_power_pin : vdd;
       related_ground_pin : vss;
     }
@@ -51,6 +56,14 @@ END sg13g2_IOPadOut4mA
 SLEWS = (0.02, 0.1, 0.5)
 LOADS = (1.0, 4.0)
 
+# One arc on a 2 by 2 grid with made-up values
+ARC = {"related_pin": "c2p", "pin": "pad", "timing_type": "combinational",
+       "timing_sense": "positive_unate", "index_1": [0.1, 2.5], "index_2": [1.0, 10.0],
+       "cell_rise":       [[1.0, 2.0], [1.5, 2.5]],
+       "cell_fall":       [[1.0, 2.0], [1.5, 2.5]],
+       "rise_transition": [[1.0, 2.0], [1.5, 2.5]],
+       "fall_transition": [[1.0, 2.0], [1.5, 2.5]]}
+
 
 def use_group(monkeypatch, text):
     """Serve a made-up cell group in place of the kit's."""
@@ -69,11 +82,30 @@ def written_cell(tmp_path, view):
         "cell":        CELL,
         "corner":      "tt_1p20V_3p30V_25C",
         "conditions":  {"vdd": 1.2, "iovdd": 3.3, "temp": 25},
-        "arcs":        {},
+        "arcs":        {"c2p_to_pad_combinational": ARC},
         "capacitance": {"c2p": {"rise_capacitance": 0.004, "fall_capacitance": 0.004}},
     }
     text = liberty.write_library(data, tmp_path / f"{CELL}.lib", view=view).read_text()
     return text[text.index(f"  cell ({CELL})"):]
+
+
+def header_of(text):
+    """Header of the kit's typical Liberty, library group closed after it"""
+    return text[:text.index("\n cell (")] + "\n}\n"
+
+
+def use_header(monkeypatch, tmp_path, old=None, new=""):
+    """Serve the kit header, one line changed, in place of the kit's Liberty."""
+    text = header_of(kit.io_liberty(kit.HEADER_LIB).read_text())
+    if old is not None:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    path = tmp_path / "nokit.lib"
+    path.write_text(text)
+    parsed = parse_liberty(text)
+    monkeypatch.setattr(kit, "io_liberty", lambda kit_corner: path)
+    monkeypatch.setattr(kit, "liberty", lambda kit_corner: parsed)
+    return path
 
 
 # ==============================================================================
@@ -85,13 +117,62 @@ def test_view_of_a_full_group(monkeypatch):
     view = kit.cell_view(CELL)
     assert view["area"] == 14400.0
     assert (view["pad_cell"], view["dont_touch"], view["dont_use"]) == (True, True, True)
+    assert (view["cell_footprint"], view["pad_drivers"], view["bond_pads"]) == ("inout", 1, 1)
     assert view["pins"]["pad"] == {
         "direction": "output", "is_pad": True, "function": "c2p", "drive_current": "4",
-        "related_power_pin": "iovdd", "related_ground_pin": "iovss",
+        "output_voltage": "pad", "related_power_pin": "iovdd", "related_ground_pin": "iovss",
     }
     assert view["pins"]["c2p"] == {
-        "direction": "input", "related_power_pin": "vdd", "related_ground_pin": "vss",
+        "direction": "input", "input_voltage": "core",
+        "related_power_pin": "vdd", "related_ground_pin": "vss",
     }
+
+
+def test_full_group_is_written(monkeypatch, tmp_path):
+    use_group(monkeypatch, GROUP)
+    text = written_cell(tmp_path, kit.cell_view(CELL))
+    for line in ('    cell_footprint : "inout";', "    pad_drivers : 1;", "    bond_pads : 1;",
+                 '      output_voltage : "pad";', '      input_voltage : "core";'):
+        assert f"{line}\n" in text
+
+
+@pytest.mark.parametrize("line", ['    cell_footprint : "inout";\n', "    pad_drivers : 1;\n",
+                                  "    bond_pads : 1;\n"])
+def test_absent_pad_area_attribute_is_left_out(monkeypatch, tmp_path, line):
+    use_group(monkeypatch, without(line))
+    key = line.split(":")[0].strip()
+    view = kit.cell_view(CELL)
+    assert key not in view
+    text = written_cell(tmp_path, view)
+    assert f"{key} :" not in text
+    for other in {"cell_footprint", "pad_drivers", "bond_pads"} - {key}:
+        assert f"    {other} :" in text
+
+
+@pytest.mark.parametrize("line", ['      output_voltage : "pad";\n', '      input_voltage : "core";\n'])
+def test_absent_pin_voltage_is_left_out(monkeypatch, tmp_path, line):
+    use_group(monkeypatch, without(line))
+    kind, name = line.split(":")[0].strip(), line.split('"')[1]
+    text = written_cell(tmp_path, kit.cell_view(CELL))
+    assert f"{kind} :" not in text
+    assert f"{kind} ({name})" not in text
+
+
+@pytest.mark.parametrize("key", ["pad_drivers", "bond_pads"])
+@pytest.mark.parametrize("value", ["many", "1.5", "-1", '""'])
+def test_garbled_pad_count_fails(monkeypatch, key, value):
+    use_group(monkeypatch, GROUP.replace(f"    {key} : 1;", f"    {key} : {value};"))
+    with pytest.raises(kit.KitError, match=f"{key} is .*, not a count"):
+        kit.cell_view(CELL)
+
+
+def test_kit_cells_have_their_pad_attributes():
+    footprints = {"sg13g2_IOPadIn": "input", "sg13g2_IOPadOut4mA": "inout",
+                  "sg13g2_IOPadOut30mA": "inout", "sg13g2_IOPadTriOut16mA": "tri_out",
+                  "sg13g2_IOPadInOut30mA": "inout"}
+    for cell, footprint in footprints.items():
+        view = kit.cell_view(cell)
+        assert (view["cell_footprint"], view["pad_drivers"], view["bond_pads"]) == (footprint, 1, 1)
 
 
 @pytest.mark.parametrize("key", ["pad_cell", "dont_touch", "dont_use"])
@@ -145,6 +226,42 @@ def test_cell_without_area_fails(monkeypatch):
     use_group(monkeypatch, without("    area : 14400;\n"))
     with pytest.raises(kit.KitError, match="no area"):
         kit.cell_view(CELL)
+
+
+# ==============================================================================
+# Header cell areas
+# ==============================================================================
+
+def test_header_cell_areas_of_the_kit():
+    assert kit.header()["define_cell_area"] == {"pad_drivers": "pad_driver_sites",
+                                                "bond_pads": "pad_slots"}
+
+
+def test_header_without_a_cell_area_leaves_it_out(monkeypatch, tmp_path):
+    use_header(monkeypatch, tmp_path, "  define_cell_area (bond_pads, pad_slots);\n")
+    assert kit.header()["define_cell_area"] == {"pad_drivers": "pad_driver_sites"}
+
+
+def test_header_cell_area_of_another_name_is_left_out(monkeypatch, tmp_path):
+    use_header(monkeypatch, tmp_path, "  define_cell_area (bond_pads, pad_slots);",
+               "  define_cell_area (bond_pads, pad_slots);\n  define_cell_area (nokit_area, sites);")
+    assert set(kit.header()["define_cell_area"]) == {"pad_drivers", "bond_pads"}
+
+
+@pytest.mark.parametrize("statement", ["define_cell_area (bond_pads);",
+                                       "define_cell_area (bond_pads, pad_slots, sites);"])
+def test_garbled_header_cell_area_fails(monkeypatch, tmp_path, statement):
+    path = use_header(monkeypatch, tmp_path, "define_cell_area (bond_pads, pad_slots);", statement)
+    line = path.read_text().splitlines().index(f"  {statement}") + 1
+    with pytest.raises(kit.KitError, match=f"line {line}: define_cell_area .* does not name"):
+        kit.header()
+
+
+def test_header_cell_area_twice_fails(monkeypatch, tmp_path):
+    use_header(monkeypatch, tmp_path, "  define_cell_area (bond_pads, pad_slots);",
+               "  define_cell_area (bond_pads, pad_slots);\n  define_cell_area (bond_pads, sites);")
+    with pytest.raises(kit.KitError, match="defines cell area bond_pads twice"):
+        kit.header()
 
 
 # ==============================================================================

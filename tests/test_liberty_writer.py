@@ -10,6 +10,8 @@ from liberty.parser import parse_liberty
 from slipr import kit, liberty, tables
 
 CELL    = "sg13g2_IOPadOut4mA"
+TRI16   = "sg13g2_IOPadTriOut16mA"
+INOUT30 = "sg13g2_IOPadInOut30mA"
 CORNER  = "ss_1p08V_3p00V_125C"
 ARC_KEY = "c2p_to_pad_combinational"
 
@@ -55,6 +57,44 @@ def fake_data():
         "arcs":        {ARC_KEY: arc},
         "capacitance": {"c2p": {"rise_capacitance": 0.00412, "fall_capacitance": 0.00396}},
     }
+
+
+def made_up_arc(related_pin, pin, timing_type, timing_sense, slews=(0.1, 2.5), loads=(1.0, 10.0)):
+    """An arc with made-up tables of the given grid"""
+    arc = {"related_pin": related_pin, "pin": pin, "timing_type": timing_type,
+           "timing_sense": timing_sense, "index_1": list(slews), "index_2": list(loads)}
+    for kind in tables.kinds(arc):
+        arc[kind] = [[1.0 + i + j for j in range(len(loads))] for i in range(len(slews))]
+    return arc
+
+
+def tri_data(cell=TRI16, enable=(2.5, 10.0), disable=(2.5, 10.0), drive=(2.5, 10.0)):
+    """Tables of a three-state cell, each arc's last slew and load given"""
+    def arc(related_pin, timing_type, sense, last):
+        return made_up_arc(related_pin, "pad", timing_type, sense, (0.1, last[0]), (1.0, last[1]))
+
+    arcs = {
+        "c2p_to_pad_combinational":          arc("c2p", "combinational", "positive_unate", drive),
+        "c2p_en_to_pad_three_state_enable":  arc("c2p_en", "three_state_enable", "positive_unate", enable),
+        "c2p_en_to_pad_three_state_disable": arc("c2p_en", "three_state_disable", "negative_unate", disable),
+    }
+    caps = {"c2p": {"rise_capacitance": 0.004, "fall_capacitance": 0.004},
+            "c2p_en": {"rise_capacitance": 0.004, "fall_capacitance": 0.004}}
+    if cell == INOUT30:
+        arcs["pad_to_p2c_combinational"] = made_up_arc("pad", "p2c", "combinational", "positive_unate",
+                                                       (0.12, 3.5), (0.005, 0.24))
+        caps["pad"] = {"rise_capacitance": 0.2, "fall_capacitance": 0.2}
+    data = fake_data()
+    data.update(cell=cell, arcs=arcs, capacitance=caps)
+    return data
+
+
+def pin_group(text, cell, pin):
+    return parse_liberty(text).get_group("cell", cell).get_group("pin", pin)
+
+
+def number(group, key):
+    return float(group[key])
 
 
 @pytest.fixture
@@ -138,6 +178,165 @@ def test_value_round_trips(written):
 
 
 # ==============================================================================
+# Pad attributes and cell areas
+# ==============================================================================
+
+def test_pad_attributes_from_the_kit(written):
+    cell = parse_liberty(written).get_group("cell", CELL)
+    assert str(cell["cell_footprint"]).strip('"') == "inout"
+    assert (number(cell, "pad_drivers"), number(cell, "bond_pads")) == (1.0, 1.0)
+
+
+def test_cell_areas_defined_before_the_cell(written):
+    header = written[:written.index(f"  cell ({CELL})")]
+    assert "  define_cell_area (pad_drivers, pad_driver_sites);\n" in header
+    assert "  define_cell_area (bond_pads, pad_slots);\n" in header
+
+
+@pytest.mark.parametrize("key", ["pad_drivers", "bond_pads"])
+def test_cell_area_without_definition_fails(tmp_path, key):
+    header = kit.header()
+    header["define_cell_area"] = {k: v for k, v in header["define_cell_area"].items() if k != key}
+    with pytest.raises(kit.KitError, match=f"cell has {key} and the kit header no define_cell_area"):
+        liberty.write_library(fake_data(), tmp_path / "bad.lib", header=header)
+
+
+def test_cell_without_pad_attributes_leaves_them_out(tmp_path):
+    view = kit.cell_view(CELL)
+    for key in ("cell_footprint", "pad_drivers", "bond_pads"):
+        del view[key]
+    text = liberty.write_library(fake_data(), tmp_path / "out.lib", view=view).read_text()
+    cell = text[text.index(f"  cell ({CELL})"):]
+    for key in ("cell_footprint", "pad_drivers", "bond_pads"):
+        assert f"{key} :" not in cell
+
+
+# ==============================================================================
+# Pin voltage groups
+# ==============================================================================
+
+def voltage_levels(text, kind, name):
+    groups = parse_liberty(text).get_groups(kind, name)
+    assert len(groups) == 1
+    return {key: float(groups[0][key]) for key in
+            {"input_voltage": ("vil", "vih", "vimin", "vimax"),
+             "output_voltage": ("vol", "voh", "vomin", "vomax")}[kind]}
+
+
+def test_voltage_groups_take_the_corner_supplies(written):
+    # The corner's 1.08 V and 3.0 V, not the kit's 1.2 V and 3.3 V
+    assert voltage_levels(written, "input_voltage", "core") == {
+        "vil": 0.0, "vih": 1.08, "vimin": 0.0, "vimax": 1.08}
+    assert voltage_levels(written, "output_voltage", "pad") == {
+        "vol": 0.0, "voh": 3.0, "vomin": 0.0, "vomax": 3.0}
+    assert parse_liberty(written).get_groups("input_voltage", "pad") == []
+    assert parse_liberty(written).get_groups("output_voltage", "core") == []
+
+
+def test_pins_name_their_voltage_groups(written):
+    c2p, pad = pin_group(written, CELL, "c2p"), pin_group(written, CELL, "pad")
+    assert str(c2p["input_voltage"]).strip('"') == "core"
+    assert str(pad["output_voltage"]).strip('"') == "pad"
+    assert c2p["output_voltage"] is None and pad["input_voltage"] is None
+
+
+def test_bidirectional_cell_gets_four_groups(tmp_path):
+    text = liberty.write_library(tri_data(INOUT30), tmp_path / "out.lib").read_text()
+    for kind, name, level in (("input_voltage", "pad", 3.0), ("input_voltage", "core", 1.08),
+                              ("output_voltage", "pad", 3.0), ("output_voltage", "core", 1.08)):
+        assert max(voltage_levels(text, kind, name).values()) == level
+    pad = pin_group(text, INOUT30, "pad")
+    assert [str(pad[kind]).strip('"') for kind in ("input_voltage", "output_voltage")] == ["pad", "pad"]
+
+
+@pytest.mark.parametrize("order", [("c2p", "c2p_en"), ("c2p_en", "c2p")])
+def test_pins_on_two_supplies_naming_one_group_fail(tmp_path, order):
+    view = kit.cell_view(TRI16)
+    view["pins"]["c2p_en"]["related_power_pin"] = "iovdd"
+    view["pins"] = {pin: view["pins"][pin] for pin in ("pad",) + order}
+    with pytest.raises(kit.KitError, match=(f"pins {order[0]} and {order[1]} name input_voltage core, "
+                                            "one on .* and one on")):
+        liberty.write_library(tri_data(), tmp_path / "bad.lib", view=view)
+
+
+def test_pin_naming_a_group_on_a_ground_rail_fails(tmp_path):
+    view = kit.cell_view(CELL)
+    view["pins"]["c2p"]["related_power_pin"] = "vss"
+    with pytest.raises(kit.KitError, match="pin c2p names input_voltage core on vss"):
+        liberty.write_library(fake_data(), tmp_path / "bad.lib", view=view)
+
+
+@pytest.mark.parametrize("level", [None, "high", float("nan")])
+def test_corner_without_a_supply_level_fails(tmp_path, level):
+    data = fake_data()
+    if level is None:
+        del data["conditions"]["iovdd"]
+    else:
+        data["conditions"]["iovdd"] = level
+    with pytest.raises(tables.TableError, match="conditions give no iovdd level"):
+        liberty.write_library(data, tmp_path / "bad.lib")
+
+
+# ==============================================================================
+# Characterised range
+# ==============================================================================
+
+def test_range_from_the_last_grid_point(written):
+    assert number(pin_group(written, CELL, "c2p"), "max_transition") == 1.26
+    assert number(pin_group(written, CELL, "pad"), "max_capacitance") == 4.0
+    assert pin_group(written, CELL, "c2p")["max_capacitance"] is None
+    assert pin_group(written, CELL, "pad")["max_transition"] is None
+    assert "  default_max_transition : 1.26;\n" in written
+
+
+@pytest.mark.parametrize("enable, disable", [((1.5, 10.0), (2.0, 7.0)), ((2.0, 7.0), (1.5, 10.0))])
+def test_least_last_point_of_a_pins_arcs(tmp_path, enable, disable):
+    text = liberty.write_library(tri_data(enable=enable, disable=disable),
+                                 tmp_path / "out.lib").read_text()
+    assert number(pin_group(text, TRI16, "c2p_en"), "max_transition") == 1.5
+    assert number(pin_group(text, TRI16, "c2p"), "max_transition") == 2.5
+    assert number(pin_group(text, TRI16, "pad"), "max_capacitance") == 7.0
+
+
+@pytest.mark.parametrize("drive, enable, least", [((2.5, 10.0), (1.5, 10.0), 1.5),
+                                                  ((1.5, 10.0), (2.5, 10.0), 1.5)])
+def test_default_max_transition_is_the_least_input_limit(tmp_path, drive, enable, least):
+    text = liberty.write_library(tri_data(drive=drive, enable=enable, disable=enable),
+                                 tmp_path / "out.lib").read_text()
+    limits = {pin: number(pin_group(text, TRI16, pin), "max_transition") for pin in ("c2p", "c2p_en")}
+    assert sorted(limits.values()) == [1.5, 2.5]
+    assert number(parse_liberty(text), "default_max_transition") == least
+
+
+def test_bidirectional_pad_gets_both_limits(tmp_path):
+    text = liberty.write_library(tri_data(INOUT30), tmp_path / "out.lib").read_text()
+    pad, p2c = pin_group(text, INOUT30, "pad"), pin_group(text, INOUT30, "p2c")
+    assert (number(pad, "max_transition"), number(pad, "max_capacitance")) == (3.5, 10.0)
+    assert number(p2c, "max_capacitance") == 0.24
+    assert number(parse_liberty(text), "default_max_transition") == 2.5
+
+
+@pytest.mark.parametrize("cell, dropped, message", [
+    (TRI16,   ("c2p_en_to_pad_three_state_enable", "c2p_en_to_pad_three_state_disable"),
+     "input pin c2p_en is related pin of no arc"),
+    (INOUT30, ("pad_to_p2c_combinational",), "inout pin pad is related pin of no arc"),
+])
+def test_input_pin_without_an_arc_fails(tmp_path, cell, dropped, message):
+    data = tri_data(cell)
+    for key in dropped:
+        del data["arcs"][key]
+    with pytest.raises(tables.TableError, match=f"{cell} {CORNER}: {message}"):
+        liberty.write_library(data, tmp_path / "bad.lib")
+
+
+def test_output_pin_without_an_arc_fails(tmp_path):
+    view = kit.cell_view(CELL)
+    view["pins"]["p2c"] = dict(kit.cell_view("sg13g2_IOPadIn")["pins"]["p2c"])
+    with pytest.raises(tables.TableError, match=f"{CELL} {CORNER}: output pin p2c ends no arc"):
+        liberty.write_library(fake_data(), tmp_path / "bad.lib", view=view)
+
+
+# ==============================================================================
 # Faults
 # ==============================================================================
 
@@ -151,5 +350,22 @@ def test_arc_without_fall_transition(tmp_path):
 def test_input_pin_without_capacitance(tmp_path):
     data = fake_data()
     data["capacitance"] = {}
+    with pytest.raises(tables.TableError):
+        liberty.write_library(data, tmp_path / "bad.lib")
+
+
+@pytest.mark.parametrize("end", ["related_pin", "pin"])
+def test_arc_without_an_end_fails(tmp_path, end):
+    data = fake_data()
+    del data["arcs"][ARC_KEY][end]
+    with pytest.raises(tables.TableError, match=f"{ARC_KEY}: arc has no {end}"):
+        liberty.write_library(data, tmp_path / "bad.lib")
+
+
+@pytest.mark.parametrize("axis, garbled", [("index_1", [1.26, 0.1]), ("index_1", ["x", 1.26]),
+                                           ("index_2", [1.0, float("inf")]), ("index_2", [])])
+def test_garbled_index_fails(tmp_path, axis, garbled):
+    data = fake_data()
+    data["arcs"][ARC_KEY][axis] = garbled
     with pytest.raises(tables.TableError):
         liberty.write_library(data, tmp_path / "bad.lib")

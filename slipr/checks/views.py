@@ -11,10 +11,12 @@ from liberty.parser import LibertyParserError, parse_liberty
 from .. import kit
 
 SUPPLIES   = {"iovdd", "iovss", "vdd", "vss"}
-CELL_KEYS  = ("area", "pad_cell", "dont_touch", "dont_use")
+CELL_KEYS  = ("area", "pad_cell", "dont_touch", "dont_use",
+              "cell_footprint", "pad_drivers", "bond_pads")
 PIN_KEYS   = ("direction", "is_pad", "function", "three_state", "drive_current",
-              "related_power_pin", "related_ground_pin")
-NUMBERS    = {"area", "drive_current"}
+              "related_power_pin", "related_ground_pin", "input_voltage", "output_voltage")
+NUMBERS    = {"area", "drive_current", "pad_drivers", "bond_pads"}
+VOLTAGES   = ("input_voltage", "output_voltage")
 
 
 class ViewError(ValueError):
@@ -75,21 +77,39 @@ def library_cell(library, cell, where):
     groups = library.get_groups("cell", cell)
     if len(groups) != 1:
         raise ViewError(f"{where} has {len(groups)} cell groups {cell}, not one")
-    return cell_attributes(groups[0])
+    out = cell_attributes(groups[0], f"{where} {cell}")
+    out["voltages"] = {kind: {str(group.args[0]).strip('"') for group in library.get_groups(kind)}
+                       for kind in VOLTAGES}
+    return out
 
 
 def liberty_cell(path, cell):
     return library_cell(read_library(path), cell, path)
 
 
-def cell_attributes(group):
-    """The attributes that the writer copies, absent ones as None."""
+def cell_attributes(group, where):
+    """The attributes that the writer copies, absent ones as None, and the arcs."""
     attributes = {key: _value(key, group[key]) for key in CELL_KEYS}
     pins = {}
     for pin in group.get_groups("pin"):
         name = str(pin.args[0]).strip('"')
         pins[name] = {key: _value(key, pin[key]) for key in PIN_KEYS}
+        pins[name]["arcs"] = timing_arcs(pin, f"{where} pin {name}")
     return {"attributes": attributes, "pins": pins}
+
+
+def timing_arcs(pin, where):
+    """Related pin, type and sense of each timing group of a pin."""
+    # An absent timing_type is combinational in Liberty, an absent sense stays None
+    arcs = set()
+    for timing in pin.get_groups("timing"):
+        related = timing["related_pin"]
+        if related is None:
+            raise ViewError(f"{where}: a timing group has no related_pin")
+        kind = _value("timing_type", timing["timing_type"]) or "combinational"
+        arcs.add((_value("related_pin", related), kind,
+                  _value("timing_sense", timing["timing_sense"])))
+    return arcs
 
 
 def kit_liberty(corner):
@@ -106,6 +126,10 @@ def _shown(value):
     if value is None:
         return "absent"
     return f"{value:g}" if isinstance(value, float) else value
+
+
+def _arcs_shown(arcs):
+    return ", ".join(" ".join(_shown(part) for part in arc) for arc in sorted(arcs, key=str))
 
 
 def compare(cell, ours, theirs, verilog):
@@ -131,6 +155,19 @@ def compare(cell, ours, theirs, verilog):
             if mine != other:
                 misses.append(f"{cell}: {pin} {key} is {_shown(mine)} here, "
                               f"{_shown(other)} in the kit's Liberty")
+        mine, other = pins[pin]["arcs"], kit_pins[pin]["arcs"]
+        if mine - other:
+            misses.append(f"{cell}: {pin} timing arcs {_arcs_shown(mine - other)} "
+                          "are not in the kit's Liberty")
+        if other - mine:
+            misses.append(f"{cell}: {pin} timing arcs {_arcs_shown(other - mine)} "
+                          "of the kit's Liberty are missing here")
+
+    for pin in sorted(pins):
+        for kind in VOLTAGES:
+            name = pins[pin][kind]
+            if name is not None and name not in ours["voltages"][kind]:
+                misses.append(f"{cell}: {pin} names {kind} {name}, which the library does not define")
 
     for pin in sorted(set(pins) & set(verilog)):
         mine, other = pins[pin]["direction"], verilog[pin]
