@@ -1,0 +1,151 @@
+# ------------------------------------------------------------------------------
+# tests/test_sta_max_slew.py  OpenSTA slew limit on a written pad library
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from slipr import liberty, tables
+
+CASES     = Path(__file__).parent / "cases"
+SCRIPT    = Path(liberty.__file__).parent / "sta" / "max_slew.tcl"
+TABLE     = CASES / "sg13g2_IOPadOut4mA_tt_1p20V_3p30V_25C.json"
+NETLIST   = CASES / "max_slew.v"
+TOP       = "max_slew"
+PIN       = "u_pad/c2p"
+TIMEOUT_S = 120
+
+# Slews one part in a thousand either side of the last grid point
+JUST      = 1e-3
+
+# Four decimals of -digits 4, so a limit read back differs by half of one at most
+PRINTED   = 0.5e-4
+
+_SECTION  = re.compile(r"^max slew$", re.M)
+_CHECK    = re.compile(
+    r"^Pin (\S+) [\^v]\n"
+    r"max slew\s+(-?\d+\.\d{4})\n"
+    r"slew\s+(-?\d+\.\d{4})\n"
+    r"-+\n"
+    r"Slack\s+(-?\d+\.\d{4}) \((MET|VIOLATED)\)$", re.M)
+
+
+def grid():
+    """Slews and loads of the c2p to pad arc in the project's own table file"""
+    arc = tables.load(TABLE)["arcs"]["c2p_to_pad_combinational"]
+    return arc["index_1"], arc["index_2"]
+
+
+@pytest.fixture(scope="module")
+def library(tmp_path_factory):
+    path = tmp_path_factory.mktemp("lib") / "sg13g2_IOPadOut4mA.lib"
+    return liberty.write_library(tables.load(TABLE), path)
+
+
+def run_sta(library, slew, load=None, **changes):
+    """OpenSTA's output of the slew limit script; a failed run fails the test."""
+    sta = shutil.which("sta")
+    if sta is None:
+        pytest.fail("sta (OpenSTA) is not on PATH, the slew limit can't be checked")
+    env = dict(os.environ, SLIPR_LIBERTY=str(library), SLIPR_NETLIST=str(NETLIST),
+               SLIPR_TOP=TOP, SLIPR_PORT="c2p", SLIPR_SLEW=f"{slew:.6g}",
+               SLIPR_LOAD=f"{grid()[1][0] if load is None else load:.6g}")
+    env.update(changes)
+    result = subprocess.run([sta, "-no_init", "-no_splash", "-threads", "1", "-exit", str(SCRIPT)],
+                            env=env, capture_output=True, text=True, timeout=TIMEOUT_S)
+    return result.returncode, result.stdout + result.stderr
+
+
+def checks(text):
+    """Pin, limit, slew, slack and verdict of each check of the report."""
+    if len(_SECTION.findall(text)) != 1:
+        raise ValueError(f"report has no single max slew section:\n{text}")
+    found = [(pin, float(limit), float(slew), float(slack), verdict)
+             for pin, limit, slew, slack, verdict in _CHECK.findall(text)]
+    if not found:
+        raise ValueError(f"max slew section names no pin:\n{text}")
+    return found
+
+
+# ==============================================================================
+# Slew past and inside the grid
+# ==============================================================================
+
+def test_slew_past_the_grid_is_a_violation(library):
+    last = grid()[0][-1]
+    status, text = run_sta(library, last * (1 + JUST))
+    assert status == 0, text
+    (pin, limit, slew, slack, verdict), = checks(text)
+    assert (pin, verdict) == (PIN, "VIOLATED")
+    assert abs(limit - last) <= PRINTED
+    assert slack < 0
+
+
+def test_slew_inside_the_grid_is_met(library):
+    last = grid()[0][-1]
+    status, text = run_sta(library, last * (1 - JUST))
+    assert status == 0, text
+    (pin, limit, slew, slack, verdict), = checks(text)
+    assert (pin, verdict) == (PIN, "MET")
+    assert abs(limit - last) <= PRINTED
+    assert "VIOLATED" not in text
+
+
+@pytest.mark.xfail(strict=True, reason="default_max_transition, the least input limit, also binds "
+                   "the pad output, whose transition at the last load is past it")
+def test_pad_output_at_the_last_load_is_met(library):
+    slews, loads = grid()
+    status, text = run_sta(library, slews[0], load=loads[-1])
+    assert status == 0, text
+    assert "VIOLATED" not in text
+    assert [check[0] for check in checks(text)] == [PIN]
+
+
+# ==============================================================================
+# Missing and garbled inputs
+# ==============================================================================
+
+@pytest.mark.parametrize("name", ["SLIPR_LIBERTY", "SLIPR_NETLIST", "SLIPR_TOP", "SLIPR_PORT",
+                                  "SLIPR_SLEW", "SLIPR_LOAD"])
+def test_unset_input_fails(library, name):
+    status, text = run_sta(library, 1.0, **{name: ""})
+    assert status != 0
+    assert f"{name} is not set" in text
+
+
+def test_missing_library_fails(library, tmp_path):
+    status, _ = run_sta(library, 1.0, SLIPR_LIBERTY=str(tmp_path / "nolib.lib"))
+    assert status != 0
+
+
+def test_port_not_in_design_fails(library):
+    status, text = run_sta(library, 1.0, SLIPR_PORT="nopin")
+    assert status != 0
+    assert "has no port nopin" in text
+
+
+def without(library, folder, pattern):
+    """A copy of the library less the lines that match"""
+    path = folder / "edited.lib"
+    text, count = re.subn(pattern, "", library.read_text(), flags=re.M)
+    assert count >= 1, pattern
+    path.write_text(text)
+    return path
+
+
+def test_library_without_any_slew_limit_reports_no_pin(library, tmp_path):
+    edited = without(library, tmp_path, r"^ +(default_)?max_transition : .*\n")
+    status, text = run_sta(edited, grid()[0][-1] * (1 + JUST))
+    assert status == 0, text
+    with pytest.raises(ValueError):
+        checks(text)
+
+
+def test_report_without_section_fails():
+    with pytest.raises(ValueError, match="no single max slew section"):
+        checks("Pin u_pad/c2p ^\n")
