@@ -94,26 +94,44 @@ def pin_limits(data, view, where):
             if not isinstance(arc.get(end), str):
                 raise tables.TableError(f"{where} {key}: arc has no {end}")
 
+    # A pin whose only arcs were left out has no characterised range
+    left_out = {arc["table"][end] for arc in data.get("left_out", {}).values()
+                for end in ("related_pin", "pin")}
     limits = {}
     for pin, attrs in view["pins"].items():
         direction = attrs["direction"]
-        entry = {}
+        entry, slews = {}, []
+        if pin in left_out and not any(pin in (a["related_pin"], a["pin"]) for a in arcs.values()):
+            limits[pin] = entry
+            continue
         if direction in ("input", "inout"):
             slews = [_last(arc, "index_1", key, where) for key, arc in arcs.items()
                      if arc.get("related_pin") == pin]
-            if not slews:
+            if not slews and direction == "input":
                 raise tables.TableError(f"{where}: {direction} pin {pin} is related pin of no arc, "
                                         "so it has no max_transition")
-            entry["max_transition"] = min(slews)
         if direction in ("output", "inout"):
-            loads = [_last(arc, "index_2", key, where) for key, arc in arcs.items()
-                     if arc.get("pin") == pin]
-            if not loads:
+            ending = {key: arc for key, arc in arcs.items() if arc.get("pin") == pin}
+            if not ending:
                 raise tables.TableError(f"{where}: {direction} pin {pin} ends no arc, "
                                         "so it has no max_capacitance")
-            entry["max_capacitance"] = min(loads)
+            entry["max_capacitance"] = min(_last(arc, "index_2", key, where)
+                                           for key, arc in ending.items())
+
+            # Outputs carry the largest transition characterised, else OpenSTA
+            # binds them to default_max_transition, an input limit
+            slews += [_largest_transition(arc, key, where) for key, arc in ending.items()
+                      if "rise_transition" in tables.kinds(arc)]
+        if slews:
+            entry["max_transition"] = min(slews)
         limits[pin] = entry
     return limits
+
+
+def _largest_transition(arc, key, where):
+    """Largest rise or fall transition of a checked arc"""
+    return max(float(np.max(tables.table(arc, kind, where=f"{where} {key}")[2]))
+               for kind in ("rise_transition", "fall_transition"))
 
 
 def _last(arc, axis, key, where):

@@ -285,8 +285,31 @@ def test_range_from_the_last_grid_point(written):
     assert number(pin_group(written, CELL, "c2p"), "max_transition") == 1.26
     assert number(pin_group(written, CELL, "pad"), "max_capacitance") == 4.0
     assert pin_group(written, CELL, "c2p")["max_capacitance"] is None
-    assert pin_group(written, CELL, "pad")["max_transition"] is None
     assert "  default_max_transition : 1.26;\n" in written
+
+
+def test_output_limit_is_the_largest_transition(written):
+    # Largest of VALUES' rise and fall transitions
+    assert number(pin_group(written, CELL, "pad"), "max_transition") == 5.90017
+
+
+def test_output_limit_is_the_least_over_its_arcs(tmp_path):
+    data = tri_data()
+    enable = data["arcs"]["c2p_en_to_pad_three_state_enable"]
+    enable["rise_transition"] = [[0.5, 0.7], [0.6, 0.8]]
+    enable["fall_transition"] = [[0.4, 0.9], [0.6, 0.5]]
+    text = liberty.write_library(data, tmp_path / "out.lib").read_text()
+    assert number(pin_group(text, TRI16, "pad"), "max_transition") == 0.9
+
+
+def test_pin_of_left_out_arcs_has_no_limit(tmp_path):
+    data = tri_data(INOUT30)
+    data["left_out"] = {"pad_to_p2c_combinational":
+                        {"misses": ["N1"], "table": data["arcs"].pop("pad_to_p2c_combinational")}}
+    text = liberty.write_library(data, tmp_path / "out.lib").read_text()
+    p2c = pin_group(text, INOUT30, "p2c")
+    assert p2c["max_capacitance"] is None and p2c["max_transition"] is None
+    assert pin_group(text, INOUT30, "pad")["max_capacitance"] is not None
 
 
 @pytest.mark.parametrize("enable, disable", [((1.5, 10.0), (2.0, 7.0)), ((2.0, 7.0), (1.5, 10.0))])
@@ -311,7 +334,9 @@ def test_default_max_transition_is_the_least_input_limit(tmp_path, drive, enable
 def test_bidirectional_pad_gets_both_limits(tmp_path):
     text = liberty.write_library(tri_data(INOUT30), tmp_path / "out.lib").read_text()
     pad, p2c = pin_group(text, INOUT30, "pad"), pin_group(text, INOUT30, "p2c")
-    assert (number(pad, "max_transition"), number(pad, "max_capacitance")) == (3.5, 10.0)
+    # The pad's input limit, 3.5 ns, lies past its largest output transition
+    assert number(pad, "max_capacitance") == 10.0
+    assert number(pad, "max_transition") == 3.0
     assert number(p2c, "max_capacitance") == 0.24
     assert number(parse_liberty(text), "default_max_transition") == 2.5
 
@@ -319,7 +344,7 @@ def test_bidirectional_pad_gets_both_limits(tmp_path):
 @pytest.mark.parametrize("cell, dropped, message", [
     (TRI16,   ("c2p_en_to_pad_three_state_enable", "c2p_en_to_pad_three_state_disable"),
      "input pin c2p_en is related pin of no arc"),
-    (INOUT30, ("pad_to_p2c_combinational",), "inout pin pad is related pin of no arc"),
+    (INOUT30, ("pad_to_p2c_combinational",), "output pin p2c ends no arc"),
 ])
 def test_input_pin_without_an_arc_fails(tmp_path, cell, dropped, message):
     data = tri_data(cell)

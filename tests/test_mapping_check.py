@@ -4,7 +4,7 @@
 
 import pytest
 
-from slipr import corners, kit, liberty
+from slipr import corners, kit, liberty, tables
 from slipr.checks import mapping
 from slipr.checks.mapping import MappingError, StatError
 
@@ -46,20 +46,50 @@ IN_LINE   = "        1    14400   sg13g2_IOPadIn\n"
 OUT4_LINE = "        1    14400   sg13g2_IOPadOut4mA\n"
 
 
+def made_up_arc(related_pin, pin, timing_type, timing_sense):
+    """An arc on a 2 by 2 grid with made-up values"""
+    arc = {"related_pin": related_pin, "pin": pin, "timing_type": timing_type,
+           "timing_sense": timing_sense, "index_1": [0.1, 2.5], "index_2": [1.0, 10.0]}
+    for kind in tables.kinds(arc):
+        arc[kind] = [[1.0, 2.0], [1.5, 2.5]]
+    return arc
+
+
+def kit_arcs(cell):
+    """Related pin, pin, type and sense of each of the kit's timing groups"""
+    found = []
+    for pin in kit.cell_group(cell).get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            found.append((str(timing["related_pin"]).strip('"'), str(pin.args[0]).strip('"'),
+                          str(timing["timing_type"] or "combinational").strip('"'),
+                          str(timing["timing_sense"]).strip('"')))
+    return found
+
+
 def write_minimal(build, cell, area, drop=None):
-    """A Liberty file of one pad with the kit's pins, no arcs and our area."""
+    """A Liberty file of one pad with the kit's pins and arcs, made-up tables and our area.
+
+    A dropped pin is renamed in the written file, so that the design's
+    port of that name is missing from the library.
+    """
     view = dict(kit.cell_view(cell), area=area)
-    view["pins"] = {pin: attrs for pin, attrs in view["pins"].items() if pin != drop}
+    arcs = kit_arcs(cell)
     caps = {pin: {"rise_capacitance": 0.01, "fall_capacitance": 0.01}
             for pin, attrs in view["pins"].items() if attrs["direction"] in ("input", "inout")}
     data = {
         "cell":        cell,
         "corner":      CORNER.name,
         "conditions":  {"vdd": CORNER.vdd, "iovdd": CORNER.iovdd, "temp": CORNER.temp},
-        "arcs":        {},
+        "arcs":        {f"{a[0]}_to_{a[1]}_{a[2]}": made_up_arc(*a) for a in arcs},
         "capacitance": caps,
     }
-    return liberty.write_library(data, build / "lib" / CORNER.name / f"{cell}.lib", view=view)
+    path = liberty.write_library(data, build / "lib" / CORNER.name / f"{cell}.lib", view=view)
+    if drop is not None:
+        text = path.read_text()
+        text = text.replace(f"pin ({drop})", f"pin ({drop}_renamed)")
+        text = text.replace(f'related_pin : "{drop}"', f'related_pin : "{drop}_renamed"')
+        path.write_text(text)
+    return path
 
 
 # ==============================================================================

@@ -96,14 +96,12 @@ def test_slew_inside_the_grid_is_met(library):
     assert "VIOLATED" not in text
 
 
-@pytest.mark.xfail(strict=True, reason="default_max_transition, the least input limit, also binds "
-                   "the pad output, whose transition at the last load is past it")
 def test_pad_output_at_the_last_load_is_met(library):
     slews, loads = grid()
     status, text = run_sta(library, slews[0], load=loads[-1])
     assert status == 0, text
     assert "VIOLATED" not in text
-    assert [check[0] for check in checks(text)] == [PIN]
+    assert all(check[-1] == "MET" for check in checks(text))
 
 
 # ==============================================================================

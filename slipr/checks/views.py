@@ -8,7 +8,7 @@ from pathlib import Path
 
 from liberty.parser import LibertyParserError, parse_liberty
 
-from .. import kit
+from .. import kit, tables
 
 SUPPLIES   = {"iovdd", "iovss", "vdd", "vss"}
 CELL_KEYS  = ("area", "pad_cell", "dont_touch", "dont_use",
@@ -132,11 +132,13 @@ def _arcs_shown(arcs):
     return ", ".join(" ".join(_shown(part) for part in arc) for arc in sorted(arcs, key=str))
 
 
-def compare(cell, ours, theirs, verilog):
+def compare(cell, ours, theirs, verilog, left_out=()):
     """Lines naming each disagreement; an empty list passes.
 
     A pad pin that Liberty gives as input or output may be inout in the
-    kit's Verilog, which declares every pad pin so.
+    kit's Verilog, which declares every pad pin so. An arc that the
+    characteriser left out, as (pin, related_pin, timing_type, timing_sense),
+    is not asked for.
     """
     misses = []
     for key in CELL_KEYS:
@@ -159,8 +161,9 @@ def compare(cell, ours, theirs, verilog):
         if mine - other:
             misses.append(f"{cell}: {pin} timing arcs {_arcs_shown(mine - other)} "
                           "are not in the kit's Liberty")
-        if other - mine:
-            misses.append(f"{cell}: {pin} timing arcs {_arcs_shown(other - mine)} "
+        missing = {arc for arc in other - mine if (pin, *arc) not in set(left_out)}
+        if missing:
+            misses.append(f"{cell}: {pin} timing arcs {_arcs_shown(missing)} "
                           "of the kit's Liberty are missing here")
 
     for pin in sorted(pins):
@@ -179,6 +182,25 @@ def compare(cell, ours, theirs, verilog):
     return misses
 
 
+def left_out_arcs(path):
+    """Arcs a table file lists as left out; none without the file"""
+    # Without the file every kit arc is asked for, so it can only fail
+    if not Path(path).exists():
+        return []
+    try:
+        data = tables.load(path)
+    except tables.TableError as error:
+        raise ViewError(str(error)) from error
+    out = []
+    for key, entry in data.get("left_out", {}).items():
+        try:
+            arc = entry["table"]
+            out.append((arc["pin"], arc["related_pin"], arc["timing_type"], arc["timing_sense"]))
+        except (KeyError, TypeError) as error:
+            raise ViewError(f"{path}: left-out arc {key} can't be read") from error
+    return out
+
+
 def main(corner, cells, build):
     misses = []
     kit_path = kit_liberty(corner)
@@ -187,7 +209,10 @@ def main(corner, cells, build):
     for cell in cells:
         ours = liberty_cell(Path(build) / "lib" / corner.name / f"{cell}.lib", cell)
         theirs = library_cell(kit_library, cell, kit_path)
-        misses += compare(cell, ours, theirs, verilog_ports(verilog, cell))
+        left_out = left_out_arcs(Path(build) / "tables" / corner.name / f"{cell}.json")
+        for arc in left_out:
+            print(f"views {cell}: {arc[0]} arc {_arcs_shown([arc[1:]])} left out by the characteriser")
+        misses += compare(cell, ours, theirs, verilog_ports(verilog, cell), left_out)
         print(f"views {cell}: {len(ours['pins'])} signal pins compared with {kit_path.name}")
     for miss in misses:
         print(f"views: {miss}", file=sys.stderr)
