@@ -1,0 +1,128 @@
+# ------------------------------------------------------------------------------
+# tests/test_left_out.py  Arcs left out on an N1 miss, and their listing
+# ------------------------------------------------------------------------------
+
+import json
+
+import pytest
+
+from slipr import characterise, cli, corners, kit, tables
+from slipr.checks import diode_bias
+
+CELL   = "sg13g2_IOPadInOut30mA"
+CORNER = corners.parse("tt_1p20V_3p30V_25C")
+P2C    = "pad_to_p2c_combinational"
+KEY    = f"slipr:arc:{CELL}/{P2C}"
+
+
+def n1_row(forward, share, run="run"):
+    return {"run": run, "anode": "a", "cathode": "k", "forward_v": forward,
+            "tt_charge_c": 0.0, "share": share}
+
+
+# ==============================================================================
+# N1 of one arc's runs
+# ==============================================================================
+
+@pytest.mark.parametrize("forward, misses", [(0.2499, 0), (0.25, 1), (0.2501, 1)])
+def test_forward_bias_bound(forward, misses):
+    assert len(diode_bias.part_failures([n1_row(forward, 1e-6)])) == misses
+
+
+@pytest.mark.parametrize("share, misses", [(0.000999, 0), (0.001, 1), (0.00101, 1)])
+def test_charge_share_bound(share, misses):
+    assert len(diode_bias.part_failures([n1_row(0.1, share)])) == misses
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_forward_bias_named_in_both_orders(order):
+    rows = [n1_row(0.30, None, "slew 0.24"), n1_row(0.33, None, "slew 0.12")]
+    rows = [rows[i] for i in order]
+    (miss,) = diode_bias.part_failures(rows)
+    assert "0.3300 V at slew 0.12" in miss
+
+
+def test_runs_without_load_charge_judged_on_bias():
+    assert diode_bias.part_failures([n1_row(0.1, None), n1_row(0.2, None)]) == []
+
+
+def test_no_rows_fails():
+    with pytest.raises(diode_bias.DiodeBiasError):
+        diode_bias.part_failures([])
+
+
+# ==============================================================================
+# Listing in the open list
+# ==============================================================================
+
+def made_up_tables():
+    """Tables of the bidirectional pad on 2 by 2 grids, p2c left out"""
+    arcs = {}
+    for pin in kit.cell_group(CELL).get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            arc = {"related_pin": str(timing["related_pin"]).strip('"'),
+                   "pin": str(pin.args[0]).strip('"'),
+                   "timing_type": str(timing["timing_type"]).strip('"'),
+                   "timing_sense": str(timing["timing_sense"]).strip('"'),
+                   "index_1": [0.1, 2.5], "index_2": [1.0, 10.0]}
+            for kind in tables.kinds(arc):
+                arc[kind] = [[1.0, 2.0], [1.5, 2.5]]
+            arcs[f"{arc['related_pin']}_to_{arc['pin']}_{arc['timing_type']}"] = arc
+    caps = {pin: {"rise_capacitance": 0.03, "fall_capacitance": 0.03} for pin in ("c2p", "c2p_en", "pad")}
+    n1 = diode_bias.summary([n1_row(0.1, 1e-6)])
+    miss = f"N1 forward bias 0.3272 V at {P2C} slew 0.12 ns load 0.24 pF: xdut.pgate to iovdd"
+    return {
+        "cell": CELL, "corner": CORNER.name,
+        "conditions": {"process": "tt", "vdd": CORNER.vdd, "iovdd": CORNER.iovdd, "temp": CORNER.temp},
+        "arcs": arcs, "capacitance": caps, "n1": n1,
+        "left_out": {P2C: {"misses": [miss], "table": arcs.pop(P2C)}},
+        "budget": {"parts": {}, "runs": 0, "core_s": 0.0, "wall_s": 0.0, "retries": []},
+    }
+
+
+@pytest.fixture
+def fake_characterise(tmp_path, monkeypatch):
+    def run(cell, corner, build, workers=None, keep=False, stream=None):
+        data = made_up_tables()
+        out = build / "tables" / corner.name / f"{cell}.json"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(json.dumps(data))
+        return data
+    monkeypatch.setattr(characterise, "characterise", run)
+    return tmp_path
+
+
+def lib(build, pending):
+    return cli.main(["--build", str(build), "lib", "--cells", CELL, "--pending", str(pending)])
+
+
+def test_listed_arc_passes_and_stays_out(fake_characterise, capsys):
+    pending = fake_characterise / "pending"
+    pending.write_text(f"{KEY}    N1 forward bias 327 mV at 0.12 ns\n")
+    assert lib(fake_characterise, pending) == 0
+    text = (fake_characterise / "lib" / CORNER.name / f"{CELL}.lib").read_text()
+    assert 'related_pin : "pad"' not in text
+    assert 'related_pin : "c2p_en"' in text
+    report = (fake_characterise / "reports" / CORNER.name / f"{CELL}.n1.txt").read_text()
+    assert f"left out {P2C}, listed as {KEY}" in report
+    assert "0.3272 V" in report
+
+
+def test_unlisted_arc_fails(fake_characterise, capsys):
+    pending = fake_characterise / "pending"
+    pending.write_text("slipr:arc:other/pad_to_p2c_combinational    another row\n")
+    assert lib(fake_characterise, pending) == 1
+    assert f"does not list {KEY}" in capsys.readouterr().err
+    report = (fake_characterise / "reports" / CORNER.name / f"{CELL}.n1.txt").read_text()
+    assert "NOT LISTED" in report
+
+
+def test_missing_list_fails(fake_characterise):
+    assert lib(fake_characterise, fake_characterise / "no_pending") == 1
+
+
+def test_garbled_list_fails(fake_characterise, capsys):
+    pending = fake_characterise / "pending"
+    pending.write_text("no key or reason\n")
+    assert lib(fake_characterise, pending) == 2
+    assert "has no key and reason" in capsys.readouterr().err
