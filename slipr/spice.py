@@ -79,8 +79,26 @@ def parse_log(text):
     return results, failures, measures
 
 
+def read_data(folder, read):
+    """Text of one data file a run wrote, or a tuple of texts for a tuple of names."""
+    names = (read,) if isinstance(read, str) else tuple(read)
+    if not names:
+        raise ValueError("no data file named to read")
+    texts = []
+    for name in names:
+        path = Path(folder) / name
+        if not path.is_file():
+            raise SpiceError(folder, f"data file missing: {name}")
+        texts.append(path.read_text(errors="replace"))
+    return texts[0] if isinstance(read, str) else tuple(texts)
+
+
 def run(folder, deck, files, required, keep=False, read=None):
-    """Run one deck in its own folder and return its named results."""
+    """Run one deck in its own folder and return its named results.
+
+    read names a data file that the deck writes, or a tuple of them; its
+    text, or a tuple of texts in the same order, comes back as _file.
+    """
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -108,7 +126,7 @@ def run(folder, deck, files, required, keep=False, read=None):
         raise SpiceError(folder, f"measurements missing from log: {', '.join(missing[:4])}",
                          missing=True)
     if read is not None:
-        results["_file"] = (folder / read).read_text()
+        results["_file"] = read_data(folder, read)
     if not keep:
         shutil.rmtree(folder)
     return results

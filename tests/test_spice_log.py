@@ -2,6 +2,7 @@
 # tests/test_spice_log.py  ngspice log parsing and run judgement
 # ------------------------------------------------------------------------------
 
+import os
 import pickle
 from pathlib import Path
 
@@ -166,3 +167,56 @@ def test_error_survives_pickling(tmp_path, fake_ngspice):
     assert restored.timestep is False
     assert restored.reason == caught.value.reason
     assert str(restored) == str(caught.value)
+
+
+# ==============================================================================
+# Data files of a run
+# ==============================================================================
+
+# Stand-in ngspice that also writes each named data file
+WRITING_NGSPICE = """#!/bin/sh
+cat "$SLIPR_FAKE_LOG"
+for name in $SLIPR_FAKE_DATA; do echo "data of $name" > "$name"; done
+"""
+
+
+@pytest.fixture
+def writing_ngspice(tmp_path, monkeypatch):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    script = bin_dir / "ngspice"
+    script.write_text(WRITING_NGSPICE)
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ.get('PATH', '')}")
+    log = tmp_path / "chosen.log"
+    log.write_text(case("ngspice_results.txt"))
+    monkeypatch.setenv("SLIPR_FAKE_LOG", str(log))
+    return lambda names: monkeypatch.setenv("SLIPR_FAKE_DATA", " ".join(names))
+
+
+def read_run(folder, read):
+    return spice.run(folder, "* deck\n.end\n", {"dut.sp": "* dut\n"}, REQUIRED, read=read)
+
+
+def test_one_data_file_read(tmp_path, writing_ngspice):
+    writing_ngspice(["current.txt"])
+    results = read_run(tmp_path / "run", "current.txt")
+    assert results["_file"] == "data of current.txt\n"
+    assert not (tmp_path / "run").exists()
+
+
+def test_data_files_read_in_order(tmp_path, writing_ngspice):
+    writing_ngspice(["first.txt", "second.txt"])
+    results = read_run(tmp_path / "run", ("second.txt", "first.txt"))
+    assert results["_file"] == ("data of second.txt\n", "data of first.txt\n")
+
+
+@pytest.mark.parametrize("read", ["second.txt", ("first.txt", "second.txt")])
+def test_data_file_missing(tmp_path, writing_ngspice, read):
+    writing_ngspice(["first.txt"])
+    folder = tmp_path / "run"
+    with pytest.raises(SpiceError) as caught:
+        read_run(folder, read)
+    assert caught.value.reason == "data file missing: second.txt"
+    assert caught.value.missing is False
+    assert (folder / "deck.log").exists()
