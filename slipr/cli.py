@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from . import arcs, characterise, corners, grids, jobs, kit, liberty, netlist, spice, tables
-from .checks import capacitance, diode_bias, holdout, kit_median, mapping, pending, views
+from .checks import capacitance, diode_bias, disable_delay, holdout, kit_median, mapping, pending, views
 
 # Project errors, printed as one line without a traceback
 KNOWN_ERRORS = (
@@ -21,6 +21,7 @@ KNOWN_ERRORS = (
     spice.SpiceError,
     pending.PendingError,
     capacitance.CapacitanceCheckError,
+    disable_delay.DisableDelayError,
     diode_bias.DiodeBiasError,
     kit_median.KitMedianError,
     mapping.MappingError,
@@ -100,6 +101,11 @@ def cmd_c1(args):
     return capacitance.main(corner, _cells(args.cells), Path(args.build), args.workers)
 
 
+def cmd_d1(args):
+    corner = corners.parse(args.corner)
+    return disable_delay.main(corner, _cells(args.cells), Path(args.build), args.workers)
+
+
 def cmd_y1(args):
     corner = corners.parse(args.corner)
     return mapping.main(corner, _cells(args.cells), Path(args.build))
@@ -140,6 +146,12 @@ def main(argv=None):
     p.add_argument("--cells", default=" ".join(arcs.CELLS))
     p.add_argument("--workers", type=_workers, default=None)
     p.set_defaults(func=cmd_c1)
+
+    p = sub.add_parser("d1", help="check D1, disable delays against direct runs and the pull fixture")
+    p.add_argument("--corner", default=corners.DEFAULT)
+    p.add_argument("--cells", default=" ".join(arcs.CELLS))
+    p.add_argument("--workers", type=_workers, default=None)
+    p.set_defaults(func=cmd_d1)
 
     p = sub.add_parser("y1", help="check Y1, Yosys maps a pad design with the libraries")
     p.add_argument("--corner", default=corners.DEFAULT)

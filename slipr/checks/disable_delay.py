@@ -1,0 +1,497 @@
+# ------------------------------------------------------------------------------
+# slipr/checks/disable_delay.py  Check D1, disable delays by two methods
+# ------------------------------------------------------------------------------
+
+import math
+import shutil
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from .. import arcs, characterise, jobs, kit, netlist, spice, tables
+from . import holdout
+
+TIMING_TYPE        = "three_state_disable"
+EDGES              = ("rise", "fall")
+EDGE_NAMES         = {"rise": "low to Z", "fall": "high to Z"}
+CURRENT_FILES      = ("current_held.txt", "current_moved.txt")
+FIXTURE_RESULTS    = ("held_level", "held_current", "moved_level", "enable_time", "fixture_delay")
+
+# Pad move toward the other rail
+MOVE_SHARE         = 0.1
+
+# Calculation step. The driver's output conductance and the pull settle
+# sg13g2_IOPadTriOut16mA's pad in about 90 ps at 1 pF.
+CALCULATION_STEP_S = 1e-12
+
+
+class DisableDelayError(ValueError):
+    """A D1 figure, table or current record that is missing, garbled or not finite."""
+
+
+# ==============================================================================
+# Inputs
+# ==============================================================================
+
+def _number(value, what):
+    """A finite float or DisableDelayError"""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DisableDelayError(f"{what} is not a number: {value!r}")
+    if not math.isfinite(value):
+        raise DisableDelayError(f"{what} is not finite: {value!r}")
+    return float(value)
+
+
+def disable_arc(plan):
+    """The plan's disable arc, or None"""
+    found = [arc for arc in plan.arcs if arc.timing_type == TIMING_TYPE]
+    return found[0] if found else None
+
+
+def offgrid_slews(slews):
+    """Midpoint of every interval of a slew grid, the last among them"""
+    slews = [float(slew) for slew in slews]
+    pairs = list(zip(slews[:-1], slews[1:]))
+    if not pairs or any(high <= low for low, high in pairs):
+        raise DisableDelayError(f"slew grid {slews} is not two or more increasing slews")
+    return [0.5 * (low + high) for low, high in pairs]
+
+
+def table_figures(path, arc):
+    """Written disable tables and the pad's capacitance with the driver off"""
+    try:
+        data = tables.load(path)
+    except tables.TableError as error:
+        raise DisableDelayError(str(error)) from error
+    entry = data["arcs"].get(arc.key)
+    if not isinstance(entry, dict):
+        raise DisableDelayError(f"{path}: no {arc.key} tables")
+    figures = {}
+    try:
+        for kind in tables.DISABLE_KINDS:
+            index_1, index_2, figures[kind] = tables.table(entry, kind, f"{path} {arc.key}")
+            figures["index_1"], figures["index_2"] = index_1, index_2
+    except tables.TableError as error:
+        raise DisableDelayError(str(error)) from error
+    if figures["index_1"].tolist() != [float(slew) for slew in arc.slews] or \
+            figures["index_2"].tolist() != [float(load) for load in arc.loads]:
+        raise DisableDelayError(f"{path}: {arc.key} grid differs from the arc plan's")
+    pad = data["capacitance"].get(arc.pin) if isinstance(data["capacitance"], dict) else None
+    if not isinstance(pad, dict):
+        raise DisableDelayError(f"{path}: no capacitance for pin {arc.pin}")
+    for edge in EDGES:
+        key = f"{edge}_capacitance"
+        value = _number(pad.get(key), f"{path}: {arc.pin} {key}")
+        if value <= 0:
+            raise DisableDelayError(f"{path}: {arc.pin} {key} is not positive: {value:.6g} pF")
+        figures[key] = value
+    return figures
+
+
+def read_current(text, name):
+    """Times in s and driver current in A of one wrdata record"""
+    rows = []
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        try:
+            rows.append([float(word) for word in line.split()])
+        except ValueError as error:
+            raise DisableDelayError(f"{name}: unparsed line: {line.strip()}") from error
+    if len(rows) < 2:
+        raise DisableDelayError(f"{name}: {len(rows)} samples, a record needs two")
+    if any(len(row) != 2 for row in rows):
+        raise DisableDelayError(f"{name}: a line is not one time and one current")
+    data = np.asarray(rows, dtype=float)
+    if not np.all(np.isfinite(data)):
+        raise DisableDelayError(f"{name}: a sample is not finite")
+    times, amps = data[:, 0], data[:, 1]
+    if times[0] != 0.0 or np.any(np.diff(times) <= 0):
+        raise DisableDelayError(f"{name}: times do not rise from 0")
+    return times, amps
+
+
+# ==============================================================================
+# Fixture calculation
+# ==============================================================================
+
+def crossing(times, values, level, rising):
+    """First time a sampled value passes a level, linear between samples"""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.size < 2 or times.shape != values.shape:
+        raise DisableDelayError(f"{times.size} times and {values.size} values can't be crossed")
+    sign = 1.0 if rising else -1.0
+    over = sign * (values - level) >= 0
+    if over[0]:
+        raise DisableDelayError(f"the record starts past {level:.6g}")
+    if not np.any(over):
+        raise DisableDelayError(f"the record never {'rises' if rising else 'falls'} to {level:.6g}")
+    k = int(np.argmax(over))
+    share = (level - values[k - 1]) / (values[k] - values[k - 1])
+    return float(times[k - 1] + share * (times[k] - times[k - 1]))
+
+
+def pad_voltage(held, moved, held_level, moved_level, other_level, ohm, farad,
+                step=CALCULATION_STEP_S):
+    """Pad voltage of the fixture driven by the recorded currents.
+
+    C dv/dt = i(t, v) - (v - other) / R, with i linear in v between the
+    current held at the held level and that held at the moved level. Each
+    step holds the coefficients at its midpoint and is solved exactly.
+    """
+    (held_times, held_amps), (moved_times, moved_amps) = held, moved
+    if not (ohm > 0 and farad > 0 and moved_level != held_level):
+        raise DisableDelayError(f"fixture of {ohm:g} ohm, {farad:g} F and levels "
+                                f"{held_level:g} and {moved_level:g} V can't be solved")
+    stop = min(held_times[-1], moved_times[-1])
+    grid = np.union1d(held_times[held_times <= stop], moved_times[moved_times <= stop])
+    pieces = np.maximum(1, np.ceil(np.diff(grid) / step)).astype(int)
+    grid = np.concatenate([np.linspace(start, end, count, endpoint=False) for start, end, count in
+                           zip(grid[:-1], grid[1:], pieces)] + [grid[-1:]])
+
+    # dv/dt = drift + rate v at step midpoints
+    middle = 0.5 * (grid[1:] + grid[:-1])
+    span = np.diff(grid)
+    at_held = np.interp(middle, held_times, held_amps)
+    at_moved = np.interp(middle, moved_times, moved_amps)
+    slope = (at_moved - at_held) / (moved_level - held_level)
+    rate = (slope - 1.0 / ohm) / farad
+    drift = (at_held - slope * held_level + other_level / ohm) / farad
+
+    # Exact step, coefficients held
+    exponent = rate * span
+    growth = np.ones_like(exponent)
+    moving = exponent != 0
+    growth[moving] = np.expm1(exponent[moving]) / exponent[moving]
+    decay = np.exp(exponent)
+    push = drift * span * growth
+    volts = np.empty(grid.size)
+    volts[0] = held_level
+    for k in range(span.size):
+        volts[k + 1] = volts[k] * decay[k] + push[k]
+    return grid, volts
+
+
+def move_time(held, moved, held_level, moved_level, other_level, ohm, farad):
+    """Time at which the calculated pad moves to the moved level"""
+    grid, volts = pad_voltage(held, moved, held_level, moved_level, other_level, ohm, farad)
+    return crossing(grid, volts, moved_level, moved_level > held_level)
+
+
+# ==============================================================================
+# Decks
+# ==============================================================================
+
+def fixture_levels(plan, arc, edge, corner):
+    """Data level and the other rail that the pull goes to"""
+    data_high = corner.supply(plan.supplies[arc.data_pin])
+    out_high = corner.supply(plan.supplies[arc.pin])
+    levels = {"rise": (0.0, out_high), "fall": (data_high, 0.0)}
+    if edge not in levels:
+        raise DisableDelayError(f"edge {edge!r} is none of {EDGES}")
+    return levels[edge]
+
+
+def fixture_deck(plan, arc, edge, slew, load, corner, header, window_scale=1.0, method="trap"):
+    """Held level, driver current at two levels and the direct fixture, one rail"""
+    data_level, other_level = fixture_levels(plan, arc, edge, corner)
+    ramp = characterise.ramp_ns(slew, header)
+    high = corner.supply(plan.supplies[arc.related_pin])
+    enable_mid = high * header["input_threshold_pct_fall"] / 100.0
+    tau = plan.t0_ns + characterise.PULL_OHM * load * 1e-3
+    window = (characterise.WINDOW_TAUS * tau + 0.5) * window_scale
+    shape, stop = characterise.step_pwl(high, 0.0, ramp, window)
+    step = characterise.max_step_ns(ramp, characterise.transition_ns(plan, 0.0))
+    tran = characterise.tran_line(step, stop)
+    pad, enable, current = f"v({arc.pin})", f"v({arc.related_pin})", "i(vsense)"
+
+    sweep = [
+        characterise.method_line(method),
+        "op",
+        f"let held_level = {pad}",
+        f"let held_current = {current}",
+        f"let moved_level = held_level + {MOVE_SHARE:g} * ({other_level:.6g} - held_level)",
+        'set held_level = "$&held_level"',
+        'set held_current = "$&held_current"',
+        'set moved_level = "$&moved_level"',
+        "destroy all",
+
+        # Held at both levels
+        f"alter rpull = {characterise.OPEN_OHM:g}",
+        f"alter rhold = {characterise.HELD_OHM:g}",
+        "alter vhold dc = $held_level",
+        tran,
+        f"meas tran enable_time when {enable}={enable_mid:.6g} fall=1",
+        f"wrdata {CURRENT_FILES[0]} {current}",
+        "destroy all",
+        "alter vhold dc = $moved_level",
+        tran,
+        f"wrdata {CURRENT_FILES[1]} {current}",
+        "destroy all",
+
+        # Direct fixture
+        f"alter rhold = {characterise.OPEN_OHM:g}",
+        f"alter rpull = {characterise.PULL_OHM:g}",
+        tran,
+        f"meas tran fixture_delay trig {enable} val={enable_mid:.6g} fall=1 "
+        f"targ {pad} val=$moved_level {edge}=1",
+        "destroy all",
+        "echo held_level = $held_level",
+        "echo held_current = $held_current",
+        "echo moved_level = $moved_level",
+    ]
+    deck = spice.render(
+        "disable_fixture",
+        cell=plan.cell, related_pin=arc.related_pin, pin=arc.pin, edge_name=EDGE_NAMES[edge],
+        slew=f"{slew:g}", load=f"{load:g}", corner=corner.name,
+        models="\n".join(corner.model_lines()), temp=f"{corner.temp:g}",
+        vdd=f"{corner.vdd:g}", iovdd=f"{corner.iovdd:g}", pwl=shape,
+        data_pin=arc.data_pin, data_level=f"{data_level:g}",
+        side=characterise.side_sources(arc.side, corner),
+        ports=" ".join(f"{arc.pin}_cell" if p == arc.pin else p for p in netlist.ports(plan.cell)),
+        pull_ohm=f"{characterise.PULL_OHM:g}", pull_level=f"{other_level:g}",
+        open_ohm=f"{characterise.OPEN_OHM:g}", sweep="\n".join(sweep),
+    )
+    return deck, list(FIXTURE_RESULTS)
+
+
+# ==============================================================================
+# Figures of one run
+# ==============================================================================
+
+def offgrid_figures(result, folder):
+    """Direct disable delays in ns at one slew"""
+    row = characterise.disable_row(result, 1, folder)
+    return {kind: _number(row[kind][0], f"direct {kind}") for kind in tables.DISABLE_KINDS}
+
+
+def fixture_figures(result, edge, other_level, load_pf, pad_pf):
+    """Direct fixture, two-level and one-level calculation, voltage method, in ns"""
+    values = {name: _number(result.get(name), name) for name in FIXTURE_RESULTS}
+    held_level, moved_level = values["held_level"], values["moved_level"]
+
+    # Low to Z holds a sinking driver, so its current is negative
+    sinking = edge == "rise"
+    if (values["held_current"] < 0) != sinking or values["held_current"] == 0:
+        raise DisableDelayError(f"{EDGE_NAMES[edge]} held current {values['held_current']:.4g} A "
+                                "has the wrong sign")
+    if not (held_level - moved_level) * (moved_level - other_level) > 0:
+        raise DisableDelayError(f"moved level {moved_level:.6g} V is not between the held level "
+                                f"{held_level:.6g} V and the other rail {other_level:g} V")
+    texts = result.get("_file")
+    if not isinstance(texts, tuple) or len(texts) != len(CURRENT_FILES):
+        raise DisableDelayError(f"current records {', '.join(CURRENT_FILES)} missing")
+    held, moved = (read_current(text, name) for text, name in zip(texts, CURRENT_FILES))
+
+    farad = (load_pf + _number(pad_pf, "pad capacitance")) * 1e-12
+    ohm = characterise.PULL_OHM
+    levels = (held_level, moved_level, other_level, ohm, farad)
+    enable = values["enable_time"]
+    direct = values["fixture_delay"]
+    return {
+        "held_level":  held_level,
+        "moved_level": moved_level,
+        "farad":       farad,
+        "direct":      direct * 1e9,
+        "two_level":   (move_time(held, moved, *levels) - enable) * 1e9,
+        "one_level":   (move_time(held, held, *levels) - enable) * 1e9,
+        "voltage":     (direct - ohm * farad * math.log(1.0 / (1.0 - MOVE_SHARE))) * 1e9,
+    }
+
+
+# ==============================================================================
+# Judgement
+# ==============================================================================
+
+def judge(rows, label):
+    """Margin of each row, the worst row and the misses"""
+    misses, worst = [], None
+    for row in rows:
+        try:
+            row["margin"] = holdout.margin(row["ours"], row["direct"])
+        except holdout.HoldoutError as error:
+            raise DisableDelayError(f"D1 {row['cell']} {label} {row['what']}: {error}") from error
+        row["error_ps"] = (row["ours"] - row["direct"]) * 1e3
+        if worst is None or row["margin"] > worst["margin"]:
+            worst = row
+        if not row["margin"] <= 1.0:
+            misses.append(f"D1 {row['cell']} {label} {row['what']}: {row['ours']:.4f} ns against "
+                          f"{row['direct']:.4f} ns direct, {row['error_ps']:+.1f} ps, "
+                          f"margin {row['margin']:.2f}")
+    return rows, worst, misses
+
+
+def difference_pct(value, reference):
+    return 100.0 * (value - reference) / reference
+
+
+def report(corner, offgrid, fixture, worst, skipped, problems, seconds, retries):
+    """Short D1 report of one corner"""
+    lines = [
+        f"D1 {corner}, disable delay against direct runs and the pull fixture",
+        f"  bound                  {holdout.TOLERANCE_PCT:g} % or {holdout.TOLERANCE_PS:g} ps, "
+        "whichever is larger",
+        "  off-grid slews         midpoint of each slew interval, at the first load",
+        f"  fixture                {characterise.PULL_OHM:g} ohm pull, first slew, smallest load, "
+        f"pad moving {100 * MOVE_SHARE:g} %",
+        f"  run wall seconds       {seconds['wall']:.1f}",
+        f"  run core-seconds       {seconds['core']:.1f}",
+        f"  retries                {len(retries)}",
+    ]
+    lines += [f"    {retry}" for retry in retries]
+    if offgrid:
+        lines += [
+            "",
+            "  Table interpolated at each off-grid slew against a direct run of the product's deck.",
+            f"  {'cell':24s} {'kind':9s} {'slew ns':>8s} {'table ns':>9s} {'direct ns':>10s} "
+            f"{'error ps':>9s} {'margin':>7s}",
+        ]
+        for row in offgrid:
+            lines.append(f"  {row['cell']:24s} {row['kind']:9s} {row['slew']:8.4f} {row['ours']:9.4f} "
+                         f"{row['direct']:10.4f} {row['error_ps']:+9.2f} {row['margin']:7.3f}")
+        lines.append(f"  worst                  {worst['cell']} {worst['what']}, "
+                     f"margin {worst['margin']:.3f}")
+    if fixture:
+        lines += [
+            "",
+            f"  Pad's {100 * MOVE_SHARE:g} % move by the fixture calculation against the direct fixture. C is the",
+            "  load and the pad's own capacitance with the driver off. The two-level figure is bound.",
+            f"  {'cell':24s} {'edge':9s} {'load pF':>7s} {'C pF':>7s} {'held V':>7s} {'moved V':>8s} "
+            f"{'direct ns':>10s} {'two ns':>8s} {'error %':>8s} {'margin':>7s} {'one ns':>8s} "
+            f"{'error %':>8s}",
+        ]
+        for row in fixture:
+            lines.append(
+                f"  {row['cell']:24s} {EDGE_NAMES[row['edge']]:9s} {row['load']:7.3f} "
+                f"{row['farad'] * 1e12:7.4f} {row['held_level']:7.4f} {row['moved_level']:8.4f} "
+                f"{row['direct']:10.4f} {row['ours']:8.4f} "
+                f"{difference_pct(row['ours'], row['direct']):+8.2f} {row['margin']:7.3f} "
+                f"{row['one_level']:8.4f} {difference_pct(row['one_level'], row['direct']):+8.2f}")
+        lines += [
+            "",
+            f"  For the record, the direct fixture's move less R C ln(1/{1 - MOVE_SHARE:g}) against the written",
+            "  current delay at the first slew and load. Not bound.",
+            f"  {'cell':24s} {'edge':9s} {'written ns':>11s} {'voltage ns':>11s} {'difference %':>13s}",
+        ]
+        for row in fixture:
+            lines.append(f"  {row['cell']:24s} {EDGE_NAMES[row['edge']]:9s} {row['written']:11.4f} "
+                         f"{row['voltage']:11.4f} {difference_pct(row['voltage'], row['written']):+13.2f}")
+    if skipped:
+        lines += ["", f"  no disable arc         {', '.join(skipped)}"]
+    lines += ["", f"  verdict                {'FAIL' if problems else 'pass'}"]
+    lines += [f"  {p}" for p in problems]
+    return "\n".join(lines) + "\n"
+
+
+# ==============================================================================
+# Runs
+# ==============================================================================
+
+def run_job(job):
+    """One deck through the product's counted retries; a failure comes back as its reason"""
+    started = time.perf_counter()
+    folder = Path(job["folder"])
+    try:
+        result = characterise.run_job(job)
+        if job["kind"] == "offgrid":
+            figures = offgrid_figures(result, folder)
+        else:
+            figures = fixture_figures(result, job["edge"], job["other_level"], job["load"],
+                                      job["pad_pf"])
+    except spice.SpiceError as error:
+        return {"error": str(error), "seconds": time.perf_counter() - started}
+    except DisableDelayError as error:
+        return {"error": f"{error} (run folder {folder})", "seconds": time.perf_counter() - started}
+    shutil.rmtree(folder)
+    return {"figures": figures, "retries": result["_retries"],
+            "seconds": time.perf_counter() - started}
+
+
+def cell_jobs(plan, arc, written, corner, header, runs, files, diodes):
+    """Off-grid decks and the two fixture decks of one cell"""
+    cell, job_list = plan.cell, []
+    for i, slew in enumerate(offgrid_slews(arc.slews)):
+        _, required, _, _ = characterise.disable_deck(plan, arc, slew, corner, header, diodes)
+        job_list.append({
+            "name": f"{cell} D1 slew {slew:g}", "label": f"slew {slew:g} ns", "kind": "offgrid",
+            "points": 2, "folder": str(runs / f"d1_slew{i}"), "files": files,
+            "required": required, "keep": True, "cell": cell, "slew": slew,
+            "make": characterise._Maker(characterise.disable_deck, plan, arc, slew, corner, header,
+                                        diodes),
+        })
+    slew, load = arc.slews[0], min(arc.loads)
+    for edge in EDGES:
+        _, required = fixture_deck(plan, arc, edge, slew, load, corner, header)
+        job_list.append({
+            "name": f"{cell} D1 fixture {EDGE_NAMES[edge]}", "label": f"fixture {EDGE_NAMES[edge]}",
+            "kind": "fixture", "points": 1, "folder": str(runs / f"d1_fixture_{edge}"),
+            "files": files, "required": required, "keep": True, "read": CURRENT_FILES,
+            "cell": cell, "edge": edge,
+            "other_level": fixture_levels(plan, arc, edge, corner)[1], "load": load,
+            "pad_pf": written[f"{edge}_capacitance"], "slew": slew,
+            "make": characterise._Maker(fixture_deck, plan, arc, edge, slew, load, corner, header),
+        })
+    return job_list
+
+
+def main(corner, cells, build, workers=None):
+    build = Path(build)
+    header = kit.header()
+    subckts = netlist.kit_subckts()
+    problems, skipped, job_list, written = [], [], [], {}
+    for cell in cells:
+        plan = arcs.plan(cell)
+        arc = disable_arc(plan)
+        if arc is None:
+            skipped.append(cell)
+            continue
+        try:
+            written[cell] = table_figures(build / "tables" / corner.name / f"{cell}.json", arc)
+        except DisableDelayError as error:
+            problems.append(f"D1 {cell}: {error}")
+            continue
+        files = {"dut.sp": netlist.render(cell, subckts)}
+        job_list += cell_jobs(plan, arc, written[cell], corner, header,
+                              build / "runs" / corner.name / cell, files,
+                              netlist.diodes(cell, subckts))
+
+    started = time.time()
+    results = jobs.run_all(run_job, job_list, f"D1 {corner.name}", workers) if job_list else []
+    seconds = {"wall": time.time() - started, "core": sum(r["seconds"] for r in results)}
+
+    offgrid, fixture, retries = [], [], []
+    for job, result in zip(job_list, results):
+        if "error" in result:
+            problems.append(f"D1 {job['cell']} {job['label']}: {result['error']}")
+            continue
+        retries += [f"{job['name']}: {retry}" for retry in result["retries"]]
+        table, figures = written[job["cell"]], result["figures"]
+        if job["kind"] == "offgrid":
+            for kind in tables.DISABLE_KINDS:
+                ours = tables.interpolate(table["index_1"], table["index_2"], table[kind],
+                                          job["slew"], table["index_2"][0])
+                offgrid.append({"cell": job["cell"], "kind": kind, "slew": job["slew"],
+                                "what": f"{kind} at {job['slew']:g} ns",
+                                "ours": ours, "direct": figures[kind]})
+        else:
+            kind = f"cell_{job['edge']}"
+            fixture.append(dict(figures, cell=job["cell"], edge=job["edge"], load=job["load"],
+                                what=job["label"], ours=figures["two_level"],
+                                written=tables.interpolate(table["index_1"], table["index_2"],
+                                                           table[kind], job["slew"], job["load"])))
+    offgrid, worst, misses = judge(offgrid, "off-grid")
+    problems += misses
+    fixture, _, misses = judge(fixture, "second method")
+    problems += misses
+    if not job_list and not problems:
+        problems.append("D1 judged no arc")
+
+    text = report(corner.name, offgrid, fixture, worst, skipped, problems, seconds, retries)
+    out = build / "reports" / corner.name
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "d1.txt").write_text(text)
+    sys.stdout.write(text)
+    return 1 if problems else 0
