@@ -16,11 +16,18 @@ from . import holdout
 TIMING_TYPE        = "three_state_disable"
 EDGES              = ("rise", "fall")
 EDGE_NAMES         = {"rise": "low to Z", "fall": "high to Z"}
-CURRENT_FILES      = ("current_held.txt", "current_moved.txt")
-FIXTURE_RESULTS    = ("held_level", "held_current", "moved_level", "enable_time", "fixture_delay")
 
 # Pad move toward the other rail
 MOVE_SHARE         = 0.1
+
+# Held levels of the recorded driver current, as shares of the move. The
+# driver's current is concave in the pad voltage, near saturation late in
+# its turn-off, so two levels alone put sg13g2_IOPadInOut30mA's calculated
+# move 5.8 % early against the direct fixture, and five put it 3.6 % early.
+LEVEL_SHARES       = (0.0, 0.25, 0.5, 0.75, 1.0)
+LEVELS             = tuple(f"level_{k}" for k in range(len(LEVEL_SHARES)))
+CURRENT_FILES      = tuple(f"current_{k}.txt" for k in range(len(LEVEL_SHARES)))
+FIXTURE_RESULTS    = ("held_current", "enable_time", "fixture_delay") + LEVELS
 
 # Calculation step. The driver's output conductance and the pull settle
 # sg13g2_IOPadTriOut16mA's pad in about 90 ps at 1 pF.
@@ -134,51 +141,57 @@ def crossing(times, values, level, rising):
     return float(times[k - 1] + share * (times[k] - times[k - 1]))
 
 
-def pad_voltage(held, moved, held_level, moved_level, other_level, ohm, farad,
-                step=CALCULATION_STEP_S):
+def pad_voltage(records, levels, other_level, ohm, farad, step=CALCULATION_STEP_S):
     """Pad voltage of the fixture driven by the recorded currents.
 
-    C dv/dt = i(t, v) - (v - other) / R, with i linear in v between the
-    current held at the held level and that held at the moved level. Each
-    step holds the coefficients at its midpoint and is solved exactly.
+    C dv/dt = i(t, v) - (v - other) / R from the first level, with i
+    piecewise linear in v between the currents recorded at the levels, and
+    extended along the end pieces. Each step holds the coefficients of the
+    piece at its starting voltage and of its midpoint time, and is solved
+    exactly.
     """
-    (held_times, held_amps), (moved_times, moved_amps) = held, moved
-    if not (ohm > 0 and farad > 0 and moved_level != held_level):
-        raise DisableDelayError(f"fixture of {ohm:g} ohm, {farad:g} F and levels "
-                                f"{held_level:g} and {moved_level:g} V can't be solved")
-    stop = min(held_times[-1], moved_times[-1])
-    grid = np.union1d(held_times[held_times <= stop], moved_times[moved_times <= stop])
+    if len(records) != len(levels) or not records:
+        raise DisableDelayError(f"{len(records)} current records for {len(levels)} levels")
+    levels = np.asarray(levels, dtype=float)
+    if not (ohm > 0 and farad > 0 and np.all(np.isfinite(levels))):
+        raise DisableDelayError(f"fixture of {ohm:g} ohm, {farad:g} F can't be solved")
+    if len(levels) > 1 and len(set(levels.tolist())) != len(levels):
+        raise DisableDelayError(f"levels {levels.tolist()} repeat")
+    stop = min(times[-1] for times, _ in records)
+    grid = np.unique(np.concatenate([times[times <= stop] for times, _ in records]))
     pieces = np.maximum(1, np.ceil(np.diff(grid) / step)).astype(int)
     grid = np.concatenate([np.linspace(start, end, count, endpoint=False) for start, end, count in
                            zip(grid[:-1], grid[1:], pieces)] + [grid[-1:]])
 
-    # dv/dt = drift + rate v at step midpoints
+    # Currents at step midpoints, one row a level, levels ascending
+    start = float(levels[0])
+    order = np.argsort(levels)
+    levels = levels[order]
     middle = 0.5 * (grid[1:] + grid[:-1])
     span = np.diff(grid)
-    at_held = np.interp(middle, held_times, held_amps)
-    at_moved = np.interp(middle, moved_times, moved_amps)
-    slope = (at_moved - at_held) / (moved_level - held_level)
-    rate = (slope - 1.0 / ohm) / farad
-    drift = (at_held - slope * held_level + other_level / ohm) / farad
+    amps = np.array([np.interp(middle, *records[k]) for k in order])
+    if len(levels) == 1:
+        slopes = np.zeros((1, span.size))
+    else:
+        slopes = np.diff(amps, axis=0) / np.diff(levels)[:, None]
 
-    # Exact step, coefficients held
-    exponent = rate * span
-    growth = np.ones_like(exponent)
-    moving = exponent != 0
-    growth[moving] = np.expm1(exponent[moving]) / exponent[moving]
-    decay = np.exp(exponent)
-    push = drift * span * growth
     volts = np.empty(grid.size)
-    volts[0] = held_level
+    volts[0] = start
     for k in range(span.size):
-        volts[k + 1] = volts[k] * decay[k] + push[k]
+        piece = int(np.clip(np.searchsorted(levels, volts[k]) - 1, 0, max(len(levels) - 2, 0)))
+        slope = slopes[piece, k]
+        rate = (slope - 1.0 / ohm) / farad
+        drift = (amps[piece, k] - slope * levels[piece] + other_level / ohm) / farad
+        exponent = rate * span[k]
+        growth = math.expm1(exponent) / exponent if exponent != 0 else 1.0
+        volts[k + 1] = volts[k] * math.exp(exponent) + drift * span[k] * growth
     return grid, volts
 
 
-def move_time(held, moved, held_level, moved_level, other_level, ohm, farad):
-    """Time at which the calculated pad moves to the moved level"""
-    grid, volts = pad_voltage(held, moved, held_level, moved_level, other_level, ohm, farad)
-    return crossing(grid, volts, moved_level, moved_level > held_level)
+def move_time(records, levels, target, other_level, ohm, farad):
+    """Time at which the calculated pad reaches the target level"""
+    grid, volts = pad_voltage(records, levels, other_level, ohm, farad)
+    return crossing(grid, volts, target, target > levels[0])
 
 
 # ==============================================================================
@@ -196,7 +209,7 @@ def fixture_levels(plan, arc, edge, corner):
 
 
 def fixture_deck(plan, arc, edge, slew, load, corner, header, window_scale=1.0, method="trap"):
-    """Held level, driver current at two levels and the direct fixture, one rail"""
+    """Held level, driver current at each level and the direct fixture, one rail"""
     data_level, other_level = fixture_levels(plan, arc, edge, corner)
     ramp = characterise.ramp_ns(slew, header)
     high = corner.supply(plan.supplies[arc.related_pin])
@@ -211,38 +224,33 @@ def fixture_deck(plan, arc, edge, slew, load, corner, header, window_scale=1.0, 
     sweep = [
         characterise.method_line(method),
         "op",
-        f"let held_level = {pad}",
         f"let held_current = {current}",
-        f"let moved_level = held_level + {MOVE_SHARE:g} * ({other_level:.6g} - held_level)",
-        'set held_level = "$&held_level"',
         'set held_current = "$&held_current"',
-        'set moved_level = "$&moved_level"',
-        "destroy all",
+    ]
+    for level, share in zip(LEVELS, LEVEL_SHARES):
+        sweep += [f"let {level} = {pad} + {share * MOVE_SHARE:g} * ({other_level:.6g} - {pad})",
+                  f'set {level} = "$&{level}"']
+    sweep += ["destroy all", f"alter rpull = {characterise.OPEN_OHM:g}",
+              f"alter rhold = {characterise.HELD_OHM:g}"]
 
-        # Held at both levels
-        f"alter rpull = {characterise.OPEN_OHM:g}",
-        f"alter rhold = {characterise.HELD_OHM:g}",
-        "alter vhold dc = $held_level",
-        tran,
-        f"meas tran enable_time when {enable}={enable_mid:.6g} fall=1",
-        f"wrdata {CURRENT_FILES[0]} {current}",
-        "destroy all",
-        "alter vhold dc = $moved_level",
-        tran,
-        f"wrdata {CURRENT_FILES[1]} {current}",
-        "destroy all",
+    # Held at each level
+    for k, level in enumerate(LEVELS):
+        sweep += [f"alter vhold dc = ${level}", tran]
+        if k == 0:
+            sweep.append(f"meas tran enable_time when {enable}={enable_mid:.6g} fall=1")
+        sweep += [f"wrdata {CURRENT_FILES[k]} {current}", "destroy all"]
 
-        # Direct fixture
+    # Direct fixture
+    sweep += [
         f"alter rhold = {characterise.OPEN_OHM:g}",
         f"alter rpull = {characterise.PULL_OHM:g}",
         tran,
         f"meas tran fixture_delay trig {enable} val={enable_mid:.6g} fall=1 "
-        f"targ {pad} val=$moved_level {edge}=1",
+        f"targ {pad} val=${LEVELS[-1]} {edge}=1",
         "destroy all",
-        "echo held_level = $held_level",
         "echo held_current = $held_current",
-        "echo moved_level = $moved_level",
     ]
+    sweep += [f"echo {level} = ${level}" for level in LEVELS]
     deck = spice.render(
         "disable_fixture",
         cell=plan.cell, related_pin=arc.related_pin, pin=arc.pin, edge_name=EDGE_NAMES[edge],
@@ -269,9 +277,10 @@ def offgrid_figures(result, folder):
 
 
 def fixture_figures(result, edge, other_level, load_pf, pad_pf):
-    """Direct fixture, two-level and one-level calculation, voltage method, in ns"""
+    """Direct fixture, calculations on all, two and one levels, voltage method, in ns"""
     values = {name: _number(result.get(name), name) for name in FIXTURE_RESULTS}
-    held_level, moved_level = values["held_level"], values["moved_level"]
+    levels = [values[level] for level in LEVELS]
+    held_level, moved_level = levels[0], levels[-1]
 
     # Low to Z holds a sinking driver, so its current is negative
     sinking = edge == "rise"
@@ -284,20 +293,25 @@ def fixture_figures(result, edge, other_level, load_pf, pad_pf):
     texts = result.get("_file")
     if not isinstance(texts, tuple) or len(texts) != len(CURRENT_FILES):
         raise DisableDelayError(f"current records {', '.join(CURRENT_FILES)} missing")
-    held, moved = (read_current(text, name) for text, name in zip(texts, CURRENT_FILES))
+    records = [read_current(text, name) for text, name in zip(texts, CURRENT_FILES)]
 
     farad = (load_pf + _number(pad_pf, "pad capacitance")) * 1e-12
     ohm = characterise.PULL_OHM
-    levels = (held_level, moved_level, other_level, ohm, farad)
     enable = values["enable_time"]
     direct = values["fixture_delay"]
+
+    def calculated(chosen):
+        return (move_time([records[k] for k in chosen], [levels[k] for k in chosen],
+                          moved_level, other_level, ohm, farad) - enable) * 1e9
+
     return {
         "held_level":  held_level,
         "moved_level": moved_level,
         "farad":       farad,
         "direct":      direct * 1e9,
-        "two_level":   (move_time(held, moved, *levels) - enable) * 1e9,
-        "one_level":   (move_time(held, held, *levels) - enable) * 1e9,
+        "all_levels":  calculated(range(len(LEVELS))),
+        "two_level":   calculated((0, len(LEVELS) - 1)),
+        "one_level":   calculated((0,)),
         "voltage":     (direct - ohm * farad * math.log(1.0 / (1.0 - MOVE_SHARE))) * 1e9,
     }
 
@@ -358,10 +372,11 @@ def report(corner, offgrid, fixture, worst, skipped, problems, seconds, retries)
         lines += [
             "",
             f"  Pad's {100 * MOVE_SHARE:g} % move by the fixture calculation against the direct fixture. C is the",
-            "  load and the pad's own capacitance with the driver off. The two-level figure is bound.",
+            "  load and the pad's own capacitance with the driver off. The calculation on the current",
+            f"  recorded at all {len(LEVELS)} levels is bound, those on the end levels and on the held level are not.",
             f"  {'cell':24s} {'edge':9s} {'load pF':>7s} {'C pF':>7s} {'held V':>7s} {'moved V':>8s} "
-            f"{'direct ns':>10s} {'two ns':>8s} {'error %':>8s} {'margin':>7s} {'one ns':>8s} "
-            f"{'error %':>8s}",
+            f"{'direct ns':>10s} {'all ns':>8s} {'error %':>8s} {'margin':>7s} {'two ns':>8s} "
+            f"{'error %':>8s} {'one ns':>8s} {'error %':>8s}",
         ]
         for row in fixture:
             lines.append(
@@ -369,6 +384,7 @@ def report(corner, offgrid, fixture, worst, skipped, problems, seconds, retries)
                 f"{row['farad'] * 1e12:7.4f} {row['held_level']:7.4f} {row['moved_level']:8.4f} "
                 f"{row['direct']:10.4f} {row['ours']:8.4f} "
                 f"{difference_pct(row['ours'], row['direct']):+8.2f} {row['margin']:7.3f} "
+                f"{row['two_level']:8.4f} {difference_pct(row['two_level'], row['direct']):+8.2f} "
                 f"{row['one_level']:8.4f} {difference_pct(row['one_level'], row['direct']):+8.2f}")
         lines += [
             "",
@@ -479,7 +495,7 @@ def main(corner, cells, build, workers=None):
         else:
             kind = f"cell_{job['edge']}"
             fixture.append(dict(figures, cell=job["cell"], edge=job["edge"], load=job["load"],
-                                what=job["label"], ours=figures["two_level"],
+                                what=job["label"], ours=figures["all_levels"],
                                 written=tables.interpolate(table["index_1"], table["index_2"],
                                                            table[kind], job["slew"], job["load"])))
     offgrid, worst, misses = judge(offgrid, "off-grid")
