@@ -56,7 +56,6 @@ DECODE_LATCHES = ("xgatedec.xngate_levelup.lvld", "xgatedec.xpgate_levelup.lvld"
 # Pin supply rails, from the kit's related_power_pin
 PAD_PINS  = {"pad"}
 ROUTINE   = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-DISABLE   = ("cell_rise", "cell_fall")
 
 # Output drive estimates: kohm, intrinsic delay ns, unloaded transition ns.
 # Rough fits to the kit's typical tables, used only to size run windows and steps.
@@ -103,7 +102,7 @@ def _three_state(cell):
     data = _kit_arc(cell, "c2p", "pad", side=ENABLED)
     enable = _kit_arc(cell, "c2p_en", "pad", "three_state_enable", data_pin="c2p")
     disable = _kit_arc(cell, "c2p_en", "pad", "three_state_disable", "negative_unate",
-                       DISABLE, data_pin="c2p")
+                       data_pin="c2p")
     pins = [
         CapacitancePin("c2p", data.slews[0], side=ENABLED, loads={"pad": data.loads[0]},
                        latches=DECODE_LATCHES),

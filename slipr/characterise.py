@@ -11,7 +11,7 @@ import numpy as np
 
 from . import arcs, jobs, kit, netlist, spice
 from .checks import diode_bias
-from .tables import kinds as table_kinds
+from .tables import TABLE_KINDS
 
 START_NS         = 0.2
 WINDOW_TAUS      = 8.0
@@ -265,7 +265,8 @@ def disable_deck(plan, arc, slew, corner, header, diodes, window_scale=1.0, meth
     cases = (("rise", 0.0, out_high, "rise"), ("fall", data_high, 0.0, "fall"))
     sweep, required, names, echoes = [method_line(method)], [], [], []
     for edge, data_level, pull_level, direction in cases:
-        level, held, tenth = f"held_level_{edge}", f"held_current_{edge}", f"tenth_{edge}"
+        level, held = f"held_level_{edge}", f"held_current_{edge}"
+        tenth, ninety = f"tenth_{edge}", f"ninety_{edge}"
         sweep += [
             f"alter vdata dc = {data_level:.6g}",
             f"alter vpull dc = {pull_level:.6g}",
@@ -275,9 +276,11 @@ def disable_deck(plan, arc, slew, corner, header, diodes, window_scale=1.0, meth
             f"let {level} = v({arc.pin})",
             f"let {held} = {current}",
             f"let {tenth} = {CURRENT_SHARE:g} * {current}",
+            f"let {ninety} = {1 - CURRENT_SHARE:g} * {current}",
             f'set {level} = "$&{level}"',
             f'set {held} = "$&{held}"',
             f'set {tenth} = "$&{tenth}"',
+            f'set {ninety} = "$&{ninety}"',
             "destroy all",
             f"alter rpull = {OPEN_OHM:g}",
             f"alter rhold = {HELD_OHM:g}",
@@ -285,12 +288,14 @@ def disable_deck(plan, arc, slew, corner, header, diodes, window_scale=1.0, meth
             tran_line(step, stop),
             f"meas tran delay_{edge} trig v({arc.related_pin}) val={enable['in_fall']:.6g} fall=1 "
             f"targ {current} val=${tenth} {direction}=1",
+            f"meas tran slew_{edge} trig {current} val=${ninety} {direction}=1 "
+            f"targ {current} val=${tenth} {direction}=1",
         ]
         lines, diode_names, pairs = diode_lines(diodes, edge)
         sweep += lines
         sweep.append("destroy all")
         echoes += [f"echo {level} = ${level}", f"echo {held} = ${held}"]
-        required += [f"delay_{edge}", level, held] + diode_names
+        required += [f"delay_{edge}", f"slew_{edge}", level, held] + diode_names
         names += diode_names
     sweep += echoes
     deck = spice.render(
@@ -493,7 +498,8 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
         if item[0] == "arc" and item[1].timing_type == "three_state_disable":
             _, arc, i, forward, pairs = item
             entry = tables.setdefault(arc.key, _empty_table(arc))
-            for kind, row in disable_row(result, len(arc.loads), runs / f"{arc.key}_slew{i}").items():
+            for kind, row in disable_row(result, len(arc.loads), runs / f"{arc.key}_slew{i}",
+                                         derate).items():
                 entry[kind][i] = row
             for name, pair in forward_pairs(forward[0], pairs):
                 n1_parts.setdefault(arc.key, []).append(diode_bias.row(f"{arc.key} slew {arc.slews[i]:g} ns", pair,
@@ -537,7 +543,7 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
         "budget": _budget(job_list, results, budget_keys, elapsed),
     }
     for entry in tables.values():
-        for kind in table_kinds(entry):
+        for kind in TABLE_KINDS:
             values = np.asarray(entry[kind], dtype=float)
             if not np.all(np.isfinite(values)):
                 raise ValueError(f"{cell} {kind}: non-finite value in table")
@@ -562,16 +568,19 @@ def slew_row(result, count, derate):
     }
 
 
-def disable_row(result, count, folder):
-    """One slew's disable delays in ns, the same at every load"""
+def disable_row(result, count, folder, derate=1.0):
+    """One slew's disable delays and transitions in ns, the same at every load"""
     # Low to Z holds a sinking driver, so its current is negative
     if not result["held_current_rise"] < 0 < result["held_current_fall"]:
         raise spice.SpiceError(folder, "held driver currents have the wrong sign: "
                                f"{result['held_current_rise']:.4g} A low, "
                                f"{result['held_current_fall']:.4g} A high")
+    # The driver's current falling from 90 % to 10 % of its held value
     return {
-        "cell_rise": [result["delay_rise"] * 1e9] * count,
-        "cell_fall": [result["delay_fall"] * 1e9] * count,
+        "cell_rise":       [result["delay_rise"] * 1e9] * count,
+        "cell_fall":       [result["delay_fall"] * 1e9] * count,
+        "rise_transition": [result["slew_rise"] * 1e9 / derate] * count,
+        "fall_transition": [result["slew_fall"] * 1e9 / derate] * count,
     }
 
 

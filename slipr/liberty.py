@@ -121,7 +121,7 @@ def pin_limits(data, view, where):
             # Outputs carry the largest transition characterised, else OpenSTA
             # binds them to default_max_transition, an input limit
             slews += [_largest_transition(arc, key, where) for key, arc in ending.items()
-                      if "rise_transition" in tables.kinds(arc)]
+                      if "rise_transition" in tables.TABLE_KINDS]
         if slews:
             entry["max_transition"] = min(slews)
         limits[pin] = entry
@@ -136,7 +136,7 @@ def _largest_transition(arc, key, where):
 
 def _last(arc, axis, key, where):
     """Last point of one checked index of an arc"""
-    index_1, index_2, _ = tables.table(arc, tables.kinds(arc)[0], where=f"{where} {key}")
+    index_1, index_2, _ = tables.table(arc, tables.TABLE_KINDS[0], where=f"{where} {key}")
     return float({"index_1": index_1, "index_2": index_2}[axis][-1])
 
 
@@ -264,7 +264,7 @@ def write_library(data, path, header=None, view=None):
             put(f'        related_pin : "{arc["related_pin"]}";')
             put(f"        timing_sense : {arc['timing_sense']};")
             put(f"        timing_type : {arc['timing_type']};")
-            for kind in tables.kinds(arc):
+            for kind in tables.TABLE_KINDS:
                 index_1, index_2, values = tables.table(arc, kind, where=where)
                 put(f"        {kind} ({name}) {{")
                 put(f'          index_1 ("{_row(index_1)}");')

@@ -7,10 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-TABLE_KINDS   = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-
-# A disable arc ends in high impedance, so it has no transition
-DISABLE_KINDS = ("cell_rise", "cell_fall")
+TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 class TableError(ValueError):
@@ -29,16 +26,9 @@ def load(path):
         if key not in data:
             raise TableError(f"table file {path} has no {key}")
     for arc_key, arc in data["arcs"].items():
-        for kind in kinds(arc):
+        for kind in TABLE_KINDS:
             table(arc, kind, where=f"{path} {arc_key}")
     return data
-
-
-def kinds(arc):
-    """Table kinds that an arc carries"""
-    if arc.get("timing_type") == "three_state_disable":
-        return DISABLE_KINDS
-    return TABLE_KINDS
 
 
 def table(arc, kind, where=""):

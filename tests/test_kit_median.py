@@ -46,7 +46,7 @@ def tri_state_arc(timing_type, related_pin="c2p_en", sense="positive_unate"):
     """One arc of TRI_STATE on the kit's grid, kit values times SCALE"""
     arc = {"related_pin": related_pin, "pin": "pad",
            "timing_type": timing_type, "timing_sense": sense}
-    for kind in tables.kinds(arc):
+    for kind in tables.TABLE_KINDS:
         index_1, index_2, values = kit.kit_table(TRI_STATE, "pad", related_pin, kind, KIT_CORNER,
                                                  timing_type=timing_type)
         arc["index_1"] = index_1.tolist()
@@ -243,30 +243,26 @@ def test_class_name_of_each_timing_type(timing_type, name):
 
 def test_every_tri_state_entry_ten_percent_off():
     rows = kit_median.entries(tri_state_data(), KIT_CORNER)
-    assert len(rows) == (4 + 4 + 2) * 7 * 6
+    assert len(rows) == (4 + 4 + 4) * 7 * 6
     errors = np.array([r["error_pct"] for r in rows])
     assert np.all(np.abs(errors - 10.0) < 1e-9)
     disable = {r["class"] for r in rows if "three_state_disable" in r["class"]}
-    assert disable == {f"{TRI_STATE} c2p_en to pad three_state_disable cell_rise",
-                       f"{TRI_STATE} c2p_en to pad three_state_disable cell_fall"}
+    assert disable == {f"{TRI_STATE} c2p_en to pad three_state_disable {kind}"
+                       for kind in tables.TABLE_KINDS}
 
 
-def test_disable_arc_compared_on_cell_tables_only():
-    # The kit's disable arc has transition tables, ours none
+def test_disable_arc_compared_on_all_four_tables():
     data = tri_state_data()
-    assert "rise_transition" not in data["arcs"][DISABLE]
     kinds = {r["class"].rsplit(" ", 1)[1] for r in kit_median.entries(data, KIT_CORNER)
              if "three_state_disable" in r["class"]}
-    assert kinds == {"cell_rise", "cell_fall"}
-    assert kit.kit_table(TRI_STATE, "pad", "c2p_en", "rise_transition", KIT_CORNER,
-                         timing_type="three_state_disable")[2].size == 7 * 6
+    assert kinds == set(tables.TABLE_KINDS)
 
 
 @pytest.mark.parametrize("timing_type", ["three_state_enable", "three_state_disable"])
 def test_kit_arc_of_the_same_timing_type(timing_type):
     rows = kit_median.entries(tri_state_data(), KIT_CORNER)
     other = ({"three_state_enable", "three_state_disable"} - {timing_type}).pop()
-    for kind in tables.DISABLE_KINDS:
+    for kind in tables.TABLE_KINDS:
         _, _, own = kit.kit_table(TRI_STATE, "pad", "c2p_en", kind, KIT_CORNER,
                                   timing_type=timing_type)
         _, _, wrong = kit.kit_table(TRI_STATE, "pad", "c2p_en", kind, KIT_CORNER,
@@ -315,14 +311,15 @@ def rescaled(arc, kinds, scale):
 
 
 def test_medians_cover_every_class():
-    # Enable tables 10 and 40 % off give 25 % alone, and 40 % with disable tables 60 % off
+    # Enable tables and disable transitions 40 % off, disable delays 60 % off
     data = tri_state_data()
     data["arcs"].pop("c2p_to_pad_combinational")
-    rescaled(data["arcs"]["c2p_en_to_pad_three_state_enable"], tables.DISABLE_KINDS, 1.40)
-    rescaled(data["arcs"][DISABLE], tables.DISABLE_KINDS, 1.60)
+    rescaled(data["arcs"]["c2p_en_to_pad_three_state_enable"], tables.TABLE_KINDS, 1.40)
+    rescaled(data["arcs"][DISABLE], ("cell_rise", "cell_fall"), 1.60)
+    rescaled(data["arcs"][DISABLE], ("rise_transition", "fall_transition"), 1.40)
     rows = kit_median.entries(data, KIT_CORNER)
     result, misses = kit_median.judge(rows)
-    assert result["entries"] == 6 * 42
+    assert result["entries"] == 8 * 42
     assert result["cells"][TRI_STATE] == pytest.approx(40.0)
     assert result["pooled"] == pytest.approx(40.0)
     assert result["classes"][f"{TRI_STATE} c2p_en to pad three_state_disable cell_fall"]["median"] \
@@ -795,7 +792,7 @@ def test_plot_of_five_cells(tmp_path):
         OTHER:                   [("pad", "p2c", "combinational")],
         CELL:                    [("c2p", "pad", "combinational")],
         "sg13g2_IOPadOut30mA":   [("c2p", "pad", "combinational")],
-        TRI_STATE:                     [("c2p", "pad", "combinational"),
+        TRI_STATE:               [("c2p", "pad", "combinational"),
                                   ("c2p_en", "pad", "three_state_enable"),
                                   ("c2p_en", "pad", "three_state_disable")],
         "sg13g2_IOPadInOut30mA": [("c2p", "pad", "combinational"),
@@ -807,11 +804,11 @@ def test_plot_of_five_cells(tmp_path):
     for cell, arcs in cells.items():
         for related_pin, pin, timing_type in arcs:
             arc = {"related_pin": related_pin, "pin": pin, "timing_type": timing_type}
-            for number, kind in enumerate(tables.kinds(arc)):
+            for number, kind in enumerate(tables.TABLE_KINDS):
                 name = kit_median.class_name(cell, arc, kind)
                 rows += rows_of(cell, [1.0 + 10 * number, 30.0], name)
     result, _ = kit_median.judge(rows)
-    assert len(result["classes"]) == 4 + 4 + 4 + 10 + 14
+    assert len(result["classes"]) == 4 + 4 + 4 + 12 + 16
 
     path = tmp_path / "k1.png"
     figure = kit_median.plot(result, path, corners.DEFAULT, KIT_CORNER)
@@ -825,3 +822,41 @@ def test_plot_of_five_cells(tmp_path):
     width, height = figure.get_size_inches()
     assert height < 30.0
     assert sum("%" in axis.get_xlabel() for axis in axes) == 2
+
+
+# ==============================================================================
+# Kit transition tables that repeat a delay table
+# ==============================================================================
+
+def test_kit_disable_transition_repeats_its_delay():
+    rows = kit_median.entries(tri_state_data(), KIT_CORNER)
+    prefix = f"{TRI_STATE} c2p_en to pad three_state_disable"
+    assert kit_median.repeats_delay(f"{prefix} rise_transition", rows) == "cell_rise"
+    assert kit_median.repeats_delay(f"{prefix} fall_transition", rows) == "cell_fall"
+
+
+def test_enable_transition_does_not_repeat_its_delay():
+    rows = kit_median.entries(tri_state_data(), KIT_CORNER)
+    prefix = f"{TRI_STATE} c2p_en to pad three_state_enable"
+    assert kit_median.repeats_delay(f"{prefix} rise_transition", rows) is None
+    assert kit_median.repeats_delay(f"{prefix} cell_rise", rows) is None
+
+
+@pytest.mark.parametrize("scale", [1.0 + 2e-9, 1.0 - 2e-9])
+def test_one_kit_value_off_is_no_repeat(scale):
+    rows = kit_median.entries(tri_state_data(), KIT_CORNER)
+    name = f"{TRI_STATE} c2p_en to pad three_state_disable fall_transition"
+    first = next(r for r in rows if r["class"] == name)
+    first["kit"] *= scale
+    assert kit_median.repeats_delay(name, rows) is None
+
+
+def test_disable_transition_marked_with_the_repeat():
+    # Our transition a third of the kit's, which repeats the delay
+    data = tri_state_data()
+    rescaled(data["arcs"][DISABLE], ("rise_transition", "fall_transition"), 0.3)
+    rows = kit_median.entries(data, KIT_CORNER)
+    result, _ = kit_median.judge(rows)
+    marked = kit_median.marks(result, rows)
+    name = f"{TRI_STATE} c2p_en to pad three_state_disable fall_transition"
+    assert marked[name]["text"] == "kit transition table repeats its cell_fall table"

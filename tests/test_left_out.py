@@ -65,7 +65,7 @@ def made_up_tables():
                    "timing_type": str(timing["timing_type"]).strip('"'),
                    "timing_sense": str(timing["timing_sense"]).strip('"'),
                    "index_1": [0.1, 2.5], "index_2": [1.0, 10.0]}
-            for kind in tables.kinds(arc):
+            for kind in tables.TABLE_KINDS:
                 arc[kind] = [[1.0, 2.0], [1.5, 2.5]]
             arcs[f"{arc['related_pin']}_to_{arc['pin']}_{arc['timing_type']}"] = arc
     caps = {pin: {"rise_capacitance": 0.03, "fall_capacitance": 0.03} for pin in ("c2p", "c2p_en", "pad")}

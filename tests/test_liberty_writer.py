@@ -63,7 +63,7 @@ def made_up_arc(related_pin, pin, timing_type, timing_sense, slews=(0.1, 2.5), l
     """An arc with made-up tables of the given grid"""
     arc = {"related_pin": related_pin, "pin": pin, "timing_type": timing_type,
            "timing_sense": timing_sense, "index_1": list(slews), "index_2": list(loads)}
-    for kind in tables.kinds(arc):
+    for kind in tables.TABLE_KINDS:
         arc[kind] = [[1.0 + i + j for j in range(len(loads))] for i in range(len(slews))]
     return arc
 

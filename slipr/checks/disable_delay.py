@@ -77,7 +77,7 @@ def table_figures(path, arc):
         raise DisableDelayError(f"{path}: no {arc.key} tables")
     figures = {}
     try:
-        for kind in tables.DISABLE_KINDS:
+        for kind in tables.TABLE_KINDS:
             index_1, index_2, figures[kind] = tables.table(entry, kind, f"{path} {arc.key}")
             figures["index_1"], figures["index_2"] = index_1, index_2
     except tables.TableError as error:
@@ -188,6 +188,17 @@ def pad_voltage(records, levels, other_level, ohm, farad, step=CALCULATION_STEP_
     return grid, volts
 
 
+def current_fall_time(times, amps, held):
+    """Time of the current's fall from 90 % to 10 % of its held value"""
+    # Both rails as a falling magnitude, the sinking driver's current being negative
+    share = characterise.CURRENT_SHARE
+    sign = 1.0 if held > 0 else -1.0
+    magnitude = sign * np.asarray(amps, dtype=float)
+    start = crossing(times, magnitude, (1 - share) * abs(held), rising=False)
+    later = np.asarray(times) >= start
+    return crossing(np.asarray(times)[later], magnitude[later], share * abs(held), rising=False) - start
+
+
 def move_time(records, levels, target, other_level, ohm, farad):
     """Time at which the calculated pad reaches the target level"""
     grid, volts = pad_voltage(records, levels, other_level, ohm, farad)
@@ -270,10 +281,10 @@ def fixture_deck(plan, arc, edge, slew, load, corner, header, window_scale=1.0, 
 # Figures of one run
 # ==============================================================================
 
-def offgrid_figures(result, folder):
-    """Direct disable delays in ns at one slew"""
-    row = characterise.disable_row(result, 1, folder)
-    return {kind: _number(row[kind][0], f"direct {kind}") for kind in tables.DISABLE_KINDS}
+def offgrid_figures(result, folder, derate=1.0):
+    """Direct disable delays and transitions in ns at one slew"""
+    row = characterise.disable_row(result, 1, folder, derate)
+    return {kind: _number(row[kind][0], f"direct {kind}") for kind in tables.TABLE_KINDS}
 
 
 def fixture_figures(result, edge, other_level, load_pf, pad_pf):
@@ -307,6 +318,7 @@ def fixture_figures(result, edge, other_level, load_pf, pad_pf):
     return {
         "held_level":  held_level,
         "moved_level": moved_level,
+        "recorded_transition": current_fall_time(*records[0], values["held_current"]) * 1e9,
         "farad":       farad,
         "direct":      direct * 1e9,
         "all_levels":  calculated(range(len(LEVELS))),
@@ -342,7 +354,7 @@ def difference_pct(value, reference):
     return 100.0 * (value - reference) / reference
 
 
-def report(corner, offgrid, fixture, worst, skipped, problems, seconds, retries):
+def report(corner, offgrid, fixture, worst, skipped, problems, seconds, retries, transition=()):
     """Short D1 report of one corner"""
     lines = [
         f"D1 {corner}, disable delay against direct runs and the pull fixture",
@@ -395,6 +407,17 @@ def report(corner, offgrid, fixture, worst, skipped, problems, seconds, retries)
         for row in fixture:
             lines.append(f"  {row['cell']:24s} {EDGE_NAMES[row['edge']]:9s} {row['written']:11.4f} "
                          f"{row['voltage']:11.4f} {difference_pct(row['voltage'], row['written']):+13.2f}")
+    if transition:
+        lines += [
+            "",
+            "  Written transition, the driver current's fall from 90 % to 10 % of its held value,",
+            "  against the same fall in the fixture deck's held-level record. Bound.",
+            f"  {'cell':24s} {'kind':16s} {'table ns':>9s} {'record ns':>10s} {'error ps':>9s} "
+            f"{'margin':>7s}",
+        ]
+        for row in transition:
+            lines.append(f"  {row['cell']:24s} {row['kind']:16s} {row['ours']:9.4f} "
+                         f"{row['direct']:10.4f} {row['error_ps']:+9.2f} {row['margin']:7.3f}")
     if skipped:
         lines += ["", f"  no disable arc         {', '.join(skipped)}"]
     lines += ["", f"  verdict                {'FAIL' if problems else 'pass'}"]
@@ -413,7 +436,7 @@ def run_job(job):
     try:
         result = characterise.run_job(job)
         if job["kind"] == "offgrid":
-            figures = offgrid_figures(result, folder)
+            figures = offgrid_figures(result, folder, job["derate"])
         else:
             figures = fixture_figures(result, job["edge"], job["other_level"], job["load"],
                                       job["pad_pf"])
@@ -435,6 +458,7 @@ def cell_jobs(plan, arc, written, corner, header, runs, files, diodes):
             "name": f"{cell} D1 slew {slew:g}", "label": f"slew {slew:g} ns", "kind": "offgrid",
             "points": 2, "folder": str(runs / f"d1_slew{i}"), "files": files,
             "required": required, "keep": True, "cell": cell, "slew": slew,
+            "derate": header["slew_derate_from_library"],
             "make": characterise._Maker(characterise.disable_deck, plan, arc, slew, corner, header,
                                         diodes),
         })
@@ -478,7 +502,7 @@ def main(corner, cells, build, workers=None):
     results = jobs.run_all(run_job, job_list, f"D1 {corner.name}", workers) if job_list else []
     seconds = {"wall": time.time() - started, "core": sum(r["seconds"] for r in results)}
 
-    offgrid, fixture, retries = [], [], []
+    offgrid, fixture, transition, retries = [], [], [], []
     for job, result in zip(job_list, results):
         if "error" in result:
             problems.append(f"D1 {job['cell']} {job['label']}: {result['error']}")
@@ -486,26 +510,34 @@ def main(corner, cells, build, workers=None):
         retries += [f"{job['name']}: {retry}" for retry in result["retries"]]
         table, figures = written[job["cell"]], result["figures"]
         if job["kind"] == "offgrid":
-            for kind in tables.DISABLE_KINDS:
+            for kind in tables.TABLE_KINDS:
                 ours = tables.interpolate(table["index_1"], table["index_2"], table[kind],
                                           job["slew"], table["index_2"][0])
                 offgrid.append({"cell": job["cell"], "kind": kind, "slew": job["slew"],
                                 "what": f"{kind} at {job['slew']:g} ns",
                                 "ours": ours, "direct": figures[kind]})
         else:
-            kind = f"cell_{job['edge']}"
+            kind, slope = f"cell_{job['edge']}", f"{job['edge']}_transition"
             fixture.append(dict(figures, cell=job["cell"], edge=job["edge"], load=job["load"],
                                 what=job["label"], ours=figures["all_levels"],
                                 written=tables.interpolate(table["index_1"], table["index_2"],
                                                            table[kind], job["slew"], job["load"])))
+            transition.append({"cell": job["cell"], "edge": job["edge"], "kind": slope,
+                               "what": f"{slope} from the held-level record",
+                               "ours": tables.interpolate(table["index_1"], table["index_2"],
+                                                          table[slope], job["slew"], job["load"]),
+                               "direct": figures["recorded_transition"]})
     offgrid, worst, misses = judge(offgrid, "off-grid")
     problems += misses
     fixture, _, misses = judge(fixture, "second method")
     problems += misses
+    transition, _, misses = judge(transition, "second simulation")
+    problems += misses
     if not job_list and not problems:
         problems.append("D1 judged no arc")
 
-    text = report(corner.name, offgrid, fixture, worst, skipped, problems, seconds, retries)
+    text = report(corner.name, offgrid, fixture, worst, skipped, problems, seconds, retries,
+                  transition)
     out = build / "reports" / corner.name
     out.mkdir(parents=True, exist_ok=True)
     (out / "d1.txt").write_text(text)

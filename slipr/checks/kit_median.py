@@ -51,7 +51,7 @@ def entries(data, kit_corner):
                                  f"{', '.join(TIMING_TYPES)}")
 
         # The kit's disable arc has transitions too, but ours ends in high impedance
-        for kind in tables.kinds(arc):
+        for kind in tables.TABLE_KINDS:
             index_1, index_2, ours = tables.table(arc, kind, where=f"{cell} {data['corner']}")
             kit_1, kit_2, theirs = kit.kit_table(cell, arc["pin"], arc["related_pin"], kind,
                                                  kit_corner, timing_type=timing_type)
@@ -273,12 +273,34 @@ def cause(group):
     }
 
 
+# Delay table of each transition table's edge
+DELAY_OF = {"rise_transition": "cell_rise", "fall_transition": "cell_fall"}
+
+
+def repeats_delay(name, rows):
+    """The kit delay table that a transition class's kit values repeat, or None"""
+    prefix, kind = name.rsplit(" ", 1)
+    if kind not in DELAY_OF:
+        return None
+    delay = f"{prefix} {DELAY_OF[kind]}"
+    own = {(r["slew"], r["load"]): r["kit"] for r in rows if r["class"] == name}
+    other = {(r["slew"], r["load"]): r["kit"] for r in rows if r["class"] == delay}
+    if not own or set(own) != set(other):
+        return None
+    same = all(abs(own[point] - other[point]) <= 1e-9 * abs(other[point]) for point in own)
+    return DELAY_OF[kind] if same else None
+
+
 def marks(result, rows, bound=BOUND_PCT):
     """Cause of every arc class whose median is above the bound."""
     out = {}
     for name, entry in result["classes"].items():
         if entry["median"] > bound:
-            out[name] = cause([r for r in rows if r["class"] == name])
+            found = cause([r for r in rows if r["class"] == name])
+            delay = repeats_delay(name, rows)
+            if delay is not None:
+                found["text"] = f"kit transition table repeats its {delay} table"
+            out[name] = found
     return out
 
 
