@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 CORNER ?= tt_1p20V_3p30V_25C
-CELLS  ?= sg13g2_IOPadIn sg13g2_IOPadOut4mA sg13g2_IOPadOut30mA
+CELLS  ?= sg13g2_IOPadIn sg13g2_IOPadOut4mA sg13g2_IOPadOut30mA sg13g2_IOPadTriOut16mA sg13g2_IOPadInOut30mA
 BUILD  ?= build
 PYTHON ?= python3
 WORKERS ?=
@@ -24,6 +24,7 @@ lib: netlist
 	$(SLIPR) lib --corner $(CORNER) --cells "$(CELLS)" $(if $(WORKERS),--workers $(WORKERS))
 	$(SLIPR) k1 --corner $(CORNER) --cells "$(CELLS)"
 	$(SLIPR) c1 --corner $(CORNER) --cells "$(CELLS)" $(if $(WORKERS),--workers $(WORKERS))
+	$(SLIPR) d1 --corner $(CORNER) --cells "$(CELLS)" $(if $(WORKERS),--workers $(WORKERS))
 	$(SLIPR) views --corner $(CORNER) --cells "$(CELLS)"
 	$(SLIPR) y1 --corner $(CORNER) --cells "$(CELLS)"
 

@@ -5,7 +5,41 @@ Slipr characteriser
 1 Design
 ========
 
-The characteriser reads a pad's hierarchy from the kit's ``sg13g2_io.spi``, simulates each table point in ngspice 45 with the kit's models, and writes one Liberty library per cell and corner. It covers sg13g2_IOPadIn, sg13g2_IOPadOut4mA and sg13g2_IOPadOut30mA today. The stages and their code are listed below.
+The characteriser reads a pad's hierarchy from the kit's ``sg13g2_io.spi``, simulates each table point in ngspice 45 with the kit's models, and writes one Liberty library per cell and corner. It covers sg13g2_IOPadIn, sg13g2_IOPadOut4mA, sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA today. Their arcs are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - arc
+     - timing_type
+     - timing_sense
+   * - sg13g2_IOPadIn
+     - pad to p2c
+     - combinational
+     - positive_unate
+   * - sg13g2_IOPadOut4mA, sg13g2_IOPadOut30mA
+     - c2p to pad
+     - combinational
+     - positive_unate
+   * - sg13g2_IOPadTriOut16mA, sg13g2_IOPadInOut30mA
+     - c2p to pad, with c2p_en high
+     - combinational
+     - positive_unate
+   * -
+     - c2p_en to pad
+     - three_state_enable
+     - positive_unate
+   * -
+     - c2p_en to pad
+     - three_state_disable
+     - negative_unate
+   * - sg13g2_IOPadInOut30mA
+     - pad to p2c, with c2p_en and c2p low
+     - combinational
+     - positive_unate
+
+Every arc carries cell_rise, cell_fall, rise_transition and fall_transition tables. The senses and the three-state condition ``c2p_en'`` are those of the kit's Verilog and Liberty views. The stages and their code are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -92,24 +126,96 @@ Index grids are read for each cell and arc from the kit's typical library, and t
 
 sg13g2_IOPadIn's rising delay crosses zero between the kit's slews, and at 0.088 pF the crossing moves from 0.45 ns of slew at ff_1p65V_3p60V_m40C to 1.52 ns at ss_1p08V_3p00V_150C (``runs/slew_sweep.md``, section 2, runs at daa9c8b). The points were therefore chosen from one sweep of the arc on a dense raster of slews and loads at eleven corners from ff -40 C to ss 150 C (``study/slew_sweep.py``). Each point was added where it left the fewest misses between grid points, a miss being an error above the larger of 5% and 2 ps, until none was left. The slews and load of the two off-grid cases below were never candidates, so that the cases stay between grid points. The cases are sg13g2_IOPadIn at tt_1p20V_3p30V_25C, 0.885 ns and 0.088 pF, and at ss_1p08V_3p00V_125C, 1.7 ns and 0.088 pF. ``tests/test_offgrid_cases.py`` runs both in ngspice in CI, each against the bilinear value of its four neighbouring grid points run afresh, within 5% or 2 ps in every table. Their figures on the kit's grid and on the grid with the added points are in section 5 of ``runs/slew_sweep.md``.
 
-4 Check N1
+3.1 Enable and disable arcs
+---------------------------
+
+An enable run ramps c2p_en up with c2p at the level that gives the edge, high for a rising pad and low for a falling one. Until the ramp starts, a switch of 1 ohm holds the pad at the other rail, and it opens as the ramp starts. One deck serves one slew and sweeps the loads and both data levels, one transient each. Delay and transition are measured as for a combinational arc.
+
+A disable run holds the pad with an ideal source, so that neither the pad's own capacitance nor the load carries current. An operating point with c2p_en high first finds the level that the driver holds against a 1 kohm pull to the other rail. The pull is then opened and the source holds the pad at that level, and c2p_en ramps down. The driver's current is the current through a 0 V source between the cell's pad port and the pad node. The table definitions are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - definition
+   * - cell_rise, low to Z
+     - c2p_en at 50% to the driver's current falling to 10% of its held value, c2p low and the pull to iovdd
+   * - cell_fall, high to Z
+     - the same with c2p high and the pull to iovss
+   * - rise_transition, fall_transition
+     - the driver's current falling from 90% to 10% of its held value on the same edge
+
+The value does not depend on the load, so a disable deck runs once per slew and its figures are written for every load of the table. OpenSTA warns on a disable arc without transition tables, and the current's fall is the part of the pad's release that belongs to the cell. The kit's own disable transition tables repeat its delay tables value for value.
+
+The pad pin's capacitance of the three-state pads is measured with the driver off, c2p_en and c2p low, on a 0.6 ns ramp. Charge over swing on sg13g2_IOPadTriOut16mA at tt_1p20V_3p30V_25C moved by 0.04% between ramps of 0.02 and 1 ns, while the fastest ramps coupled the pad's edge through the driver's gate to drain capacitance and forward-biased the gate antenna diodes past N1's bound, by 546 mV at 0.02 ns and 273 mV at 0.12 ns (probe runs of the product's capacitance deck at e271184).
+
+4 Liberty
+=========
+
+The writer emits one library per cell and corner from the table file, with the kit's header units, thresholds and derate, and the corner's voltage map and operating conditions. Each cell takes its area, pad flags, cell_footprint, pad_drivers and bond_pads from the kit's views, and the header carries the kit's define_cell_area statements that the two pad counts need. Each pin names the kit's input_voltage or output_voltage group, and the header defines those groups with the corner's levels, 0 V to the supply of the pins that name them. The characterised range is written on every pin as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attribute
+     - pins
+     - value
+   * - max_transition
+     - inputs
+     - the last slew of the arcs that the pin starts
+   * - max_transition
+     - outputs
+     - the largest transition written for the pin, so that OpenSTA does not bind an output to the header's default
+   * - max_capacitance
+     - outputs
+     - the last load of the arcs that end at the pin
+   * - default_max_transition
+     - header
+     - the least max_transition of the inputs
+
+An inout pad takes the least of its input and output limits. Where a pin has several arcs, it takes the least of their last points, so no table extrapolates inside the limit. A pin whose only arcs were left out on an N1 miss carries no limit. ``slipr/sta/max_slew.tcl`` reads a written library with a small Verilog design in OpenSTA, and ``tests/test_sta_max_slew.py`` shows ``report_check_types -max_slew`` reporting c2p driven 0.1% past the last slew and passing it 0.1% inside.
+
+5 Check N1
 ==========
 
-N1 judges every characterised run. Each run prints the largest forward bias of every antenna and ESD diode node pair. One DC sweep per cell and corner gives each diode size's current against bias, and the charge tt times current is summed over the diodes of each pair with the kit's tt of each card. N1 passes when every forward bias is below 0.25 V and the largest charge is below 0.1% of the load charge (load capacitance times output swing). A cell that misses is not written to the library.
+N1 judges every characterised run. Each run prints the largest forward bias of every antenna and ESD diode node pair. One DC sweep per cell and corner gives each diode size's current against bias, and the charge tt times current is summed over the diodes of each pair with the kit's tt of each card. N1 passes when every forward bias is below 0.25 V and the largest charge is below 0.1% of the load charge (load capacitance times output swing). Disable runs hold the pad still and carry no load charge, so they are judged on forward bias alone.
 
-5 Check C1
+N1 judges each arc's runs apart. An arc that misses is left out of the written library, its tables move to ``left_out`` in the table file, and its pins carry no characterised limit from it. ``slipr lib`` then ends with status 1 unless ``signoff/pending`` names the arc as ``slipr:arc:<cell>/<arc>``, so a new miss fails CI and a listed one stays visible. A capacitance run that misses keeps the whole cell out of the library, since its input pins would lack a capacitance. sg13g2_IOPadInOut30mA's pad to p2c arc misses today. Its pad ramps fastest with the driver off, and at the 0.12 ns slew the driver's gate pgate rises 327 mV above iovdd through the gate to drain capacitance, forward-biasing its antenna diode (``make lib`` at tt_1p20V_3p30V_25C).
+
+6 Check C1
 ==========
 
 C1 compares each pin capacitance with a second method at one point per pin, the pins being those that the characteriser measures. The second method sweeps the pin's DC bias across its swing in 513 points, takes the small-signal capacitance at each bias from an AC analysis at 100 kHz, integrates it over the swing and divides by the swing. Every other condition is that of the charge deck. C1 passes when rise and fall capacitance each lie within 5% of the second method, and its report (``build/reports/<corner>/c1.txt``) names the worse of the two.
 
 The c2p pin of each output pad gates the level shifters that drive the clamp gates, and each level shifter's latch flips by the full pad supply at one bias on the way up and at a lower one on the way down. A small-signal sweep can't follow that flip, and inside the hysteresis band an operating point may land on the latch's unstable middle state. A first deck therefore finds the latch node levels of the free circuit at both ends of the swing. The sweep then holds each latch node at its starting level with a voltage source, and at the last bias moves the latch nodes to their final levels in 129 steps, with the AC stimulus on the latch sources instead of the pin. The pin's small-signal current along that second leg gives the charge that the flip moves through the gate to drain capacitance of the latch transistor on c2p. Both legs together run from the free starting state to the free final state, so their charge is the charge over the swing. The latch nodes are named in ``slipr/arcs.py`` and checked against the netlist before the run.
 
-6 Check Y1
+The three-state pads measure three pins. c2p is ramped with c2p_en high and the pad loaded by the table's smallest load, and c2p_en with c2p low and the pad held at iovss by a source, each through the decode gates in front of the same level shifters. The pad is ramped with the driver off, c2p_en and c2p low, and p2c of sg13g2_IOPadInOut30mA loaded by the first p2c load.
+
+7 Check D1
 ==========
 
-Y1 maps a small design with Yosys. A register of the kit's standard cells sits between the p2c pin of sg13g2_IOPadIn and the c2p pin of each output pad, and each pad is read from the library written at the corner. The flip-flop comes from the kit's typical standard cell library at every corner, since only its area is used. Y1 passes when Yosys ends without an error, every written pad library is placed and read, and ``stat -liberty`` gives each pad the area of its written library and a chip area equal to the sum over the mapped cells. Any line of the ``stat`` output that the check can't parse fails it.
+D1 compares the disable tables with two other measurements. The comparisons are listed below, each bound to 5% or 2 ps, whichever is larger.
 
-7 Planted faults
+.. list-table::
+   :header-rows: 1
+
+   * - comparison
+     - where
+   * - the four disable tables, interpolated, against a direct run of the product's disable deck
+     - the midpoint of every slew interval, at the first load
+   * - the pad's 10% move in the pull fixture, calculated from recorded driver currents, against a direct run of the fixture
+     - the first slew and the smallest load, both rails
+   * - the written transition against the same current fall in the fixture deck's record at the held level
+     - the first slew and the smallest load, both rails
+
+The fixture deck records the driver's current with the pad held at five levels, at 0, 2.5, 5, 7.5 and 10% of the way from the held level to the other rail. The calculation integrates C dv/dt = i(t, v) - (v - V_other) / R from the held level, with i piecewise linear in v between the records, R the 1 kohm pull and C the load plus the pad's own capacitance with the driver off. The driver sits in its linear region against the pull, so its current grows as the pad moves and bends toward saturation late in its turn-off. A calculation from the held-level current alone therefore lands early, and one from the two end levels still does on sg13g2_IOPadInOut30mA (``build/reports/<corner>/d1.txt`` gives all three). The direct fixture's 10% move less R C ln(1/0.9) is a different event and is reported against the written delay for the record. A hand calculation of one RC step in ``tests/test_disable_delay.py`` fails when C is doubled or the rail swapped.
+
+8 Check Y1
+==========
+
+Y1 maps a small design with Yosys. A register of the kit's standard cells sits between the p2c pin of sg13g2_IOPadIn and the c2p pin of each output, three-state and bidirectional pad, whose c2p_en is tied high, and each pad is read from the library written at the corner. The flip-flop comes from the kit's typical standard cell library at every corner, since only its area is used. Y1 passes when Yosys ends without an error, every written pad library is placed and read, and ``stat -liberty`` gives each pad the area of its written library and a chip area equal to the sum over the mapped cells. Any line of the ``stat`` output that the check can't parse fails it.
+
+9 Planted faults
 ================
 
 Each planted fault is a patch in ``tests/faults/`` that ``signoff run`` applies to a copy of the project. The faults are listed below.
@@ -129,15 +235,18 @@ Each planted fault is a patch in ``tests/faults/`` that ``signoff run`` applies 
      - the netlist render doubles the length of the pull-up (``Xp_lvld_n_inv``) of the level-up inverter that drives each clamp gate
      - sg13g2_IOPadOut30mA re-characterised, ``build/netlist/`` left as written
      - signoff's arcs check, which simulates the sign-off netlist
+   * - ``enable_sense``
+     - the Liberty writer writes every three_state_enable arc as negative_unate
+     - the two three-state libraries rewritten from their tables by ``slipr write``
+     - signoff's liberty check, item ``senses`` of sg13g2_IOPadTriOut16mA; ``slipr views`` also fails on it
 
 ``slipr lib`` does not write ``build/netlist/``, so a fault's build changes only what the characteriser simulated.
 
-8 Parts not built
+10 Parts not built
 ==================
 
 The rules below bind parts that are not built yet. Each part stands in ``signoff/pending``.
 
-1. A disable arc holds the pad with an ideal voltage source at its loaded driven level and times that source's current falling to 10% of its held value, so that no capacitive current of the pad or the load flows through the fixture. D1 compares it once with a second method at the smallest load.
-2. Check H1 compares a fixed list of off-grid points on every arc with direct runs, and its misses add points to ``slipr/grids.toml``. The nominal, training and target tables are all run on that one grid.
-3. Before a predicted library is written, each of its cells and arcs is scored at that corner on a fixed few fresh ngspice points, and what misses is left out and listed.
-4. CI predicts every held-out corner of the split and scores each arc there at a fixed few off-grid points against fresh runs.
+1. Check H1 compares a fixed list of off-grid points on every arc with direct runs, and its misses add points to ``slipr/grids.toml``. The nominal, training and target tables are all run on that one grid.
+2. Before a predicted library is written, each of its cells and arcs is scored at that corner on a fixed few fresh ngspice points, and what misses is left out and listed.
+3. CI predicts every held-out corner of the split and scores each arc there at a fixed few off-grid points against fresh runs.

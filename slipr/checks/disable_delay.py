@@ -372,11 +372,11 @@ def report(corner, offgrid, fixture, worst, skipped, problems, seconds, retries,
         lines += [
             "",
             "  Table interpolated at each off-grid slew against a direct run of the product's deck.",
-            f"  {'cell':24s} {'kind':9s} {'slew ns':>8s} {'table ns':>9s} {'direct ns':>10s} "
+            f"  {'cell':24s} {'kind':16s} {'slew ns':>8s} {'table ns':>9s} {'direct ns':>10s} "
             f"{'error ps':>9s} {'margin':>7s}",
         ]
         for row in offgrid:
-            lines.append(f"  {row['cell']:24s} {row['kind']:9s} {row['slew']:8.4f} {row['ours']:9.4f} "
+            lines.append(f"  {row['cell']:24s} {row['kind']:16s} {row['slew']:8.4f} {row['ours']:9.4f} "
                          f"{row['direct']:10.4f} {row['error_ps']:+9.2f} {row['margin']:7.3f}")
         lines.append(f"  worst                  {worst['cell']} {worst['what']}, "
                      f"margin {worst['margin']:.3f}")

@@ -8,17 +8,17 @@ Two commands do all the set-up on a fresh machine, because each first installs e
 
 | command | what it does |
 |---|---|
-| `make lib` | main job: writes the sign-off netlists, characterises the pads at one corner, writes their Liberty files and runs the own checks K1, C1, Y1 and the pin-view check |
+| `make lib` | main job: writes the sign-off netlists, characterises the pads at one corner, writes their Liberty files and runs the own checks K1, C1, D1, Y1 and the pin-view check |
 | `make test` | the tests, with pytest; `.ci/run` calls it |
 
-`make lib` characterises sg13g2_IOPadIn, sg13g2_IOPadOut4mA and sg13g2_IOPadOut30mA at tt_1p20V_3p30V_25C (tt, vdd 1.20 V, iovdd 3.30 V, 25 C). `CORNER=` names another corner in the same pattern, for example `CORNER=ss_1p08V_3p00V_125C`, and `CELLS=` chooses the cells. A corner is refused before any run when vdd lies outside 0.97 to 1.82 V, iovdd outside 2.70 to 3.96 V or the temperature outside -40 to 150 C. A wrong corner, cell, worker count or kit install ends the command with one line on stderr that starts with `slipr:` and exit status 2. The results land in `build/`. The table below lists what it holds.
+`make lib` characterises sg13g2_IOPadIn, sg13g2_IOPadOut4mA, sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA at tt_1p20V_3p30V_25C (tt, vdd 1.20 V, iovdd 3.30 V, 25 C). `CORNER=` names another corner in the same pattern, for example `CORNER=ss_1p08V_3p00V_125C`, and `CELLS=` chooses the cells. A corner is refused before any run when vdd lies outside 0.97 to 1.82 V, iovdd outside 2.70 to 3.96 V or the temperature outside -40 to 150 C. A wrong corner, cell, worker count or kit install ends the command with one line on stderr that starts with `slipr:` and exit status 2. The results land in `build/`. The table below lists what it holds.
 
 | path | holds |
 |---|---|
 | `build/netlist/<cell>.sp` | the sign-off netlist, the kit's hierarchy with the swapped diode cards |
-| `build/tables/<corner>/<cell>.json` | measured tables, pin capacitances, N1 figures and the run budget |
+| `build/tables/<corner>/<cell>.json` | measured tables, pin capacitances, N1 figures, the arcs left out on an N1 miss and the run budget |
 | `build/lib/<corner>/<cell>.lib` | the Liberty library `<cell>_<corner>` |
-| `build/reports/<corner>/` | N1 and run reports per cell, the K1 report and its histogram plot, and the C1 and Y1 reports |
+| `build/reports/<corner>/` | N1 and run reports per cell, the K1 report and its histogram plot, and the C1, D1 and Y1 reports |
 | `build/yosys/<corner>/` | the Y1 design, script, log and `stat` output |
 
 ## 2 Tools
@@ -33,17 +33,18 @@ The project's own checks stand where signoff does not serve the pads. They are l
 
 | id | check | bound | where |
 |---|---|---|---|
-| K1 | median error of delay and transition against the kit's shipped tables, pooled and per cell, with a histogram per arc class | 25% | `slipr/checks/kit_median.py` |
+| K1 | median error of delay and transition against the kit's shipped tables, pooled and per cell, with a histogram per arc class, the enable and disable arcs among them, and each pin capacitance as a ratio to the kit's, reported and not bound | 25% | `slipr/checks/kit_median.py` |
 | N1 | forward bias of every antenna and ESD diode in every run, and the largest tt times diode current as a share of the load charge | below 0.25 V and below 0.1% | `slipr/checks/diode_bias.py`, run by the characteriser |
-| C1 | rise and fall pin capacitance by charge over swing against the small-signal capacitance integrated over a DC sweep across the swing, one point per pin | 5% | `slipr/checks/capacitance.py` |
+| C1 | rise and fall pin capacitance by charge over swing against the small-signal capacitance integrated over a DC sweep across the swing, one point per pin, the pad with the driver off among them | 5% | `slipr/checks/capacitance.py` |
+| D1 | disable delays and transitions against direct runs at the midpoint of every slew interval; the pad's 10% move in the 1 kohm pull fixture, calculated from the driver current recorded at five held levels, against a direct run of the fixture at the smallest load; the written transition against the held-level record | 5% or 2 ps | `slipr/checks/disable_delay.py` |
 | Y1 | Yosys maps a register between sg13g2_IOPadIn and the output pads with the written libraries, and `stat -liberty` reports each pad's area from them | no error, areas equal | `slipr/checks/mapping.py` |
-| views | Liberty pin names against the kit's Verilog, and the cell's area and pad flags and each pin's direction, pad flag, function, three-state condition, drive current and rails against the kit's Liberty, which the check parses itself | equal | `slipr/checks/views.py` |
+| views | Liberty pin names against the kit's Verilog, and the cell's area, pad flags, footprint and pad counts, each pin's direction, pad flag, function, three-state condition, drive current, rails and voltage groups, and each pin's timing arcs with their type and sense against the kit's Liberty, which the check parses itself | equal | `slipr/checks/views.py` |
 
 signoff's reference check compares only the kit's sg13g2_stdcell tables. On the first whole run of `signoff run signoff/sg13g2_io.toml` it answered N/A for the pads, with the words "the kit ships none of its cells at tt, 1.2 V, 25 C", so K1 stands in for it. signoff also asks Liberty and Verilog pin directions to be equal, while the kit's Verilog declares every pad pin inout. That item stands in `signoff/pending` with a reason that starts with 'tool:', and the views check stands in for it.
 
 ## 4 Continuous integration
 
-`.ci/run` installs what it uses, runs `make test`, characterises the three pads afresh with `make lib`, runs `signoff run signoff/sg13g2_io.toml` whole and prints `signoff/pending` through `python3 -m slipr pending`. It fails when any step fails, when signoff ends with anything but SIGNOFF PASS or SIGNOFF OPEN, and when an accuracy gate stands on the pending list.
+`.ci/run` installs what it uses, runs `make test`, characterises the five pads afresh with `make lib`, runs `signoff run signoff/sg13g2_io.toml` whole and prints `signoff/pending` through `python3 -m slipr pending`. It fails when any step fails, when signoff ends with anything but SIGNOFF PASS or SIGNOFF OPEN, and when an accuracy gate stands on the pending list.
 
 ## 5 Recorded runs
 
