@@ -39,8 +39,8 @@ The findings of the first review are listed below.
    * - R4
      - high
      - A disable delay timed through a 1 kohm pull resistor carries the fixture's RC.
-     - Not built yet. Disable delay is to be timed on a current, as case S1 refines.
-     - The tri-state cell (``slipr:arc:three_state_disable``).
+     - Fixed. The disable delay runs from c2p_en at 50% to the driver's current falling to 10% of its held value, with the pad held still by an ideal source, so it does not depend on the load. The fixture's move less its RC is reported against it for the record, 9% to 18% earlier at the first slew and 1 pF.
+     - ``slipr/characterise.py`` (disable deck), check D1 (``slipr/checks/disable_delay.py``, ``build/reports/<corner>/d1.txt`` in CI) and ``tests/test_disable_delay.py``.
    * - R5
      - high
      - The path used a pad and buffers that had no library, and its core load sat below the first p2c index.
@@ -77,8 +77,8 @@ The cases of the second review were found by reading the plan. The table below g
      - covered by
    * - S1
      - With the pad held by a 1 kohm pull, the pad's own capacitance keeps a share of the pull current flowing after the driver is off, so a 10% current criterion adds the fixture's RC at light loads.
-     - Holds for the plan, by the charge split of the case. Not built yet. The disable arc is to hold the pad with an ideal source at its loaded driven level and time that source's current, and D1's second method is to be made at the smallest load.
-     - The tri-state cell (``slipr:arc:three_state_disable``).
+     - Holds for the plan, by the charge split of the case. Fixed. An operating point against the 1 kohm pull finds the driven level, and an ideal source then holds the pad there while the current of the driver alone is timed. D1's second method is made at the smallest load, 1 pF, on both rails of both three-state pads.
+     - ``slipr/decks/disable.sp``, check D1 in CI and ``tests/test_disable_delay.py``.
    * - S2
      - A predicted library at a corner outside the split is written unchecked.
      - Holds for the plan. Not built yet. Every predicted library is to be scored at its own corner on a fixed few fresh points before it is written.
@@ -110,6 +110,11 @@ The findings of the review of revision 3 came from short ngspice runs on the pro
      - failing case
      - fix
      - covered by
+   * - T1
+     - high
+     - D1 compared the current-based disable delay with the voltage method less RC, which times a different event, 17% apart on sg13g2_IOPadTriOut16mA at 1 pF.
+     - Fixed, with one change to the review's method. The recorded driver current is passed through the pull fixture by calculation and its 10% move is compared with a direct run of the fixture. The driver works in its linear region against the pull, so its current grows as the pad moves. A calculation from the held-level current alone landed 9.0% early on sg13g2_IOPadTriOut16mA and 22.4% early on sg13g2_IOPadInOut30mA, high to Z. D1 therefore records the current at five held levels across the move. The calculation lands within 3.6% of the direct fixture on both rails of both pads at tt_1p20V_3p30V_25C (``slipr d1`` at 4f949a2).
+     - Check D1 (``slipr/checks/disable_delay.py``), whose report gives the five-level, two-level and one-level figures, and ``tests/test_disable_delay.py``, whose RC step by hand fails with C doubled or the rail swapped.
    * - T2
      - high
      - The largest step followed the expected delay, which crosses zero on sg13g2_IOPadIn, and sg13g2_IOPadOut4mA at ff_1p65V_3p60V_m40C stopped with "Timestep too small" at the end of a falling ramp.

@@ -8,6 +8,8 @@ library (sg13g2_IOPadIn_tt_1p20V_3p30V_25C) {
   pulling_resistance_unit : "1kohm";
   time_unit : "1ns";
   voltage_unit : "1V";
+  define_cell_area (pad_drivers, pad_driver_sites);
+  define_cell_area (bond_pads, pad_slots);
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
@@ -17,6 +19,7 @@ library (sg13g2_IOPadIn_tt_1p20V_3p30V_25C) {
   slew_upper_threshold_pct_rise : 90;
   slew_upper_threshold_pct_fall : 90;
   slew_derate_from_library : 1;
+  default_max_transition : 3.5;
   voltage_map (vdd, 1.2);
   voltage_map (iovdd, 3.3);
   voltage_map (vss, 0);
@@ -30,6 +33,18 @@ library (sg13g2_IOPadIn_tt_1p20V_3p30V_25C) {
     voltage : 1.2;
   }
   default_operating_conditions : tt_1p20V_3p30V_25C;
+  input_voltage (pad) {
+    vil : 0;
+    vih : 3.3;
+    vimin : 0;
+    vimax : 3.3;
+  }
+  output_voltage (core) {
+    vol : 0;
+    voh : 1.2;
+    vomin : 0;
+    vomax : 1.2;
+  }
   lu_table_template (delay_template_11x8_1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -41,6 +56,9 @@ library (sg13g2_IOPadIn_tt_1p20V_3p30V_25C) {
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
+    cell_footprint : "input";
+    pad_drivers : 1;
+    bond_pads : 1;
     pg_pin (iovdd) {
       pg_type : primary_power;
       voltage_name : "iovdd";
@@ -60,8 +78,11 @@ library (sg13g2_IOPadIn_tt_1p20V_3p30V_25C) {
     pin (p2c) {
       direction : "output";
       function : "pad";
+      output_voltage : "core";
       related_power_pin : vdd;
       related_ground_pin : vss;
+      max_capacitance : 0.24;
+      max_transition : 0.388631;
       timing () {
         related_pin : "pad";
         timing_sense : positive_unate;
@@ -139,8 +160,10 @@ library (sg13g2_IOPadIn_tt_1p20V_3p30V_25C) {
     pin (pad) {
       direction : "input";
       is_pad : true;
+      input_voltage : "pad";
       related_power_pin : iovdd;
       related_ground_pin : iovss;
+      max_transition : 3.5;
       capacitance : 0.111484;
       rise_capacitance : 0.111477;
       fall_capacitance : 0.111492;

@@ -8,6 +8,8 @@ library (sg13g2_IOPadOut4mA_tt_1p20V_3p30V_25C) {
   pulling_resistance_unit : "1kohm";
   time_unit : "1ns";
   voltage_unit : "1V";
+  define_cell_area (pad_drivers, pad_driver_sites);
+  define_cell_area (bond_pads, pad_slots);
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
@@ -17,6 +19,7 @@ library (sg13g2_IOPadOut4mA_tt_1p20V_3p30V_25C) {
   slew_upper_threshold_pct_rise : 90;
   slew_upper_threshold_pct_fall : 90;
   slew_derate_from_library : 1;
+  default_max_transition : 2.5;
   voltage_map (vdd, 1.2);
   voltage_map (iovdd, 3.3);
   voltage_map (vss, 0);
@@ -30,6 +33,18 @@ library (sg13g2_IOPadOut4mA_tt_1p20V_3p30V_25C) {
     voltage : 1.2;
   }
   default_operating_conditions : tt_1p20V_3p30V_25C;
+  input_voltage (core) {
+    vil : 0;
+    vih : 1.2;
+    vimin : 0;
+    vimax : 1.2;
+  }
+  output_voltage (pad) {
+    vol : 0;
+    voh : 3.3;
+    vomin : 0;
+    vomax : 3.3;
+  }
   lu_table_template (delay_template_7x6_1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -41,6 +56,9 @@ library (sg13g2_IOPadOut4mA_tt_1p20V_3p30V_25C) {
     pad_cell : true;
     dont_touch : true;
     dont_use : true;
+    cell_footprint : "inout";
+    pad_drivers : 1;
+    bond_pads : 1;
     pg_pin (iovdd) {
       pg_type : primary_power;
       voltage_name : "iovdd";
@@ -62,8 +80,11 @@ library (sg13g2_IOPadOut4mA_tt_1p20V_3p30V_25C) {
       is_pad : true;
       function : "c2p";
       drive_current : 4;
+      output_voltage : "pad";
       related_power_pin : iovdd;
       related_ground_pin : iovss;
+      max_capacitance : 10;
+      max_transition : 9.06231;
       timing () {
         related_pin : "c2p";
         timing_sense : positive_unate;
@@ -124,8 +145,10 @@ library (sg13g2_IOPadOut4mA_tt_1p20V_3p30V_25C) {
     }
     pin (c2p) {
       direction : "input";
+      input_voltage : "core";
       related_power_pin : vdd;
       related_ground_pin : vss;
+      max_transition : 2.5;
       capacitance : 0.0400053;
       rise_capacitance : 0.0400791;
       fall_capacitance : 0.0399314;
