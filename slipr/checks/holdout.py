@@ -63,11 +63,14 @@ def bracket(index, value):
     return index[-2], index[-1]
 
 
-def point_jobs(cell, corner, slew, load, folder):
+def point_jobs(cell, corner, slew, load, folder, arc_key=None):
     """Decks at the bracketing slews and loads, and one at the point"""
     header = kit.header()
     plan = arcs.plan(cell)
-    arc = plan.arcs[0]
+    found = [arc for arc in plan.arcs if arc_key in (None, arc.key)]
+    if not found:
+        raise HoldoutError(f"{cell} has no arc {arc_key}")
+    arc = found[0]
     slews = bracket(arc.slews, slew)
     loads = bracket(arc.loads, load)
     subckts = netlist.kit_subckts()
@@ -95,9 +98,9 @@ def judge_point(results, slews, loads, slew, load, derate):
     return rows
 
 
-def compare_point(cell, corner, slew, load, folder, workers=None):
+def compare_point(cell, corner, slew, load, folder, workers=None, arc_key=None):
     """Rows of one off-grid point, run afresh on the cell's grid."""
-    work, slews, loads, derate = point_jobs(cell, corner, slew, load, folder)
+    work, slews, loads, derate = point_jobs(cell, corner, slew, load, folder, arc_key)
     with open(os.devnull, "w") as quiet:
         results = jobs.run_all(characterise.run_job, work, f"{cell} off-grid", workers, stream=quiet)
     return judge_point(results, slews, loads, slew, load, derate)
