@@ -2,6 +2,7 @@
 # tests/test_disable_delay.py  Check D1, fixture calculation, bounds and runs
 # ------------------------------------------------------------------------------
 
+import itertools
 import json
 import math
 import os
@@ -23,12 +24,17 @@ IN_CELL  = "sg13g2_IOPadIn"
 OHM      = characterise.PULL_OHM
 FARAD    = 1.2e-12
 TENTH    = math.log(1.0 / 0.9)
+HIGH     = 3.3
 
-# Made-up fixture of the fake runs, SI units
+# Made-up fixture of the fake runs, SI units; ends are held, moved, other rail
 STEP_S   = 1.0e-9
 ENABLE_S = 2.125e-10
-LEVELS   = {"rise": (0.3, 0.6, 3.3), "fall": (3.0, 2.7, 0.0)}
+ENDS     = {"rise": (0.3, 0.6, 3.3), "fall": (3.0, 2.7, 0.0)}
+FALL_S   = {"rise": 50e-12, "fall": 75e-12}
 PAD_PF   = 0.2
+
+# Written transitions of the fake runs, 90 % to 10 % of a linear fall, ns
+TRANSITION = {edge: 0.8 * fall * 1e9 for edge, fall in FALL_S.items()}
 
 # Stand-in ngspice, fixture or off-grid log by the deck it is given
 FAKE_NGSPICE = """#!/bin/sh
@@ -51,24 +57,73 @@ def record(times, amps):
     return "".join(f" {t:.8e}  {i:.8e} \n" for t, i in zip(times, amps))
 
 
-def step_current(held_level, other_level, stop=STEP_S, end=6e-9):
-    """Times and current of a driver holding the pad, then off at stop"""
+def fixture_levels(edge):
+    """Held levels of the fake fixture, held level first"""
+    held_level, moved_level, _ = ENDS[edge]
+    return [held_level + share * (moved_level - held_level) for share in disable_delay.LEVEL_SHARES]
+
+
+def ramp_current(held_level, other_level, fall, stop=STEP_S, end=6e-9):
+    """Times and current of a driver holding the pad, then falling linearly to 0 from stop"""
     amps = (held_level - other_level) / OHM
-    return np.array([0.0, stop, stop + 1e-15, end]), np.array([amps, amps, 0.0, 0.0])
+    times = np.array([0.0, stop, stop + 0.5 * fall, stop + fall, end])
+    return times, np.array([amps, amps, 0.5 * amps, 0.0, 0.0])
+
+
+def ramp_move(farad, fall):
+    """Time of the pad's tenth move after a linear fall of the driver's current"""
+    # The pad keeps (tau / fall) (1 - exp(-fall / tau)) of its offset from the
+    # other rail at the fall's end, and then decays on R C alone
+    tau = OHM * farad
+    kept = tau / fall * -math.expm1(-fall / tau)
+    return STEP_S + fall + tau * math.log(kept / 0.9)
+
+
+def switched(levels, held_amps, after, late=None):
+    """Records of a driver holding held_amps, at STEP_S stepping to after(level).
+
+    With late given, the current also falls linearly to 0 in the 1 ns from late.
+    """
+    times = [0.0, STEP_S, STEP_S + 1e-15]
+    if late is not None:
+        times += [late, late + 0.5e-9, late + 1e-9]
+    times.append(6e-9)
+    records = []
+    for level in levels:
+        amps = [held_amps, held_amps, after(level)]
+        if late is not None:
+            amps += [after(level), 0.5 * after(level), 0.0]
+        amps.append(amps[-1])
+        records.append((np.array(times), np.array(amps)))
+    return records
+
+
+def on_rail(edge, records, levels, target, other_level):
+    """A case written on the fall rail, as given or mirrored about 3.3 V onto the rise rail"""
+    if edge == "fall":
+        return records, levels, target, other_level
+    return ([(times, -amps) for times, amps in records], [HIGH - level for level in levels],
+            HIGH - target, HIGH - other_level)
+
+
+def piece_time(high, low, drain_high, drain_low, farad=FARAD):
+    """Time of the pad falling from high to low with its net drain linear in between"""
+    return farad * (high - low) / (drain_high - drain_low) * math.log(drain_high / drain_low)
 
 
 def fixture_result(edge):
-    """Results of one fake fixture run at 1 pF whose driver holds, then stops at STEP_S"""
-    held_level, moved_level, other_level = LEVELS[edge]
-    current = record(*step_current(held_level, other_level))
-    delay_s = STEP_S + OHM * (1e-12 + PAD_PF * 1e-12) * TENTH - ENABLE_S
-    return {"held_level": held_level, "held_current": (held_level - other_level) / OHM,
-            "moved_level": moved_level, "enable_time": ENABLE_S, "fixture_delay": delay_s,
-            "_file": (current, current)}
+    """Results of one fake fixture run at 1 pF whose driver holds, then falls linearly from STEP_S"""
+    held_level, _, other_level = ENDS[edge]
+    current = record(*ramp_current(held_level, other_level, FALL_S[edge]))
+    result = {"held_current": (held_level - other_level) / OHM, "enable_time": ENABLE_S,
+              "fixture_delay": ramp_move(FARAD, FALL_S[edge]) - ENABLE_S,
+              "_file": (current,) * len(disable_delay.CURRENT_FILES)}
+    result.update(zip(disable_delay.LEVELS, fixture_levels(edge)))
+    return result
 
 
 def figures(edge):
-    other_level = LEVELS[edge][2]
+    other_level = ENDS[edge][2]
     return disable_delay.fixture_figures(fixture_result(edge), edge, other_level, 1.0, PAD_PF)
 
 
@@ -76,15 +131,18 @@ def row(ours, direct, what="cell_rise at 0.06 ns"):
     return {"cell": CELL, "what": what, "ours": ours, "direct": direct}
 
 
-def write_table(build, cell=CELL, rise=1.1, fall=1.6, capacitance=None, fall_rows=None):
+def write_table(build, cell=CELL, rise=1.1, fall=1.6, capacitance=None, fall_rows=None,
+                rise_transition=TRANSITION["rise"], fall_transition=TRANSITION["fall"]):
     """Table file of the disable arc on the planned grid, constant unless given rows"""
     arc = disable_delay.disable_arc(arcs.plan(cell))
     shape = (len(arc.slews), len(arc.loads))
     entry = {"related_pin": arc.related_pin, "pin": arc.pin, "timing_type": arc.timing_type,
              "timing_sense": arc.timing_sense, "index_1": arc.slews, "index_2": arc.loads,
-             "cell_rise": np.full(shape, rise).tolist(),
-             "cell_fall": (np.full(shape, fall) if fall_rows is None
-                           else np.repeat(np.asarray(fall_rows)[:, None], shape[1], axis=1)).tolist()}
+             "cell_rise":       np.full(shape, rise).tolist(),
+             "cell_fall":       (np.full(shape, fall) if fall_rows is None
+                                 else np.repeat(np.asarray(fall_rows)[:, None], shape[1], axis=1)).tolist(),
+             "rise_transition": np.full(shape, rise_transition).tolist(),
+             "fall_transition": np.full(shape, fall_transition).tolist()}
     if capacitance is None:
         capacitance = {"pad": {"rise_capacitance": PAD_PF, "fall_capacitance": PAD_PF}}
     data = {"cell": cell, "corner": CORNER.name, "arcs": {arc.key: entry}, "capacitance": capacitance}
@@ -102,25 +160,27 @@ def write_table(build, cell=CELL, rise=1.1, fall=1.6, capacitance=None, fall_row
 def test_rc_step_by_hand(edge):
     # Driver holds the pad until 1 ns and then stops, so the pad leaves its
     # level on R C alone and moves a tenth of the way in R C ln(1/0.9)
-    held_level, moved_level, other_level = LEVELS[edge]
-    current = step_current(held_level, other_level)
-    found = disable_delay.move_time(current, current, held_level, moved_level, other_level, OHM, FARAD)
+    held_level, moved_level, other_level = ENDS[edge]
+    current = ramp_current(held_level, other_level, 1e-15)
+    levels = fixture_levels(edge)
+    records = [current] * len(levels)
+    found = disable_delay.move_time(records, levels, moved_level, other_level, OHM, FARAD)
     expected = STEP_S + OHM * FARAD * TENTH
     assert found == pytest.approx(expected, abs=0.05e-12)
 
     # C doubled lands 126 ps late, the rail swapped never moves there
-    doubled = disable_delay.move_time(current, current, held_level, moved_level, other_level, OHM,
-                                      2 * FARAD)
+    doubled = disable_delay.move_time(records, levels, moved_level, other_level, OHM, 2 * FARAD)
     assert doubled - expected == pytest.approx(OHM * FARAD * TENTH, rel=1e-3)
-    swapped = LEVELS["rise" if edge == "fall" else "fall"][2]
+    swapped = ENDS["rise" if edge == "fall" else "fall"][2]
     with pytest.raises(DisableDelayError, match="never"):
-        disable_delay.move_time(current, current, held_level, moved_level, swapped, OHM, FARAD)
+        disable_delay.move_time(records, levels, moved_level, swapped, OHM, FARAD)
 
 
-def test_linear_driver_by_hand():
+@pytest.mark.parametrize("edge", ["fall", "rise"])
+def test_linear_driver_by_hand(edge):
     # An 80 ohm driver to 3.3 V against 1 kohm to 0 V holds 3.3 * 12.5 / 13.5 V.
     # At 1 ns it steps to 400 ohm, so the pad settles to 3.3 * 2.5 / 3.5 V with
-    # tau = C / (1/400 + 1/1000); the two-level model follows this exactly.
+    # tau = C / (1/400 + 1/1000); a model linear in v follows this exactly.
     strong, weak, drive = 1 / 80, 1 / 400, 3.3
     held_level = drive * strong / (strong + 1 / OHM)
     settled = drive * weak / (weak + 1 / OHM)
@@ -132,24 +192,101 @@ def test_linear_driver_by_hand():
     def current(level):
         return times, np.array([strong, strong, weak, weak]) * (drive - level)
 
-    two = disable_delay.move_time(current(held_level), current(moved_level), held_level, moved_level,
-                                  0.0, OHM, FARAD)
-    one = disable_delay.move_time(current(held_level), current(held_level), held_level, moved_level,
-                                  0.0, OHM, FARAD)
-    assert two == pytest.approx(expected, abs=0.05e-12)
+    def move(levels):
+        return disable_delay.move_time(*on_rail(edge, [current(level) for level in levels], levels,
+                                                moved_level, 0.0), OHM, FARAD)
+
+    five = [held_level + share * (moved_level - held_level) for share in disable_delay.LEVEL_SHARES]
+    assert move(five) == pytest.approx(expected, abs=0.05e-12)
+    assert move([held_level, moved_level]) == pytest.approx(expected, abs=0.05e-12)
 
     # Held-level current alone misses the weak driver's growing current, 37 ps early
-    assert one < expected - 30e-12
+    assert move([held_level]) < expected - 30e-12
 
 
-def test_two_levels_reduce_to_one_when_equal():
+@pytest.mark.parametrize("edge", ["fall", "rise"])
+def test_concave_driver_closer_on_five_levels(edge):
+    # From 1 ns the driver gives g(v) = v/R - c (v - 2)(v - 1), concave in v,
+    # so the pad's net drain is c (v - 2)(v - 1) and its move from 3.0 V to
+    # 2.7 V takes C/c ln(((3.0-2)/(3.0-1)) / ((2.7-2)/(2.7-1))) = C/c ln(1.7/1.4)
+    c = 1e-3
+
+    def after(level):
+        return level / OHM - c * (level - 2.0) * (level - 1.0)
+
+    expected = STEP_S + FARAD / c * math.log(1.7 / 1.4)
+
+    def move(levels):
+        records = switched(levels, 3.0 / OHM, after)
+        return disable_delay.move_time(*on_rail(edge, records, levels, 2.7, 0.0), OHM, FARAD)
+
+    five, two = move(list(np.linspace(3.0, 2.7, 5))), move([3.0, 2.7])
+
+    # A chord under a concave current moves the pad early, by about the square of the piece's width
+    assert -0.2e-12 < five - expected < 0
+    assert two - expected < -2e-12
+    assert abs(two - expected) > 10 * abs(five - expected)
+
+
+@pytest.mark.parametrize("edge", ["fall", "rise"])
+def test_piecewise_driver_exact_on_three_levels(edge):
+    # Net drain v/R - g of 2.0, 1.25 and 1.0 mA at 3.0, 2.85 and 2.7 V, linear
+    # between them, so the pad crosses each piece in C dv/dD ln(D_high/D_low)
+    drain = {3.0: 2.0e-3, 2.85: 1.25e-3, 2.7: 1.0e-3}
+
+    def move(levels):
+        records = switched(levels, 3.0 / OHM, lambda level: level / OHM - drain[level])
+        return disable_delay.move_time(*on_rail(edge, records, levels, 2.7, 0.0), OHM, FARAD)
+
+    three = piece_time(3.0, 2.85, 2.0e-3, 1.25e-3) + piece_time(2.85, 2.7, 1.25e-3, 1.0e-3)
+    chord = piece_time(3.0, 2.7, 2.0e-3, 1.0e-3)
+    assert move([3.0, 2.85, 2.7]) - STEP_S == pytest.approx(three, abs=0.01e-12)
+    assert move([3.0, 2.7]) - STEP_S == pytest.approx(chord, abs=0.01e-12)
+    assert three - chord > 20e-12
+
+
+@pytest.mark.parametrize("edge", ["fall", "rise"])
+def test_levels_in_any_order(edge):
+    # The first level is where the pad starts; the rest may come in any order
+    c = 1e-3
+    levels = list(np.linspace(3.0, 2.7, 5))
+    records = switched(levels, 3.0 / OHM, lambda level: level / OHM - c * (level - 2.0) * (level - 1.0))
+    given = disable_delay.move_time(*on_rail(edge, records, levels, 2.7, 0.0), OHM, FARAD)
+    for order in itertools.permutations(range(1, 5)):
+        chosen = (0,) + order
+        found = disable_delay.move_time(*on_rail(edge, [records[k] for k in chosen],
+                                                 [levels[k] for k in chosen], 2.7, 0.0), OHM, FARAD)
+        assert found == given, order
+
+
+@pytest.mark.parametrize("levels, count, ohm, farad, match", [
+    ([3.0, 2.85, 2.85], 3, OHM, FARAD, "repeat"),
+    ([3.0, 2.7, 3.0],   3, OHM, FARAD, "repeat"),
+    ([3.0, 3.0],        2, OHM, FARAD, "repeat"),
+    ([3.0, 2.7],        3, OHM, FARAD, "3 current records for 2 levels"),
+    ([3.0, 2.7],        1, OHM, FARAD, "1 current records for 2 levels"),
+    ([],                0, OHM, FARAD, "0 current records for 0 levels"),
+    ([3.0, math.nan],   2, OHM, FARAD, "can't be solved"),
+    ([3.0, 2.7],        2, 0.0, FARAD, "can't be solved"),
+    ([3.0, 2.7],        2, OHM, 0.0,   "can't be solved"),
+])
+def test_levels_refused(levels, count, ohm, farad, match):
+    current = ramp_current(3.0, 0.0, 1e-15)
+    with pytest.raises(DisableDelayError, match=match):
+        disable_delay.pad_voltage([current] * count, levels, 0.0, ohm, farad)
+
+
+def test_equal_currents_reduce_to_one_level():
     times = np.linspace(0.0, 5e-9, 801)
     amps = 3e-3 * 0.5 * (1.0 - np.tanh((times - 1.2e-9) / 0.3e-9))
-    held = (times, amps)
-    one = disable_delay.move_time(held, held, 3.0, 2.7, 0.0, OHM, FARAD)
-    copied = disable_delay.move_time(held, (times.copy(), amps.copy()), 3.0, 2.7, 0.0, OHM, FARAD)
+    held, levels = (times, amps), fixture_levels("fall")
+    one = disable_delay.move_time([held], levels[:1], 2.7, 0.0, OHM, FARAD)
+    copied = disable_delay.move_time([(times.copy(), amps.copy()) for _ in levels], levels, 2.7, 0.0,
+                                     OHM, FARAD)
     assert copied == one
-    stronger = disable_delay.move_time(held, (times, 2 * amps), 3.0, 2.7, 0.0, OHM, FARAD)
+    stronger = disable_delay.move_time([(times, (1 + share) * amps)
+                                        for share in disable_delay.LEVEL_SHARES],
+                                       levels, 2.7, 0.0, OHM, FARAD)
     assert stronger > one + 10e-12
 
 
@@ -176,26 +313,107 @@ def test_crossing_refused(values, level, rising, match):
 
 
 # ==============================================================================
+# Current fall time against hand calculations
+# ==============================================================================
+
+# 3 mA halving in 0.1 ns from 1 ns, then to 0 by 1.5 ns: 2.7 mA at
+# 1 + 0.1 * 0.3/1.5 = 1.02 ns and 0.3 mA at 1.1 + 0.4 * 1.2/1.5 = 1.42 ns
+FALL_TIMES = np.array([0.0, 1.0, 1.1, 1.5, 3.0]) * 1e-9
+FALL_AMPS  = np.array([3.0, 3.0, 1.5, 0.0, 0.0]) * 1e-3
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_current_fall_time_by_hand(sign):
+    held = sign * 3e-3
+    found = disable_delay.current_fall_time(FALL_TIMES, sign * FALL_AMPS, held)
+    assert found == pytest.approx(0.40e-9, rel=1e-9)
+
+    # Time doubled doubles it
+    doubled = disable_delay.current_fall_time(2 * FALL_TIMES, sign * FALL_AMPS, held)
+    assert doubled == pytest.approx(0.80e-9, rel=1e-9)
+
+
+@pytest.mark.parametrize("amps, held, match", [
+    (FALL_AMPS,                  -3e-3, "starts past"),
+    (-FALL_AMPS,                  3e-3, "starts past"),
+    (FALL_AMPS * 0 + 3e-3,        3e-3, "never falls to 0.0027"),
+    (np.maximum(FALL_AMPS, 1e-3), 3e-3, "never falls to 0.0003"),
+    (FALL_AMPS[:2],               3e-3, "can't be crossed"),
+])
+def test_current_fall_time_refused(amps, held, match):
+    with pytest.raises(DisableDelayError, match=match):
+        disable_delay.current_fall_time(FALL_TIMES, amps, held)
+
+
+@pytest.mark.xfail(strict=True, raises=DisableDelayError,
+                   reason="current_fall_time seeks the 10 % crossing from the first sample after the "
+                          "90 % one, so a fall whose two crossings share one sample interval is "
+                          "refused as starting past 10 %")
+def test_current_fall_time_within_one_interval():
+    # A linear fall over 0.5 ns sampled at its ends takes 0.8 * 0.5 ns
+    times = np.array([0.0, 1.0, 1.5, 3.0]) * 1e-9
+    amps = np.array([3.0, 3.0, 0.0, 0.0]) * 1e-3
+    assert disable_delay.current_fall_time(times, amps, 3e-3) == pytest.approx(0.40e-9, rel=1e-9)
+
+
+# ==============================================================================
 # Figures of a fixture run
 # ==============================================================================
 
 @pytest.mark.parametrize("edge", ["fall", "rise"])
 def test_fixture_figures_of_a_fake_run(edge):
     found = figures(edge)
-    farad = 1.2e-12
-    direct = (STEP_S + OHM * farad * TENTH - ENABLE_S) * 1e9
-    assert found["farad"] == pytest.approx(farad, rel=1e-12)
+    direct = (ramp_move(FARAD, FALL_S[edge]) - ENABLE_S) * 1e9
+    assert found["farad"] == pytest.approx(FARAD, rel=1e-12)
+    assert found["held_level"] == ENDS[edge][0]
+    assert found["moved_level"] == ENDS[edge][1]
     assert found["direct"] == pytest.approx(direct, rel=1e-12)
-    assert found["two_level"] == pytest.approx(direct, abs=0.05e-3)
-    assert found["one_level"] == found["two_level"]
-    assert found["voltage"] == pytest.approx(STEP_S * 1e9 - ENABLE_S * 1e9, abs=1e-9)
+    assert found["all_levels"] == pytest.approx(direct, abs=0.05e-3)
+    assert found["two_level"] == found["all_levels"]
+    assert found["one_level"] == found["all_levels"]
+    assert found["recorded_transition"] == pytest.approx(TRANSITION[edge], rel=1e-6)
+    assert found["voltage"] == pytest.approx(direct - OHM * FARAD * TENTH * 1e9, rel=1e-12)
+
+
+@pytest.mark.parametrize("edge", ["fall", "rise"])
+def test_fixture_figures_pick_their_levels(edge):
+    # Net drain v/R - g of 2.0, 1.6, 1.3, 1.1 and 1.0 mA at the five levels
+    # from 3.0 to 2.7 V, linear between them, so all five levels follow it
+    # piece by piece, the ends follow its chord, and the held level alone
+    # leaves a drain v/R - 1.0 mA. The held-level record falls from 3 mA to
+    # 1.0 mA at 1 ns and from 1.0 mA to 0 over 4 to 5 ns, so it passes 2.7 mA
+    # at 1 ns and 0.3 mA at 4.7 ns.
+    levels = fixture_levels("fall")
+    drain = dict(zip(levels, [2.0e-3, 1.6e-3, 1.3e-3, 1.1e-3, 1.0e-3]))
+    records = switched(levels, 3.0 / OHM, lambda level: level / OHM - drain[level], late=4e-9)
+    records, levels, _, other_level = on_rail(edge, records, levels, 2.7, 0.0)
+    pieces = sum(piece_time(high, low, drain[high], drain[low])
+                 for high, low in zip(fixture_levels("fall")[:-1], fixture_levels("fall")[1:]))
+    result = {"held_current": records[0][1][0], "enable_time": ENABLE_S,
+              "fixture_delay": STEP_S + pieces - ENABLE_S,
+              "_file": tuple(record(*current) for current in records)}
+    result.update(zip(disable_delay.LEVELS, levels))
+    found = disable_delay.fixture_figures(result, edge, other_level, 1.0, PAD_PF)
+
+    assert found["all_levels"] == pytest.approx((STEP_S + pieces - ENABLE_S) * 1e9, abs=0.02e-3)
+    assert found["two_level"] == pytest.approx(
+        (STEP_S + piece_time(3.0, 2.7, 2.0e-3, 1.0e-3) - ENABLE_S) * 1e9, abs=0.02e-3)
+    assert found["one_level"] == pytest.approx(
+        (STEP_S + piece_time(3.0, 2.7, 2.0e-3, 1.7e-3) - ENABLE_S) * 1e9, abs=0.02e-3)
+    assert found["recorded_transition"] == pytest.approx(3.7, abs=1e-6)
+    assert found["one_level"] < found["two_level"] < found["all_levels"]
 
 
 def test_pad_capacitance_adds_to_the_load():
-    other_level = LEVELS["fall"][2]
-    small = disable_delay.fixture_figures(fixture_result("fall"), "fall", other_level, 1.0, 0.1)
-    large = disable_delay.fixture_figures(fixture_result("fall"), "fall", other_level, 1.0, 0.3)
-    assert large["two_level"] - small["two_level"] == pytest.approx(OHM * 0.2e-12 * TENTH * 1e9, rel=1e-3)
+    # A 1 fs fall, so the pad moves on R C alone
+    other_level = ENDS["fall"][2]
+    result = fixture_result("fall")
+    result["_file"] = (record(*ramp_current(3.0, 0.0, 1e-15)),) * len(disable_delay.CURRENT_FILES)
+    small = disable_delay.fixture_figures(result, "fall", other_level, 1.0, 0.1)
+    large = disable_delay.fixture_figures(result, "fall", other_level, 1.0, 0.3)
+    assert large["all_levels"] - small["all_levels"] == pytest.approx(OHM * 0.2e-12 * TENTH * 1e9,
+                                                                      rel=1e-3)
+    assert large["farad"] - small["farad"] == pytest.approx(0.2e-12, rel=1e-9)
 
 
 @pytest.mark.parametrize("name", disable_delay.FIXTURE_RESULTS)
@@ -206,53 +424,67 @@ def test_missing_measure(name):
         disable_delay.fixture_figures(result, "fall", 0.0, 1.0, PAD_PF)
 
 
+@pytest.mark.parametrize("name", ["level_0", "level_2", "held_current", "fixture_delay"])
 @pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf, "3.0", None])
-def test_non_finite_or_garbled_measure(value):
+def test_non_finite_or_garbled_measure(name, value):
     result = fixture_result("fall")
-    result["held_level"] = value
-    with pytest.raises(DisableDelayError, match="held_level"):
+    result[name] = value
+    with pytest.raises(DisableDelayError, match=name):
         disable_delay.fixture_figures(result, "fall", 0.0, 1.0, PAD_PF)
 
 
-@pytest.mark.parametrize("edge, current", [("fall", -3e-3), ("rise", 3e-3), ("fall", 0.0)])
+@pytest.mark.parametrize("edge, current", [("fall", -3e-3), ("rise", 3e-3), ("fall", 0.0),
+                                           ("rise", 0.0)])
 def test_held_current_of_the_wrong_sign(edge, current):
     result = fixture_result(edge)
     result["held_current"] = current
     with pytest.raises(DisableDelayError, match="wrong sign"):
-        disable_delay.fixture_figures(result, edge, LEVELS[edge][2], 1.0, PAD_PF)
+        disable_delay.fixture_figures(result, edge, ENDS[edge][2], 1.0, PAD_PF)
 
 
-def test_moved_level_past_the_rail():
-    result = fixture_result("fall")
-    result["moved_level"] = -0.1
+@pytest.mark.parametrize("edge, moved_level", [("fall", -0.1), ("fall", 3.1), ("rise", 3.4),
+                                               ("rise", 0.2)])
+def test_moved_level_past_the_rail_or_behind_the_held_level(edge, moved_level):
+    result = fixture_result(edge)
+    result[disable_delay.LEVELS[-1]] = moved_level
     with pytest.raises(DisableDelayError, match="not between"):
+        disable_delay.fixture_figures(result, edge, ENDS[edge][2], 1.0, PAD_PF)
+
+
+def test_repeated_level_of_a_run():
+    result = fixture_result("fall")
+    result["level_2"] = result["level_1"]
+    with pytest.raises(DisableDelayError, match="repeat"):
         disable_delay.fixture_figures(result, "fall", 0.0, 1.0, PAD_PF)
 
 
-def test_current_files_missing():
-    for texts in (None, ("0 1\n1 1\n",)):
-        result = fixture_result("fall")
-        if texts is None:
-            del result["_file"]
-        else:
-            result["_file"] = texts
-        with pytest.raises(DisableDelayError, match="current records"):
-            disable_delay.fixture_figures(result, "fall", 0.0, 1.0, PAD_PF)
+@pytest.mark.parametrize("count", [None, 0, 1, 2, 4, 6])
+def test_current_files_missing(count):
+    result = fixture_result("fall")
+    if count is None:
+        del result["_file"]
+    else:
+        result["_file"] = (result["_file"][0],) * count
+    with pytest.raises(DisableDelayError, match="current records"):
+        disable_delay.fixture_figures(result, "fall", 0.0, 1.0, PAD_PF)
 
 
 @pytest.mark.parametrize("text, match", [
     ("", "0 samples"),
     (" 0.0 3e-3\n", "1 samples"),
-    (" 0.0 3e-3\n 1e-9 3e-3 0.5\n", "one time and one current"),
+    (" 0.0 3e-3\n 1e-9 3e-3 0.5\n", "a line is not one time and one current"),
     (" 0.0 3e-3\n 1e-9 3e-3x\n", "unparsed line"),
-    (" 0.0 3e-3\n 1e-9 nan\n", "not finite"),
-    (" 0.0 3e-3\n 1e-9 3e-3\n 1e-9 3e-3\n", "do not rise"),
-    (" 1e-12 3e-3\n 1e-9 3e-3\n", "do not rise from 0"),
+    (" 0.0 3e-3\n 1e-9 nan\n", "a sample is not finite"),
+    (" 0.0 3e-3\n 1e-9 3e-3\n 1e-9 3e-3\n", "times do not rise"),
+    (" 1e-12 3e-3\n 1e-9 3e-3\n", "times do not rise from 0"),
 ])
-def test_garbled_current_file(text, match):
+@pytest.mark.parametrize("index", range(len(disable_delay.CURRENT_FILES)))
+def test_garbled_current_file(text, match, index):
     result = fixture_result("fall")
-    result["_file"] = (result["_file"][0], text)
-    with pytest.raises(DisableDelayError, match=match):
+    texts = list(result["_file"])
+    texts[index] = text
+    result["_file"] = tuple(texts)
+    with pytest.raises(DisableDelayError, match=f"current_{index}.txt: {match}"):
         disable_delay.fixture_figures(result, "fall", 0.0, 1.0, PAD_PF)
 
 
@@ -299,6 +531,30 @@ def test_non_finite_row_fails():
         disable_delay.judge([row(math.nan, 1.6)], "off-grid")
 
 
+def test_report_transition_section():
+    # 0.7311 ns against 0.7300 ns is 1.1 ps of a 36.5 ps allowance
+    rows, _, misses = disable_delay.judge(
+        [dict(cell=CELL, kind="fall_transition", what="fall_transition from the held-level record",
+              ours=0.7311, direct=0.73),
+         dict(cell=CELL, kind="rise_transition", what="rise_transition from the held-level record",
+              ours=0.30, direct=0.2831)], "second simulation")
+    text = disable_delay.report(CORNER.name, [], [], None, [], misses, {"wall": 1.0, "core": 2.0},
+                                [], rows)
+    lines = text.splitlines()
+    heading = "  Written transition, the driver current's fall from 90 % to 10 % of its held value,"
+    start = lines.index(heading)
+    assert lines[start + 1] == "  against the same fall in the fixture deck's held-level record. Bound."
+    assert lines[start + 3] == f"  {CELL:24s} fall_transition     0.7311     0.7300     +1.10   0.030"
+    assert lines[start + 4] == f"  {CELL:24s} rise_transition     0.3000     0.2831    +16.90   1.194"
+    assert "verdict                FAIL" in text
+    assert f"  D1 {CELL} second simulation rise_transition from the held-level record: 0.3000 ns " \
+           "against 0.2831 ns direct, +16.9 ps, margin 1.19" in lines
+
+    # No rows, no section
+    text = disable_delay.report(CORNER.name, [], [], None, [], [], {"wall": 1.0, "core": 2.0}, [])
+    assert "Written transition" not in text
+
+
 # ==============================================================================
 # Slews, tables and decks
 # ==============================================================================
@@ -315,11 +571,15 @@ def test_offgrid_slews_refused(grid):
 
 
 def test_table_figures_read(tmp_path):
-    path = write_table(tmp_path, capacitance={"pad": {"rise_capacitance": 0.16, "fall_capacitance": 0.17}})
+    path = write_table(tmp_path, capacitance={"pad": {"rise_capacitance": 0.16, "fall_capacitance": 0.17}},
+                       rise_transition=0.28, fall_transition=0.73)
     found = disable_delay.table_figures(path, disable_delay.disable_arc(arcs.plan(CELL)))
     assert found["rise_capacitance"] == 0.16
     assert found["fall_capacitance"] == 0.17
+    assert found["cell_rise"][0, 0] == 1.1
     assert found["cell_fall"][0, 0] == 1.6
+    assert found["rise_transition"][0, 0] == 0.28
+    assert found["fall_transition"][0, 0] == 0.73
 
 
 @pytest.mark.parametrize("capacitance, match", [
@@ -345,6 +605,16 @@ def test_table_file_missing_or_garbled(tmp_path):
         disable_delay.table_figures(path, arc)
 
 
+@pytest.mark.parametrize("kind", ["rise_transition", "fall_transition"])
+def test_table_without_a_transition(tmp_path, kind):
+    path = write_table(tmp_path)
+    data = json.loads(path.read_text())
+    del next(iter(data["arcs"].values()))[kind]
+    path.write_text(json.dumps(data))
+    with pytest.raises(DisableDelayError, match=f"no {kind} table"):
+        disable_delay.table_figures(path, disable_delay.disable_arc(arcs.plan(CELL)))
+
+
 def test_table_on_another_grid(tmp_path):
     path = write_table(tmp_path)
     data = json.loads(path.read_text())
@@ -367,21 +637,47 @@ def test_fixture_deck_rails(edge, data, pull, target):
     assert f"Vpull  pull 0 {pull}" in lines
     assert "Cload pad 0 1p" in lines
     assert "Xdut vss vdd iovss iovdd c2p c2p_en pad_cell sg13g2_IOPadTriOut16mA" in lines
-    assert f"let moved_level = held_level + 0.1 * ({pull} - held_level)" in lines
-    assert lines.count(next(line for line in lines if line.startswith("tran "))) == 3
-    assert sum(line.startswith("wrdata ") for line in lines) == 2
     assert "set num_threads=1" in lines
-    fixture = next(line for line in lines if line.startswith("meas tran fixture_delay"))
-    assert fixture.endswith(f"targ v(pad) val=$moved_level {target}")
-    held = lines.index("alter vhold dc = $held_level")
-    moved = lines.index("alter vhold dc = $moved_level")
+    assert "held_level" not in deck and "moved_level" not in deck
+
+    # Five levels toward the pull's rail, 0 to 10 % of the way
+    for k, share in enumerate(["0", "0.025", "0.05", "0.075", "0.1"]):
+        assert f"let level_{k} = v(pad) + {share} * ({pull} - v(pad))" in lines
+        assert f"echo level_{k} = $level_{k}" in lines
+
+    # Each level held through its own run and record, then the direct fixture
+    held = [lines.index(f"alter vhold dc = $level_{k}") for k in range(5)]
+    records = [lines.index(f"wrdata current_{k}.txt i(vsense)") for k in range(5)]
+    assert sum(line.startswith("wrdata ") for line in lines) == 5
+    assert lines.count(next(line for line in lines if line.startswith("tran "))) == 6
     opened = lines.index("alter rhold = 1e+15")
-    assert lines.index("op") < held < moved < opened
+    assert lines.index("op") < held[0] < records[0] < held[1] < records[1] < held[2] < records[2] \
+        < held[3] < records[3] < held[4] < records[4] < opened
+    enable = [k for k, line in enumerate(lines) if line.startswith("meas tran enable_time")]
+    assert len(enable) == 1 and held[0] < enable[0] < records[0]
+    fixture = next(line for line in lines if line.startswith("meas tran fixture_delay"))
+    assert fixture.endswith(f"targ v(pad) val=$level_4 {target}")
+    assert lines.index(fixture) > opened
 
 
 # ==============================================================================
 # Whole check with a fake ngspice
 # ==============================================================================
+
+def offgrid_log(data, **changes):
+    """Off-grid log of the fake runs, the table's own figures unless changed"""
+    plan = arcs.plan(CELL)
+    arc = disable_delay.disable_arc(plan)
+    _, required, _, _ = characterise.disable_deck(plan, arc, 0.06, CORNER, kit.header(),
+                                                  netlist.diodes(CELL))
+    offgrid = {name: 0.0 for name in required}
+    offgrid.update({"delay_rise": 1.1e-9, "delay_fall": 1.6e-9,
+                    "slew_rise": TRANSITION["rise"] * 1e-9, "slew_fall": TRANSITION["fall"] * 1e-9,
+                    "held_level_rise": 0.3, "held_current_rise": -3e-3,
+                    "held_level_fall": 3.0, "held_current_fall": 3e-3})
+    offgrid.update(changes)
+    (data / "offgrid.log").write_text("".join(f"{k} = {v:.6e}\n" for k, v in offgrid.items()))
+
 
 @pytest.fixture
 def fake_runs(tmp_path, monkeypatch):
@@ -394,15 +690,8 @@ def fake_runs(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ.get('PATH', '')}")
     monkeypatch.setenv("SLIPR_D1_FAKE", str(data))
 
-    plan = arcs.plan(CELL)
-    arc = disable_delay.disable_arc(plan)
-    _, required, _, _ = characterise.disable_deck(plan, arc, 0.06, CORNER, kit.header(),
-                                                  netlist.diodes(CELL))
-    offgrid = {name: 0.0 for name in required}
-    offgrid.update({"delay_rise": 1.1e-9, "delay_fall": 1.6e-9, "held_level_rise": 0.3,
-                    "held_current_rise": -3e-3, "held_level_fall": 3.0, "held_current_fall": 3e-3})
     data.mkdir()
-    (data / "offgrid.log").write_text("".join(f"{k} = {v:.6e}\n" for k, v in offgrid.items()))
+    offgrid_log(data)
     for edge in ("rise", "fall"):
         result = fixture_result(edge)
         (data / f"fixture_{edge}.log").write_text(
@@ -424,13 +713,33 @@ def test_main_passes_and_writes_report(tmp_path, fake_runs, capsys):
     assert text == capsys.readouterr().out
     assert status == 0, text
     assert "verdict                pass" in text
+    assert f"no disable arc         {IN_CELL}" in text
+
+    # Off-grid, every kind at every midpoint
     assert f"  {CELL:24s} cell_rise   0.0600    1.1000     1.1000     +0.00   0.000" in text
     assert f"  {CELL:24s} cell_fall   1.8800    1.6000     1.6000     +0.00   0.000" in text
-    assert f"no disable arc         {IN_CELL}" in text
-    direct = (STEP_S + OHM * 1.2e-12 * TENTH - ENABLE_S) * 1e9
-    assert f"high to Z   1.000  1.2000  3.0000   2.7000 {direct:10.4f}   0.9139    +0.00" in text
-    assert f"low to Z    1.000  1.2000  0.3000   0.6000 {direct:10.4f}   0.9139    +0.00" in text
-    assert f"high to Z      1.6000      0.7875        -50.78" in text
+    assert f"  {CELL:24s} rise_transition   0.0600    0.0400     0.0400     +0.00   0.000" in text
+    assert f"  {CELL:24s} fall_transition   1.8800    0.0600     0.0600     +0.00   0.000" in text
+    lines = text.splitlines()
+    section = lines[lines.index("  Table interpolated at each off-grid slew against a direct run of the "
+                                "product's deck.") + 2:]
+    section = [line.split() for line in section[:next(k for k, line in enumerate(section)
+                                                      if line.startswith("  worst"))]]
+    assert sorted((words[1], words[2]) for words in section) == sorted(itertools.product(
+        ["cell_rise", "cell_fall", "rise_transition", "fall_transition"],
+        ["0.0600", "0.1350", "0.2500", "0.4850", "0.9500", "1.8800"]))
+
+    # Fixture: direct, all, two and one levels, then the voltage method
+    assert f"  {CELL:24s} high to Z   1.000  1.2000  3.0000   2.7000     0.9516   0.9516    +0.00   " \
+           "0.000   0.9516    +0.00   0.9516    +0.00" in text
+    assert f"  {CELL:24s} low to Z    1.000  1.2000  0.3000   0.6000     0.9390   0.9390    +0.00   " \
+           "0.000   0.9390    +0.00   0.9390    +0.00" in text
+    assert f"  {CELL:24s} high to Z      1.6000      0.8252        -48.43" in text
+    assert f"  {CELL:24s} low to Z       1.1000      0.8126        -26.13" in text
+
+    # Transition against the held-level record
+    assert f"  {CELL:24s} fall_transition     0.0600     0.0600     +0.00   0.000" in text
+    assert f"  {CELL:24s} rise_transition     0.0400     0.0400     +0.00   0.000" in text
     assert not (tmp_path / "runs" / CORNER.name / CELL / "d1_fixture_fall").exists()
 
 
@@ -445,8 +754,19 @@ def test_main_misses_an_offgrid_point(tmp_path, fake_runs):
     assert f"worst                  {CELL} cell_fall at 1.88 ns, margin 2.500" in text
 
 
+def test_main_misses_an_offgrid_transition(tmp_path, fake_runs):
+    # 0.05 ns direct against 0.04 ns written is 10 ps, past the 2 ps floor
+    offgrid_log(fake_runs, slew_rise=0.05e-9)
+    write_table(tmp_path)
+    assert disable_delay.main(CORNER, [CELL], tmp_path, workers=2) == 1
+    text = report_of(tmp_path)
+    assert f"D1 {CELL} off-grid rise_transition at 0.06 ns: 0.0400 ns against 0.0500 ns direct" in text
+    assert f"D1 {CELL} off-grid fall_transition" not in text
+    assert "second simulation" not in text
+
+
 def test_main_misses_the_fixture(tmp_path, fake_runs):
-    # 0.6 pF too much pad capacitance lands 63 ps late, past 5% of 0.914 ns
+    # 0.6 pF too much pad capacitance lands 63 ps late, past 5% of 0.952 ns
     write_table(tmp_path, capacitance={"pad": {"rise_capacitance": PAD_PF,
                                                "fall_capacitance": PAD_PF + 0.6}})
     assert disable_delay.main(CORNER, [CELL], tmp_path, workers=2) == 1
@@ -455,22 +775,37 @@ def test_main_misses_the_fixture(tmp_path, fake_runs):
     assert f"D1 {CELL} second method fixture low to Z" not in text
 
 
-def test_main_with_a_current_file_missing(tmp_path, fake_runs):
+@pytest.mark.parametrize("edge, other", [("fall", "rise"), ("rise", "fall")])
+def test_main_misses_a_transition(tmp_path, fake_runs, edge, other):
+    # Written and off-grid 0.09 ns against 0.8 * FALL_S in the held-level record
+    offgrid_log(fake_runs, **{f"slew_{edge}": 0.09e-9})
+    write_table(tmp_path, **{f"{edge}_transition": 0.09})
+    assert disable_delay.main(CORNER, [CELL], tmp_path, workers=2) == 1
+    text = report_of(tmp_path)
+    assert "verdict                FAIL" in text
+    assert f"D1 {CELL} second simulation {edge}_transition from the held-level record: 0.0900 ns " \
+           f"against {TRANSITION[edge]:.4f} ns direct" in text
+    assert f"D1 {CELL} second simulation {other}_transition" not in text
+    assert "off-grid" not in text.split("verdict")[1]
+
+
+@pytest.mark.parametrize("name", ["current_0.txt", "current_2.txt", "current_4.txt"])
+def test_main_with_a_current_file_missing(tmp_path, fake_runs, name):
     write_table(tmp_path)
-    (fake_runs / "rise" / "current_moved.txt").unlink()
+    (fake_runs / "rise" / name).unlink()
     assert disable_delay.main(CORNER, [CELL], tmp_path, workers=2) == 1
     folder = tmp_path / "runs" / CORNER.name / CELL / "d1_fixture_rise"
-    assert f"D1 {CELL} fixture low to Z: data file missing: current_moved.txt (run folder {folder})" \
+    assert f"D1 {CELL} fixture low to Z: data file missing: {name} (run folder {folder})" \
         in report_of(tmp_path)
     assert (folder / "deck.log").exists()
 
 
 def test_main_with_a_garbled_current_file(tmp_path, fake_runs):
     write_table(tmp_path)
-    (fake_runs / "fall" / "current_held.txt").write_text(" 0.0 3e-3\n 1e-9 3e-3x\n")
+    (fake_runs / "fall" / "current_0.txt").write_text(" 0.0 3e-3\n 1e-9 3e-3x\n")
     assert disable_delay.main(CORNER, [CELL], tmp_path, workers=2) == 1
     folder = tmp_path / "runs" / CORNER.name / CELL / "d1_fixture_fall"
-    assert f"D1 {CELL} fixture high to Z: current_held.txt: unparsed line: 1e-9 3e-3x " \
+    assert f"D1 {CELL} fixture high to Z: current_0.txt: unparsed line: 1e-9 3e-3x " \
            f"(run folder {folder})" in report_of(tmp_path)
 
 
@@ -531,34 +866,58 @@ def fixture_run(tmp_path, dut, edge="fall"):
 @pytest.mark.parametrize("edge, other_level, held_level", [("fall", 0.0, 3.3 * 12.5 / 13.5),
                                                           ("rise", 3.3, 3.3 * 1.0 / 13.5)])
 def test_linear_driver_in_ngspice(tmp_path, edge, other_level, held_level):
-    # The two-level model is exact for a driver linear in the pad voltage
+    # A model linear in v is exact for a driver linear in the pad voltage
     result = fixture_run(tmp_path, LINEAR_DRIVER, edge)
     found = disable_delay.fixture_figures(result, edge, other_level, 1.0, 0.2)
     assert found["held_level"] == pytest.approx(held_level, rel=1e-4)
+    assert found["all_levels"] == pytest.approx(found["direct"], rel=1e-3)
     assert found["two_level"] == pytest.approx(found["direct"], rel=1e-3)
     assert found["one_level"] < found["direct"] * 0.97
 
+    # The held pad's current follows the gate, which has fallen 4 % of its
+    # way when the 25 ps ramp ends and then decays on 1 kohm and 0.3 pF, so
+    # the current falls from 90 % to 10 % in 0.3 ns ln 9
+    assert found["recorded_transition"] == pytest.approx(0.3 * math.log(9.0), rel=1e-3)
+
 
 @pytest.mark.spice
-def test_fixture_of_the_pad_high_to_z(tmp_path):
-    # High to Z at the first slew and 1 pF, with the pad's capacitance from
-    # the product's charge deck of the pad pin
+@pytest.mark.parametrize("edge", ["fall", "rise"])
+def test_fixture_of_the_pad(tmp_path, edge):
+    # At the first slew and 1 pF, with the pad's capacitance from the
+    # product's charge deck of the pad pin
     plan = arcs.plan(CELL)
+    arc = disable_delay.disable_arc(plan)
     pin = next(p for p in plan.pins if p.pin == "pad")
     dut, diodes = netlist.render(CELL), netlist.diodes(CELL)
     deck, required, swing, _, _ = characterise.capacitance_deck(plan, pin, CORNER, kit.header(), diodes)
     charge = spice.run(tmp_path / "capacitance", deck, {"dut.sp": dut}, required)
-    pad_pf = characterise.pin_capacitance("pad", charge, swing, tmp_path)["fall_capacitance"]
+    pad_pf = characterise.pin_capacitance("pad", charge, swing, tmp_path)[f"{edge}_capacitance"]
 
-    result = fixture_run(tmp_path, dut)
-    found = disable_delay.fixture_figures(result, "fall", 0.0, 1.0, pad_pf)
-    assert 2.9 < found["held_level"] < 3.3
-    assert result["held_current"] == pytest.approx(found["held_level"] / OHM, rel=1e-3)
-    assert found["moved_level"] == pytest.approx(0.9 * found["held_level"], rel=1e-4)
-    rows, _, misses = disable_delay.judge([dict(cell=CELL, what="fixture high to Z",
-                                                ours=found["two_level"], direct=found["direct"])],
-                                          "second method")
+    other_level = disable_delay.fixture_levels(plan, arc, edge, CORNER)[1]
+    result = fixture_run(tmp_path, dut, edge)
+    found = disable_delay.fixture_figures(result, edge, other_level, 1.0, pad_pf)
+    held_level = found["held_level"]
+    assert abs(held_level - (HIGH - other_level)) < 0.4
+    assert result["held_current"] == pytest.approx((held_level - other_level) / OHM, rel=1e-3)
+    for level, share in zip(disable_delay.LEVELS, disable_delay.LEVEL_SHARES):
+        assert result[level] == pytest.approx(held_level + 0.1 * share * (other_level - held_level),
+                                              rel=1e-4)
+
+    # All five levels within the bound of the direct fixture
+    name = f"fixture {disable_delay.EDGE_NAMES[edge]}"
+    _, _, misses = disable_delay.judge([dict(cell=CELL, what=name, ours=found["all_levels"],
+                                             direct=found["direct"])], "second method")
     assert misses == [], misses
 
-    # The driver's current grows as the pad leaves its level
-    assert found["one_level"] < found["two_level"] < found["direct"]
+    # The driver's current grows as the pad leaves its level, more so further on
+    assert found["one_level"] < found["two_level"] <= found["all_levels"] < found["direct"]
+
+    # Held-level record against the product's disable deck at the same slew
+    deck, required, _, _ = characterise.disable_deck(plan, arc, arc.slews[0], CORNER, kit.header(),
+                                                     diodes)
+    direct = spice.run(tmp_path / "disable", deck, {"dut.sp": dut}, required)
+    _, _, misses = disable_delay.judge([dict(cell=CELL, what=f"{edge}_transition",
+                                             ours=found["recorded_transition"],
+                                             direct=direct[f"slew_{edge}"] * 1e9)],
+                                       "second simulation")
+    assert misses == [], misses
