@@ -345,10 +345,6 @@ def test_current_fall_time_refused(amps, held, match):
         disable_delay.current_fall_time(FALL_TIMES, amps, held)
 
 
-@pytest.mark.xfail(strict=True, raises=DisableDelayError,
-                   reason="current_fall_time seeks the 10 % crossing from the first sample after the "
-                          "90 % one, so a fall whose two crossings share one sample interval is "
-                          "refused as starting past 10 %")
 def test_current_fall_time_within_one_interval():
     # A linear fall over 0.5 ns sampled at its ends takes 0.8 * 0.5 ns
     times = np.array([0.0, 1.0, 1.5, 3.0]) * 1e-9
@@ -716,10 +712,10 @@ def test_main_passes_and_writes_report(tmp_path, fake_runs, capsys):
     assert f"no disable arc         {IN_CELL}" in text
 
     # Off-grid, every kind at every midpoint
-    assert f"  {CELL:24s} cell_rise   0.0600    1.1000     1.1000     +0.00   0.000" in text
-    assert f"  {CELL:24s} cell_fall   1.8800    1.6000     1.6000     +0.00   0.000" in text
-    assert f"  {CELL:24s} rise_transition   0.0600    0.0400     0.0400     +0.00   0.000" in text
-    assert f"  {CELL:24s} fall_transition   1.8800    0.0600     0.0600     +0.00   0.000" in text
+    assert f"  {CELL:24s} {'cell_rise':16s}   0.0600    1.1000     1.1000     +0.00   0.000" in text
+    assert f"  {CELL:24s} {'cell_fall':16s}   1.8800    1.6000     1.6000     +0.00   0.000" in text
+    assert f"  {CELL:24s} rise_transition    0.0600    0.0400     0.0400     +0.00   0.000" in text
+    assert f"  {CELL:24s} fall_transition    1.8800    0.0600     0.0600     +0.00   0.000" in text
     lines = text.splitlines()
     section = lines[lines.index("  Table interpolated at each off-grid slew against a direct run of the "
                                 "product's deck.") + 2:]

@@ -194,9 +194,12 @@ def current_fall_time(times, amps, held):
     share = characterise.CURRENT_SHARE
     sign = 1.0 if held > 0 else -1.0
     magnitude = sign * np.asarray(amps, dtype=float)
+    times = np.asarray(times, dtype=float)
     start = crossing(times, magnitude, (1 - share) * abs(held), rising=False)
-    later = np.asarray(times) >= start
-    return crossing(np.asarray(times)[later], magnitude[later], share * abs(held), rising=False) - start
+
+    # From the sample before the 90 % crossing, so both may share an interval
+    first = max(int(np.searchsorted(times, start, side="right")) - 1, 0)
+    return crossing(times[first:], magnitude[first:], share * abs(held), rising=False) - start
 
 
 def move_time(records, levels, target, other_level, ohm, farad):
@@ -287,7 +290,7 @@ def offgrid_figures(result, folder, derate=1.0):
     return {kind: _number(row[kind][0], f"direct {kind}") for kind in tables.TABLE_KINDS}
 
 
-def fixture_figures(result, edge, other_level, load_pf, pad_pf):
+def fixture_figures(result, edge, other_level, load_pf, pad_pf, derate=1.0):
     """Direct fixture, calculations on all, two and one levels, voltage method, in ns"""
     values = {name: _number(result.get(name), name) for name in FIXTURE_RESULTS}
     levels = [values[level] for level in LEVELS]
@@ -318,7 +321,7 @@ def fixture_figures(result, edge, other_level, load_pf, pad_pf):
     return {
         "held_level":  held_level,
         "moved_level": moved_level,
-        "recorded_transition": current_fall_time(*records[0], values["held_current"]) * 1e9,
+        "recorded_transition": current_fall_time(*records[0], values["held_current"]) * 1e9 / derate,
         "farad":       farad,
         "direct":      direct * 1e9,
         "all_levels":  calculated(range(len(LEVELS))),
@@ -439,7 +442,7 @@ def run_job(job):
             figures = offgrid_figures(result, folder, job["derate"])
         else:
             figures = fixture_figures(result, job["edge"], job["other_level"], job["load"],
-                                      job["pad_pf"])
+                                      job["pad_pf"], job["derate"])
     except spice.SpiceError as error:
         return {"error": str(error), "seconds": time.perf_counter() - started}
     except DisableDelayError as error:
@@ -472,6 +475,7 @@ def cell_jobs(plan, arc, written, corner, header, runs, files, diodes):
             "cell": cell, "edge": edge,
             "other_level": fixture_levels(plan, arc, edge, corner)[1], "load": load,
             "pad_pf": written[f"{edge}_capacitance"], "slew": slew,
+            "derate": header["slew_derate_from_library"],
             "make": characterise._Maker(fixture_deck, plan, arc, edge, slew, load, corner, header),
         })
     return job_list
