@@ -165,7 +165,7 @@ The writer emits one library per cell and corner from the table file, with the k
      - the last slew of the arcs that the pin starts
    * - max_transition
      - outputs
-     - the largest transition written for the pin, so that OpenSTA does not bind an output to the header's default
+     - the largest transition written for the pin, disable arcs aside, so that OpenSTA does not bind an output to the header's default
    * - max_capacitance
      - outputs
      - the last load of the arcs that end at the pin

@@ -114,7 +114,7 @@ The findings of the review of revision 3 came from short ngspice runs on the pro
      - high
      - D1 compared the current-based disable delay with the voltage method less RC, which times a different event, 17% apart on sg13g2_IOPadTriOut16mA at 1 pF.
      - Fixed, with one change to the review's method. The recorded driver current is passed through the pull fixture by calculation and its 10% move is compared with a direct run of the fixture. The driver works in its linear region against the pull, so its current grows as the pad moves. A calculation from the held-level current alone landed 9.0% early on sg13g2_IOPadTriOut16mA and 22.4% early on sg13g2_IOPadInOut30mA, high to Z. D1 therefore records the current at five held levels across the move. The calculation lands within 3.6% of the direct fixture on both rails of both pads at tt_1p20V_3p30V_25C (``slipr d1`` at 4f949a2).
-     - Check D1 (``slipr/checks/disable_delay.py``), whose report gives the five-level, two-level and one-level figures, and ``tests/test_disable_delay.py``, whose RC step by hand fails with C doubled or the rail swapped.
+     - Check D1 (``slipr/checks/disable_delay.py``), whose report gives the five-level, two-level and one-level figures, and ``tests/test_disable_delay.py``, whose closed-form RC step response fails with C doubled or the rail swapped.
    * - T2
      - high
      - The largest step followed the expected delay, which crosses zero on sg13g2_IOPadIn, and sg13g2_IOPadOut4mA at ff_1p65V_3p60V_m40C stopped with "Timestep too small" at the end of a falling ramp.

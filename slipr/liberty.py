@@ -119,9 +119,10 @@ def pin_limits(data, view, where):
                                            for key, arc in ending.items())
 
             # Outputs carry the largest transition characterised, else OpenSTA
-            # binds them to default_max_transition, an input limit
+            # binds them to default_max_transition, an input limit. A disable
+            # arc's transition is the driver's release, which no load sets.
             slews += [_largest_transition(arc, key, where) for key, arc in ending.items()
-                      if "rise_transition" in tables.TABLE_KINDS]
+                      if arc.get("timing_type") != "three_state_disable"]
         if slews:
             entry["max_transition"] = min(slews)
         limits[pin] = entry

@@ -302,6 +302,16 @@ def test_output_limit_is_the_least_over_its_arcs(tmp_path):
     assert number(pin_group(text, TRI16, "pad"), "max_transition") == 0.9
 
 
+def test_output_limit_leaves_the_disable_transition_out(tmp_path):
+    # The disable arc's release time, 0.3 ns, is below every other arc's
+    data = tri_data()
+    disable = data["arcs"]["c2p_en_to_pad_three_state_disable"]
+    disable["rise_transition"] = [[0.3, 0.3], [0.3, 0.3]]
+    disable["fall_transition"] = [[0.3, 0.3], [0.3, 0.3]]
+    text = liberty.write_library(data, tmp_path / "out.lib").read_text()
+    assert number(pin_group(text, TRI16, "pad"), "max_transition") == 3.0
+
+
 def test_pin_of_left_out_arcs_has_no_limit(tmp_path):
     data = tri_data(INOUT30)
     data["left_out"] = {"pad_to_p2c_combinational":

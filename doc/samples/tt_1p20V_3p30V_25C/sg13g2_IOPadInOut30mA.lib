@@ -19,7 +19,7 @@ library (sg13g2_IOPadInOut30mA_tt_1p20V_3p30V_25C) {
   slew_upper_threshold_pct_rise : 90;
   slew_upper_threshold_pct_fall : 90;
   slew_derate_from_library : 1;
-  default_max_transition : 1.42498;
+  default_max_transition : 1.55758;
   voltage_map (vdd, 1.2);
   voltage_map (iovdd, 3.3);
   voltage_map (vss, 0);
@@ -98,7 +98,7 @@ library (sg13g2_IOPadInOut30mA_tt_1p20V_3p30V_25C) {
       related_power_pin : iovdd;
       related_ground_pin : iovss;
       max_capacitance : 10;
-      max_transition : 1.42498;
+      max_transition : 1.55758;
       capacitance : 0.236036;
       rise_capacitance : 0.23603;
       fall_capacitance : 0.236041;
