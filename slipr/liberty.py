@@ -144,7 +144,7 @@ def _last(arc, axis, key, where):
 def default_max_transition(view, limits, where):
     # The least, so a net without a limit of its own stays inside every input's grid
     slews = [limits[pin]["max_transition"] for pin, attrs in view["pins"].items()
-             if attrs["direction"] in ("input", "inout")]
+             if attrs["direction"] in ("input", "inout") and "max_transition" in limits[pin]]
     if not slews:
         raise tables.TableError(f"{where}: no input or inout pin to set default_max_transition")
     return min(slews)
