@@ -126,20 +126,33 @@ def diode_lines(diodes, tag):
     return lines, names, pairs
 
 
+def _thresholds(header, low, high):
+    """Delay and slew levels of a swing"""
+    swing = high - low
+    level = lambda key: low + swing * header[key] / 100.0
+    return {
+        "mid_rise": level("output_threshold_pct_rise"),
+        "mid_fall": level("output_threshold_pct_fall"),
+        "in_rise":  level("input_threshold_pct_rise"),
+        "in_fall":  level("input_threshold_pct_fall"),
+        "lo_rise":  level("slew_lower_threshold_pct_rise"),
+        "hi_rise":  level("slew_upper_threshold_pct_rise"),
+        "lo_fall":  level("slew_lower_threshold_pct_fall"),
+        "hi_fall":  level("slew_upper_threshold_pct_fall"),
+    }
+
+
 def combinational_deck(plan, arc, slew, corner, header, diodes, window_scale=1.0, method="trap"):
     """One arc at one slew, all loads"""
     plan = sized(plan, arc)
     ramp = ramp_ns(slew, header)
     low, high = 0.0, corner.supply(plan.supplies[arc.related_pin])
-    out_high = corner.supply(plan.supplies[arc.pin])
-    in_mid = low + (high - low) * header["input_threshold_pct_rise"] / 100.0
-    in_mid_fall = low + (high - low) * header["input_threshold_pct_fall"] / 100.0
-    out_mid = out_high * header["output_threshold_pct_rise"] / 100.0
-    out_mid_fall = out_high * header["output_threshold_pct_fall"] / 100.0
-    lo_rise = out_high * header["slew_lower_threshold_pct_rise"] / 100.0
-    hi_rise = out_high * header["slew_upper_threshold_pct_rise"] / 100.0
-    lo_fall = out_high * header["slew_lower_threshold_pct_fall"] / 100.0
-    hi_fall = out_high * header["slew_upper_threshold_pct_fall"] / 100.0
+    inp_levels = _thresholds(header, low, high)
+    out_levels = _thresholds(header, 0.0, corner.supply(plan.supplies[arc.pin]))
+    in_mid, in_mid_fall = inp_levels["in_rise"], inp_levels["in_fall"]
+    out_mid, out_mid_fall = out_levels["mid_rise"], out_levels["mid_fall"]
+    lo_rise, hi_rise = out_levels["lo_rise"], out_levels["hi_rise"]
+    lo_fall, hi_fall = out_levels["lo_fall"], out_levels["hi_fall"]
     positive = arc.timing_sense == "positive_unate"
     out_first, out_second = ("rise", "fall") if positive else ("fall", "rise")
 
@@ -177,22 +190,6 @@ def combinational_deck(plan, arc, slew, corner, header, diodes, window_scale=1.0
         first_load=f"{arc.loads[0]:g}p", sweep="\n".join(sweep),
     )
     return deck, required, forward, pairs
-
-
-def _thresholds(header, low, high):
-    """Delay and slew levels of a swing"""
-    swing = high - low
-    level = lambda key: low + swing * header[key] / 100.0
-    return {
-        "mid_rise": level("output_threshold_pct_rise"),
-        "mid_fall": level("output_threshold_pct_fall"),
-        "in_rise":  level("input_threshold_pct_rise"),
-        "in_fall":  level("input_threshold_pct_fall"),
-        "lo_rise":  level("slew_lower_threshold_pct_rise"),
-        "hi_rise":  level("slew_upper_threshold_pct_rise"),
-        "lo_fall":  level("slew_lower_threshold_pct_fall"),
-        "hi_fall":  level("slew_upper_threshold_pct_fall"),
-    }
 
 
 def enable_deck(plan, arc, slew, corner, header, diodes, window_scale=1.0, method="trap"):
@@ -300,13 +297,14 @@ def disable_deck(plan, arc, slew, corner, header, diodes, window_scale=1.0, meth
     sweep += echoes
     deck = spice.render(
         "disable",
-        cell=plan.cell, related_pin=arc.related_pin, pin=arc.pin, slew=f"{slew:g}",
+        cell=plan.cell, related_pin=arc.related_pin, pin=arc.pin,
         corner=corner.name, models="\n".join(corner.model_lines()), temp=f"{corner.temp:g}",
         vdd=f"{corner.vdd:g}", iovdd=f"{corner.iovdd:g}", pwl=shape,
-        data_pin=arc.data_pin, side=side_sources(arc.side, corner),
+        purpose=f"input slew {slew:g} ns, both rails",
+        data_pin=arc.data_pin, data_level="0", side=side_sources(arc.side, corner),
         ports=" ".join(f"{arc.pin}_cell" if p == arc.pin else p for p in netlist.ports(plan.cell)),
-        first_load=f"{arc.loads[0]:g}p", pull_ohm=f"{PULL_OHM:g}", open_ohm=f"{OPEN_OHM:g}",
-        sweep="\n".join(sweep),
+        load=f"{arc.loads[0]:g}p", pull_ohm=f"{PULL_OHM:g}", pull_level="0",
+        open_ohm=f"{OPEN_OHM:g}", sweep="\n".join(sweep),
     )
     return deck, required, [names], pairs
 
@@ -502,8 +500,9 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
                                          derate).items():
                 entry[kind][i] = row
             for name, pair in forward_pairs(forward[0], pairs):
-                n1_parts.setdefault(arc.key, []).append(diode_bias.row(f"{arc.key} slew {arc.slews[i]:g} ns", pair,
-                                              on_pair[pair], result[name], curves, tt, None))
+                n1_parts.setdefault(arc.key, []).append(diode_bias.row(
+                    f"{arc.key} slew {arc.slews[i]:g} ns", pair, on_pair[pair],
+                    result[name], curves, tt, None))
         elif item[0] == "arc":
             _, arc, i, forward, pairs = item
             entry = tables.setdefault(arc.key, _empty_table(arc))
@@ -519,8 +518,8 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
             _, pin, swing, names, pairs = item
             capacitance[pin.pin] = pin_capacitance(pin.pin, result, swing, runs)
             for name, pair in zip(names, pairs):
-                n1_parts.setdefault("capacitance", []).append(diode_bias.row(f"capacitance {pin.pin}", pair, on_pair[pair],
-                                              result[name], curves, tt, None))
+                n1_parts.setdefault("capacitance", []).append(diode_bias.row(
+                    f"capacitance {pin.pin}", pair, on_pair[pair], result[name], curves, tt, None))
 
     # An arc whose runs miss N1 stays out of the arcs that are written
     left_out, n1_rows = {}, []

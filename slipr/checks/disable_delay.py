@@ -266,9 +266,10 @@ def fixture_deck(plan, arc, edge, slew, load, corner, header, window_scale=1.0, 
     ]
     sweep += [f"echo {level} = ${level}" for level in LEVELS]
     deck = spice.render(
-        "disable_fixture",
-        cell=plan.cell, related_pin=arc.related_pin, pin=arc.pin, edge_name=EDGE_NAMES[edge],
-        slew=f"{slew:g}", load=f"{load:g}", corner=corner.name,
+        "disable",
+        cell=plan.cell, related_pin=arc.related_pin, pin=arc.pin,
+        purpose=f"pull fixture, {EDGE_NAMES[edge]}, input slew {slew:g} ns, load {load:g} pF",
+        load=f"{load:g}p", corner=corner.name,
         models="\n".join(corner.model_lines()), temp=f"{corner.temp:g}",
         vdd=f"{corner.vdd:g}", iovdd=f"{corner.iovdd:g}", pwl=shape,
         data_pin=arc.data_pin, data_level=f"{data_level:g}",
