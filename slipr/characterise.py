@@ -244,24 +244,29 @@ def enable_deck(plan, arc, slew, corner, header, diodes, window_scale=1.0, metho
     return deck, required, forward, pairs
 
 
+def disable_levels(plan, arc, corner):
+    """Data level and pull rail of each disable edge"""
+    # Low to Z pulls up against a sinking driver, high to Z down against a sourcing one
+    data_high = corner.supply(plan.supplies[arc.data_pin])
+    out_high = corner.supply(plan.supplies[arc.pin])
+    return {"rise": (0.0, out_high), "fall": (data_high, 0.0)}
+
+
 def disable_deck(plan, arc, slew, corner, header, diodes, window_scale=1.0, method="trap"):
     """One disable arc at one slew, from both rails"""
     plan = sized(plan, arc)
     ramp = ramp_ns(slew, header)
     high = corner.supply(plan.supplies[arc.related_pin])
-    data_high = corner.supply(plan.supplies[arc.data_pin])
-    out_high = corner.supply(plan.supplies[arc.pin])
     enable = _thresholds(header, 0.0, high)
-    window = (WINDOW_TAUS * plan.t0_ns + 0.5) * window_scale
+    window = (WINDOW_TAUS * tau_ns(plan, 0.0) + 0.5) * window_scale
     shape, stop = step_pwl(high, 0.0, ramp, window)
     step = max_step_ns(ramp, transition_ns(plan, 0.0))
     current = "i(vsense)"
 
-    # Low to Z pulls up against a sinking driver, high to Z down against a
-    # sourcing one. Source current counts into its + node, the cell side.
-    cases = (("rise", 0.0, out_high, "rise"), ("fall", data_high, 0.0, "fall"))
+    # Source current counts into its + node, the cell side, so a sinking
+    # driver's current rises to zero and a sourcing one's falls
     sweep, required, names, echoes = [method_line(method)], [], [], []
-    for edge, data_level, pull_level, direction in cases:
+    for edge, (data_level, pull_level) in disable_levels(plan, arc, corner).items():
         level, held = f"held_level_{edge}", f"held_current_{edge}"
         tenth, ninety = f"tenth_{edge}", f"ninety_{edge}"
         sweep += [
@@ -284,9 +289,9 @@ def disable_deck(plan, arc, slew, corner, header, diodes, window_scale=1.0, meth
             f"alter vhold dc = ${level}",
             tran_line(step, stop),
             f"meas tran delay_{edge} trig v({arc.related_pin}) val={enable['in_fall']:.6g} fall=1 "
-            f"targ {current} val=${tenth} {direction}=1",
-            f"meas tran slew_{edge} trig {current} val=${ninety} {direction}=1 "
-            f"targ {current} val=${tenth} {direction}=1",
+            f"targ {current} val=${tenth} {edge}=1",
+            f"meas tran slew_{edge} trig {current} val=${ninety} {edge}=1 "
+            f"targ {current} val=${tenth} {edge}=1",
         ]
         lines, diode_names, pairs = diode_lines(diodes, edge)
         sweep += lines

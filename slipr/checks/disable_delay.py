@@ -214,9 +214,7 @@ def move_time(records, levels, target, other_level, ohm, farad):
 
 def fixture_levels(plan, arc, edge, corner):
     """Data level and the other rail that the pull goes to"""
-    data_high = corner.supply(plan.supplies[arc.data_pin])
-    out_high = corner.supply(plan.supplies[arc.pin])
-    levels = {"rise": (0.0, out_high), "fall": (data_high, 0.0)}
+    levels = characterise.disable_levels(plan, arc, corner)
     if edge not in levels:
         raise DisableDelayError(f"edge {edge!r} is none of {EDGES}")
     return levels[edge]
