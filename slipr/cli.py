@@ -58,21 +58,6 @@ def cmd_netlist(args):
     return 0
 
 
-def left_out_key(cell, arc_key):
-    """Pending key of an arc left out of a library"""
-    return f"slipr:arc:{cell}/{arc_key}"
-
-
-def left_out_report(cell, left_out, listed):
-    """N1 report lines of the arcs left out"""
-    lines = []
-    for key, entry in left_out.items():
-        state = "listed" if left_out_key(cell, key) in listed else "NOT LISTED"
-        lines.append(f"  left out {key}, {state} as {left_out_key(cell, key)}")
-        lines += [f"    {miss}" for miss in entry["misses"]]
-    return "\n".join(lines) + "\n" if lines else ""
-
-
 def cmd_lib(args):
     corner = corners.parse(args.corner)
     listed = {key for key, _ in pending.rows(Path(args.pending).read_text())} \
@@ -89,33 +74,33 @@ def cmd_lib(args):
         print(runs, end="")
         problems = diode_bias.failures(data["n1"])
         text = diode_bias.report(cell, corner.name, data["n1"], problems)
-        text += left_out_report(cell, data.get("left_out", {}), listed)
+        text += diode_bias.left_out_report(cell, data.get("left_out", {}), listed)
         (reports / f"{cell}.n1.txt").write_text(text)
         summary.append(text)
         (reports / "n1.txt").write_text("\n".join(summary))
         print(text, end="")
-        for key in data.get("left_out", {}):
-            if left_out_key(cell, key) not in listed:
-                status = 1
-                print(f"lib: {cell} {key} left out, N1 missed, and {args.pending} does not list "
-                      f"{left_out_key(cell, key)}", file=sys.stderr)
+        for key in diode_bias.unlisted(cell, data.get("left_out", {}), listed):
+            status = 1
+            print(f"lib: {cell} arc left out, N1 missed, and {args.pending} does not list {key}",
+                  file=sys.stderr)
         if problems:
             status = 1
             print(f"lib: {cell} left out of the library, N1 missed", file=sys.stderr)
             continue
-        path = liberty.write_library(tables.load(build / "tables" / corner.name / f"{cell}.json"),
-                                     build / "lib" / corner.name / f"{cell}.lib")
-        print(f"lib: wrote {path}")
+        print(f"lib: wrote {write_library(build, corner, cell)}")
     return status
+
+
+def write_library(build, corner, cell):
+    """Liberty file of one cell from its table file"""
+    return liberty.write_library(tables.load(build / "tables" / corner.name / f"{cell}.json"),
+                                 build / "lib" / corner.name / f"{cell}.lib")
 
 
 def cmd_write(args):
     corner = corners.parse(args.corner)
-    build = Path(args.build)
     for cell in _cells(args.cells):
-        path = liberty.write_library(tables.load(build / "tables" / corner.name / f"{cell}.json"),
-                                     build / "lib" / corner.name / f"{cell}.lib")
-        print(f"write: wrote {path}")
+        print(f"write: wrote {write_library(Path(args.build), corner, cell)}")
     return 0
 
 

@@ -126,3 +126,8 @@ def test_garbled_list_fails(fake_characterise, capsys):
     pending.write_text("no key or reason\n")
     assert lib(fake_characterise, pending) == 2
     assert "has no key and reason" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("listed, expected", [(set(), [KEY]), ({KEY}, []), ({KEY + "x"}, [KEY])])
+def test_unlisted_arcs(listed, expected):
+    assert diode_bias.unlisted(CELL, {P2C: {"misses": []}}, listed) == expected

@@ -106,6 +106,26 @@ def part_failures(rows):
     return out
 
 
+def left_out_key(cell, arc_key):
+    """Open-list key of an arc left out of a library"""
+    return f"slipr:arc:{cell}/{arc_key}"
+
+
+def unlisted(cell, left_out, listed):
+    """Keys of the arcs left out that the open list does not name"""
+    return [left_out_key(cell, key) for key in left_out if left_out_key(cell, key) not in listed]
+
+
+def left_out_report(cell, left_out, listed):
+    """N1 report lines of the arcs left out"""
+    lines = []
+    for key, entry in left_out.items():
+        state = "listed" if left_out_key(cell, key) in listed else "NOT LISTED"
+        lines.append(f"  left out {key}, {state} as {left_out_key(cell, key)}")
+        lines += [f"    {miss}" for miss in entry["misses"]]
+    return "\n".join(lines) + "\n" if lines else ""
+
+
 def failures(figures):
     """Lines naming each N1 bound that a summary misses."""
     out = []
