@@ -217,12 +217,16 @@ def cell_group(cell, kit_corner=HEADER_LIB):
     return groups[0]
 
 
-def timing_group(cell, pin, related_pin, kit_corner=HEADER_LIB, timing_type="combinational"):
+def pin_group(cell, pin, kit_corner=HEADER_LIB):
     pins = cell_group(cell, kit_corner).get_groups("pin", pin)
     if len(pins) != 1:
         count = len(pins) or "no"
         raise KitError(f"{_place(io_liberty(kit_corner))}: cell {cell} has {count} pin {pin}")
-    for timing in pins[0].get_groups("timing"):
+    return pins[0]
+
+
+def timing_group(cell, pin, related_pin, kit_corner=HEADER_LIB, timing_type="combinational"):
+    for timing in pin_group(cell, pin, kit_corner).get_groups("timing"):
         kind = _unquote(timing["timing_type"] or "combinational")
         if _unquote(timing["related_pin"]) == related_pin and kind == timing_type:
             return timing
@@ -264,14 +268,10 @@ def kit_table(cell, pin, related_pin, kind, kit_corner=HEADER_LIB, timing_type="
 def pin_capacitance(cell, pin, kit_corner=HEADER_LIB):
     """Rise and fall capacitance of one kit pin, in pF"""
     path = io_liberty(kit_corner)
-    pins = cell_group(cell, kit_corner).get_groups("pin", pin)
-    if len(pins) != 1:
-        count = len(pins) or "no"
-        raise KitError(f"{_place(path)}: cell {cell} has {count} pin {pin}")
-
+    group = pin_group(cell, pin, kit_corner)
     out = {}
     for key in ("rise_capacitance", "fall_capacitance"):
-        found = pins[0].get_attributes(key)
+        found = group.get_attributes(key)
         if not found:
             raise KitError(f"{_place(path)}: cell {cell} pin {pin} has no {key}")
         if len(found) > 1:
