@@ -180,7 +180,7 @@ An inout pad takes the least of its input and output limits. Where a pin has sev
 
 N1 judges every characterised run. Each run prints the largest forward bias of every antenna and ESD diode node pair. One DC sweep per cell and corner gives each diode size's current against bias, and the charge tt times current is summed over the diodes of each pair with the kit's tt of each card. N1 passes when every forward bias is below 0.25 V and the largest charge is below 0.1% of the load charge (load capacitance times output swing). Disable runs hold the pad still and carry no load charge, so they are judged on forward bias alone.
 
-N1 judges each arc's runs apart. An arc that misses is left out of the written library, its tables move to ``left_out`` in the table file, and its pins carry no characterised limit from it. ``slipr lib`` then ends with status 1 unless ``signoff/pending`` names the arc as ``slipr:arc:<cell>/<arc>``, so a new miss fails CI and a listed one stays visible. A capacitance run that misses keeps the whole cell out of the library, since its input pins would lack a capacitance. sg13g2_IOPadInOut30mA's pad to p2c arc misses today. Its pad ramps fastest with the driver off, and at the 0.12 ns slew the driver's gate pgate rises 327 mV above iovdd through the gate to drain capacitance, forward-biasing its antenna diode (``make lib`` at tt_1p20V_3p30V_25C).
+N1 judges each arc's runs apart. An arc that misses is left out of the written library, its tables move to ``left_out`` in the table file, and its pins carry no characterised limit from it. ``slipr lib`` then ends with status 1 unless ``signoff/pending`` names the arc as ``slipr:arc:<cell>/<arc>``, so a new miss fails CI and a listed one stays visible. A capacitance run that misses keeps the whole cell out of the library, since its input pins would lack a capacitance. sg13g2_IOPadInOut30mA's pad to p2c arc misses today. Its pad ramps fastest with the driver off, and at the 0.12 ns slew the driver's gate pgate rises 327 mV above iovdd through the gate to drain capacitance, forward-biasing its antenna diode (``make lib`` at tt_1p20V_3p30V_25C in CI at 1c7562b).
 
 6 Check C1
 ==========

@@ -72,7 +72,8 @@ CELLS = tuple(DRIVE)
 # Ramp of the pad pin's capacitance run with the driver off. Charge over
 # swing moved 0.04 % from 0.02 to 1 ns on sg13g2_IOPadTriOut16mA, while the
 # driver's gate coupling forward-biased a gate antenna diode by 546 mV at
-# 0.02 ns and 273 mV at 0.12 ns, past N1's 250 mV.
+# 0.02 ns and 273 mV at 0.12 ns, past N1's 250 mV (tt_1p20V_3p30V_25C,
+# probe runs of the capacitance deck at e271184).
 PAD_RAMP_NS = 0.6
 
 # Driver on and off, as the kit's three_state function c2p_en' gives

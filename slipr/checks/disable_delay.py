@@ -23,14 +23,16 @@ MOVE_SHARE         = 0.1
 # Held levels of the recorded driver current, as shares of the move. The
 # driver's current is concave in the pad voltage, near saturation late in
 # its turn-off, so two levels alone put sg13g2_IOPadInOut30mA's calculated
-# move 5.8 % early against the direct fixture, and five put it 3.6 % early.
+# move 5.8 % early against the direct fixture, and five put it 3.6 % early
+# (D1 at tt_1p20V_3p30V_25C in CI at 1c7562b).
 LEVEL_SHARES       = (0.0, 0.25, 0.5, 0.75, 1.0)
 LEVELS             = tuple(f"level_{k}" for k in range(len(LEVEL_SHARES)))
 CURRENT_FILES      = tuple(f"current_{k}.txt" for k in range(len(LEVEL_SHARES)))
 FIXTURE_RESULTS    = ("held_current", "enable_time", "fixture_delay") + LEVELS
 
 # Calculation step. The driver's output conductance and the pull settle
-# sg13g2_IOPadTriOut16mA's pad in about 90 ps at 1 pF.
+# sg13g2_IOPadTriOut16mA's pad in about 90 ps at 1 pF, from its currents
+# held at 3.087 and 2.778 V, 3.09 and 6.95 mA, in a probe run at e271184.
 CALCULATION_STEP_S = 1e-12
 
 
