@@ -123,6 +123,10 @@ Index grids are read for each cell and arc from the kit's typical library, and t
      - load
      - 0.012 pF
      - ``runs/slew_sweep.md``
+   * - sg13g2_IOPadInOut30mA pad to p2c
+     - slew and load
+     - the same points
+     - ``runs/slew_sweep.md`` on sg13g2_IOPadIn, whose level-down stage and core load the arc shares with its driver off
 
 sg13g2_IOPadIn's rising delay crosses zero between the kit's slews, and at 0.088 pF the crossing moves from 0.45 ns of slew at ff_1p65V_3p60V_m40C to 1.52 ns at ss_1p08V_3p00V_150C (``runs/slew_sweep.md``, section 2, runs at daa9c8b). The points were therefore chosen from one sweep of the arc on a dense raster of slews and loads at eleven corners from ff -40 C to ss 150 C (``study/slew_sweep.py``). Each point was added where it left the fewest misses between grid points, a miss being an error above the larger of 5% and 2 ps, until none was left. The slews and load of the two off-grid cases below were never candidates, so that the cases stay between grid points. The cases are sg13g2_IOPadIn at tt_1p20V_3p30V_25C, 0.885 ns and 0.088 pF, and at ss_1p08V_3p00V_125C, 1.7 ns and 0.088 pF. ``tests/test_offgrid_cases.py`` runs both in ngspice in CI, each against the bilinear value of its four neighbouring grid points run afresh, within 5% or 2 ps in every table. Their figures on the kit's grid and on the grid with the added points are in section 5 of ``runs/slew_sweep.md``.
 
