@@ -531,7 +531,8 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
     for part, rows in n1_parts.items():
         misses = diode_bias.part_failures(rows) if part in tables else []
         if misses:
-            left_out[part] = {"misses": misses, "table": tables.pop(part)}
+            left_out[part] = {"misses": misses, "figures": diode_bias.part_figures(rows),
+                              "table": tables.pop(part)}
         else:
             n1_rows += rows
 

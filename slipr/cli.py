@@ -60,8 +60,8 @@ def cmd_netlist(args):
 
 def cmd_lib(args):
     corner = corners.parse(args.corner)
-    listed = {key for key, _ in pending.rows(Path(args.pending).read_text())} \
-        if Path(args.pending).exists() else set()
+    listed = dict(pending.rows(Path(args.pending).read_text())) \
+        if Path(args.pending).exists() else {}
     build = Path(args.build)
     status = 0
     reports = build / "reports" / corner.name
@@ -79,10 +79,9 @@ def cmd_lib(args):
         summary.append(text)
         (reports / "n1.txt").write_text("\n".join(summary))
         print(text, end="")
-        for key in diode_bias.unlisted(cell, data.get("left_out", {}), listed):
+        for line in diode_bias.listing_problems(cell, data.get("left_out", {}), listed):
             status = 1
-            print(f"lib: {cell} arc left out, N1 missed, and {args.pending} does not list {key}",
-                  file=sys.stderr)
+            print(f"lib: {line} ({args.pending})", file=sys.stderr)
         if problems:
             status = 1
             print(f"lib: {cell} left out of the library, N1 missed", file=sys.stderr)

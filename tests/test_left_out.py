@@ -14,6 +14,9 @@ CORNER = corners.parse("tt_1p20V_3p30V_25C")
 P2C    = "pad_to_p2c_combinational"
 KEY    = f"slipr:arc:{CELL}/{P2C}"
 
+# Measured bias of the left-out arc, 327 mV as the report rounds it
+MEASURED_V = 0.3272
+
 
 def n1_row(forward, share, run="run"):
     return {"run": run, "anode": "a", "cathode": "k", "forward_v": forward,
@@ -70,64 +73,128 @@ def made_up_tables():
             arcs[f"{arc['related_pin']}_to_{arc['pin']}_{arc['timing_type']}"] = arc
     caps = {pin: {"rise_capacitance": 0.03, "fall_capacitance": 0.03} for pin in ("c2p", "c2p_en", "pad")}
     n1 = diode_bias.summary([n1_row(0.1, 1e-6)])
-    miss = f"N1 forward bias 0.3272 V at {P2C} slew 0.12 ns load 0.24 pF: xdut.pgate to iovdd"
+    miss = f"N1 forward bias {MEASURED_V:.4f} V at {P2C} slew 0.12 ns load 0.24 pF: xdut.pgate to iovdd"
     return {
         "cell": CELL, "corner": CORNER.name,
         "conditions": {"process": "tt", "vdd": CORNER.vdd, "iovdd": CORNER.iovdd, "temp": CORNER.temp},
         "arcs": arcs, "capacitance": caps, "n1": n1,
-        "left_out": {P2C: {"misses": [miss], "table": arcs.pop(P2C)}},
+        "left_out": {P2C: {"misses": [miss], "table": arcs.pop(P2C),
+                           "figures": {"forward_v": MEASURED_V, "forward_at": "slew 0.12 ns",
+                                       "share": None, "share_at": None}}},
         "budget": {"parts": {}, "runs": 0, "core_s": 0.0, "wall_s": 0.0, "retries": []},
     }
 
 
 @pytest.fixture
 def fake_characterise(tmp_path, monkeypatch):
+    measured = {"forward_v": MEASURED_V}
+
     def run(cell, corner, build, workers=None, keep=False, stream=None):
         data = made_up_tables()
+        data["left_out"][P2C]["figures"]["forward_v"] = measured["forward_v"]
         out = build / "tables" / corner.name / f"{cell}.json"
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(json.dumps(data))
         return data
     monkeypatch.setattr(characterise, "characterise", run)
-    return tmp_path
+    return tmp_path, measured
 
 
 def lib(build, pending):
     return cli.main(["--build", str(build), "lib", "--cells", CELL, "--pending", str(pending)])
 
 
-def test_listed_arc_passes_and_stays_out(fake_characterise, capsys):
-    pending = fake_characterise / "pending"
-    pending.write_text(f"{KEY}    N1 forward bias 327 mV at 0.12 ns\n")
-    assert lib(fake_characterise, pending) == 0
-    text = (fake_characterise / "lib" / CORNER.name / f"{CELL}.lib").read_text()
+def listed(build, row):
+    pending = build / "pending"
+    pending.write_text(row + "\n")
+    return pending
+
+
+def test_listed_arc_at_its_figure_passes_and_stays_out(fake_characterise, capsys):
+    build, _ = fake_characterise
+    assert lib(build, listed(build, f"{KEY}    left out: N1 forward bias 327 mV at 0.12 ns")) == 0
+    text = (build / "lib" / CORNER.name / f"{CELL}.lib").read_text()
     assert 'related_pin : "pad"' not in text
     assert 'related_pin : "c2p_en"' in text
-    report = (fake_characterise / "reports" / CORNER.name / f"{CELL}.n1.txt").read_text()
+    report = (build / "reports" / CORNER.name / f"{CELL}.n1.txt").read_text()
     assert f"left out {P2C}, listed as {KEY}" in report
     assert "0.3272 V" in report
+    assert "row states  N1 forward bias 327 mV" in report
+
+
+@pytest.mark.parametrize("measured, status", [(0.3274, 0), (0.3276, 1), (2.0, 1), (0.3264, 1)])
+def test_listed_figure_holds_to_the_report_rounding(fake_characterise, capsys, measured, status):
+    build, figures = fake_characterise
+    figures["forward_v"] = measured
+    assert lib(build, listed(build, f"{KEY}    left out: N1 forward bias 327 mV")) == status
+    if status:
+        assert f"{KEY} states N1 forward bias 327 mV where the run measures" in capsys.readouterr().err
+
+
+def test_listed_row_without_a_figure_fails(fake_characterise, capsys):
+    build, _ = fake_characterise
+    assert lib(build, listed(build, f"{KEY}    left out on N1")) == 1
+    assert "states no N1 figure" in capsys.readouterr().err
 
 
 def test_unlisted_arc_fails(fake_characterise, capsys):
-    pending = fake_characterise / "pending"
-    pending.write_text("slipr:arc:other/pad_to_p2c_combinational    another row\n")
-    assert lib(fake_characterise, pending) == 1
+    build, _ = fake_characterise
+    assert lib(build, listed(build, "slipr:arc:other/pad_to_p2c_combinational    another row")) == 1
     assert f"does not list {KEY}" in capsys.readouterr().err
-    report = (fake_characterise / "reports" / CORNER.name / f"{CELL}.n1.txt").read_text()
+    report = (build / "reports" / CORNER.name / f"{CELL}.n1.txt").read_text()
     assert "NOT LISTED" in report
 
 
 def test_missing_list_fails(fake_characterise):
-    assert lib(fake_characterise, fake_characterise / "no_pending") == 1
+    build, _ = fake_characterise
+    assert lib(build, build / "no_pending") == 1
 
 
 def test_garbled_list_fails(fake_characterise, capsys):
-    pending = fake_characterise / "pending"
-    pending.write_text("no key or reason\n")
-    assert lib(fake_characterise, pending) == 2
+    build, _ = fake_characterise
+    assert lib(build, listed(build, "no key or reason")) == 2
     assert "has no key and reason" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("listed, expected", [(set(), [KEY]), ({KEY}, []), ({KEY + "x"}, [KEY])])
-def test_unlisted_arcs(listed, expected):
-    assert diode_bias.unlisted(CELL, {P2C: {"misses": []}}, listed) == expected
+# ==============================================================================
+# Rows against the arcs left out
+# ==============================================================================
+
+def entry(forward, share=None):
+    return {"misses": [], "figures": {"forward_v": forward, "share": share}}
+
+
+def test_row_of_a_written_arc_fails():
+    rows = {KEY: "left out: N1 forward bias 327 mV"}
+    (line,) = diode_bias.listing_problems(CELL, {}, rows)
+    assert "passes N1 and is written" in line
+
+
+def test_rows_of_other_cells_ignored():
+    rows = {"slipr:arc:other/x": "left out: N1 forward bias 327 mV"}
+    assert diode_bias.listing_problems(CELL, {}, rows) == []
+
+
+@pytest.mark.parametrize("reason, problems", [
+    ("N1 forward bias 327 mV, N1 tt charge share 1.500e-01 %", 0),
+    ("N1 forward bias 327 mV", 1),
+    ("N1 forward bias 327 mV, N1 tt charge share 1.501e-01 %", 1),
+])
+def test_share_miss_stated_with_the_bias(reason, problems):
+    left_out = {P2C: entry(0.3272, 1.5e-3)}
+    assert len(diode_bias.listing_problems(CELL, left_out, {KEY: reason})) == problems
+
+
+def test_left_out_arc_without_figures_fails():
+    with pytest.raises(diode_bias.DiodeBiasError, match="carries no N1 figures"):
+        diode_bias.listing_problems(CELL, {P2C: {"misses": []}}, {KEY: "N1 forward bias 327 mV"})
+
+
+@pytest.mark.parametrize("forward, share, text", [
+    (0.2499, None, []),
+    (0.25, None, ["N1 forward bias 250 mV"]),
+    (0.1, 9.99e-4, []),
+    (0.1, 1e-3, ["N1 tt charge share 1.000e-01 %"]),
+])
+def test_listed_text_at_the_bounds(forward, share, text):
+    assert diode_bias.listed_text({"forward_v": forward, "share": share}) == text

@@ -71,6 +71,7 @@ GATES = [
     ("c1",        "slipr/checks/capacitance.py",   "slipr:pin:sg13g2_IOPadIn/C1.pad"),
     ("p1",        "slipr/checks/paths.py",         "slipr:sta:p1-ss"),
     ("p2",        "slipr/checks/paths.py",         "slipr:sta:P2_ff"),
+    ("n1",        "slipr/checks/diode_bias.py",    "slipr:bias:N1-pgate"),
 ]
 IDS = [key for _, _, key in GATES]
 
@@ -121,6 +122,59 @@ def test_near_misses_hold_no_gate(checkout, key):
     for builder in set(pending.CODES.values()) | {b for b in pending.WORDS.values() if b}:
         build(checkout, builder)
     assert pending.accuracy_rows([(key, "tool: the views disagree")], checkout) == []
+
+
+# ==============================================================================
+# Rows of a signoff item that the tool can't serve
+# ==============================================================================
+
+REFERENCE = ("tool: signoff's reference check answers N/A for the pads while the kit "
+             "ships all five at typ_1p2V_3p3V_25C; K1 stands in")
+
+
+@pytest.mark.parametrize("key", ["slipr:signoff:reference", "sg13g2_io:reference"])
+def test_tool_row_naming_its_stand_in_passes(checkout, key):
+    assert pending.accuracy_rows([(key, REFERENCE)], checkout) == []
+
+
+@pytest.mark.parametrize("reason", [
+    "tool: signoff's reference check answers N/A for the pads",
+    "tool: the reference check answers N/A; K12 stands in",
+    "the reference check answers N/A; K1 stands in",
+], ids=["no stand-in", "another code", "not a tool row"])
+def test_reference_row_without_tool_or_stand_in_fails(checkout, reason):
+    key = "slipr:signoff:reference"
+    assert pending.accuracy_rows([(key, reason)], checkout) == [(key, reason)]
+
+
+@pytest.mark.parametrize("key", [
+    "sg13g2_io:arcs:sg13g2_IOPadIn/tt/delay",
+    "slipr:signoff:reference-median",
+    "slipr:k1:tt",
+    "slipr:h1:tt",
+    "slipr:d1:sg13g2_IOPadTriOut16mA",
+    "slipr:c1:pad",
+    "slipr:path:ss",
+])
+def test_tool_row_holding_an_own_or_accuracy_gate_fails(checkout, key):
+    for builder in set(pending.CODES.values()) | {b for b in pending.WORDS.values() if b}:
+        build(checkout, builder)
+    assert pending.accuracy_rows([(key, REFERENCE)], checkout) == [(key, REFERENCE)]
+
+
+# ==============================================================================
+# Arcs left out on N1
+# ==============================================================================
+
+@pytest.mark.parametrize("reason, admitted", [
+    ("left out of the library: N1 forward bias 327 mV at 0.12 ns", True),
+    ("left out of the library: N1 tt charge share 1.500e-01 %", True),
+    ("left out of the library on N1 at 0.12 ns", False),
+    ("left out of the library: N1 forward bias 0.327 V", False),
+])
+def test_left_out_row_states_its_figure(checkout, reason, admitted):
+    key = "slipr:arc:sg13g2_IOPadInOut30mA/pad_to_p2c_combinational"
+    assert (pending.accuracy_rows([(key, reason)], checkout) == []) == admitted
 
 
 def test_two_gates_in_either_order(checkout):

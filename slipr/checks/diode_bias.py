@@ -2,6 +2,8 @@
 # slipr/checks/diode_bias.py  Check N1, diode forward bias and charge
 # ------------------------------------------------------------------------------
 
+import re
+
 import numpy as np
 
 FORWARD_LIMIT_V = 0.25
@@ -87,23 +89,42 @@ def summary(rows):
     }
 
 
-def part_failures(rows):
-    """Lines naming each N1 bound that the runs of one arc or pin miss"""
+def part_figures(rows):
+    """Worst forward bias and charge share over the runs of one arc or pin"""
     if not rows:
         raise DiodeBiasError("no diode rows to judge")
-    out = []
     worst = max(rows, key=lambda r: r["forward_v"])
-    if worst["forward_v"] >= FORWARD_LIMIT_V:
-        out.append(f"N1 forward bias {worst['forward_v']:.4f} V at {worst['run']}: "
-                   f"{worst['anode']} to {worst['cathode']} is not below {FORWARD_LIMIT_V} V")
+    figures = {"forward_v": worst["forward_v"],
+               "forward_at": f"{worst['run']}: {worst['anode']} to {worst['cathode']}",
+               "share": None, "share_at": None}
     shared = [r for r in rows if r["share"] is not None]
     if shared:
         worst = max(shared, key=lambda r: r["share"])
-        if worst["share"] >= SHARE_LIMIT:
-            out.append(f"N1 tt charge share {100 * worst['share']:.3e} % of the load charge at "
-                       f"{worst['run']}: {worst['anode']} to {worst['cathode']} "
-                       f"is not below {100 * SHARE_LIMIT:g} %")
+        figures["share"] = worst["share"]
+        figures["share_at"] = f"{worst['run']}: {worst['anode']} to {worst['cathode']}"
+    return figures
+
+
+def part_failures(rows):
+    """Lines naming each N1 bound that the runs of one arc or pin miss"""
+    figures = part_figures(rows)
+    out = []
+    if figures["forward_v"] >= FORWARD_LIMIT_V:
+        out.append(f"N1 forward bias {figures['forward_v']:.4f} V at {figures['forward_at']} "
+                   f"is not below {FORWARD_LIMIT_V} V")
+    if figures["share"] is not None and figures["share"] >= SHARE_LIMIT:
+        out.append(f"N1 tt charge share {100 * figures['share']:.3e} % of the load charge at "
+                   f"{figures['share_at']} is not below {100 * SHARE_LIMIT:g} %")
     return out
+
+
+# ==============================================================================
+# Arcs left out and their open-list rows
+# ==============================================================================
+
+# A row states each missed figure as the left-out report prints it, the
+# bias in whole millivolts and the share to four digits
+_LISTED = re.compile(r"N1 forward bias \d+ mV|N1 tt charge share \d\.\d{3}e[-+]\d+ %")
 
 
 def left_out_key(cell, arc_key):
@@ -111,9 +132,45 @@ def left_out_key(cell, arc_key):
     return f"slipr:arc:{cell}/{arc_key}"
 
 
-def unlisted(cell, left_out, listed):
-    """Keys of the arcs left out that the open list does not name"""
-    return [left_out_key(cell, key) for key in left_out if left_out_key(cell, key) not in listed]
+def listed_text(figures):
+    """Missed N1 figures as a row states them"""
+    parts = []
+    if figures["forward_v"] >= FORWARD_LIMIT_V:
+        parts.append(f"N1 forward bias {figures['forward_v'] * 1e3:.0f} mV")
+    if figures["share"] is not None and figures["share"] >= SHARE_LIMIT:
+        parts.append(f"N1 tt charge share {100 * figures['share']:.3e} %")
+    return parts
+
+
+def listed_figures(reason):
+    """N1 figures that an open-list row states"""
+    return _LISTED.findall(reason)
+
+
+def _figures_of(cell, key, entry):
+    figures = entry.get("figures") if isinstance(entry, dict) else None
+    if not isinstance(figures, dict) or not isinstance(figures.get("forward_v"), (int, float)):
+        raise DiodeBiasError(f"{cell} left-out arc {key} carries no N1 figures")
+    return figures
+
+
+def listing_problems(cell, left_out, listed):
+    """Left-out arcs whose open-list row is missing, stale or states another figure"""
+    out = []
+    for key, entry in left_out.items():
+        row = left_out_key(cell, key)
+        stated = listed_figures(listed.get(row, ""))
+        measured = listed_text(_figures_of(cell, key, entry))
+        if row not in listed:
+            out.append(f"{cell} arc left out, N1 missed, and the open list does not list {row}")
+        elif sorted(stated) != sorted(measured):
+            out.append(f"{row} states {', '.join(stated) or 'no N1 figure'} where the run "
+                       f"measures {', '.join(measured)}")
+    prefix = left_out_key(cell, "")
+    for row in listed:
+        if row.startswith(prefix) and row[len(prefix):] not in left_out:
+            out.append(f"{row} is listed, but the arc passes N1 and is written; remove the row")
+    return out
 
 
 def left_out_report(cell, left_out, listed):
@@ -123,6 +180,7 @@ def left_out_report(cell, left_out, listed):
         state = "listed" if left_out_key(cell, key) in listed else "NOT LISTED"
         lines.append(f"  left out {key}, {state} as {left_out_key(cell, key)}")
         lines += [f"    {miss}" for miss in entry["misses"]]
+        lines.append(f"    row states  {', '.join(listed_text(_figures_of(cell, key, entry)))}")
     return "\n".join(lines) + "\n" if lines else ""
 
 

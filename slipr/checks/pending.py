@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+from . import diode_bias
+
 NOT_BUILT = "not built yet"
 
 # ==============================================================================
@@ -35,7 +37,17 @@ CODES = {
     "c1": "slipr/checks/capacitance.py",
     "p1": "slipr/checks/paths.py",
     "p2": "slipr/checks/paths.py",
+    "n1": "slipr/checks/diode_bias.py",
 }
+
+# signoff items that the tool can't serve for the pads, with the own check
+# that stands in; such a row starts 'tool:' and names that check
+TOOL_ITEMS = {
+    "reference": "K1",
+}
+
+# Arcs left out of a library on an N1 miss
+LEFT_OUT = re.compile(r"^slipr:arc:[^/\s]+/\S+$")
 
 # held-out and off-grid also as held_out, heldout, off_grid, offgrid
 _WORD_PATTERNS = {word: re.compile(re.escape(word).replace(r"\-", "[-_]?"), re.IGNORECASE)
@@ -84,14 +96,26 @@ def gate_words(key):
 
 def problem(key, reason, root):
     """Why a row may not stand on the list, or None."""
-    for word, builder in sorted(gate_words(key).items()):
+    found = gate_words(key)
+    if found and tool_row(found, reason):
+        return None
+    for word, builder in sorted(found.items()):
         if builder is None:
             return f"gate word {word} names a signoff item, which is always built"
         if (Path(root) / builder).exists():
             return f"gate word {word} names a built gate, {builder} exists"
         if not reason.startswith(NOT_BUILT):
             return f"gate word {word} and the reason does not start with '{NOT_BUILT}'"
+    if LEFT_OUT.match(key) and not diode_bias.listed_figures(reason):
+        return "an arc left out of a library and the reason states no measured N1 figure"
     return None
+
+
+def tool_row(found, reason):
+    """A 'tool:' row of a signoff item that names the check standing in"""
+    if not reason.startswith("tool:") or set(found) - set(TOOL_ITEMS):
+        return False
+    return all(re.search(rf"\b{TOOL_ITEMS[word]}\b", reason) for word in found)
 
 
 def accuracy_rows(entries, root):
