@@ -84,19 +84,74 @@ def hand_bilinear(corner_values, u, v):
     return a * (1 - u) * (1 - v) + b * (1 - u) * v + c * u * (1 - v) + d * u * v
 
 
-def test_point_off_the_grid_in_both_axes():
-    # u = 0.25 along slew, v = 0.75 along load
-    slews, loads, slew, load = (0.6, 1.0), (0.04, 0.08), 0.7, 0.07
-    expected_rise = hand_bilinear(((0.010, 0.030), (0.050, 0.110)), 0.25, 0.75)
-    point = run([(expected_rise, 0.9, 0.3, 0.3)])
-    rows = holdout.judge_point([LOW, HIGH, point], slews, loads, slew, load, 1.0)
-    rise = next(r for r in rows if r["kind"] == "cell_rise")
-    assert rise["table"] == pytest.approx(expected_rise)
-    assert rise["margin"] == pytest.approx(0.0, abs=1e-9)
+# Table of each kind on a 3 by 3 grid, curved in both axes with a cross term
+# that changes from cell to cell, ns
+SLEW_GRID = [0.2, 0.6, 1.0]
+LOAD_GRID = [0.01, 0.04, 0.08]
+KINDS     = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
-def test_point_in_the_last_interval_past_the_end():
-    # u = 1.5 and v = 1.25 extend the last interval of each axis
+def curved(n, x, y):
+    return (1.0 + 0.4 * n) * (0.05 * math.exp(1.3 * x) + 40.0 * y * y + 6.0 * x * x * y) + 0.02 * n
+
+
+def grid_values(n):
+    return [[curved(n, x, y) for y in LOAD_GRID] for x in SLEW_GRID]
+
+
+def grid_run(i, columns):
+    """Made-up run at one grid slew, the loads of the given columns"""
+    return run([tuple(curved(n, SLEW_GRID[i], LOAD_GRID[j]) for n in range(4)) for j in columns])
+
+
+def by_cell(values, i, j, x, y):
+    """Bilinear value from the corners of cell (i, j), extended past them"""
+    u = (x - SLEW_GRID[i]) / (SLEW_GRID[i + 1] - SLEW_GRID[i])
+    v = (y - LOAD_GRID[j]) / (LOAD_GRID[j + 1] - LOAD_GRID[j])
+    low  = values[i][j] + (values[i][j + 1] - values[i][j]) * v
+    high = values[i + 1][j] + (values[i + 1][j + 1] - values[i + 1][j]) * v
+    return low + (high - low) * u
+
+
+def judged_on_grid(slew, load):
+    """Rows of one point, its runs taken at the grid points that bracket it"""
+    slews = holdout.bracket(SLEW_GRID, slew)
+    loads = holdout.bracket(LOAD_GRID, load)
+    columns = [LOAD_GRID.index(value) for value in loads]
+    low, high = (grid_run(SLEW_GRID.index(value), columns) for value in slews)
+    point = run([tuple(curved(n, slew, load) for n in range(4))])
+    return {r["kind"]: r for r in holdout.judge_point([low, high, point], slews, loads, slew, load, 1.0)}
+
+
+@pytest.mark.parametrize("slew, load, i, j", [
+    (0.3, 0.025, 0, 0),    # u = 0.25, v = 0.5, first interval of each axis
+    (0.9, 0.05,  1, 1),    # u = 0.75, v = 0.25, last interval of each axis
+    (0.5, 0.07,  0, 1),    # first slew interval, last load interval
+    (0.7, 0.02,  1, 0),    # last slew interval, first load interval
+    (1.2, 0.09,  1, 1),    # u = 1.5, v = 1.25, past the end of each axis
+])
+def test_point_against_its_own_cell(slew, load, i, j):
+    rows = judged_on_grid(slew, load)
+    assert list(rows) == list(KINDS)
+    for n, kind in enumerate(KINDS):
+        values = grid_values(n)
+        expected = by_cell(values, i, j, slew, load)
+
+        # Any other cell gives a value well away from this one
+        for k in range(2):
+            for m in range(2):
+                if (k, m) != (i, j):
+                    assert abs(by_cell(values, k, m, slew, load) - expected) > 1e-3 * expected
+
+        direct = curved(n, slew, load)
+        allowance_ps = max(2.0, 0.05 * direct * 1e3)
+        assert rows[kind]["table"] == pytest.approx(expected, rel=1e-9)
+        assert rows[kind]["direct"] == pytest.approx(direct, rel=1e-9)
+        assert rows[kind]["margin"] == pytest.approx(abs(expected - direct) * 1e3 / allowance_ps, rel=1e-6)
+
+
+def test_point_on_a_two_point_grid_past_the_end():
+    # u = 1.5 and v = 1.25 extend the only interval of each axis
     slews, loads, slew, load = (0.6, 1.0), (0.04, 0.08), 1.2, 0.09
     rows = holdout.judge_point([LOW, HIGH, run([(0.0, 0.0, 0.0, 0.0)])], slews, loads, slew, load, 1.0)
     fall = next(r for r in rows if r["kind"] == "cell_fall")
