@@ -21,6 +21,7 @@ TRANSITION_STEPS = 40.0
 MIN_STEP_NS      = 1e-3
 RC_TO_TRANSITION = 2.2
 METHODS          = ("trap", "gear")
+EDGES            = ("rise", "fall")
 
 # Three-state fixtures
 HOLD_OHM         = 1.0
@@ -35,10 +36,20 @@ CURRENT_SHARE    = 0.1
 # Stimulus
 # ==============================================================================
 
-def ramp_ns(slew, header):
-    """Full ramp of a table slew"""
-    span = (header["slew_upper_threshold_pct_rise"] - header["slew_lower_threshold_pct_rise"]) / 100.0
-    return slew * header["slew_derate_from_library"] / span
+def ramp_ns(slew, header, edge="rise"):
+    """Full ramp of a table slew on one input edge"""
+    if edge not in EDGES:
+        raise ValueError(f"input edge {edge!r} is none of {EDGES}")
+    lower = header[f"slew_lower_threshold_pct_{edge}"]
+    upper = header[f"slew_upper_threshold_pct_{edge}"]
+    if not upper > lower:
+        raise ValueError(f"slew thresholds of the {edge} edge, {lower:g}% to {upper:g}%, do not rise")
+    return slew * header["slew_derate_from_library"] / ((upper - lower) / 100.0)
+
+
+def ramps_ns(slew, header):
+    """Full rising and falling ramps of a table slew"""
+    return ramp_ns(slew, header, "rise"), ramp_ns(slew, header, "fall")
 
 
 def sized(plan, arc):
@@ -76,17 +87,17 @@ def method_line(method):
     return f"option method={method}"
 
 
-def edges(ramp, window):
+def edges(rise_ramp, fall_ramp, window):
     """Rise start, fall start and stop"""
     rise = START_NS
-    fall = rise + ramp + window
-    return rise, fall, fall + ramp + window
+    fall = rise + rise_ramp + window
+    return rise, fall, fall + fall_ramp + window
 
 
-def pwl(low, high, ramp, window):
+def pwl(low, high, rise_ramp, fall_ramp, window):
     """Input breakpoints and stop time"""
-    rise, fall, stop = edges(ramp, window)
-    points = [(0, low), (rise, low), (rise + ramp, high), (fall, high), (fall + ramp, low)]
+    rise, fall, stop = edges(rise_ramp, fall_ramp, window)
+    points = [(0, low), (rise, low), (rise + rise_ramp, high), (fall, high), (fall + fall_ramp, low)]
     return " ".join(f"{t * 1e-9:.6e} {v:.6g}" for t, v in points), stop
 
 
@@ -145,7 +156,7 @@ def _thresholds(header, low, high):
 def combinational_deck(plan, arc, slew, corner, header, diodes, window_scale=1.0, method="trap"):
     """One arc at one slew, all loads"""
     plan = sized(plan, arc)
-    ramp = ramp_ns(slew, header)
+    rise_ramp, fall_ramp = ramps_ns(slew, header)
     low, high = 0.0, corner.supply(plan.supplies[arc.related_pin])
     inp_levels = _thresholds(header, low, high)
     out_levels = _thresholds(header, 0.0, corner.supply(plan.supplies[arc.pin]))
@@ -160,8 +171,8 @@ def combinational_deck(plan, arc, slew, corner, header, diodes, window_scale=1.0
     for k, load in enumerate(arc.loads):
         tau = tau_ns(plan, load)
         window = (WINDOW_TAUS * tau + 0.5) * window_scale
-        shape, stop = pwl(low, high, ramp, window)
-        step = max_step_ns(ramp, transition_ns(plan, load))
+        shape, stop = pwl(low, high, rise_ramp, fall_ramp, window)
+        step = max_step_ns(min(rise_ramp, fall_ramp), transition_ns(plan, load))
         out = f"v({arc.pin})"
         inp = f"v({arc.related_pin})"
         sweep += [
@@ -180,7 +191,7 @@ def combinational_deck(plan, arc, slew, corner, header, diodes, window_scale=1.0
         sweep.append("destroy all")
         required += [f"delay_rise_{k}", f"delay_fall_{k}", f"slew_rise_{k}", f"slew_fall_{k}"] + names
         forward.append(names)
-    first_shape, _ = pwl(low, high, ramp, WINDOW_TAUS * tau_ns(plan, arc.loads[0]) + 0.5)
+    first_shape, _ = pwl(low, high, rise_ramp, fall_ramp, WINDOW_TAUS * tau_ns(plan, arc.loads[0]) + 0.5)
     deck = spice.render(
         "combinational",
         cell=plan.cell, related_pin=arc.related_pin, pin=arc.pin, slew=f"{slew:g}",
@@ -195,7 +206,7 @@ def combinational_deck(plan, arc, slew, corner, header, diodes, window_scale=1.0
 def enable_deck(plan, arc, slew, corner, header, diodes, window_scale=1.0, method="trap"):
     """One enable arc at one slew, all loads, both data levels"""
     plan = sized(plan, arc)
-    ramp = ramp_ns(slew, header)
+    ramp = ramp_ns(slew, header, "rise")
     high = corner.supply(plan.supplies[arc.related_pin])
     data_high = corner.supply(plan.supplies[arc.data_pin])
     out_high = corner.supply(plan.supplies[arc.pin])
@@ -255,7 +266,7 @@ def disable_levels(plan, arc, corner):
 def disable_deck(plan, arc, slew, corner, header, diodes, window_scale=1.0, method="trap"):
     """One disable arc at one slew, from both rails"""
     plan = sized(plan, arc)
-    ramp = ramp_ns(slew, header)
+    ramp = ramp_ns(slew, header, "fall")
     high = corner.supply(plan.supplies[arc.related_pin])
     enable = _thresholds(header, 0.0, high)
     window = (WINDOW_TAUS * tau_ns(plan, 0.0) + 0.5) * window_scale
@@ -333,13 +344,13 @@ def load_lines(pin):
 
 def capacitance_deck(plan, pin, corner, header, diodes, window_scale=1.0, method="trap"):
     """Charge into one input pin"""
-    ramp = ramp_ns(pin.ramp, header)
+    rise_ramp, fall_ramp = ramps_ns(pin.ramp, header)
     high = pin_swing(plan, pin, corner)
     load = max(pin.loads.values(), default=0.0)
     tau = tau_ns(plan, load)
     window = (WINDOW_TAUS * tau + 0.5) * window_scale
-    shape, stop = pwl(0.0, high, ramp, window)
-    rise, fall, _ = edges(ramp, window)
+    shape, stop = pwl(0.0, high, rise_ramp, fall_ramp, window)
+    rise, fall, _ = edges(rise_ramp, fall_ramp, window)
     side = dict(pin.side)
     loads = load_lines(pin)
     lines, names, pairs = diode_lines(diodes, "cap")
@@ -351,7 +362,7 @@ def capacitance_deck(plan, pin, corner, header, diodes, window_scale=1.0, method
         side="\n".join(filter(None, [side_sources(side, corner), loads])),
         ports=" ".join(netlist.ports(plan.cell)),
         method=method_line(method),
-        tran=tran_line(max_step_ns(ramp, transition_ns(plan, load)), stop),
+        tran=tran_line(max_step_ns(min(rise_ramp, fall_ramp), transition_ns(plan, load)), stop),
         rise_from=spice.number(rise * 1e-9), rise_to=spice.number((fall - 0.01) * 1e-9),
         fall_from=spice.number(fall * 1e-9), fall_to=spice.number(stop * 1e-9),
         diodes="\n".join(lines),

@@ -7,6 +7,7 @@ import re
 import pytest
 
 from slipr import arcs, characterise, corners, kit, netlist, spice
+from slipr.checks import disable_delay
 
 CELL   = "sg13g2_IOPadTriOut16mA"
 BIDIR  = "sg13g2_IOPadInOut30mA"
@@ -32,6 +33,36 @@ def measures(deck):
         if match:
             found[match.group(1)] = match.groups()[1:]
     return found
+
+
+def made_up_header(header):
+    """20-80 rise spans 60%, 30-70 fall 40%, derate 0.8"""
+    return dict(header, slew_lower_threshold_pct_rise=20.0, slew_upper_threshold_pct_rise=80.0,
+                slew_lower_threshold_pct_fall=30.0, slew_upper_threshold_pct_fall=70.0,
+                slew_derate_from_library=0.8)
+
+
+def segments(shape):
+    """Lengths in ns of the rising and of the falling segments of a PWL"""
+    numbers = [float(word) for word in shape.split()]
+    points = list(zip(numbers[0::2], numbers[1::2]))
+    rising, falling = [], []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if v1 > v0:
+            rising.append((t1 - t0) * 1e9)
+        elif v1 < v0:
+            falling.append((t1 - t0) * 1e9)
+    return rising, falling
+
+
+def input_shapes(deck):
+    """The enable input's PWL on its source line and in each alter"""
+    first = re.findall(r"^Vin\s+c2p_en 0 pwl\((.*)\)$", deck, re.M)
+    return first + re.findall(r"^alter @vin\[pwl\] = \[ (.*) \]$", deck, re.M)
+
+
+def largest_steps_ns(deck):
+    return [float(step) * 1e9 for step in re.findall(r"^tran \S+ \S+ 0 (\S+)$", deck, re.M)]
 
 
 # ==============================================================================
@@ -117,9 +148,47 @@ def test_hold_switch_opens_as_the_ramp_starts(header):
     assert float(stimulus[2]) == pytest.approx(start)
 
 
+@pytest.mark.parametrize("cell", [CELL, BIDIR])
+def test_enable_ramp_takes_the_rise_thresholds(header, cell):
+    plan = arcs.plan(cell)
+    arc = arc_of(plan, "three_state_enable")
+    for slew in arc.slews:
+        deck, *_ = characterise.enable_deck(plan, arc, slew, CORNER, made_up_header(header), [])
+        shapes = input_shapes(deck)
+        assert len(shapes) == 1 + 2 * len(arc.loads)
+        for shape in shapes:
+            assert segments(shape) == ([pytest.approx(slew * 0.8 / 0.6, abs=2e-5)], [])
+        for largest, load in zip(largest_steps_ns(deck), [l for l in arc.loads for _ in (0, 1)]):
+            expected = characterise.max_step_ns(slew * 0.8 / 0.6, characterise.transition_ns(
+                characterise.sized(plan, arc), load))
+            assert largest == pytest.approx(expected, rel=1e-6)
+
+
 # ==============================================================================
 # Disable deck and rows
 # ==============================================================================
+
+@pytest.mark.parametrize("cell", [CELL, BIDIR])
+def test_disable_ramp_takes_the_fall_thresholds(header, cell):
+    plan = arcs.plan(cell)
+    arc = arc_of(plan, "three_state_disable")
+    for slew in arc.slews:
+        deck, *_ = characterise.disable_deck(plan, arc, slew, CORNER, made_up_header(header), [])
+        [shape] = input_shapes(deck)
+        assert segments(shape) == ([], [pytest.approx(slew * 0.8 / 0.4, abs=2e-5)])
+        expected = characterise.max_step_ns(slew * 0.8 / 0.4, characterise.transition_ns(
+            characterise.sized(plan, arc), 0.0))
+        assert largest_steps_ns(deck) == [pytest.approx(expected, rel=1e-6)] * 2
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_d1_fixture_ramp_takes_the_fall_thresholds(header, edge):
+    plan = arcs.plan(CELL)
+    arc = arc_of(plan, "three_state_disable")
+    slew, load = arc.slews[1], min(arc.loads)
+    deck, _ = disable_delay.fixture_deck(plan, arc, edge, slew, load, CORNER, made_up_header(header))
+    [shape] = input_shapes(deck)
+    assert segments(shape) == ([], [pytest.approx(slew * 0.8 / 0.4, abs=2e-5)])
 
 def test_disable_deck_rails_and_directions(header):
     plan = arcs.plan(CELL)

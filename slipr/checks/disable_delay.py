@@ -225,7 +225,7 @@ def fixture_levels(plan, arc, edge, corner):
 def fixture_deck(plan, arc, edge, slew, load, corner, header, window_scale=1.0, method="trap"):
     """Held level, driver current at each level and the direct fixture, one rail"""
     data_level, other_level = fixture_levels(plan, arc, edge, corner)
-    ramp = characterise.ramp_ns(slew, header)
+    ramp = characterise.ramp_ns(slew, header, "fall")
     high = corner.supply(plan.supplies[arc.related_pin])
     enable_mid = high * header["input_threshold_pct_fall"] / 100.0
     tau = plan.t0_ns + characterise.PULL_OHM * load * 1e-3
