@@ -73,7 +73,7 @@ The same text is the sign-off netlist and the device under test of every run, so
 3 Measurement
 =============
 
-Each deck serves one arc at one input slew and sweeps the loads with ``alter``, one ``tran`` a load. The input is a straight ramp whose 10% to 90% time is the table's slew, so the full ramp lasts slew / 0.8. Each transient holds one rising and one falling input edge. Thresholds and derate come from the kit's Liberty header. The definitions are listed below.
+Each deck serves one arc at one input slew and sweeps the loads with ``alter``, one ``tran`` a load. The input is a straight ramp whose time between the slew thresholds of its own edge is the table's slew times the derate. A rising input takes the rise thresholds and a falling input the fall thresholds. The kit's header gives 10% and 90% on both edges and a derate of 1, so each full ramp lasts slew / 0.8. Each transient holds one rising and one falling input edge. Thresholds and derate come from the kit's Liberty header. The definitions are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -184,7 +184,7 @@ An inout pad takes the least of its input and output limits. Where a pin has sev
 
 N1 judges every characterised run. Each run prints the largest forward bias of every antenna and ESD diode node pair. One DC sweep per cell and corner gives each diode size's current against bias, and the charge tt times current is summed over the diodes of each pair with the kit's tt of each card. N1 passes when every forward bias is below 0.25 V and the largest charge is below 0.1% of the load charge (load capacitance times output swing). Disable runs hold the pad still and carry no load charge, so they are judged on forward bias alone.
 
-N1 judges each arc's runs apart. An arc that misses is left out of the written library, its tables move to ``left_out`` in the table file, and its pins carry no characterised limit from it. ``slipr lib`` then ends with status 1 unless ``signoff/pending`` names the arc as ``slipr:arc:<cell>/<arc>``, so a new miss fails CI and a listed one stays visible. A capacitance run that misses keeps the whole cell out of the library, since its input pins would lack a capacitance. sg13g2_IOPadInOut30mA's pad to p2c arc misses today. Its pad ramps fastest with the driver off, and at the 0.12 ns slew the driver's gate pgate rises 327 mV above iovdd through the gate to drain capacitance, forward-biasing its antenna diode (``make lib`` at tt_1p20V_3p30V_25C in CI at 1c7562b).
+N1 judges each arc's runs apart. An arc that misses is left out of the written library, its tables move to ``left_out`` in the table file, and its pins carry no characterised limit from it. ``slipr lib`` then ends with status 1 unless ``signoff/pending`` names the arc as ``slipr:arc:<cell>/<arc>`` and states its measured figure as the N1 report prints it, the forward bias in whole millivolts (``N1 forward bias 327 mV``) and the charge share to four digits. A new miss, a larger or smaller figure under the same key, and a row whose arc now passes all fail the command, so a listed miss stays visible and holds only at its figure. A capacitance run that misses keeps the whole cell out of the library, since its input pins would lack a capacitance. sg13g2_IOPadInOut30mA's pad to p2c arc misses today. Its pad ramps fastest with the driver off, and at the 0.12 ns slew the driver's gate pgate rises 327 mV above iovdd through the gate to drain capacitance, forward-biasing its antenna diode (``make lib`` at tt_1p20V_3p30V_25C in CI at 1c7562b).
 
 6 Check C1
 ==========

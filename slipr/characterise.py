@@ -36,7 +36,7 @@ CURRENT_SHARE    = 0.1
 # Stimulus
 # ==============================================================================
 
-def ramp_ns(slew, header, edge="rise"):
+def ramp_ns(slew, header, edge):
     """Full ramp of a table slew on one input edge"""
     if edge not in EDGES:
         raise ValueError(f"input edge {edge!r} is none of {EDGES}")

@@ -66,7 +66,7 @@ def test_every_tran_states_its_largest_step(header):
                                          [1.0, 2.0, 10.0], header)
     found = _TRAN.findall(deck)
     assert len(found) == 3
-    ramp = characterise.ramp_ns(0.64, header)
+    ramp = min(characterise.ramps_ns(0.64, header))
     for (step, _, largest), load in zip(found, arc.loads):
         expected = characterise.max_step_ns(ramp, characterise.transition_ns(plan, load)) * 1e-9
         assert float(largest) == pytest.approx(expected, rel=1e-6)
