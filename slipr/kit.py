@@ -267,28 +267,36 @@ def kit_table(cell, pin, related_pin, kind, kit_corner=HEADER_LIB, timing_type="
 
 def pin_capacitance(cell, pin, kit_corner=HEADER_LIB):
     """Rise and fall capacitance of one kit pin, in pF"""
+    return {key: _pin_number(cell, pin, key, kit_corner)
+            for key in ("rise_capacitance", "fall_capacitance")}
+
+
+def pin_max_capacitance(cell, pin, kit_corner=HEADER_LIB):
+    """max_capacitance of one kit pin, in pF"""
+    return _pin_number(cell, pin, "max_capacitance", kit_corner)
+
+
+def _pin_number(cell, pin, key, kit_corner):
+    """One finite number a kit pin states once"""
     path = io_liberty(kit_corner)
     group = pin_group(cell, pin, kit_corner)
-    out = {}
-    for key in ("rise_capacitance", "fall_capacitance"):
-        found = group.get_attributes(key)
-        if not found:
-            raise KitError(f"{_place(path)}: cell {cell} pin {pin} has no {key}")
-        if len(found) > 1:
-            line = _pin_line(path, cell, pin, key)
-            raise KitError(f"{_place(path, line)}: cell {cell} pin {pin} states {key} "
-                           f"{len(found)} times")
-        text = _unquote(found[0])
-        try:
-            value = float(text)
-        except ValueError:
-            value = np.nan
-        if not np.isfinite(value):
-            line = _pin_line(path, cell, pin, key)
-            raise KitError(f"{_place(path, line)}: cell {cell} pin {pin} {key} {text!r} "
-                           "is not a number")
-        out[key] = value
-    return out
+    found = group.get_attributes(key)
+    if not found:
+        raise KitError(f"{_place(path)}: cell {cell} pin {pin} has no {key}")
+    if len(found) > 1:
+        line = _pin_line(path, cell, pin, key)
+        raise KitError(f"{_place(path, line)}: cell {cell} pin {pin} states {key} "
+                       f"{len(found)} times")
+    text = _unquote(found[0])
+    try:
+        value = float(text)
+    except ValueError:
+        value = np.nan
+    if not np.isfinite(value):
+        line = _pin_line(path, cell, pin, key)
+        raise KitError(f"{_place(path, line)}: cell {cell} pin {pin} {key} {text!r} "
+                       "is not a number")
+    return value
 
 
 def _pin_line(path, cell, pin, key):

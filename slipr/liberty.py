@@ -26,6 +26,13 @@ VOLTAGE_LEVELS = {
 }
 POWER_RAILS = {rail for rail, kind in RAILS if kind == "primary_power"}
 
+# The kit's output transition limit, which sets its pads' max_capacitance
+TRANSITION_LIMIT_NS = 1.2
+
+# Arcs whose output transition bounds a pad's load
+DRIVING_TYPES = ("combinational", "three_state_enable")
+RELEASE_TYPE  = "three_state_disable"
+
 HEADER_KEYS = (
     "input_threshold_pct_rise", "input_threshold_pct_fall",
     "output_threshold_pct_rise", "output_threshold_pct_fall",
@@ -86,7 +93,7 @@ def voltage_groups(view, conditions, where):
 
 
 def pin_limits(data, view, where):
-    """max_transition and max_capacitance of each pin, from its arcs' last points"""
+    """max_transition and max_capacitance of each pin"""
     # The least of the arcs' last points, so no table extrapolates within the limit
     arcs = data["arcs"]
     for key, arc in arcs.items():
@@ -95,8 +102,8 @@ def pin_limits(data, view, where):
                 raise tables.TableError(f"{where} {key}: arc has no {end}")
 
     # A pin whose only arcs were left out has no characterised range
-    left_out = {arc["table"][end] for arc in data.get("left_out", {}).values()
-                for end in ("related_pin", "pin")}
+    dropped = [entry["table"] for entry in data.get("left_out", {}).values()]
+    left_out = {arc[end] for arc in dropped for end in ("related_pin", "pin")}
     limits = {}
     for pin, attrs in view["pins"].items():
         direction = attrs["direction"]
@@ -115,14 +122,23 @@ def pin_limits(data, view, where):
             if not ending:
                 raise tables.TableError(f"{where}: {direction} pin {pin} ends no arc, "
                                         "so it has no max_capacitance")
-            entry["max_capacitance"] = min(_last(arc, "index_2", key, where)
-                                           for key, arc in ending.items())
+            last_load = min(_last(arc, "index_2", key, where) for key, arc in ending.items())
+
+            # A pad stops where its slowest driven transition reaches the kit's limit
+            if attrs.get("is_pad") is True:
+                dropped_driving = any(arc["pin"] == pin and arc.get("timing_type") in DRIVING_TYPES
+                                      for arc in dropped)
+                load = pad_load_limit(ending, dropped_driving, f"{where} pin {pin}")
+                if load is not None:
+                    entry["max_capacitance"] = min(load, last_load)
+            else:
+                entry["max_capacitance"] = last_load
 
             # Outputs carry the largest transition characterised, else OpenSTA
             # binds them to default_max_transition, an input limit. A disable
             # arc's transition is the driver's release, which no load sets.
             slews += [_largest_transition(arc, key, where) for key, arc in ending.items()
-                      if arc.get("timing_type") != "three_state_disable"]
+                      if arc.get("timing_type") != RELEASE_TYPE]
         if slews:
             entry["max_transition"] = min(slews)
         limits[pin] = entry
@@ -139,6 +155,75 @@ def _last(arc, axis, key, where):
     """Last point of one checked index of an arc"""
     index_1, index_2, _ = tables.table(arc, tables.TABLE_KINDS[0], where=f"{where} {key}")
     return float({"index_1": index_1, "index_2": index_2}[axis][-1])
+
+
+def pad_load_limit(ending, dropped_driving, where):
+    """Load at which a pad's slowest driven transition reaches the kit's limit"""
+    # None where every driving arc was left out, as the pin then has no range
+    driving = {}
+    for key, arc in ending.items():
+        kind = arc.get("timing_type")
+        if kind in DRIVING_TYPES:
+            driving[key] = arc
+        elif kind != RELEASE_TYPE:
+            raise tables.TableError(f"{where} {key}: timing type {kind!r} is neither "
+                                    f"{', '.join(DRIVING_TYPES)} nor {RELEASE_TYPE}")
+    if not driving:
+        if dropped_driving:
+            return None
+        raise tables.TableError(f"{where}: no {' or '.join(DRIVING_TYPES)} arc, "
+                                "so it has no max_capacitance")
+    loads, slowest = slowest_transition(driving, where)
+    return load_at_transition(loads, slowest, where)
+
+
+def slowest_transition(arcs, where):
+    """Loads and the largest transition at each, over arcs, slews and edges"""
+    loads, slowest = None, None
+    for key, arc in arcs.items():
+        for kind in ("rise_transition", "fall_transition"):
+            _, index_2, values = tables.table(arc, kind, where=f"{where} {key}")
+            if loads is None:
+                loads = index_2
+            elif not np.array_equal(index_2, loads):
+                raise tables.TableError(f"{where} {key}: loads {_row(index_2)} differ from "
+                                        f"{_row(loads)} of the pin's other driving arcs")
+            column = np.max(values, axis=0)
+            slowest = column if slowest is None else np.maximum(slowest, column)
+    return loads, slowest
+
+
+def load_at_transition(loads, slowest, where, limit=TRANSITION_LIMIT_NS):
+    """Load at which the slowest transition reaches the limit, else the last load"""
+    loads = np.asarray(loads, dtype=float)
+    slowest = np.asarray(slowest, dtype=float)
+    if loads.ndim != 1 or loads.size < 2 or slowest.shape != loads.shape:
+        raise tables.TableError(f"{where}: {slowest.size} transitions on {loads.size} loads, "
+                                "where two or more loads and one transition each are needed")
+    if not (np.all(np.isfinite(loads)) and np.all(np.isfinite(slowest))):
+        raise tables.TableError(f"{where}: a load or transition is not finite")
+    if np.any(np.diff(loads) <= 0):
+        raise tables.TableError(f"{where}: loads {_row(loads)} are not increasing")
+
+    # Past the limit at the first load, the first interval extended downward.
+    # Where that reaches the limit at no positive load, no load meets it, and
+    # 0 pF makes OpenSTA flag every load.
+    if slowest[0] > limit:
+        step = slowest[1] - slowest[0]
+        if step <= 0:
+            return 0.0
+        load = loads[0] - (slowest[0] - limit) * (loads[1] - loads[0]) / step
+        return float(max(load, 0.0))
+
+    # First crossing, linear between loads
+    reached = np.flatnonzero(slowest >= limit)
+    if reached.size == 0:
+        return float(loads[-1])
+    k = int(reached[0])
+    if k == 0:
+        return float(loads[0])
+    share = (limit - slowest[k - 1]) / (slowest[k] - slowest[k - 1])
+    return float(loads[k - 1] + share * (loads[k] - loads[k - 1]))
 
 
 def default_max_transition(view, limits, where):

@@ -24,6 +24,9 @@ SCALE      = 1.10
 EVEN       = [{"cell": CELL, "pin": "c2p", "edge": edge, "ours": 0.04, "kit": 0.04, "ratio": 1.0}
               for edge in kit_median.EDGES]
 
+# Made-up pad load limits
+LIMITS     = [{"cell": CELL, "pin": "pad", "ours": 1.2, "kit": 1.0, "ratio": 1.2}]
+
 
 def rows_of(cell, errors, name="c2p to pad cell_rise"):
     return [{"cell": cell, "class": name, "slew": 0.1, "load": 1.0,
@@ -403,7 +406,8 @@ def test_report_of_a_marked_disable_class():
     rows = disable_rows(lambda slews, loads, theirs: np.repeat(2.0 * theirs[:, :1], loads.size, 1))
     result, misses = kit_median.judge(rows, capacitance=EVEN)
     name = rows[0]["class"]
-    lines = kit_median.report(corners.DEFAULT, KIT_CORNER, result, misses, rows).splitlines()
+    lines = kit_median.report(corners.DEFAULT, KIT_CORNER, result, misses, rows,
+                              load_limits=LIMITS).splitlines()
     at = lines.index(next(line for line in lines if line.strip().startswith(name)
                           and line.rstrip().endswith("%")))
     assert lines[at + 3].split() == ["sign", "change", "none"]
@@ -443,7 +447,7 @@ def test_class_mark_at_bound(error, marked):
     rows = class_rows(FILL, CROSS, error) + rows_of(CELL, [3.0] * 12)
     result, _ = kit_median.judge(rows, capacitance=EVEN)
     assert (NAME in kit_median.marks(result, rows)) == marked
-    text = kit_median.report(corners.DEFAULT, KIT_CORNER, result, [], rows)
+    text = kit_median.report(corners.DEFAULT, KIT_CORNER, result, [], rows, load_limits=LIMITS)
     class_line = next(line for line in text.splitlines() if line.strip().startswith(NAME))
     assert ("*" in class_line) == marked
     assert ("cause" in text) == marked
@@ -455,7 +459,7 @@ def test_mark_is_not_a_gate():
     rows = class_rows(FILL, CROSS, 67.0)
     rows += rows_of(OTHER, [3.0] * 40, f"{OTHER} pad to p2c cell_fall")
     result, misses = kit_median.judge(rows, capacitance=EVEN)
-    text = kit_median.report(corners.DEFAULT, KIT_CORNER, result, misses, rows)
+    text = kit_median.report(corners.DEFAULT, KIT_CORNER, result, misses, rows, load_limits=LIMITS)
     assert misses == []
     assert NAME in kit_median.marks(result, rows)
     assert text.rstrip().endswith("verdict            pass")
@@ -574,13 +578,15 @@ def test_report_without_rows_of_a_marked_class():
     rows = class_rows(FILL, CROSS)
     result, misses = kit_median.judge(rows, capacitance=EVEN)
     with pytest.raises(KitMedianError):
-        kit_median.report(corners.DEFAULT, KIT_CORNER, result, misses, rows_of(CELL, [3.0]))
+        kit_median.report(corners.DEFAULT, KIT_CORNER, result, misses, rows_of(CELL, [3.0]),
+                          load_limits=LIMITS)
 
 
 def test_report_of_a_marked_class():
     rows = class_rows(FILL, CROSS) + rows_of(CELL, [3.0] * 20)
     result, misses = kit_median.judge(rows, capacitance=EVEN)
-    lines = kit_median.report(corners.DEFAULT, KIT_CORNER, result, misses, rows).splitlines()
+    lines = kit_median.report(corners.DEFAULT, KIT_CORNER, result, misses, rows,
+                              load_limits=LIMITS).splitlines()
     at = lines.index(next(line for line in lines if line.strip().startswith(NAME)
                           and line.rstrip().endswith("%")))
     assert lines[at + 1].split()[:4] == ["kit", "spread,", "slew", "0"]
@@ -712,7 +718,7 @@ def test_report_capacitance_section(kit_even):
     result, misses = kit_median.judge(rows_of(CELL, [3.0]),
                                       capacitance=kit_median.ratios(data, KIT_CORNER))
     lines = kit_median.report(corners.DEFAULT, KIT_CORNER, result, misses,
-                              rows_of(CELL, [3.0])).splitlines()
+                              rows_of(CELL, [3.0]), load_limits=LIMITS).splitlines()
     at = lines.index("  Each pin's capacitance is listed with the kit's and their ratio, "
                      "rise and fall apart.")
     assert lines[at + 1].split() == ["cell", "pin", "edge", "ours", "pF", "kit", "pF",
@@ -724,10 +730,90 @@ def test_report_capacitance_section(kit_even):
     assert misses == []
 
 
+# ==============================================================================
+# Pad load limit against the kit
+# ==============================================================================
+
+def test_load_limit_of_the_kit_table_by_hand():
+    # Kit typical rise at 2.5 ns, the slowest: 1.10115 ns at 1 pF, 1.98822 ns at 2 pF,
+    # 1 + (1.2 - 1.10115) / (1.98822 - 1.10115) = 1.11143 pF against the kit's 1.11146
+    row, = kit_median.load_limits(scaled_data(1.0), KIT_CORNER)
+    assert (row["cell"], row["pin"]) == (CELL, "pad")
+    assert row["ours"] == pytest.approx(1.11143, abs=1e-5)
+    assert row["kit"] == 1.11146
+    assert row["ratio"] == pytest.approx(row["ours"] / 1.11146, rel=1e-12)
+
+
+def test_load_limits_of_a_three_state_pad():
+    # Kit tables times 1.1, so the slowest transition reaches 1.2 ns sooner
+    row, = kit_median.load_limits(tri_state_data(), KIT_CORNER)
+    assert (row["cell"], row["pin"], row["kit"]) == (TRI_STATE, "pad", 4.21412)
+    assert 3.0 < row["ours"] < 4.0
+
+
+def test_load_limit_with_the_driving_arcs_left_out():
+    data = tri_state_data()
+    data["left_out"] = {key: {"misses": ["N1"], "table": data["arcs"].pop(key)}
+                        for key in (ARC_KEY, "c2p_en_to_pad_three_state_enable")}
+    row, = kit_median.load_limits(data, KIT_CORNER)
+    assert (row["ours"], row["ratio"], row["kit"]) == (None, None, 4.21412)
+
+
+def test_load_limit_of_a_garbled_table_fails():
+    data = scaled_data(1.0)
+    data["arcs"][ARC_KEY]["rise_transition"][0][0] = float("nan")
+    with pytest.raises(KitMedianError, match="rise_transition holds a non-finite value"):
+        kit_median.load_limits(data, KIT_CORNER)
+
+
+def test_load_limit_without_kit_value_fails():
+    with pytest.raises(KitMedianError, match=f"^{CELL} pin pad: no kit max_capacitance"):
+        kit_median.load_limits(scaled_data(1.0), "nokit")
+
+
+@pytest.mark.parametrize("value", [0.0, -1.0])
+def test_load_limit_with_non_positive_kit_value_fails(monkeypatch, value):
+    monkeypatch.setattr(kit, "pin_max_capacitance", lambda cell, pin, kit_corner: value)
+    with pytest.raises(KitMedianError, match="not positive"):
+        kit_median.load_limits(scaled_data(1.0), KIT_CORNER)
+
+
+def test_kit_pin_without_max_capacitance_fails():
+    with pytest.raises(kit.KitError, match=f"cell {CELL} pin c2p has no max_capacitance"):
+        kit.pin_max_capacitance(CELL, "c2p", KIT_CORNER)
+
+
+def test_report_load_limit_section():
+    rows = LIMITS + [{"cell": TRI_STATE, "pin": "pad", "ours": None, "kit": 4.21412, "ratio": None}]
+    result, misses = kit_median.judge(rows_of(CELL, [3.0]), capacitance=EVEN)
+    lines = kit_median.report(corners.DEFAULT, KIT_CORNER, result, misses, rows_of(CELL, [3.0]),
+                              load_limits=rows).splitlines()
+    at = next(n for n, line in enumerate(lines) if "output pad pin's max_capacitance" in line)
+    assert "1.2 ns" in lines[at]
+    assert lines[at + 2].split() == ["cell", "pin", "ours", "pF", "kit", "pF", "ratio"]
+    assert lines[at + 3].split() == [CELL, "pad", "1.20000", "1.00000", "1.2000"]
+    assert lines[at + 4].split() == [TRI_STATE, "pad", "none", "4.21412", "driving", "arcs",
+                                     "left", "out"]
+
+
+def test_report_of_cells_without_an_output_pad():
+    result, misses = kit_median.judge(rows_of(CELL, [3.0]), capacitance=EVEN)
+    text = kit_median.report(corners.DEFAULT, KIT_CORNER, result, misses, rows_of(CELL, [3.0]),
+                             load_limits=[])
+    assert "  no output pad among the cells\n" in text
+
+
+def test_report_without_load_limits():
+    result, misses = kit_median.judge(rows_of(CELL, [3.0]), capacitance=EVEN)
+    with pytest.raises(KitMedianError, match="max_capacitance"):
+        kit_median.report(corners.DEFAULT, KIT_CORNER, result, misses, rows_of(CELL, [3.0]))
+
+
 def test_report_without_capacitance():
     result, misses = kit_median.judge(rows_of(CELL, [3.0]))
     with pytest.raises(KitMedianError, match="capacitance"):
-        kit_median.report(corners.DEFAULT, KIT_CORNER, result, misses, rows_of(CELL, [3.0]))
+        kit_median.report(corners.DEFAULT, KIT_CORNER, result, misses, rows_of(CELL, [3.0]),
+                          load_limits=LIMITS)
 
 
 def test_main_writes_both_sections(tmp_path):
@@ -740,6 +826,9 @@ def test_main_writes_both_sections(tmp_path):
     assert f"{TRI_STATE} c2p_en to pad three_state_disable cell_fall" in text
     assert "Each pin's capacitance is listed" in text
     assert [line.split()[:3] for line in text.splitlines()].count([TRI_STATE, "pad", "fall"]) == 1
+    limit, = [line.split() for line in text.splitlines() if line.split()[:2] == [TRI_STATE, "pad"]
+              and len(line.split()) == 5]
+    assert limit[3] == "4.21412"
     assert (tmp_path / "reports" / corners.DEFAULT / "k1.png").exists()
 
 

@@ -61,10 +61,12 @@ def fake_data():
 
 def made_up_arc(related_pin, pin, timing_type, timing_sense, slews=(0.1, 2.5), loads=(1.0, 10.0)):
     """An arc with made-up tables of the given grid"""
+    # Transitions stay below 1.2 ns, so a pad's max_capacitance is its last load
     arc = {"related_pin": related_pin, "pin": pin, "timing_type": timing_type,
            "timing_sense": timing_sense, "index_1": list(slews), "index_2": list(loads)}
     for kind in tables.TABLE_KINDS:
-        arc[kind] = [[1.0 + i + j for j in range(len(loads))] for i in range(len(slews))]
+        step = 0.3 if kind.endswith("transition") else 1.0
+        arc[kind] = [[step * (1 + i + j) for j in range(len(loads))] for i in range(len(slews))]
     return arc
 
 
@@ -283,9 +285,14 @@ def test_corner_without_a_supply_level_fails(tmp_path, level):
 
 def test_range_from_the_last_grid_point(written):
     assert number(pin_group(written, CELL, "c2p"), "max_transition") == 1.26
-    assert number(pin_group(written, CELL, "pad"), "max_capacitance") == 4.0
     assert pin_group(written, CELL, "c2p")["max_capacitance"] is None
     assert "  default_max_transition : 1.26;\n" in written
+
+
+def test_pad_load_limit_of_the_fake_table(written):
+    # Slowest 1.60482 ns at 1 pF and 5.90017 ns at 4 pF, so the limit lies below
+    # the table: 1 - (1.60482 - 1.2) * 3 / (5.90017 - 1.60482) = 0.717262 pF
+    assert number(pin_group(written, CELL, "pad"), "max_capacitance") == 0.717262
 
 
 def test_output_limit_is_the_largest_transition(written):
@@ -293,23 +300,26 @@ def test_output_limit_is_the_largest_transition(written):
     assert number(pin_group(written, CELL, "pad"), "max_transition") == 5.90017
 
 
-def test_output_limit_is_the_least_over_its_arcs(tmp_path):
+@pytest.mark.parametrize("drive_first", [True, False])
+def test_output_limit_is_the_least_over_its_arcs(tmp_path, drive_first):
     data = tri_data()
+    drive = data["arcs"]["c2p_to_pad_combinational"]
     enable = data["arcs"]["c2p_en_to_pad_three_state_enable"]
-    enable["rise_transition"] = [[0.5, 0.7], [0.6, 0.8]]
-    enable["fall_transition"] = [[0.4, 0.9], [0.6, 0.5]]
+    low = {"rise_transition": [[0.25, 0.45], [0.35, 0.55]],
+           "fall_transition": [[0.2, 0.6], [0.4, 0.3]]}
+    (enable if drive_first else drive).update(low)
     text = liberty.write_library(data, tmp_path / "out.lib").read_text()
-    assert number(pin_group(text, TRI16, "pad"), "max_transition") == 0.9
+    assert number(pin_group(text, TRI16, "pad"), "max_transition") == 0.6
 
 
 def test_output_limit_leaves_the_disable_transition_out(tmp_path):
-    # The disable arc's release time, 0.3 ns, is below every other arc's
+    # The disable arc's release time, 0.2 ns, is below every other arc's
     data = tri_data()
     disable = data["arcs"]["c2p_en_to_pad_three_state_disable"]
-    disable["rise_transition"] = [[0.3, 0.3], [0.3, 0.3]]
-    disable["fall_transition"] = [[0.3, 0.3], [0.3, 0.3]]
+    disable["rise_transition"] = [[0.2, 0.2], [0.2, 0.2]]
+    disable["fall_transition"] = [[0.2, 0.2], [0.2, 0.2]]
     text = liberty.write_library(data, tmp_path / "out.lib").read_text()
-    assert number(pin_group(text, TRI16, "pad"), "max_transition") == 3.0
+    assert number(pin_group(text, TRI16, "pad"), "max_transition") == 0.9
 
 
 def test_pin_of_left_out_arcs_has_no_limit(tmp_path):
@@ -319,16 +329,17 @@ def test_pin_of_left_out_arcs_has_no_limit(tmp_path):
     text = liberty.write_library(data, tmp_path / "out.lib").read_text()
     p2c = pin_group(text, INOUT30, "p2c")
     assert p2c["max_capacitance"] is None and p2c["max_transition"] is None
-    assert pin_group(text, INOUT30, "pad")["max_capacitance"] is not None
+    assert number(pin_group(text, INOUT30, "pad"), "max_capacitance") == 10.0
 
 
-@pytest.mark.parametrize("enable, disable", [((1.5, 10.0), (2.0, 7.0)), ((2.0, 7.0), (1.5, 10.0))])
-def test_least_last_point_of_a_pins_arcs(tmp_path, enable, disable):
+@pytest.mark.parametrize("enable, disable, least_load", [((1.5, 10.0), (2.0, 7.0), 7.0),
+                                                         ((2.0, 10.0), (1.5, 12.0), 10.0)])
+def test_least_last_point_of_a_pins_arcs(tmp_path, enable, disable, least_load):
     text = liberty.write_library(tri_data(enable=enable, disable=disable),
                                  tmp_path / "out.lib").read_text()
     assert number(pin_group(text, TRI16, "c2p_en"), "max_transition") == 1.5
     assert number(pin_group(text, TRI16, "c2p"), "max_transition") == 2.5
-    assert number(pin_group(text, TRI16, "pad"), "max_capacitance") == 7.0
+    assert number(pin_group(text, TRI16, "pad"), "max_capacitance") == least_load
 
 
 @pytest.mark.parametrize("drive, enable, least", [((2.5, 10.0), (1.5, 10.0), 1.5),
@@ -344,11 +355,12 @@ def test_default_max_transition_is_the_least_input_limit(tmp_path, drive, enable
 def test_bidirectional_pad_gets_both_limits(tmp_path):
     text = liberty.write_library(tri_data(INOUT30), tmp_path / "out.lib").read_text()
     pad, p2c = pin_group(text, INOUT30, "pad"), pin_group(text, INOUT30, "p2c")
-    # The pad's input limit, 3.5 ns, lies past its largest output transition
+    # The pad's input limit, 3.5 ns, lies past its largest output transition,
+    # and the pad is the least limited of the inputs and inouts
     assert number(pad, "max_capacitance") == 10.0
-    assert number(pad, "max_transition") == 3.0
+    assert number(pad, "max_transition") == 0.9
     assert number(p2c, "max_capacitance") == 0.24
-    assert number(parse_liberty(text), "default_max_transition") == 2.5
+    assert number(parse_liberty(text), "default_max_transition") == 0.9
 
 
 @pytest.mark.parametrize("cell, dropped, message", [
@@ -369,6 +381,194 @@ def test_output_pin_without_an_arc_fails(tmp_path):
     view["pins"]["p2c"] = dict(kit.cell_view("sg13g2_IOPadIn")["pins"]["p2c"])
     with pytest.raises(tables.TableError, match=f"{CELL} {CORNER}: output pin p2c ends no arc"):
         liberty.write_library(fake_data(), tmp_path / "bad.lib", view=view)
+
+
+# ==============================================================================
+# Pad load limit
+# ==============================================================================
+
+LIMIT = liberty.TRANSITION_LIMIT_NS
+LOADS = (1.0, 2.0, 4.0, 8.0)
+
+# Slowest over slews and edges 0.60, 1.05, 1.70 and 3.00 ns; no two corners equal
+RISE  = [[0.50, 0.90, 1.70, 2.90], [0.60, 1.00, 1.60, 3.00]]
+FALL  = [[0.40, 0.80, 1.40, 2.50], [0.55, 1.05, 1.50, 2.60]]
+
+# Crossing between 2 and 4 pF, 2 + 2 * (1.2 - 1.05) / (1.70 - 1.05)
+BY_HAND = 2.46154
+
+
+def driven_arc(related_pin, timing_type, rise, fall, loads=LOADS):
+    """A pad arc on two slews with the given transitions"""
+    sense = "negative_unate" if timing_type == "three_state_disable" else "positive_unate"
+    arc = made_up_arc(related_pin, "pad", timing_type, sense, (0.1, 2.5), loads)
+    arc["rise_transition"] = [list(row) for row in rise]
+    arc["fall_transition"] = [list(row) for row in fall]
+    return arc
+
+
+def flat(values):
+    """Both slews of a table with one transition row"""
+    return [list(values), list(values)]
+
+
+def pad_data(drive, enable=None, disable=None):
+    """TRI16 with the given pad arcs, the made-up ones elsewhere"""
+    data = tri_data()
+    arcs = data["arcs"]
+    loads = drive["index_2"]
+    arcs["c2p_to_pad_combinational"] = drive
+    arcs["c2p_en_to_pad_three_state_enable"] = enable or driven_arc(
+        "c2p_en", "three_state_enable", flat([0.1] * len(loads)), flat([0.1] * len(loads)), loads)
+    arcs["c2p_en_to_pad_three_state_disable"] = disable or driven_arc(
+        "c2p_en", "three_state_disable", flat([0.1] * len(loads)), flat([0.1] * len(loads)), loads)
+    return data
+
+
+def pad_limit(tmp_path, data):
+    text = liberty.write_library(data, tmp_path / "out.lib").read_text()
+    return number(pin_group(text, TRI16, "pad"), "max_capacitance")
+
+
+@pytest.mark.parametrize("swapped", [False, True], ids=["rise slowest", "fall slowest"])
+def test_pad_load_limit_by_hand(tmp_path, swapped):
+    rise, fall = (FALL, RISE) if swapped else (RISE, FALL)
+    data = pad_data(driven_arc("c2p", "combinational", rise, fall))
+    assert pad_limit(tmp_path, data) == BY_HAND
+
+
+@pytest.mark.parametrize("slowest, load", [
+    ([0.30, 0.50, 0.90, 1.50], 6.0),
+    ([1.50, 2.10, 2.70, 3.30], 0.5),
+    ([0.30, 0.50, 0.90, 1.10], 8.0),
+], ids=["last interval", "below the first load", "never"])
+def test_pad_load_limit_cases(slowest, load):
+    assert liberty.load_at_transition(LOADS, slowest, "case") == pytest.approx(load, rel=1e-12)
+
+
+@pytest.mark.parametrize("first, load", [
+    (LIMIT * (1 + 1e-3), 1.0 - LIMIT * 1e-3 / (2.0 - LIMIT * (1 + 1e-3))),
+    (LIMIT,              1.0),
+    (LIMIT * (1 - 1e-3), 1.0 + LIMIT * 1e-3 / (2.0 - LIMIT * (1 - 1e-3))),
+], ids=["just past at the first load", "at the first load", "just inside at the first load"])
+def test_pad_load_limit_at_the_first_load(first, load):
+    assert liberty.load_at_transition(LOADS, [first, 2.0, 3.0, 4.0], "case") == pytest.approx(load)
+
+
+@pytest.mark.parametrize("last, load", [
+    (LIMIT * (1 - 1e-3), 8.0),
+    (LIMIT,              8.0),
+    (LIMIT * (1 + 1e-3), 4.0 + 4.0 * (LIMIT - 1.0) / (LIMIT * (1 + 1e-3) - 1.0)),
+], ids=["just inside at the last load", "at the last load", "just past at the last load"])
+def test_pad_load_limit_at_the_last_load(last, load):
+    found = liberty.load_at_transition(LOADS, [0.4, 0.6, 1.0, last], "case")
+    assert found == pytest.approx(load)
+    assert (found < 8.0) == (last > LIMIT)
+
+
+@pytest.mark.parametrize("slowest", [[1.50, 1.60, 1.70, 1.80], [1.50, 1.50, 1.70, 1.80],
+                                     [1.50, 1.40, 1.70, 1.80]],
+                         ids=["extension below zero", "flat first interval",
+                              "falling first interval"])
+def test_pad_past_the_limit_at_every_load_gets_zero(slowest):
+    # The first case's first interval, 0.1 ns a pF, reaches 1.2 ns at -2 pF
+    assert liberty.load_at_transition(LOADS, slowest, "case") == 0.0
+
+
+@pytest.mark.parametrize("swapped", [False, True], ids=["data first", "enable first"])
+def test_slowest_of_data_and_enable_arcs(tmp_path, swapped):
+    # Alone each crosses at 3 pF; their larger values at each load cross at 2.66667 pF
+    first = flat([0.60, 1.00, 1.40, 2.00])
+    second = flat([0.70, 1.10, 1.30, 1.90])
+    slow = flat([0.1] * 4)
+    data_rise, enable_fall = (second, first) if swapped else (first, second)
+    data = pad_data(driven_arc("c2p", "combinational", data_rise, slow),
+                    driven_arc("c2p_en", "three_state_enable", slow, enable_fall))
+    assert pad_limit(tmp_path, data) == 2.66667
+
+
+def test_disable_transition_does_not_set_the_pad_load(tmp_path):
+    slow = flat([5.0] * 4)
+    data = pad_data(driven_arc("c2p", "combinational", RISE, FALL),
+                    disable=driven_arc("c2p_en", "three_state_disable", slow, slow))
+    assert pad_limit(tmp_path, data) == BY_HAND
+
+
+def test_pad_load_limit_with_the_enable_arc_left_out(tmp_path):
+    data = pad_data(driven_arc("c2p", "combinational", RISE, FALL))
+    key = "c2p_en_to_pad_three_state_enable"
+    data["left_out"] = {key: {"misses": ["N1"], "table": data["arcs"].pop(key)}}
+    assert pad_limit(tmp_path, data) == BY_HAND
+
+
+def test_pad_with_every_driving_arc_left_out_has_no_load_limit(tmp_path):
+    data = pad_data(driven_arc("c2p", "combinational", RISE, FALL))
+    data["left_out"] = {key: {"misses": ["N1"], "table": data["arcs"].pop(key)}
+                        for key in ("c2p_to_pad_combinational", "c2p_en_to_pad_three_state_enable")}
+    text = liberty.write_library(data, tmp_path / "out.lib").read_text()
+    assert pin_group(text, TRI16, "pad")["max_capacitance"] is None
+
+
+def test_pad_with_only_a_disable_arc_fails(tmp_path):
+    data = pad_data(driven_arc("c2p", "combinational", RISE, FALL))
+    for key in ("c2p_to_pad_combinational", "c2p_en_to_pad_three_state_enable"):
+        del data["arcs"][key]
+    with pytest.raises(tables.TableError, match="pad: no combinational or three_state_enable arc"):
+        liberty.write_library(data, tmp_path / "bad.lib")
+
+
+def test_core_output_keeps_its_last_load(tmp_path):
+    # p2c's transition crosses 1.2 ns inside its grid, and p2c is no pad
+    data = tri_data(INOUT30)
+    p2c = data["arcs"]["pad_to_p2c_combinational"]
+    p2c["rise_transition"] = [[0.5, 1.5], [0.6, 1.6]]
+    text = liberty.write_library(data, tmp_path / "out.lib").read_text()
+    assert number(pin_group(text, INOUT30, "p2c"), "max_capacitance") == 0.24
+
+
+def test_data_and_enable_arcs_on_different_loads_fail(tmp_path):
+    data = pad_data(driven_arc("c2p", "combinational", RISE, FALL),
+                    driven_arc("c2p_en", "three_state_enable", RISE, FALL, (1.0, 2.0, 4.0, 7.0)))
+    with pytest.raises(tables.TableError, match="differ from"):
+        liberty.write_library(data, tmp_path / "bad.lib")
+
+
+def test_pad_arc_of_unknown_timing_type_fails(tmp_path):
+    data = pad_data(driven_arc("c2p", "combinational", RISE, FALL))
+    data["arcs"]["c2p_en_to_pad_three_state_enable"]["timing_type"] = "rising_edge"
+    with pytest.raises(tables.TableError, match="timing type 'rising_edge'"):
+        liberty.write_library(data, tmp_path / "bad.lib")
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), "slow"])
+def test_garbled_pad_transition_fails(tmp_path, value):
+    data = pad_data(driven_arc("c2p", "combinational", RISE, FALL))
+    data["arcs"]["c2p_en_to_pad_three_state_enable"]["fall_transition"][1][2] = value
+    with pytest.raises(tables.TableError):
+        liberty.write_library(data, tmp_path / "bad.lib")
+
+
+def test_pad_loads_not_increasing_fail(tmp_path):
+    data = pad_data(driven_arc("c2p", "combinational", RISE, FALL, (1.0, 2.0, 2.0, 8.0)),
+                    driven_arc("c2p_en", "three_state_enable", RISE, FALL, (1.0, 2.0, 2.0, 8.0)),
+                    driven_arc("c2p_en", "three_state_disable", RISE, FALL, (1.0, 2.0, 2.0, 8.0)))
+    with pytest.raises(tables.TableError, match="not increasing"):
+        liberty.write_library(data, tmp_path / "bad.lib")
+
+
+@pytest.mark.parametrize("loads, slowest, message", [
+    (LOADS, [0.3, 0.5, float("nan"), 1.5], "not finite"),
+    (LOADS, [0.3, 0.5, float("inf"), 1.5], "not finite"),
+    ((1.0, 2.0, float("nan"), 8.0), [0.3, 0.5, 0.9, 1.5], "not finite"),
+    ((1.0, 4.0, 2.0, 8.0), [0.3, 0.5, 0.9, 1.5], "not increasing"),
+    ((1.0, 2.0, 2.0, 8.0), [0.3, 0.5, 0.9, 1.5], "not increasing"),
+    (LOADS, [0.3, 0.5, 0.9], "3 transitions on 4 loads"),
+    ((1.0,), [1.5], "1 transitions on 1 loads"),
+], ids=["nan transition", "infinite transition", "nan load", "loads falling", "load repeated",
+        "one transition short", "one load"])
+def test_garbled_load_limit_input_fails(loads, slowest, message):
+    with pytest.raises(tables.TableError, match=message):
+        liberty.load_at_transition(loads, slowest, "case")
 
 
 # ==============================================================================

@@ -34,6 +34,15 @@ _CHECK    = re.compile(
     r"-+\n"
     r"Slack\s+(-?\d+\.\d{4}) \((MET|VIOLATED)\)$", re.M)
 
+_LOAD_SECTION = re.compile(r"^max capacitance$", re.M)
+_LOAD_CHECK   = re.compile(
+    r"^Pin (\S+) [\^v]\n"
+    r"max capacitance\s+(-?\d+\.\d{4})\n"
+    r"capacitance\s+(-?\d+\.\d{4})\n"
+    r"-+\n"
+    r"Slack\s+(-?\d+\.\d{4}) \((MET|VIOLATED)\)$", re.M)
+PAD           = "u_pad/pad"
+
 
 def grid():
     """Slews and loads of the c2p to pad arc in the project's own table file"""
@@ -47,8 +56,25 @@ def library(tmp_path_factory):
     return liberty.write_library(tables.load(TABLE), path)
 
 
-def run_sta(library, slew, load=None, **changes):
-    """OpenSTA's output of the slew limit script; a failed run fails the test."""
+@pytest.fixture(scope="module")
+def load_script(tmp_path_factory):
+    """The slew limit script followed by OpenSTA's load limit report"""
+    # max_slew.tcl reports slew limits alone, so the load check is added here
+    path = tmp_path_factory.mktemp("sta") / "max_load.tcl"
+    path.write_text(f"source {{{SCRIPT}}}\n"
+                    "report_check_types -max_capacitance -verbose -digits 4\n")
+    return path
+
+
+def pad_limit(library):
+    """max_capacitance of the pad pin in a written library"""
+    found = re.findall(r"^ +max_capacitance : (\S+);$", library.read_text(), re.M)
+    assert len(found) == 1, found
+    return float(found[0])
+
+
+def run_sta(library, slew, load=None, script=SCRIPT, **changes):
+    """OpenSTA's output of a limit script; a failed run fails the test."""
     sta = shutil.which("sta")
     if sta is None:
         pytest.fail("sta (OpenSTA) is not on PATH, the slew limit can't be checked")
@@ -56,7 +82,7 @@ def run_sta(library, slew, load=None, **changes):
                SLIPR_TOP=TOP, SLIPR_PORT="c2p", SLIPR_SLEW=f"{slew:.6g}",
                SLIPR_LOAD=f"{grid()[1][0] if load is None else load:.6g}")
     env.update(changes)
-    result = subprocess.run([sta, "-no_init", "-no_splash", "-threads", "1", "-exit", str(SCRIPT)],
+    result = subprocess.run([sta, "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)],
                             env=env, capture_output=True, text=True, timeout=TIMEOUT_S)
     return result.returncode, result.stdout + result.stderr
 
@@ -69,6 +95,17 @@ def checks(text):
              for pin, limit, slew, slack, verdict in _CHECK.findall(text)]
     if not found:
         raise ValueError(f"max slew section names no pin:\n{text}")
+    return found
+
+
+def load_checks(text):
+    """Pin, limit, load, slack and verdict of each load check of the report."""
+    if len(_LOAD_SECTION.findall(text)) != 1:
+        raise ValueError(f"report has no single max capacitance section:\n{text}")
+    found = [(pin, float(limit), float(load), float(slack), verdict)
+             for pin, limit, load, slack, verdict in _LOAD_CHECK.findall(text)]
+    if not found:
+        raise ValueError(f"max capacitance section names no pin:\n{text}")
     return found
 
 
@@ -102,6 +139,39 @@ def test_pad_output_at_the_last_load_is_met(library):
     assert status == 0, text
     assert "VIOLATED" not in text
     assert all(check[-1] == "MET" for check in checks(text))
+
+
+# ==============================================================================
+# Load past and inside the pad's max_capacitance
+# ==============================================================================
+
+def test_pad_limit_lies_inside_the_grid(library):
+    # The table's slowest transition reaches 1.2 ns between its first two loads
+    loads = grid()[1]
+    assert loads[0] < pad_limit(library) < loads[1]
+
+
+def test_load_past_the_pad_limit_is_a_violation(library, load_script):
+    limit = pad_limit(library)
+    status, text = run_sta(library, grid()[0][0], load=limit * (1 + JUST), script=load_script)
+    assert status == 0, text
+    (pin, printed, load, slack, verdict), = load_checks(text)
+    assert (pin, verdict) == (PAD, "VIOLATED")
+    assert abs(printed - limit) <= PRINTED
+    assert slack < 0
+
+
+def test_load_inside_the_pad_limit_is_met(library, load_script):
+    # The last slew and a load just inside both limits, so nothing is flagged
+    limit = pad_limit(library)
+    status, text = run_sta(library, grid()[0][-1] * (1 - JUST), load=limit * (1 - JUST),
+                           script=load_script)
+    assert status == 0, text
+    (pin, printed, load, slack, verdict), = load_checks(text)
+    assert (pin, verdict) == (PAD, "MET")
+    assert abs(printed - limit) <= PRINTED
+    assert all(check[-1] == "MET" for check in checks(text))
+    assert "VIOLATED" not in text
 
 
 # ==============================================================================
@@ -147,3 +217,13 @@ def test_library_without_any_slew_limit_reports_no_pin(library, tmp_path):
 def test_report_without_section_fails():
     with pytest.raises(ValueError, match="no single max slew section"):
         checks("Pin u_pad/c2p ^\n")
+
+
+def test_report_without_load_section_fails():
+    with pytest.raises(ValueError, match="no single max capacitance section"):
+        load_checks("max slew\n\nPin u_pad/c2p ^\n")
+
+
+def test_load_section_without_a_pin_fails():
+    with pytest.raises(ValueError, match="names no pin"):
+        load_checks("max capacitance\n\nPin u_pad/pad ^\nmax capacitance    garbled\n")

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import pytest
+from liberty.parser import parse_liberty
 
 from slipr import corners, kit, liberty, tables
 from slipr.checks import views
@@ -62,10 +63,13 @@ def cell(**directions):
 
 def fake_arc(related_pin, pin, timing_type, timing_sense):
     """An arc on a 2 by 2 grid with made-up values"""
+    # Transitions reach 1.2 ns at 1 + 9 * 0.6 / 1.5 = 4.6 pF
     arc = {"related_pin": related_pin, "pin": pin, "timing_type": timing_type,
            "timing_sense": timing_sense, "index_1": [0.1, 2.5], "index_2": [1.0, 10.0]}
     for kind in tables.TABLE_KINDS:
         arc[kind] = [[1.0, 2.0], [1.5, 2.5]]
+    for kind in ("rise_transition", "fall_transition"):
+        arc[kind] = [[0.5, 2.0], [0.6, 2.1]]
     return arc
 
 
@@ -193,6 +197,17 @@ def test_voltage_group_undefined_fails(kind):
 @pytest.mark.parametrize("name", list(ARCS))
 def test_written_library_passes(tmp_path, capsys, name):
     write_cell(tmp_path, name)
+    assert views.main(CORNER, [name], tmp_path) == 0
+    assert "views: pass" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("name", [OUT4, OUT30, TRI16, INOUT30])
+def test_pad_load_limit_apart_from_the_kit_passes(tmp_path, capsys, name):
+    # The written max_capacitance is the project's own, the kit's is not asked for
+    text = write_cell(tmp_path, name).read_text()
+    pad = parse_liberty(text).get_group("cell", name).get_group("pin", "pad")
+    assert float(pad["max_capacitance"]) == 4.6
+    assert kit.pin_max_capacitance(name, "pad") not in (4.6, 10.0)
     assert views.main(CORNER, [name], tmp_path) == 0
     assert "views: pass" in capsys.readouterr().out
 

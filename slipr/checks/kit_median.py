@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import kit, tables
+from .. import kit, liberty, tables
 
 BOUND_PCT          = 25.0
 BINS_PCT           = (0, 2, 5, 10, 15, 20, 25, 35, 50, 75, 100, np.inf)
@@ -126,6 +126,37 @@ def _marked_ratios(ratio_rows, bound):
         marked = row["ratio"] > high or row["ratio"] < 1.0 / high
         out.append(dict(row, marked=marked, cause=RATIO_CAUSE if marked else None))
     return out
+
+
+# ==============================================================================
+# Pad load limit against the kit
+# ==============================================================================
+
+def load_limits(data, kit_corner):
+    """Written max_capacitance of each output pad pin beside the kit's"""
+    cell = data["cell"]
+    view = kit.cell_view(cell)
+    try:
+        ours = liberty.pin_limits(data, view, f"{cell} {data['corner']}")
+    except tables.TableError as error:
+        raise KitMedianError(str(error)) from error
+    rows = []
+    for pin, attrs in view["pins"].items():
+        if attrs["direction"] not in ("output", "inout") or attrs.get("is_pad") is not True:
+            continue
+        try:
+            theirs = kit.pin_max_capacitance(cell, pin, kit_corner)
+        except kit.KitError as error:
+            raise KitMedianError(f"{cell} pin {pin}: no kit max_capacitance, {error}") from error
+        if not theirs > 0:
+            raise KitMedianError(f"{cell} pin {pin}: kit max_capacitance {theirs!r} "
+                                 "is not positive")
+
+        # None where every arc that drives the pad was left out
+        value = ours[pin].get("max_capacitance")
+        rows.append({"cell": cell, "pin": pin, "ours": value, "kit": theirs,
+                     "ratio": None if value is None else value / theirs})
+    return rows
 
 
 # ==============================================================================
@@ -308,9 +339,11 @@ def marks(result, rows, bound=BOUND_PCT):
 # Report and plot
 # ==============================================================================
 
-def report(corner, kit_corner, result, misses, rows):
+def report(corner, kit_corner, result, misses, rows, load_limits=None):
     if "capacitance" not in result:
         raise KitMedianError("K1 result has no pin capacitance ratios to report")
+    if load_limits is None:
+        raise KitMedianError("K1 has no pad max_capacitance rows to report")
     marked = marks(result, rows)
     bins = [f"{lo:g}-{hi:g}" if np.isfinite(hi) else f">{lo:g}"
             for lo, hi in zip(BINS_PCT[:-1], BINS_PCT[1:])]
@@ -366,6 +399,21 @@ def report(corner, kit_corner, result, misses, rows):
                      f"{row['kit']:10.5f} {row['ratio']:8.4f}{flag}  {row['cause'] or ''}".rstrip())
     if beyond:
         lines += ["", f"  * ratio above {high:g} or below {1.0 / high:g}, reported and not bound"]
+
+    # Pad load limit
+    lines += ["", f"  Each output pad pin's max_capacitance, where its slowest transition reaches "
+                  f"{liberty.TRANSITION_LIMIT_NS:g} ns,",
+              "  is listed with the kit's and their ratio, reported and not bound.",
+              f"  {'cell':28s} {'pin':8s} {'ours pF':>10s} {'kit pF':>10s} {'ratio':>8s}"]
+    if not load_limits:
+        lines.append("  no output pad among the cells")
+    for row in load_limits:
+        if row["ours"] is None:
+            lines.append(f"  {row['cell']:28s} {row['pin']:8s} {'none':>10s} {row['kit']:10.5f}"
+                         "   driving arcs left out")
+        else:
+            lines.append(f"  {row['cell']:28s} {row['pin']:8s} {row['ours']:10.5f} "
+                         f"{row['kit']:10.5f} {row['ratio']:8.4f}")
 
     lines += ["", f"  verdict            {'FAIL' if misses else 'pass'}"]
     lines += [f"  {m}" for m in misses]
@@ -441,13 +489,14 @@ def main(corner, cells, build):
     kit_corner = corner.kit_name
     if kit_corner is None:
         raise KitMedianError(f"the kit ships no library at {corner.name}")
-    rows, capacitance = [], []
+    rows, capacitance, limits = [], [], []
     for cell in cells:
         data = tables.load(Path(build) / "tables" / corner.name / f"{cell}.json")
         rows += entries(data, kit_corner)
         capacitance += ratios(data, kit_corner)
+        limits += load_limits(data, kit_corner)
     result, misses = judge(rows, capacitance=capacitance)
-    text = report(corner.name, kit_corner, result, misses, rows)
+    text = report(corner.name, kit_corner, result, misses, rows, limits)
     out = Path(build) / "reports" / corner.name
     out.mkdir(parents=True, exist_ok=True)
     (out / "k1.txt").write_text(text)
