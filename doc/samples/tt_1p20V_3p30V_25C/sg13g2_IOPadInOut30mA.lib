@@ -97,7 +97,7 @@ library (sg13g2_IOPadInOut30mA_tt_1p20V_3p30V_25C) {
       output_voltage : "pad";
       related_power_pin : iovdd;
       related_ground_pin : iovss;
-      max_capacitance : 10;
+      max_capacitance : 5.43262;
       max_transition : 1.55758;
       capacitance : 0.236036;
       rise_capacitance : 0.23603;

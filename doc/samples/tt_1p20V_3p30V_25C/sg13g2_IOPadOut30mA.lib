@@ -83,7 +83,7 @@ library (sg13g2_IOPadOut30mA_tt_1p20V_3p30V_25C) {
       output_voltage : "pad";
       related_power_pin : iovdd;
       related_ground_pin : iovss;
-      max_capacitance : 30;
+      max_capacitance : 5.12268;
       max_transition : 3.80825;
       timing () {
         related_pin : "c2p";

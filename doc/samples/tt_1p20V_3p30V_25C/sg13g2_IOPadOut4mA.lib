@@ -83,7 +83,7 @@ library (sg13g2_IOPadOut4mA_tt_1p20V_3p30V_25C) {
       output_voltage : "pad";
       related_power_pin : iovdd;
       related_ground_pin : iovss;
-      max_capacitance : 10;
+      max_capacitance : 1.18817;
       max_transition : 9.06231;
       timing () {
         related_pin : "c2p";

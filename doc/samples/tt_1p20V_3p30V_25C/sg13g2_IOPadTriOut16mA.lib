@@ -84,7 +84,7 @@ library (sg13g2_IOPadTriOut16mA_tt_1p20V_3p30V_25C) {
       output_voltage : "pad";
       related_power_pin : iovdd;
       related_ground_pin : iovss;
-      max_capacitance : 10;
+      max_capacitance : 4.46566;
       max_transition : 2.37983;
       capacitance : 0.159748;
       rise_capacitance : 0.159758;
