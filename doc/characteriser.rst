@@ -171,13 +171,63 @@ The writer emits one library per cell and corner from the table file, with the k
      - outputs
      - the largest transition written for the pin, disable arcs aside, so that OpenSTA does not bind an output to the header's default
    * - max_capacitance
-     - outputs
+     - pad outputs
+     - the load at which the pad's slowest transition reaches 1.2 ns, as section 4.1 gives it
+   * - max_capacitance
+     - core outputs
      - the last load of the arcs that end at the pin
    * - default_max_transition
      - header
      - the least max_transition of the inputs
 
-An inout pad takes the least of its input and output limits. Where a pin has several arcs, it takes the least of their last points, so no table extrapolates inside the limit. A pin whose only arcs were left out on an N1 miss carries no limit. ``slipr/sta/max_slew.tcl`` reads a written library with a small Verilog design in OpenSTA, and ``tests/test_sta_max_slew.py`` shows ``report_check_types -max_slew`` reporting c2p driven 0.1% past the last slew and passing it 0.1% inside.
+An inout pad takes the least of its input and output limits. Where a pin has several arcs, it takes the least of their last points, so no table extrapolates inside the limit. A pin whose only arcs were left out on an N1 miss carries no limit. An output's max_transition is the largest transition of its tables, so a design within its input's slews and the pad's max_capacitance does not reach it, and OpenSTA flags a heavy load by its capacitance. ``slipr/sta/max_slew.tcl`` reads a written library with a small Verilog design in OpenSTA, and ``tests/test_sta_max_slew.py`` shows ``report_check_types -max_slew`` reporting c2p driven 0.1% past the last slew and passing it 0.1% inside. The same test adds ``report_check_types -max_capacitance`` to the script and shows the pad reported with a load 0.1% past its max_capacitance and passed 0.1% inside, with c2p at its last slew.
+
+4.1 Pad load limit
+------------------
+
+The kit sets the max_capacitance of each output pad at the load where the pad's slowest output transition reaches 1.2 ns, and the writer finds it the same way from the project's own tables. At each load, the slowest transition is the largest rise or fall transition over every slew of the pad's data and enable arcs. The disable arc stays out, since its transition is the driver's release, which no load sets. The load limit follows from these values as listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - slowest transition
+     - max_capacitance
+   * - reaches 1.2 ns between two loads
+     - the load of the first crossing, linear between the two loads
+   * - above 1.2 ns at the first load
+     - the line through the first two loads, extended below the first load to 1.2 ns
+   * - above 1.2 ns at the first load, with an extension that reaches 1.2 ns at no positive load
+     - 0 pF, so that OpenSTA flags every load
+   * - below 1.2 ns at every load
+     - the last load, since the tables characterise no heavier load
+
+The data and enable arcs of a pad share one load index, and a table file whose arcs differ is refused. The limit never exceeds the least last load of the pad's arcs. A pad whose data and enable arcs were all left out carries no max_capacitance. The core outputs (p2c) keep the last load of their arcs. In the kit's six Liberty files their slowest transition stays below 1.2 ns up to the grid's last load, and the kit's p2c limits lie past that load, so they do not follow the pads' rule.
+
+Check K1 lists each output pad's limit beside the kit's and their ratio, reported and not bound. ``slipr views`` does not compare max_capacitance with the kit. The limits at tt_1p20V_3p30V_25C are listed below beside the kit's typical values (``slipr k1`` at 9621341 on the tables of ``make lib`` at ba77b79).
+
+.. list-table::
+   :header-rows: 1
+
+   * - pad
+     - slipr, pF
+     - kit, pF
+     - ratio
+   * - sg13g2_IOPadOut4mA
+     - 1.18817
+     - 1.11146
+     - 1.0690
+   * - sg13g2_IOPadOut30mA
+     - 5.12268
+     - 4.53171
+     - 1.1304
+   * - sg13g2_IOPadTriOut16mA
+     - 4.46566
+     - 4.21412
+     - 1.0597
+   * - sg13g2_IOPadInOut30mA
+     - 5.43262
+     - 4.83452
+     - 1.1237
 
 5 Check N1
 ==========
