@@ -185,7 +185,7 @@ An inout pad takes the least of its input and output limits. Where a pin has sev
 4.1 Pad load limit
 ------------------
 
-The kit sets the max_capacitance of each output pad at the load where the pad's slowest output transition reaches 1.2 ns, and the writer finds it the same way from the project's own tables. At each load, the slowest transition is the largest rise or fall transition over every slew of the pad's data and enable arcs. The disable arc stays out, since its transition is the driver's release, which no load sets. The load limit follows from these values as listed below.
+The kit sets the max_capacitance of each output pad at the load where the pad's slowest output transition reaches 1.2 ns at its typical and fast corners, and the writer finds it the same way from the project's own tables. At each load, the slowest transition is the largest rise or fall transition over every slew of the pad's data and enable arcs. The disable arc stays out, since its transition is the driver's release, which no load sets. The load limit follows from these values as listed below.
 
 .. list-table::
    :header-rows: 1
@@ -197,11 +197,11 @@ The kit sets the max_capacitance of each output pad at the load where the pad's 
    * - above 1.2 ns at the first load
      - the line through the first two loads, extended below the first load to 1.2 ns
    * - above 1.2 ns at the first load, with an extension that reaches 1.2 ns at no positive load
-     - 0 pF, so that OpenSTA flags every load
+     - none, and the writer refuses the cell with the pad's slowest transition at the first load
    * - below 1.2 ns at every load
      - the last load, since the tables characterise no heavier load
 
-The data and enable arcs of a pad share one load index, and a table file whose arcs differ is refused. The limit never exceeds the least last load of the pad's arcs. A pad whose data and enable arcs were all left out carries no max_capacitance. The core outputs (p2c) keep the last load of their arcs. In the kit's six Liberty files their slowest transition stays below 1.2 ns up to the grid's last load, and the kit's p2c limits lie past that load, so they do not follow the pads' rule.
+The data and enable arcs of a pad share one load index, and a table file whose arcs differ is refused. The limit never exceeds the least last load of the pad's arcs. A pad whose data and enable arcs were all left out carries no max_capacitance. The kit's slow corners do not follow the rule for sg13g2_IOPadOut30mA and sg13g2_IOPadInOut30mA, whose slowest transition at the kit's limit reaches 1.55 and 1.30 ns, while the rule's extension reaches 1.2 ns at no positive load. A project library at such a corner is refused rather than written with a limit that every load breaks. The core outputs (p2c) keep the last load of their arcs. In the kit's six Liberty files their slowest transition stays below 1.2 ns up to the grid's last load, and the kit's p2c limits lie past that load, so they do not follow the pads' rule.
 
 Check K1 lists each output pad's limit beside the kit's and their ratio, reported and not bound. ``slipr views`` does not compare max_capacitance with the kit. The limits at tt_1p20V_3p30V_25C are listed below beside the kit's typical values (``slipr k1`` at 9621341 on the tables of ``make lib`` at ba77b79).
 

@@ -61,8 +61,8 @@ ARC = {"related_pin": "c2p", "pin": "pad", "timing_type": "combinational",
        "timing_sense": "positive_unate", "index_1": [0.1, 2.5], "index_2": [1.0, 10.0],
        "cell_rise":       [[1.0, 2.0], [1.5, 2.5]],
        "cell_fall":       [[1.0, 2.0], [1.5, 2.5]],
-       "rise_transition": [[1.0, 2.0], [1.5, 2.5]],
-       "fall_transition": [[1.0, 2.0], [1.5, 2.5]]}
+       "rise_transition": [[0.4, 0.9], [0.5, 1.1]],
+       "fall_transition": [[0.4, 0.9], [0.5, 1.1]]}
 
 
 def use_group(monkeypatch, text):

@@ -69,7 +69,7 @@ def made_up_tables():
                    "timing_sense": str(timing["timing_sense"]).strip('"'),
                    "index_1": [0.1, 2.5], "index_2": [1.0, 10.0]}
             for kind in tables.TABLE_KINDS:
-                arc[kind] = [[1.0, 2.0], [1.5, 2.5]]
+                arc[kind] = [[0.4, 0.9], [0.5, 1.1]]
             arcs[f"{arc['related_pin']}_to_{arc['pin']}_{arc['timing_type']}"] = arc
     caps = {pin: {"rise_capacitance": 0.03, "fall_capacitance": 0.03} for pin in ("c2p", "c2p_en", "pad")}
     n1 = diode_bias.summary([n1_row(0.1, 1e-6)])

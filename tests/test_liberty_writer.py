@@ -467,12 +467,19 @@ def test_pad_load_limit_at_the_last_load(last, load):
 
 
 @pytest.mark.parametrize("slowest", [[1.50, 1.60, 1.70, 1.80], [1.50, 1.50, 1.70, 1.80],
-                                     [1.50, 1.40, 1.70, 1.80]],
+                                     [1.50, 1.40, 1.70, 1.80], [1.30, 1.40, 1.70, 1.80]],
                          ids=["extension below zero", "flat first interval",
-                              "falling first interval"])
-def test_pad_past_the_limit_at_every_load_gets_zero(slowest):
+                              "falling first interval", "extension to zero"])
+def test_pad_past_the_limit_at_every_load_fails(slowest):
     # The first case's first interval, 0.1 ns a pF, reaches 1.2 ns at -2 pF
-    assert liberty.load_at_transition(LOADS, slowest, "case") == 0.0
+    with pytest.raises(tables.TableError, match="reaches the 1.2 ns limit at no positive load"):
+        liberty.load_at_transition(LOADS, slowest, "case")
+
+
+def test_pad_past_the_limit_at_the_first_load_just_above_zero():
+    # 1.2999 ns at 1 pF and 0.1 ns a pF reach 1.2 ns at 0.001 pF
+    found = liberty.load_at_transition(LOADS, [1.2999, 1.3999, 1.70, 1.80], "case")
+    assert found == pytest.approx(0.001, rel=1e-6)
 
 
 @pytest.mark.parametrize("swapped", [False, True], ids=["data first", "enable first"])

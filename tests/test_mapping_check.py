@@ -51,7 +51,7 @@ def made_up_arc(related_pin, pin, timing_type, timing_sense):
     arc = {"related_pin": related_pin, "pin": pin, "timing_type": timing_type,
            "timing_sense": timing_sense, "index_1": [0.1, 2.5], "index_2": [1.0, 10.0]}
     for kind in tables.TABLE_KINDS:
-        arc[kind] = [[1.0, 2.0], [1.5, 2.5]]
+        arc[kind] = [[0.4, 0.9], [0.5, 1.1]]
     return arc
 
 
