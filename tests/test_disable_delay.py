@@ -33,6 +33,12 @@ ENDS     = {"rise": (0.3, 0.6, 3.3), "fall": (3.0, 2.7, 0.0)}
 FALL_S   = {"rise": 50e-12, "fall": 75e-12}
 PAD_PF   = 0.2
 
+# Written delays of the fake runs, ns. Each edge's driver holds until its
+# fall starts at HOLD_S, so the current passes 10 % of its held value
+# 0.9 FALL_S later, 1.1 and 1.6 ns after ENABLE_S.
+DELAY    = {"rise": 1.1, "fall": 1.6}
+HOLD_S   = {edge: DELAY[edge] * 1e-9 + ENABLE_S - 0.9 * FALL_S[edge] for edge in DELAY}
+
 # Written transitions of the fake runs, 90 % to 10 % of a linear fall, ns
 TRANSITION = {edge: 0.8 * fall * 1e9 for edge, fall in FALL_S.items()}
 
@@ -70,13 +76,13 @@ def ramp_current(held_level, other_level, fall, stop=STEP_S, end=6e-9):
     return times, np.array([amps, amps, 0.5 * amps, 0.0, 0.0])
 
 
-def ramp_move(farad, fall):
-    """Time of the pad's tenth move after a linear fall of the driver's current"""
+def ramp_move(farad, fall, hold=STEP_S):
+    """Time of the pad's tenth move after a linear fall of the driver's current from hold"""
     # The pad keeps (tau / fall) (1 - exp(-fall / tau)) of its offset from the
     # other rail at the fall's end, and then decays on R C alone
     tau = OHM * farad
     kept = tau / fall * -math.expm1(-fall / tau)
-    return STEP_S + fall + tau * math.log(kept / 0.9)
+    return hold + fall + tau * math.log(kept / 0.9)
 
 
 def switched(levels, held_amps, after, late=None):
@@ -112,11 +118,11 @@ def piece_time(high, low, drain_high, drain_low, farad=FARAD):
 
 
 def fixture_result(edge):
-    """Results of one fake fixture run at 1 pF whose driver holds, then falls linearly from STEP_S"""
+    """Results of one fake fixture run at 1 pF whose driver holds, then falls linearly from HOLD_S"""
     held_level, _, other_level = ENDS[edge]
-    current = record(*ramp_current(held_level, other_level, FALL_S[edge]))
+    current = record(*ramp_current(held_level, other_level, FALL_S[edge], HOLD_S[edge]))
     result = {"held_current": (held_level - other_level) / OHM, "enable_time": ENABLE_S,
-              "fixture_delay": ramp_move(FARAD, FALL_S[edge]) - ENABLE_S,
+              "fixture_delay": ramp_move(FARAD, FALL_S[edge], HOLD_S[edge]) - ENABLE_S,
               "_file": (current,) * len(disable_delay.CURRENT_FILES)}
     result.update(zip(disable_delay.LEVELS, fixture_levels(edge)))
     return result
@@ -353,13 +359,119 @@ def test_current_fall_time_within_one_interval():
 
 
 # ==============================================================================
+# Delay by D1's crossing against hand calculations
+# ==============================================================================
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_current_delay_by_hand(sign):
+    # FALL_AMPS passes 0.3 mA, 10 % of 3 mA, at 1.42 ns, so from the enable's
+    # threshold at 0.2125 ns the delay is 1.2075 ns. A 90 % target would give
+    # 1.02 - 0.2125 = 0.8075 ns.
+    found = disable_delay.current_delay(FALL_TIMES, sign * FALL_AMPS, sign * 3e-3, ENABLE_S)
+    assert found == pytest.approx(1.2075e-9, abs=1e-18)
+
+    # The enable's threshold 0.1 ns later takes 0.1 ns off
+    later = disable_delay.current_delay(FALL_TIMES, sign * FALL_AMPS, sign * 3e-3, ENABLE_S + 1e-10)
+    assert later == pytest.approx(1.1075e-9, abs=1e-18)
+
+
+@pytest.mark.parametrize("amps, held, match", [
+    (FALL_AMPS,                    -3e-3, "starts past"),   # the other edge's sign
+    (-FALL_AMPS,                    3e-3, "starts past"),
+    (FALL_AMPS * 0 + 3e-3,          3e-3, "never falls to 0.0003"),
+    (np.maximum(FALL_AMPS, 0.4e-3), 3e-3, "never falls to 0.0003"),
+    (FALL_AMPS[:2],                 3e-3, "can't be crossed"),
+])
+def test_current_delay_refused(amps, held, match):
+    with pytest.raises(DisableDelayError, match=match):
+        disable_delay.current_delay(FALL_TIMES, amps, held, ENABLE_S)
+
+
+# Made-up held-level records of each edge, ns and mA. Low to Z sinks 3 mA
+# and rises to 0 linearly from 1.0 to 1.5 ns, so it passes -0.3 mA at
+# 1.45 ns. High to Z sources 2 mA, halves from 1.3 to 1.4 ns and reaches 0
+# at 2.4 ns, so it passes 0.2 mA at 1.4 + 1.0 * 0.8 = 2.2 ns.
+HAND_RECORDS = {
+    "rise": ([0.0, 1.0, 1.5, 4.0], [-3.0, -3.0, 0.0, 0.0]),
+    "fall": ([0.0, 1.3, 1.4, 2.4, 4.0], [2.0, 2.0, 1.0, 0.0, 0.0]),
+}
+HAND_DELAY = {"rise": 1.45 - 0.2125, "fall": 2.2 - 0.2125}
+
+
+def hand_result(edge):
+    """Held-level results of a made-up record, the other levels at half its current"""
+    times, amps = (np.array(values) for values in HAND_RECORDS[edge])
+    held = record(times * 1e-9, amps * 1e-3)
+    return {"held_current": amps[0] * 1e-3, "enable_time": ENABLE_S,
+            "_file": (held,) + (record(times * 1e-9, 0.5 * amps * 1e-3),) * 4}
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_record_delay_by_hand(edge):
+    result = hand_result(edge)
+    found = disable_delay.record_figures(result, edge, disable_delay.current_records(result))
+    assert found["recorded_delay"] == pytest.approx(HAND_DELAY[edge], abs=1e-9)
+
+    # A written delay to 90 % lands 0.4 and 0.88 ns early, and the other
+    # edge's figure 0.75 ns off, each far past the 5 % bound
+    other = "fall" if edge == "rise" else "rise"
+    ninety = {"rise": 1.05 - 0.2125, "fall": 1.32 - 0.2125}
+    for written in (ninety[edge], HAND_DELAY[other]):
+        rows = disable_delay.record_rows(CELL, edge, {f"cell_{edge}": written,
+                                                      f"{edge}_transition": 0.0},
+                                         dict(found, recorded_transition=0.0))
+        _, _, misses = disable_delay.judge(rows, disable_delay.RECORD_LABEL)
+        assert len(misses) == 1 and f"cell_{edge}: {written:.4f} ns" in misses[0]
+
+    # The record of the other edge's sign is refused
+    with pytest.raises(DisableDelayError, match="wrong sign"):
+        disable_delay.record_figures(result, other, disable_delay.current_records(result))
+
+
+@pytest.mark.parametrize("name, value, match", [
+    ("held_current", None,     "held_current is not a number"),
+    ("held_current", math.nan, "held_current is not finite"),
+    ("held_current", 0.0,      "wrong sign"),
+    ("enable_time",  None,     "enable_time is not a number"),
+    ("enable_time",  "0.2n",   "enable_time is not a number"),
+    ("enable_time",  math.inf, "enable_time is not finite"),
+])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_record_figures_refused(edge, name, value, match):
+    result = hand_result(edge)
+    records = disable_delay.current_records(result)
+    if value is None:
+        del result[name]
+    else:
+        result[name] = value
+    with pytest.raises(DisableDelayError, match=match):
+        disable_delay.record_figures(result, edge, records)
+
+
+@pytest.mark.parametrize("text, match", [
+    (None,                                   "current records"),
+    (" 0.0 3e-3\n 1e-9 3e-3 x\n",            "current_0.txt: unparsed line"),
+    (" 0.0 3e-3\n 1e-9 2e-3\n 2e-9 1e-3\n",  "never falls to 0.0003"),
+])
+def test_record_missing_or_garbled(text, match):
+    result = hand_result("fall")
+    result["held_current"] = 3e-3
+    if text is None:
+        del result["_file"]
+    else:
+        result["_file"] = (text,) + result["_file"][1:]
+    with pytest.raises(DisableDelayError, match=match):
+        disable_delay.record_figures(result, "fall", disable_delay.current_records(result))
+
+
+# ==============================================================================
 # Figures of a fixture run
 # ==============================================================================
 
 @pytest.mark.parametrize("edge", ["fall", "rise"])
 def test_fixture_figures_of_a_fake_run(edge):
     found = figures(edge)
-    direct = (ramp_move(FARAD, FALL_S[edge]) - ENABLE_S) * 1e9
+    direct = (ramp_move(FARAD, FALL_S[edge], HOLD_S[edge]) - ENABLE_S) * 1e9
     assert found["farad"] == pytest.approx(FARAD, rel=1e-12)
     assert found["held_level"] == ENDS[edge][0]
     assert found["moved_level"] == ENDS[edge][1]
@@ -368,6 +480,7 @@ def test_fixture_figures_of_a_fake_run(edge):
     assert found["two_level"] == found["all_levels"]
     assert found["one_level"] == found["all_levels"]
     assert found["recorded_transition"] == pytest.approx(TRANSITION[edge], rel=1e-6)
+    assert found["recorded_delay"] == pytest.approx(DELAY[edge], abs=1e-9)
     assert found["voltage"] == pytest.approx(direct - OHM * FARAD * TENTH * 1e9, rel=1e-12)
 
 
@@ -398,6 +511,36 @@ def test_fixture_figures_pick_their_levels(edge):
         (STEP_S + piece_time(3.0, 2.7, 2.0e-3, 1.7e-3) - ENABLE_S) * 1e9, abs=0.02e-3)
     assert found["recorded_transition"] == pytest.approx(3.7, abs=1e-6)
     assert found["one_level"] < found["two_level"] < found["all_levels"]
+
+
+@pytest.mark.parametrize("edge", ["fall", "rise"])
+def test_fixed_current_lands_early_against_five_levels(edge):
+    # An 80 ohm driver to 3.3 V holds the pad at 3.3 * 12.5 / 13.5 V against
+    # 1 kohm to 0 V and steps to 400 ohm at 1 ns. Its current grows as the pad
+    # leaves the held level. The five-level calculation follows it exactly,
+    # with tau = C / (1/400 + 1/1000), and lands 197.27 ps after the step.
+    # The held-level current alone is fixed in v at 0.611 mA and settles the
+    # pad on R C toward 0.611 V, 160.24 ps after the step, 37.03 ps early.
+    # The current falls to 0 from 4 ns, long after the pad's move.
+    strong, weak, drive = 1 / 80, 1 / 400, 3.3
+    held_level = drive * strong / (strong + 1 / OHM)
+    moved_level = 0.9 * held_level
+    levels = [held_level + share * (moved_level - held_level) for share in disable_delay.LEVEL_SHARES]
+    tau, settled = FARAD / (weak + 1 / OHM), drive * weak / (weak + 1 / OHM)
+    five = STEP_S + tau * math.log((held_level - settled) / (moved_level - settled)) - ENABLE_S
+    fixed = weak * (drive - held_level) * OHM
+    one = STEP_S + OHM * FARAD * math.log((held_level - fixed) / (moved_level - fixed)) - ENABLE_S
+
+    records = switched(levels, held_level / OHM, lambda level: weak * (drive - level), late=4e-9)
+    records, levels, _, other_level = on_rail(edge, records, levels, moved_level, 0.0)
+    result = {"held_current": records[0][1][0], "enable_time": ENABLE_S, "fixture_delay": five,
+              "_file": tuple(record(*current) for current in records)}
+    result.update(zip(disable_delay.LEVELS, levels))
+    found = disable_delay.fixture_figures(result, edge, other_level, 1.0, PAD_PF)
+
+    assert found["all_levels"] == pytest.approx(five * 1e9, abs=0.05e-3)
+    assert found["one_level"] == pytest.approx(one * 1e9, abs=0.05e-3)
+    assert found["all_levels"] - found["one_level"] == pytest.approx(37.03e-3, abs=0.1e-3)
 
 
 def test_pad_capacitance_adds_to_the_load():
@@ -527,28 +670,40 @@ def test_non_finite_row_fails():
         disable_delay.judge([row(math.nan, 1.6)], "off-grid")
 
 
-def test_report_transition_section():
-    # 0.7311 ns against 0.7300 ns is 1.1 ps of a 36.5 ps allowance
-    rows, _, misses = disable_delay.judge(
-        [dict(cell=CELL, kind="fall_transition", what="fall_transition from the held-level record",
-              ours=0.7311, direct=0.73),
-         dict(cell=CELL, kind="rise_transition", what="rise_transition from the held-level record",
-              ours=0.30, direct=0.2831)], "second simulation")
+def test_report_record_section():
+    # 1.0700 ns against 1.0686 ns is 1.4 ps of a 53.4 ps allowance, 0.7311 ns
+    # against 0.7300 ns 1.1 ps of 36.5 ps, and 0.3000 ns against 0.2831 ns
+    # 16.9 ps of 14.2 ps
+    rows = disable_delay.record_rows(CELL, "rise", {"cell_rise": 1.07, "rise_transition": 0.30},
+                                     {"recorded_delay": 1.0686, "recorded_transition": 0.2831})
+    rows += disable_delay.record_rows(CELL, "fall", {"cell_fall": 1.5997, "fall_transition": 0.7311},
+                                      {"recorded_delay": 1.5997, "recorded_transition": 0.73})
+    rows, _, misses = disable_delay.judge(rows, disable_delay.RECORD_LABEL,
+                                          disable_delay.RECORD_SOURCE)
     text = disable_delay.report(CORNER.name, [], [], None, [], misses, {"wall": 1.0, "core": 2.0},
                                 [], rows)
     lines = text.splitlines()
-    heading = "  Written transition, the driver current's fall from 90 % to 10 % of its held value,"
-    start = lines.index(heading)
-    assert lines[start + 1] == "  against the same fall in the fixture deck's held-level record. Bound."
-    assert lines[start + 3] == f"  {CELL:24s} fall_transition     0.7311     0.7300     +1.10   0.030"
-    assert lines[start + 4] == f"  {CELL:24s} rise_transition     0.3000     0.2831    +16.90   1.194"
+    start = lines.index("  Written tables at the first slew and smallest load against D1's own "
+                        "crossings of the")
+    assert lines[start + 1:start + 4] == [
+        "  driver current in the fixture deck's held-level record. The delay runs from c2p_en at",
+        "  its input threshold to the current at 10 % of its held value, the transition",
+        "  from 90 % to 10 %. Bound.",
+    ]
+    assert lines[start + 5:start + 9] == [
+        f"  {CELL:24s} cell_rise           1.0700     1.0686     +1.40   0.026",
+        f"  {CELL:24s} rise_transition     0.3000     0.2831    +16.90   1.194",
+        f"  {CELL:24s} cell_fall           1.5997     1.5997     +0.00   0.000",
+        f"  {CELL:24s} fall_transition     0.7311     0.7300     +1.10   0.030",
+    ]
     assert "verdict                FAIL" in text
-    assert f"  D1 {CELL} second simulation rise_transition from the held-level record: 0.3000 ns " \
-           "against 0.2831 ns direct, +16.9 ps, margin 1.19" in lines
+    assert misses == [f"D1 {CELL} held-level record rise_transition: 0.3000 ns against 0.2831 ns "
+                      "by D1's crossing, +16.9 ps, margin 1.19"]
+    assert f"  {misses[0]}" in lines
 
     # No rows, no section
     text = disable_delay.report(CORNER.name, [], [], None, [], [], {"wall": 1.0, "core": 2.0}, [])
-    assert "Written transition" not in text
+    assert "Written tables" not in text
 
 
 # ==============================================================================
@@ -726,16 +881,23 @@ def test_main_passes_and_writes_report(tmp_path, fake_runs, capsys):
         ["0.0600", "0.1350", "0.2500", "0.4850", "0.9500", "1.8800"]))
 
     # Fixture: direct, all, two and one levels, then the voltage method
-    assert f"  {CELL:24s} high to Z   1.000  1.2000  3.0000   2.7000     0.9516   0.9516    +0.00   " \
-           "0.000   0.9516    +0.00   0.9516    +0.00" in text
-    assert f"  {CELL:24s} low to Z    1.000  1.2000  0.3000   0.6000     0.9390   0.9390    +0.00   " \
-           "0.000   0.9390    +0.00   0.9390    +0.00" in text
-    assert f"  {CELL:24s} high to Z      1.6000      0.8252        -48.43" in text
-    assert f"  {CELL:24s} low to Z       1.1000      0.8126        -26.13" in text
+    assert f"  {CELL:24s} high to Z   1.000  1.2000  3.0000   2.7000     1.6966   1.6966    +0.00   " \
+           "0.000   1.6966    +0.00   1.6966    +0.00" in text
+    assert f"  {CELL:24s} low to Z    1.000  1.2000  0.3000   0.6000     1.2065   1.2065    +0.00   " \
+           "0.000   1.2065    +0.00   1.2065    +0.00" in text
+    assert f"  {CELL:24s} high to Z      1.6000      1.5702         -1.86" in text
+    assert f"  {CELL:24s} low to Z       1.1000      1.0801         -1.81" in text
 
-    # Transition against the held-level record
-    assert f"  {CELL:24s} fall_transition     0.0600     0.0600     +0.00   0.000" in text
-    assert f"  {CELL:24s} rise_transition     0.0400     0.0400     +0.00   0.000" in text
+    # Delays and transitions against D1's crossings of the held-level record, rise fixture first
+    start = lines.index("  Written tables at the first slew and smallest load against D1's own "
+                        "crossings of the")
+    assert lines[start + 5:start + 10] == [
+        f"  {CELL:24s} cell_rise           1.1000     1.1000     +0.00   0.000",
+        f"  {CELL:24s} rise_transition     0.0400     0.0400     +0.00   0.000",
+        f"  {CELL:24s} cell_fall           1.6000     1.6000     +0.00   0.000",
+        f"  {CELL:24s} fall_transition     0.0600     0.0600     +0.00   0.000",
+        "",
+    ]
     assert not (tmp_path / "runs" / CORNER.name / CELL / "d1_fixture_fall").exists()
 
 
@@ -762,9 +924,9 @@ def test_main_misses_an_offgrid_transition(tmp_path, fake_runs):
 
 
 def test_main_misses_the_fixture(tmp_path, fake_runs):
-    # 0.6 pF too much pad capacitance lands 63 ps late, past 5% of 0.952 ns
+    # 1 pF too much pad capacitance lands 105 ps late, past 5% of 1.697 ns
     write_table(tmp_path, capacitance={"pad": {"rise_capacitance": PAD_PF,
-                                               "fall_capacitance": PAD_PF + 0.6}})
+                                               "fall_capacitance": PAD_PF + 1.0}})
     assert disable_delay.main(CORNER, [CELL], tmp_path, workers=2) == 1
     text = report_of(tmp_path)
     assert f"D1 {CELL} second method fixture high to Z:" in text
@@ -779,10 +941,39 @@ def test_main_misses_a_transition(tmp_path, fake_runs, edge, other):
     assert disable_delay.main(CORNER, [CELL], tmp_path, workers=2) == 1
     text = report_of(tmp_path)
     assert "verdict                FAIL" in text
-    assert f"D1 {CELL} second simulation {edge}_transition from the held-level record: 0.0900 ns " \
-           f"against {TRANSITION[edge]:.4f} ns direct" in text
-    assert f"D1 {CELL} second simulation {other}_transition" not in text
+    assert f"D1 {CELL} held-level record {edge}_transition: 0.0900 ns " \
+           f"against {TRANSITION[edge]:.4f} ns by D1's crossing" in text
+    assert f"D1 {CELL} held-level record {other}_transition" not in text
+    assert f"D1 {CELL} held-level record cell_" not in text
     assert "off-grid" not in text.split("verdict")[1]
+
+
+@pytest.mark.parametrize("edge, written, missed", [
+    ("rise", 1.1549, False),   # 5% of 1.1 ns is 55 ps
+    ("rise", 1.1551, True),
+    ("rise", 1.0451, False),
+    ("rise", 1.0449, True),
+    ("fall", 1.6799, False),   # 5% of 1.6 ns is 80 ps
+    ("fall", 1.6801, True),
+    ("fall", 1.5201, False),
+    ("fall", 1.5199, True),
+])
+def test_main_bounds_the_delay_by_the_record(tmp_path, fake_runs, edge, written, missed):
+    # Written and off-grid delay moved together, so only the record's row can miss
+    offgrid_log(fake_runs, **{f"delay_{edge}": written * 1e-9})
+    write_table(tmp_path, **{edge: written})
+    status = disable_delay.main(CORNER, [CELL], tmp_path, workers=2)
+    text = report_of(tmp_path)
+    assert f"  {CELL:24s} {f'cell_{edge}':16s} {written:9.4f} {DELAY[edge]:10.4f} " in text
+    assert status == int(missed), text
+    problems = text.split("verdict")[1].splitlines()[1:]
+    if missed:
+        assert problems == [f"  D1 {CELL} held-level record cell_{edge}: {written:.4f} ns against "
+                            f"{DELAY[edge]:.4f} ns by D1's crossing, "
+                            f"{(written - DELAY[edge]) * 1e3:+.1f} ps, "
+                            f"margin {abs(written - DELAY[edge]) / (0.05 * DELAY[edge]):.2f}"]
+    else:
+        assert problems == []
 
 
 @pytest.mark.parametrize("name", ["current_0.txt", "current_2.txt", "current_4.txt"])
@@ -908,12 +1099,12 @@ def test_fixture_of_the_pad(tmp_path, edge):
     # The driver's current grows as the pad leaves its level, more so further on
     assert found["one_level"] < found["two_level"] <= found["all_levels"] < found["direct"]
 
-    # Held-level record against the product's disable deck at the same slew
+    # The product's disable deck at the same slew against D1's crossings of the held-level record
     deck, required, _, _ = characterise.disable_deck(plan, arc, arc.slews[0], CORNER, kit.header(),
                                                      diodes)
     direct = spice.run(tmp_path / "disable", deck, {"dut.sp": dut}, required)
-    _, _, misses = disable_delay.judge([dict(cell=CELL, what=f"{edge}_transition",
-                                             ours=found["recorded_transition"],
-                                             direct=direct[f"slew_{edge}"] * 1e9)],
-                                       "second simulation")
+    written = {f"cell_{edge}": direct[f"delay_{edge}"] * 1e9,
+               f"{edge}_transition": direct[f"slew_{edge}"] * 1e9}
+    _, _, misses = disable_delay.judge(disable_delay.record_rows(CELL, edge, written, found),
+                                       disable_delay.RECORD_LABEL, disable_delay.RECORD_SOURCE)
     assert misses == [], misses

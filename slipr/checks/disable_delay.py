@@ -20,6 +20,11 @@ EDGE_NAMES         = {"rise": "low to Z", "fall": "high to Z"}
 # Pad move toward the other rail
 MOVE_SHARE         = 0.1
 
+# Share of the held driver current that ends the delay and the transition,
+# as the design's table definitions state it. D1 keeps its own figure, so a
+# product deck that moves its target misses D1 instead of moving it too.
+CURRENT_SHARE      = 0.1
+
 # Held levels of the recorded driver current, as shares of the move. The
 # driver's current is concave in the pad voltage, near saturation late in
 # its turn-off, so two levels alone put sg13g2_IOPadInOut30mA's calculated
@@ -29,6 +34,10 @@ LEVEL_SHARES       = (0.0, 0.25, 0.5, 0.75, 1.0)
 LEVELS             = tuple(f"level_{k}" for k in range(len(LEVEL_SHARES)))
 CURRENT_FILES      = tuple(f"current_{k}.txt" for k in range(len(LEVEL_SHARES)))
 FIXTURE_RESULTS    = ("held_current", "enable_time", "fixture_delay") + LEVELS
+
+# Rows of the written tables against D1's crossings of the held-level record
+RECORD_LABEL       = "held-level record"
+RECORD_SOURCE      = "by D1's crossing"
 
 # Calculation step. The driver's output conductance and the pull settle
 # sg13g2_IOPadTriOut16mA's pad in about 90 ps at 1 pF, from its currents
@@ -190,12 +199,23 @@ def pad_voltage(records, levels, other_level, ohm, farad, step=CALCULATION_STEP_
     return grid, volts
 
 
+def _magnitude(amps, held):
+    """Both rails as a falling magnitude, the sinking driver's current being negative"""
+    sign = 1.0 if held > 0 else -1.0
+    return sign * np.asarray(amps, dtype=float)
+
+
+def current_delay(times, amps, held, enable):
+    """Time from the enable's threshold to the current's fall to 10 % of its held value"""
+    level = CURRENT_SHARE * abs(held)
+    return crossing(np.asarray(times, dtype=float), _magnitude(amps, held), level,
+                    rising=False) - enable
+
+
 def current_fall_time(times, amps, held):
     """Time of the current's fall from 90 % to 10 % of its held value"""
-    # Both rails as a falling magnitude, the sinking driver's current being negative
-    share = characterise.CURRENT_SHARE
-    sign = 1.0 if held > 0 else -1.0
-    magnitude = sign * np.asarray(amps, dtype=float)
+    share = CURRENT_SHARE
+    magnitude = _magnitude(amps, held)
     times = np.asarray(times, dtype=float)
     start = crossing(times, magnitude, (1 - share) * abs(held), rising=False)
 
@@ -291,24 +311,46 @@ def offgrid_figures(result, folder, derate=1.0):
     return {kind: _number(row[kind][0], f"direct {kind}") for kind in tables.TABLE_KINDS}
 
 
+def held_current(result, edge):
+    """Held driver current in A of a fixture run, signed by its edge"""
+    # Low to Z holds a sinking driver, so its current is negative
+    held = _number(result.get("held_current"), "held_current")
+    if (held < 0) != (edge == "rise") or held == 0:
+        raise DisableDelayError(f"{EDGE_NAMES[edge]} held current {held:.4g} A has the wrong sign")
+    return held
+
+
+def current_records(result):
+    """Times and current of each held level of a fixture run"""
+    texts = result.get("_file")
+    if not isinstance(texts, tuple) or len(texts) != len(CURRENT_FILES):
+        raise DisableDelayError(f"current records {', '.join(CURRENT_FILES)} missing")
+    return [read_current(text, name) for text, name in zip(texts, CURRENT_FILES)]
+
+
+def record_figures(result, edge, records, derate=1.0):
+    """Delay and transition in ns by D1's own crossings of the held-level record"""
+    # The product's deck measures the same events with its own meas lines.
+    # These crossings are taken from the recorded current alone.
+    held = held_current(result, edge)
+    enable = _number(result.get("enable_time"), "enable_time")
+    times, amps = records[0]
+    return {
+        "recorded_delay":      current_delay(times, amps, held, enable) * 1e9,
+        "recorded_transition": current_fall_time(times, amps, held) * 1e9 / derate,
+    }
+
+
 def fixture_figures(result, edge, other_level, load_pf, pad_pf, derate=1.0):
     """Direct fixture, calculations on all, two and one levels, voltage method, in ns"""
     values = {name: _number(result.get(name), name) for name in FIXTURE_RESULTS}
     levels = [values[level] for level in LEVELS]
     held_level, moved_level = levels[0], levels[-1]
-
-    # Low to Z holds a sinking driver, so its current is negative
-    sinking = edge == "rise"
-    if (values["held_current"] < 0) != sinking or values["held_current"] == 0:
-        raise DisableDelayError(f"{EDGE_NAMES[edge]} held current {values['held_current']:.4g} A "
-                                "has the wrong sign")
+    held_current(result, edge)
     if not (held_level - moved_level) * (moved_level - other_level) > 0:
         raise DisableDelayError(f"moved level {moved_level:.6g} V is not between the held level "
                                 f"{held_level:.6g} V and the other rail {other_level:g} V")
-    texts = result.get("_file")
-    if not isinstance(texts, tuple) or len(texts) != len(CURRENT_FILES):
-        raise DisableDelayError(f"current records {', '.join(CURRENT_FILES)} missing")
-    records = [read_current(text, name) for text, name in zip(texts, CURRENT_FILES)]
+    records = current_records(result)
 
     farad = (load_pf + _number(pad_pf, "pad capacitance")) * 1e-12
     ohm = characterise.PULL_OHM
@@ -320,9 +362,9 @@ def fixture_figures(result, edge, other_level, load_pf, pad_pf, derate=1.0):
                           moved_level, other_level, ohm, farad) - enable) * 1e9
 
     return {
+        **record_figures(result, edge, records, derate),
         "held_level":  held_level,
         "moved_level": moved_level,
-        "recorded_transition": current_fall_time(*records[0], values["held_current"]) * 1e9 / derate,
         "farad":       farad,
         "direct":      direct * 1e9,
         "all_levels":  calculated(range(len(LEVELS))),
@@ -336,7 +378,17 @@ def fixture_figures(result, edge, other_level, load_pf, pad_pf, derate=1.0):
 # Judgement
 # ==============================================================================
 
-def judge(rows, label):
+def record_rows(cell, edge, written, figures):
+    """Written delay and transition of one edge against D1's crossings of the held-level record"""
+    rows = []
+    for kind, key in ((f"cell_{edge}", "recorded_delay"),
+                      (f"{edge}_transition", "recorded_transition")):
+        rows.append({"cell": cell, "edge": edge, "kind": kind, "what": kind,
+                     "ours": written[kind], "direct": figures[key]})
+    return rows
+
+
+def judge(rows, label, source="direct"):
     """Margin of each row, the worst row and the misses"""
     misses, worst = [], None
     for row in rows:
@@ -349,7 +401,7 @@ def judge(rows, label):
             worst = row
         if not row["margin"] <= 1.0:
             misses.append(f"D1 {row['cell']} {label} {row['what']}: {row['ours']:.4f} ns against "
-                          f"{row['direct']:.4f} ns direct, {row['error_ps']:+.1f} ps, "
+                          f"{row['direct']:.4f} ns {source}, {row['error_ps']:+.1f} ps, "
                           f"margin {row['margin']:.2f}")
     return rows, worst, misses
 
@@ -358,7 +410,7 @@ def difference_pct(value, reference):
     return 100.0 * (value - reference) / reference
 
 
-def report(corner, offgrid, fixture, worst, skipped, problems, seconds, retries, transition=()):
+def report(corner, offgrid, fixture, worst, skipped, problems, seconds, retries, record=()):
     """Short D1 report of one corner"""
     lines = [
         f"D1 {corner}, disable delay against direct runs and the pull fixture",
@@ -411,15 +463,18 @@ def report(corner, offgrid, fixture, worst, skipped, problems, seconds, retries,
         for row in fixture:
             lines.append(f"  {row['cell']:24s} {EDGE_NAMES[row['edge']]:9s} {row['written']:11.4f} "
                          f"{row['voltage']:11.4f} {difference_pct(row['voltage'], row['written']):+13.2f}")
-    if transition:
+    if record:
+        share = 100 * CURRENT_SHARE
         lines += [
             "",
-            "  Written transition, the driver current's fall from 90 % to 10 % of its held value,",
-            "  against the same fall in the fixture deck's held-level record. Bound.",
+            "  Written tables at the first slew and smallest load against D1's own crossings of the",
+            "  driver current in the fixture deck's held-level record. The delay runs from c2p_en at",
+            f"  its input threshold to the current at {share:g} % of its held value, the transition",
+            f"  from {100 - share:g} % to {share:g} %. Bound.",
             f"  {'cell':24s} {'kind':16s} {'table ns':>9s} {'record ns':>10s} {'error ps':>9s} "
             f"{'margin':>7s}",
         ]
-        for row in transition:
+        for row in record:
             lines.append(f"  {row['cell']:24s} {row['kind']:16s} {row['ours']:9.4f} "
                          f"{row['direct']:10.4f} {row['error_ps']:+9.2f} {row['margin']:7.3f}")
     if skipped:
@@ -507,7 +562,7 @@ def main(corner, cells, build, workers=None):
     results = jobs.run_all(run_job, job_list, f"D1 {corner.name}", workers) if job_list else []
     seconds = {"wall": time.time() - started, "core": sum(r["seconds"] for r in results)}
 
-    offgrid, fixture, transition, retries = [], [], [], []
+    offgrid, fixture, record, retries = [], [], [], []
     for job, result in zip(job_list, results):
         if "error" in result:
             problems.append(f"D1 {job['cell']} {job['label']}: {result['error']}")
@@ -523,26 +578,22 @@ def main(corner, cells, build, workers=None):
                                 "ours": ours, "direct": figures[kind]})
         else:
             kind, slope = f"cell_{job['edge']}", f"{job['edge']}_transition"
+            point = {name: tables.interpolate(table["index_1"], table["index_2"], table[name],
+                                              job["slew"], job["load"]) for name in (kind, slope)}
             fixture.append(dict(figures, cell=job["cell"], edge=job["edge"], load=job["load"],
-                                what=job["label"], ours=figures["all_levels"],
-                                written=tables.interpolate(table["index_1"], table["index_2"],
-                                                           table[kind], job["slew"], job["load"])))
-            transition.append({"cell": job["cell"], "edge": job["edge"], "kind": slope,
-                               "what": f"{slope} from the held-level record",
-                               "ours": tables.interpolate(table["index_1"], table["index_2"],
-                                                          table[slope], job["slew"], job["load"]),
-                               "direct": figures["recorded_transition"]})
+                                what=job["label"], ours=figures["all_levels"], written=point[kind]))
+            record += record_rows(job["cell"], job["edge"], point, figures)
     offgrid, worst, misses = judge(offgrid, "off-grid")
     problems += misses
     fixture, _, misses = judge(fixture, "second method")
     problems += misses
-    transition, _, misses = judge(transition, "second simulation")
+    record, _, misses = judge(record, RECORD_LABEL, RECORD_SOURCE)
     problems += misses
     if not job_list and not problems:
         problems.append("D1 judged no arc")
 
     text = report(corner.name, offgrid, fixture, worst, skipped, problems, seconds, retries,
-                  transition)
+                  record)
     out = build / "reports" / corner.name
     out.mkdir(parents=True, exist_ok=True)
     (out / "d1.txt").write_text(text)
