@@ -209,10 +209,33 @@ D1 compares the disable tables with two other measurements. The comparisons are 
      - the midpoint of every slew interval, at the first load
    * - the pad's 10% move in the pull fixture, calculated from recorded driver currents, against a direct run of the fixture
      - the first slew and the smallest load, both rails
-   * - the written transition against the same current fall in the fixture deck's record at the held level
+   * - the written delay and transition against D1's own crossings of the driver current recorded at the held level in the fixture deck
      - the first slew and the smallest load, both rails
 
-The fixture deck records the driver's current with the pad held at five levels, at 0, 2.5, 5, 7.5 and 10% of the way from the held level to the other rail. The calculation integrates C dv/dt = i(t, v) - (v - V_other) / R from the held level, with i piecewise linear in v between the records, R the 1 kohm pull and C the load plus the pad's own capacitance with the driver off. The driver sits in its linear region against the pull, so its current grows as the pad moves and bends toward saturation late in its turn-off. A calculation from the held-level current alone therefore lands early, and one from the two end levels still does on sg13g2_IOPadInOut30mA (``build/reports/<corner>/d1.txt`` gives all three). The direct fixture's 10% move less R C ln(1/0.9) is a different event and is reported against the written delay for the record. A hand calculation of one RC step in ``tests/test_disable_delay.py`` fails when C is doubled or the rail swapped.
+The fixture deck records the driver's current with the pad held at five levels, at 0, 2.5, 5, 7.5 and 10% of the way from the held level to the other rail. The calculation integrates C dv/dt = i(t, v) - (v - V_other) / R from the held level, with i piecewise linear in v between the records, R the 1 kohm pull and C the load plus the pad's own capacitance with the driver off. The driver sits in its linear region against the pull, so its current grows as the pad moves and bends toward saturation late in its turn-off. A calculation from the held-level current alone therefore lands early, and one from the two end levels still does on sg13g2_IOPadInOut30mA (``build/reports/<corner>/d1.txt`` gives all three). The direct fixture's 10% move less R C ln(1/0.9) is a different event and is reported against the written delay for the record. A hand calculation of one RC step in ``tests/test_disable_delay.py`` fails when C is doubled or the rail swapped. On a driver linear in the pad voltage, ``test_fixed_current_lands_early_against_five_levels`` there puts the calculation from the held-level current, fixed in the pad voltage, 37.03 ps early against the five-level calculation.
+
+The third comparison ties the written tables to their definitions in section 3.1. The first two can't see a product deck that measures the wrong event, since the off-grid runs repeat the product's own deck and the fixture compares two pad moves. The fixture deck's held-level run writes the driver's current to a file and measures the time at which c2p_en falls through its 50% threshold. D1 reads that file and finds with its own code the time at which the current falls to 10% of its held value, and its fall from 90% to 10%. D1 states the 10% share apart from the characteriser, so a product that moves its target misses instead of moving D1 with it. D1's crossings at tt_1p20V_3p30V_25C are listed below, and each written figure lies within 0.005 ps of its crossing (``python3 -m slipr d1 --workers 2`` at 4b7b8f7 on the tables of ``make lib`` at ba77b79).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - cell_rise ns
+     - rise_transition ns
+     - cell_fall ns
+     - fall_transition ns
+   * - sg13g2_IOPadTriOut16mA
+     - 1.0686
+     - 0.2831
+     - 1.5997
+     - 0.7311
+   * - sg13g2_IOPadInOut30mA
+     - 1.3492
+     - 0.4151
+     - 2.5794
+     - 1.4250
+
+The planted fault ``disable_target`` moves the product's delay target to 90% of the held current, so each written delay is short by the current's fall from 90% to 10%. Only the third comparison misses on it. Re-characterised at 4b7b8f7 with the patch applied, sg13g2_IOPadTriOut16mA writes cell_rise 0.7855 ns against 1.0686 ns by D1's crossing, margin 5.30, and cell_fall 0.8685 ns against 1.5997 ns, margin 9.14 (``python3 -m slipr lib --cells sg13g2_IOPadTriOut16mA --workers 2`` then ``python3 -m slipr d1 --cells sg13g2_IOPadTriOut16mA --workers 2``). ``tests/test_disable_target_fault.py`` runs the clean and the patched product's disable deck of that cell at the first slew against D1's two fixture runs, and only the patched one misses, on both delays. Hand calculations of made-up records in ``tests/test_disable_delay.py`` fail on a 90% target and on the other edge's record.
 
 8 Check Y1
 ==========
