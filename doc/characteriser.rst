@@ -316,6 +316,10 @@ Each planted fault is a patch in ``tests/faults/`` that ``signoff run`` applies 
      - the Liberty writer writes every three_state_enable arc as negative_unate
      - the two three-state libraries rewritten from their tables by ``slipr write``
      - signoff's liberty check, item ``senses`` of sg13g2_IOPadTriOut16mA; ``slipr views`` also fails on it
+   * - ``disable_target``
+     - the disable deck times the delay to the driver current's 90% point in place of its 10% point
+     - sg13g2_IOPadTriOut16mA re-characterised, then ``slipr d1`` on that cell
+     - D1's rows of the written delay against its own crossing of the held-level record, which fail by 283 ps low to Z and 731 ps high to Z (the fault's command in a copy at 4b7b8f7); ``tests/test_disable_target_fault.py`` applies the same patch and runs the two decks in ngspice
 
 ``slipr lib`` does not write ``build/netlist/``, so a fault's build changes only what the characteriser simulated.
 
