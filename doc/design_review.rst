@@ -5,7 +5,7 @@ Slipr design review findings
 1 Scope
 =======
 
-This table follows the findings of the design review of the architecture (revision 1, findings R1 to R8), the cases of the second review of the plan (S1 to S5) and the findings of the review of revision 3 (T1 to T4). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the part that will carry its test, and that part stands in ``signoff/pending``.
+This table follows the findings of the design review of the architecture (revision 1, findings R1 to R8), the cases of the second review of the plan (S1 to S5), the findings of the review of revision 3 (T1 to T4), what the review of the five landed pads saw (architecture section 13) and finding U1 of the review of revision 4. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the part that will carry its test, and that part stands in ``signoff/pending``.
 
 2 First review
 ==============
@@ -125,3 +125,69 @@ The findings of the review of revision 3 came from short ngspice runs on the pro
      - sg13g2_IOPadIn's rising delay crosses zero between grid slews, and the crossing moves with the corner, so points added at one corner leave other corners' interpolation off.
      - Points are chosen from one dense sweep of slews and loads at eleven corners from ff -40 C to ss 150 C and kept in ``slipr/grids.toml``, which every corner's grid takes in. The sweep added 0.3, 0.9, 1.6 and 1.8 ns and 0.012 pF.
      - ``runs/slew_sweep.md``, ``tests/test_offgrid_cases.py``, which runs the typical corner's drawn point and the slow corner's point in ngspice, and ``tests/test_grids.py``.
+
+5 Review of the landed pads
+===========================
+
+A review of the five pads as landed ran them from a clean clone of ba77b79 and read the code. The architecture's section 13 lists what it saw and the change that each asked for. The table below gives each row with what was done and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - seen
+     - outcome
+     - covered by
+   * - Five pads at the typical corner cost about 2,400 core-seconds with their own checks, and CI took 26 min 48 s on 2 cores.
+     - Measured per arc and cell. The narrower step rule and the fixed sample of C1 and D1 are not built yet.
+     - ``runs/budget.md``.
+   * - The 0.02 ns slew's run keeps a quarter of its ramp as its largest step for the whole run.
+     - Not built yet. The step rule is to be measured against a fixed-step reference of 1 ps.
+     - The step rule's study, which does not exist yet.
+   * - OpenSTA warns on a disable arc without transition tables.
+     - Disable arcs carry the driver current's fall from 90% to 10% as their transition.
+     - ``tests/test_liberty_writer.py``, signoff's liberty check, and D1's rows of the written transition against the held-level record.
+   * - sg13g2_IOPadOut4mA's cell_fall at 7 and 10 pF dips with slew where a 4 ps-step run rises.
+     - Not built yet. The step rule's study takes in these points.
+     - The step rule's study, which does not exist yet.
+   * - The drive current of every output pad lies within 0.1% of the kit's rated current.
+     - No change.
+     - The review's run.
+   * - The slice varies iovdd only together with the process corner, and vdd only at tt.
+     - Not built yet. The surrogate's split adds corners that vary both inside each process corner.
+     - ``slipr:surrogate:model`` in ``signoff/pending``.
+   * - D1's bound rows compared two pad moves of the fixture, so a disable delay measured at the wrong share of the held current would pass.
+     - D1 crosses the recorded held-level current itself at 10% and at 90% and compares the written cell_rise, cell_fall and transitions at the first slew and smallest load, 5% or 2 ps.
+     - ``tests/test_disable_delay.py`` (``test_record_delay_by_hand``, ``test_main_bounds_the_delay_by_the_record``), and the fault ``disable_target``, which moves the product's target to 90% and fails D1 by 283 and 731 ps, applied by ``tests/test_disable_target_fault.py`` and by ``signoff run``.
+   * - An N1 miss stays out of the library and on the list with its figure, but a larger miss under the same key passed.
+     - A left-out arc's row states its measured figure as the N1 report prints it, and ``slipr lib`` fails on a missing row, a row whose figure differs and a row whose arc now passes. The pending screen knows N1's code.
+     - ``tests/test_left_out.py``, ``tests/test_n1_split.py``, which feeds made-up run results through the characteriser's own split, and ``tests/test_pending.py``.
+   * - signoff's reference check answers N/A for the pads while the kit's sg13g2_io Liberty ships all five at typ_1p2V_3p3V_25C.
+     - A 'tool:' row under ``slipr:signoff:reference`` names K1 as the check that stands in. The pending screen admits a 'tool:' row only for such an item and only where it names its stand-in.
+     - ``tests/test_pending.py`` and K1 in CI.
+   * - signoff's logic bench pulls a disabled pad with 35 uS for 7.1 ns and reads it far from the rail.
+     - The 'tool:' rows give the figures of the ``signoff run`` at ba77b79, 35.0 uS for 7.09 ns on sg13g2_IOPadTriOut16mA and 20.2 uS for 12.30 ns on sg13g2_IOPadInOut30mA.
+     - ``tests/test_three_state_logic.py``, which stands in for these items.
+   * - sg13g2_IOPadInOut30mA's pad to p2c arc is left out on a bias proxy alone.
+     - Not built yet. N1 is to repeat a tripping run with the kit's own diode card on that diode alone.
+     - ``slipr:arc:sg13g2_IOPadInOut30mA/pad_to_p2c_combinational`` in ``signoff/pending``, with its figure.
+
+6 Review of revision 4
+======================
+
+The review of revision 4 worked by reading the plan. Its finding U1 binds a part built so far, and is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - U1
+     - high
+     - The plan passed the recorded driver current through the pull fixture as a fixed current. A driver held against 1 kohm sits in its linear region, so a current fixed in pad voltage lands the pad's 10% move early and D1 would fail a correct cell.
+     - The project had built the fixture with the current recorded at five held levels, i(t, v) piecewise linear in v. Only the plan's text was wrong, and revision 4 states the five levels.
+     - ``tests/test_disable_delay.py::test_fixed_current_lands_early_against_five_levels``, in which the one-level calculation lands 37.03 ps early against the five-level one on a linear driver, on both edges.
