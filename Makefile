@@ -12,12 +12,16 @@ SLIPR   = $(PYTHON) -m slipr --build $(BUILD)
 # The checkout's Python environment, made by setup, comes first on PATH
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: setup netlist lib signoff samples test clean
+.PHONY: setup corner netlist lib signoff samples test clean
 
 setup:
 	bash .ci/setup
 
-netlist: setup
+# A refused corner stops make lib before it writes anything
+corner: setup
+	$(SLIPR) corner --corner $(CORNER)
+
+netlist: corner
 	$(SLIPR) netlist --cells "$(CELLS)"
 
 lib: netlist

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arcs, jobs, kit, netlist, spice
+from . import arcs, files, jobs, kit, netlist, spice
 from .checks import diode_bias
 from .tables import TABLE_KINDS
 
@@ -462,7 +462,7 @@ def transient_jobs(plan, corner, header, diodes, files, runs, keep=False):
     return job_list, meta, budget_keys
 
 
-def characterise(cell, corner, build, workers=None, keep=False, stream=None):
+def characterise(cell, corner, build, workers=None, keep=False, stream=None, progress=None):
     """One cell at one corner"""
     build = Path(build)
     header = kit.header()
@@ -486,7 +486,8 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
 
     started = time.time()
     kwargs = {} if stream is None else {"stream": stream}
-    results = jobs.run_all(run_job, job_list, f"{cell} {corner.name}", workers, **kwargs)
+    results = jobs.run_all(run_job, job_list, f"{cell} {corner.name}", workers,
+                           progress=progress, **kwargs)
     elapsed = time.time() - started
 
     curves = diode_bias.read_curves(results[-1]["_file"], meta[-1][1], meta[-1][2])
@@ -552,8 +553,7 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
             if not np.all(np.isfinite(values)):
                 raise ValueError(f"{cell} {kind}: non-finite value in table")
     out = build / "tables" / corner.name / f"{cell}.json"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(data, indent=1))
+    files.write_text(out, json.dumps(data, indent=1))
     return data
 
 

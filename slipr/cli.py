@@ -3,15 +3,23 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import signal
 import sys
 from pathlib import Path
 
-from . import arcs, characterise, corners, grids, jobs, kit, liberty, netlist, spice, tables
+from . import arcs, characterise, corners, files, grids, jobs, kit, liberty, netlist, spice, tables
 from .checks import capacitance, diode_bias, disable_delay, holdout, kit_median, mapping, pending, views
+
+
+class CommandError(ValueError):
+    """A command line value that names nothing the project serves."""
+
 
 # Project errors, printed as one line without a traceback
 KNOWN_ERRORS = (
+    CommandError,
     corners.CornerError,
+    files.FileError,
     jobs.JobError,
     kit.KitError,
     tables.TableError,
@@ -32,12 +40,18 @@ KNOWN_ERRORS = (
 # Exit status of a project error, a failed check gives 1
 ERROR_STATUS = 2
 
+# Runs of the diode current sweep that characterise adds to each cell's decks
+DIODE_RUNS = 1
+
 
 def _cells(text):
     cells = [c for c in text.replace(",", " ").split() if c]
+    planned = ", ".join(arcs.CELLS)
+    if not cells:
+        raise CommandError(f"--cells {text!r} names no cell, the planned cells are {planned}")
     for cell in cells:
         if cell not in arcs.CELLS:
-            raise SystemExit(f"slipr: no arc plan for {cell}; planned cells are {', '.join(arcs.CELLS)}")
+            raise CommandError(f"cell {cell} has no arc plan, the planned cells are {planned}")
     return cells
 
 
@@ -51,33 +65,64 @@ def _workers(text):
     return count
 
 
+def planned_runs(cell, corner):
+    """Table points that characterise runs for one cell"""
+    # Kit files read in the order that characterise reads them
+    header = kit.header()
+    plan = arcs.plan(cell)
+    diodes = netlist.diodes(cell, netlist.kit_subckts())
+    job_list, _, _ = characterise.transient_jobs(plan, corner, header, diodes, {}, "runs")
+    return sum(job["points"] for job in job_list) + DIODE_RUNS
+
+
+# ==============================================================================
+# Commands
+# ==============================================================================
+
+def cmd_corner(args):
+    corner = corners.parse(args.corner)
+    print(f"corner {corner.name}: {corner.process}, vdd {corner.vdd:.2f} V, "
+          f"iovdd {corner.iovdd:.2f} V, {corner.temp:g} C")
+    return 0
+
+
 def cmd_netlist(args):
-    for cell in _cells(args.cells):
-        path = netlist.write(cell, Path(args.build) / "netlist")
+    cells = _cells(args.cells)
+    subckts = netlist.kit_subckts()
+
+    # Every cell found in the kit netlist before any is written
+    for cell in cells:
+        netlist.hierarchy(cell, subckts)
+
+    for cell in cells:
+        path = netlist.write(cell, Path(args.build) / "netlist", subckts)
         print(f"netlist: wrote {path}")
     return 0
 
 
 def cmd_lib(args):
     corner = corners.parse(args.corner)
+    cells = _cells(args.cells)
     listed = {key for key, _ in pending.rows(Path(args.pending).read_text())} \
         if Path(args.pending).exists() else set()
     build = Path(args.build)
-    status = 0
     reports = build / "reports" / corner.name
-    reports.mkdir(parents=True, exist_ok=True)
+    progress = jobs.Progress(sum(planned_runs(cell, corner) for cell in cells))
+
+    status = 0
     summary = []
-    for cell in _cells(args.cells):
-        data = characterise.characterise(cell, corner, build, args.workers, args.keep)
+    for cell in cells:
+        data = characterise.characterise(cell, corner, build, args.workers, args.keep,
+                                         progress=progress)
         runs = characterise.runs_report(cell, corner.name, data["budget"])
-        (reports / f"{cell}.runs.txt").write_text(runs)
+        files.write_text(reports / f"{cell}.runs.txt", runs)
         print(runs, end="")
         problems = diode_bias.failures(data["n1"])
         text = diode_bias.report(cell, corner.name, data["n1"], problems)
         text += diode_bias.left_out_report(cell, data.get("left_out", {}), listed)
-        (reports / f"{cell}.n1.txt").write_text(text)
+        files.write_text(reports / f"{cell}.n1.txt", text)
         summary.append(text)
-        (reports / "n1.txt").write_text("\n".join(summary))
+        files.write_text(reports / "n1.txt", "\n".join(summary))
         print(text, end="")
         for key in diode_bias.unlisted(cell, data.get("left_out", {}), listed):
             status = 1
@@ -133,66 +178,150 @@ def cmd_pending(args):
     return pending.main(args.file)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="slipr")
-    parser.add_argument("--build", default="build")
-    sub = parser.add_subparsers(dest="command", required=True)
+# ==============================================================================
+# Parser
+# ==============================================================================
 
-    p = sub.add_parser("netlist", help="write the sign-off netlists")
-    p.add_argument("--cells", default=" ".join(arcs.CELLS))
-    p.set_defaults(func=cmd_netlist)
+CORNER_HELP = (
+    f"operating corner as process_<vdd>V_<iovdd>V_<temp>C, with p for the decimal point "
+    f"and m before a temperature below zero, for example {corners.DEFAULT} or "
+    f"ss_1p08V_3p00V_m40C, or a kit corner name such as typ_1p2V_3p3V_25C. Process is one of "
+    f"{', '.join(corners.PROCESSES)}, vdd {corners.VDD_MIN:.2f} to {corners.VDD_MAX:.2f} V, "
+    f"iovdd {corners.IOVDD_MIN:.2f} to {corners.IOVDD_MAX:.2f} V, temperature "
+    f"{corners.TEMP_MIN} to {corners.TEMP_MAX} C (default: %(default)s)"
+)
+CELLS_HELP   = "cells, separated by spaces or commas (default: %(default)s)"
+WORKERS_HELP = "worker processes, each running one ngspice run at a time (default: one a core)"
 
-    p = sub.add_parser("lib", help="characterise and write Liberty")
-    p.add_argument("--corner", default=corners.DEFAULT)
-    p.add_argument("--cells", default=" ".join(arcs.CELLS))
-    p.add_argument("--workers", type=_workers, default=None)
+DESCRIPTION = (
+    "Characterise the IHP SG13G2 I/O pads (sg13g2_io) with the project's own ngspice runs "
+    "and write one Liberty file per cell and corner. A refused corner, cell, worker count "
+    "or kit install ends the command with one line on stderr and exit status 2, a failed "
+    "check with status 1. SIGINT ends it with status 130 and SIGTERM with 143, and the runs "
+    "in progress end with it."
+)
+
+# Subcommand, help line and description
+COMMANDS = {
+    "corner":  ("check a corner name and print its conditions",
+                "Print the process, supplies and temperature of a corner, or refuse the corner. "
+                "make lib runs it before it writes anything."),
+    "netlist": ("write the sign-off netlists",
+                "Write each cell's kit hierarchy, with the swapped diode cards, to "
+                "<build>/netlist/<cell>.sp."),
+    "lib":     ("characterise and write Liberty",
+                "Run every table point of each cell in ngspice, check N1, and write "
+                "<build>/tables/<corner>/<cell>.json and <build>/lib/<corner>/<cell>.lib. "
+                "Progress is printed as runs done of runs planned over all cells."),
+    "write":   ("write Liberty from characterised tables",
+                "Write <build>/lib/<corner>/<cell>.lib from the table files that lib wrote."),
+    "k1":      ("check K1 against the kit's tables",
+                "Median error of delay and transition against the kit's shipped tables, "
+                "reported under <build>/reports/<corner>/."),
+    "views":   ("check pin names and directions against the kit's views",
+                "Compare the written Liberty cells with the kit's Verilog and Liberty views."),
+    "c1":      ("check C1, pin capacitance against a second method",
+                "Compare each pin capacitance with small-signal runs over the pin's swing."),
+    "d1":      ("check D1, disable delays against direct runs and the pull fixture",
+                "Compare the disable arcs with direct runs and the 1 kohm pull fixture."),
+    "y1":      ("check Y1, Yosys maps a pad design with the libraries",
+                "Map a pad ring design with Yosys on the written libraries and compare areas."),
+    "pending": ("print the open items and screen them",
+                "Print the open list and check each item's form."),
+}
+
+
+class _Parser(argparse.ArgumentParser):
+    """Argument errors as one line, like every other refusal"""
+
+    def error(self, message):
+        self.exit(ERROR_STATUS, f"slipr: {message}, see {self.prog} --help\n")
+
+
+def parser():
+    top = _Parser(prog="slipr", description=DESCRIPTION)
+    top.add_argument("--build", default="build",
+                     help="folder that holds every file the commands write (default: %(default)s)")
+    sub = top.add_subparsers(dest="command", required=True, metavar="command")
+
+    def command(name, func):
+        short, description = COMMANDS[name]
+        p = sub.add_parser(name, help=short, description=description)
+        p.set_defaults(func=func)
+        return p
+
+    def options(p, cells=True, workers=False):
+        p.add_argument("--corner", default=corners.DEFAULT, help=CORNER_HELP)
+        if cells:
+            p.add_argument("--cells", default=" ".join(arcs.CELLS), help=CELLS_HELP)
+        if workers:
+            p.add_argument("--workers", type=_workers, default=None, help=WORKERS_HELP)
+
+    p = command("corner", cmd_corner)
+    options(p, cells=False)
+
+    p = command("netlist", cmd_netlist)
+    p.add_argument("--cells", default=" ".join(arcs.CELLS), help=CELLS_HELP)
+
+    p = command("lib", cmd_lib)
+    options(p, workers=True)
     p.add_argument("--keep", action="store_true", help="keep run folders of good runs")
-    p.add_argument("--pending", default="signoff/pending", help="open list that names left-out arcs")
-    p.set_defaults(func=cmd_lib)
+    p.add_argument("--pending", default="signoff/pending",
+                   help="open list that names left-out arcs (default: %(default)s)")
 
-    p = sub.add_parser("write", help="write Liberty from characterised tables")
-    p.add_argument("--corner", default=corners.DEFAULT)
-    p.add_argument("--cells", default=" ".join(arcs.CELLS))
-    p.set_defaults(func=cmd_write)
+    options(command("write", cmd_write))
+    options(command("k1", cmd_k1))
+    options(command("views", cmd_views))
+    options(command("c1", cmd_c1), workers=True)
+    options(command("d1", cmd_d1), workers=True)
+    options(command("y1", cmd_y1))
 
-    p = sub.add_parser("k1", help="check K1 against the kit's tables")
-    p.add_argument("--corner", default=corners.DEFAULT)
-    p.add_argument("--cells", default=" ".join(arcs.CELLS))
-    p.set_defaults(func=cmd_k1)
+    p = command("pending", cmd_pending)
+    p.add_argument("--file", default="signoff/pending", help="open list (default: %(default)s)")
+    return top
 
-    p = sub.add_parser("views", help="check pin names and directions against the kit's views")
-    p.add_argument("--corner", default=corners.DEFAULT)
-    p.add_argument("--cells", default=" ".join(arcs.CELLS))
-    p.set_defaults(func=cmd_views)
 
-    p = sub.add_parser("c1", help="check C1, pin capacitance against a second method")
-    p.add_argument("--corner", default=corners.DEFAULT)
-    p.add_argument("--cells", default=" ".join(arcs.CELLS))
-    p.add_argument("--workers", type=_workers, default=None)
-    p.set_defaults(func=cmd_c1)
+# Commands that write nothing under the build folder
+READ_ONLY = ("corner", "pending")
 
-    p = sub.add_parser("d1", help="check D1, disable delays against direct runs and the pull fixture")
-    p.add_argument("--corner", default=corners.DEFAULT)
-    p.add_argument("--cells", default=" ".join(arcs.CELLS))
-    p.add_argument("--workers", type=_workers, default=None)
-    p.set_defaults(func=cmd_d1)
 
-    p = sub.add_parser("y1", help="check Y1, Yosys maps a pad design with the libraries")
-    p.add_argument("--corner", default=corners.DEFAULT)
-    p.add_argument("--cells", default=" ".join(arcs.CELLS))
-    p.set_defaults(func=cmd_y1)
+def _stop(number, frame):
+    raise jobs.Stopped(number)
 
-    p = sub.add_parser("pending", help="print the open items and screen them")
-    p.add_argument("--file", default="signoff/pending")
-    p.set_defaults(func=cmd_pending)
 
-    args = parser.parse_args(argv)
+def main(argv=None):
+    args = parser().parse_args(argv)
+    saved = signal.signal(signal.SIGTERM, _stop)
     try:
+        if args.command not in READ_ONLY:
+            files.writable_folder(args.build)
         return args.func(args)
     except KNOWN_ERRORS as error:
-        text = " ".join(line.strip() for line in str(error).splitlines() if line.strip())
-        print(f"slipr: {text}", file=sys.stderr)
-        return ERROR_STATUS
+        return _refuse(str(error))
+    except OSError as error:
+        return _refuse(_os_error(error))
+    except KeyboardInterrupt:
+        return _refuse(str(jobs.Stopped(signal.SIGINT)), 128 + signal.SIGINT)
+    except jobs.Stopped as stop:
+        return _refuse(str(stop), stop.status)
+    finally:
+        signal.signal(signal.SIGTERM, saved)
+
+
+def _refuse(text, status=ERROR_STATUS):
+    text = " ".join(line.strip() for line in text.splitlines() if line.strip())
+    print(f"slipr: {text}", file=sys.stderr)
+    return status
+
+
+def _os_error(error):
+    """A failed read or write, with the file it names"""
+    if error.filename is None:
+        return str(error)
+    names = str(error.filename)
+    if error.filename2 is not None:
+        names += f" to {error.filename2}"
+    return f"{names}: {error.strerror or error}"
 
 
 if __name__ == "__main__":

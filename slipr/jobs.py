@@ -3,12 +3,55 @@
 # ------------------------------------------------------------------------------
 
 import os
+import shutil
+import signal
+import subprocess
 import sys
-from concurrent.futures import ProcessPoolExecutor, as_completed
+import threading
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+
+# Signals that stop a command
+STOP_SIGNALS = (signal.SIGINT, signal.SIGTERM)
+
+# Process groups of the child runs of this process
+_children = set()
 
 
 class JobError(RuntimeError):
     """One or more decks of a pool failed."""
+
+
+class Stopped(BaseException):
+    """A command stopped by SIGINT or SIGTERM."""
+
+    def __init__(self, number, removed=()):
+        super().__init__(number, tuple(removed))
+        self.number  = number
+        self.removed = tuple(removed)
+
+    @property
+    def status(self):
+        """Exit status of a process ended by the signal"""
+        return 128 + self.number
+
+    def __str__(self):
+        text = f"stopped by {signal.Signals(self.number).name}"
+        count = len(self.removed)
+        if count:
+            text += f", {count} unfinished run {'folder' if count == 1 else 'folders'} removed"
+        return text
+
+
+class Progress:
+    """Runs done of runs planned over a whole command."""
+
+    def __init__(self, planned):
+        self.planned = planned
+        self.done    = 0
+
+    def advance(self, points):
+        self.done += points
+        return f"{self.done} of {self.planned} runs done"
 
 
 def workers(requested=None):
@@ -21,28 +64,156 @@ def workers(requested=None):
     return requested
 
 
-def run_all(function, jobs, label, workers_count=None, stream=sys.stdout):
+# ==============================================================================
+# Child runs
+# ==============================================================================
+
+def run_child(command, **options):
+    """Run a command in its own process group and return its exit status.
+
+    The group is killed when the caller is interrupted, so a tool and
+    anything it starts end with the run.
+    """
+    child = subprocess.Popen(command, start_new_session=True, **options)
+    _children.add(child.pid)
+    try:
+        return child.wait()
+    except BaseException:
+        _kill_group(child.pid)
+        child.wait()
+        raise
+    finally:
+        _children.discard(child.pid)
+
+
+def _kill_group(pid):
+    try:
+        os.killpg(pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+
+
+def _stop_worker(number, frame):
+    """SIGTERM in a worker, its child runs killed first"""
+    for pid in list(_children):
+        _kill_group(pid)
+        try:
+            os.waitpid(pid, 0)
+        except ChildProcessError:
+            pass
+    os._exit(128 + number)
+
+
+def _start_worker():
+    # The pool's owner handles Ctrl-C and stops its workers itself. Both
+    # signals arrive blocked from the fork and are let through only now.
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    signal.signal(signal.SIGTERM, _stop_worker)
+    signal.pthread_sigmask(signal.SIG_UNBLOCK, STOP_SIGNALS)
+
+
+# ==============================================================================
+# Pool
+# ==============================================================================
+
+def run_all(function, jobs, label, workers_count=None, stream=sys.stdout, progress=None):
     """Run function(job) over jobs and return results in job order.
 
     Each job carries a 'points' count; progress is printed as table
-    points done of points planned. Every failure is collected and
-    raised together once all runs have ended.
+    points done of points planned, over this call or over the whole
+    command when a shared Progress is given. Every failure is collected
+    and raised together once all runs have ended.
     """
-    planned = sum(job["points"] for job in jobs)
-    done = 0
+    if progress is None:
+        progress = Progress(sum(job["points"] for job in jobs))
     results = [None] * len(jobs)
     failures = []
     count = min(workers(workers_count), max(len(jobs), 1))
-    with ProcessPoolExecutor(max_workers=count) as pool:
-        futures = {pool.submit(function, job): index for index, job in enumerate(jobs)}
-        for future in as_completed(futures):
-            index = futures[future]
-            try:
-                results[index] = future.result()
-            except Exception as error:
-                failures.append(f"{jobs[index]['name']}: {error}")
-            done += jobs[index]["points"]
-            print(f"{label}: {done} of {planned} runs done", file=stream, flush=True)
+    pool = ProcessPoolExecutor(max_workers=count, initializer=_start_worker)
+    futures = {}
+    try:
+        with _signals_blocked():
+            futures = {pool.submit(function, job): index for index, job in enumerate(jobs)}
+        waiting = set(futures)
+        while waiting:
+            finished, waiting = wait(waiting, return_when=FIRST_COMPLETED)
+            for future in finished:
+                index = futures.pop(future)
+                try:
+                    results[index] = future.result()
+                except Exception as error:
+                    failures.append(f"{jobs[index]['name']}: {error}")
+                print(f"{label}: {progress.advance(jobs[index]['points'])}", file=stream, flush=True)
+    except BaseException as error:
+        number = _signal_of(error)
+        if number is None:
+            _stop(pool)
+            raise
+        with _signals_held():
+            _stop(pool)
+            removed = _remove_unfinished(jobs, futures.values())
+        raise Stopped(number, removed) from None
+    pool.shutdown()
     if failures:
         raise JobError(f"{len(failures)} of {len(jobs)} decks failed:\n  " + "\n  ".join(failures))
     return results
+
+
+def _signal_of(error):
+    if isinstance(error, KeyboardInterrupt):
+        return signal.SIGINT
+    if isinstance(error, Stopped):
+        return error.number
+    return None
+
+
+def _stop(pool):
+    """Cancel waiting jobs and end the workers with their child runs"""
+    # ProcessPoolExecutor gives no public handle on its workers before Python 3.14
+    processes = list((getattr(pool, "_processes", None) or {}).values())
+    pool.shutdown(wait=False, cancel_futures=True)
+    for process in processes:
+        if process.is_alive():
+            process.terminate()
+    for process in processes:
+        process.join()
+    pool.shutdown(wait=True)
+
+
+def _remove_unfinished(jobs, indices):
+    """Remove the run folders of jobs that had not reported back"""
+    removed = []
+    for index in sorted(indices):
+        folder = jobs[index].get("folder")
+        if folder and os.path.lexists(folder):
+            shutil.rmtree(folder, ignore_errors=True)
+            removed.append(folder)
+    return removed
+
+
+class _signals_blocked:
+    """SIGINT and SIGTERM held back while the pool forks its workers"""
+
+    def __enter__(self):
+        self.saved = signal.pthread_sigmask(signal.SIG_BLOCK, STOP_SIGNALS)
+        return self
+
+    def __exit__(self, *exc):
+        signal.pthread_sigmask(signal.SIG_SETMASK, self.saved)
+        return False
+
+
+class _signals_held:
+    """SIGINT and SIGTERM ignored while a pool is stopped, in the main thread"""
+
+    def __enter__(self):
+        self.saved = {}
+        if threading.current_thread() is threading.main_thread():
+            for number in STOP_SIGNALS:
+                self.saved[number] = signal.signal(number, signal.SIG_IGN)
+        return self
+
+    def __exit__(self, *exc):
+        for number, handler in self.saved.items():
+            signal.signal(number, handler)
+        return False

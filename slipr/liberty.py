@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, tables
+from . import files, kit, tables
 
 RAILS = (
     ("iovdd", "primary_power"),
@@ -282,5 +282,5 @@ def write_library(data, path, header=None, view=None):
     text = "\n".join(out) + "\n"
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
+    files.write_text(path, text)
     return path

@@ -42,16 +42,17 @@ class Instance:
 
 def parse_subckts(text):
     """Subcircuits of a SPICE file"""
-    joined = []
-    for raw in text.splitlines():
+    joined, numbers = [], []
+    for number, raw in enumerate(text.splitlines(), 1):
         line = raw.rstrip()
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:].strip()
         else:
             joined.append(line)
+            numbers.append(number)
     subckts = {}
     current = None
-    for line in joined:
+    for number, line in zip(numbers, joined):
         words = line.split()
         if not words or line.startswith("*"):
             continue
@@ -61,11 +62,14 @@ def parse_subckts(text):
             current = Subckt(words[1], ports)
         elif head == ".ends":
             if current is None:
-                raise NetlistError(f".ends without .subckt: {line}")
+                raise NetlistError(f"line {number}: .ends without .subckt: {line}")
             subckts[current.name] = current
             current = None
         elif current is not None:
             current.lines.append(line)
+    if current is not None:
+        raise NetlistError(f"line {len(text.splitlines())}: the file ends inside "
+                           f"subcircuit {current.name}, which has no .ends")
     return subckts
 
 
@@ -77,13 +81,25 @@ def parse_instance(line):
 
 
 def kit_subckts():
-    return parse_subckts(kit.io_spice().read_text())
+    path = kit.io_spice()
+    try:
+        return parse_subckts(path.read_text())
+    except NetlistError as error:
+        raise NetlistError(f"kit netlist {path} {error}") from error
+
+
+def _kit_netlist():
+    """Kit netlist as a message names it"""
+    try:
+        return f"kit netlist {kit.io_spice()}"
+    except kit.KitError:
+        return "kit netlist"
 
 
 def hierarchy(cell, subckts):
     """Hierarchy under a cell, children first"""
     if cell not in subckts:
-        raise NetlistError(f"kit netlist has no subcircuit {cell}")
+        raise NetlistError(f"{_kit_netlist()} has no subcircuit {cell}")
     order = []
 
     def visit(name):
@@ -189,7 +205,7 @@ def render(cell, subckts=None, swap=True):
 def ports(cell, subckts=None):
     subckts = subckts or kit_subckts()
     if cell not in subckts:
-        raise NetlistError(f"kit netlist has no subcircuit {cell}")
+        raise NetlistError(f"{_kit_netlist()} has no subcircuit {cell}")
     return list(subckts[cell].ports)
 
 

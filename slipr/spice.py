@@ -9,7 +9,7 @@ import subprocess
 from pathlib import Path
 from string import Template
 
-from . import kit
+from . import jobs, kit
 
 DECKS = Path(__file__).parent / "decks"
 
@@ -109,16 +109,18 @@ def run(folder, deck, files, required, keep=False, read=None):
     shutil.copy(kit.spiceinit(), folder / ".spiceinit")
 
     env = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit.pdk_root()), OMP_NUM_THREADS="1")
+
+    # Own process group, killed with the worker when the command stops
     with open(folder / "deck.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                                stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        returncode = jobs.run_child(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                                    stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = (folder / "deck.log").read_text(errors="replace")
     results, failures, measures = parse_log(text)
     if failures:
         timestep = any(_TIMESTEP.search(line) for line in failures)
         raise SpiceError(folder, f"ngspice reported in deck.log: {failures[0]}", timestep=timestep)
-    if status.returncode != 0:
-        raise SpiceError(folder, f"ngspice exited with {status.returncode}")
+    if returncode != 0:
+        raise SpiceError(folder, f"ngspice exited with {returncode}")
     missing = [name for name in required if name.lower() not in results]
     if measures:
         raise SpiceError(folder, f"measure failed: {measures[0]}", missing=True)

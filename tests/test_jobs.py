@@ -3,11 +3,18 @@
 # ------------------------------------------------------------------------------
 
 import io
+import os
+import signal
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
+import process_tree
 from slipr import jobs
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def square(job):
@@ -54,3 +61,121 @@ def test_workers_below_one_fail():
     with pytest.raises(jobs.JobError):
         jobs.workers(0)
     assert jobs.workers(1) == 1
+
+
+def test_shared_progress_counts_over_calls(tmp_path):
+    stream = io.StringIO()
+    progress = jobs.Progress(42)
+    jobs.run_all(square, job_list(tmp_path, ()), "first", 2, stream=stream, progress=progress)
+    jobs.run_all(square, job_list(tmp_path, ()), "second", 2, stream=stream, progress=progress)
+    lines = stream.getvalue().splitlines()
+    assert len(lines) == 12
+    assert lines[5] == "first: 21 of 42 runs done"
+    assert lines[-1] == "second: 42 of 42 runs done"
+    assert [int(line.split()[1]) for line in lines] == sorted(int(line.split()[1]) for line in lines)
+
+
+# ==============================================================================
+# Stops
+# ==============================================================================
+
+@pytest.mark.parametrize("removed, text", [
+    ((),                 "stopped by SIGTERM"),
+    (("a",),             "stopped by SIGTERM, 1 unfinished run folder removed"),
+    (("a", "b"),         "stopped by SIGTERM, 2 unfinished run folders removed"),
+])
+def test_stop_message(removed, text):
+    stop = jobs.Stopped(signal.SIGTERM, removed)
+    assert str(stop) == text
+    assert stop.status == 143
+    assert jobs.Stopped(signal.SIGINT).status == 130
+
+
+def test_child_status(tmp_path):
+    assert jobs.run_child(["sh", "-c", "exit 3"], cwd=tmp_path) == 3
+    assert jobs.run_child(["true"], cwd=tmp_path) == 0
+
+
+def test_missing_child_tool_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        jobs.run_child([str(tmp_path / "nokit_tool")])
+
+
+def test_interrupted_child_group_killed(tmp_path):
+    # The child starts a grandchild of its group, then waits on it
+    seen = []
+
+    def interrupt(number, frame):
+        seen.extend(process_tree.working_in(tmp_path))
+        raise KeyboardInterrupt
+
+    saved = signal.signal(signal.SIGALRM, interrupt)
+    signal.setitimer(signal.ITIMER_REAL, 0.5)
+    try:
+        with pytest.raises(KeyboardInterrupt):
+            jobs.run_child(["sh", "-c", "sleep 60 & wait"], cwd=tmp_path)
+    finally:
+        signal.setitimer(signal.ITIMER_REAL, 0)
+        signal.signal(signal.SIGALRM, saved)
+    assert len(seen) == 2
+    assert process_tree.settled(lambda: process_tree.working_in(tmp_path)) == []
+
+
+# Pool of sleeping runs, stopped from outside
+STOPPED_POOL = """
+import signal, subprocess, sys
+from pathlib import Path
+from slipr import jobs
+
+def run(job):
+    folder = Path(job["folder"])
+    folder.mkdir()
+    if job["fail"]:
+        raise ValueError("refused")
+    return jobs.run_child(["sh", "-c", "echo $PWD >> ../started; exec sleep 60"], cwd=folder)
+
+def stop(number, frame):
+    raise jobs.Stopped(number)
+
+signal.signal(signal.SIGTERM, stop)
+work = [{"name": f"job{i}", "points": 1, "folder": f"{sys.argv[1]}/job{i}", "fail": i == 0}
+        for i in range(6)]
+try:
+    jobs.run_all(run, work, "test", 2)
+except jobs.Stopped as stopped:
+    print(stopped, file=sys.stderr)
+    sys.exit(stopped.status)
+"""
+
+
+@pytest.mark.parametrize("number", [signal.SIGTERM, signal.SIGINT], ids=["SIGTERM", "SIGINT"])
+def test_stopped_pool_leaves_no_process(tmp_path, number):
+    runs = tmp_path / "runs"
+    runs.mkdir()
+    process = subprocess.Popen([sys.executable, "-c", STOPPED_POOL, str(runs)], cwd=ROOT,
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                               start_new_session=True)
+    try:
+        assert process.stdout.readline() == "test: 1 of 6 runs done\n"
+        process_tree.wait_for_lines(runs / "started", 2)
+        tree = process_tree.descendants(process.pid)
+        sleeping = [pid for pid in tree if process_tree.command(pid) == "sleep 60"]
+        assert len(sleeping) == 2
+
+        # SIGTERM as kill sends it, SIGINT to the group as Ctrl-C does
+        if number == signal.SIGTERM:
+            os.kill(process.pid, number)
+        else:
+            os.killpg(process.pid, number)
+        stdout, stderr = process.communicate(timeout=20)
+    finally:
+        if process.poll() is None:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+
+    name = signal.Signals(number).name
+    assert process.returncode == 128 + number
+    assert stderr == f"stopped by {name}, 2 unfinished run folders removed\n"
+    assert process_tree.settled(lambda: process_tree.alive(tree)) == []
+    assert process_tree.settled(lambda: process_tree.working_in(tmp_path)) == []
+    assert sorted(path.name for path in runs.iterdir()) == ["job0", "started"]

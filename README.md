@@ -11,7 +11,23 @@ Two commands do all the set-up on a fresh machine, because each first installs e
 | `make lib` | main job: writes the sign-off netlists, characterises the pads at one corner, writes their Liberty files and runs the own checks K1, C1, D1, Y1 and the pin-view check |
 | `make test` | the tests, with pytest; `.ci/run` calls it |
 
-`make lib` characterises sg13g2_IOPadIn, sg13g2_IOPadOut4mA, sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA at tt_1p20V_3p30V_25C (tt, vdd 1.20 V, iovdd 3.30 V, 25 C). `CORNER=` names another corner in the same pattern, for example `CORNER=ss_1p08V_3p00V_125C`, and `CELLS=` chooses the cells. A corner is refused before any run when vdd lies outside 0.97 to 1.82 V, iovdd outside 2.70 to 3.96 V or the temperature outside -40 to 150 C. A wrong corner, cell, worker count or kit install ends the command with one line on stderr that starts with `slipr:` and exit status 2. The results land in `build/`. The table below lists what it holds.
+`make lib` characterises sg13g2_IOPadIn, sg13g2_IOPadOut4mA, sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA at tt_1p20V_3p30V_25C (tt, vdd 1.20 V, iovdd 3.30 V, 25 C). Make variables on the command line change what it does. They are listed below.
+
+| variable | default | meaning |
+|---|---|---|
+| `CORNER=` | `tt_1p20V_3p30V_25C` | the corner, as `process_<vdd>V_<iovdd>V_<temp>C` with `p` for the decimal point and `m` before a temperature below zero, for example `CORNER=ss_1p08V_3p00V_125C` or `CORNER=ff_1p32V_3p60V_m40C`, or a kit corner name such as `typ_1p2V_3p3V_25C` |
+| `CELLS=` | the five pads | the cells, separated by spaces |
+| `WORKERS=` | one a core | the worker processes of the ngspice runs, each running one run with one thread, for example `WORKERS=2` |
+| `BUILD=` | `build` | the folder that receives every file written |
+| `PYTHON=` | `python3` | the Python that runs `-m slipr` and the tests |
+
+`make lib` first checks the corner with `python3 -m slipr corner`, so a refused corner stops it before anything is written. A corner is refused when vdd lies outside 0.97 to 1.82 V, iovdd outside 2.70 to 3.96 V or the temperature outside -40 to 150 C. A wrong corner, cell, worker count, build folder or kit install ends the command with one line on stderr that starts with `slipr:` and exit status 2. A failed check ends it with status 1. `python3 -m slipr --help` describes each command, and `python3 -m slipr <command> --help` gives its options with their defaults.
+
+While it characterises, `make lib` prints one line as each deck ends, in the form `<cell> <corner>: <done> of <planned> runs done`. Both counts run over all cells of the command, one run being one table point with both edges. The checks C1 and D1 count their own runs over their cells in the same way.
+
+Ctrl-C (SIGINT) ends the command with the line `slipr: stopped by SIGINT` and exit status 130, and SIGTERM ends it with `slipr: stopped by SIGTERM` and status 143, the conventional 128 plus the signal number. Under `make lib`, make adds a line of its own that names the step. The ngspice runs in progress and their worker processes end with the command. The folders of runs that had not finished are removed, and the line gives their count. Table files and Liberty files are written to a temporary file beside the target and renamed over it, so an interrupted command leaves either the old file or the new one. A report folder is made only when a report is written into it.
+
+The results land in `build/`. The table below lists what it holds.
 
 | path | holds |
 |---|---|
