@@ -462,7 +462,7 @@ def transient_jobs(plan, corner, header, diodes, files, runs, keep=False):
     return job_list, meta, budget_keys
 
 
-def characterise(cell, corner, build, workers=None, keep=False, stream=None, progress=None):
+def characterise(cell, corner, build, workers=None, keep=False, stream=None):
     """One cell at one corner"""
     build = Path(build)
     header = kit.header()
@@ -486,8 +486,7 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None, pro
 
     started = time.time()
     kwargs = {} if stream is None else {"stream": stream}
-    results = jobs.run_all(run_job, job_list, f"{cell} {corner.name}", workers,
-                           progress=progress, **kwargs)
+    results = jobs.run_all(run_job, job_list, f"{cell} {corner.name}", workers, **kwargs)
     elapsed = time.time() - started
 
     curves = diode_bias.read_curves(results[-1]["_file"], meta[-1][1], meta[-1][2])

@@ -107,32 +107,32 @@ def cmd_lib(args):
         if Path(args.pending).exists() else set()
     build = Path(args.build)
     reports = build / "reports" / corner.name
-    progress = jobs.Progress(sum(planned_runs(cell, corner) for cell in cells))
+    planned = sum(planned_runs(cell, corner) for cell in cells)
 
     status = 0
     summary = []
-    for cell in cells:
-        data = characterise.characterise(cell, corner, build, args.workers, args.keep,
-                                         progress=progress)
-        runs = characterise.runs_report(cell, corner.name, data["budget"])
-        files.write_text(reports / f"{cell}.runs.txt", runs)
-        print(runs, end="")
-        problems = diode_bias.failures(data["n1"])
-        text = diode_bias.report(cell, corner.name, data["n1"], problems)
-        text += diode_bias.left_out_report(cell, data.get("left_out", {}), listed)
-        files.write_text(reports / f"{cell}.n1.txt", text)
-        summary.append(text)
-        files.write_text(reports / "n1.txt", "\n".join(summary))
-        print(text, end="")
-        for key in diode_bias.unlisted(cell, data.get("left_out", {}), listed):
-            status = 1
-            print(f"lib: {cell} arc left out, N1 missed, and {args.pending} does not list {key}",
-                  file=sys.stderr)
-        if problems:
-            status = 1
-            print(f"lib: {cell} left out of the library, N1 missed", file=sys.stderr)
-            continue
-        print(f"lib: wrote {write_library(build, corner, cell)}")
+    with jobs.counted(planned):
+        for cell in cells:
+            data = characterise.characterise(cell, corner, build, args.workers, args.keep)
+            runs = characterise.runs_report(cell, corner.name, data["budget"])
+            files.write_text(reports / f"{cell}.runs.txt", runs)
+            print(runs, end="")
+            problems = diode_bias.failures(data["n1"])
+            text = diode_bias.report(cell, corner.name, data["n1"], problems)
+            text += diode_bias.left_out_report(cell, data.get("left_out", {}), listed)
+            files.write_text(reports / f"{cell}.n1.txt", text)
+            summary.append(text)
+            files.write_text(reports / "n1.txt", "\n".join(summary))
+            print(text, end="")
+            for key in diode_bias.unlisted(cell, data.get("left_out", {}), listed):
+                status = 1
+                print(f"lib: {cell} arc left out, N1 missed, and {args.pending} does not list {key}",
+                      file=sys.stderr)
+            if problems:
+                status = 1
+                print(f"lib: {cell} left out of the library, N1 missed", file=sys.stderr)
+                continue
+            print(f"lib: wrote {write_library(build, corner, cell)}")
     return status
 
 

@@ -2,6 +2,7 @@
 # slipr/jobs.py  Local process pool for ngspice runs
 # ------------------------------------------------------------------------------
 
+import contextlib
 import os
 import shutil
 import signal
@@ -15,6 +16,9 @@ STOP_SIGNALS = (signal.SIGINT, signal.SIGTERM)
 
 # Process groups of the child runs of this process
 _children = set()
+
+# Progress over every pool of a command, while the command counts it
+command_progress = None
 
 
 class JobError(RuntimeError):
@@ -52,6 +56,17 @@ class Progress:
     def advance(self, points):
         self.done += points
         return f"{self.done} of {self.planned} runs done"
+
+
+@contextlib.contextmanager
+def counted(planned):
+    """Count the runs of every pool in the block against one plan"""
+    global command_progress
+    saved, command_progress = command_progress, Progress(planned)
+    try:
+        yield command_progress
+    finally:
+        command_progress = saved
 
 
 def workers(requested=None):
@@ -120,10 +135,12 @@ def run_all(function, jobs, label, workers_count=None, stream=sys.stdout, progre
     """Run function(job) over jobs and return results in job order.
 
     Each job carries a 'points' count; progress is printed as table
-    points done of points planned, over this call or over the whole
-    command when a shared Progress is given. Every failure is collected
-    and raised together once all runs have ended.
+    points done of points planned, over the Progress given, else over
+    the command's while it counts one, else over this call. Every
+    failure is collected and raised together once all runs have ended.
     """
+    if progress is None:
+        progress = command_progress
     if progress is None:
         progress = Progress(sum(job["points"] for job in jobs))
     results = [None] * len(jobs)

@@ -75,6 +75,37 @@ def test_shared_progress_counts_over_calls(tmp_path):
     assert [int(line.split()[1]) for line in lines] == sorted(int(line.split()[1]) for line in lines)
 
 
+def test_command_counts_over_its_pools(tmp_path):
+    stream = io.StringIO()
+    with jobs.counted(42) as progress:
+        jobs.run_all(square, job_list(tmp_path, ()), "first", 2, stream=stream)
+        jobs.run_all(square, job_list(tmp_path, ()), "second", 2, stream=stream)
+    assert progress.done == 42
+    assert jobs.command_progress is None
+    lines = stream.getvalue().splitlines()
+    assert lines[5] == "first: 21 of 42 runs done"
+    assert lines[-1] == "second: 42 of 42 runs done"
+
+    # Outside the block each pool counts alone again
+    jobs.run_all(square, job_list(tmp_path, ()), "third", 2, stream=stream)
+    assert stream.getvalue().splitlines()[-1] == "third: 21 of 21 runs done"
+
+
+def test_given_progress_wins_over_the_commands(tmp_path):
+    stream = io.StringIO()
+    with jobs.counted(100):
+        jobs.run_all(square, job_list(tmp_path, ()), "own", 2, stream=stream,
+                     progress=jobs.Progress(30))
+    assert stream.getvalue().splitlines()[-1] == "own: 21 of 30 runs done"
+
+
+def test_command_count_ends_on_an_error(tmp_path):
+    with pytest.raises(jobs.JobError):
+        with jobs.counted(42):
+            jobs.run_all(square, job_list(tmp_path, (3,)), "test", 2, stream=io.StringIO())
+    assert jobs.command_progress is None
+
+
 # ==============================================================================
 # Stops
 # ==============================================================================

@@ -597,7 +597,7 @@ def recorded_pool(monkeypatch):
     calls = []
 
     def record(function, job_list, label, workers_count=None, stream=None, progress=None):
-        calls.append((sum(job["points"] for job in job_list), progress))
+        calls.append((sum(job["points"] for job in job_list), progress or jobs.command_progress))
         raise Recorded(label)
 
     monkeypatch.setattr(jobs, "run_all", record)
