@@ -195,10 +195,10 @@ WORKERS_HELP = "worker processes, each running one ngspice run at a time (defaul
 
 DESCRIPTION = (
     "Characterise the IHP SG13G2 I/O pads (sg13g2_io) with the project's own ngspice runs "
-    "and write one Liberty file per cell and corner. A refused corner, cell, worker count "
-    "or kit install ends the command with one line on stderr and exit status 2, a failed "
-    "check with status 1. SIGINT ends it with status 130 and SIGTERM with 143, and the runs "
-    "in progress end with it."
+    "and write one Liberty file per cell and corner. A refused corner, cell, worker count, "
+    "build folder or kit install ends the command with one line on stderr and exit status 2, "
+    "a failed check with status 1. SIGINT ends it with status 130 and SIGTERM with 143, and "
+    "the runs in progress end with it."
 )
 
 # Subcommand, help line and description
