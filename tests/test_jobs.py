@@ -152,7 +152,7 @@ def test_interrupted_child_group_killed(tmp_path):
     assert process_tree.settled(lambda: process_tree.working_in(tmp_path)) == []
 
 
-# Pool of sleeping runs, stopped from outside
+# Pool of three workers, one idle after its run failed and two sleeping
 STOPPED_POOL = """
 import signal, subprocess, sys
 from pathlib import Path
@@ -170,9 +170,9 @@ def stop(number, frame):
 
 signal.signal(signal.SIGTERM, stop)
 work = [{"name": f"job{i}", "points": 1, "folder": f"{sys.argv[1]}/job{i}", "fail": i == 0}
-        for i in range(6)]
+        for i in range(3)]
 try:
-    jobs.run_all(run, work, "test", 2)
+    jobs.run_all(run, work, "test", 3)
 except jobs.Stopped as stopped:
     print(stopped, file=sys.stderr)
     sys.exit(stopped.status)
@@ -187,7 +187,7 @@ def test_stopped_pool_leaves_no_process(tmp_path, number):
                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
                                start_new_session=True)
     try:
-        assert process.stdout.readline() == "test: 1 of 6 runs done\n"
+        assert process.stdout.readline() == "test: 1 of 3 runs done\n"
         process_tree.wait_for_lines(runs / "started", 2)
         tree = process_tree.descendants(process.pid)
         sleeping = [pid for pid in tree if process_tree.command(pid) == "sleep 60"]
