@@ -84,6 +84,9 @@ def kit_subckts():
     path = kit.io_spice()
     try:
         return parse_subckts(path.read_text())
+    except UnicodeDecodeError as error:
+        line = path.read_bytes()[:error.start].count(b"\n") + 1
+        raise NetlistError(f"kit netlist {path} line {line}: not UTF-8 text") from error
     except NetlistError as error:
         raise NetlistError(f"kit netlist {path} {error}") from error
 

@@ -494,6 +494,16 @@ def test_kit_netlist_cut_before_the_cell(tmp_path, kit_spi):
     assert not build.exists()
 
 
+def test_kit_netlist_not_utf8(tmp_path, kit_spi):
+    lines = kit_spi.read_bytes().splitlines(keepends=True)
+    index = subckt_line([line.decode() for line in lines], CELL) + 1
+    lines[index] = lines[index][:3] + b"\xff" + lines[index][3:]
+    kit_spi.write_bytes(b"".join(lines))
+    result = slipr(tmp_path / "build", "netlist", "--cells", CELL)
+    assert result.returncode == 2
+    assert one_line(result) == f"slipr: kit netlist {kit_spi} line {index + 1}: not UTF-8 text"
+
+
 @pytest.mark.parametrize("text, message", [
     (".subckt a x y\nR1 x y 1\n.ends a\n.ends b\n",   "line 4: .ends without .subckt: .ends b"),
     (".subckt a x y\nR1 x y 1\n.ends a\n.subckt b x\n+ y\nR1 x",
