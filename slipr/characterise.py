@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import arcs, jobs, kit, netlist, spice
+from .files import write_text
 from .checks import diode_bias
 from .tables import TABLE_KINDS
 
@@ -564,8 +565,7 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
             if not np.all(np.isfinite(values)):
                 raise ValueError(f"{cell} {kind}: non-finite value in table")
     out = build / "tables" / corner.name / f"{cell}.json"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(data, indent=1))
+    write_text(out, json.dumps(data, indent=1))
     return data
 
 
