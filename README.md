@@ -1,6 +1,6 @@
 # Slipr
 
-Slipr characterises the IHP SG13G2 I/O pads (sg13g2_io) at operating points that the kit does not ship, and writes one Liberty file per cell and corner. Every table value comes from the project's own ngspice runs on the kit's transistor netlists. The design is described in the project's architecture (revision 3) and its design review, whose findings the project tracks in `doc/design_review.rst`.
+Slipr characterises the IHP SG13G2 I/O pads (sg13g2_io) at operating points that the kit does not ship, and writes one Liberty file per cell and corner. Every table value comes from the project's own ngspice runs on the kit's transistor netlists. The design is described in the project's architecture (revision 4) and its design review, whose findings the project tracks in `doc/design_review.rst`.
 
 ## 1 Use
 
@@ -56,7 +56,7 @@ The project's own checks stand where signoff does not serve the pads. They are l
 | Y1 | Yosys maps a register between sg13g2_IOPadIn and the output pads with the written libraries, and `stat -liberty` reports each pad's area from them | no error, areas equal | `slipr/checks/mapping.py` |
 | views | Liberty pin names against the kit's Verilog, and the cell's area, pad flags, footprint and pad counts, each pin's direction, pad flag, function, three-state condition, drive current, rails and voltage groups, and each pin's timing arcs with their type and sense against the kit's Liberty, which the check parses itself | equal | `slipr/checks/views.py` |
 
-signoff's reference check compares only the kit's sg13g2_stdcell tables. It answers N/A for the pads, with the words "the kit ships none of its cells at tt, 1.2 V, 25 C", while the kit's sg13g2_io Liberty ships all five pads at typ_1p2V_3p3V_25C. That item stands in `signoff/pending` under the project's key `slipr:signoff:reference`, with a reason that starts with 'tool:' and names K1 as the check that stands in. The pending screen (`python3 -m slipr pending`) admits such a row only for a signoff item that can't serve the pads and only where it names the check standing in. It fails any row keyed by one of the own checks K1, H1, D1, C1, N1 or the path checks. An arc left out of a library on an N1 miss stands under `slipr:arc:<cell>/<arc>`, and its row states the measured figure as the N1 report prints it. `slipr lib` fails when the measured figure differs from the listed one. signoff also asks Liberty and Verilog pin directions to be equal, while the kit's Verilog declares every pad pin inout. That item stands in `signoff/pending` with a reason that starts with 'tool:', and the views check stands in for it. signoff's logic bench reads a disabled pad after pulling it for less than one time constant of the pad's own capacitance, so the pad of both three-state pads stays far from the rail it is pulled to, and the kit's Verilog gives p2c as z while the pad floats. Those items stand in `signoff/pending` with 'tool:' reasons, and `tests/test_three_state_logic.py` stands in with operating points against the bench's pull.
+signoff's reference check compares only the kit's sg13g2_stdcell tables. It answers N/A for the pads, with the words "the kit ships none of its cells at tt, 1.2 V, 25 C", while the kit's sg13g2_io Liberty ships all five pads at typ_1p2V_3p3V_25C. That item stands in `signoff/pending` under the project's key `slipr:signoff:reference`, with a reason that starts with 'tool:' and names K1 as the check that stands in. The pending screen (`python3 -m slipr pending`) admits such a row only for a signoff item that can't serve the pads and only where it names the check standing in. It fails any row keyed by one of the own checks K1, H1, D1, C1, N1 or the path checks. An arc left out of a library on an N1 miss stands under `slipr:arc:<cell>/<arc>`, and its row states the measured figure as the N1 report prints it. `slipr lib` fails when the measured figure differs from the listed one. signoff also asks Liberty and Verilog pin directions to be equal, while the kit's Verilog declares every pad pin inout. That item stands in `signoff/pending` with a reason that starts with 'tool:', and the views check stands in for it. signoff's logic bench reads a disabled pad after pulling it for 1.55 time constants of the pad's own capacitance on sg13g2_IOPadTriOut16mA and 1.03 on sg13g2_IOPadInOut30mA (`signoff run` at ba77b79), so the pad of both three-state pads stays far from the rail it is pulled to, and the kit's Verilog gives p2c as z while the pad floats. Those items stand in `signoff/pending` with 'tool:' reasons, and `tests/test_three_state_logic.py` stands in with operating points against the bench's pull.
 
 ## 4 Continuous integration
 
