@@ -197,11 +197,11 @@ The kit sets the max_capacitance of each output pad at the load where the pad's 
    * - above 1.2 ns at the first load
      - the line through the first two loads, extended below the first load to 1.2 ns
    * - above 1.2 ns at the first load, with an extension that reaches 1.2 ns at no positive load
-     - none, and the writer refuses the cell with the pad's slowest transition at the first load
+     - 0 pF, so that OpenSTA flags every load
    * - below 1.2 ns at every load
      - the last load, since the tables characterise no heavier load
 
-The data and enable arcs of a pad share one load index, and a table file whose arcs differ is refused. The limit never exceeds the least last load of the pad's arcs. A pad whose data and enable arcs were all left out carries no max_capacitance. The kit's slow corners do not follow the rule for sg13g2_IOPadOut30mA and sg13g2_IOPadInOut30mA, whose slowest transition in the kit's tables lies past 1.2 ns at the kit's limit and at the first load, so that the rule's extension reaches 1.2 ns at no positive load. A project library at such a corner is refused rather than written with a limit that every load breaks. The core outputs (p2c) keep the last load of their arcs. In the kit's six Liberty files their slowest transition stays below 1.2 ns up to the grid's last load, and the kit's p2c limits lie past that load, so they do not follow the pads' rule.
+The data and enable arcs of a pad share one load index, and a table file whose arcs differ is refused. The limit never exceeds the least last load of the pad's arcs. A pad whose data and enable arcs were all left out carries no max_capacitance. The kit's slow corners do not follow the rule for sg13g2_IOPadOut30mA and sg13g2_IOPadInOut30mA, whose slowest transition in the kit's tables lies past 1.2 ns at the kit's limit and at the first load, so that the rule's extension reaches 1.2 ns at no positive load. A project library at such a corner carries 0 pF, so that every load of that pad is flagged, and the timing tables stay usable. The core outputs (p2c) keep the last load of their arcs. In the kit's six Liberty files their slowest transition stays below 1.2 ns up to the grid's last load, and the kit's p2c limits lie past that load, so they do not follow the pads' rule.
 
 Check K1 lists each output pad's limit beside the kit's and their ratio, reported and not bound. ``slipr views`` does not compare max_capacitance with the kit. The limits at tt_1p20V_3p30V_25C are listed below beside the kit's typical values (``slipr k1`` at 9621341 on the tables of ``make lib`` at ba77b79).
 

@@ -206,18 +206,14 @@ def load_at_transition(loads, slowest, where, limit=TRANSITION_LIMIT_NS):
         raise tables.TableError(f"{where}: loads {_row(loads)} are not increasing")
 
     # Past the limit at the first load, the first interval extended downward.
-    # Where that reaches the limit at no positive load, the rule gives no
-    # value, and the library is not written rather than written with a
-    # limit that every load breaks.
+    # Where that reaches the limit at no positive load, no load meets it, and
+    # 0 pF makes OpenSTA flag every load.
     if slowest[0] > limit:
         step = slowest[1] - slowest[0]
-        load = loads[0] - (slowest[0] - limit) * (loads[1] - loads[0]) / step if step > 0 else 0.0
-        if not load > 0:
-            raise tables.TableError(f"{where}: the slowest output transition is {slowest[0]:.4g} ns "
-                                    f"at the first load, {loads[0]:g} pF, and reaches the "
-                                    f"{limit:g} ns limit at no positive load, so max_capacitance "
-                                    "has no value")
-        return float(load)
+        if step <= 0:
+            return 0.0
+        load = loads[0] - (slowest[0] - limit) * (loads[1] - loads[0]) / step
+        return float(max(load, 0.0))
 
     # First crossing, linear between loads
     reached = np.flatnonzero(slowest >= limit)

@@ -470,10 +470,9 @@ def test_pad_load_limit_at_the_last_load(last, load):
                                      [1.50, 1.40, 1.70, 1.80], [1.30, 1.40, 1.70, 1.80]],
                          ids=["extension below zero", "flat first interval",
                               "falling first interval", "extension to zero"])
-def test_pad_past_the_limit_at_every_load_fails(slowest):
+def test_pad_past_the_limit_at_every_load_gets_zero(slowest):
     # The first case's first interval, 0.1 ns a pF, reaches 1.2 ns at -2 pF
-    with pytest.raises(tables.TableError, match="reaches the 1.2 ns limit at no positive load"):
-        liberty.load_at_transition(LOADS, slowest, "case")
+    assert liberty.load_at_transition(LOADS, slowest, "case") == 0.0
 
 
 def test_pad_past_the_limit_at_the_first_load_just_above_zero():
