@@ -443,6 +443,17 @@ class _Fixed:
 # Sweep
 # ==============================================================================
 
+def deck_points(arc):
+    """Table points of one deck of an arc"""
+    # A disable deck runs once per slew, both rails, and serves every load
+    return 2 if arc.timing_type == "three_state_disable" else len(arc.loads)
+
+
+def planned_runs(plan):
+    """Table points of one cell, its capacitance runs and its diode sweep"""
+    return sum(deck_points(arc) * len(arc.slews) for arc in plan.arcs) + len(plan.pins) + 1
+
+
 def transient_jobs(plan, corner, header, diodes, files, runs, keep=False):
     """Every transient deck of one cell, with its meaning and budget part"""
     cell = plan.cell
@@ -450,7 +461,7 @@ def transient_jobs(plan, corner, header, diodes, files, runs, keep=False):
     job_list, meta, budget_keys = [], [], []
     for arc in plan.arcs:
         make = DECKS[arc.timing_type]
-        points = 2 if arc.timing_type == "three_state_disable" else len(arc.loads)
+        points = deck_points(arc)
         for i, slew in enumerate(arc.slews):
             deck, required, forward, pairs = make(plan, arc, slew, corner, header, diodes)
             job_list.append({

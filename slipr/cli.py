@@ -40,9 +40,6 @@ KNOWN_ERRORS = (
 # Exit status of a project error, a failed check gives 1
 ERROR_STATUS = 2
 
-# Runs of the diode current sweep that characterise adds to each cell's decks
-DIODE_RUNS = 1
-
 
 def _cells(text):
     cells = [c for c in text.replace(",", " ").split() if c]
@@ -63,16 +60,6 @@ def _workers(text):
     if count < 1:
         raise argparse.ArgumentTypeError(f"{text} is not a count of one or more")
     return count
-
-
-def planned_runs(cell, corner):
-    """Table points that characterise runs for one cell"""
-    # Kit files read in the order that characterise reads them
-    header = kit.header()
-    plan = arcs.plan(cell)
-    diodes = netlist.diodes(cell, netlist.kit_subckts())
-    job_list, _, _ = characterise.transient_jobs(plan, corner, header, diodes, {}, "runs")
-    return sum(job["points"] for job in job_list) + DIODE_RUNS
 
 
 # ==============================================================================
@@ -107,7 +94,7 @@ def cmd_lib(args):
         if Path(args.pending).exists() else {}
     build = Path(args.build)
     reports = build / "reports" / corner.name
-    planned = sum(planned_runs(cell, corner) for cell in cells)
+    planned = sum(characterise.planned_runs(arcs.plan(cell)) for cell in cells)
 
     status = 0
     summary = []

@@ -208,29 +208,24 @@ def _remove_unfinished(jobs, indices):
     return removed
 
 
-class _signals_blocked:
+@contextlib.contextmanager
+def _signals_blocked():
     """SIGINT and SIGTERM held back while the pool forks its workers"""
-
-    def __enter__(self):
-        self.saved = signal.pthread_sigmask(signal.SIG_BLOCK, STOP_SIGNALS)
-        return self
-
-    def __exit__(self, *exc):
-        signal.pthread_sigmask(signal.SIG_SETMASK, self.saved)
-        return False
+    saved = signal.pthread_sigmask(signal.SIG_BLOCK, STOP_SIGNALS)
+    try:
+        yield
+    finally:
+        signal.pthread_sigmask(signal.SIG_SETMASK, saved)
 
 
-class _signals_held:
+@contextlib.contextmanager
+def _signals_held():
     """SIGINT and SIGTERM ignored while a pool is stopped, in the main thread"""
-
-    def __enter__(self):
-        self.saved = {}
-        if threading.current_thread() is threading.main_thread():
-            for number in STOP_SIGNALS:
-                self.saved[number] = signal.signal(number, signal.SIG_IGN)
-        return self
-
-    def __exit__(self, *exc):
-        for number, handler in self.saved.items():
+    saved = {}
+    if threading.current_thread() is threading.main_thread():
+        saved = {number: signal.signal(number, signal.SIG_IGN) for number in STOP_SIGNALS}
+    try:
+        yield
+    finally:
+        for number, handler in saved.items():
             signal.signal(number, handler)
-        return False

@@ -593,8 +593,7 @@ def test_refused_lib_makes_nothing(tmp_path, ngspice_calls):
 @pytest.fixture(scope="module")
 def planned():
     """Planned runs of each cell at the default corner"""
-    corner = corners.parse(CORNER)
-    return {cell: cli.planned_runs(cell, corner) for cell in arcs.CELLS}
+    return {cell: characterise.planned_runs(arcs.plan(cell)) for cell in arcs.CELLS}
 
 
 class Recorded(Exception):
@@ -686,10 +685,10 @@ def test_stopped_lib_leaves_no_process(tmp_path, planned, number):
 
 
 def test_ctrl_c_outside_the_pool(tmp_path, capsys, monkeypatch):
-    def interrupt(cell, corner):
+    def interrupt(plan):
         raise KeyboardInterrupt
 
-    monkeypatch.setattr(cli, "planned_runs", interrupt)
+    monkeypatch.setattr(characterise, "planned_runs", interrupt)
     result = in_process(capsys, tmp_path / "build", "lib", "--cells", CELL)
     assert result.returncode == 130
     assert one_line(result) == "slipr: stopped by SIGINT"
@@ -697,12 +696,12 @@ def test_ctrl_c_outside_the_pool(tmp_path, capsys, monkeypatch):
 
 
 def test_sigterm_outside_the_pool(tmp_path, capsys, monkeypatch):
-    def terminate(cell, corner):
+    def terminate(plan):
         os.kill(os.getpid(), signal.SIGTERM)
         return 1
 
     saved = signal.getsignal(signal.SIGTERM)
-    monkeypatch.setattr(cli, "planned_runs", terminate)
+    monkeypatch.setattr(characterise, "planned_runs", terminate)
     result = in_process(capsys, tmp_path / "build", "lib", "--cells", CELL)
     assert result.returncode == 143
     assert one_line(result) == "slipr: stopped by SIGTERM"
