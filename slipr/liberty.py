@@ -365,7 +365,4 @@ def write_library(data, path, header=None, view=None):
     put("  }")
     put("}")
     text = "\n".join(out) + "\n"
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    files.write_text(path, text)
-    return path
+    return files.write_text(path, text)

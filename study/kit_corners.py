@@ -48,19 +48,9 @@ def characterise_corner(name, workers):
     if status != 0:
         raise RuntimeError(f"characterisation at {name} ended with status {status}")
     corner = corners.parse(name)
-    rows, capacitance = [], []
-    budgets = {}
-    for cell in CELLS:
-        data = json.loads((BUILD / "tables" / name / f"{cell}.json").read_text())
-        rows += kit_median.entries(data, corner.kit_name)
-        capacitance += kit_median.ratios(data, corner.kit_name)
-        budgets[cell] = data["budget"]
-    result, misses = kit_median.judge(rows, capacitance=capacitance)
-    text = kit_median.report(name, corner.kit_name, result, misses, rows)
-    out = BUILD / "reports" / name
-    out.mkdir(parents=True, exist_ok=True)
-    (out / "k1.txt").write_text(text)
-    kit_median.plot(result, out / "k1.png", name, corner.kit_name)
+    result, misses, _ = kit_median.corner_report(corner, CELLS, BUILD)
+    budgets = {cell: json.loads((BUILD / "tables" / name / f"{cell}.json").read_text())["budget"]
+               for cell in CELLS}
     return {"corner": name, "kit_corner": corner.kit_name, "result": result,
             "misses": misses, "budgets": budgets}
 

@@ -2,9 +2,14 @@
 # tests/test_kit_corners_study.py  Report of the shipped-corner K1 study
 # ------------------------------------------------------------------------------
 
+import shutil
+from pathlib import Path
+
 import pytest
 
 from slipr.checks import kit_median
+
+OUT4 = "sg13g2_IOPadOut4mA"
 
 
 @pytest.fixture(scope="module")
@@ -54,3 +59,27 @@ def test_slow_corner_parts_listed(study):
     text = report(study, [3.0])
     section = text.split(f"## 5. Runs per arc at {study.SLOW_CORNER}")[1].split("## 6.")[0]
     assert section.count("c2p_to_pad_combinational") == len(study.CELLS)
+
+
+def test_corner_function_writes_the_k1_report(study, tmp_path, monkeypatch):
+    # The characterisation stands in as a copy of a committed table file
+    case = Path(__file__).parent / "cases" / f"{OUT4}_tt_1p20V_3p30V_25C.json"
+    name = "tt_1p20V_3p30V_25C"
+
+    def lib(argv):
+        folder = tmp_path / "tables" / name
+        folder.mkdir(parents=True, exist_ok=True)
+        shutil.copy(case, folder / f"{OUT4}.json")
+        return 0
+
+    monkeypatch.setattr(study, "BUILD", tmp_path)
+    monkeypatch.setattr(study, "CELLS", (OUT4,))
+    monkeypatch.setattr(study.cli, "main", lib)
+    found = study.characterise_corner(name, 2)
+
+    assert found["corner"] == name and found["misses"] == []
+    assert set(found["budgets"]) == {OUT4}
+    text = (tmp_path / "reports" / name / "k1.txt").read_text()
+    limit, = [line.split() for line in text.splitlines()
+              if line.split()[:2] == [OUT4, "pad"] and len(line.split()) == 5]
+    assert limit[3] == "1.11146"

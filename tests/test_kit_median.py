@@ -803,12 +803,6 @@ def test_report_of_cells_without_an_output_pad():
     assert "  no output pad among the cells\n" in text
 
 
-def test_report_without_load_limits():
-    result, misses = kit_median.judge(rows_of(CELL, [3.0]), capacitance=EVEN)
-    with pytest.raises(KitMedianError, match="max_capacitance"):
-        kit_median.report(corners.DEFAULT, KIT_CORNER, result, misses, rows_of(CELL, [3.0]))
-
-
 def test_report_without_capacitance():
     result, misses = kit_median.judge(rows_of(CELL, [3.0]))
     with pytest.raises(KitMedianError, match="capacitance"):

@@ -339,11 +339,9 @@ def marks(result, rows, bound=BOUND_PCT):
 # Report and plot
 # ==============================================================================
 
-def report(corner, kit_corner, result, misses, rows, load_limits=None):
+def report(corner, kit_corner, result, misses, rows, load_limits):
     if "capacitance" not in result:
         raise KitMedianError("K1 result has no pin capacitance ratios to report")
-    if load_limits is None:
-        raise KitMedianError("K1 has no pad max_capacitance rows to report")
     marked = marks(result, rows)
     bins = [f"{lo:g}-{hi:g}" if np.isfinite(hi) else f">{lo:g}"
             for lo, hi in zip(BINS_PCT[:-1], BINS_PCT[1:])]
@@ -485,7 +483,8 @@ def plot(result, path, corner, kit_corner):
     return figure
 
 
-def main(corner, cells, build):
+def corner_report(corner, cells, build):
+    """K1 of the cells at one corner, its report and plot written"""
     kit_corner = corner.kit_name
     if kit_corner is None:
         raise KitMedianError(f"the kit ships no library at {corner.name}")
@@ -501,5 +500,10 @@ def main(corner, cells, build):
     out.mkdir(parents=True, exist_ok=True)
     (out / "k1.txt").write_text(text)
     plot(result, out / "k1.png", corner.name, kit_corner)
+    return result, misses, text
+
+
+def main(corner, cells, build):
+    _, misses, text = corner_report(corner, cells, build)
     sys.stdout.write(text)
     return 1 if misses else 0
