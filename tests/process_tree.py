@@ -35,11 +35,11 @@ def descendants(pid):
         stat = _stat(other)
         if stat:
             children.setdefault(stat[1], []).append((other, stat[2]))
-    found, todo = {}, [pid]
-    while todo:
-        for child, started in children.get(todo.pop(), []):
+    found, parents = {}, [pid]
+    while parents:
+        for child, started in children.get(parents.pop(), []):
             found[child] = started
-            todo.append(child)
+            parents.append(child)
     return found
 
 
