@@ -510,7 +510,6 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
     started = time.time()
     kwargs = {} if stream is None else {"stream": stream}
     results = jobs.run_all(run_job, job_list, f"{cell} {corner.name}", workers, **kwargs)
-    elapsed = time.time() - started
 
     curves = diode_bias.read_curves(results[-1]["_file"], meta[-1][1], meta[-1][2])
     tt = netlist.kit_transit_times()
@@ -518,9 +517,9 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
     for diode in diodes:
         on_pair.setdefault((diode["anode"], diode["cathode"]), []).append(diode)
 
-    tables, capacitance, n1_parts = {}, {}, {}
+    tables, capacitance, n1_parts, deck_rows = {}, {}, {}, {}
     derate = header["slew_derate_from_library"]
-    for result, item in zip(results, meta):
+    for index, (result, item) in enumerate(zip(results, meta)):
         if item[0] == "arc" and item[1].timing_type == "three_state_disable":
             _, arc, i, forward, pairs = item
             entry = tables.setdefault(arc.key, _empty_table(arc))
@@ -528,9 +527,10 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
                                          derate).items():
                 entry[kind][i] = row
             for name, pair in forward_pairs(forward[0], pairs):
-                n1_parts.setdefault(arc.key, []).append(diode_bias.row(
+                deck_rows.setdefault(index, []).append(diode_bias.row(
                     f"{arc.key} slew {arc.slews[i]:g} ns", pair, on_pair[pair],
                     result[name], curves, tt, None))
+            n1_parts.setdefault(arc.key, []).extend(deck_rows[index])
         elif item[0] == "arc":
             _, arc, i, forward, pairs = item
             entry = tables.setdefault(arc.key, _empty_table(arc))
@@ -539,9 +539,10 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
                 entry[kind][i] = row
             for k, load in enumerate(arc.loads):
                 for name, pair in forward_pairs(forward[k], pairs):
-                    n1_parts.setdefault(arc.key, []).append(diode_bias.row(
+                    deck_rows.setdefault(index, []).append(diode_bias.row(
                         n1_label(arc.key, arc.slews[i], load), pair, on_pair[pair],
                         result[name], curves, tt, load * 1e-12 * out_swing))
+            n1_parts.setdefault(arc.key, []).extend(deck_rows[index])
         elif item[0] == "pin":
             _, pin, swing, names, pairs = item
             capacitance[pin.pin] = pin_capacitance(pin.pin, result, swing, runs)
@@ -549,16 +550,45 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
                 n1_parts.setdefault("capacitance", []).append(diode_bias.row(
                     f"capacitance {pin.pin}", pair, on_pair[pair], result[name], curves, tt, None))
 
+    # Second look at each deck whose bias reaches the bound, on the same pool
+    repeats = second_look_jobs(cell, subckts, job_list, meta, deck_rows, on_pair, runs)
+    repeat_results = []
+    if repeats:
+        # The plan counted table points only; each repeat adds its deck's
+        # points here, once known and before it runs, so done never passes planned
+        if jobs.command_progress is not None:
+            jobs.command_progress.planned += sum(job["points"] for job, _ in repeats)
+        repeat_results = jobs.run_all(run_second_look, [job for job, _ in repeats],
+                                      f"{cell} {corner.name} second look", workers, **kwargs)
+    elapsed = time.time() - started
+
+    if len(repeat_results) != len(repeats):
+        raise diode_bias.DiodeBiasError(f"{cell}: {len(repeat_results)} second look results "
+                                        f"for {len(repeats)} repeated decks")
+    looks = {}
+    for (job, (index, tripping)), repeat in zip(repeats, repeat_results):
+        _, arc, i, forward, pairs = meta[index]
+        named = [(name, pair) for names in forward for name, pair in forward_pairs(names, pairs)]
+        item = diode_bias.look(f"{arc.key} slew {arc.slews[i]:g} ns", tripping, named,
+                               measured_values(arc), results[index], repeat)
+        looks.setdefault(arc.key, []).append(item)
+        if item["passes"]:
+            for row in deck_rows[index]:
+                row["cleared"] = True
+
     # An arc whose runs miss N1 stays out of the arcs that are written
     left_out, n1_rows = {}, []
     for part, rows in n1_parts.items():
-        misses = diode_bias.part_failures(rows) if part in tables else []
+        part_looks = looks.get(part, [])
+        misses = diode_bias.part_failures(rows, part_looks) if part in tables else []
         if misses:
-            left_out[part] = {"misses": misses, "figures": diode_bias.part_figures(rows),
+            left_out[part] = {"misses": misses, "figures": diode_bias.part_figures(rows, part_looks),
                               "table": tables.pop(part)}
         else:
             n1_rows += rows
 
+    budget = _budget(job_list + [job for job, _ in repeats], results + repeat_results,
+                     budget_keys + [f"{job['arc']} second look" for job, _ in repeats], elapsed)
     data = {
         "cell": cell,
         "corner": corner.name,
@@ -566,9 +596,9 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
                        "iovdd": corner.iovdd, "temp": corner.temp},
         "arcs": tables,
         "capacitance": capacitance,
-        "n1": diode_bias.summary(n1_rows),
+        "n1": diode_bias.summary(n1_rows, [item for items in looks.values() for item in items]),
         "left_out": left_out,
-        "budget": _budget(job_list, results, budget_keys, elapsed),
+        "budget": budget,
     }
     for entry in tables.values():
         for kind in TABLE_KINDS:
@@ -578,6 +608,78 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
     out = build / "tables" / corner.name / f"{cell}.json"
     write_text(out, json.dumps(data, indent=1))
     return data
+
+
+# ==============================================================================
+# Second look
+# ==============================================================================
+
+# Measured value of each deck kind, as its table names it
+DELAY_TABLES = (("delay_rise", "cell_rise"), ("delay_fall", "cell_fall"),
+                ("slew_rise", "rise_transition"), ("slew_fall", "fall_transition"))
+
+
+def measured_values(arc):
+    """Each delay and transition a deck of the arc measures, with table and load"""
+    # A disable deck's held levels and currents set its targets and are no table value
+    if arc.timing_type == "three_state_disable":
+        return [(name, table, None) for name, table in DELAY_TABLES]
+    return [(f"{name}_{k}", table, load) for k, load in enumerate(arc.loads)
+            for name, table in DELAY_TABLES]
+
+
+def tripping_pairs(rows):
+    """Node pairs whose bias reaches the bound in any run of a deck"""
+    pairs = []
+    for row in rows:
+        pair = (row["anode"], row["cathode"])
+        if row["forward_v"] >= diode_bias.FORWARD_LIMIT_V and pair not in pairs:
+            pairs.append(pair)
+    return pairs
+
+
+def second_look_jobs(cell, subckts, job_list, meta, deck_rows, on_pair, runs):
+    """Repeat of each tripping deck, with the kit's card on its tripping diodes"""
+    repeats = []
+    for index, rows in deck_rows.items():
+        pairs = tripping_pairs(rows)
+        if not pairs:
+            continue
+        _, arc, i, _, _ = meta[index]
+        paths = [diode["path"] for pair in pairs for diode in on_pair[pair]]
+        text, cards = netlist.render_kit_cards(cell, paths, subckts)
+        by_path = {card["path"]: card for card in cards}
+        tripping = [{"anode": anode, "cathode": cathode,
+                     "instances": [by_path[d["path"]] for d in on_pair[(anode, cathode)]]}
+                    for anode, cathode in pairs]
+        job = dict(job_list[index], name=f"{job_list[index]['name']} second look",
+                   folder=str(Path(runs) / f"{arc.key}_slew{i}_second_look"),
+                   files={"dut.sp": text}, arc=arc.key)
+        repeats.append((job, (index, tripping)))
+    return repeats
+
+
+class _Counted:
+    """Deck maker that counts its calls, one an attempt"""
+
+    def __init__(self, make):
+        self.make, self.calls = make, 0
+
+    def __call__(self, window_scale=1.0, method="trap"):
+        self.calls += 1
+        return self.make(window_scale=window_scale, method=method)
+
+
+def run_second_look(job):
+    """One repeat with the usual retries; a run that fails is a result"""
+    started = time.perf_counter()
+    make = _Counted(job["make"])
+    try:
+        return run_job(dict(job, make=make))
+    except spice.SpiceError as error:
+        return {"_failed": str(error), "_seconds": time.perf_counter() - started,
+                "_attempts": make.calls,
+                "_retries": [f"second look failed after {make.calls} attempts: {error.reason}"]}
 
 
 # ==============================================================================

@@ -180,6 +180,18 @@ def swap_line(line):
     return " ".join(words)
 
 
+def _subckt_text(name, sub, lines):
+    """One subcircuit block under a given name"""
+    out = [f".subckt {name} {' '.join(sub.ports)}", *lines]
+    if any(SUBSTRATE in line.split() for line in sub.lines):
+        if "iovss" not in sub.ports:
+            raise NetlistError(f"{sub.name} uses {SUBSTRATE} but has no iovss port")
+        # rppd body terminal, held by the cell's P guard ring on iovss
+        out.append(SUBSTRATE_TIE)
+    out += [f".ends {name}", ""]
+    return out
+
+
 def render(cell, subckts=None, swap=True):
     """Netlist text of one cell"""
     subckts = subckts or kit_subckts()
@@ -193,16 +205,119 @@ def render(cell, subckts=None, swap=True):
         out.append(swapped_cards())
     for name in hierarchy(cell, subckts):
         sub = subckts[name]
-        out.append(f".subckt {sub.name} {' '.join(sub.ports)}")
-        out.extend(swap_line(line) if swap else line for line in sub.lines)
-        if any(SUBSTRATE in line.split() for line in sub.lines):
-            if "iovss" not in sub.ports:
-                raise NetlistError(f"{name} uses {SUBSTRATE} but has no iovss port")
-            # rppd body terminal, held by the cell's P guard ring on iovss
-            out.append(SUBSTRATE_TIE)
-        out.append(f".ends {sub.name}")
-        out.append("")
+        out += _subckt_text(name, sub, [swap_line(line) if swap else line for line in sub.lines])
     return "\n".join(out)
+
+
+# ==============================================================================
+# Kit cards on named instances
+# ==============================================================================
+
+def _with_callee(line, callee):
+    """Instance line calling another subcircuit"""
+    words = line.split()
+    index = max(i for i, w in enumerate(words) if i > 0 and "=" not in w)
+    words[index] = callee
+    return " ".join(words)
+
+
+def card_text(callee, transit=None):
+    """Card a diode subcircuit carries, as a report names it"""
+    transit = transit or kit_transit_times()
+    if callee in SWAPPED.values():
+        return f"{callee}, tt removed"
+    return f"{callee}, the kit's, tt {transit[callee]:.4g} s"
+
+
+def _diode_callee(kind, restored):
+    """Subcircuit a diode instance calls in a render"""
+    if kind in SWAPPED and not restored:
+        return SWAPPED[kind]
+    return kind
+
+
+def render_kit_cards(cell, paths, subckts=None, top="xdut"):
+    """Netlist text with the kit's card on named diode instances alone, and their cards
+
+    Each subcircuit on the way to a restored instance is copied under a new
+    name, so that other instances of the same subcircuit keep the swapped card.
+    """
+    subckts = subckts or kit_subckts()
+    found = {diode["path"]: diode for diode in diodes(cell, subckts, top)}
+    for path in paths:
+        if path not in found:
+            raise NetlistError(f"{cell} has no diode instance {path}; its diodes are "
+                               f"{', '.join(found)}")
+    named = list(dict.fromkeys(paths))
+    restored = {tuple(path.split(".")[1:]) for path in named if found[path]["kind"] in SWAPPED}
+
+    # Copy of each subcircuit on a restored path, keyed by instance steps
+    copies, order = {}, []
+
+    def visit(name, steps):
+        if steps in copies:
+            return
+        if steps:
+            copies[steps] = f"{name}_kit{len(copies)}"
+        for line in subckts[name].lines:
+            if line[0] not in "Xx":
+                continue
+            instance = parse_instance(line)
+            child = steps + (instance.name.lower(),)
+            if instance.callee in subckts and any(r[:len(child)] == child for r in restored):
+                visit(instance.callee, child)
+        order.append((name, steps))
+
+    if restored:
+        visit(cell, ())
+
+    def lines_of(name, steps):
+        out = []
+        for line in subckts[name].lines:
+            if line[0] not in "Xx":
+                out.append(line)
+                continue
+            child = steps + (parse_instance(line).name.lower(),)
+            if child in copies:
+                out.append(_with_callee(line, copies[child]))
+            elif child in restored:
+                out.append(line)
+            else:
+                out.append(swap_line(line))
+        return out
+
+    cards, transit = [], kit_transit_times()
+    for path in named:
+        kind = found[path]["kind"]
+        back = tuple(path.split(".")[1:]) in restored
+        first, repeat = _diode_callee(kind, False), _diode_callee(kind, back)
+        cards.append({"path": path, "kind": kind, "first": first, "repeat": repeat,
+                      "restored": back, "first_card": card_text(first, transit),
+                      "repeat_card": card_text(repeat, transit)})
+
+    out = [
+        f"* {cell}: kit hierarchy from sg13g2_io.spi, written by slipr.netlist",
+        "* Device lines are the kit's; dantenna instances use slipr_dantenna, with the",
+        "* kit's card asked for on these instances:",
+    ]
+    for card in cards:
+        if card["restored"]:
+            out.append(f"*   {card['path']}, the kit's {card['repeat']} through copies of "
+                       f"the subcircuits on its path")
+        else:
+            out.append(f"*   {card['path']}, a {card['kind']} instance, which keeps the kit's "
+                       f"card in every render, so nothing changes")
+    out += ["", swapped_cards()]
+
+    # Copies before the cell that calls them, children first
+    for name in hierarchy(cell, subckts):
+        if name != cell:
+            out += _subckt_text(name, subckts[name], [swap_line(line) for line in subckts[name].lines])
+    for name, steps in order:
+        if steps:
+            out += _subckt_text(copies[steps], subckts[name], lines_of(name, steps))
+    out += _subckt_text(cell, subckts[cell], lines_of(cell, ()))
+    return "\n".join(out), cards
 
 
 def ports(cell, subckts=None):

@@ -35,13 +35,14 @@ def linear_curves(siemens):
 def figures(forward, share):
     return {
         "rows": 1, "forward_v": forward, "forward_at": "run: iovss to pad",
-        "share": share, "share_at": "run: iovss to pad",
+        "judged_v": forward, "judged_at": "run: iovss to pad",
+        "share": share, "share_at": "run: iovss to pad", "second_look": [],
     }
 
 
 def figure_row(run, forward, share):
     return {"run": run, "anode": "iovss", "cathode": "pad", "forward_v": forward,
-            "tt_charge_c": 0.0, "share": share}
+            "tt_charge_c": 0.0, "share": share, "cleared": False}
 
 
 # ==============================================================================
@@ -118,13 +119,19 @@ def test_share_bound(share, fails):
         assert "charge share" in problems[0]
 
 
-@pytest.mark.parametrize("key", ["forward_v", "share"])
+@pytest.mark.parametrize("key", ["forward_v", "judged_v", "share"])
 def test_missing_or_non_finite_figure(key):
     broken = figures(0.1, 1e-5)
     broken[key] = float("nan")
     assert diode_bias.failures(broken)
     del broken[key]
     assert diode_bias.failures(broken)
+
+
+def test_missing_second_look_record_fails():
+    broken = figures(0.1, 1e-5)
+    del broken["second_look"]
+    assert diode_bias.failures(broken) == ["N1 figure second_look missing"]
 
 
 # ==============================================================================

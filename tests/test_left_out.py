@@ -20,7 +20,7 @@ MEASURED_V = 0.3272
 
 def n1_row(forward, share, run="run"):
     return {"run": run, "anode": "a", "cathode": "k", "forward_v": forward,
-            "tt_charge_c": 0.0, "share": share}
+            "tt_charge_c": 0.0, "share": share, "cleared": False}
 
 
 # ==============================================================================
@@ -80,7 +80,8 @@ def made_up_tables():
         "arcs": arcs, "capacitance": caps, "n1": n1,
         "left_out": {P2C: {"misses": [miss], "table": arcs.pop(P2C),
                            "figures": {"forward_v": MEASURED_V, "forward_at": "slew 0.12 ns",
-                                       "share": None, "share_at": None}}},
+                                       "judged_v": MEASURED_V, "judged_at": "slew 0.12 ns",
+                                       "share": None, "share_at": None, "second_look": []}}},
         "budget": {"parts": {}, "runs": 0, "core_s": 0.0, "wall_s": 0.0, "retries": []},
     }
 
@@ -92,6 +93,7 @@ def fake_characterise(tmp_path, monkeypatch):
     def run(cell, corner, build, workers=None, keep=False, stream=None):
         data = made_up_tables()
         data["left_out"][P2C]["figures"]["forward_v"] = measured["forward_v"]
+        data["left_out"][P2C]["figures"]["judged_v"] = measured["forward_v"]
         out = build / "tables" / corner.name / f"{cell}.json"
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(json.dumps(data))
@@ -161,7 +163,8 @@ def test_garbled_list_fails(fake_characterise, capsys):
 # ==============================================================================
 
 def entry(forward, share=None):
-    return {"misses": [], "figures": {"forward_v": forward, "share": share}}
+    return {"misses": [], "figures": {"forward_v": forward, "judged_v": forward, "share": share,
+                                      "second_look": []}}
 
 
 def test_row_of_a_written_arc_fails():
@@ -197,4 +200,5 @@ def test_left_out_arc_without_figures_fails():
     (0.1, 1e-3, ["N1 tt charge share 1.000e-01 %"]),
 ])
 def test_listed_text_at_the_bounds(forward, share, text):
-    assert diode_bias.listed_text({"forward_v": forward, "share": share}) == text
+    figures = {"forward_v": forward, "judged_v": forward, "share": share, "second_look": []}
+    assert diode_bias.listed_text(figures) == text

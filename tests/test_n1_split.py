@@ -21,6 +21,10 @@ PAST     = 0.2501
 UNDER    = 0.2499
 QUIET    = 0.1000
 
+# Second look moves one 100 ps delay by 2 ps, past its 1 ps allowance
+MOVED    = "delay_fall_0"
+MOVE_S   = 2e-12
+
 
 def diode_curves(job):
     """Exponential diode currents on the characteriser's sweep"""
@@ -47,12 +51,14 @@ def made_up_result(job, bias_of):
             result[name] = 1e-13 if name == "charge_fall" else 1e-3
         else:
             result[name] = 1e-10
+    if job["name"].endswith("second look"):
+        result[MOVED] += MOVE_S
     return result
 
 
 @pytest.fixture
 def made_up_runs(monkeypatch):
-    """Pool stand-in; the split after it is the characteriser's own"""
+    """Pool stand-in, second looks included; the split after it is the characteriser's own"""
     biases = {}
 
     def run_all(function, job_list, label, workers_count=None, **kwargs):
@@ -72,8 +78,12 @@ def test_arc_past_the_bound_left_out_and_arc_under_written(tmp_path, made_up_run
 
     assert set(data["left_out"]) == {ENABLE}
     assert set(data["arcs"]) == {DATA, DISABLE}
-    (miss,) = data["left_out"][ENABLE]["misses"]
-    assert miss.startswith(f"N1 forward bias {PAST:.4f} V at {ENABLE}")
+    # Every deck of the arc is repeated, and every repeat moves
+    bias, *looks = data["left_out"][ENABLE]["misses"]
+    assert bias.startswith(f"N1 forward bias {PAST:.4f} V at {ENABLE}")
+    assert len(looks) == len(data["left_out"][ENABLE]["table"]["index_1"])
+    assert all(look.startswith(f"N1 second look of {ENABLE} slew") for look in looks)
+    assert all("cell_fall at 1 pF, 2.000 ps" in look for look in looks)
     assert data["left_out"][ENABLE]["figures"]["forward_v"] == PAST
     assert data["n1"]["forward_v"] == UNDER
 
@@ -94,13 +104,14 @@ def test_left_out_arc_reported_and_held_to_its_row(tmp_path, made_up_runs, capsy
     pending = tmp_path / "pending"
     key = diode_bias.left_out_key(CELL, ENABLE)
 
-    # Listed at the measured figure
-    pending.write_text(f"{key}    left out of the library: N1 forward bias 250 mV\n")
+    # Listed at the measured figures
+    pending.write_text(f"{key}    left out of the library: N1 forward bias 250 mV, "
+                       f"second look moves cell_fall 2.0 ps\n")
     argv = ["--build", str(tmp_path), "lib", "--cells", CELL, "--pending", str(pending)]
     assert cli.main(argv) == 0
     report = (tmp_path / "reports" / CORNER.name / f"{CELL}.n1.txt").read_text()
     assert f"left out {ENABLE}, listed as {key}" in report
-    assert "row states  N1 forward bias 250 mV" in report
+    assert "row states  N1 forward bias 250 mV, second look moves cell_fall 2.0 ps" in report
     text = (tmp_path / "lib" / CORNER.name / f"{CELL}.lib").read_text()
     assert "three_state_enable" not in text
     assert "three_state_disable" in text

@@ -9,6 +9,10 @@ import numpy as np
 FORWARD_LIMIT_V = 0.25
 SHARE_LIMIT     = 1e-3
 
+# Second look, a repeat with the kit's card on the tripping diodes
+MOVE_SHARE      = 1e-3
+MOVE_FLOOR_S    = 1e-12
+
 
 class DiodeBiasError(ValueError):
     """A diode current file or figure that can't be read."""
@@ -66,10 +70,24 @@ def row(label, pair, diodes, forward, curves, transit, load_charge):
         "forward_v": forward,
         "tt_charge_c": charge,
         "share":   share,
+        "cleared": False,
     }
 
 
-def summary(rows):
+def _at(row):
+    return f"{row['run']}: {row['anode']} to {row['cathode']}"
+
+
+def _judged(rows):
+    """Largest forward bias held to the bound, rows cleared by a second look aside"""
+    held = [r for r in rows if not r["cleared"]]
+    if not held:
+        return None, None
+    worst = max(held, key=lambda r: r["forward_v"])
+    return worst["forward_v"], _at(worst)
+
+
+def summary(rows, looks=()):
     """Worst forward bias and worst charge share over all rows."""
     if not rows:
         raise DiodeBiasError("no diode rows to judge")
@@ -78,44 +96,150 @@ def summary(rows):
     if not shared:
         raise DiodeBiasError("no timing run carries a load charge")
     worst_share = max(shared, key=lambda r: r["share"])
+    judged_v, judged_at = _judged(rows)
     return {
         "rows":            len(rows),
         "forward_v":       worst_bias["forward_v"],
-        "forward_at":      f"{worst_bias['run']}: {worst_bias['anode']} to {worst_bias['cathode']}",
+        "forward_at":      _at(worst_bias),
+        "judged_v":        judged_v,
+        "judged_at":       judged_at,
         "share":           worst_share["share"],
-        "share_at":        f"{worst_share['run']}: {worst_share['anode']} to {worst_share['cathode']}",
+        "share_at":        _at(worst_share),
         "forward_limit_v": FORWARD_LIMIT_V,
         "share_limit":     SHARE_LIMIT,
+        "second_look":     list(looks),
     }
 
 
-def part_figures(rows):
+def part_figures(rows, looks=()):
     """Worst forward bias and charge share over the runs of one arc or pin"""
     if not rows:
         raise DiodeBiasError("no diode rows to judge")
     worst = max(rows, key=lambda r: r["forward_v"])
-    figures = {"forward_v": worst["forward_v"],
-               "forward_at": f"{worst['run']}: {worst['anode']} to {worst['cathode']}",
-               "share": None, "share_at": None}
+    judged_v, judged_at = _judged(rows)
+    figures = {"forward_v": worst["forward_v"], "forward_at": _at(worst),
+               "judged_v": judged_v, "judged_at": judged_at,
+               "share": None, "share_at": None, "second_look": list(looks)}
     shared = [r for r in rows if r["share"] is not None]
     if shared:
         worst = max(shared, key=lambda r: r["share"])
         figures["share"] = worst["share"]
-        figures["share_at"] = f"{worst['run']}: {worst['anode']} to {worst['cathode']}"
+        figures["share_at"] = _at(worst)
     return figures
 
 
-def part_failures(rows):
+def part_failures(rows, looks=()):
     """Lines naming each N1 bound that the runs of one arc or pin miss"""
-    figures = part_figures(rows)
+    figures = part_figures(rows, looks)
     out = []
-    if figures["forward_v"] >= FORWARD_LIMIT_V:
-        out.append(f"N1 forward bias {figures['forward_v']:.4f} V at {figures['forward_at']} "
+    if figures["judged_v"] is not None and figures["judged_v"] >= FORWARD_LIMIT_V:
+        out.append(f"N1 forward bias {figures['judged_v']:.4f} V at {figures['judged_at']} "
                    f"is not below {FORWARD_LIMIT_V} V")
     if figures["share"] is not None and figures["share"] >= SHARE_LIMIT:
         out.append(f"N1 tt charge share {100 * figures['share']:.3e} % of the load charge at "
                    f"{figures['share_at']} is not below {100 * SHARE_LIMIT:g} %")
+    out += [look_failure(look) for look in looks if not look["passes"]]
     return out
+
+
+# ==============================================================================
+# Second look
+# ==============================================================================
+
+def _number(deck, run, name, result):
+    """One measured value of a run, a finite number or an error"""
+    value = result.get(name) if isinstance(result, dict) else None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+        state = "missing" if value is None else f"{value!r}, not a finite number"
+        raise DiodeBiasError(f"{deck}: the {run} run's {name} is {state}")
+    return float(value)
+
+
+def move(value, load, first, repeat):
+    """One value's move between the first run and the repeat"""
+    return {
+        "value":       value,
+        "load":        load,
+        "first_s":     first,
+        "repeat_s":    repeat,
+        "move_s":      abs(repeat - first),
+        "allowance_s": max(MOVE_SHARE * abs(first), MOVE_FLOOR_S),
+    }
+
+
+def largest_move(moves):
+    """The move largest against its allowance"""
+    if not moves:
+        raise DiodeBiasError("no measured values to compare")
+    return max(moves, key=lambda m: m["move_s"] / m["allowance_s"])
+
+
+def moved(item):
+    """A move that reaches its allowance"""
+    return not item["move_s"] < item["allowance_s"]
+
+
+def look(deck, tripping, forward, values, first, repeat):
+    """Second look of one deck, judged on every value it measures
+
+    tripping lists the pairs past the bound with the cards of their
+    instances, forward each bias result of the deck with its pair, and
+    values each measured result with its table name and load.
+    """
+    if not isinstance(repeat, dict):
+        raise DiodeBiasError(f"{deck}: no second look result")
+    failure = repeat.get("_failed")
+    if failure is not None and not isinstance(failure, str):
+        raise DiodeBiasError(f"{deck}: second look failure {failure!r} is not a reason")
+    converged = failure is None
+
+    def bias(result, run, pair):
+        names = [name for name, other in forward if tuple(other) == tuple(pair)]
+        if not names:
+            raise DiodeBiasError(f"{deck}: no forward bias result for {pair[0]} to {pair[1]}")
+        return max(_number(deck, run, name, result) for name in names)
+
+    pairs = []
+    for pair in tripping:
+        pairs.append({
+            "anode":     pair["anode"],
+            "cathode":   pair["cathode"],
+            "first_v":   bias(first, "first", (pair["anode"], pair["cathode"])),
+            "repeat_v":  bias(repeat, "repeat", (pair["anode"], pair["cathode"])) if converged else None,
+            "instances": pair["instances"],
+        })
+    worst = None
+    if converged:
+        worst = largest_move([move(table, load, _number(deck, "first", name, first),
+                                   _number(deck, "repeat", name, repeat))
+                              for name, table, load in values])
+    return {
+        "deck":      deck,
+        "pairs":     pairs,
+        "converged": converged,
+        "failure":   failure,
+        "move":      worst,
+        "passes":    converged and not moved(worst),
+    }
+
+
+def _load_text(load):
+    return "every load" if load is None else f"{load:g} pF"
+
+
+def move_text(item):
+    """A move in ps and per cent of its first value"""
+    share = 100 * item["move_s"] / abs(item["first_s"]) if item["first_s"] else float("inf")
+    return (f"{item['value']} at {_load_text(item['load'])}, {item['move_s'] * 1e12:.3f} ps, "
+            f"{share:.4f} %, allowance {item['allowance_s'] * 1e12:.3f} ps")
+
+
+def look_failure(item):
+    """Line naming a second look that misses"""
+    if not item["converged"]:
+        return f"N1 second look of {item['deck']} did not converge: {item['failure']}"
+    return (f"N1 second look of {item['deck']} moves {move_text(item['move'])}, "
+            f"not below the allowance")
 
 
 # ==============================================================================
@@ -123,8 +247,10 @@ def part_failures(rows):
 # ==============================================================================
 
 # A row states each missed figure as the left-out report prints it, the
-# bias in whole millivolts and the share to four digits
-_LISTED = re.compile(r"N1 forward bias \d+ mV|N1 tt charge share \d\.\d{3}e[-+]\d+ %")
+# bias in whole millivolts, the share to four digits and the second look's
+# largest move to a tenth of a picosecond
+_LISTED = re.compile(r"N1 forward bias \d+ mV|N1 tt charge share \d\.\d{3}e[-+]\d+ %"
+                     r"|second look moves \w+ \d+\.\d ps|second look did not converge")
 
 
 def left_out_key(cell, arc_key):
@@ -135,10 +261,16 @@ def left_out_key(cell, arc_key):
 def listed_text(figures):
     """Missed N1 figures as a row states them"""
     parts = []
-    if figures["forward_v"] >= FORWARD_LIMIT_V:
-        parts.append(f"N1 forward bias {figures['forward_v'] * 1e3:.0f} mV")
+    if figures["judged_v"] is not None and figures["judged_v"] >= FORWARD_LIMIT_V:
+        parts.append(f"N1 forward bias {figures['judged_v'] * 1e3:.0f} mV")
     if figures["share"] is not None and figures["share"] >= SHARE_LIMIT:
         parts.append(f"N1 tt charge share {100 * figures['share']:.3e} %")
+    missed = [item for item in figures["second_look"] if not item["passes"]]
+    if any(not item["converged"] for item in missed):
+        parts.append("second look did not converge")
+    elif missed:
+        worst = largest_move([item["move"] for item in missed])
+        parts.append(f"second look moves {worst['value']} {worst['move_s'] * 1e12:.1f} ps")
     return parts
 
 
@@ -151,6 +283,8 @@ def _figures_of(cell, key, entry):
     figures = entry.get("figures") if isinstance(entry, dict) else None
     if not isinstance(figures, dict) or not isinstance(figures.get("forward_v"), (int, float)):
         raise DiodeBiasError(f"{cell} left-out arc {key} carries no N1 figures")
+    if "judged_v" not in figures or not isinstance(figures.get("second_look"), list):
+        raise DiodeBiasError(f"{cell} left-out arc {key} carries no second look figures")
     return figures
 
 
@@ -190,15 +324,72 @@ def failures(figures):
     for key in ("forward_v", "share"):
         if key not in figures or not np.isfinite(figures[key]):
             out.append(f"N1 figure {key} missing or not finite")
+    # No judged bias where a second look clears every run
+    judged = figures.get("judged_v")
+    finite = isinstance(judged, (int, float)) and np.isfinite(judged)
+    if "judged_v" not in figures or not (judged is None or finite):
+        out.append("N1 figure judged_v missing or not finite")
+    if not isinstance(figures.get("second_look"), list):
+        out.append("N1 figure second_look missing")
     if out:
         return out
-    if figures["forward_v"] >= FORWARD_LIMIT_V:
-        out.append(f"N1 forward bias {figures['forward_v']:.4f} V at {figures['forward_at']} "
+    if judged is not None and judged >= FORWARD_LIMIT_V:
+        out.append(f"N1 forward bias {judged:.4f} V at {figures['judged_at']} "
                    f"is not below {FORWARD_LIMIT_V} V")
+    elif figures["forward_v"] >= FORWARD_LIMIT_V and not cleared_by(figures):
+        out.append(f"N1 forward bias {figures['forward_v']:.4f} V at {figures['forward_at']} "
+                   f"is set aside, but no second look passes")
     if figures["share"] >= SHARE_LIMIT:
         out.append(f"N1 tt charge share {100 * figures['share']:.3e} % of the load charge at "
                    f"{figures['share_at']} is not below {100 * SHARE_LIMIT:g} %")
     return out
+
+
+def cleared_by(figures):
+    """Second looks that pass"""
+    return [item for item in figures["second_look"] if item["passes"]]
+
+
+def _count(number, noun):
+    return f"{number} {noun}{'' if number == 1 else 's'}"
+
+
+def look_report(looks):
+    """Report lines of every repeated deck"""
+    passing = sum(1 for item in looks if item["passes"])
+    lines = [f"  second look             {_count(len(looks), 'deck')} repeated with the kit's card "
+             f"on the tripping diodes, {passing} {'passes' if passing == 1 else 'pass'}"]
+    if not looks:
+        return lines
+    lines.append(f"    bound                 every measured value moves less than "
+                 f"{100 * MOVE_SHARE:g} % or {MOVE_FLOOR_S * 1e12:g} ps, whichever is larger")
+    for item in looks:
+        if item["passes"]:
+            result = "pass"
+        elif item["converged"]:
+            result = "FAIL, a value moves past its allowance"
+        else:
+            result = f"FAIL, the repeat did not converge: {item['failure']}"
+        lines += [f"    {item['deck']}", f"      result              {result}"]
+        for pair in item["pairs"]:
+            repeat = "none" if pair["repeat_v"] is None else f"{pair['repeat_v'] * 1e3:.3f} mV"
+            lines += [
+                f"      pair                {pair['anode']} to {pair['cathode']}",
+                f"        bias              {pair['first_v'] * 1e3:.3f} mV first run, "
+                f"{repeat} repeat, largest over the deck's runs",
+            ]
+            for card in pair["instances"]:
+                lines += [
+                    f"        instance          {card['path']} ({card['kind']})",
+                    f"          first run       {card['first_card']}",
+                    f"          repeat          {card['repeat_card']}",
+                ]
+                if not card["restored"]:
+                    lines.append(f"          note            the same card in both runs, since no "
+                                 f"render swaps {card['kind']}, so the repeat restores nothing here")
+        if item["move"] is not None:
+            lines.append(f"      largest move        {move_text(item['move'])}")
+    return lines
 
 
 def report(cell, corner, figures, problems):
@@ -208,10 +399,24 @@ def report(cell, corner, figures, problems):
         f"  diode rows judged       {figures['rows']} node pairs, counted once a run",
         f"  largest forward bias    {figures['forward_v'] * 1e3:.3f} mV   (limit {FORWARD_LIMIT_V * 1e3:g} mV)",
         f"    at {figures['forward_at']}",
+    ]
+    if (figures["judged_v"], figures["judged_at"]) != (figures["forward_v"], figures["forward_at"]):
+        judged = "none" if figures["judged_v"] is None else f"{figures['judged_v'] * 1e3:.3f} mV"
+        lines += [f"  bias held to the bound  {judged}, largest of the runs that no second look clears",
+                  f"    at {figures['judged_at']}"]
+    lines += [
         f"  largest tt charge share {100 * figures['share']:.3e} % of the load charge   "
         f"(limit {100 * SHARE_LIMIT:g} %)",
         f"    at {figures['share_at']}",
-        f"  verdict                 {'FAIL' if problems else 'pass'}",
     ]
+    lines += look_report(figures["second_look"])
+    cleared = cleared_by(figures)
+    if problems:
+        verdict = "FAIL"
+    elif figures["forward_v"] >= FORWARD_LIMIT_V:
+        verdict = f"pass, by the second look of {_count(len(cleared), 'deck')}"
+    else:
+        verdict = "pass"
+    lines.append(f"  verdict                 {verdict}")
     lines += [f"  {p}" for p in problems]
     return "\n".join(lines) + "\n"
