@@ -677,9 +677,11 @@ def run_second_look(job):
     try:
         return run_job(dict(job, make=make))
     except spice.SpiceError as error:
+        # Reasons of the retries before a failure stay inside run_job
+        retries = [f"attempt {n} of {make.calls}, before the second look failed"
+                   for n in range(2, make.calls + 1)]
         return {"_failed": str(error), "_seconds": time.perf_counter() - started,
-                "_attempts": make.calls,
-                "_retries": [f"second look failed after {make.calls} attempts: {error.reason}"]}
+                "_attempts": make.calls, "_retries": retries}
 
 
 # ==============================================================================

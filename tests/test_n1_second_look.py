@@ -59,6 +59,7 @@ class Runs:
         self.value   = SHORT_S
         self.moves   = {}
         self.repeat  = None
+        self.tries   = 1
         self.broken  = None
         self.jobs    = []
         self.labels  = []
@@ -72,7 +73,8 @@ class Runs:
             return {"diode_points": 941.0, "_file": diode_curves(), "_seconds": 0.0,
                     "_attempts": 1, "_retries": []}
         second = job["name"].endswith("second look")
-        job["make"]()
+        for _ in range(self.tries if second else 1):
+            job["make"]()
         if second and self.repeat is not None:
             raise self.repeat
         result = {"_seconds": 0.0, "_attempts": 1, "_retries": []}
@@ -327,6 +329,16 @@ def test_repeat_that_fails_leaves_the_arc_out(tmp_path, runs):
     assert diode_bias.listed_text(data["left_out"][P2C]["figures"]) == \
         ["N1 forward bias 250 mV", "second look did not converge"]
     assert data["budget"]["parts"][f"{P2C} second look"]["attempts"] == 1
+    assert data["budget"]["retries"] == []
+
+
+def test_repeat_that_fails_after_retries_counts_them(tmp_path, runs):
+    runs.repeat = spice.SpiceError("runs/p2c", "measurements missing from log", missing=True)
+    runs.tries = 3
+    data = characterise.characterise(CELL, CORNER, tmp_path)
+    assert data["budget"]["parts"][f"{P2C} second look"]["attempts"] == 3
+    assert [r["retry"] for r in data["budget"]["retries"]] == \
+        ["attempt 2 of 3, before the second look failed", "attempt 3 of 3, before the second look failed"]
 
 
 @pytest.mark.parametrize("name, value", [("delay_rise_0", None), ("slew_fall_7", "0.1n"),
@@ -420,7 +432,7 @@ def test_row_of_a_repeat_that_did_not_converge(tmp_path, runs):
     assert lib(tmp_path, "N1 forward bias 250 mV, second look did not converge") == 0
     report = (tmp_path / REPORT).read_text()
     assert "FAIL, the repeat did not converge: ngspice reported in deck.log" in report
-    assert "250.100 mV first run, none repeat" in report
+    assert "250.100 mV first run, no figure from the repeat" in report
 
 
 @pytest.mark.parametrize("reason, found", [

@@ -372,11 +372,12 @@ def look_report(looks):
             result = f"FAIL, the repeat did not converge: {item['failure']}"
         lines += [f"    {item['deck']}", f"      result              {result}"]
         for pair in item["pairs"]:
-            repeat = "none" if pair["repeat_v"] is None else f"{pair['repeat_v'] * 1e3:.3f} mV"
+            repeat = "no figure from the repeat" if pair["repeat_v"] is None else \
+                f"{pair['repeat_v'] * 1e3:.3f} mV repeat"
             lines += [
                 f"      pair                {pair['anode']} to {pair['cathode']}",
-                f"        bias              {pair['first_v'] * 1e3:.3f} mV first run, "
-                f"{repeat} repeat, largest over the deck's runs",
+                f"        bias              {pair['first_v'] * 1e3:.3f} mV first run, {repeat}, "
+                f"largest over the deck's runs",
             ]
             for card in pair["instances"]:
                 lines += [
