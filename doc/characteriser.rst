@@ -232,9 +232,77 @@ Check K1 lists each output pad's limit beside the kit's and their ratio, reporte
 5 Check N1
 ==========
 
-N1 judges every characterised run. Each run prints the largest forward bias of every antenna and ESD diode node pair. One DC sweep per cell and corner gives each diode size's current against bias, and the charge tt times current is summed over the diodes of each pair with the kit's tt of each card. N1 passes when every forward bias is below 0.25 V and the largest charge is below 0.1% of the load charge (load capacitance times output swing). Disable runs hold the pad still and carry no load charge, so they are judged on forward bias alone.
+N1 judges every characterised run. Each run prints the largest forward bias of every antenna and ESD diode node pair. One DC sweep per cell and corner gives each diode size's current against bias, and the charge tt times current is summed over the diodes of each pair with the kit's tt of each card. N1 passes when every forward bias is below 0.25 V, or its run is cleared by the second look of section 5.1, and the largest charge is below 0.1% of the load charge (load capacitance times output swing). Disable runs hold the pad still and carry no load charge, so they are judged on forward bias alone.
 
-N1 judges each arc's runs apart. An arc that misses is left out of the written library, its tables move to ``left_out`` in the table file, and its pins carry no characterised limit from it. ``slipr lib`` then ends with status 1 unless ``signoff/pending`` names the arc as ``slipr:arc:<cell>/<arc>`` and states its measured figure as the N1 report prints it, the forward bias in whole millivolts (``N1 forward bias 327 mV``) and the charge share to four digits. A new miss, a larger or smaller figure under the same key, and a row whose arc now passes all fail the command, so a listed miss stays visible and holds only at its figure. A capacitance run that misses keeps the whole cell out of the library, since its input pins would lack a capacitance. sg13g2_IOPadInOut30mA's pad to p2c arc misses today. Its pad ramps fastest with the driver off, and at the 0.12 ns slew the driver's gate pgate rises 327 mV above iovdd through the gate to drain capacitance, forward-biasing its antenna diode (``make lib`` at tt_1p20V_3p30V_25C in CI at 1c7562b).
+N1 judges each arc's runs apart. An arc that misses is left out of the written library, its tables move to ``left_out`` in the table file, and its pins carry no characterised limit from it. ``slipr lib`` then ends with status 1 unless ``signoff/pending`` names the arc as ``slipr:arc:<cell>/<arc>`` and states its measured figures as the N1 report prints them. The figures and their form are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - stated as
+   * - forward bias of the runs that no second look clears
+     - whole millivolts, ``N1 forward bias 327 mV``
+   * - tt charge share
+     - four digits, ``N1 tt charge share 1.500e-01 %``
+   * - second look that moves a value
+     - the largest move to a tenth of a picosecond, ``second look moves cell_rise 3.2 ps``
+   * - second look that ends without results
+     - ``second look did not converge``
+
+A new miss, a larger or smaller figure under the same key, a figure missing from the row, and a row whose arc now passes all fail the command, so a listed miss stays visible and holds only at its figures. A capacitance run that misses keeps the whole cell out of the library, since its input pins would lack a capacitance.
+
+5.1 Second look
+---------------
+
+The bias bound stands for the transit-time charge that the swapped cards drop. A run past it is therefore not judged on its bias alone. After the first pass, each deck of an arc whose runs reach 0.25 V on some node pair is run again on the same pool of workers, with the same deck text and the usual retries. The repeat's netlist carries the kit's own card, tt kept, on every diode instance of the pairs that reached the bound, and the swapped card on every other instance. A bias under the bound takes no repeat, and capacitance runs are not repeated.
+
+``slipr/netlist.py`` writes that netlist from the instances' dotted paths. Each subcircuit on the path to a restored instance is copied under a new name, so that other instances of the same subcircuit keep the swapped card. A restored ``dantenna`` instance calls the kit's ``dantenna``, which the corner's model lines bring in through ``cornerDIO.lib`` and ``diodes.lib``. A ``dpantenna`` instance carries the kit's card ``dparea``, tt 1 ps, in every netlist, so the repeat restores nothing on it, and the netlist's header and the N1 report say so.
+
+The repeat compares every delay and transition that the deck measures, at every load, with the first run. A disable deck is compared on its delays and transitions, not on the held levels and currents that set its targets, and diode biases are never compared. The outcomes are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - repeat
+     - outcome
+   * - every value moves by less than 0.1% of its first value or 1 ps, whichever is larger
+     - the deck's runs are cleared, and the arc is written unless another figure misses
+   * - a value moves by its allowance or more
+     - the arc is left out and listed with its bias and the largest move
+   * - ngspice fails after the usual retries
+     - the arc is left out and listed with its bias and ``second look did not converge``
+   * - a value is missing or is not a finite number
+     - the command fails
+
+The largest move is the move largest against its own allowance, named in the report by table, load, picoseconds and per cent. The cell's N1 report (``build/reports/<corner>/<cell>.n1.txt``) gives, for each repeated deck, the pairs that reached the bound with their bias in both runs, each instance's card in the first run and in the repeat, the largest move and the result. A cell whose only bias miss is cleared passes with a verdict that names the second look. The table file records every repeat under ``n1.second_look``. Repeats count in the run report under ``<arc> second look``, and the progress count grows by each repeated deck's table points before the repeats start, since the plan counts table points only.
+
+5.2 Results at the typical corner
+---------------------------------
+
+sg13g2_IOPadInOut30mA's pad to p2c arc is the only arc of its cell that reaches the bound at tt_1p20V_3p30V_25C. Its pad ramps fastest with the driver off, and the pad edge couples through the driver's gate to drain capacitance onto both driver gates. Two decks reach the bound, and their second looks are listed below (``python3 -m slipr lib --corner tt_1p20V_3p30V_25C --cells sg13g2_IOPadInOut30mA --workers 2`` at 7c7fd30).
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - pair, first run bias
+     - instance, card in the first run and the repeat
+     - repeat
+   * - slew 0.12 ns
+     - pgate to iovdd, 327.237 mV
+     - ``xdut.xpclamp.xdgate``, ``dpantenna`` (tt 1 ps) in both runs
+     - stopped, no figures
+   * -
+     - iovss to ngate, 320.576 mV
+     - ``xdut.xnclamp.xdgate``, ``slipr_dantenna`` (tt removed), then the kit's ``dantenna`` (tt 700.9 ns)
+     -
+   * - slew 0.24 ns
+     - pgate to iovdd, 268.760 mV
+     - ``xdut.xpclamp.xdgate``, ``dpantenna`` (tt 1 ps) in both runs
+     - every value unmoved, pass
+
+The 0.24 ns repeat restores no card, so it repeats the first run's netlist and matches it to the last printed digit. The 0.12 ns repeat carries the kit's ``dantenna`` on the ngate diode. Its ngspice run took steps of about 3 fs and reached 0.311 ns of its first 6.35 ns transient in 15 minutes, and it was stopped with SIGKILL. The characteriser reads that as a failed repeat (``ngspice exited with -9``), so the arc stays out and ``signoff/pending`` lists it as ``N1 forward bias 327 mV, second look did not converge``. No ngspice run of the project bounds its own length, so a repeat that crawls holds ``slipr lib`` until it is stopped. The cell's other runs stay under the bound, with a largest forward bias of 166.732 mV on pgate in the pad capacitance run and a largest tt charge share of 3.806e-6% of the load charge.
 
 6 Check C1
 ==========
