@@ -12,7 +12,8 @@ import time
 from dataclasses import replace
 from pathlib import Path
 
-from slipr import arcs, characterise, corners, jobs, kit, netlist, spice
+from slipr import arcs, characterise, corners, decks, jobs, kit, netlist, spice
+from slipr.decks import stimulus
 
 ROOT       = Path(__file__).resolve().parent.parent
 BUILD      = ROOT / "build" / "study" / "convergence"
@@ -199,7 +200,7 @@ def compare_jobs(subckts, header):
         netlists = {cards: netlist.render(cell, subckts, swap=(cards == "swapped"))
                     for cards in CARD_SETS}
         for corner in CORNERS:
-            deck, required, _, _ = characterise.combinational_deck(
+            deck, required, _, _ = decks.combinational_deck(
                 plan, single, slew, corner, header, diodes)
             for cards in CARD_SETS:
                 job_list.append({
@@ -362,7 +363,7 @@ def check_product(result):
     if not result["attempts"] or result["points"] < 1:
         raise StudyError(f"result {key_text(result)} has no attempt or no table point")
     for index, attempt in enumerate(result["attempts"]):
-        if attempt.get("method") not in characterise.METHODS:
+        if attempt.get("method") not in stimulus.METHODS:
             raise StudyError(f"result {key_text(result)} attempt {index + 1} has a garbled method")
         if index and not attempt.get("before"):
             raise StudyError(f"result {key_text(result)} attempt {index + 1} has no failure before it")
@@ -572,8 +573,8 @@ def report(results, context):
         "Each slew deck sweeps every load of its arc with alter, and each capacitance deck ramps "
         "its pin once in each direction.",
         "Every transient states a largest step, the smaller of the input ramp divided by "
-        f"{characterise.RAMP_STEPS:g} and the expected output transition divided by "
-        f"{characterise.TRANSITION_STEPS:g}, and no less than {characterise.MIN_STEP_NS * 1e3:g} ps.",
+        f"{stimulus.RAMP_STEPS:g} and the expected output transition divided by "
+        f"{stimulus.TRANSITION_STEPS:g}, and no less than {stimulus.MIN_STEP_NS * 1e3:g} ps.",
         "run_job runs a deck with the trapezoid rule first, once more with gear integration after "
         "\"Timestep too small\", and up to twice more with the window doubled when a measure falls "
         "outside it. Any other failure, or a second step failure, fails the deck.",

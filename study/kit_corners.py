@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from slipr import arcs, characterise, cli, corners, kit, netlist
+from slipr import arcs, characterise, cli, corners, decks, kit, netlist
 from slipr.checks import kit_median
 
 ROOT     = Path(__file__).resolve().parent.parent
@@ -69,12 +69,12 @@ def slow_point(workers):
     files = {"dut.sp": netlist.render(SLOW_CELL, subckts)}
     rows = []
     for index, slew in enumerate(single.slews):
-        deck, required, _, _ = characterise.combinational_deck(plan, single, slew, corner, header, diodes)
+        deck, required, _, _ = decks.combinational_deck(plan, single, slew, corner, header, diodes)
         job = {
             "name": f"{SLOW_CELL} slew {slew:g} load {SLOW_LOAD:g}", "points": 1,
             "folder": str(BUILD / "slow_point" / f"slew{index}"), "files": files,
             "required": required, "keep": False,
-            "make": characterise._Maker(characterise.combinational_deck, plan, single, slew,
+            "make": characterise._Maker(decks.combinational_deck, plan, single, slew,
                                         corner, header, diodes),
         }
         result = characterise.run_job(job)

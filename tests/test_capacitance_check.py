@@ -9,7 +9,7 @@ import math
 import numpy as np
 import pytest
 
-from slipr import arcs, characterise, corners, kit, netlist, spice
+from slipr import arcs, corners, decks, kit, netlist, spice
 from slipr.checks import capacitance
 from slipr.checks.capacitance import CapacitanceCheckError
 
@@ -313,7 +313,7 @@ def deck_lines(cell, points=5, latch_points=3):
 
 def charge_deck_lines(cell):
     plan = arcs.plan(cell)
-    deck = characterise.capacitance_deck(plan, plan.pins[0], CORNER, kit.header(), netlist.diodes(cell))[0]
+    deck = decks.capacitance_deck(plan, plan.pins[0], CORNER, kit.header(), netlist.diodes(cell))[0]
     return [line.strip() for line in deck.splitlines()]
 
 
@@ -462,8 +462,8 @@ def test_reverse_junction_follows_bias(tmp_path):
 def test_linear_capacitor_by_charge_over_swing(tmp_path):
     # The charge deck on the same 2 pF moves 6.6 pC on each edge
     plan = arcs.plan(IN_CELL)
-    deck, required, swing, _, _ = characterise.capacitance_deck(plan, plan.pins[0], CORNER,
-                                                                 kit.header(), [])
+    deck, required, swing, _, _ = decks.capacitance_deck(plan, plan.pins[0], CORNER,
+                                                         kit.header(), [])
     results = spice.run(tmp_path / "run", deck, {"dut.sp": fake_pad("Cpad pad iovss 2p")},
                         required[:2])
     assert swing == 3.3

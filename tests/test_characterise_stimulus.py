@@ -7,7 +7,8 @@ import re
 
 import pytest
 
-from slipr import arcs, characterise, corners, grids, kit, netlist
+from slipr import arcs, corners, decks, grids, kit, netlist
+from slipr.decks import stimulus
 
 _MEAS = re.compile(r"^meas tran (\w+) trig (\S+) val=(\S+) (rise|fall)=1 "
                    r"targ (\S+) val=(\S+) (rise|fall)=1$")
@@ -22,7 +23,7 @@ def sweep_deck(cell, header):
     plan = arcs.plan(cell)
     arc = plan.arcs[0]
     corner = corners.parse(corners.DEFAULT)
-    deck, required, forward, pairs = characterise.combinational_deck(
+    deck, required, forward, pairs = decks.combinational_deck(
         plan, arc, arc.slews[0], corner, header, netlist.diodes(cell))
     return arc, deck, required
 
@@ -76,40 +77,40 @@ def deck_shapes(deck, source="Vin"):
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_ramp_of_kit_header(header, edge):
     # 10-90 slew of 1 ns is 80% of the full ramp on both edges
-    assert characterise.ramp_ns(1.0, header, edge) == pytest.approx(1.25, rel=1e-12)
-    assert characterise.ramp_ns(0.02, header, edge) == pytest.approx(0.025, rel=1e-12)
+    assert stimulus.ramp_ns(1.0, header, edge) == pytest.approx(1.25, rel=1e-12)
+    assert stimulus.ramp_ns(0.02, header, edge) == pytest.approx(0.025, rel=1e-12)
 
 
 def test_kit_ramps_alike_on_both_edges(header):
     for slew in (0.02, 0.12, 0.64, 3.5):
-        rise, fall = characterise.ramps_ns(slew, header)
+        rise, fall = stimulus.ramps_ns(slew, header)
         assert rise == fall == pytest.approx(slew / 0.8, rel=1e-12)
 
 
 def test_ramp_follows_each_edge_thresholds_and_derate(header):
     other = made_up_header(header, derate=0.5)
-    assert characterise.ramp_ns(1.2, other, "rise") == pytest.approx(1.2 * 0.5 / 0.6, rel=1e-12)
-    assert characterise.ramp_ns(1.2, other, "fall") == pytest.approx(1.2 * 0.5 / 0.4, rel=1e-12)
-    assert characterise.ramps_ns(1.2, other) == pytest.approx((1.0, 1.5), rel=1e-12)
+    assert stimulus.ramp_ns(1.2, other, "rise") == pytest.approx(1.2 * 0.5 / 0.6, rel=1e-12)
+    assert stimulus.ramp_ns(1.2, other, "fall") == pytest.approx(1.2 * 0.5 / 0.4, rel=1e-12)
+    assert stimulus.ramps_ns(1.2, other) == pytest.approx((1.0, 1.5), rel=1e-12)
     swapped = made_up_header(header, rise=(30.0, 70.0), fall=(20.0, 80.0), derate=0.5)
-    assert characterise.ramps_ns(1.2, swapped) == pytest.approx((1.5, 1.0), rel=1e-12)
+    assert stimulus.ramps_ns(1.2, swapped) == pytest.approx((1.5, 1.0), rel=1e-12)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_ramp_thresholds_just_apart_and_equal(header, edge):
     apart = dict(header, **{f"slew_lower_threshold_pct_{edge}": 50.0,
                             f"slew_upper_threshold_pct_{edge}": 50.5})
-    assert characterise.ramp_ns(0.01, apart, edge) == pytest.approx(2.0, rel=1e-9)
+    assert stimulus.ramp_ns(0.01, apart, edge) == pytest.approx(2.0, rel=1e-9)
     for upper in (50.0, 49.5):
         closed = dict(apart, **{f"slew_upper_threshold_pct_{edge}": upper})
         with pytest.raises(ValueError, match="do not rise"):
-            characterise.ramp_ns(0.01, closed, edge)
+            stimulus.ramp_ns(0.01, closed, edge)
 
 
 @pytest.mark.parametrize("edge", ["both", "Rise", None])
 def test_ramp_of_unknown_edge_fails(header, edge):
     with pytest.raises(ValueError, match="none of"):
-        characterise.ramp_ns(1.0, header, edge)
+        stimulus.ramp_ns(1.0, header, edge)
 
 
 @pytest.mark.parametrize("key", ["slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall",
@@ -118,18 +119,18 @@ def test_ramp_without_header_entry_fails(header, key):
     short = dict(header)
     del short[key]
     with pytest.raises(KeyError):
-        characterise.ramps_ns(1.0, short)
+        stimulus.ramps_ns(1.0, short)
 
 
 def test_edges():
-    rise, fall, stop = characterise.edges(1.25, 2.5, 3.0)
-    assert rise == pytest.approx(characterise.START_NS)
+    rise, fall, stop = stimulus.edges(1.25, 2.5, 3.0)
+    assert rise == pytest.approx(stimulus.START_NS)
     assert fall == pytest.approx(rise + 1.25 + 3.0)
     assert stop == pytest.approx(fall + 2.5 + 3.0)
 
 
 def test_pwl_breakpoints():
-    shape, stop = characterise.pwl(0.0, 1.2, 1.25, 2.5, 3.0)
+    shape, stop = stimulus.pwl(0.0, 1.2, 1.25, 2.5, 3.0)
     points = breakpoints(shape)
     times = [t for t, _ in points]
     assert [v for _, v in points] == [0.0, 0.0, 1.2, 1.2, 0.0]
@@ -144,7 +145,7 @@ def test_pwl_breakpoints():
 
 def test_pwl_rise_and_fall_ramps_in_both_orders():
     for rise_ramp, fall_ramp in ((0.4, 0.9), (0.9, 0.4)):
-        shape, _ = characterise.pwl(0.0, 3.3, rise_ramp, fall_ramp, 2.0)
+        shape, _ = stimulus.pwl(0.0, 3.3, rise_ramp, fall_ramp, 2.0)
         rising, falling = segments(shape)
         assert rising == [pytest.approx(rise_ramp, abs=1e-5)]
         assert falling == [pytest.approx(fall_ramp, abs=1e-5)]
@@ -162,7 +163,7 @@ def test_sweep_deck_ramps_each_edge_by_its_thresholds(header, cell):
     arc = plan.arcs[0]
     corner = corners.parse(corners.DEFAULT)
     for slew in arc.slews:
-        deck, *_ = characterise.combinational_deck(plan, arc, slew, corner, other, [])
+        deck, *_ = decks.combinational_deck(plan, arc, slew, corner, other, [])
         shapes = deck_shapes(deck)
         assert len(shapes) == 1 + len(arc.loads)
         for shape in shapes:
@@ -174,8 +175,8 @@ def test_sweep_deck_ramps_each_edge_by_its_thresholds(header, cell):
 def test_sweep_deck_ramps_alike_on_the_kit_header(header):
     plan = arcs.plan("sg13g2_IOPadOut4mA")
     arc = plan.arcs[0]
-    deck, *_ = characterise.combinational_deck(plan, arc, 0.64, corners.parse(corners.DEFAULT),
-                                               header, [])
+    deck, *_ = decks.combinational_deck(plan, arc, 0.64, corners.parse(corners.DEFAULT),
+                                        header, [])
     for shape in deck_shapes(deck):
         assert segments(shape) == ([pytest.approx(0.8, abs=2e-5)], [pytest.approx(0.8, abs=2e-5)])
 
@@ -186,11 +187,11 @@ def test_sweep_deck_step_from_the_shorter_ramp(header, rise, fall):
     other = made_up_header(header, rise, fall)
     plan = arcs.plan("sg13g2_IOPadOut4mA")
     arc = dataclasses.replace(plan.arcs[0], slews=[0.1], loads=[10.0])
-    deck, *_ = characterise.combinational_deck(plan, arc, 0.1, corners.parse(corners.DEFAULT), other, [])
+    deck, *_ = decks.combinational_deck(plan, arc, 0.1, corners.parse(corners.DEFAULT), other, [])
     largest = float(re.search(r"^tran \S+ \S+ 0 (\S+)$", deck, re.M).group(1)) * 1e9
-    transition = characterise.transition_ns(plan, 10.0)
-    shorter = characterise.max_step_ns(0.1 * 0.8 / 0.6, transition)
-    assert shorter != pytest.approx(characterise.max_step_ns(0.1 * 0.8 / 0.4, transition), rel=1e-3)
+    transition = stimulus.transition_ns(plan, 10.0)
+    shorter = stimulus.max_step_ns(0.1 * 0.8 / 0.6, transition)
+    assert shorter != pytest.approx(stimulus.max_step_ns(0.1 * 0.8 / 0.4, transition), rel=1e-3)
     assert largest == pytest.approx(shorter, rel=1e-6)
 
 
@@ -200,7 +201,7 @@ def test_capacitance_deck_ramps_and_windows_each_edge(header, rise, fall):
     rise_span, fall_span = (rise[1] - rise[0]) / 100.0, (fall[1] - fall[0]) / 100.0
     plan = arcs.plan("sg13g2_IOPadOut4mA")
     pin = plan.pins[0]
-    deck, *_ = characterise.capacitance_deck(plan, pin, corners.parse(corners.DEFAULT), other, [])
+    deck, *_ = decks.capacitance_deck(plan, pin, corners.parse(corners.DEFAULT), other, [])
     rise_ramp, fall_ramp = pin.ramp * 0.8 / rise_span, pin.ramp * 0.8 / fall_span
     [shape] = deck_shapes(deck, "Vpin")
     assert segments(shape) == ([pytest.approx(rise_ramp, abs=2e-5)], [pytest.approx(fall_ramp, abs=2e-5)])
@@ -210,9 +211,9 @@ def test_capacitance_deck_ramps_and_windows_each_edge(header, rise, fall):
     fall_from = float(re.search(r"charge_fall integ i\(vpin\) from=(\S+) ", deck).group(1))
     assert fall_from == pytest.approx(points[3][0], rel=1e-5)
     largest = float(re.search(r"^tran \S+ \S+ 0 (\S+)$", deck, re.M).group(1)) * 1e9
-    transition = characterise.transition_ns(plan, max(pin.loads.values()))
-    assert largest == pytest.approx(characterise.max_step_ns(min(rise_ramp, fall_ramp), transition), rel=1e-6)
-    assert largest != pytest.approx(characterise.max_step_ns(max(rise_ramp, fall_ramp), transition), rel=1e-3)
+    transition = stimulus.transition_ns(plan, max(pin.loads.values()))
+    assert largest == pytest.approx(stimulus.max_step_ns(min(rise_ramp, fall_ramp), transition), rel=1e-6)
+    assert largest != pytest.approx(stimulus.max_step_ns(max(rise_ramp, fall_ramp), transition), rel=1e-3)
 
 
 # ==============================================================================

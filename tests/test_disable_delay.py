@@ -13,7 +13,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from slipr import arcs, characterise, corners, kit, netlist, spice
+from slipr import arcs, characterise, corners, decks, kit, netlist, spice
+from slipr.decks import three_state
 from slipr.checks import disable_delay
 from slipr.checks.disable_delay import DisableDelayError
 
@@ -21,7 +22,7 @@ ROOT     = Path(__file__).resolve().parents[1]
 CORNER   = corners.parse(corners.DEFAULT)
 CELL     = "sg13g2_IOPadTriOut16mA"
 IN_CELL  = "sg13g2_IOPadIn"
-OHM      = characterise.PULL_OHM
+OHM      = three_state.PULL_OHM
 FARAD    = 1.2e-12
 TENTH    = math.log(1.0 / 0.9)
 HIGH     = 3.3
@@ -819,8 +820,8 @@ def offgrid_log(data, **changes):
     """Off-grid log of the fake runs, the table's own figures unless changed"""
     plan = arcs.plan(CELL)
     arc = disable_delay.disable_arc(plan)
-    _, required, _, _ = characterise.disable_deck(plan, arc, 0.06, CORNER, kit.header(),
-                                                  netlist.diodes(CELL))
+    _, required, _, _ = decks.disable_deck(plan, arc, 0.06, CORNER, kit.header(),
+                                           netlist.diodes(CELL))
     offgrid = {name: 0.0 for name in required}
     offgrid.update({"delay_rise": 1.1e-9, "delay_fall": 1.6e-9,
                     "slew_rise": TRANSITION["rise"] * 1e-9, "slew_fall": TRANSITION["fall"] * 1e-9,
@@ -1076,7 +1077,7 @@ def test_fixture_of_the_pad(tmp_path, edge):
     arc = disable_delay.disable_arc(plan)
     pin = next(p for p in plan.pins if p.pin == "pad")
     dut, diodes = netlist.render(CELL), netlist.diodes(CELL)
-    deck, required, swing, _, _ = characterise.capacitance_deck(plan, pin, CORNER, kit.header(), diodes)
+    deck, required, swing, _, _ = decks.capacitance_deck(plan, pin, CORNER, kit.header(), diodes)
     charge = spice.run(tmp_path / "capacitance", deck, {"dut.sp": dut}, required)
     pad_pf = characterise.pin_capacitance("pad", charge, swing, tmp_path)[f"{edge}_capacitance"]
 
@@ -1100,8 +1101,8 @@ def test_fixture_of_the_pad(tmp_path, edge):
     assert found["one_level"] < found["two_level"] <= found["all_levels"] < found["direct"]
 
     # The product's disable deck at the same slew against D1's crossings of the held-level record
-    deck, required, _, _ = characterise.disable_deck(plan, arc, arc.slews[0], CORNER, kit.header(),
-                                                     diodes)
+    deck, required, _, _ = decks.disable_deck(plan, arc, arc.slews[0], CORNER, kit.header(),
+                                              diodes)
     direct = spice.run(tmp_path / "disable", deck, {"dut.sp": dut}, required)
     written = {f"cell_{edge}": direct[f"delay_{edge}"] * 1e9,
                f"{edge}_transition": direct[f"slew_{edge}"] * 1e9}

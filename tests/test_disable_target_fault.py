@@ -26,15 +26,15 @@ PRODUCT_RUN = """
 import json, sys
 from pathlib import Path
 import slipr
-from slipr import arcs, characterise, corners, kit, netlist, spice
+from slipr import arcs, characterise, corners, decks, kit, netlist, spice
 from slipr.checks import disable_delay
 cell, folder = sys.argv[1], Path(sys.argv[2])
 plan = arcs.plan(cell)
 arc = disable_delay.disable_arc(plan)
 header = kit.header()
-deck, required, _, _ = characterise.disable_deck(plan, arc, arc.slews[0],
-                                                 corners.parse(corners.DEFAULT), header,
-                                                 netlist.diodes(cell))
+deck, required, _, _ = decks.disable_deck(plan, arc, arc.slews[0],
+                                          corners.parse(corners.DEFAULT), header,
+                                          netlist.diodes(cell))
 result = spice.run(folder, deck, {"dut.sp": netlist.render(cell)}, required)
 row = characterise.disable_row(result, 1, folder, header["slew_derate_from_library"])
 print(json.dumps({"module": slipr.__file__,
@@ -44,12 +44,12 @@ print(json.dumps({"module": slipr.__file__,
 DECK_TEXT = """
 import json, sys
 import slipr
-from slipr import arcs, characterise, corners, kit, netlist
+from slipr import arcs, corners, decks, kit, netlist
 from slipr.checks import disable_delay
 plan = arcs.plan(sys.argv[1])
 arc = disable_delay.disable_arc(plan)
-deck, _, _, _ = characterise.disable_deck(plan, arc, arc.slews[0], corners.parse(corners.DEFAULT),
-                                          kit.header(), netlist.diodes(sys.argv[1]))
+deck, _, _, _ = decks.disable_deck(plan, arc, arc.slews[0], corners.parse(corners.DEFAULT),
+                                   kit.header(), netlist.diodes(sys.argv[1]))
 print(json.dumps({"module": slipr.__file__, "deck": deck}))
 """
 

@@ -6,7 +6,7 @@ import dataclasses
 
 import pytest
 
-from slipr import arcs, characterise, corners, kit, netlist, spice
+from slipr import arcs, corners, decks, kit, netlist, spice
 
 CELL  = "sg13g2_IOPadIn"
 SLEW  = 3.5
@@ -20,7 +20,7 @@ def test_rise_delay_negative_at_large_slew(tmp_path):
     plan = arcs.plan(CELL)
     arc = dataclasses.replace(plan.arcs[0], slews=[SLEW], loads=[LOAD])
     corner = corners.parse(corners.DEFAULT)
-    deck, required, _, _ = characterise.combinational_deck(
+    deck, required, _, _ = decks.combinational_deck(
         plan, arc, SLEW, corner, kit.header(), netlist.diodes(CELL))
 
     results = spice.run(tmp_path / "run", deck, {"dut.sp": netlist.render(CELL)}, required)

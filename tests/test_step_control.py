@@ -7,7 +7,8 @@ import re
 
 import pytest
 
-from slipr import arcs, characterise, corners, kit, netlist, spice
+from slipr import arcs, characterise, corners, decks, kit, netlist, spice
+from slipr.decks import stimulus
 from slipr.spice import SpiceError
 
 _TRAN = re.compile(r"^tran (\S+) (\S+) 0 (\S+)$", re.M)
@@ -22,7 +23,7 @@ def deck_of(cell, corner_name, slew, loads, header, **kwargs):
     plan = arcs.plan(cell)
     arc = dataclasses.replace(plan.arcs[0], slews=[slew], loads=list(loads))
     corner = corners.parse(corner_name)
-    return plan, arc, characterise.combinational_deck(
+    return plan, arc, decks.combinational_deck(
         plan, arc, slew, corner, header, netlist.diodes(cell), **kwargs)
 
 
@@ -31,27 +32,27 @@ def deck_of(cell, corner_name, slew, loads, header, **kwargs):
 # ==============================================================================
 
 def test_step_bound_by_ramp():
-    assert characterise.max_step_ns(0.025, 10.0) == pytest.approx(0.025 / 4)
+    assert stimulus.max_step_ns(0.025, 10.0) == pytest.approx(0.025 / 4)
 
 
 def test_step_bound_by_transition():
-    assert characterise.max_step_ns(4.375, 0.08) == pytest.approx(0.08 / 40)
+    assert stimulus.max_step_ns(4.375, 0.08) == pytest.approx(0.08 / 40)
 
 
 @pytest.mark.parametrize("ramp, transition", [(1.0, 2.0), (2.0, 1.0)])
 def test_step_takes_the_smaller_bound_in_either_order(ramp, transition):
-    expected = min(ramp / characterise.RAMP_STEPS, transition / characterise.TRANSITION_STEPS)
-    assert characterise.max_step_ns(ramp, transition) == pytest.approx(expected)
+    expected = min(ramp / stimulus.RAMP_STEPS, transition / stimulus.TRANSITION_STEPS)
+    assert stimulus.max_step_ns(ramp, transition) == pytest.approx(expected)
 
 
 def test_step_floor():
-    assert characterise.max_step_ns(1e-6, 1e-6) == characterise.MIN_STEP_NS
+    assert stimulus.max_step_ns(1e-6, 1e-6) == stimulus.MIN_STEP_NS
 
 
 def test_transition_estimate_of_the_output_pad():
     # 0.2 ns unloaded, 2.2 times 0.45 kohm times 2 pF
     plan = arcs.plan("sg13g2_IOPadOut4mA")
-    assert characterise.transition_ns(plan, 2.0) == pytest.approx(0.2 + 2.2 * 0.45 * 2.0)
+    assert stimulus.transition_ns(plan, 2.0) == pytest.approx(0.2 + 2.2 * 0.45 * 2.0)
 
 
 def test_step_does_not_follow_the_delay(header):
@@ -66,9 +67,9 @@ def test_every_tran_states_its_largest_step(header):
                                          [1.0, 2.0, 10.0], header)
     found = _TRAN.findall(deck)
     assert len(found) == 3
-    ramp = min(characterise.ramps_ns(0.64, header))
+    ramp = min(stimulus.ramps_ns(0.64, header))
     for (step, _, largest), load in zip(found, arc.loads):
-        expected = characterise.max_step_ns(ramp, characterise.transition_ns(plan, load)) * 1e-9
+        expected = stimulus.max_step_ns(ramp, stimulus.transition_ns(plan, load)) * 1e-9
         assert float(largest) == pytest.approx(expected, rel=1e-6)
         assert float(step) == float(largest)
 
@@ -87,8 +88,8 @@ def test_unknown_method(header):
 
 def test_capacitance_deck_states_its_largest_step(header):
     plan = arcs.plan("sg13g2_IOPadOut4mA")
-    deck, *_ = characterise.capacitance_deck(plan, plan.pins[0], corners.parse(corners.DEFAULT),
-                                             header, netlist.diodes(plan.cell), method="gear")
+    deck, *_ = decks.capacitance_deck(plan, plan.pins[0], corners.parse(corners.DEFAULT),
+                                      header, netlist.diodes(plan.cell), method="gear")
     assert len(_TRAN.findall(deck)) == 1
     assert "option method=gear" in deck
 
@@ -198,11 +199,11 @@ def point_job(tmp_path, cell, corner_name, slew, loads, header):
     arc = plan.arcs[0] if loads is None else dataclasses.replace(plan.arcs[0], loads=list(loads))
     corner = corners.parse(corner_name)
     diodes = netlist.diodes(cell)
-    _, required, _, _ = characterise.combinational_deck(plan, arc, slew, corner, header, diodes)
+    _, required, _, _ = decks.combinational_deck(plan, arc, slew, corner, header, diodes)
     return arc, {
         "name": f"{cell} slew {slew:g}", "points": len(arc.loads), "folder": str(tmp_path / "run"),
         "files": {"dut.sp": netlist.render(cell)}, "required": required, "keep": False,
-        "make": characterise._Maker(characterise.combinational_deck, plan, arc, slew, corner,
+        "make": characterise._Maker(decks.combinational_deck, plan, arc, slew, corner,
                                     header, diodes),
     }
 

@@ -6,7 +6,8 @@ import re
 
 import pytest
 
-from slipr import arcs, characterise, corners, kit, netlist, spice
+from slipr import arcs, characterise, corners, decks, kit, netlist, spice
+from slipr.decks import stimulus
 from slipr.checks import disable_delay
 
 CELL   = "sg13g2_IOPadTriOut16mA"
@@ -97,10 +98,10 @@ def test_bidirectional_receiver_runs_with_the_driver_off():
 def test_arc_drive_sizes_the_run():
     plan = arcs.plan(BIDIR)
     receiver = next(a for a in plan.arcs if a.pin == "p2c")
-    sized = characterise.sized(plan, receiver)
+    sized = stimulus.sized(plan, receiver)
     assert (sized.r_kohm, sized.t0_ns, sized.edge_ns) == arcs.DRIVE["sg13g2_IOPadIn"]
     data = arc_of(plan, "combinational")
-    assert characterise.sized(plan, data) is plan
+    assert stimulus.sized(plan, data) is plan
 
 
 # ==============================================================================
@@ -110,7 +111,7 @@ def test_arc_drive_sizes_the_run():
 def test_enable_deck_both_data_levels(header):
     plan = arcs.plan(CELL)
     arc = arc_of(plan, "three_state_enable")
-    deck, required, forward, pairs = characterise.enable_deck(
+    deck, required, forward, pairs = decks.enable_deck(
         plan, arc, arc.slews[0], CORNER, header, netlist.diodes(CELL))
     lines = deck.splitlines()
 
@@ -138,14 +139,14 @@ def test_enable_deck_both_data_levels(header):
 def test_hold_switch_opens_as_the_ramp_starts(header):
     plan = arcs.plan(CELL)
     arc = arc_of(plan, "three_state_enable")
-    deck, *_ = characterise.enable_deck(plan, arc, arc.slews[-1], CORNER, header, [])
+    deck, *_ = decks.enable_deck(plan, arc, arc.slews[-1], CORNER, header, [])
     release = re.search(r"^Vrelease release 0 pwl\((.*)\)$", deck, re.M).group(1).split()
     points = list(zip(map(float, release[0::2]), map(float, release[1::2])))
-    start = characterise.START_NS * 1e-9
+    start = stimulus.START_NS * 1e-9
     assert points[1] == (pytest.approx(start), 1.0)
     assert points[2][1] == 0.0 and points[2][0] == pytest.approx(start + 1e-12)
-    stimulus = re.search(r"^Vin\s+c2p_en 0 pwl\((.*)\)$", deck, re.M).group(1).split()
-    assert float(stimulus[2]) == pytest.approx(start)
+    enable = re.search(r"^Vin\s+c2p_en 0 pwl\((.*)\)$", deck, re.M).group(1).split()
+    assert float(enable[2]) == pytest.approx(start)
 
 
 @pytest.mark.parametrize("cell", [CELL, BIDIR])
@@ -153,14 +154,14 @@ def test_enable_ramp_takes_the_rise_thresholds(header, cell):
     plan = arcs.plan(cell)
     arc = arc_of(plan, "three_state_enable")
     for slew in arc.slews:
-        deck, *_ = characterise.enable_deck(plan, arc, slew, CORNER, made_up_header(header), [])
+        deck, *_ = decks.enable_deck(plan, arc, slew, CORNER, made_up_header(header), [])
         shapes = input_shapes(deck)
         assert len(shapes) == 1 + 2 * len(arc.loads)
         for shape in shapes:
             assert segments(shape) == ([pytest.approx(slew * 0.8 / 0.6, abs=2e-5)], [])
         for largest, load in zip(largest_steps_ns(deck), [l for l in arc.loads for _ in (0, 1)]):
-            expected = characterise.max_step_ns(slew * 0.8 / 0.6, characterise.transition_ns(
-                characterise.sized(plan, arc), load))
+            expected = stimulus.max_step_ns(slew * 0.8 / 0.6, stimulus.transition_ns(
+                stimulus.sized(plan, arc), load))
             assert largest == pytest.approx(expected, rel=1e-6)
 
 
@@ -173,11 +174,11 @@ def test_disable_ramp_takes_the_fall_thresholds(header, cell):
     plan = arcs.plan(cell)
     arc = arc_of(plan, "three_state_disable")
     for slew in arc.slews:
-        deck, *_ = characterise.disable_deck(plan, arc, slew, CORNER, made_up_header(header), [])
+        deck, *_ = decks.disable_deck(plan, arc, slew, CORNER, made_up_header(header), [])
         [shape] = input_shapes(deck)
         assert segments(shape) == ([], [pytest.approx(slew * 0.8 / 0.4, abs=2e-5)])
-        expected = characterise.max_step_ns(slew * 0.8 / 0.4, characterise.transition_ns(
-            characterise.sized(plan, arc), 0.0))
+        expected = stimulus.max_step_ns(slew * 0.8 / 0.4, stimulus.transition_ns(
+            stimulus.sized(plan, arc), 0.0))
         assert largest_steps_ns(deck) == [pytest.approx(expected, rel=1e-6)] * 2
 
 
@@ -193,7 +194,7 @@ def test_d1_fixture_ramp_takes_the_fall_thresholds(header, edge):
 def test_disable_deck_rails_and_directions(header):
     plan = arcs.plan(CELL)
     arc = arc_of(plan, "three_state_disable")
-    deck, required, forward, pairs = characterise.disable_deck(
+    deck, required, forward, pairs = decks.disable_deck(
         plan, arc, arc.slews[0], CORNER, header, netlist.diodes(CELL))
     lines = deck.splitlines()
     assert f"alter vpull dc = {CORNER.iovdd:g}" in lines

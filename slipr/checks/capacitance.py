@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import arcs, characterise, jobs, netlist, spice, tables
+from .. import arcs, decks, jobs, netlist, spice, tables
 
 BOUND_PCT       = 5.0
 FREQUENCY_HZ    = 1e5
@@ -125,8 +125,8 @@ def _render(plan, pin, corner, purpose, latches, sweep):
         cell=plan.cell, pin=pin.pin, purpose=purpose,
         corner=corner.name, models="\n".join(corner.model_lines()), temp=f"{corner.temp:g}",
         vdd=f"{corner.vdd:g}", iovdd=f"{corner.iovdd:g}",
-        side="\n".join(filter(None, [characterise.side_sources(pin.side, corner),
-                                      characterise.load_lines(pin)])),
+        side="\n".join(filter(None, [decks.stimulus.side_sources(pin.side, corner),
+                                      decks.capacitance.load_lines(pin)])),
         latches="\n".join(latches), ports=" ".join(netlist.ports(plan.cell)),
         step_iterations=STEP_ITERATIONS, sweep="\n".join(sweep),
     )
@@ -136,7 +136,7 @@ def levels_deck(plan, pin, corner, subckts=None):
     """Free operating points at both ends of the swing, latch node levels echoed."""
     nodes = latch_nodes(plan, pin, subckts)
     sweep, names = [], []
-    for edge, bias in (("start", 0.0), ("end", characterise.pin_swing(plan, pin, corner))):
+    for edge, bias in (("start", 0.0), ("end", decks.capacitance.pin_swing(plan, pin, corner))):
         sweep += [f"alter vpin dc = {spice.number(bias)}", "op"]
         for index, node in enumerate(nodes):
             sweep += _kept(level_name(edge, index), f"v({node})")
@@ -153,7 +153,7 @@ def ac_deck(plan, pin, corner, points=BIAS_POINTS, frequency=FREQUENCY_HZ, level
     With latch levels, the latch nodes are held at their start levels while
     the pin is swept, and then moved to their end levels at the last bias.
     """
-    swing = characterise.pin_swing(plan, pin, corner)
+    swing = decks.capacitance.pin_swing(plan, pin, corner)
     values = biases(swing, points)
     sweep, latches, steps = sweep_lines(values, frequency), [], np.zeros(0)
     if pin.latches:
@@ -358,7 +358,7 @@ def main(corner, cells, build, workers=None):
                 "folder": str(build / "runs" / corner.name / cell / f"c1_{pin.pin}"),
                 "files": files, "plan": plan, "pin": pin, "corner": corner,
             })
-            meta.append((cell, pin.pin, characterise.pin_swing(plan, pin, corner), charges[pin.pin]))
+            meta.append((cell, pin.pin, decks.capacitance.pin_swing(plan, pin, corner), charges[pin.pin]))
 
     started = time.time()
     if len(job_list) > 1:

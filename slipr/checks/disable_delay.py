@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import arcs, characterise, jobs, kit, netlist, spice, tables
+from .. import arcs, characterise, decks, jobs, kit, netlist, spice, tables
+from ..decks import stimulus, three_state
 from . import holdout
 
 TIMING_TYPE        = "three_state_disable"
@@ -236,7 +237,7 @@ def move_time(records, levels, target, other_level, ohm, farad):
 
 def fixture_levels(plan, arc, edge, corner):
     """Data level and the other rail that the pull goes to"""
-    levels = characterise.disable_levels(plan, arc, corner)
+    levels = three_state.disable_levels(plan, arc, corner)
     if edge not in levels:
         raise DisableDelayError(f"edge {edge!r} is none of {EDGES}")
     return levels[edge]
@@ -245,18 +246,18 @@ def fixture_levels(plan, arc, edge, corner):
 def fixture_deck(plan, arc, edge, slew, load, corner, header, window_scale=1.0, method="trap"):
     """Held level, driver current at each level and the direct fixture, one rail"""
     data_level, other_level = fixture_levels(plan, arc, edge, corner)
-    ramp = characterise.ramp_ns(slew, header, "fall")
+    ramp = stimulus.ramp_ns(slew, header, "fall")
     high = corner.supply(plan.supplies[arc.related_pin])
     enable_mid = high * header["input_threshold_pct_fall"] / 100.0
-    tau = plan.t0_ns + characterise.PULL_OHM * load * 1e-3
-    window = (characterise.WINDOW_TAUS * tau + 0.5) * window_scale
-    shape, stop = characterise.step_pwl(high, 0.0, ramp, window)
-    step = characterise.max_step_ns(ramp, characterise.transition_ns(plan, 0.0))
-    tran = characterise.tran_line(step, stop)
+    tau = plan.t0_ns + three_state.PULL_OHM * load * 1e-3
+    window = (stimulus.WINDOW_TAUS * tau + 0.5) * window_scale
+    shape, stop = stimulus.step_pwl(high, 0.0, ramp, window)
+    step = stimulus.max_step_ns(ramp, stimulus.transition_ns(plan, 0.0))
+    tran = stimulus.tran_line(step, stop)
     pad, enable, current = f"v({arc.pin})", f"v({arc.related_pin})", "i(vsense)"
 
     sweep = [
-        characterise.method_line(method),
+        stimulus.method_line(method),
         "op",
         f"let held_current = {current}",
         'set held_current = "$&held_current"',
@@ -264,8 +265,8 @@ def fixture_deck(plan, arc, edge, slew, load, corner, header, window_scale=1.0, 
     for level, share in zip(LEVELS, LEVEL_SHARES):
         sweep += [f"let {level} = {pad} + {share * MOVE_SHARE:g} * ({other_level:.6g} - {pad})",
                   f'set {level} = "$&{level}"']
-    sweep += ["destroy all", f"alter rpull = {characterise.OPEN_OHM:g}",
-              f"alter rhold = {characterise.HELD_OHM:g}"]
+    sweep += ["destroy all", f"alter rpull = {three_state.OPEN_OHM:g}",
+              f"alter rhold = {three_state.HELD_OHM:g}"]
 
     # Held at each level
     for k, level in enumerate(LEVELS):
@@ -276,8 +277,8 @@ def fixture_deck(plan, arc, edge, slew, load, corner, header, window_scale=1.0, 
 
     # Direct fixture
     sweep += [
-        f"alter rhold = {characterise.OPEN_OHM:g}",
-        f"alter rpull = {characterise.PULL_OHM:g}",
+        f"alter rhold = {three_state.OPEN_OHM:g}",
+        f"alter rpull = {three_state.PULL_OHM:g}",
         tran,
         f"meas tran fixture_delay trig {enable} val={enable_mid:.6g} fall=1 "
         f"targ {pad} val=${LEVELS[-1]} {edge}=1",
@@ -293,10 +294,10 @@ def fixture_deck(plan, arc, edge, slew, load, corner, header, window_scale=1.0, 
         models="\n".join(corner.model_lines()), temp=f"{corner.temp:g}",
         vdd=f"{corner.vdd:g}", iovdd=f"{corner.iovdd:g}", pwl=shape,
         data_pin=arc.data_pin, data_level=f"{data_level:g}",
-        side=characterise.side_sources(arc.side, corner),
+        side=stimulus.side_sources(arc.side, corner),
         ports=" ".join(f"{arc.pin}_cell" if p == arc.pin else p for p in netlist.ports(plan.cell)),
-        pull_ohm=f"{characterise.PULL_OHM:g}", pull_level=f"{other_level:g}",
-        open_ohm=f"{characterise.OPEN_OHM:g}", sweep="\n".join(sweep),
+        pull_ohm=f"{three_state.PULL_OHM:g}", pull_level=f"{other_level:g}",
+        open_ohm=f"{three_state.OPEN_OHM:g}", sweep="\n".join(sweep),
     )
     return deck, list(FIXTURE_RESULTS)
 
@@ -353,7 +354,7 @@ def fixture_figures(result, edge, other_level, load_pf, pad_pf, derate=1.0):
     records = current_records(result)
 
     farad = (load_pf + _number(pad_pf, "pad capacitance")) * 1e-12
-    ohm = characterise.PULL_OHM
+    ohm = three_state.PULL_OHM
     enable = values["enable_time"]
     direct = values["fixture_delay"]
 
@@ -417,7 +418,7 @@ def report(corner, offgrid, fixture, worst, skipped, problems, seconds, retries,
         f"  bound                  {holdout.TOLERANCE_PCT:g} % or {holdout.TOLERANCE_PS:g} ps, "
         "whichever is larger",
         "  off-grid slews         midpoint of each slew interval, at the first load",
-        f"  fixture                {characterise.PULL_OHM:g} ohm pull, first slew, smallest load, "
+        f"  fixture                {three_state.PULL_OHM:g} ohm pull, first slew, smallest load, "
         f"pad moving {100 * MOVE_SHARE:g} %",
         f"  run wall seconds       {seconds['wall']:.1f}",
         f"  run core-seconds       {seconds['core']:.1f}",
@@ -512,13 +513,13 @@ def cell_jobs(plan, arc, written, corner, header, runs, files, diodes):
     """Off-grid decks and the two fixture decks of one cell"""
     cell, job_list = plan.cell, []
     for i, slew in enumerate(offgrid_slews(arc.slews)):
-        _, required, _, _ = characterise.disable_deck(plan, arc, slew, corner, header, diodes)
+        _, required, _, _ = decks.disable_deck(plan, arc, slew, corner, header, diodes)
         job_list.append({
             "name": f"{cell} D1 slew {slew:g}", "label": f"slew {slew:g} ns", "kind": "offgrid",
             "points": 2, "folder": str(runs / f"d1_slew{i}"), "files": files,
             "required": required, "keep": True, "cell": cell, "slew": slew,
             "derate": header["slew_derate_from_library"],
-            "make": characterise._Maker(characterise.disable_deck, plan, arc, slew, corner, header,
+            "make": characterise._Maker(decks.disable_deck, plan, arc, slew, corner, header,
                                         diodes),
         })
     slew, load = arc.slews[0], min(arc.loads)
