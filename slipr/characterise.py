@@ -24,13 +24,16 @@ WINDOW_RETRIES = 2
 def run_job(job):
     """One deck in its own folder, with counted retries"""
     started = time.perf_counter()
-    scale, method, retries = 0, "trap", []
+    scale, method, retries, record = 0, "trap", [], []
     while True:
         deck = job["make"](window_scale=2.0 ** scale, method=method)
+        attempt = {"method": method, "window_scale": 2.0 ** scale, "failure": None}
+        record.append(attempt)
         try:
             results = spice.run(job["folder"], deck, job["files"], job["required"],
                                 keep=job["keep"], read=job.get("read"))
         except spice.SpiceError as error:
+            attempt["failure"] = error.reason
             if error.timestep and method == "trap":
                 method = "gear"
                 retries.append(f"gear integration after: {error.reason}")
@@ -39,10 +42,14 @@ def run_job(job):
                 scale += 1
                 retries.append(f"window doubled after: {error.reason}")
                 continue
+
+            # Attempts so far on the error
+            error.attempts = record
             raise
         results["_seconds"] = time.perf_counter() - started
-        results["_attempts"] = len(retries) + 1
+        results["_attempts"] = len(record)
         results["_retries"] = retries
+        results["_record"] = record
         return results
 
 

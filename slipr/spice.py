@@ -30,15 +30,16 @@ _FAILURE = (
 class SpiceError(RuntimeError):
     """An ngspice run that failed, or lacks a measurement."""
 
-    def __init__(self, folder, reason, missing=False, timestep=False):
+    def __init__(self, folder, reason, missing=False, timestep=False, attempts=()):
         super().__init__(f"{reason} (run folder {folder})")
         self.folder   = folder
         self.reason   = reason
         self.missing  = missing
         self.timestep = timestep
+        self.attempts = list(attempts)
 
     def __reduce__(self):
-        return (SpiceError, (self.folder, self.reason, self.missing, self.timestep))
+        return (SpiceError, (self.folder, self.reason, self.missing, self.timestep, self.attempts))
 
 
 def template(name):

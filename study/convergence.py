@@ -68,24 +68,6 @@ class StudyError(RuntimeError):
 # Product decks
 # ==============================================================================
 
-class Attempts:
-    """Deck maker that records each attempt of run_job.
-
-    run_job asks for the next deck before spice.run clears the run folder,
-    so the log of the attempt before is still there to read.
-    """
-
-    def __init__(self, make, folder):
-        self.make, self.folder, self.record = make, Path(folder), []
-
-    def __call__(self, window_scale=1.0, method="trap"):
-        before = None
-        if self.record:
-            before = first_failure(log_text(self.folder)) or "deck.log shows no failure line"
-        self.record.append({"method": method, "window_scale": window_scale, "before": before})
-        return self.make(window_scale=window_scale, method=method)
-
-
 def product_jobs(subckts, header):
     """Every transient deck of each cell and corner, as the characteriser runs it"""
     job_list = []
@@ -121,19 +103,15 @@ def product_job(cell, corner, deck, points, folder, files, required, make):
 
 def run_product(job):
     """One product deck through run_job, failures kept as results."""
-    attempts = Attempts(job["make"], job["folder"])
     started, cpu = time.perf_counter(), child_cpu()
     try:
-        values = characterise.run_job(dict(job, make=attempts))
-        error = None
+        values = characterise.run_job(job)
+        record, error = values["_record"], None
     except spice.SpiceError as failure:
-        values, error = None, failure.reason
+        values, record, error = None, failure.attempts, failure.reason
     seconds, cpu = time.perf_counter() - started, child_cpu() - cpu
 
     converged = values is not None
-    if converged and values["_attempts"] != len(attempts.record):
-        raise StudyError(f"{job['name']}: run_job counted {values['_attempts']} attempts, "
-                         f"the study {len(attempts.record)}")
     return {
         "kind":        "product",
         "cell":        job["cell"],
@@ -142,12 +120,19 @@ def run_product(job):
         "points":      job["points"],
         "folder":      str(Path(job["folder"]).relative_to(ROOT)),
         "converged":   converged,
-        "attempts":    attempts.record,
+        "attempts":    attempts_before(record),
         "error":       error,
         "failure":     None if converged else first_failure(log_text(job["folder"])),
         "seconds":     seconds,
         "cpu_seconds": cpu,
     }
+
+
+def attempts_before(record):
+    """Method and window of each attempt of run_job, with the failure before it."""
+    before = [None] + [attempt["failure"] for attempt in record[:-1]]
+    return [{"method": attempt["method"], "window_scale": attempt["window_scale"], "before": failure}
+            for attempt, failure in zip(record, before)]
 
 
 def retries(result):
@@ -608,8 +593,8 @@ def report(results, context):
     # 5. Retries
     out += ["## 5. Retries of product decks", ""]
     if listed:
-        out += ["Each retry is listed with the first failure line that ngspice printed in the "
-                "attempt before it.", ""]
+        out += ["Each retry is listed with the failure of the attempt before it, as run_job "
+                "recorded it.", ""]
         out += [f"- {r['corner']} {r['cell']} {r['deck']}: {r['retry']} after `{r['after']}`."
                 for r in listed]
     else:

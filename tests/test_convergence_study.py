@@ -192,9 +192,10 @@ def product_job(study, tmp_path, monkeypatch):
 
 
 STEP_FAILURE = SpiceError("run", f"ngspice reported in deck.log: {SMALL}", timestep=True)
+MEASURE_GONE = SpiceError("run", "measure failed: delay_rise_0 out of interval", missing=True)
 
 
-def test_retry_listed_with_the_line_before_it(study, tmp_path, monkeypatch):
+def test_retry_listed_with_the_failure_before_it(study, tmp_path, monkeypatch):
     job = product_job(study, tmp_path, monkeypatch)
     scripted(monkeypatch, [(TIMESTEP_LOG, STEP_FAILURE), (GOOD_LOG, {"delay_rise_0": 1e-9})])
     result = study.run_product(job)
@@ -203,7 +204,18 @@ def test_retry_listed_with_the_line_before_it(study, tmp_path, monkeypatch):
     listed = study.retries(result)
     assert len(listed) == 1
     assert listed[0]["retry"] == "gear integration"
-    assert listed[0]["after"].startswith("doAnalyses: TRAN:  Timestep too small")
+    assert listed[0]["after"] == STEP_FAILURE.reason
+
+
+def test_doubled_window_listed_with_its_scale(study, tmp_path, monkeypatch):
+    job = product_job(study, tmp_path, monkeypatch)
+    scripted(monkeypatch, [(BOUND_LOG, MEASURE_GONE), (GOOD_LOG, {"delay_rise_0": 1e-9})])
+    result = study.run_product(job)
+    assert result["attempts"] == [
+        {"method": "trap", "window_scale": 1.0, "before": None},
+        {"method": "trap", "window_scale": 2.0, "before": MEASURE_GONE.reason},
+    ]
+    assert [r["retry"] for r in study.retries(result)] == ["window doubled"]
 
 
 def test_converged_run_has_no_retry(study, tmp_path, monkeypatch):
@@ -219,7 +231,10 @@ def test_second_step_failure_kept_as_a_failure(study, tmp_path, monkeypatch):
     scripted(monkeypatch, [(TIMESTEP_LOG, STEP_FAILURE), (TIMESTEP_LOG, STEP_FAILURE)])
     result = study.run_product(job)
     assert result["converged"] is False
-    assert len(result["attempts"]) == 2
+    assert result["attempts"] == [
+        {"method": "trap", "window_scale": 1.0, "before": None},
+        {"method": "gear", "window_scale": 1.0, "before": STEP_FAILURE.reason},
+    ]
     assert result["failure"].startswith("doAnalyses: TRAN:  Timestep too small")
     assert "Timestep too small" in result["error"]
 

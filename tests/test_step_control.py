@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import dataclasses
+import pickle
 import re
 
 import pytest
@@ -132,6 +133,12 @@ TIMESTEP = SpiceError("run", "ngspice reported in deck.log: Timestep too small",
 MISSING  = SpiceError("run", "measure failed: delay_rise_0", missing=True)
 OTHER    = SpiceError("run", "ngspice reported in deck.log: singular matrix")
 
+# Second failures with their own text, so each attempt shows its own
+TIMESTEP_LATE = SpiceError("run", "ngspice reported in deck.log: Timestep too small; time = 2e-09",
+                           timestep=True)
+MISSING_FALL  = SpiceError("run", "measure failed: delay_fall_0", missing=True)
+MISSING_SLEW  = SpiceError("run", "measurements missing from log: slew_fall_0", missing=True)
+
 
 def test_timestep_failure_retried_once_with_gear(tmp_path, monkeypatch):
     scripted(monkeypatch, [TIMESTEP, {"delay_rise_0": 1e-9}])
@@ -175,6 +182,65 @@ def test_other_failure_not_retried(tmp_path, monkeypatch):
     with pytest.raises(SpiceError):
         characterise.run_job(one)
     assert one["make"].calls == [(1.0, "trap")]
+
+
+def test_attempts_of_a_converged_run(tmp_path, monkeypatch):
+    scripted(monkeypatch, [TIMESTEP, MISSING, {"delay_rise_0": 1e-9}])
+    results = characterise.run_job(job(tmp_path))
+    assert results["_record"] == [
+        {"method": "trap", "window_scale": 1.0, "failure": TIMESTEP.reason},
+        {"method": "gear", "window_scale": 1.0, "failure": MISSING.reason},
+        {"method": "gear", "window_scale": 2.0, "failure": None},
+    ]
+    assert results["_retries"] == [f"gear integration after: {TIMESTEP.reason}",
+                                   f"window doubled after: {MISSING.reason}"]
+
+
+def test_failure_after_gear_carries_both_attempts(tmp_path, monkeypatch):
+    scripted(monkeypatch, [TIMESTEP, TIMESTEP_LATE])
+    with pytest.raises(SpiceError) as caught:
+        characterise.run_job(job(tmp_path))
+    assert caught.value.reason == TIMESTEP_LATE.reason
+    assert caught.value.attempts == [
+        {"method": "trap", "window_scale": 1.0, "failure": TIMESTEP.reason},
+        {"method": "gear", "window_scale": 1.0, "failure": TIMESTEP_LATE.reason},
+    ]
+
+
+def test_window_failure_carries_three_attempts(tmp_path, monkeypatch):
+    scripted(monkeypatch, [MISSING, MISSING_FALL, MISSING_SLEW])
+    with pytest.raises(SpiceError) as caught:
+        characterise.run_job(job(tmp_path))
+    assert caught.value.attempts == [
+        {"method": "trap", "window_scale": 1.0, "failure": MISSING.reason},
+        {"method": "trap", "window_scale": 2.0, "failure": MISSING_FALL.reason},
+        {"method": "trap", "window_scale": 4.0, "failure": MISSING_SLEW.reason},
+    ]
+
+
+def test_failure_without_retry_carries_one_attempt(tmp_path, monkeypatch):
+    scripted(monkeypatch, [OTHER])
+    with pytest.raises(SpiceError) as caught:
+        characterise.run_job(job(tmp_path))
+    assert caught.value.attempts == [{"method": "trap", "window_scale": 1.0,
+                                      "failure": OTHER.reason}]
+
+
+def test_error_pickles_with_its_attempts(tmp_path, monkeypatch):
+    scripted(monkeypatch, [TIMESTEP, TIMESTEP_LATE])
+    with pytest.raises(SpiceError) as caught:
+        characterise.run_job(job(tmp_path))
+    copy = pickle.loads(pickle.dumps(caught.value))
+    assert copy.attempts == caught.value.attempts
+    assert len(copy.attempts) == 2
+    assert (copy.folder, copy.reason, copy.missing, copy.timestep, str(copy)) == \
+        (caught.value.folder, caught.value.reason, False, True, str(caught.value))
+
+
+def test_error_raised_outside_run_job_has_no_attempts():
+    error = SpiceError("run", "ngspice exited with 1")
+    assert error.attempts == []
+    assert pickle.loads(pickle.dumps(error)).attempts == []
 
 
 def test_retries_in_the_budget_and_report():
