@@ -6,13 +6,12 @@ import json
 import math
 import re
 import resource
-import subprocess
 import sys
 import time
 from dataclasses import replace
 from pathlib import Path
 
-from slipr import arcs, characterise, corners, decks, jobs, kit, netlist, spice
+from slipr import arcs, characterise, corners, decks, jobs, kit, netlist, provenance, spice
 from slipr.decks import stimulus
 
 ROOT       = Path(__file__).resolve().parent.parent
@@ -32,7 +31,6 @@ STEP_BOUND = 100000
 
 _STOP    = re.compile(r"condition met: stop\s+after\s+(\d+)", re.I)
 _SMALL   = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.I)
-_VERSION = re.compile(r"ngspice-(\S+)")
 
 PROBE_DECK = """\
 * slipr study: does ngspice honour itl5
@@ -291,15 +289,7 @@ def probe_itl5():
     warning = next((line.strip() for line in text.splitlines() if "itl5" in line.lower()), None)
     if warning is None:
         raise StudyError(f"ngspice printed nothing on itl5 in {folder / 'deck.log'}")
-    banner = subprocess.run(["ngspice", "--version"], capture_output=True, text=True).stdout
-    return {"version": ngspice_version(banner), "itl5": warning}
-
-
-def ngspice_version(banner):
-    version = _VERSION.search(banner)
-    if not version:
-        raise StudyError("ngspice --version printed no version")
-    return version.group(1)
+    return {"version": provenance.ngspice_version(), "itl5": warning}
 
 
 # ==============================================================================
@@ -710,16 +700,10 @@ def report(results, context):
 # Main
 # ==============================================================================
 
-def git(*args):
-    return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True,
-                          check=True).stdout
-
-
 def main():
     started = time.perf_counter()
-    commit = git("rev-parse", "--short", "HEAD").strip()
-    status = git("status", "--porcelain", "--untracked-files=all", "--", "slipr", "study")
-    changed = sorted(line[3:] for line in status.splitlines() if line.strip())
+    commit = provenance.commit()
+    changed = provenance.changed()
     header = kit.header()
     subckts = netlist.kit_subckts()
     compare_list, conditions = compare_jobs(subckts, header)

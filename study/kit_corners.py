@@ -5,7 +5,6 @@
 import argparse
 import json
 import os
-import subprocess
 import sys
 import time
 from dataclasses import replace
@@ -13,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from slipr import arcs, characterise, cli, corners, decks, kit, netlist
+from slipr import arcs, characterise, cli, corners, decks, kit, netlist, provenance
 from slipr.checks import kit_median
 
 ROOT     = Path(__file__).resolve().parent.parent
@@ -196,18 +195,12 @@ def report(corner_results, slow_rows, context):
 # Main
 # ==============================================================================
 
-def git(*args):
-    return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True,
-                          check=True).stdout
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kit_corners")
     parser.add_argument("--workers", type=int, default=None)
     workers = parser.parse_args(argv).workers
-    commit = git("rev-parse", "--short", "HEAD").strip()
-    status = git("status", "--porcelain", "--untracked-files=all", "--", "slipr", "study")
-    changed = sorted(line[3:] for line in status.splitlines() if line.strip())
+    commit = provenance.commit()
+    changed = provenance.changed()
     started = time.time()
     corner_results = [characterise_corner(name, workers) for name in CORNERS]
     slow_rows = slow_point(workers)

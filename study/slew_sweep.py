@@ -4,7 +4,6 @@
 
 import argparse
 import json
-import subprocess
 import sys
 import time
 from dataclasses import replace
@@ -12,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from slipr import arcs, characterise, corners, grids, jobs, kit, netlist, tables
+from slipr import arcs, characterise, corners, grids, jobs, kit, netlist, provenance, tables
 from slipr.checks import holdout
 
 ROOT      = Path(__file__).resolve().parent.parent
@@ -254,18 +253,6 @@ def choose(values, slews, loads, base, excluded=((), ()), limit=10):
 # Report
 # ==============================================================================
 
-def git(*args):
-    return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-
-
-def ngspice_version():
-    text = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
-    for word in text.split():
-        if word.startswith("ngspice-"):
-            return word
-    raise SweepError("ngspice printed no version")
-
-
 def worst_by_corner(rows):
     out = {}
     for row in rows:
@@ -472,9 +459,9 @@ def main(argv=None):
     saved = BUILD / "sweep.json"
     if args.again:
         values, context = read_saved(saved, slews, loads)
-        context["again"] = git("rev-parse", "--short", "HEAD")
+        context["again"] = provenance.commit()
     else:
-        commit = git("rev-parse", "--short", "HEAD")
+        commit = provenance.commit()
         work = job_list(names, slews, loads)
         started = time.time()
         results = jobs.run_all(characterise.run_job, work, f"{CELL} sweep", args.workers)
@@ -482,7 +469,7 @@ def main(argv=None):
         values = collect(work, results, slews, loads, derate)
         context = {
             "command": COMMAND, "commit": commit,
-            "ngspice": ngspice_version(), "workers": args.workers, "wall_s": wall,
+            "ngspice": f"ngspice-{provenance.ngspice_version()}", "workers": args.workers, "wall_s": wall,
             "core_s": sum(r["_seconds"] for r in results),
             "runs": sum(job["points"] for job in work),
             "retries": [f"{job['name']}: {retry}" for job, r in zip(work, results)

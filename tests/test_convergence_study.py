@@ -148,15 +148,6 @@ def test_converged_outcome(study):
     assert study.first_failure("points = 6.080000e+02\n") is None
 
 
-def test_ngspice_version(study):
-    assert study.ngspice_version("** ngspice-45 : Circuit level simulation program") == "45"
-
-
-def test_garbled_ngspice_banner_fails(study):
-    with pytest.raises(study.StudyError):
-        study.ngspice_version("** circuit simulator\n")
-
-
 # ==============================================================================
 # Product runs
 # ==============================================================================
@@ -255,7 +246,8 @@ def isolated(study, tmp_path, monkeypatch):
     monkeypatch.setattr(study, "ROOT", tmp_path)
     monkeypatch.setattr(study, "BUILD", tmp_path / "build")
     monkeypatch.setattr(study, "REPORT", tmp_path / "runs" / "convergence.md")
-    monkeypatch.setattr(study, "git", lambda *args: "abc1234\n" if args[0] == "rev-parse" else "")
+    monkeypatch.setattr(study.provenance, "commit", lambda: "abc1234")
+    monkeypatch.setattr(study.provenance, "changed", lambda: [])
 
 
 def test_failed_product_run_fails_the_study(study, tmp_path, monkeypatch):
