@@ -52,7 +52,7 @@ Every arc carries cell_rise, cell_fall, rise_transition and fall_transition tabl
      - ``slipr/netlist.py``
    * - characterise
      - run folders, ``build/tables/<corner>/<cell>.json``
-     - ``slipr/arcs.py``, ``slipr/characterise.py``, ``slipr/spice.py``, ``slipr/decks/*.sp``
+     - ``slipr/arcs.py``, ``slipr/characterise.py``, ``slipr/spice.py``, ``slipr/decks/*.py``, ``slipr/decks/*.sp``
    * - write
      - ``build/lib/<corner>/<cell>.lib``
      - ``slipr/liberty.py``

@@ -13,6 +13,7 @@ from . import jobs, kit
 
 DECKS = Path(__file__).parent / "decks"
 
+# Log line patterns
 _RESULT = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)(?:\s|$)", re.I)
 _NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?", re.I)
 _TIMESTEP = re.compile(r"timestep too small", re.I)
@@ -28,7 +29,7 @@ _FAILURE = (
 
 
 class SpiceError(RuntimeError):
-    """An ngspice run that failed, or lacks a measurement."""
+    """Failed run or missing measure"""
 
     def __init__(self, folder, reason, missing=False, timestep=False, attempts=()):
         super().__init__(f"{reason} (run folder {folder})")
@@ -43,6 +44,7 @@ class SpiceError(RuntimeError):
 
 
 def template(name):
+    """Template of one deck"""
     path = DECKS / f"{name}.sp"
     if not path.exists():
         raise FileNotFoundError(f"deck template missing: {path}")
@@ -50,17 +52,17 @@ def template(name):
 
 
 def render(name, **values):
-    """Deck text from a template; a missing value is an error."""
+    """Deck text, every value given"""
     return template(name).substitute(**values)
 
 
 def number(value):
-    """A SPICE number in plain exponent form."""
+    """Plain exponent form"""
     return f"{float(value):.6e}"
 
 
 def parse_log(text):
-    """Named results, failed measures and other failure lines of a log."""
+    """Results and failure lines"""
     results = {}
     failures = []
     measures = []
@@ -81,7 +83,7 @@ def parse_log(text):
 
 
 def read_data(folder, read):
-    """Text of one data file a run wrote, or a tuple of texts for a tuple of names."""
+    """Data file texts of a run"""
     names = (read,) if isinstance(read, str) else tuple(read)
     if not names:
         raise ValueError("no data file named to read")
@@ -95,11 +97,7 @@ def read_data(folder, read):
 
 
 def run(folder, deck, files, required, keep=False, read=None):
-    """Run one deck in its own folder and return its named results.
-
-    read names a data file that the deck writes, or a tuple of them; its
-    text, or a tuple of texts in the same order, comes back as _file.
-    """
+    """One deck in its own folder"""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -109,12 +107,15 @@ def run(folder, deck, files, required, keep=False, read=None):
     (folder / "deck.sp").write_text(deck)
     shutil.copy(kit.spiceinit(), folder / ".spiceinit")
 
+    # Kit and one thread
     env = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit.pdk_root()), OMP_NUM_THREADS="1")
 
     # Own process group, killed with the worker when the command stops
     with open(folder / "deck.log", "w") as log:
         returncode = jobs.run_child(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
                                     stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+
+    # Log verdict
     text = (folder / "deck.log").read_text(errors="replace")
     results, failures, measures = parse_log(text)
     if failures:
@@ -123,11 +124,15 @@ def run(folder, deck, files, required, keep=False, read=None):
     if returncode != 0:
         raise SpiceError(folder, f"ngspice exited with {returncode}")
     missing = [name for name in required if name.lower() not in results]
+
+    # A failed measure counts as missing, so run_job retries it with a longer window
     if measures:
         raise SpiceError(folder, f"measure failed: {measures[0]}", missing=True)
     if missing:
         raise SpiceError(folder, f"measurements missing from log: {', '.join(missing[:4])}",
                          missing=True)
+
+    # Data files the deck wrote
     if read is not None:
         results["_file"] = read_data(folder, read)
     if not keep:

@@ -14,7 +14,7 @@ NOT_BUILT = "not built yet"
 # Accuracy gates and the files that build them
 # ==============================================================================
 
-# Gate words found inside a key part, case-insensitive
+# Gate words inside key parts
 WORDS = {
     "median":    "slipr/checks/kit_median.py",
     "held-out":  "signoff/surrogate.toml",
@@ -27,9 +27,10 @@ WORDS = {
     "arcs":      None,
 }
 
-# Gate codes matched only as whole tokens of a part, so pin p2c is not P2
-# D1 and the path checks take the file names they will be built under.
-# P2 runs report_dcalc inside the path flow, so it shares P1's file.
+# Gate codes as whole tokens
+# A token match keeps pin p2c from reading as P2. D1 and the path checks
+# name the files they will be built under, and P2 shares P1's file since
+# it runs report_dcalc inside the path flow.
 CODES = {
     "k1": "slipr/checks/kit_median.py",
     "h1": "slipr/checks/holdout.py",
@@ -40,24 +41,24 @@ CODES = {
     "n1": "slipr/checks/diode_bias.py",
 }
 
-# signoff items that the tool can't serve for the pads, with the own check
-# that stands in; such a row starts 'tool:' and names that check
+# Signoff items with stand-in checks
 TOOL_ITEMS = {
     "reference": "K1",
 }
 
-# Arcs left out of a library on an N1 miss
+# Arcs left out on N1
 LEFT_OUT = re.compile(r"^slipr:arc:[^/\s]+/\S+$")
 
-# held-out and off-grid also as held_out, heldout, off_grid, offgrid
+# held-out also held_out or heldout
 _WORD_PATTERNS = {word: re.compile(re.escape(word).replace(r"\-", "[-_]?"), re.IGNORECASE)
                   for word in WORDS}
 
+# Key and reason
 _ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 
 
 class PendingError(ValueError):
-    """A pending row that can't be read."""
+    """Unreadable pending row"""
 
 
 # ==============================================================================
@@ -65,7 +66,7 @@ class PendingError(ValueError):
 # ==============================================================================
 
 def rows(text):
-    """Key and reason of each row; comments and blank lines skipped."""
+    """Key and reason each row"""
     out = []
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
@@ -82,7 +83,7 @@ def rows(text):
 # ==============================================================================
 
 def gate_words(key):
-    """Gate words and codes that a key holds, with the file that builds each."""
+    """Gate words and their builders"""
     found = {}
     for part in re.split(r"[:/]", key):
         for word, pattern in _WORD_PATTERNS.items():
@@ -95,7 +96,7 @@ def gate_words(key):
 
 
 def problem(key, reason, root):
-    """Why a row may not stand on the list, or None."""
+    """Why a row can't stand"""
     found = gate_words(key)
     if found and tool_row(found, reason):
         return None
@@ -112,14 +113,14 @@ def problem(key, reason, root):
 
 
 def tool_row(found, reason):
-    """A 'tool:' row of a signoff item that names the check standing in"""
+    """Tool row naming its check"""
     if not reason.startswith("tool:") or set(found) - set(TOOL_ITEMS):
         return False
     return all(re.search(rf"\b{TOOL_ITEMS[word]}\b", reason) for word in found)
 
 
 def accuracy_rows(entries, root):
-    """Rows that hold an accuracy gate which may not stand on the list."""
+    """Accuracy gates that can't stand"""
     return [(key, reason) for key, reason in entries if problem(key, reason, root) is not None]
 
 
@@ -128,7 +129,7 @@ def main(path="signoff/pending"):
     if not path.exists():
         raise PendingError(f"pending list missing: {path}")
 
-    # The list lives in signoff/ of the checkout it screens
+    # Checkout above signoff/
     if path.resolve().parent.name != "signoff":
         raise PendingError(f"pending list is not in a signoff folder of a checkout: {path}")
     root = path.resolve().parent.parent

@@ -20,7 +20,7 @@ VOLTAGES   = ("input_voltage", "output_voltage")
 
 
 class ViewError(ValueError):
-    """A view that lacks the cell or can't be read."""
+    """Unreadable view or missing cell"""
 
 
 # ==============================================================================
@@ -28,7 +28,7 @@ class ViewError(ValueError):
 # ==============================================================================
 
 def verilog_ports(text, cell):
-    """Signal ports of one Verilog module with their directions."""
+    """Signal ports and directions"""
     match = re.search(rf"\bmodule\s+{re.escape(cell)}\s*\((.*?)\)\s*;(.*?)\bendmodule\b", text, re.S)
     if not match:
         raise ViewError(f"Verilog has no module {cell}")
@@ -48,7 +48,7 @@ def verilog_ports(text, cell):
 # ==============================================================================
 
 def _value(key, value):
-    """Attribute text without quotes; areas and currents as numbers."""
+    """Unquoted text or number"""
     if value is None:
         return None
     text = str(value).strip().strip('"')
@@ -61,7 +61,7 @@ def _value(key, value):
 
 
 def read_library(path):
-    """One Liberty file, parsed."""
+    """Parsed Liberty file"""
     path = Path(path)
     if not path.exists():
         raise ViewError(f"Liberty file missing: {path}")
@@ -72,7 +72,7 @@ def read_library(path):
 
 
 def library_cell(library, cell, where):
-    """Cell attributes and pin attributes of one cell of a parsed library."""
+    """Cell and pin attributes"""
     # get_group asserts rather than raising KeyError on a missing group
     groups = library.get_groups("cell", cell)
     if len(groups) != 1:
@@ -88,7 +88,7 @@ def liberty_cell(path, cell):
 
 
 def cell_attributes(group, where):
-    """The attributes that the writer copies, absent ones as None, and the arcs."""
+    """Copied attributes and arcs"""
     attributes = {key: _value(key, group[key]) for key in CELL_KEYS}
     pins = {}
     for pin in group.get_groups("pin"):
@@ -99,7 +99,7 @@ def cell_attributes(group, where):
 
 
 def timing_arcs(pin, where):
-    """Related pin, type and sense of each timing group of a pin."""
+    """Timing arcs of one pin"""
     # An absent timing_type is combinational in Liberty, an absent sense stays None
     arcs = set()
     for timing in pin.get_groups("timing"):
@@ -113,7 +113,7 @@ def timing_arcs(pin, where):
 
 
 def kit_liberty(corner):
-    """The kit's io Liberty at the corner, else its typical one"""
+    """Kit io Liberty of a corner"""
     # Cell and pin attributes are the same in every shipped corner
     return kit.io_liberty(corner.kit_name or kit.HEADER_LIB)
 
@@ -133,19 +133,16 @@ def _arcs_shown(arcs):
 
 
 def compare(cell, ours, theirs, verilog, left_out=()):
-    """Lines naming each disagreement; an empty list passes.
-
-    A pad pin that Liberty gives as input or output may be inout in the
-    kit's Verilog, which declares every pad pin so. An arc that the
-    characteriser left out, as (pin, related_pin, timing_type, timing_sense),
-    is not asked for.
-    """
+    """Disagreements, none to pass"""
     misses = []
+
+    # Cell attributes
     for key in CELL_KEYS:
         mine, other = ours["attributes"][key], theirs["attributes"][key]
         if mine != other:
             misses.append(f"{cell}: {key} is {_shown(mine)} here, {_shown(other)} in the kit's Liberty")
 
+    # Pins and arcs
     pins, kit_pins = ours["pins"], theirs["pins"]
     if set(pins) != set(kit_pins):
         misses.append(f"{cell}: Liberty pins {sorted(pins)} differ from the kit's {sorted(kit_pins)}")
@@ -161,21 +158,27 @@ def compare(cell, ours, theirs, verilog, left_out=()):
         if mine - other:
             misses.append(f"{cell}: {pin} timing arcs {_arcs_shown(mine - other)} "
                           "are not in the kit's Liberty")
+
+        # Left-out arcs not asked for
         missing = {arc for arc in other - mine if (pin, *arc) not in set(left_out)}
         if missing:
             misses.append(f"{cell}: {pin} timing arcs {_arcs_shown(missing)} "
                           "of the kit's Liberty are missing here")
 
+    # Voltage groups
     for pin in sorted(pins):
         for kind in VOLTAGES:
             name = pins[pin][kind]
             if name is not None and name not in ours["voltages"][kind]:
                 misses.append(f"{cell}: {pin} names {kind} {name}, which the library does not define")
 
+    # Directions against Verilog
     for pin in sorted(set(pins) & set(verilog)):
         mine, other = pins[pin]["direction"], verilog[pin]
         if mine == other:
             continue
+
+        # The kit's Verilog declares every pad pin inout, Liberty input or output
         if other == "inout" and pins[pin]["is_pad"] == "true" and mine in ("input", "output"):
             continue
         misses.append(f"{cell}: {pin} is {mine} in Liberty and {other} in Verilog")
@@ -183,7 +186,7 @@ def compare(cell, ours, theirs, verilog, left_out=()):
 
 
 def left_out_arcs(path):
-    """Arcs a table file lists as left out; none without the file"""
+    """Left-out arcs of a table file"""
     # Without the file every kit arc is asked for, so it can only fail
     if not Path(path).exists():
         return []

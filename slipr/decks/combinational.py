@@ -21,6 +21,7 @@ def combinational_deck(plan, arc, slew, corner, header, diodes, window_scale=1.0
     positive = arc.timing_sense == "positive_unate"
     out_first, out_second = ("rise", "fall") if positive else ("fall", "rise")
 
+    # One run a load
     sweep, required, forward = [method_line(method)], [], []
     for k, load in enumerate(arc.loads):
         tau = tau_ns(plan, load)
@@ -45,6 +46,8 @@ def combinational_deck(plan, arc, slew, corner, header, diodes, window_scale=1.0
         sweep.append("destroy all")
         required += [f"delay_rise_{k}", f"delay_fall_{k}", f"slew_rise_{k}", f"slew_fall_{k}"] + names
         forward.append(names)
+
+    # Netlist with the first load
     first_shape, _ = pwl(low, high, rise_ramp, fall_ramp, WINDOW_TAUS * tau_ns(plan, arc.loads[0]) + 0.5)
     deck = spice.render(
         "combinational",

@@ -6,12 +6,16 @@ import dataclasses
 
 from .. import spice
 
+# Window and step
 START_NS         = 0.2
 WINDOW_TAUS      = 8.0
 RAMP_STEPS       = 4.0
 TRANSITION_STEPS = 40.0
 MIN_STEP_NS      = 1e-3
+
+# 10 to 90 % of an RC edge, in time constants
 RC_TO_TRANSITION = 2.2
+
 METHODS          = ("trap", "gear")
 EDGES            = ("rise", "fall")
 
