@@ -6,13 +6,13 @@ import json
 import math
 import re
 import resource
-import subprocess
 import sys
 import time
 from dataclasses import replace
 from pathlib import Path
 
-from slipr import arcs, characterise, corners, jobs, kit, netlist, spice
+from slipr import arcs, characterise, corners, decks, jobs, kit, netlist, provenance, spice
+from slipr.decks import stimulus
 
 ROOT       = Path(__file__).resolve().parent.parent
 BUILD      = ROOT / "build" / "study" / "convergence"
@@ -31,7 +31,6 @@ STEP_BOUND = 100000
 
 _STOP    = re.compile(r"condition met: stop\s+after\s+(\d+)", re.I)
 _SMALL   = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.I)
-_VERSION = re.compile(r"ngspice-(\S+)")
 
 PROBE_DECK = """\
 * slipr study: does ngspice honour itl5
@@ -66,24 +65,6 @@ class StudyError(RuntimeError):
 # ==============================================================================
 # Product decks
 # ==============================================================================
-
-class Attempts:
-    """Deck maker that records each attempt of run_job.
-
-    run_job asks for the next deck before spice.run clears the run folder,
-    so the log of the attempt before is still there to read.
-    """
-
-    def __init__(self, make, folder):
-        self.make, self.folder, self.record = make, Path(folder), []
-
-    def __call__(self, window_scale=1.0, method="trap"):
-        before = None
-        if self.record:
-            before = first_failure(log_text(self.folder)) or "deck.log shows no failure line"
-        self.record.append({"method": method, "window_scale": window_scale, "before": before})
-        return self.make(window_scale=window_scale, method=method)
-
 
 def product_jobs(subckts, header):
     """Every transient deck of each cell and corner, as the characteriser runs it"""
@@ -120,19 +101,15 @@ def product_job(cell, corner, deck, points, folder, files, required, make):
 
 def run_product(job):
     """One product deck through run_job, failures kept as results."""
-    attempts = Attempts(job["make"], job["folder"])
     started, cpu = time.perf_counter(), child_cpu()
     try:
-        values = characterise.run_job(dict(job, make=attempts))
-        error = None
+        values = characterise.run_job(job)
+        record, error = values["_record"], None
     except spice.SpiceError as failure:
-        values, error = None, failure.reason
+        values, record, error = None, failure.attempts, failure.reason
     seconds, cpu = time.perf_counter() - started, child_cpu() - cpu
 
     converged = values is not None
-    if converged and values["_attempts"] != len(attempts.record):
-        raise StudyError(f"{job['name']}: run_job counted {values['_attempts']} attempts, "
-                         f"the study {len(attempts.record)}")
     return {
         "kind":        "product",
         "cell":        job["cell"],
@@ -141,12 +118,19 @@ def run_product(job):
         "points":      job["points"],
         "folder":      str(Path(job["folder"]).relative_to(ROOT)),
         "converged":   converged,
-        "attempts":    attempts.record,
+        "attempts":    attempts_before(record),
         "error":       error,
         "failure":     None if converged else first_failure(log_text(job["folder"])),
         "seconds":     seconds,
         "cpu_seconds": cpu,
     }
+
+
+def attempts_before(record):
+    """Method and window of each attempt of run_job, with the failure before it."""
+    before = [None] + [attempt["failure"] for attempt in record[:-1]]
+    return [{"method": attempt["method"], "window_scale": attempt["window_scale"], "before": failure}
+            for attempt, failure in zip(record, before)]
 
 
 def retries(result):
@@ -199,7 +183,7 @@ def compare_jobs(subckts, header):
         netlists = {cards: netlist.render(cell, subckts, swap=(cards == "swapped"))
                     for cards in CARD_SETS}
         for corner in CORNERS:
-            deck, required, _, _ = characterise.combinational_deck(
+            deck, required, _, _ = decks.combinational_deck(
                 plan, single, slew, corner, header, diodes)
             for cards in CARD_SETS:
                 job_list.append({
@@ -305,15 +289,7 @@ def probe_itl5():
     warning = next((line.strip() for line in text.splitlines() if "itl5" in line.lower()), None)
     if warning is None:
         raise StudyError(f"ngspice printed nothing on itl5 in {folder / 'deck.log'}")
-    banner = subprocess.run(["ngspice", "--version"], capture_output=True, text=True).stdout
-    return {"version": ngspice_version(banner), "itl5": warning}
-
-
-def ngspice_version(banner):
-    version = _VERSION.search(banner)
-    if not version:
-        raise StudyError("ngspice --version printed no version")
-    return version.group(1)
+    return {"version": provenance.ngspice_version(), "itl5": warning}
 
 
 # ==============================================================================
@@ -362,7 +338,7 @@ def check_product(result):
     if not result["attempts"] or result["points"] < 1:
         raise StudyError(f"result {key_text(result)} has no attempt or no table point")
     for index, attempt in enumerate(result["attempts"]):
-        if attempt.get("method") not in characterise.METHODS:
+        if attempt.get("method") not in stimulus.METHODS:
             raise StudyError(f"result {key_text(result)} attempt {index + 1} has a garbled method")
         if index and not attempt.get("before"):
             raise StudyError(f"result {key_text(result)} attempt {index + 1} has no failure before it")
@@ -572,8 +548,8 @@ def report(results, context):
         "Each slew deck sweeps every load of its arc with alter, and each capacitance deck ramps "
         "its pin once in each direction.",
         "Every transient states a largest step, the smaller of the input ramp divided by "
-        f"{characterise.RAMP_STEPS:g} and the expected output transition divided by "
-        f"{characterise.TRANSITION_STEPS:g}, and no less than {characterise.MIN_STEP_NS * 1e3:g} ps.",
+        f"{stimulus.RAMP_STEPS:g} and the expected output transition divided by "
+        f"{stimulus.TRANSITION_STEPS:g}, and no less than {stimulus.MIN_STEP_NS * 1e3:g} ps.",
         "run_job runs a deck with the trapezoid rule first, once more with gear integration after "
         "\"Timestep too small\", and up to twice more with the window doubled when a measure falls "
         "outside it. Any other failure, or a second step failure, fails the deck.",
@@ -607,8 +583,8 @@ def report(results, context):
     # 5. Retries
     out += ["## 5. Retries of product decks", ""]
     if listed:
-        out += ["Each retry is listed with the first failure line that ngspice printed in the "
-                "attempt before it.", ""]
+        out += ["Each retry is listed with the failure of the attempt before it, as run_job "
+                "recorded it.", ""]
         out += [f"- {r['corner']} {r['cell']} {r['deck']}: {r['retry']} after `{r['after']}`."
                 for r in listed]
     else:
@@ -724,16 +700,10 @@ def report(results, context):
 # Main
 # ==============================================================================
 
-def git(*args):
-    return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True,
-                          check=True).stdout
-
-
 def main():
     started = time.perf_counter()
-    commit = git("rev-parse", "--short", "HEAD").strip()
-    status = git("status", "--porcelain", "--untracked-files=all", "--", "slipr", "study")
-    changed = sorted(line[3:] for line in status.splitlines() if line.strip())
+    commit = provenance.commit()
+    changed = provenance.changed()
     header = kit.header()
     subckts = netlist.kit_subckts()
     compare_list, conditions = compare_jobs(subckts, header)

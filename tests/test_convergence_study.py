@@ -148,15 +148,6 @@ def test_converged_outcome(study):
     assert study.first_failure("points = 6.080000e+02\n") is None
 
 
-def test_ngspice_version(study):
-    assert study.ngspice_version("** ngspice-45 : Circuit level simulation program") == "45"
-
-
-def test_garbled_ngspice_banner_fails(study):
-    with pytest.raises(study.StudyError):
-        study.ngspice_version("** circuit simulator\n")
-
-
 # ==============================================================================
 # Product runs
 # ==============================================================================
@@ -192,9 +183,10 @@ def product_job(study, tmp_path, monkeypatch):
 
 
 STEP_FAILURE = SpiceError("run", f"ngspice reported in deck.log: {SMALL}", timestep=True)
+MEASURE_GONE = SpiceError("run", "measure failed: delay_rise_0 out of interval", missing=True)
 
 
-def test_retry_listed_with_the_line_before_it(study, tmp_path, monkeypatch):
+def test_retry_listed_with_the_failure_before_it(study, tmp_path, monkeypatch):
     job = product_job(study, tmp_path, monkeypatch)
     scripted(monkeypatch, [(TIMESTEP_LOG, STEP_FAILURE), (GOOD_LOG, {"delay_rise_0": 1e-9})])
     result = study.run_product(job)
@@ -203,7 +195,18 @@ def test_retry_listed_with_the_line_before_it(study, tmp_path, monkeypatch):
     listed = study.retries(result)
     assert len(listed) == 1
     assert listed[0]["retry"] == "gear integration"
-    assert listed[0]["after"].startswith("doAnalyses: TRAN:  Timestep too small")
+    assert listed[0]["after"] == STEP_FAILURE.reason
+
+
+def test_doubled_window_listed_with_its_scale(study, tmp_path, monkeypatch):
+    job = product_job(study, tmp_path, monkeypatch)
+    scripted(monkeypatch, [(BOUND_LOG, MEASURE_GONE), (GOOD_LOG, {"delay_rise_0": 1e-9})])
+    result = study.run_product(job)
+    assert result["attempts"] == [
+        {"method": "trap", "window_scale": 1.0, "before": None},
+        {"method": "trap", "window_scale": 2.0, "before": MEASURE_GONE.reason},
+    ]
+    assert [r["retry"] for r in study.retries(result)] == ["window doubled"]
 
 
 def test_converged_run_has_no_retry(study, tmp_path, monkeypatch):
@@ -219,7 +222,10 @@ def test_second_step_failure_kept_as_a_failure(study, tmp_path, monkeypatch):
     scripted(monkeypatch, [(TIMESTEP_LOG, STEP_FAILURE), (TIMESTEP_LOG, STEP_FAILURE)])
     result = study.run_product(job)
     assert result["converged"] is False
-    assert len(result["attempts"]) == 2
+    assert result["attempts"] == [
+        {"method": "trap", "window_scale": 1.0, "before": None},
+        {"method": "gear", "window_scale": 1.0, "before": STEP_FAILURE.reason},
+    ]
     assert result["failure"].startswith("doAnalyses: TRAN:  Timestep too small")
     assert "Timestep too small" in result["error"]
 
@@ -240,7 +246,8 @@ def isolated(study, tmp_path, monkeypatch):
     monkeypatch.setattr(study, "ROOT", tmp_path)
     monkeypatch.setattr(study, "BUILD", tmp_path / "build")
     monkeypatch.setattr(study, "REPORT", tmp_path / "runs" / "convergence.md")
-    monkeypatch.setattr(study, "git", lambda *args: "abc1234\n" if args[0] == "rev-parse" else "")
+    monkeypatch.setattr(study.provenance, "commit", lambda: "abc1234")
+    monkeypatch.setattr(study.provenance, "changed", lambda: [])
 
 
 def test_failed_product_run_fails_the_study(study, tmp_path, monkeypatch):
