@@ -40,7 +40,7 @@ The findings of the first review are listed below.
      - high
      - A disable delay timed through a 1 kohm pull resistor carries the fixture's RC.
      - Fixed. The disable delay runs from c2p_en at 50% to the driver's current falling to 10% of its held value, with the pad held still by an ideal source, so it does not depend on the load. The fixture's move less its RC is reported against it for the record, 9% to 18% earlier at the first slew and 1 pF (D1 in CI at 1c7562b).
-     - ``slipr/characterise.py`` (disable deck), check D1 (``slipr/checks/disable_delay.py``, ``build/reports/<corner>/d1.txt`` in CI) and ``tests/test_disable_delay.py``.
+     - ``slipr/decks/three_state.py`` (disable deck), check D1 (``slipr/checks/disable_delay.py``, ``build/reports/<corner>/d1.txt`` in CI) and ``tests/test_disable_delay.py``.
    * - R5
      - high
      - The path used a pad and buffers that had no library, and its core load sat below the first p2c index.

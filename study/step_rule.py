@@ -11,6 +11,7 @@ import time
 from pathlib import Path
 
 from slipr import arcs, characterise, corners, jobs, kit, netlist, provenance, spice
+from slipr.decks import stimulus
 
 ROOT      = Path(__file__).resolve().parent.parent
 BUILD     = ROOT / "build" / "study" / "step_rule"
@@ -36,20 +37,20 @@ class StudyError(RuntimeError):
 
 def product_step(ramp, transition, edge):
     """Today's bound, ramp and output transition"""
-    return characterise.max_step_ns(ramp, transition)
+    return stimulus.max_step_ns(ramp, transition)
 
 
 def transition_step(ramp, transition, edge):
     """Output transition bound alone"""
-    return max(characterise.MIN_STEP_NS, transition / characterise.TRANSITION_STEPS)
+    return max(stimulus.MIN_STEP_NS, transition / stimulus.TRANSITION_STEPS)
 
 
 def edge_step(ramp, transition, edge):
     """Output transition bound, capped by the unloaded edge"""
     # The predriver switches in about the unloaded edge at every load, so a
     # bound by the loaded transition alone lets the step outgrow it
-    return max(characterise.MIN_STEP_NS,
-               min(transition / characterise.TRANSITION_STEPS, edge / characterise.RAMP_STEPS))
+    return max(stimulus.MIN_STEP_NS,
+               min(transition / stimulus.TRANSITION_STEPS, edge / stimulus.RAMP_STEPS))
 
 
 def fixed_step(size):
@@ -131,18 +132,18 @@ def narrowed_arc(cell, key, slews, loads):
 
 def step_inputs(plan, arc, slew, header):
     """Ramp, transition and unloaded edge behind each tran line of a deck"""
-    sized = characterise.sized(plan, arc)
+    sized = stimulus.sized(plan, arc)
     edge = sized.edge_ns
     if arc.timing_type == "combinational":
-        ramp = min(characterise.ramps_ns(slew, header))
-        return [(ramp, characterise.transition_ns(sized, load), edge) for load in arc.loads]
+        ramp = min(stimulus.ramps_ns(slew, header))
+        return [(ramp, stimulus.transition_ns(sized, load), edge) for load in arc.loads]
     if arc.timing_type == "three_state_enable":
-        ramp = characterise.ramp_ns(slew, header, "rise")
-        return [(ramp, characterise.transition_ns(sized, load), edge)
+        ramp = stimulus.ramp_ns(slew, header, "rise")
+        return [(ramp, stimulus.transition_ns(sized, load), edge)
                 for load in arc.loads for _ in range(2)]
     if arc.timing_type == "three_state_disable":
-        ramp = characterise.ramp_ns(slew, header, "fall")
-        return [(ramp, characterise.transition_ns(sized, 0.0), edge)] * 2
+        ramp = stimulus.ramp_ns(slew, header, "fall")
+        return [(ramp, stimulus.transition_ns(sized, 0.0), edge)] * 2
     raise StudyError(f"no step inputs for timing type {arc.timing_type}")
 
 
@@ -168,7 +169,7 @@ class RuleMaker:
 
         def replace(match):
             step = next(steps)
-            return characterise.tran_line(step, float(match.group(2)) * 1e9)
+            return stimulus.tran_line(step, float(match.group(2)) * 1e9)
 
         return _TRAN.sub(replace, deck)
 
