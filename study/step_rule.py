@@ -22,6 +22,9 @@ WORKERS   = 4
 BOUND_PCT     = 0.2
 REFERENCE_NS  = 1e-3
 LADDER_NS     = (0.002, 0.005, 0.01, 0.02, 0.05)
+RAMP_STEPS    = 4.0
+EDGE_STEPS    = 4.0
+TIGHT_RELTOL  = 1e-4
 TYPICAL       = corners.DEFAULT
 
 _TRAN = re.compile(r"^tran (\S+) (\S+) 0 (\S+)$", re.M)
@@ -35,9 +38,10 @@ class StudyError(RuntimeError):
 # Rules
 # ==============================================================================
 
-def product_step(ramp, transition, edge):
-    """Today's bound, ramp and output transition"""
-    return stimulus.max_step_ns(ramp, transition)
+def ramp_step(ramp, transition, edge):
+    """Ramp and output transition bounds"""
+    return max(stimulus.MIN_STEP_NS,
+               min(ramp / RAMP_STEPS, transition / stimulus.TRANSITION_STEPS))
 
 
 def transition_step(ramp, transition, edge):
@@ -50,30 +54,37 @@ def edge_step(ramp, transition, edge):
     # The predriver switches in about the unloaded edge at every load, so a
     # bound by the loaded transition alone lets the step outgrow it
     return max(stimulus.MIN_STEP_NS,
-               min(transition / stimulus.TRANSITION_STEPS, edge / stimulus.RAMP_STEPS))
+               min(transition / stimulus.TRANSITION_STEPS, edge / EDGE_STEPS))
 
 
 def fixed_step(size):
     return lambda ramp, transition, edge: size
 
 
+def product_step(ramp, transition, edge):
+    """The product's own step, which guards the line order"""
+    return stimulus.max_step_ns(ramp, transition)
+
+
+# Step function and extra option lines of each rule
 RULES = {
-    "product":    product_step,
-    "transition": transition_step,
-    "edge":       edge_step,
-    "reference":  fixed_step(REFERENCE_NS),
+    "ramp":             (ramp_step, ()),
+    "transition":       (transition_step, ()),
+    "edge":             (edge_step, ()),
+    "edge, reltol":     (edge_step, (f"option reltol={TIGHT_RELTOL:g}",)),
+    "reference":        (fixed_step(REFERENCE_NS), ()),
 }
-RULES.update({f"fixed {size * 1e3:g} ps": fixed_step(size) for size in LADDER_NS})
+RULES.update({f"fixed {size * 1e3:g} ps": (fixed_step(size), ()) for size in LADDER_NS})
 
 RULE_TEXT = {
-    "product":    "min(ramp / 4, transition / 40), today's rule",
-    "transition": "transition / 40, the ramp bound dropped",
-    "edge":       "min(transition / 40, unloaded edge / 4), the ramp bound dropped",
-    "reference":  "1 ps",
+    "ramp":         "min(ramp / 4, transition / 40), the rule of the decks before this study",
+    "transition":   "transition / 40, the ramp bound dropped",
+    "edge":         "min(transition / 40, unloaded edge / 4), the ramp bound dropped",
+    "edge, reltol": f"as edge, with reltol {TIGHT_RELTOL:g} against ngspice's default of 0.001",
+    "reference":    "1 ps",
 }
 RULE_TEXT.update({f"fixed {size * 1e3:g} ps": f"{size * 1e3:g} ps" for size in LADDER_NS})
-
-NARROWED = ("transition", "edge")
+RULE_ORDER = ("ramp", "transition", "edge", "edge, reltol")
 
 
 # ==============================================================================
@@ -165,13 +176,18 @@ class RuleMaker:
             if abs(float(largest) - expected) > 1e-6 * expected:
                 raise StudyError(f"tran step {largest} where the product rule gives {expected:.6e}")
 
-        steps = iter(RULES[self.rule](*values) for values in self.inputs)
+        function, options = RULES[self.rule]
+        steps = iter(function(*values) for values in self.inputs)
 
         def replace(match):
             step = next(steps)
             return stimulus.tran_line(step, float(match.group(2)) * 1e9)
 
-        return _TRAN.sub(replace, deck)
+        deck = _TRAN.sub(replace, deck)
+        method = f"option method={method}"
+        if deck.count(method) != 1:
+            raise StudyError(f"deck has {deck.count(method)} lines '{method}'")
+        return deck.replace(method, "\n".join((method,) + options))
 
 
 def study_jobs(header):
@@ -297,6 +313,17 @@ def same_accuracy_step(diffs, rule):
     return max(fitting) if fitting else None
 
 
+def within_bound(records, diffs, bound=BOUND_PCT):
+    """Rules whose every value is within the bound and every deck converged"""
+    out = []
+    for rule in RULE_ORDER:
+        chosen = [d for d in diffs if d["rule"] == rule]
+        failed = any(r["error"] for r in records if r["rule"] == rule)
+        if chosen and not failed and all(abs(d["pct"]) <= bound for d in chosen):
+            out.append(rule)
+    return out
+
+
 # ==============================================================================
 # Report
 # ==============================================================================
@@ -317,7 +344,8 @@ def report(context, records, diffs):
         "",
         "Each product deck bounds its largest transient step. The study renders the product's "
         "decks at a set of points and runs each one side by side under several step rules, "
-        "changing only the largest step of each `tran` line. The product's retries "
+        "changing only the largest step of each `tran` line and, for one rule, the relative "
+        "tolerance of ngspice's error estimate. The product's retries "
         "(gear integration, a longer window) apply to every rule and are counted. ngspice has "
         "no fixed-step mode, so the reference and the fixed-step ladder set the largest step and "
         "the print step, and ngspice still cuts its step at breakpoints and on its own error "
@@ -397,7 +425,7 @@ def report(context, records, diffs):
     ]
     groups = sorted({(d["group"], d["cell"]) for d in diffs})
     for group, cell in groups:
-        for rule in [r for r in rules if not r.startswith("fixed")]:
+        for rule in RULE_ORDER:
             chosen = [d for d in diffs if d["rule"] == rule and d["group"] == group and d["cell"] == cell]
             part = [r for r in records if r["rule"] == rule and r["group"] == group and r["cell"] == cell]
             per_point = sum(r["seconds"] for r in part) / sum(r["points"] for r in part)
@@ -414,21 +442,22 @@ def report(context, records, diffs):
         "## 6. sg13g2_IOPadOut4mA cell_fall at large loads",
         "",
         f"The table gives cell_fall of sg13g2_IOPadOut4mA at {TYPICAL} in ns at 7 and 10 pF, "
-        "under the reference and the product rule.",
+        "under the reference and each rule.",
         "",
-        "| Slew (ns) | Load (pF) | Reference | product | transition | edge |",
-        "|-----------|-----------|-----------|---------|------------|------|",
+        "| Slew (ns) | Load (pF) | Reference | " + " | ".join(RULE_ORDER) + " |",
+        "|-----------|-----------|-----------|" + "|".join("-" * (len(r) + 2) for r in RULE_ORDER) + "|",
     ]
     for slew in (0.33, 0.64, 1.26):
         for load in (7.0, 10.0):
             name = f"cell_fall {slew:g} {load:g}"
             row = {d["rule"]: d for d in diffs if d["group"] == "table" and d["value"] == name}
-            if "product" not in row:
-                lines.append(f"| {slew:g} | {load:g} | no converged pair | | | |")
+            if not row:
+                lines.append(f"| {slew:g} | {load:g} | no converged pair |" + " |" * len(RULE_ORDER))
                 continue
-            lines.append(f"| {slew:g} | {load:g} | {row['product']['reference_ns']:.4f} | "
+            base = next(iter(row.values()))["reference_ns"]
+            lines.append(f"| {slew:g} | {load:g} | {base:.4f} | "
                          + " | ".join(f"{row[r]['rule_ns']:.4f}" if r in row else "failed"
-                                      for r in ("product", "transition", "edge")) + " |")
+                                      for r in RULE_ORDER) + " |")
 
     # Fixed-step ratio
     lines += [
@@ -442,7 +471,7 @@ def report(context, records, diffs):
         "| Rule | Largest difference (%) | Fixed step of the same accuracy | Its core-s per point | Ratio |",
         "|------|------------------------|---------------------------------|----------------------|-------|",
     ]
-    for rule in [r for r in rules if not r.startswith("fixed")]:
+    for rule in RULE_ORDER:
         top = worst([d for d in diffs if d["rule"] == rule])
         size = same_accuracy_step(diffs, rule)
         if size is None:
@@ -452,8 +481,27 @@ def report(context, records, diffs):
         lines.append(f"| {rule} | {top['pct']:+.3f} | {size * 1e3:g} ps | {fixed:.3f} | "
                      f"{cost(records, rule) / fixed:.2f} |")
 
+    # Rules within the bound
+    within = within_bound(records, diffs)
+    lines += [
+        "",
+        "## 8. Rules within the bound",
+        "",
+        f"A rule may replace the ramp rule only where every table value stays within {BOUND_PCT:g}% "
+        "of the reference. The table gives, for each rule, the count of compared values past that "
+        "bound and whether every deck converged.",
+        "",
+        "| Rule | Values compared | Past the bound | Decks failed | Within the bound |",
+        "|------|-----------------|----------------|--------------|------------------|",
+    ]
+    for rule in RULE_ORDER:
+        chosen = [d for d in diffs if d["rule"] == rule]
+        past = sum(1 for d in chosen if abs(d["pct"]) > BOUND_PCT)
+        failed = sum(1 for r in records if r["rule"] == rule and r["error"])
+        lines.append(f"| {rule} | {len(chosen)} | {past} | {failed} | {'yes' if rule in within else 'no'} |")
+
     # Failures and retries
-    lines += ["", "## 8. Failed decks and retries", ""]
+    lines += ["", "## 9. Failed decks and retries", ""]
     failed = [r for r in records if r["error"]]
     retried = [r for r in records if r["retries"]]
     if not failed and not retried:

@@ -167,3 +167,23 @@ def test_same_accuracy_step_of_a_rule_finer_than_the_ladder(study):
     worst_by_rule = {"edge": 0.0001, "fixed 2 ps": 0.001, "fixed 5 ps": 0.01, "fixed 10 ps": 0.04,
                      "fixed 20 ps": 0.06, "fixed 50 ps": 0.3}
     assert study.same_accuracy_step(ladder_rows(study, worst_by_rule), "edge") is None
+
+
+def test_tolerance_rule_adds_its_option_after_the_method(study, header):
+    _, maker, _ = rule_maker(study, header, "sg13g2_IOPadOut4mA", "combinational", "edge, reltol")
+    deck = maker(method="gear")
+    assert "option method=gear\noption reltol=0.0001\n" in deck
+    _, plain, _ = rule_maker(study, header, "sg13g2_IOPadOut4mA", "combinational", "edge")
+    assert "reltol" not in plain()
+
+
+@pytest.mark.parametrize("pcts, failed, expected", [
+    ((0.2, -0.19), None, ["edge"]),
+    ((0.2001, 0.1), None, []),
+    ((-0.2001, 0.1), None, []),
+    ((0.1, 0.1), "timestep too small", []),
+])
+def test_within_bound_just_inside_and_past(study, pcts, failed, expected):
+    diffs = [{"rule": "edge", "pct": pct} for pct in pcts]
+    records = [record("edge", {}, error=failed)]
+    assert study.within_bound(records, diffs) == expected
