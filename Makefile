@@ -7,7 +7,17 @@ CELLS  ?= sg13g2_IOPadIn sg13g2_IOPadOut4mA sg13g2_IOPadOut30mA sg13g2_IOPadTriO
 BUILD  ?= build
 PYTHON ?= python3
 WORKERS ?=
+CHECKS  ?= sample
 SLIPR   = $(PYTHON) -m slipr --build $(BUILD)
+
+# C1 and D1 sets
+ifeq ($(CHECKS),full)
+CHECK_SET = --full
+else ifeq ($(CHECKS),sample)
+CHECK_SET =
+else
+$(error CHECKS=$(CHECKS) is neither sample nor full)
+endif
 
 # The checkout's Python environment, made by setup, comes first on PATH
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
@@ -27,8 +37,8 @@ netlist: corner
 lib: netlist
 	$(SLIPR) lib --corner $(CORNER) --cells "$(CELLS)" $(if $(WORKERS),--workers $(WORKERS))
 	$(SLIPR) k1 --corner $(CORNER) --cells "$(CELLS)"
-	$(SLIPR) c1 --corner $(CORNER) --cells "$(CELLS)" $(if $(WORKERS),--workers $(WORKERS))
-	$(SLIPR) d1 --corner $(CORNER) --cells "$(CELLS)" $(if $(WORKERS),--workers $(WORKERS))
+	$(SLIPR) c1 --corner $(CORNER) --cells "$(CELLS)" $(if $(WORKERS),--workers $(WORKERS)) $(CHECK_SET)
+	$(SLIPR) d1 --corner $(CORNER) --cells "$(CELLS)" $(if $(WORKERS),--workers $(WORKERS)) $(CHECK_SET)
 	$(SLIPR) views --corner $(CORNER) --cells "$(CELLS)"
 	$(SLIPR) y1 --corner $(CORNER) --cells "$(CELLS)"
 

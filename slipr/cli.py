@@ -147,12 +147,13 @@ def cmd_views(args):
 
 def cmd_c1(args):
     corner = corners.parse(args.corner)
-    return capacitance.main(corner, _cells(args.cells), Path(args.build), args.workers)
+    return capacitance.main(corner, _cells(args.cells), Path(args.build), args.workers, args.full)
 
 
 def cmd_d1(args):
     corner = corners.parse(args.corner)
-    return disable_delay.main(corner, _cells(args.cells), Path(args.build), args.workers)
+    return disable_delay.main(corner, _cells(args.cells), Path(args.build), args.workers,
+                              args.full)
 
 
 def cmd_y1(args):
@@ -207,9 +208,13 @@ COMMANDS = {
     "views":   ("check pin names and directions against the kit's views",
                 "Compare the written Liberty cells with the kit's Verilog and Liberty views."),
     "c1":      ("check C1, pin capacitance against a second method",
-                "Compare each pin capacitance with small-signal runs over the pin's swing."),
+                "Compare pin capacitances with small-signal runs over each pin's swing, on a "
+                "fixed sample that holds one core input, sg13g2_IOPadIn's pad and the pad of "
+                "one disabled three-state pad. --full compares every pin."),
     "d1":      ("check D1, disable delays against direct runs and the pull fixture",
-                "Compare the disable arcs with direct runs and the 1 kohm pull fixture."),
+                "Compare the disable arcs with direct runs and the 1 kohm pull fixture, on a "
+                "fixed sample of the first and the last off-grid slew of each cell. --full "
+                "runs every off-grid slew."),
     "y1":      ("check Y1, Yosys maps a pad design with the libraries",
                 "Map a pad ring design with Yosys on the written libraries and compare areas."),
     "pending": ("print the open items and screen them",
@@ -258,8 +263,11 @@ def parser():
     options(command("write", cmd_write))
     options(command("k1", cmd_k1))
     options(command("views", cmd_views))
-    options(command("c1", cmd_c1), workers=True)
-    options(command("d1", cmd_d1), workers=True)
+    for name, func, what in (("c1", cmd_c1, "every pin"), ("d1", cmd_d1, "every off-grid slew")):
+        p = command(name, func)
+        options(p, workers=True)
+        p.add_argument("--full", action="store_true",
+                       help=f"run {what} of the built cells instead of the fixed sample")
     options(command("y1", cmd_y1))
 
     p = command("pending", cmd_pending)

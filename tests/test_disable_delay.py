@@ -1011,6 +1011,65 @@ def test_main_judges_no_arc(tmp_path):
     assert f"no disable arc         {IN_CELL}, sg13g2_IOPadOut4mA" in text
 
 
+# Off-grid midpoints of the cell's slew grid, in ns
+MIDPOINTS = ["0.0600", "0.1350", "0.2500", "0.4850", "0.9500", "1.8800"]
+
+
+def offgrid_section(text):
+    lines = text.splitlines()
+    section = lines[lines.index("  Table interpolated at each off-grid slew against a direct run of the "
+                                "product's deck.") + 2:]
+    return [line.split() for line in section[:next(k for k, line in enumerate(section)
+                                                   if line.startswith("  worst"))]]
+
+
+def test_main_sample_runs_both_ends(tmp_path, fake_runs, capsys):
+    write_table(tmp_path)
+    status = disable_delay.main(CORNER, [IN_CELL, CELL], tmp_path, workers=2, full=False)
+    text = report_of(tmp_path)
+    assert text == capsys.readouterr().out
+    assert "  set                    sample, first and last off-grid slew a cell" in text
+    assert "  off-grid slews         midpoint of the first and the last slew interval" in text
+    assert sorted((words[1], words[2]) for words in offgrid_section(text)) == sorted(
+        itertools.product(["cell_rise", "cell_fall", "rise_transition", "fall_transition"],
+                          [MIDPOINTS[0], MIDPOINTS[-1]]))
+
+    # Left out, not built, and the fixture and record as in the full set
+    assert f"  {CELL:24s} 0.135, 0.25, 0.485, 0.95" in text
+    assert f"  {'sg13g2_IOPadInOut30mA':24s} not run" in text
+    assert f"  {CELL:24s} high to Z   1.000  1.2000  3.0000   2.7000     1.6966" in text
+    assert f"  {CELL:24s} cell_fall           1.6000     1.6000     +0.00   0.000" in text
+    assert status == 0, text
+    assert "verdict                pass on the cells run, 1 of the sample not run" in text
+
+
+def test_main_full_names_its_set(tmp_path, fake_runs):
+    write_table(tmp_path)
+    assert disable_delay.main(CORNER, [CELL], tmp_path, workers=2, full=True) == 0
+    text = report_of(tmp_path)
+    assert "  set                    full, every off-grid slew" in text
+    assert "did not run" not in text and "not run" not in text
+    assert sorted({words[2] for words in offgrid_section(text)}) == MIDPOINTS
+
+
+def test_main_sample_misses_at_its_last_slew_only(tmp_path, fake_runs):
+    # The full set misses at 0.95 and 1.88 ns, the sample runs 1.88 ns alone
+    write_table(tmp_path, fall_rows=[1.6, 1.6, 1.6, 1.6, 1.6, 1.8, 1.8])
+    assert disable_delay.main(CORNER, [CELL], tmp_path, workers=2, full=False) == 1
+    text = report_of(tmp_path)
+    assert "verdict                FAIL" in text
+    assert f"D1 {CELL} off-grid cell_fall at 1.88 ns: 1.8000 ns against 1.6000 ns direct" in text
+    assert "at 0.95 ns" not in text
+
+
+def test_main_sample_judges_no_arc(tmp_path):
+    assert disable_delay.main(CORNER, [IN_CELL, "sg13g2_IOPadOut4mA"], tmp_path, full=False) == 1
+    text = report_of(tmp_path)
+    assert "D1 judged no arc, no cell of the sample is among the built cells" in text
+    assert f"  {CELL:24s} not run" in text
+    assert f"  {'sg13g2_IOPadInOut30mA':24s} not run" in text
+
+
 @pytest.mark.parametrize("corner, status", [(CORNER.name, 1), ("nokit_1p20V_3p30V_25C", 2)])
 def test_command_exit_status(tmp_path, corner, status):
     result = subprocess.run([sys.executable, "-m", "slipr", "--build", str(tmp_path), "d1",

@@ -19,15 +19,46 @@ EDGES           = ("rise", "fall")
 # The input pad's figure moves 0.03% on every other one of these points
 BIAS_POINTS     = 513
 
-# Iteration limit of one gmin step (ngspice itl2, default 50)
+# gmin step limit, itl2 default 50
 STEP_ITERATIONS = 500
 
-# Steps of the held latch nodes from their start to their end level
+# Latch path steps
 LATCH_POINTS    = 129
 
 
 class CapacitanceCheckError(ValueError):
-    """A C1 figure that is missing, garbled, not finite or not positive."""
+    """Missing or garbled C1 figure"""
+
+
+# ==============================================================================
+# Sample
+# ==============================================================================
+
+# Fixed sample, one pin a kind
+#
+# sg13g2_IOPadOut4mA's c2p flips both level shifter latches with no decode
+# gate between, on the smallest netlist of the pads with a core input.
+# sg13g2_IOPadTriOut16mA's pad is the disabled driver alone, where
+# sg13g2_IOPadInOut30mA's adds the receiver that sg13g2_IOPadIn's pad samples.
+SAMPLE = (
+    ("core input",               "sg13g2_IOPadOut4mA",     "c2p"),
+    ("input pad",                "sg13g2_IOPadIn",         "pad"),
+    ("disabled three-state pad", "sg13g2_IOPadTriOut16mA", "pad"),
+)
+
+
+def selection(pins, full=False):
+    """Pins run, left out, not built"""
+    run, left = [], []
+    for kind, cell, pin in SAMPLE:
+        if cell in pins and pin not in pins[cell]:
+            raise CapacitanceCheckError(f"C1 sample {kind} {cell} {pin}: {cell} has no pin {pin}")
+    sampled = {(cell, pin) for _, cell, pin in SAMPLE}
+    for cell, names in pins.items():
+        for pin in names:
+            (run if full or (cell, pin) in sampled else left).append((cell, pin))
+    absent = [] if full else [(kind, cell, pin) for kind, cell, pin in SAMPLE if cell not in pins]
+    return run, left, absent
 
 
 # ==============================================================================
@@ -35,11 +66,9 @@ class CapacitanceCheckError(ValueError):
 # ==============================================================================
 
 def biases(swing, points=BIAS_POINTS):
-    """Evenly spaced biases from 0 V to the swing, both ends included.
+    """Biases across the swing"""
 
-    An odd count keeps every other point on the same grid, so that the
-    integral on half the points is a convergence figure.
-    """
+    # Odd count for the half figure
     if points < 3 or points % 2 == 0:
         raise ValueError(f"bias points must be odd and at least 3, not {points}")
     if not swing > 0:
@@ -64,18 +93,16 @@ def latch_source(index):
 
 
 def _kept(name, value):
-    """Lines that hold a result for the echo after the last analysis."""
+    """Result held for the echo"""
     return [f"let {name} = {value}", f'set {name} = "$&{name}"']
 
 
 def sweep_lines(bias_values, frequency=FREQUENCY_HZ):
-    """ngspice lines of one AC point a bias, capacitance kept in a variable.
+    """One AC point a bias"""
 
-    ngspice writes its convergence notes to stderr unbuffered while the log
-    on stdout is buffered, so a note can land inside a printed line. The
-    results are therefore held in variables and echoed after the last
-    analysis, when no note follows.
-    """
+    # ngspice writes its convergence notes to stderr unbuffered and the log
+    # to stdout buffered, so a note can land inside a printed line. Results
+    # are held and echoed after the last analysis, when no note follows.
     hertz = spice.number(frequency)
     lines = []
     for index, bias in enumerate(bias_values):
@@ -88,11 +115,10 @@ def sweep_lines(bias_values, frequency=FREQUENCY_HZ):
 
 
 def latch_lines(levels, steps, frequency=FREQUENCY_HZ):
-    """ngspice lines that move the held latch nodes at the pin's last bias.
+    """Latch path at last bias"""
 
-    The AC stimulus moves every latch node by its whole step at once, so
-    the pin's small-signal current is the charge per unit of the path.
-    """
+    # The AC stimulus moves every latch node by its whole step at once, so
+    # the pin's small-signal current is the charge per unit of the path
     hertz = spice.number(frequency)
     lines = ["alter vpin acmag = 0"]
     for index, (start, end) in enumerate(levels):
@@ -110,7 +136,7 @@ def latch_lines(levels, steps, frequency=FREQUENCY_HZ):
 
 
 def latch_nodes(plan, pin, subckts=None):
-    """Top-level names of the latch nodes under a pin, each checked in the netlist."""
+    """Latch nodes found in netlist"""
     nodes = []
     for path in pin.latches:
         if not netlist.has_node(plan.cell, path, subckts):
@@ -133,7 +159,7 @@ def _render(plan, pin, corner, purpose, latches, sweep):
 
 
 def levels_deck(plan, pin, corner, subckts=None):
-    """Free operating points at both ends of the swing, latch node levels echoed."""
+    """Latch levels at swing ends"""
     nodes = latch_nodes(plan, pin, subckts)
     sweep, names = [], []
     for edge, bias in (("start", 0.0), ("end", characterise.pin_swing(plan, pin, corner))):
@@ -148,14 +174,12 @@ def levels_deck(plan, pin, corner, subckts=None):
 
 def ac_deck(plan, pin, corner, points=BIAS_POINTS, frequency=FREQUENCY_HZ, levels=None,
             latch_points=LATCH_POINTS, subckts=None):
-    """Small-signal capacitance of one pin at each bias, as the charge deck loads it.
-
-    With latch levels, the latch nodes are held at their start levels while
-    the pin is swept, and then moved to their end levels at the last bias.
-    """
+    """Small-signal deck of one pin"""
     swing = characterise.pin_swing(plan, pin, corner)
     values = biases(swing, points)
     sweep, latches, steps = sweep_lines(values, frequency), [], np.zeros(0)
+
+    # Latches held, then moved
     if pin.latches:
         nodes = latch_nodes(plan, pin, subckts)
         if levels is None or len(levels) != len(nodes):
@@ -175,7 +199,7 @@ def ac_deck(plan, pin, corner, points=BIAS_POINTS, frequency=FREQUENCY_HZ, level
 # ==============================================================================
 
 def _number(value, what, unit="", positive=True):
-    """A finite float, positive unless asked otherwise, or CapacitanceCheckError."""
+    """Finite float, positive by default"""
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise CapacitanceCheckError(f"{what} is not a number: {value!r}")
     if not math.isfinite(value):
@@ -186,7 +210,7 @@ def _number(value, what, unit="", positive=True):
 
 
 def read_capacitances(results, names, where, folder, positive=True):
-    """Capacitance of each named result in pF, from one run."""
+    """Run capacitances in pF"""
     values = []
     for name, place in zip(names, where, strict=True):
         label = f"{name} at {place}"
@@ -202,7 +226,7 @@ def read_capacitances(results, names, where, folder, positive=True):
 
 
 def read_levels(results, names, folder):
-    """Start and end level of each latch node in volts."""
+    """Latch node levels in volts"""
     values = {}
     for name in names:
         if name not in results:
@@ -213,7 +237,7 @@ def read_levels(results, names, folder):
 
 
 def integrate(bias, capacitance):
-    """Mean capacitance over the swing, trapezoid rule on the bias points."""
+    """Trapezoid mean over the swing"""
     bias = np.asarray(bias, dtype=float)
     capacitance = np.asarray(capacitance, dtype=float)
     if bias.ndim != 1 or bias.shape != capacitance.shape or bias.size < 2:
@@ -227,7 +251,7 @@ def integrate(bias, capacitance):
 
 
 def charge_figures(path, pins):
-    """Rise and fall capacitance of each pin in pF, from a characterised table file."""
+    """Charge figures in pF"""
     try:
         data = tables.load(path)
     except tables.TableError as error:
@@ -257,7 +281,7 @@ def difference_pct(value, reference):
 
 
 def judge(rows, bound=BOUND_PCT):
-    """Worst edge of each pin against the small-signal figure, and the misses."""
+    """Worst edge of each pin"""
     misses = []
     for row in rows:
         spread = {edge: difference_pct(row[edge], row["small_signal"]) for edge in EDGES}
@@ -271,10 +295,16 @@ def judge(rows, bound=BOUND_PCT):
     return rows, misses
 
 
-def report(corner, rows, problems, seconds, points=BIAS_POINTS, frequency=FREQUENCY_HZ):
-    """Short C1 report of one corner."""
+def report(corner, rows, problems, seconds, points=BIAS_POINTS, frequency=FREQUENCY_HZ,
+           full=True, left=(), absent=()):
+    """C1 report of one corner"""
+    if full:
+        chosen = "full, every pin of the built cells"
+    else:
+        chosen = f"sample, one pin of each of {len(SAMPLE)} kinds, --full runs every pin"
     lines = [
         f"C1 {corner}, pin capacitance by charge against small signal",
+        f"  set                    {chosen}",
         f"  bias points            {points}, one AC point each at {frequency / 1e3:g} kHz",
         f"  latch path steps       {LATCH_POINTS}, on pins over a level shifter latch",
         f"  bound                  {BOUND_PCT:g} % on each of rise and fall",
@@ -285,15 +315,29 @@ def report(corner, rows, problems, seconds, points=BIAS_POINTS, frequency=FREQUE
         lines += [
             "",
             "  AC is the small-signal figure, latch its share from moving the held latch",
-            "  nodes. AC half integrates every other bias point and path step.",
+            "  nodes. AC half integrates every other bias point and path step. Core s is",
+            "  the pin's own run time.",
             f"  {'cell':20s} {'pin':6s} {'rise pF':>9s} {'fall pF':>9s} {'AC pF':>9s} {'latch pF':>9s} "
-            f"{'AC half pF':>11s} {'rise %':>8s} {'fall %':>8s}  worst",
+            f"{'AC half pF':>11s} {'rise %':>8s} {'fall %':>8s}  {'worst':5s} {'core s':>7s}",
         ]
     for row in rows:
         lines.append(f"  {row['cell']:20s} {row['pin']:6s} {row['rise']:9.5f} {row['fall']:9.5f} "
                      f"{row['small_signal']:9.5f} {row['latch']:9.5f} {row['half']:11.5f} "
-                     f"{row['rise_pct']:+8.2f} {row['fall_pct']:+8.2f}  {row['worst_edge']}")
-    lines += ["", f"  verdict                {'FAIL' if problems else 'pass'}"]
+                     f"{row['rise_pct']:+8.2f} {row['fall_pct']:+8.2f}  {row['worst_edge']:5s} "
+                     f"{row['seconds']:7.1f}")
+    if left:
+        lines += ["", "  Pins of the built cells that the sample did not run."]
+        lines += [f"  {cell:20s} {pin}" for cell, pin in left]
+    if absent:
+        lines += ["", "  Kinds of the sample not run, their cell not among the built cells."]
+        lines += [f"  {kind:24s} {cell} {pin}, not run" for kind, cell, pin in absent]
+    if problems:
+        verdict = "FAIL"
+    elif absent:
+        verdict = f"pass on {len(SAMPLE) - len(absent)} of {len(SAMPLE)} kinds, {len(absent)} not run"
+    else:
+        verdict = "pass"
+    lines += ["", f"  verdict                {verdict}"]
     lines += [f"  {p}" for p in problems]
     return "\n".join(lines) + "\n"
 
@@ -303,11 +347,7 @@ def report(corner, rows, problems, seconds, points=BIAS_POINTS, frequency=FREQUE
 # ==============================================================================
 
 def run_job(job):
-    """Decks of one pin in their own folder; a failure comes back as its reason.
-
-    A pin over latches runs a deck of free operating points first, whose
-    latch levels the small-signal deck holds and then moves.
-    """
+    """Decks of one pin"""
     started = time.perf_counter()
     folder = Path(job["folder"])
     plan, pin, corner = job["plan"], job["pin"], job["corner"]
@@ -333,26 +373,32 @@ def run_job(job):
 
 
 def latch_share(steps, values, swing):
-    """Latch charge over the swing in pF, trapezoid rule on the path steps."""
+    """Latch charge over swing"""
     if len(steps) == 0:
         return 0.0
     return integrate(steps, values) * (steps[-1] - steps[0]) / swing
 
 
-def main(corner, cells, build, workers=None):
+def main(corner, cells, build, workers=None, full=True):
     build = Path(build)
     subckts = netlist.kit_subckts()
+    plans = {cell: arcs.plan(cell) for cell in cells}
+    run, left, absent = selection({cell: [pin.pin for pin in plan.pins] for cell, plan in plans.items()},
+                                  full)
+
     problems, job_list, meta = [], [], []
-    for cell in cells:
-        plan = arcs.plan(cell)
+    for cell, plan in plans.items():
+        pins = [pin for pin in plan.pins if (cell, pin.pin) in run]
+        if not pins:
+            continue
         path = build / "tables" / corner.name / f"{cell}.json"
         try:
-            charges = charge_figures(path, [pin.pin for pin in plan.pins])
+            charges = charge_figures(path, [pin.pin for pin in pins])
         except CapacitanceCheckError as error:
             problems.append(f"C1 {cell}: {error}")
             continue
         files = {"dut.sp": netlist.render(cell, subckts)}
-        for pin in plan.pins:
+        for pin in pins:
             job_list.append({
                 "name": f"{cell} C1 {pin.pin}", "points": 1,
                 "folder": str(build / "runs" / corner.name / cell / f"c1_{pin.pin}"),
@@ -380,13 +426,17 @@ def main(corner, cells, build, workers=None):
             "latch": share,
             "small_signal": integrate(bias, values) + share,
             "half": integrate(bias[::2], values[::2]) + half_share,
+            "seconds": result["seconds"],
         })
     rows, misses = judge(rows)
     problems += misses
-    if not rows and not problems:
-        problems.append("C1 judged no pin")
 
-    text = report(corner.name, rows, problems, seconds)
+    # Nothing judged fails
+    if not rows and not problems:
+        problems.append("C1 judged no pin" if full else
+                        "C1 judged no pin, no cell of the sample is among the built cells")
+
+    text = report(corner.name, rows, problems, seconds, full=full, left=left, absent=absent)
     out = build / "reports" / corner.name
     out.mkdir(parents=True, exist_ok=True)
     (out / "c1.txt").write_text(text)

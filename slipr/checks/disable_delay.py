@@ -77,6 +77,15 @@ def offgrid_slews(slews):
     return [0.5 * (low + high) for low, high in pairs]
 
 
+def chosen_slews(slews, full=False):
+    """Index and slew of each off-grid run"""
+
+    # Sample at both ends of the grid, by position, once where they meet
+    midpoints = offgrid_slews(slews)
+    indices = range(len(midpoints)) if full else sorted({0, len(midpoints) - 1})
+    return [(index, midpoints[index]) for index in indices]
+
+
 def table_figures(path, arc):
     """Written disable tables and the pad's capacitance with the driver off"""
     try:
@@ -410,13 +419,20 @@ def difference_pct(value, reference):
     return 100.0 * (value - reference) / reference
 
 
-def report(corner, offgrid, fixture, worst, skipped, problems, seconds, retries, record=()):
+def report(corner, offgrid, fixture, worst, skipped, problems, seconds, retries, record=(),
+           full=True, left=(), absent=()):
     """Short D1 report of one corner"""
+    if full:
+        chosen, where = "full, every off-grid slew", "midpoint of each slew interval"
+    else:
+        chosen = "sample, first and last off-grid slew a cell, --full runs every slew"
+        where = "midpoint of the first and the last slew interval"
     lines = [
         f"D1 {corner}, disable delay against direct runs and the pull fixture",
+        f"  set                    {chosen}",
         f"  bound                  {holdout.TOLERANCE_PCT:g} % or {holdout.TOLERANCE_PS:g} ps, "
         "whichever is larger",
-        "  off-grid slews         midpoint of each slew interval, at the first load",
+        f"  off-grid slews         {where}, at the first load",
         f"  fixture                {characterise.PULL_OHM:g} ohm pull, first slew, smallest load, "
         f"pad moving {100 * MOVE_SHARE:g} %",
         f"  run wall seconds       {seconds['wall']:.1f}",
@@ -477,9 +493,21 @@ def report(corner, offgrid, fixture, worst, skipped, problems, seconds, retries,
         for row in record:
             lines.append(f"  {row['cell']:24s} {row['kind']:16s} {row['ours']:9.4f} "
                          f"{row['direct']:10.4f} {row['error_ps']:+9.2f} {row['margin']:7.3f}")
+    if left:
+        lines += ["", "  Off-grid slews in ns that the sample did not run."]
+        lines += [f"  {cell:24s} {', '.join(f'{slew:g}' for slew in slews)}" for cell, slews in left]
+    if absent:
+        lines += ["", "  Cells of the sample not run, not among the built cells."]
+        lines += [f"  {cell:24s} not run" for cell in absent]
     if skipped:
         lines += ["", f"  no disable arc         {', '.join(skipped)}"]
-    lines += ["", f"  verdict                {'FAIL' if problems else 'pass'}"]
+    if problems:
+        verdict = "FAIL"
+    elif absent:
+        verdict = f"pass on the cells run, {len(absent)} of the sample not run"
+    else:
+        verdict = "pass"
+    lines += ["", f"  verdict                {verdict}"]
     lines += [f"  {p}" for p in problems]
     return "\n".join(lines) + "\n"
 
@@ -508,10 +536,10 @@ def run_job(job):
             "seconds": time.perf_counter() - started}
 
 
-def cell_jobs(plan, arc, written, corner, header, runs, files, diodes):
+def cell_jobs(plan, arc, written, corner, header, runs, files, diodes, full=True):
     """Off-grid decks and the two fixture decks of one cell"""
     cell, job_list = plan.cell, []
-    for i, slew in enumerate(offgrid_slews(arc.slews)):
+    for i, slew in chosen_slews(arc.slews, full):
         _, required, _, _ = characterise.disable_deck(plan, arc, slew, corner, header, diodes)
         job_list.append({
             "name": f"{cell} D1 slew {slew:g}", "label": f"slew {slew:g} ns", "kind": "offgrid",
@@ -537,11 +565,17 @@ def cell_jobs(plan, arc, written, corner, header, runs, files, diodes):
     return job_list
 
 
-def main(corner, cells, build, workers=None):
+def sample_cells():
+    """Planned cells with a disable arc"""
+    return [cell for cell in arcs.CELLS if disable_arc(arcs.plan(cell)) is not None]
+
+
+def main(corner, cells, build, workers=None, full=True):
     build = Path(build)
     header = kit.header()
     subckts = netlist.kit_subckts()
-    problems, skipped, job_list, written = [], [], [], {}
+    problems, skipped, job_list, written, left = [], [], [], {}, []
+    absent = [] if full else [cell for cell in sample_cells() if cell not in cells]
     for cell in cells:
         plan = arcs.plan(cell)
         arc = disable_arc(plan)
@@ -556,7 +590,11 @@ def main(corner, cells, build, workers=None):
         files = {"dut.sp": netlist.render(cell, subckts)}
         job_list += cell_jobs(plan, arc, written[cell], corner, header,
                               build / "runs" / corner.name / cell, files,
-                              netlist.diodes(cell, subckts))
+                              netlist.diodes(cell, subckts), full)
+        run = {index for index, _ in chosen_slews(arc.slews, full)}
+        slews = [slew for index, slew in enumerate(offgrid_slews(arc.slews)) if index not in run]
+        if slews:
+            left.append((cell, slews))
 
     started = time.time()
     results = jobs.run_all(run_job, job_list, f"D1 {corner.name}", workers) if job_list else []
@@ -589,11 +627,14 @@ def main(corner, cells, build, workers=None):
     problems += misses
     record, _, misses = judge(record, RECORD_LABEL, RECORD_SOURCE)
     problems += misses
+
+    # Nothing judged fails
     if not job_list and not problems:
-        problems.append("D1 judged no arc")
+        problems.append("D1 judged no arc" if full else
+                        "D1 judged no arc, no cell of the sample is among the built cells")
 
     text = report(corner.name, offgrid, fixture, worst, skipped, problems, seconds, retries,
-                  record)
+                  record, full, left, absent)
     out = build / "reports" / corner.name
     out.mkdir(parents=True, exist_ok=True)
     (out / "d1.txt").write_text(text)

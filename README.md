@@ -18,6 +18,7 @@ Two commands do all the set-up on a fresh machine, because each first installs e
 | `CORNER=` | `tt_1p20V_3p30V_25C` | the corner, as `process_<vdd>V_<iovdd>V_<temp>C` with `p` for the decimal point and `m` before a temperature below zero, for example `CORNER=ss_1p08V_3p00V_125C` or `CORNER=ff_1p32V_3p60V_m40C`, or a kit corner name such as `typ_1p2V_3p3V_25C` |
 | `CELLS=` | the five pads | the cells, separated by spaces |
 | `WORKERS=` | one a core | the worker processes of the ngspice runs, each running one run with one thread, for example `WORKERS=2` |
+| `CHECKS=` | `sample` | the set that checks C1 and D1 run, `sample` for their fixed sample or `full` for every pin and every off-grid slew. Any other value stops make before it runs anything |
 | `BUILD=` | `build` | the folder that receives every file written |
 | `PYTHON=` | `python3` | the Python that runs `-m slipr` and the tests |
 
@@ -51,8 +52,8 @@ The project's own checks stand where signoff does not serve the pads. They are l
 |---|---|---|---|
 | K1 | median error of delay and transition against the kit's shipped tables, pooled and per cell, with a histogram per arc class, the enable and disable arcs among them, and each pin capacitance as a ratio to the kit's, reported and not bound | 25% | `slipr/checks/kit_median.py` |
 | N1 | forward bias of every antenna and ESD diode in every run, and the largest tt times diode current as a share of the load charge | below 0.25 V and below 0.1% | `slipr/checks/diode_bias.py`, run by the characteriser |
-| C1 | rise and fall pin capacitance by charge over swing against the small-signal capacitance integrated over a DC sweep across the swing, one point per pin, the pad with the driver off among them | 5% | `slipr/checks/capacitance.py` |
-| D1 | disable delays and transitions against direct runs at the midpoint of every slew interval, the pad's 10% move in the 1 kohm pull fixture calculated from the driver current recorded at five held levels against a direct run of the fixture at the smallest load, and the written delay and transition at the first slew and smallest load against D1's own crossings of the held-level record at 10% and 90% of the held current | 5% or 2 ps | `slipr/checks/disable_delay.py` |
+| C1 | rise and fall pin capacitance by charge over swing against the small-signal capacitance integrated over a DC sweep across the swing, one point per pin, on a fixed sample of sg13g2_IOPadOut4mA's c2p, sg13g2_IOPadIn's pad and sg13g2_IOPadTriOut16mA's pad with the driver off, or on every pin with `CHECKS=full` | 5% | `slipr/checks/capacitance.py` |
+| D1 | disable delays and transitions against direct runs at the midpoint of the first and the last slew interval, or of every interval with `CHECKS=full`, the pad's 10% move in the 1 kohm pull fixture calculated from the driver current recorded at five held levels against a direct run of the fixture at the smallest load, and the written delay and transition at the first slew and smallest load against D1's own crossings of the held-level record at 10% and 90% of the held current | 5% or 2 ps | `slipr/checks/disable_delay.py` |
 | Y1 | Yosys maps a register between sg13g2_IOPadIn and the output pads with the written libraries, and `stat -liberty` reports each pad's area from them | no error, areas equal | `slipr/checks/mapping.py` |
 | views | Liberty pin names against the kit's Verilog, and the cell's area, pad flags, footprint and pad counts, each pin's direction, pad flag, function, three-state condition, drive current, rails and voltage groups, and each pin's timing arcs with their type and sense against the kit's Liberty, which the check parses itself | equal | `slipr/checks/views.py` |
 
