@@ -245,6 +245,49 @@ The c2p pin of each output pad gates the level shifters that drive the clamp gat
 
 The three-state pads measure three pins. c2p is ramped with c2p_en high and the pad loaded by the table's smallest load, and c2p_en with c2p low and the pad held at iovss by a source, each through the decode gates in front of the same level shifters. The pad is ramped with the driver off, c2p_en and c2p low, and p2c of sg13g2_IOPadInOut30mA loaded by the first p2c load.
 
+6.1 Fixed sample
+----------------
+
+``make lib`` runs C1 on a fixed sample of one pin of each kind, and ``make lib CHECKS=full`` runs every pin of the built cells, as ``python3 -m slipr c1 --full`` does. The sample is chosen by rule in ``slipr/checks/capacitance.py`` and is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind
+     - cell and pin
+     - reason
+   * - core input
+     - sg13g2_IOPadOut4mA, c2p
+     - flips both level shifter latches with no decode gate in front, and is the cheapest core input of the full set
+   * - input pad
+     - sg13g2_IOPadIn, pad
+     - the receiver alone, with no driver on the pad
+   * - disabled three-state pad
+     - sg13g2_IOPadTriOut16mA, pad
+     - the disabled driver alone, since sg13g2_IOPadInOut30mA's pad adds the receiver that sg13g2_IOPadIn's pad already stands for, at more than twice the cost
+
+The report names the set that ran and lists the pins of the built cells that the sample left out. A kind whose cell is not among ``--cells`` is listed as not run, no other pin stands in for it, and the verdict counts only the kinds that ran, as in ``pass on 2 of 3 kinds, 1 not run``. When no cell of the sample is built, C1 has nothing to judge and fails with ``C1 judged no pin, no cell of the sample is among the built cells``.
+
+Each set was timed three times at tt_1p20V_3p30V_25C with ``python3 -m slipr c1 --workers 2`` and ``python3 -m slipr c1 --workers 2 --full`` at 60d9917, on the tables of ``python3 -m slipr lib --workers 2`` at ae3a661. The machine's 8 cores ran other ngspice jobs at the same time, at a load average of 3 to 7, so the table below gives the median and the range of the three runs, as the report prints them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - set
+     - pins
+     - core-seconds
+     - wall seconds
+   * - sample
+     - 3
+     - 27.0 (21.1 to 29.8)
+     - 20.0 (16.8 to 23.3)
+   * - full
+     - 9
+     - 177.8 (159.9 to 192.5)
+     - 109.1 (99.5 to 120.9)
+
+The report's core s column gives each pin's own run. Across the same three full runs the core inputs took 4.2 to 6.2 s on sg13g2_IOPadOut4mA's c2p against 13.3 s or more on every other, and the pad with the driver off 18.7 to 19.7 s on sg13g2_IOPadTriOut16mA against 41.3 to 52.7 s on sg13g2_IOPadInOut30mA. sg13g2_IOPadOut30mA's c2p gave the same rise, fall and small-signal figures as sg13g2_IOPadOut4mA's to five digits, and the c2p and c2p_en pins of the two three-state pads each agreed to five digits between the pads.
+
 7 Check D1
 ==========
 
@@ -286,6 +329,34 @@ The third comparison ties the written tables to their definitions in section 3.1
      - 1.4250
 
 The planted fault ``disable_target`` moves the product's delay target to 90% of the held current, so each written delay is short by the current's fall from 90% to 10%. Only the third comparison misses on it. Re-characterised at 4b7b8f7 with the patch applied, sg13g2_IOPadTriOut16mA writes cell_rise 0.7855 ns against 1.0686 ns by D1's crossing, margin 5.30, and cell_fall 0.8685 ns against 1.5997 ns, margin 9.14 (``python3 -m slipr lib --cells sg13g2_IOPadTriOut16mA --workers 2`` then ``python3 -m slipr d1 --cells sg13g2_IOPadTriOut16mA --workers 2``). ``tests/test_disable_target_fault.py`` runs the clean and the patched product's disable deck of that cell at the first slew against D1's two fixture runs, and only the patched one misses, on both delays. Hand calculations of made-up records in ``tests/test_disable_delay.py`` fail on a 90% target and on the other edge's record.
+
+7.1 Fixed sample
+----------------
+
+``make lib`` runs D1 on a fixed sample, and ``make lib CHECKS=full`` runs the full set, as ``python3 -m slipr d1 --full`` does. The sample compares the disable tables with direct runs at two off-grid slews of each cell with a disable arc, the midpoints of the first and the last slew interval, so both ends of the grid are run. A grid of two slews has one interval, and its one midpoint runs once. The fixture and the record comparisons run at the first slew and the smallest load in both sets. The report names the set that ran and lists the off-grid slews that the sample left out. A three-state pad not among ``--cells`` is listed as not run, and the verdict counts only the cells that ran, as in ``pass on the cells run, 1 of the sample not run``. When no cell of the sample is built, D1 has nothing to judge and fails with ``D1 judged no arc, no cell of the sample is among the built cells``.
+
+Each set was timed three times at tt_1p20V_3p30V_25C with ``python3 -m slipr d1 --workers 2`` and ``python3 -m slipr d1 --workers 2 --full`` at 60d9917, on the tables and machine of section 6.1. The table below gives the median and the range of the three runs, as the report prints them, and counts an off-grid deck as two runs, one for each edge, as D1's progress lines do.
+
+.. list-table::
+   :header-rows: 1
+
+   * - set
+     - decks
+     - runs
+     - core-seconds
+     - wall seconds
+   * - sample
+     - 8, 4 of them off-grid
+     - 12
+     - 101.1 (81.8 to 102.3)
+     - 51.5 (44.9 to 54.2)
+   * - full
+     - 16, 12 of them off-grid
+     - 28
+     - 117.6 (95.8 to 120.0)
+     - 60.8 (49.1 to 61.6)
+
+The sample leaves out 8 of the 12 off-grid decks and none of the four fixture decks. Each fixture deck runs six transients, one at each of the five held levels and the direct fixture, and the sample's median core-seconds lie 14% below the full set's, against 85% below for C1. In the three full runs every off-grid slew that the sample leaves out passed, at a margin of 0.037 or less.
 
 8 Check Y1
 ==========

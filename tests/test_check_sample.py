@@ -112,7 +112,7 @@ def test_c1_main_reports_a_kind_not_run(tmp_path, fake_ngspice, capsys):
     assert f"  {TRI:20s} pad      0.10000   0.10000   0.10000" in text
 
     # The table file holds no c2p, which only the full set reads
-    assert f"  {TRI:20s} c2p\n  {TRI:20s} c2p_en\n" in text
+    assert f"  {TRI:24s} c2p\n  {TRI:24s} c2p_en\n" in text
     assert f"  {'core input':24s} {OUT4} c2p, not run" in text
     assert status == 0
     assert "verdict                pass on 2 of 3 kinds, 1 not run" in text
@@ -132,7 +132,7 @@ def test_c1_main_full_runs_every_pin_of_a_cell(tmp_path, fake_ngspice):
 def test_c1_main_sample_judges_no_pin(tmp_path):
     assert capacitance.main(CORNER, [OUT30], tmp_path, full=False) == 1
     text = c1_report(tmp_path)
-    assert f"  {OUT30:20s} c2p" in text
+    assert f"  {OUT30:24s} c2p" in text
     assert "verdict                FAIL" in text
     assert "C1 judged no pin, no cell of the sample is among the built cells" in text
 

@@ -19,7 +19,7 @@ EDGES           = ("rise", "fall")
 # The input pad's figure moves 0.03% on every other one of these points
 BIAS_POINTS     = 513
 
-# gmin step limit, itl2 default 50
+# ngspice itl2, default 50
 STEP_ITERATIONS = 500
 
 # Latch path steps
@@ -34,10 +34,10 @@ class CapacitanceCheckError(ValueError):
 # Sample
 # ==============================================================================
 
-# Fixed sample, one pin a kind
+# One pin a kind
 #
-# sg13g2_IOPadOut4mA's c2p flips both level shifter latches with no decode
-# gate between, on the smallest netlist of the pads with a core input.
+# sg13g2_IOPadOut4mA's c2p is the cheapest core input to run, and it flips
+# both level shifter latches with no decode gate between.
 # sg13g2_IOPadTriOut16mA's pad is the disabled driver alone, where
 # sg13g2_IOPadInOut30mA's adds the receiver that sg13g2_IOPadIn's pad samples.
 SAMPLE = (
@@ -48,7 +48,7 @@ SAMPLE = (
 
 
 def selection(pins, full=False):
-    """Pins run, left out, not built"""
+    """Run, left and absent pins"""
     run, left = [], []
     for kind, cell, pin in SAMPLE:
         if cell in pins and pin not in pins[cell]:
@@ -68,7 +68,7 @@ def selection(pins, full=False):
 def biases(swing, points=BIAS_POINTS):
     """Biases across the swing"""
 
-    # Odd count for the half figure
+    # Odd count for half figure
     if points < 3 or points % 2 == 0:
         raise ValueError(f"bias points must be odd and at least 3, not {points}")
     if not swing > 0:
@@ -327,7 +327,7 @@ def report(corner, rows, problems, seconds, points=BIAS_POINTS, frequency=FREQUE
                      f"{row['seconds']:7.1f}")
     if left:
         lines += ["", "  Pins of the built cells that the sample did not run."]
-        lines += [f"  {cell:20s} {pin}" for cell, pin in left]
+        lines += [f"  {cell:24s} {pin}" for cell, pin in left]
     if absent:
         lines += ["", "  Kinds of the sample not run, their cell not among the built cells."]
         lines += [f"  {kind:24s} {cell} {pin}, not run" for kind, cell, pin in absent]

@@ -78,9 +78,9 @@ def offgrid_slews(slews):
 
 
 def chosen_slews(slews, full=False):
-    """Index and slew of each off-grid run"""
+    """Off-grid runs by index"""
 
-    # Sample at both ends of the grid, by position, once where they meet
+    # Grid ends, once if equal
     midpoints = offgrid_slews(slews)
     indices = range(len(midpoints)) if full else sorted({0, len(midpoints) - 1})
     return [(index, midpoints[index]) for index in indices]
@@ -566,7 +566,7 @@ def cell_jobs(plan, arc, written, corner, header, runs, files, diodes, full=True
 
 
 def sample_cells():
-    """Planned cells with a disable arc"""
+    """Cells with a disable arc"""
     return [cell for cell in arcs.CELLS if disable_arc(arcs.plan(cell)) is not None]
 
 
