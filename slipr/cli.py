@@ -263,11 +263,13 @@ def parser():
     options(command("write", cmd_write))
     options(command("k1", cmd_k1))
     options(command("views", cmd_views))
-    for name, func, what in (("c1", cmd_c1, "every pin"), ("d1", cmd_d1, "every off-grid slew")):
+    for name, func, what, sample in (
+            ("c1", cmd_c1, "every pin", "one pin of each kind"),
+            ("d1", cmd_d1, "every off-grid slew", "the first and the last off-grid slew of each cell")):
         p = command(name, func)
         options(p, workers=True)
         p.add_argument("--full", action="store_true",
-                       help=f"run {what} of the built cells instead of the fixed sample")
+                       help=f"run {what} of the built cells (default: the fixed sample, {sample})")
     options(command("y1", cmd_y1))
 
     p = command("pending", cmd_pending)
