@@ -27,7 +27,8 @@ EDGE_STEPS    = 4.0
 TIGHT_RELTOL  = 1e-4
 TYPICAL       = corners.DEFAULT
 
-_TRAN = re.compile(r"^tran (\S+) (\S+) 0 (\S+)$", re.M)
+_TRAN   = re.compile(r"^tran (\S+) (\S+) 0 (\S+)$", re.M)
+_RELTOL = re.compile(r"^option reltol=\S+\n", re.M)
 
 
 class StudyError(RuntimeError):
@@ -61,9 +62,9 @@ def fixed_step(size):
     return lambda ramp, transition, edge: size
 
 
-def product_step(ramp, transition, edge):
+def product_step(plan, ramp, transition):
     """The product's own step, which guards the line order"""
-    return stimulus.max_step_ns(ramp, transition)
+    return stimulus.timing_step_ns(plan, ramp, transition)
 
 
 # Step function and extra option lines of each rule
@@ -161,8 +162,8 @@ def step_inputs(plan, arc, slew, header):
 class RuleMaker:
     """Product deck with each tran line's largest step set by a rule"""
 
-    def __init__(self, make, rule, inputs):
-        self.make, self.rule, self.inputs = make, rule, inputs
+    def __init__(self, make, rule, inputs, plan):
+        self.make, self.rule, self.inputs, self.plan = make, rule, inputs, plan
 
     def __call__(self, window_scale=1.0, method="trap"):
         deck = self.make(window_scale=window_scale, method=method)
@@ -172,7 +173,7 @@ class RuleMaker:
 
         # The product's own step at each line guards the line order
         for (_, _, largest), (ramp, transition, edge) in zip(found, self.inputs):
-            expected = product_step(ramp, transition, edge) * 1e-9
+            expected = product_step(self.plan, ramp, transition) * 1e-9
             if abs(float(largest) - expected) > 1e-6 * expected:
                 raise StudyError(f"tran step {largest} where the product rule gives {expected:.6e}")
 
@@ -184,6 +185,9 @@ class RuleMaker:
             return stimulus.tran_line(step, float(match.group(2)) * 1e9)
 
         deck = _TRAN.sub(replace, deck)
+
+        # Product's own tolerance out, the rule's in
+        deck = _RELTOL.sub("", deck)
         method = f"option method={method}"
         if deck.count(method) != 1:
             raise StudyError(f"deck has {deck.count(method)} lines '{method}'")
@@ -205,7 +209,8 @@ def study_jobs(header):
             work, meta, _ = characterise.transient_jobs(plan, corner, header, diodes, files, folder)
             for job, item in zip(work, meta):
                 slew = arc.slews[item[2]]
-                job["make"] = RuleMaker(job["make"], rule, step_inputs(plan, arc, slew, header))
+                job["make"] = RuleMaker(job["make"], rule, step_inputs(plan, arc, slew, header),
+                                        stimulus.sized(plan, arc))
                 job["name"] = f"{rule} {cell} {corner_name} {key} slew {slew:g}"
                 job_list.append({"job": job, "group": group, "cell": cell, "corner": corner_name,
                                  "arc": key, "timing_type": arc.timing_type, "slew": slew,

@@ -183,15 +183,16 @@ def test_sweep_deck_ramps_alike_on_the_kit_header(header):
 
 @pytest.mark.parametrize("rise, fall", [((20.0, 80.0), (30.0, 70.0)), ((30.0, 70.0), (20.0, 80.0))])
 def test_sweep_deck_step_from_the_shorter_ramp(header, rise, fall):
-    # A 0.1 ns slew into 10 pF keeps the step bound by the ramp
+    # The input pad keeps the ramp rule, and a 0.02 ns slew into 0.24 pF
+    # keeps its step bound by the ramp
     other = made_up_header(header, rise, fall)
-    plan = arcs.plan("sg13g2_IOPadOut4mA")
-    arc = dataclasses.replace(plan.arcs[0], slews=[0.1], loads=[10.0])
-    deck, *_ = decks.combinational_deck(plan, arc, 0.1, corners.parse(corners.DEFAULT), other, [])
+    plan = arcs.plan("sg13g2_IOPadIn")
+    arc = dataclasses.replace(plan.arcs[0], slews=[0.02], loads=[0.24])
+    deck, *_ = decks.combinational_deck(plan, arc, 0.02, corners.parse(corners.DEFAULT), other, [])
     largest = float(re.search(r"^tran \S+ \S+ 0 (\S+)$", deck, re.M).group(1)) * 1e9
-    transition = stimulus.transition_ns(plan, 10.0)
-    shorter = stimulus.max_step_ns(0.1 * 0.8 / 0.6, transition)
-    assert shorter != pytest.approx(stimulus.max_step_ns(0.1 * 0.8 / 0.4, transition), rel=1e-3)
+    transition = stimulus.transition_ns(plan, 0.24)
+    shorter = stimulus.max_step_ns(0.02 * 0.8 / 0.6, transition)
+    assert shorter != pytest.approx(stimulus.max_step_ns(0.02 * 0.8 / 0.4, transition), rel=1e-3)
     assert largest == pytest.approx(shorter, rel=1e-6)
 
 

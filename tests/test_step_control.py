@@ -48,6 +48,39 @@ def test_step_takes_the_smaller_bound_in_either_order(ramp, transition):
 
 def test_step_floor():
     assert stimulus.max_step_ns(1e-6, 1e-6) == stimulus.MIN_STEP_NS
+    assert stimulus.edge_step_ns(1e-6, 1e-6) == stimulus.MIN_STEP_NS
+
+
+@pytest.mark.parametrize("transition, edge, expected", [(10.0, 0.2, 0.05), (1.0, 2.0, 0.025)])
+def test_edge_rule_takes_the_smaller_bound_in_either_order(transition, edge, expected):
+    assert stimulus.edge_step_ns(transition, edge) == pytest.approx(expected)
+
+
+def test_output_pad_step_ignores_the_ramp():
+    # 0.025 ns ramp, 10 ns transition, 0.2 ns unloaded edge
+    plan = arcs.plan("sg13g2_IOPadOut4mA")
+    assert stimulus.timing_step_ns(plan, 0.025, 10.0) == pytest.approx(0.2 / 4)
+    assert stimulus.timing_step_ns(plan, 100.0, 10.0) == pytest.approx(0.2 / 4)
+
+
+def test_input_pad_keeps_the_ramp_rule():
+    plan = arcs.plan("sg13g2_IOPadIn")
+    assert stimulus.timing_step_ns(plan, 0.025, 10.0) == pytest.approx(0.025 / 4)
+    assert stimulus.tolerance_lines(plan) == []
+
+
+@pytest.mark.parametrize("cell, lines", [("sg13g2_IOPadIn", 0), ("sg13g2_IOPadOut30mA", 1),
+                                         ("sg13g2_IOPadInOut30mA", 1)])
+def test_timing_decks_state_their_tolerance_before_any_analysis(header, cell, lines):
+    plan = arcs.plan(cell)
+    corner = corners.parse(corners.DEFAULT)
+    for arc in plan.arcs:
+        deck, *_ = decks.DECKS[arc.timing_type](plan, arc, arc.slews[0], corner, header, [])
+        found = re.findall(r"^option reltol=(\S+)$", deck, re.M)
+        assert found == [f"{stimulus.TIMING_RELTOL:g}"] * lines
+        if lines:
+            first = min(deck.index(word) for word in ("\ntran ", "\nop\n") if word in deck)
+            assert deck.index("option reltol=") < first
 
 
 def test_transition_estimate_of_the_output_pad():
@@ -70,7 +103,7 @@ def test_every_tran_states_its_largest_step(header):
     assert len(found) == 3
     ramp = min(stimulus.ramps_ns(0.64, header))
     for (step, _, largest), load in zip(found, arc.loads):
-        expected = stimulus.max_step_ns(ramp, stimulus.transition_ns(plan, load)) * 1e-9
+        expected = stimulus.timing_step_ns(plan, ramp, stimulus.transition_ns(plan, load)) * 1e-9
         assert float(largest) == pytest.approx(expected, rel=1e-6)
         assert float(step) == float(largest)
 

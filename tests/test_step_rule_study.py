@@ -26,8 +26,14 @@ def header():
 # Rules
 # ==============================================================================
 
-def test_product_rule_is_the_product_bound(study):
-    assert study.product_step(0.025, 10.0, 0.2) == stimulus.max_step_ns(0.025, 10.0)
+def test_ramp_rule_is_the_ramp_bound(study):
+    assert study.ramp_step(0.025, 10.0, 0.2) == stimulus.max_step_ns(0.025, 10.0)
+
+
+@pytest.mark.parametrize("cell", ["sg13g2_IOPadIn", "sg13g2_IOPadOut4mA"])
+def test_product_step_is_the_product_bound(study, cell):
+    plan = arcs.plan(cell)
+    assert study.product_step(plan, 0.025, 10.0) == stimulus.timing_step_ns(plan, 0.025, 10.0)
 
 
 def test_transition_rule_drops_the_ramp(study):
@@ -40,7 +46,7 @@ def test_edge_rule_takes_the_smaller_bound_in_either_order(study, transition, ed
 
 
 def test_rules_keep_the_floor(study):
-    for rule in (study.product_step, study.transition_step, study.edge_step):
+    for rule in (study.ramp_step, study.transition_step, study.edge_step):
         assert rule(1e-6, 1e-6, 1e-6) == stimulus.MIN_STEP_NS
 
 
@@ -60,7 +66,8 @@ def rule_maker(study, header, cell, timing_type, rule, loads=(1.0, 7.0), slew=0.
                                   window_scale=window_scale, method=method)[0]
 
     inputs = study.step_inputs(plan, arc, slew, header)
-    return make, study.RuleMaker(make, rule, inputs), inputs
+    sized = stimulus.sized(plan, arc)
+    return make, study.RuleMaker(make, rule, inputs, sized), inputs
 
 
 @pytest.mark.parametrize("timing_type", ["combinational", "three_state_enable", "three_state_disable"])
@@ -83,7 +90,8 @@ def test_misaligned_step_inputs_fail(study, header):
     make, _, inputs = rule_maker(study, header, "sg13g2_IOPadOut4mA", "combinational", "edge",
                                  slew=2.5)
     assert inputs[0] != inputs[-1]
-    swapped = study.RuleMaker(make, "edge", list(reversed(inputs)))
+    plan = stimulus.sized(*study.narrowed_arc("sg13g2_IOPadOut4mA", "c2p_to_pad_combinational", [2.5], [1.0, 7.0]))
+    swapped = study.RuleMaker(make, "edge", list(reversed(inputs)), plan)
     with pytest.raises(study.StudyError, match="product rule gives"):
         swapped()
 
@@ -91,7 +99,9 @@ def test_misaligned_step_inputs_fail(study, header):
 def test_missing_step_input_fails(study, header):
     make, _, inputs = rule_maker(study, header, "sg13g2_IOPadOut4mA", "combinational", "edge")
     with pytest.raises(study.StudyError, match="tran lines"):
-        study.RuleMaker(make, "edge", inputs[:-1])()
+        plan = stimulus.sized(*study.narrowed_arc("sg13g2_IOPadOut4mA", "c2p_to_pad_combinational",
+                                                  [0.02], [1.0, 7.0]))
+        study.RuleMaker(make, "edge", inputs[:-1], plan)()
 
 
 # ==============================================================================
@@ -175,6 +185,12 @@ def test_tolerance_rule_adds_its_option_after_the_method(study, header):
     assert "option method=gear\noption reltol=0.0001\n" in deck
     _, plain, _ = rule_maker(study, header, "sg13g2_IOPadOut4mA", "combinational", "edge")
     assert "reltol" not in plain()
+
+
+def test_product_tolerance_taken_out_for_the_ramp_rule(study, header):
+    make, maker, _ = rule_maker(study, header, "sg13g2_IOPadOut4mA", "combinational", "ramp")
+    assert "option reltol=0.0001" in make()
+    assert "reltol" not in maker()
 
 
 @pytest.mark.parametrize("pcts, failed, expected", [

@@ -160,8 +160,9 @@ def test_enable_ramp_takes_the_rise_thresholds(header, cell):
         for shape in shapes:
             assert segments(shape) == ([pytest.approx(slew * 0.8 / 0.6, abs=2e-5)], [])
         for largest, load in zip(largest_steps_ns(deck), [l for l in arc.loads for _ in (0, 1)]):
-            expected = stimulus.max_step_ns(slew * 0.8 / 0.6, stimulus.transition_ns(
-                stimulus.sized(plan, arc), load))
+            sized = stimulus.sized(plan, arc)
+            expected = stimulus.timing_step_ns(sized, slew * 0.8 / 0.6,
+                                               stimulus.transition_ns(sized, load))
             assert largest == pytest.approx(expected, rel=1e-6)
 
 
@@ -177,8 +178,8 @@ def test_disable_ramp_takes_the_fall_thresholds(header, cell):
         deck, *_ = decks.disable_deck(plan, arc, slew, CORNER, made_up_header(header), [])
         [shape] = input_shapes(deck)
         assert segments(shape) == ([], [pytest.approx(slew * 0.8 / 0.4, abs=2e-5)])
-        expected = stimulus.max_step_ns(slew * 0.8 / 0.4, stimulus.transition_ns(
-            stimulus.sized(plan, arc), 0.0))
+        sized = stimulus.sized(plan, arc)
+        expected = stimulus.timing_step_ns(sized, slew * 0.8 / 0.4, stimulus.transition_ns(sized, 0.0))
         assert largest_steps_ns(deck) == [pytest.approx(expected, rel=1e-6)] * 2
 
 

@@ -3,8 +3,9 @@
 # ------------------------------------------------------------------------------
 
 from .. import netlist, spice
-from .stimulus import (WINDOW_TAUS, diode_lines, max_step_ns, method_line, pwl, ramps_ns,
-                       side_sources, sized, tau_ns, thresholds, tran_line, transition_ns)
+from .stimulus import (WINDOW_TAUS, diode_lines, method_line, pwl, ramps_ns, side_sources,
+                       sized, tau_ns, thresholds, timing_step_ns, tolerance_lines, tran_line,
+                       transition_ns)
 
 
 def combinational_deck(plan, arc, slew, corner, header, diodes, window_scale=1.0, method="trap"):
@@ -22,12 +23,12 @@ def combinational_deck(plan, arc, slew, corner, header, diodes, window_scale=1.0
     out_first, out_second = ("rise", "fall") if positive else ("fall", "rise")
 
     # One run a load
-    sweep, required, forward = [method_line(method)], [], []
+    sweep, required, forward = [method_line(method)] + tolerance_lines(plan), [], []
     for k, load in enumerate(arc.loads):
         tau = tau_ns(plan, load)
         window = (WINDOW_TAUS * tau + 0.5) * window_scale
         shape, stop = pwl(low, high, rise_ramp, fall_ramp, window)
-        step = max_step_ns(min(rise_ramp, fall_ramp), transition_ns(plan, load))
+        step = timing_step_ns(plan, min(rise_ramp, fall_ramp), transition_ns(plan, load))
         out = f"v({arc.pin})"
         inp = f"v({arc.related_pin})"
         sweep += [

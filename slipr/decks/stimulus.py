@@ -11,7 +11,13 @@ START_NS         = 0.2
 WINDOW_TAUS      = 8.0
 RAMP_STEPS       = 4.0
 TRANSITION_STEPS = 40.0
+EDGE_STEPS       = 4.0
 MIN_STEP_NS      = 1e-3
+TIMING_RELTOL    = 1e-4
+
+# Two values of sg13g2_IOPadIn lie past 0.2 % of a 1 ps reference under
+# either rule, so its timing decks keep the ramp rule (runs/step_rule.md)
+RAMP_RULE_CELLS  = ("sg13g2_IOPadIn",)
 
 # 10 to 90 % of an RC edge, in time constants
 RC_TO_TRANSITION = 2.2
@@ -62,9 +68,32 @@ def transition_ns(plan, load_pf):
 # ==============================================================================
 
 def max_step_ns(ramp, transition):
-    """Largest transient step"""
+    """Largest step, ramp rule"""
     # Never bounded by the delay, which crosses zero on the input pad
     return max(MIN_STEP_NS, min(ramp / RAMP_STEPS, transition / TRANSITION_STEPS))
+
+
+def edge_step_ns(transition, edge):
+    """Largest step, edge rule"""
+    # The predriver switches in about the unloaded edge at every load, so a
+    # bound by the loaded transition alone lets the step outgrow it. ngspice
+    # cuts its step at the ramp's breakpoints without a ramp bound.
+    return max(MIN_STEP_NS, min(transition / TRANSITION_STEPS, edge / EDGE_STEPS))
+
+
+def timing_step_ns(plan, ramp, transition):
+    """Largest step of a timing deck"""
+    if plan.cell in RAMP_RULE_CELLS:
+        return max_step_ns(ramp, transition)
+    return edge_step_ns(transition, plan.edge_ns)
+
+
+def tolerance_lines(plan):
+    """Error tolerance lines of a timing deck"""
+    # The edge rule's step alone left 11 of 364 values past 0.2 % of the reference
+    if plan.cell in RAMP_RULE_CELLS:
+        return []
+    return [f"option reltol={TIMING_RELTOL:g}"]
 
 
 def tran_line(step, stop):

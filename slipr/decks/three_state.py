@@ -3,9 +3,9 @@
 # ------------------------------------------------------------------------------
 
 from .. import netlist, spice
-from .stimulus import (START_NS, WINDOW_TAUS, diode_lines, max_step_ns, method_line, ramp_ns,
-                       side_sources, sized, step_pwl, tau_ns, thresholds, tran_line,
-                       transition_ns)
+from .stimulus import (START_NS, WINDOW_TAUS, diode_lines, method_line, ramp_ns,
+                       side_sources, sized, step_pwl, tau_ns, thresholds, timing_step_ns,
+                       tolerance_lines, tran_line, transition_ns)
 
 # Fixture resistors
 HOLD_OHM         = 1.0
@@ -45,11 +45,11 @@ def enable_deck(plan, arc, slew, corner, header, diodes, window_scale=1.0, metho
     # Pad rises from iovss with data high, falls from iovdd with data low
     cases = (("rise", data_high, 0.0, "lo_rise", "hi_rise"),
              ("fall", 0.0, out_high, "hi_fall", "lo_fall"))
-    sweep, required, forward = [method_line(method)], [], []
+    sweep, required, forward = [method_line(method)] + tolerance_lines(plan), [], []
     for k, load in enumerate(arc.loads):
         window = (WINDOW_TAUS * tau_ns(plan, load) + 0.5) * window_scale
         shape, stop = step_pwl(0.0, high, ramp, window)
-        step = max_step_ns(ramp, transition_ns(plan, load))
+        step = timing_step_ns(plan, ramp, transition_ns(plan, load))
         names = []
         for edge, data_level, hold_level, first, second in cases:
             sweep += [
@@ -103,12 +103,12 @@ def disable_deck(plan, arc, slew, corner, header, diodes, window_scale=1.0, meth
     enable = thresholds(header, 0.0, high)
     window = (WINDOW_TAUS * tau_ns(plan, 0.0) + 0.5) * window_scale
     shape, stop = step_pwl(high, 0.0, ramp, window)
-    step = max_step_ns(ramp, transition_ns(plan, 0.0))
+    step = timing_step_ns(plan, ramp, transition_ns(plan, 0.0))
     current = "i(vsense)"
 
     # Source current counts into its + node, the cell side, so a sinking
     # driver's current rises to zero and a sourcing one's falls
-    sweep, required, names, echoes = [method_line(method)], [], [], []
+    sweep, required, names, echoes = [method_line(method)] + tolerance_lines(plan), [], [], []
     for edge, (data_level, pull_level) in disable_levels(plan, arc, corner).items():
         level, held = f"held_level_{edge}", f"held_current_{edge}"
         tenth, ninety = f"tenth_{edge}", f"ninety_{edge}"
