@@ -87,7 +87,7 @@ Each deck serves one arc at one input slew and sweeps the loads with ``alter``, 
    * - pin capacitance
      - charge that an ideal ramp delivers into the pin divided by the swing, rise and fall apart, with the outputs loaded by the table's smallest load; the Liberty ``capacitance`` is their mean
 
-Core pins swing between vss and vdd and pad pins between iovss and iovdd. The time after each edge is eight output time constants plus 0.5 ns. Each ``tran`` states its largest step, which is a quarter of the input ramp or a fortieth of the expected output transition, whichever is smaller, and never less than 1 ps. The delay never bounds the step, because the input pad's rising delay crosses zero. The time constant and the expected transition come from a drive estimate per cell (``slipr/arcs.py``), an unloaded transition plus 2.2 times a drive resistance times the load, which serves only to size the run.
+Core pins swing between vss and vdd and pad pins between iovss and iovdd. The time after each edge is eight output time constants plus 0.5 ns. Each ``tran`` states its largest step, never less than 1 ps. The timing decks of the output, three-state and bidirectional pads take a fortieth of the expected output transition or a quarter of the cell's unloaded edge, whichever is smaller, and run with a relative tolerance (reltol) of 1e-4. sg13g2_IOPadIn's timing decks and every capacitance deck take a quarter of the input ramp or a fortieth of the expected output transition, whichever is smaller, at ngspice's default tolerance. The delay never bounds the step, because the input pad's rising delay crosses zero. The rules were compared with a 1 ps reference in ``runs/step_rule.md`` (``python3 study/step_rule.py`` at c9e423e). There the ramp rule differed from the reference by up to 1.19% (17.9 ps) and the rule now used by up to 0.21%, at 0.73 of the ramp rule's core-seconds per table point. The two values of the rule now used that lie past 0.2% are sg13g2_IOPadIn's, and that cell keeps the ramp rule, which gives the same two values. The time constant and the expected transition come from a drive estimate per cell (``slipr/arcs.py``), an unloaded transition plus 2.2 times a drive resistance times the load, which serves only to size the run.
 
 Two retries are counted, and each is written in the cell's run report (``build/reports/<corner>/<cell>.runs.txt``) and in the ``budget`` record of its tables. The table below lists them.
 

@@ -62,6 +62,11 @@ def fixed_step(size):
     return lambda ramp, transition, edge: size
 
 
+def product_rule(cell):
+    """Rule of the product's timing decks for one cell"""
+    return "ramp" if cell in stimulus.RAMP_RULE_CELLS else "edge, reltol"
+
+
 def product_step(plan, ramp, transition):
     """The product's own step, which guards the line order"""
     return stimulus.timing_step_ns(plan, ramp, transition)
@@ -383,6 +388,8 @@ def report(context, records, diffs):
     ]
     if context["changed"]:
         lines.append(f"| Files changed from the commit | {', '.join(context['changed'])} |")
+    if context.get("rewritten"):
+        lines.append(f"| Report written again from the saved results at | {context['rewritten']} |")
     lines += [
         "",
         "## 3. Points",
@@ -505,8 +512,30 @@ def report(context, records, diffs):
         failed = sum(1 for r in records if r["rule"] == rule and r["error"])
         lines.append(f"| {rule} | {len(chosen)} | {past} | {failed} | {'yes' if rule in within else 'no'} |")
 
+    # Rule of the product decks per cell
+    cells = sorted({d["cell"] for d in diffs})
+    lines += [
+        "",
+        "## 9. Rule adopted",
+        "",
+        f"The table gives, for each cell, the count of its values past {BOUND_PCT:g}% under each "
+        "rule, and the rule that the product's timing decks take at the commit that wrote this "
+        "report. A cell takes the edge rule with reltol only where none of its values is past "
+        "the bound under that rule.",
+        "",
+        "| Cell | Values | " + " | ".join(RULE_ORDER) + " | Product decks |",
+        "|------|--------|" + "|".join("-" * (len(r) + 2) for r in RULE_ORDER) + "|---------------|",
+    ]
+    for cell in cells:
+        counts = []
+        for rule in RULE_ORDER:
+            chosen = [d for d in diffs if d["rule"] == rule and d["cell"] == cell]
+            counts.append(str(sum(1 for d in chosen if abs(d["pct"]) > BOUND_PCT)))
+        total = sum(1 for d in diffs if d["rule"] == RULE_ORDER[0] and d["cell"] == cell)
+        lines.append(f"| {cell} | {total} | " + " | ".join(counts) + f" | {product_rule(cell)} |")
+
     # Failures and retries
-    lines += ["", "## 9. Failed decks and retries", ""]
+    lines += ["", "## 10. Failed decks and retries", ""]
     failed = [r for r in records if r["error"]]
     retried = [r for r in records if r["retries"]]
     if not failed and not retried:
@@ -534,6 +563,7 @@ def main(argv=None):
     if args.again:
         data = json.loads(saved.read_text())
         records, context = data["records"], data["context"]
+        context["rewritten"] = provenance.commit()
     else:
         context = {"command": COMMAND, "commit": provenance.commit(),
                    "changed": provenance.changed(), "ngspice": provenance.ngspice_version(),

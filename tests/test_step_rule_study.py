@@ -203,3 +203,8 @@ def test_within_bound_just_inside_and_past(study, pcts, failed, expected):
     diffs = [{"rule": "edge", "pct": pct} for pct in pcts]
     records = [record("edge", {}, error=failed)]
     assert study.within_bound(records, diffs) == expected
+
+
+@pytest.mark.parametrize("cell, rule", [("sg13g2_IOPadIn", "ramp"), ("sg13g2_IOPadOut4mA", "edge, reltol")])
+def test_product_rule_of_each_cell(study, cell, rule):
+    assert study.product_rule(cell) == rule
