@@ -520,11 +520,12 @@ def report(context, records, diffs):
         "",
         f"The table gives, for each cell, the count of its values past {BOUND_PCT:g}% under each "
         "rule, and the rule that the product's timing decks take at the commit that wrote this "
-        "report. A cell takes the edge rule with reltol only where none of its values is past "
-        "the bound under that rule.",
+        "report, with the count of corners at which the cell was compared. A cell takes the edge "
+        "rule with reltol only where none of its values is past the bound under that rule. "
+        "Corners that a cell was not compared at take the same rule without a comparison.",
         "",
-        "| Cell | Values | " + " | ".join(RULE_ORDER) + " | Product decks |",
-        "|------|--------|" + "|".join("-" * (len(r) + 2) for r in RULE_ORDER) + "|---------------|",
+        "| Cell | Corners | Values | " + " | ".join(RULE_ORDER) + " | Product decks |",
+        "|------|---------|--------|" + "|".join("-" * (len(r) + 2) for r in RULE_ORDER) + "|---------------|",
     ]
     for cell in cells:
         counts = []
@@ -532,7 +533,8 @@ def report(context, records, diffs):
             chosen = [d for d in diffs if d["rule"] == rule and d["cell"] == cell]
             counts.append(str(sum(1 for d in chosen if abs(d["pct"]) > BOUND_PCT)))
         total = sum(1 for d in diffs if d["rule"] == RULE_ORDER[0] and d["cell"] == cell)
-        lines.append(f"| {cell} | {total} | " + " | ".join(counts) + f" | {product_rule(cell)} |")
+        covered = len({d["corner"] for d in diffs if d["cell"] == cell})
+        lines.append(f"| {cell} | {covered} | {total} | " + " | ".join(counts) + f" | {product_rule(cell)} |")
 
     # Failures and retries
     lines += ["", "## 10. Failed decks and retries", ""]
