@@ -2,6 +2,7 @@
 # slipr/characterise.py  Table sweeps, capacitance runs and check N1
 # ------------------------------------------------------------------------------
 
+import dataclasses
 import json
 import time
 from pathlib import Path
@@ -185,7 +186,7 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
                     f"capacitance {pin.pin}", pair, on_pair[pair], result[name], curves, tt, None))
 
     # Second look at each deck whose bias reaches the bound, on the same pool
-    repeats = second_look_jobs(cell, subckts, job_list, meta, deck_rows, on_pair, runs)
+    repeats = second_look_jobs(cell, subckts, job_list, meta, deck_rows, on_pair, runs, results)
     repeat_results = []
     if repeats:
         # The plan counted table points only; each repeat adds its deck's
@@ -200,11 +201,12 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
         raise diode_bias.DiodeBiasError(f"{cell}: {len(repeat_results)} second look results "
                                         f"for {len(repeats)} repeated decks")
     looks = {}
-    for (job, (index, tripping)), repeat in zip(repeats, repeat_results):
+    for (job, (index, tripping, loads)), repeat in zip(repeats, repeat_results):
         _, arc, i, forward, pairs = meta[index]
-        named = [(name, pair) for names in forward for name, pair in forward_pairs(names, pairs)]
+        chosen = forward if loads is None else [forward[k] for k in loads]
+        named = [(name, pair) for names in chosen for name, pair in forward_pairs(names, pairs)]
         item = diode_bias.look(f"{arc.key} slew {arc.slews[i]:g} ns", tripping, named,
-                               measured_values(arc), results[index], repeat)
+                               measured_values(arc, loads), results[index], repeat)
         looks.setdefault(arc.key, []).append(item)
         if item["passes"]:
             for row in deck_rows[index]:
@@ -253,13 +255,19 @@ DELAY_TABLES = (("delay_rise", "cell_rise"), ("delay_fall", "cell_fall"),
                 ("slew_rise", "rise_transition"), ("slew_fall", "fall_transition"))
 
 
-def measured_values(arc):
-    """Each delay and transition a deck of the arc measures, with table and load"""
+# Accepted time points of each transient of a repeat. With the kit's
+# dantenna card on a clamp gate a repeat crawled at 3 fs steps, 5000 points
+# reaching 0.30 ns of 8.6, where its first run took 961 points in all.
+REPEAT_POINTS = 10000
+
+
+def measured_values(arc, loads=None):
+    """Each delay and transition of the runs repeated, with table and load"""
     # A disable deck's held levels and currents set its targets and are no table value
     if arc.timing_type == "three_state_disable":
         return [(name, table, None) for name, table in DELAY_TABLES]
-    return [(f"{name}_{k}", table, load) for k, load in enumerate(arc.loads)
-            for name, table in DELAY_TABLES]
+    chosen = range(len(arc.loads)) if loads is None else loads
+    return [(f"{name}_{k}", table, arc.loads[k]) for k in chosen for name, table in DELAY_TABLES]
 
 
 def tripping_pairs(rows):
@@ -272,50 +280,77 @@ def tripping_pairs(rows):
     return pairs
 
 
-def second_look_jobs(cell, subckts, job_list, meta, deck_rows, on_pair, runs):
-    """Repeat of each tripping deck, with the kit's card on its tripping diodes"""
+def tripping_runs(arc, forward, pairs, result):
+    """Load indices of the runs whose bias reaches the bound, None for a disable deck"""
+    if arc.timing_type == "three_state_disable":
+        return None
+    return [k for k, names in enumerate(forward)
+            if any(result[name] >= diode_bias.FORWARD_LIMIT_V for name, _ in forward_pairs(names, pairs))]
+
+
+class _Bounded:
+    """Deck maker with a counted stop on every transient"""
+
+    def __init__(self, make, points=REPEAT_POINTS):
+        self.make, self.points = make, points
+
+    def __call__(self, window_scale=1.0, method="trap"):
+        deck = self.make(window_scale=window_scale, method=method)
+        head = "set num_threads=1\n"
+        if deck.count(head) != 1:
+            raise ValueError(f"deck holds {deck.count(head)} lines '{head.strip()}'")
+        return deck.replace(head, f"{head}stop after {self.points}\n")
+
+
+def second_look_jobs(cell, subckts, job_list, meta, deck_rows, on_pair, runs, results):
+    """Repeat of each tripping run, with the kit's card on its tripping diodes"""
     repeats = []
     for index, rows in deck_rows.items():
         pairs = tripping_pairs(rows)
         if not pairs:
             continue
-        _, arc, i, _, _ = meta[index]
+        _, arc, i, forward, deck_pairs = meta[index]
         paths = [diode["path"] for pair in pairs for diode in on_pair[pair]]
         text, cards = netlist.render_kit_cards(cell, paths, subckts)
         by_path = {card["path"]: card for card in cards}
         tripping = [{"anode": anode, "cathode": cathode,
                      "instances": [by_path[d["path"]] for d in on_pair[(anode, cathode)]]}
                     for anode, cathode in pairs]
+
+        # Only the tripping loads, their results renamed to the first run's
+        maker = job_list[index]["make"]
+        plan, _, slew, corner, header, diodes = maker.args
+        loads = tripping_runs(arc, forward, deck_pairs, results[index])
+        repeated = arc if loads is None else dataclasses.replace(arc, loads=[arc.loads[k] for k in loads])
+        _, required, repeat_forward, _ = maker.function(plan, repeated, slew, corner, header, diodes)
+        rename = {}
+        for j, k in enumerate(range(len(forward)) if loads is None else loads):
+            if loads is not None:
+                rename.update({f"{name}_{j}": f"{name}_{k}" for name, _ in DELAY_TABLES})
+            rename.update(zip(repeat_forward[j], forward[k]))
+
         job = dict(job_list[index], name=f"{job_list[index]['name']} second look",
                    folder=str(Path(runs) / f"{arc.key}_slew{i}_second_look"),
-                   files={"dut.sp": text}, arc=arc.key)
-        repeats.append((job, (index, tripping)))
+                   files={"dut.sp": text}, arc=arc.key, required=required, rename=rename,
+                   points=deck_points(repeated),
+                   make=_Bounded(_Maker(maker.function, plan, repeated, slew, corner, header, diodes)))
+        repeats.append((job, (index, tripping, loads)))
     return repeats
-
-
-class _Counted:
-    """Deck maker that counts its calls, one an attempt"""
-
-    def __init__(self, make):
-        self.make, self.calls = make, 0
-
-    def __call__(self, window_scale=1.0, method="trap"):
-        self.calls += 1
-        return self.make(window_scale=window_scale, method=method)
 
 
 def run_second_look(job):
     """One repeat with the usual retries; a run that fails is a result"""
     started = time.perf_counter()
-    make = _Counted(job["make"])
     try:
-        return run_job(dict(job, make=make))
+        result = run_job(job)
     except spice.SpiceError as error:
-        # Reasons of the retries before a failure stay inside run_job
-        retries = [f"attempt {n} of {make.calls}, before the second look failed"
-                   for n in range(2, make.calls + 1)]
+        # Retries in run_job's words, from the attempts on its error
+        retries = [f"{'gear integration' if after['method'] != before['method'] else 'window doubled'} "
+                   f"after: {before['failure']}"
+                   for before, after in zip(error.attempts, error.attempts[1:])]
         return {"_failed": str(error), "_seconds": time.perf_counter() - started,
-                "_attempts": make.calls, "_retries": retries}
+                "_attempts": max(len(error.attempts), 1), "_retries": retries}
+    return {job["rename"].get(name, name): value for name, value in result.items()}
 
 
 # ==============================================================================

@@ -24,6 +24,7 @@ _FAILURE = (
     _TIMESTEP,
     re.compile(r"singular matrix", re.I),
     re.compile(r"\baborted\b", re.I),
+    re.compile(r"condition met: stop", re.I),
     re.compile(r"\bnan\b", re.I),
 )
 

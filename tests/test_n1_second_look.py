@@ -60,12 +60,18 @@ class Runs:
         self.moves   = {}
         self.repeat  = None
         self.tries   = 1
+        self.tried   = [("trap", 1.0)]
         self.broken  = None
         self.jobs    = []
         self.labels  = []
+        self.loads   = None
 
-    def tripping(self, job):
-        return job["folder"].rsplit("/", 1)[-1].startswith(f"{P2C}_slew0")
+    def tripping(self, job, name):
+        # First slew, at every load or at the loads chosen; a repeat holds only those
+        if not job["folder"].rsplit("/", 1)[-1].startswith(f"{P2C}_slew0"):
+            return False
+        return self.loads is None or job["name"].endswith("second look") or \
+            int(name.split("_")[1]) in self.loads
 
     def result(self, job):
         self.jobs.append(job)
@@ -76,12 +82,14 @@ class Runs:
         for _ in range(self.tries if second else 1):
             job["make"]()
         if second and self.repeat is not None:
+            self.repeat.attempts = [{"method": method, "window_scale": scale, "failure": self.repeat.reason}
+                                    for method, scale in self.tried]
             raise self.repeat
         result = {"_seconds": 0.0, "_attempts": 1, "_retries": []}
         for name in job["required"]:
             if name.startswith("forward_"):
                 pair = self.pairs[int(name.rsplit("_", 1)[1])]
-                result[name] = self.bias.get(pair, QUIET) if self.tripping(job) else QUIET
+                result[name] = self.bias.get(pair, QUIET) if self.tripping(job, name) else QUIET
             elif name in ("held_current_rise", "charge_rise"):
                 result[name] = -1e-13 if name == "charge_rise" else -1e-3
             elif name in ("held_current_fall", "charge_fall"):
@@ -297,7 +305,8 @@ def test_repeat_runs_the_same_deck_with_the_kit_card_on_the_pair(tmp_path, runs)
     characterise.characterise(CELL, CORNER, tmp_path)
     (repeat,) = repeats(runs)
     (first,) = [job for job in runs.jobs if job["name"] == repeat["name"][:-len(" second look")]]
-    assert repeat["make"]() == first["make"]()
+    head = "set num_threads=1\n"
+    assert repeat["make"]() == first["make"]().replace(head, f"{head}stop after 10000\n")
     assert repeat["points"] == first["points"] == 8
     ours = kinds(repeat["files"]["dut.sp"])
     theirs = kinds(first["files"]["dut.sp"])
@@ -334,11 +343,65 @@ def test_repeat_that_fails_leaves_the_arc_out(tmp_path, runs):
 
 def test_repeat_that_fails_after_retries_counts_them(tmp_path, runs):
     runs.repeat = spice.SpiceError("runs/p2c", "measurements missing from log", missing=True)
-    runs.tries = 3
+    runs.tried = [("trap", 1.0), ("gear", 1.0), ("gear", 2.0)]
     data = characterise.characterise(CELL, CORNER, tmp_path)
     assert data["budget"]["parts"][f"{P2C} second look"]["attempts"] == 3
     assert [r["retry"] for r in data["budget"]["retries"]] == \
-        ["attempt 2 of 3, before the second look failed", "attempt 3 of 3, before the second look failed"]
+        ["gear integration after: measurements missing from log",
+         "window doubled after: measurements missing from log"]
+
+
+# ==============================================================================
+# Only the tripping runs repeated, with a counted stop
+# ==============================================================================
+
+def test_repeat_holds_only_the_tripping_load(tmp_path, runs):
+    # Only the last load trips, and the repeat's one run moves 2 ps there
+    runs.loads = {7}
+    runs.moves = {"delay_fall_0": 2e-12}
+    data = characterise.characterise(CELL, CORNER, tmp_path)
+    (repeat,) = repeats(runs)
+    assert repeat["points"] == 1
+    assert [name for name in repeat["required"] if not name.startswith("forward_")] == \
+        ["delay_rise_0", "delay_fall_0", "slew_rise_0", "slew_fall_0"]
+    assert "alter cload = 2.400000e-13" in repeat["make"]()
+    assert repeat["make"]().count("alter cload") == 1
+    (look,) = data["left_out"][P2C]["figures"]["second_look"]
+    assert (look["move"]["value"], look["move"]["load"]) == ("cell_fall", 0.24)
+    assert look["move"]["move_s"] == pytest.approx(2e-12)
+
+
+def test_repeat_of_every_load_when_every_load_trips(tmp_path, runs):
+    characterise.characterise(CELL, CORNER, tmp_path)
+    (repeat,) = repeats(runs)
+    assert repeat["points"] == 8
+
+
+def test_repeat_deck_stops_at_its_count(tmp_path, runs):
+    characterise.characterise(CELL, CORNER, tmp_path)
+    (repeat,) = repeats(runs)
+    deck = repeat["make"](window_scale=2.0, method="gear")
+    assert deck.count(f"stop after {characterise.REPEAT_POINTS}\n") == 1
+    assert deck.index("stop after") < deck.index("\ntran ")
+
+
+def test_stopped_repeat_is_not_retried(tmp_path, monkeypatch):
+    # A transient stopped at its count fails the run at its first attempt
+    log = "1 : condition met: stop  after 10000\nError: measure  delay_rise_0  trig(TARG) : out of interval\n"
+    calls = []
+
+    def run(folder, deck, files, required, keep=False, read=None):
+        calls.append(deck)
+        results, failures, measures = spice.parse_log(log)
+        raise spice.SpiceError(folder, f"ngspice reported in deck.log: {failures[0]}")
+
+    monkeypatch.setattr(spice, "run", run)
+    job = {"name": "repeat", "points": 1, "folder": str(tmp_path / "run"), "files": {},
+           "required": [], "keep": False, "rename": {},
+           "make": characterise._Bounded(lambda window_scale=1.0, method="trap": "set num_threads=1\n")}
+    result = characterise.run_second_look(job)
+    assert len(calls) == 1
+    assert result["_attempts"] == 1 and "condition met: stop" in result["_failed"]
 
 
 @pytest.mark.parametrize("name, value", [("delay_rise_0", None), ("slew_fall_7", "0.1n"),

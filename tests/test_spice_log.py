@@ -60,6 +60,21 @@ def test_timestep_too_small():
     assert measures == []
 
 
+def test_stopped_transient_is_a_failure():
+    # A counted stop ends the transient, and its measures then fail too
+    _, failures, measures = spice.parse_log(case("ngspice_stopped.txt"))
+    assert any("condition met: stop" in line for line in failures)
+    assert len(measures) == 8
+
+
+def test_stopped_run_is_no_missing_measure(tmp_path, fake_ngspice):
+    fake_ngspice(case("ngspice_stopped.txt"))
+    with pytest.raises(SpiceError) as caught:
+        run(tmp_path / "run")
+    assert caught.value.missing is False and caught.value.timestep is False
+    assert "condition met: stop" in caught.value.reason
+
+
 def test_gmin_stepping_failed():
     _, failures, measures = spice.parse_log(case("ngspice_gmin.txt"))
     assert "Warning: Dynamic gmin stepping failed" in failures
