@@ -255,11 +255,11 @@ A new miss, a larger or smaller figure under the same key, a figure missing from
 5.1 Second look
 ---------------
 
-The bias bound stands for the transit-time charge that the swapped cards drop. A run past it is therefore not judged on its bias alone. After the first pass, each deck of an arc whose runs reach 0.25 V on some node pair is run again on the same pool of workers, with the same deck text and the usual retries. The repeat's netlist carries the kit's own card, tt kept, on every diode instance of the pairs that reached the bound, and the swapped card on every other instance. A bias under the bound takes no repeat, and capacitance runs are not repeated.
+The bias bound stands for the transit-time charge that the swapped cards drop. A run past it is therefore not judged on its bias alone. After the first pass, each run of an arc that reaches 0.25 V on some node pair is run again on the same pool of workers, with the usual retries. The repeat deck is the first deck with only the loads whose runs reached the bound, or the whole deck for a disable arc, and a counted stop (``stop after 10000``) before its transients. A repeat with the kit's ``dantenna`` card on a clamp gate was seen to crawl at steps of about 3 fs, where its first run took 961 time points in all, and the stop ends such a run by count. A stopped run fails at its first attempt, without the retries that a missing measure takes. The repeat's netlist carries the kit's own card, tt kept, on every diode instance of the pairs that reached the bound, and the swapped card on every other instance. A bias under the bound takes no repeat, and capacitance runs are not repeated.
 
 ``slipr/netlist.py`` writes that netlist from the instances' dotted paths. Each subcircuit on the path to a restored instance is copied under a new name, so that other instances of the same subcircuit keep the swapped card. A restored ``dantenna`` instance calls the kit's ``dantenna``, which the corner's model lines bring in through ``cornerDIO.lib`` and ``diodes.lib``. A ``dpantenna`` instance carries the kit's card ``dparea``, tt 1 ps, in every netlist, so the repeat restores nothing on it, and the netlist's header and the N1 report say so.
 
-The repeat compares every delay and transition that the deck measures, at every load, with the first run. A disable deck is compared on its delays and transitions, not on the held levels and currents that set its targets, and diode biases are never compared. The outcomes are listed below.
+The repeat compares every delay and transition that it measures with the same value of the first run. A disable deck is compared on its delays and transitions, not on the held levels and currents that set its targets, and diode biases are never compared. The outcomes are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -270,12 +270,12 @@ The repeat compares every delay and transition that the deck measures, at every 
      - the deck's runs are cleared, and the arc is written unless another figure misses
    * - a value moves by its allowance or more
      - the arc is left out and listed with its bias and the largest move
-   * - ngspice fails after the usual retries
+   * - ngspice fails after the usual retries, or stops at its count
      - the arc is left out and listed with its bias and ``second look did not converge``
    * - a value is missing or is not a finite number
      - the command fails
 
-The largest move is the move largest against its own allowance, named in the report by table, load, picoseconds and per cent. The cell's N1 report (``build/reports/<corner>/<cell>.n1.txt``) gives, for each repeated deck, the pairs that reached the bound with their bias in both runs, each instance's card in the first run and in the repeat, the largest move and the result. A cell whose only bias miss is cleared passes with a verdict that names the second look. The table file records every repeat under ``n1.second_look``. Repeats count in the run report under ``<arc> second look``, and the progress count grows by each repeated deck's table points before the repeats start, since the plan counts table points only.
+The largest move is the move largest against its own allowance, named in the report by table, load, picoseconds and per cent. The cell's N1 report (``build/reports/<corner>/<cell>.n1.txt``) gives, for each repeated deck, the pairs that reached the bound with their bias in both runs, each instance's card in the first run and in the repeat, the largest move and the result. A cell whose only bias miss is cleared passes with a verdict that names the second look. The table file records every repeat under ``n1.second_look``. Repeats count in the run report under ``<arc> second look``, and the progress count grows by each repeat's table points before the repeats start, since the plan counts table points only.
 
 5.2 Results at the typical corner
 ---------------------------------

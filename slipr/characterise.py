@@ -4,6 +4,7 @@
 
 import dataclasses
 import json
+import re
 import time
 from pathlib import Path
 
@@ -260,6 +261,8 @@ DELAY_TABLES = (("delay_rise", "cell_rise"), ("delay_fall", "cell_fall"),
 # reaching 0.30 ns of 8.6, where its first run took 961 points in all.
 REPEAT_POINTS = 10000
 
+_TRAN_LINE    = re.compile(r"^tran .*$", re.M)
+
 
 def measured_values(arc, loads=None):
     """Each delay and transition of the runs repeated, with table and load"""
@@ -299,7 +302,12 @@ class _Bounded:
         head = "set num_threads=1\n"
         if deck.count(head) != 1:
             raise ValueError(f"deck holds {deck.count(head)} lines '{head.strip()}'")
-        return deck.replace(head, f"{head}stop after {self.points}\n")
+        deck = deck.replace(head, f"{head}stop after {self.points}\n")
+
+        # ngspice counts the stop afresh for each transient and goes on with
+        # the next, so the first stopped transient ends the deck
+        guard = f"if length(time) >= {self.points}\n  quit\nend"
+        return _TRAN_LINE.sub(lambda match: f"{match.group(0)}\n{guard}", deck)
 
 
 def second_look_jobs(cell, subckts, job_list, meta, deck_rows, on_pair, runs, results):

@@ -306,7 +306,10 @@ def test_repeat_runs_the_same_deck_with_the_kit_card_on_the_pair(tmp_path, runs)
     (repeat,) = repeats(runs)
     (first,) = [job for job in runs.jobs if job["name"] == repeat["name"][:-len(" second look")]]
     head = "set num_threads=1\n"
-    assert repeat["make"]() == first["make"]().replace(head, f"{head}stop after 10000\n")
+    bounded = first["make"]().replace(head, f"{head}stop after 10000\n")
+    guard = "\nif length(time) >= 10000\n  quit\nend\n"
+    assert repeat["make"]().replace(guard, "\n") == bounded
+    assert repeat["make"]().count(guard) == 8
     assert repeat["points"] == first["points"] == 8
     ours = kinds(repeat["files"]["dut.sp"])
     theirs = kinds(first["files"]["dut.sp"])
@@ -508,3 +511,40 @@ def test_row_of_a_repeat_that_did_not_converge(tmp_path, runs):
 ])
 def test_listed_figures_read_back(reason, found):
     assert diode_bias.listed_figures(reason) == found
+
+
+RC_DECK = """\
+* slipr test: two transients of an RC step
+V1 in 0 pulse(0 1 1n 1n 1n 10n 20n)
+R1 in out 1k
+C1 out 0 1p
+.control
+set num_threads=1
+tran 1e-11 4e-08
+meas tran settled_0 find v(out) at=3e-08
+destroy all
+tran 1e-11 4e-08
+meas tran settled_1 find v(out) at=3e-08
+destroy all
+.endc
+.end
+"""
+
+
+@pytest.mark.spice
+def test_first_stopped_transient_ends_the_deck(tmp_path):
+    # 50 points stop the first transient, and the guard keeps the second from running
+    deck = characterise._Bounded(lambda window_scale=1.0, method="trap": RC_DECK, 50)()
+    with pytest.raises(spice.SpiceError, match="condition met: stop"):
+        spice.run(tmp_path / "run", deck, {}, ["settled_0", "settled_1"], keep=True)
+    log = (tmp_path / "run" / "deck.log").read_text()
+    assert log.count("condition met: stop") == 1
+    assert "settled_1" not in log
+
+
+@pytest.mark.spice
+def test_unstopped_deck_runs_as_before(tmp_path):
+    deck = characterise._Bounded(lambda window_scale=1.0, method="trap": RC_DECK, 10000)()
+    results = spice.run(tmp_path / "run", deck, {}, ["settled_0", "settled_1"])
+    assert results["settled_0"] == pytest.approx(results["settled_1"])
+    assert results["settled_0"] == pytest.approx(1.0, abs=1e-3)
