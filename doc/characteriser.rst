@@ -255,7 +255,7 @@ A new miss, a larger or smaller figure under the same key, a figure missing from
 5.1 Second look
 ---------------
 
-The bias bound stands for the transit-time charge that the swapped cards drop. A run past it is therefore not judged on its bias alone. After the first pass, each run of an arc that reaches 0.25 V on some node pair is run again on the same pool of workers, with the usual retries. The repeat deck is the first deck with only the loads whose runs reached the bound, or the whole deck for a disable arc, and a counted stop (``stop after 10000``) before its transients. A repeat with the kit's ``dantenna`` card on a clamp gate was seen to crawl at steps of about 3 fs, where its first run took 961 time points in all, and the stop ends such a run by count. A stopped run fails at its first attempt, without the retries that a missing measure takes. The repeat's netlist carries the kit's own card, tt kept, on every diode instance of the pairs that reached the bound, and the swapped card on every other instance. A bias under the bound takes no repeat, and capacitance runs are not repeated.
+The bias bound stands for the transit-time charge that the swapped cards drop. A run past it is therefore not judged on its bias alone. After the first pass, each run of an arc that reaches 0.25 V on some node pair is run again on the same pool of workers, with the usual retries. The repeat deck is the first deck with only the loads whose runs reached the bound, or the whole deck for a disable arc, and a counted stop (``stop after 5000``) before its transients, so that no transient of a repeat takes more than 5000 time points. A repeat with the kit's ``dantenna`` card on a clamp gate was seen to crawl at steps of about 3 fs, where its first run took 961 time points in all and the converged kit-card runs of ``runs/convergence.md`` took at most 2097. The stop ends such a run by count, and the first stopped transient ends the deck. A stopped run fails at its first attempt, without the retries that a missing measure takes. The repeat's netlist carries the kit's own card, tt kept, on every diode instance of the pairs that reached the bound, and the swapped card on every other instance. A bias under the bound takes no repeat, and capacitance runs are not repeated.
 
 ``slipr/netlist.py`` writes that netlist from the instances' dotted paths. Each subcircuit on the path to a restored instance is copied under a new name, so that other instances of the same subcircuit keep the swapped card. A restored ``dantenna`` instance calls the kit's ``dantenna``, which the corner's model lines bring in through ``cornerDIO.lib`` and ``diodes.lib``. A ``dpantenna`` instance carries the kit's card ``dparea``, tt 1 ps, in every netlist, so the repeat restores nothing on it, and the netlist's header and the N1 report say so.
 

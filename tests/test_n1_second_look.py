@@ -306,8 +306,8 @@ def test_repeat_runs_the_same_deck_with_the_kit_card_on_the_pair(tmp_path, runs)
     (repeat,) = repeats(runs)
     (first,) = [job for job in runs.jobs if job["name"] == repeat["name"][:-len(" second look")]]
     head = "set num_threads=1\n"
-    bounded = first["make"]().replace(head, f"{head}stop after 10000\n")
-    guard = "\nif length(time) >= 10000\n  quit\nend\n"
+    bounded = first["make"]().replace(head, f"{head}stop after 5000\n")
+    guard = "\nif length(time) >= 5000\n  quit\nend\n"
     assert repeat["make"]().replace(guard, "\n") == bounded
     assert repeat["make"]().count(guard) == 8
     assert repeat["points"] == first["points"] == 8
