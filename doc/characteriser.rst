@@ -280,7 +280,7 @@ The largest move is the move largest against its own allowance, named in the rep
 5.2 Results at the typical corner
 ---------------------------------
 
-sg13g2_IOPadInOut30mA's pad to p2c arc is the only arc of its cell that reaches the bound at tt_1p20V_3p30V_25C. Its pad ramps fastest with the driver off, and the pad edge couples through the driver's gate to drain capacitance onto both driver gates. Two decks reach the bound, and their second looks are listed below (``python3 -m slipr lib --corner tt_1p20V_3p30V_25C --cells sg13g2_IOPadInOut30mA --workers 2`` at 7c7fd30).
+sg13g2_IOPadInOut30mA's pad to p2c arc is the only arc of its cell that reaches the bound at tt_1p20V_3p30V_25C. Its pad ramps fastest with the driver off, and the pad edge couples through the driver's gate to drain capacitance onto both driver gates. Two decks reach the bound, and their second looks are listed below (``python3 -m slipr lib --corner tt_1p20V_3p30V_25C --cells sg13g2_IOPadInOut30mA --workers 4`` at 9e28aa6).
 
 .. list-table::
    :header-rows: 1
@@ -290,19 +290,19 @@ sg13g2_IOPadInOut30mA's pad to p2c arc is the only arc of its cell that reaches 
      - instance, card in the first run and the repeat
      - repeat
    * - slew 0.12 ns
-     - pgate to iovdd, 327.237 mV
+     - pgate to iovdd, 327.236 mV
      - ``xdut.xpclamp.xdgate``, ``dpantenna`` (tt 1 ps) in both runs
-     - stopped, no figures
+     - stopped at 5000 time points, no figures
    * -
-     - iovss to ngate, 320.576 mV
+     - iovss to ngate, 320.557 mV
      - ``xdut.xnclamp.xdgate``, ``slipr_dantenna`` (tt removed), then the kit's ``dantenna`` (tt 700.9 ns)
      -
    * - slew 0.24 ns
-     - pgate to iovdd, 268.760 mV
+     - pgate to iovdd, 268.761 mV
      - ``xdut.xpclamp.xdgate``, ``dpantenna`` (tt 1 ps) in both runs
      - every value unmoved, pass
 
-The 0.24 ns repeat restores no card, so it repeats the first run's netlist and matches it to the last printed digit. The 0.12 ns repeat carries the kit's ``dantenna`` on the ngate diode. Its ngspice run took steps of about 3 fs and reached 0.311 ns of its first 6.35 ns transient in 15 minutes, and it was stopped with SIGKILL. The characteriser reads that as a failed repeat (``ngspice exited with -9``), so the arc stays out and ``signoff/pending`` lists it as ``N1 forward bias 327 mV, second look did not converge``. No ngspice run of the project bounds its own length, so a repeat that crawls holds ``slipr lib`` until it is stopped. The cell's other runs stay under the bound, with a largest forward bias of 166.732 mV on pgate in the pad capacitance run and a largest tt charge share of 3.806e-6% of the load charge.
+The 0.24 ns repeat restores no card, so it repeats the first run's netlist and matches it to the last printed digit. The 0.12 ns repeat carries the kit's ``dantenna`` on the ngate diode. Its first transient, at 0.005 pF, stopped at 5000 time points, so the repeat did not converge, the arc stays out and ``signoff/pending`` lists it as ``N1 forward bias 327 mV, second look did not converge``. In a probe run of the same deck at 0.24 pF alone, also stopped at 5000 time points, ngspice took steps of about 3 fs and reached 0.30 ns of its 8.6 ns transient, where the first run took 961 time points in all. The two repeats took 102.8 core-seconds. The cell's other runs stay under the bound, with a largest forward bias of 166.732 mV on pgate in the pad capacitance run and a largest tt charge share of 3.803e-6% of the load charge.
 
 6 Check C1
 ==========
