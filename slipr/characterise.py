@@ -12,6 +12,7 @@ import numpy as np
 
 from . import arcs, jobs, kit, netlist, spice
 from .decks import DECKS, capacitance_deck, diode_deck
+from .decks.stimulus import counted_stop
 from .files import write_text
 from .checks import diode_bias
 from .tables import TABLE_KINDS
@@ -23,10 +24,16 @@ WINDOW_RETRIES = 2
 # Workers
 # ==============================================================================
 
+def retry_lines(record):
+    """Each retry of a run's attempts, with the failure before it"""
+    return [f"{'gear integration' if after['method'] != before['method'] else 'window doubled'} "
+            f"after: {before['failure']}" for before, after in zip(record, record[1:])]
+
+
 def run_job(job):
     """One deck in its own folder, with counted retries"""
     started = time.perf_counter()
-    scale, method, retries, record = 0, "trap", [], []
+    scale, method, record = 0, "trap", []
     while True:
         deck = job["make"](window_scale=2.0 ** scale, method=method)
         attempt = {"method": method, "window_scale": 2.0 ** scale, "failure": None}
@@ -38,11 +45,9 @@ def run_job(job):
             attempt["failure"] = error.reason
             if error.timestep and method == "trap":
                 method = "gear"
-                retries.append(f"gear integration after: {error.reason}")
                 continue
             if error.missing and scale < WINDOW_RETRIES:
                 scale += 1
-                retries.append(f"window doubled after: {error.reason}")
                 continue
 
             # Attempts so far on the error
@@ -50,7 +55,7 @@ def run_job(job):
             raise
         results["_seconds"] = time.perf_counter() - started
         results["_attempts"] = len(record)
-        results["_retries"] = retries
+        results["_retries"] = retry_lines(record)
         results["_record"] = record
         return results
 
@@ -299,11 +304,7 @@ class _Bounded:
         self.make, self.points = make, points
 
     def __call__(self, window_scale=1.0, method="trap"):
-        deck = self.make(window_scale=window_scale, method=method)
-        head = "set num_threads=1\n"
-        if deck.count(head) != 1:
-            raise ValueError(f"deck holds {deck.count(head)} lines '{head.strip()}'")
-        deck = deck.replace(head, f"{head}stop after {self.points}\n")
+        deck = counted_stop(self.make(window_scale=window_scale, method=method), self.points)
 
         # ngspice counts the stop afresh for each transient and goes on with
         # the next, so the first stopped transient ends the deck
@@ -353,12 +354,8 @@ def run_second_look(job):
     try:
         result = run_job(job)
     except spice.SpiceError as error:
-        # Retries in run_job's words, from the attempts on its error
-        retries = [f"{'gear integration' if after['method'] != before['method'] else 'window doubled'} "
-                   f"after: {before['failure']}"
-                   for before, after in zip(error.attempts, error.attempts[1:])]
         return {"_failed": str(error), "_seconds": time.perf_counter() - started,
-                "_attempts": max(len(error.attempts), 1), "_retries": retries}
+                "_attempts": max(len(error.attempts), 1), "_retries": retry_lines(error.attempts)}
     return {job["rename"].get(name, name): value for name, value in result.items()}
 
 

@@ -153,10 +153,9 @@ def retries(result):
 
 def bounded(deck, bound=STEP_BOUND):
     """A product deck with the step bound and a time point count."""
-    head = "set num_threads=1\n"
-    if deck.count(head) != 1 or deck.count("destroy all") != 1:
+    if deck.count("destroy all") != 1:
         raise ValueError("deck is not a single-load combinational deck")
-    deck = deck.replace(head, f"{head}stop after {bound}\n")
+    deck = stimulus.counted_stop(deck, bound)
     count = ("let points = length(time)\n"
              "let reached = time[length(time)-1]\n"
              "print points reached\n")

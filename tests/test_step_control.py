@@ -324,3 +324,18 @@ def test_slow_hot_input_pad_converges(tmp_path, header):
     results = characterise.run_job(one)
     assert all(results[f"delay_rise_{k}"] < 0 for k in range(len(arc.loads)))
     assert results["_attempts"] <= 2
+
+
+# ==============================================================================
+# Counted stop
+# ==============================================================================
+
+def test_counted_stop_follows_the_thread_line():
+    deck = stimulus.counted_stop("* deck\n.control\nset num_threads=1\ntran 1p 1n\n.endc\n", 5000)
+    assert "set num_threads=1\nstop after 5000\ntran 1p 1n\n" in deck
+
+
+@pytest.mark.parametrize("text", ["* deck\ntran 1p 1n\n", "set num_threads=1\nset num_threads=1\n"])
+def test_counted_stop_needs_one_thread_line(text):
+    with pytest.raises(ValueError, match="lines 'set num_threads=1'"):
+        stimulus.counted_stop(text, 5000)

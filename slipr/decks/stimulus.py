@@ -101,6 +101,14 @@ def tran_line(step, stop):
     return f"tran {spice.number(step * 1e-9)} {spice.number(stop * 1e-9)} 0 {spice.number(step * 1e-9)}"
 
 
+def counted_stop(deck, points):
+    """Deck whose transients stop after a count of time points"""
+    head = "set num_threads=1\n"
+    if deck.count(head) != 1:
+        raise ValueError(f"deck holds {deck.count(head)} lines '{head.strip()}'")
+    return deck.replace(head, f"{head}stop after {points}\n")
+
+
 def method_line(method):
     """Integration method line"""
     if method not in METHODS:
