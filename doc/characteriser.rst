@@ -255,7 +255,7 @@ A new miss, a larger or smaller figure under the same key, a figure missing from
 5.1 Second look
 ---------------
 
-The bias bound stands for the transit-time charge that the swapped cards drop. A run past it is therefore not judged on its bias alone. After the first pass, each run of an arc that reaches 0.25 V on some node pair is run again on the same pool of workers, with the usual retries. The repeat deck is the first deck with only the loads whose runs reached the bound, or the whole deck for a disable arc, and a counted stop (``stop after 5000``) before its transients, so that no transient of a repeat takes more than 5000 time points. A repeat with the kit's ``dantenna`` card on a clamp gate was seen to crawl at steps of about 3 fs, where its first run took 961 time points in all and the converged kit-card runs of ``runs/convergence.md`` took at most 2097. The stop ends such a run by count, and the first stopped transient ends the deck. A stopped run fails at its first attempt, without the retries that a missing measure takes. The repeat's netlist carries the kit's own card, tt kept, on every diode instance of the pairs that reached the bound, and the swapped card on every other instance. A bias under the bound takes no repeat, and capacitance runs are not repeated.
+The bias bound stands for the transit-time charge that the swapped cards drop. A run past it is therefore not judged on its bias alone. After the first pass, each run of an arc that reaches 0.25 V on some node pair is run again on the same pool of workers, with the usual retries. The repeat deck is the first deck with only the loads whose runs reached the bound, or the whole deck for a disable arc, and a counted stop (``stop after 5000``) before its transients, so that no transient of a repeat takes more than 5000 time points. With the kit's ``dantenna`` card on a clamp gate, a repeat reached 0.30 ns of its 8.6 ns transient in 5000 time points, 61 fs a point on average, where its first run took 961 time points in all (section 5.2), and the converged kit-card runs of ``runs/convergence.md`` took at most 2097. The stop ends such a run by count, and the first stopped transient ends the deck. A stopped run fails at its first attempt, without the retries that a missing measure takes. The repeat's netlist carries the kit's own card, tt kept, on every diode instance of the pairs that reached the bound, and the swapped card on every other instance. A bias under the bound takes no repeat, and capacitance runs are not repeated.
 
 ``slipr/netlist.py`` writes that netlist from the instances' dotted paths. Each subcircuit on the path to a restored instance is copied under a new name, so that other instances of the same subcircuit keep the swapped card. A restored ``dantenna`` instance calls the kit's ``dantenna``, which the corner's model lines bring in through ``cornerDIO.lib`` and ``diodes.lib``. A ``dpantenna`` instance carries the kit's card ``dparea``, tt 1 ps, in every netlist, so the repeat restores nothing on it, and the netlist's header and the N1 report say so.
 
@@ -302,7 +302,7 @@ sg13g2_IOPadInOut30mA's pad to p2c arc is the only arc of its cell that reaches 
      - ``xdut.xpclamp.xdgate``, ``dpantenna`` (tt 1 ps) in both runs
      - every value unmoved, pass
 
-The 0.24 ns repeat restores no card, so it repeats the first run's netlist and matches it to the last printed digit. The 0.12 ns repeat carries the kit's ``dantenna`` on the ngate diode. Its first transient, at 0.005 pF, stopped at 5000 time points, so the repeat did not converge, the arc stays out and ``signoff/pending`` lists it as ``N1 forward bias 327 mV, second look did not converge``. In a probe run of the same deck at 0.24 pF alone, also stopped at 5000 time points, ngspice took steps of about 3 fs and reached 0.30 ns of its 8.6 ns transient, where the first run took 961 time points in all. The two repeats took 102.8 core-seconds. The cell's other runs stay under the bound, with a largest forward bias of 166.732 mV on pgate in the pad capacitance run and a largest tt charge share of 3.803e-6% of the load charge.
+The 0.24 ns repeat restores no card, so it repeats the first run's netlist and matches it to the last printed digit. The 0.12 ns repeat carries the kit's ``dantenna`` on the ngate diode. Its first transient, at 0.005 pF, stopped at 5000 time points, so the repeat did not converge, the arc stays out and ``signoff/pending`` lists it as ``N1 forward bias 327 mV, second look did not converge``. In probe runs of the same deck at 0.24 pF alone at 742b4ea, with the count of time points printed, the first run's cards took 961 time points for the whole 8.6 ns transient, and the repeat's cards reached 0.30 ns in 5000 time points, 61 fs a point on average. ``tests/cases/ngspice_stopped.py`` writes that stopped repeat's log again as ``tests/cases/ngspice_stopped.txt``. The two repeats took 102.8 core-seconds. The cell's other runs stay under the bound, with a largest forward bias of 166.732 mV on pgate in the pad capacitance run and a largest tt charge share of 3.803e-6% of the load charge.
 
 6 Check C1
 ==========

@@ -262,9 +262,9 @@ DELAY_TABLES = (("delay_rise", "cell_rise"), ("delay_fall", "cell_fall"),
 
 
 # Accepted time points of each transient of a repeat. With the kit's
-# dantenna card on a clamp gate a repeat crawled at 3 fs steps, 5000 points
-# reaching 0.30 ns of 8.6, where its first run took 961 points in all and
-# the converged kit-card runs of runs/convergence.md took at most 2097.
+# dantenna card on a clamp gate a repeat's 5000 points reached 0.30 ns of
+# 8.6, where its first run took 961 points in all and the converged
+# kit-card runs of runs/convergence.md took at most 2097.
 REPEAT_POINTS = 5000
 
 _TRAN_LINE    = re.compile(r"^tran .*$", re.M)
