@@ -1,0 +1,436 @@
+# ------------------------------------------------------------------------------
+# slipr/inversion.py  Temperature inversion of delay across corners
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import corners, tables
+
+DELAY_KINDS    = {"cell_rise": "rise", "cell_fall": "fall"}
+PLOT_STYLES    = {"cell_rise": "-", "cell_fall": "--"}
+PS_PER_NS      = 1000.0
+
+# Flat band of one temperature step
+# The 0.2 % is the bound that the step rule's study set on table values
+# against a 1 ps fixed-step reference (runs/step_rule.md). The 0.5 ps floor
+# keeps a band for delays near zero, where 0.2 % of the value shrinks to nothing.
+FLAT_PCT       = 0.2
+FLAT_PS        = 0.5
+
+# The kit's device and diode models state a range up to this temperature
+MODEL_TEMP_MAX = 125
+EXTRAPOLATED   = "*"
+
+STEP_RISING    = "rising"
+STEP_FALLING   = "falling"
+STEP_FLAT      = "flat"
+NO_TREND       = "fewer than two temperatures"
+
+
+class InversionError(ValueError):
+    """A table file, corner or arc that the inversion report can't read."""
+
+
+# ==============================================================================
+# Gathering
+# ==============================================================================
+
+def supply_key(corner):
+    return (corners.PROCESSES.index(corner.process), corner.vdd, corner.iovdd)
+
+
+def supply_label(corner):
+    return f"{corner.process} {corner.vdd:.2f} V {corner.iovdd:.2f} V"
+
+
+def ordered_corners(corner_names):
+    """Corners parsed, by supply series and temperature, none given twice"""
+    parsed = {}
+    for name in corner_names:
+        try:
+            corner = corners.parse(name)
+        except corners.CornerError as error:
+            raise InversionError(f"corner {name!r} can't be read: {error}") from error
+        if corner.name in parsed:
+            raise InversionError(f"corner {corner.name} is given twice")
+        parsed[corner.name] = corner
+    if not parsed:
+        raise InversionError("no corner given")
+    return sorted(parsed.values(), key=lambda corner: (supply_key(corner), corner.temp))
+
+
+def read_tables(build, corner, cell):
+    """One corner's table file of a cell, checked against its name"""
+    path = Path(build) / "tables" / corner.name / f"{cell}.json"
+    try:
+        data = tables.load(path)
+    except tables.TableError as error:
+        text = str(error)
+        raise InversionError(text if str(path) in text else f"{path}: {text}") from error
+    if data["cell"] != cell or data["corner"] != corner.name:
+        raise InversionError(f"{path}: holds {data['cell']} at {data['corner']}, "
+                             f"not {cell} at {corner.name}")
+    if not isinstance(data.get("left_out", {}), dict):
+        raise InversionError(f"{path}: left_out is not a dict of arcs")
+    return path, data
+
+
+def arc_series(key, loaded):
+    """Grid and supply series of one arc, left-out corners skipped"""
+    grid, grid_path = None, None
+    series = {}
+    for corner, path, data in loaded:
+        entry = series.setdefault(supply_key(corner), {
+            "supply":   supply_label(corner),
+            "temps":    [],
+            "corners":  [],
+            "delays":   {kind: [] for kind in DELAY_KINDS},
+            "left_out": [],
+        })
+        if key in data["arcs"]:
+            arc = data["arcs"][key]
+            for kind in DELAY_KINDS:
+                index_1, index_2, values = tables.table(arc, kind, where=f"{path} {key}")
+                entry["delays"][kind].append(values * PS_PER_NS)
+
+            # The tables of every corner share one grid, so the points match
+            if grid is None:
+                grid, grid_path = (index_1, index_2), path
+            elif not (np.array_equal(grid[0], index_1) and np.array_equal(grid[1], index_2)):
+                raise InversionError(f"{path}: grid of {key} differs from that in {grid_path}")
+            entry["temps"].append(corner.temp)
+            entry["corners"].append(corner.name)
+        elif key in data.get("left_out", {}):
+            entry["left_out"].append(corner.name)
+        else:
+            raise InversionError(f"{path}: arc {key} is missing and not left out")
+    return {
+        "index_1": None if grid is None else grid[0],
+        "index_2": None if grid is None else grid[1],
+        "series":  [series[supply] for supply in sorted(series)],
+    }
+
+
+def gather(corner_names, cells, build):
+    """Delay tables of every cell and arc, in supply series."""
+    ordered = ordered_corners(corner_names)
+    if not cells:
+        raise InversionError("no cell given")
+    if len(set(cells)) != len(cells):
+        raise InversionError(f"a cell is given twice in {', '.join(cells)}")
+    out = []
+    for cell in cells:
+        loaded = [(corner, *read_tables(build, corner, cell)) for corner in ordered]
+        keys = set()
+        for _, _, data in loaded:
+            keys |= set(data["arcs"]) | set(data.get("left_out", {}))
+        arcs = {key: arc_series(key, loaded) for key in sorted(keys)}
+        out.append({"cell": cell, "arcs": arcs})
+    return {
+        "corners":      [corner.name for corner in ordered],
+        "temperatures": sorted({corner.temp for corner in ordered}),
+        "cells":        out,
+    }
+
+
+# ==============================================================================
+# Table points
+# ==============================================================================
+
+def points(index_1, index_2):
+    """Middle and four corner points of a grid, as (label, i, j)."""
+    if index_1 is None or index_2 is None:
+        return []
+    slews, loads = len(index_1), len(index_2)
+
+    # An even count has two middles, the lower one is taken
+    even = [axis for axis, count in (("slew", slews), ("load", loads)) if count % 2 == 0]
+    middle = "middle" if not even else f"middle, lower middle {' and '.join(even)}"
+    return [
+        (middle,                  (slews - 1) // 2, (loads - 1) // 2),
+        ("first slew, first load", 0,               0),
+        ("first slew, last load",  0,               loads - 1),
+        ("last slew, first load",  slews - 1,       0),
+        ("last slew, last load",   slews - 1,       loads - 1),
+    ]
+
+
+# ==============================================================================
+# Step and series trend
+# ==============================================================================
+
+def flat_band(before, after):
+    return max(FLAT_PCT / 100.0 * max(abs(before), abs(after)), FLAT_PS)
+
+
+def step(before, after):
+    """Direction of one temperature step, in ps"""
+    change = after - before
+    if abs(change) <= flat_band(before, after):
+        return STEP_FLAT
+    return STEP_RISING if change > 0 else STEP_FALLING
+
+
+def runs_of(steps):
+    """Runs of one direction over the steps that move, as [direction, first, last]"""
+    runs = []
+    for number, direction in enumerate(steps):
+        if direction == STEP_FLAT:
+            continue
+        if runs and runs[-1][0] == direction:
+            runs[-1][2] = number
+        else:
+            runs.append([direction, number, number])
+    return runs
+
+
+def falling_spans(temps, steps):
+    """Temperature spans of neighbouring falling steps"""
+    spans = []
+    for number, direction in enumerate(steps):
+        if direction != STEP_FALLING:
+            continue
+        if spans and spans[-1][1] == temps[number]:
+            spans[-1][1] = temps[number + 1]
+        else:
+            spans.append([temps[number], temps[number + 1]])
+    return [tuple(span) for span in spans]
+
+
+def trend(temps, values):
+    """Trend of delay against temperature, falling spans with it."""
+    if len(temps) != len(values):
+        raise InversionError(f"{len(temps)} temperatures for {len(values)} values")
+    if any(later <= earlier for earlier, later in zip(temps, temps[1:])):
+        raise InversionError(f"temperatures {temps} do not increase")
+    if len(temps) < 2:
+        return {"text": NO_TREND, "falling": [], "inverts": False}
+    steps = [step(values[k], values[k + 1]) for k in range(len(values) - 1)]
+    runs = runs_of(steps)
+    spans = falling_spans(temps, steps)
+    if not runs:
+        text = "flat"
+    elif len(runs) == 1:
+        text = "rises" if runs[0][0] == STEP_RISING else "falls"
+    else:
+
+        # Flat steps between two runs leave a plateau, its extreme is named
+        extremes = []
+        for (direction, _, last), (_, first, _) in zip(runs, runs[1:]):
+            between = range(last + 1, first + 1)
+            pick = min if direction == STEP_FALLING else max
+            extremes.append(temps[pick(between, key=lambda k: values[k])])
+        text = f"turns over at {' and '.join(f'{t:g}' for t in extremes)} C"
+    return {"text": text, "falling": spans, "inverts": bool(spans)}
+
+
+def span_text(spans):
+    if not spans:
+        return "none"
+    return ", ".join(f"{low:g} to {high:g} C" for low, high in spans)
+
+
+# ==============================================================================
+# Rows and text
+# ==============================================================================
+
+def arc_rows(cell, key, arc):
+    """One row per edge, point and supply series of an arc"""
+    rows = []
+    grid_points = points(arc["index_1"], arc["index_2"]) or [("no table", None, None)]
+    for kind, edge in DELAY_KINDS.items():
+        for label, i, j in grid_points:
+            for series in arc["series"]:
+                values = [float(table[i, j]) for table in series["delays"][kind]]
+                found = trend(series["temps"], values)
+                note = ""
+                if series["left_out"]:
+                    note = f"left out at {', '.join(series['left_out'])}"
+                rows.append({
+                    "cell":    cell,
+                    "arc":     key,
+                    "edge":    edge,
+                    "point":   label,
+                    "middle":  i is None or label.startswith("middle"),
+                    "supply":  series["supply"],
+                    "values":  dict(zip(series["temps"], values)),
+                    "trend":   found["text"],
+                    "falling": found["falling"],
+                    "inverts": found["inverts"],
+                    "note":    note,
+                })
+    return rows
+
+
+def rows_of(gathered):
+    rows = []
+    for entry in gathered["cells"]:
+        for key, arc in entry["arcs"].items():
+            rows += arc_rows(entry["cell"], key, arc)
+    return rows
+
+
+def temperature_heading(temp):
+    return f"{temp:g} C" + (EXTRAPOLATED if temp > MODEL_TEMP_MAX else "")
+
+
+def value_text(values, temp):
+    if temp not in values:
+        return "-"
+    return f"{values[temp]:.1f}" + (EXTRAPOLATED if temp > MODEL_TEMP_MAX else "")
+
+
+def columns(heads, body, right=()):
+    """Lines of a table, text left and numbers right, two spaces apart"""
+    widths = [max([len(head)] + [len(row[k]) for row in body]) for k, head in enumerate(heads)]
+    lines = []
+    for row in [heads] + body:
+        cells = [text.rjust(width) if k in right else text.ljust(width)
+                 for k, (text, width) in enumerate(zip(row, widths))]
+        lines.append(("  " + "  ".join(cells)).rstrip())
+    return lines
+
+
+def points_text(gathered):
+    """Middle point of each arc's grid"""
+    heads = ["cell", "arc", "slews", "loads", "middle slew ns", "middle load pF"]
+    body = []
+    for entry in gathered["cells"]:
+        for key, arc in entry["arcs"].items():
+            if arc["index_1"] is None:
+                body.append([entry["cell"], key, "-", "-", "-", "-"])
+                continue
+            _, i, j = points(arc["index_1"], arc["index_2"])[0]
+            body.append([entry["cell"], key, str(len(arc["index_1"])), str(len(arc["index_2"])),
+                         f"{arc['index_1'][i]:g}", f"{arc['index_2'][j]:g}"])
+    return columns(heads, body, right=(2, 3, 4, 5))
+
+
+def trend_text(rows, temperatures):
+    heads = ["cell", "arc", "edge", "point", "supply", "trend", "falling"]
+    heads += [temperature_heading(t) for t in temperatures] + ["note"]
+    body = []
+    for row in rows:
+        falling = "-" if row["trend"] == NO_TREND else span_text(row["falling"])
+        body.append([row["cell"], row["arc"], row["edge"], row["point"], row["supply"],
+                     row["trend"], falling]
+                    + [value_text(row["values"], t) for t in temperatures] + [row["note"]])
+    right = range(7, 7 + len(temperatures))
+    return columns(heads, body, right=right)
+
+
+def summary_text(rows):
+    """Supplies at which each arc's middle point inverts"""
+    heads = ["cell", "arc", "edge", "inverts at", "no trend at"]
+    body = []
+    for row in rows:
+        if not row["middle"]:
+            continue
+        name = [row["cell"], row["arc"], row["edge"]]
+        if not body or body[-1][:3] != name:
+            body.append(name + [[], []])
+        if row["inverts"]:
+            body[-1][3].append(row["supply"])
+        elif row["trend"] == NO_TREND:
+            body[-1][4].append(row["supply"])
+    return columns(heads, [line[:3] + [", ".join(line[3]) or "none", ", ".join(line[4]) or "-"]
+                           for line in body])
+
+
+def report(gathered):
+    """Text of the inversion report."""
+    rows = rows_of(gathered)
+    temperatures = gathered["temperatures"]
+    lines = [
+        "Temperature inversion of delay",
+        f"  corners read       {', '.join(gathered['corners'])}",
+        f"  cells              {', '.join(entry['cell'] for entry in gathered['cells'])}",
+        f"  flat band          {FLAT_PCT:g} % of the larger value, at least {FLAT_PS:g} ps, "
+        "for each step between neighbouring temperatures",
+    ]
+    if any(t > MODEL_TEMP_MAX for t in temperatures):
+        lines.append(f"  {EXTRAPOLATED} values above {MODEL_TEMP_MAX} C are model extrapolation "
+                     f"above the {MODEL_TEMP_MAX} C of the kit's device and diode models")
+
+    # Middle points
+    lines += ["", "  The middle point of each arc takes the middle index of each axis, the lower "
+                  "of the two middles", "  where an axis has an even count of points.", ""]
+    lines += points_text(gathered)
+
+    # Trends
+    lines += ["", "  Each row gives the trend of one delay table point in one supply series "
+                  "(process, vdd, iovdd)", "  over temperature, its falling spans and its delays "
+                  "in ps. A dash marks a temperature at which", "  the series has no table, and "
+                  "the falling spans of a series without a trend.", ""]
+    lines += trend_text(rows, temperatures)
+
+    # Summary
+    lines += ["", "  The summary gives, for each delay table, the supplies at which its middle "
+                  "point falls over at least", f"  one temperature step, and those at which it "
+                  f"has {NO_TREND}.", ""]
+    lines += summary_text(rows)
+    return "\n".join(lines) + "\n"
+
+
+# ==============================================================================
+# Plot
+# ==============================================================================
+
+def plot(cell, key, arc, path):
+    """Delay against temperature at an arc's middle point, a line per supply and edge"""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(8.5, 4.5))
+    colours = plt.rcParams["axes.prop_cycle"].by_key()["color"]
+    grid_points = points(arc["index_1"], arc["index_2"])
+    drawn = []
+    if grid_points:
+        label, i, j = grid_points[0]
+        axis.set_title(f"{cell} {key}\ndelay at {arc['index_1'][i]:g} ns and "
+                       f"{arc['index_2'][j]:g} pF ({label})", fontsize=9)
+        for number, series in enumerate(arc["series"]):
+            if not series["temps"]:
+                continue
+            for kind, edge in DELAY_KINDS.items():
+                values = [table[i, j] for table in series["delays"][kind]]
+                axis.plot(series["temps"], values, linestyle=PLOT_STYLES[kind], marker="o",
+                          color=colours[number % len(colours)],
+                          label=f"{series['supply']}, {edge}")
+                drawn += series["temps"]
+
+    # An arc left out at every corner still gets its figure
+    if not drawn:
+        axis.set_title(f"{cell} {key}", fontsize=9)
+        axis.text(0.5, 0.5, "left out at every corner", transform=axis.transAxes,
+                  ha="center", va="center")
+    elif max(drawn) > MODEL_TEMP_MAX:
+        axis.axvspan(MODEL_TEMP_MAX, max(drawn), color="0.9", zorder=0,
+                     label="model extrapolation")
+    if drawn:
+        axis.set_xticks(sorted(set(drawn)))
+        axis.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
+    axis.set_xlabel("temperature (C)", fontsize=8)
+    axis.set_ylabel("delay (ps)", fontsize=8)
+    axis.tick_params(labelsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+    return path
+
+
+def main(corner_names, cells, build, out_folder):
+    gathered = gather(corner_names, cells, build)
+    text = report(gathered)
+    out = Path(out_folder)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "inversion.txt").write_text(text)
+    for entry in gathered["cells"]:
+        for key, arc in entry["arcs"].items():
+            plot(entry["cell"], key, arc, out / f"{entry['cell']}_{key}.png")
+    sys.stdout.write(text)
+    return 0
