@@ -8,6 +8,7 @@ BUILD  ?= build
 PYTHON ?= python3
 WORKERS ?=
 CHECKS  ?= sample
+STUDY   ?= study/slice_1.toml
 SLIPR   = $(PYTHON) -m slipr --build $(BUILD)
 
 # C1 and D1 sets
@@ -22,7 +23,7 @@ endif
 # The checkout's Python environment, made by setup, comes first on PATH
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: setup corner netlist lib signoff samples test clean
+.PHONY: setup corner netlist lib study signoff samples test clean
 
 setup:
 	bash .ci/setup
@@ -41,6 +42,10 @@ lib: netlist
 	$(SLIPR) d1 --corner $(CORNER) --cells "$(CELLS)" $(if $(WORKERS),--workers $(WORKERS)) $(CHECK_SET)
 	$(SLIPR) views --corner $(CORNER) --cells "$(CELLS)"
 	$(SLIPR) y1 --corner $(CORNER) --cells "$(CELLS)"
+
+# Corners of a study file, resumed through build/cache/
+study: netlist
+	$(SLIPR) study --file $(STUDY) $(if $(WORKERS),--workers $(WORKERS))
 
 signoff:
 	signoff run signoff/sg13g2_io.toml

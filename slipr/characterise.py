@@ -126,7 +126,7 @@ def transient_jobs(plan, corner, header, diodes, files, runs, keep=False):
     return job_list, meta, budget_keys
 
 
-def characterise(cell, corner, build, workers=None, keep=False, stream=None):
+def characterise(cell, corner, build, workers=None, keep=False, stream=None, cache=None):
     """One cell at one corner"""
     build = Path(build)
     header = kit.header()
@@ -147,6 +147,9 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
     })
     meta.append(("diode", sizes, points))
     budget_keys.append("diode current")
+    if cache is not None:
+        for job in job_list:
+            job["cache"] = str(cache)
 
     started = time.time()
     kwargs = {} if stream is None else {"stream": stream}
@@ -224,7 +227,7 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None):
         part_looks = looks.get(part, [])
         misses = diode_bias.part_failures(rows, part_looks) if part in tables else []
         if misses:
-            left_out[part] = {"misses": misses, "figures": diode_bias.part_figures(rows, part_looks),
+            left_out[part] = {"check": "N1", "misses": misses, "figures": diode_bias.part_figures(rows, part_looks),
                               "table": tables.pop(part)}
         else:
             n1_rows += rows

@@ -3,11 +3,12 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import contextlib
 import signal
 import sys
 from pathlib import Path
 
-from . import arcs, characterise, corners, files, grids, jobs, kit, liberty, netlist, spice, tables
+from . import arcs, characterise, corners, files, grids, inversion, jobs, kit, liberty, netlist, spice, study, tables
 from .checks import capacitance, diode_bias, disable_delay, holdout, kit_median, mapping, pending, views
 
 
@@ -35,6 +36,8 @@ KNOWN_ERRORS = (
     mapping.MappingError,
     mapping.StatError,
     views.ViewError,
+    study.StudyError,
+    inversion.InversionError,
 )
 
 # Exit status of a project error, a failed check gives 1
@@ -89,35 +92,60 @@ def cmd_netlist(args):
 
 def cmd_lib(args):
     corner = corners.parse(args.corner)
-    cells = _cells(args.cells)
-    listed = dict(pending.rows(Path(args.pending).read_text())) \
-        if Path(args.pending).exists() else {}
-    build = Path(args.build)
+    return lib_corner(corner, _cells(args.cells), Path(args.build), Path(args.pending),
+                      args.workers, args.keep)
+
+
+def read_pending(path):
+    """Open-list rows by key, none where the list is missing"""
+    return dict(pending.rows(Path(path).read_text())) if Path(path).exists() else {}
+
+
+def lib_corner(corner, cells, build, pending_path, workers=None, keep=False, counted=True):
+    """Characterise, N1, H1 and Liberty of the cells at one corner"""
+    listed = read_pending(pending_path)
     reports = build / "reports" / corner.name
-    planned = sum(characterise.planned_runs(arcs.plan(cell)) for cell in cells)
+    cache = build / "cache"
+    planned = sum(characterise.planned_runs(arcs.plan(cell)) + holdout.planned_points(arcs.plan(cell))
+                  for cell in cells)
 
     status = 0
     summary = []
-    with jobs.counted(planned):
+    with (jobs.counted(planned) if counted else contextlib.nullcontext()):
         for cell in cells:
-            data = characterise.characterise(cell, corner, build, args.workers, args.keep)
+            data = characterise.characterise(cell, corner, build, workers, keep, cache=cache)
             runs = characterise.runs_report(cell, corner.name, data["budget"])
             files.write_text(reports / f"{cell}.runs.txt", runs)
             print(runs, end="")
+
+            # N1
             problems = diode_bias.failures(data["n1"])
             text = diode_bias.report(cell, corner.name, data["n1"], problems)
-            text += diode_bias.left_out_report(cell, data.get("left_out", {}), listed)
+            text += diode_bias.left_out_report(cell, corner.name, data.get("left_out", {}), listed)
             files.write_text(reports / f"{cell}.n1.txt", text)
             summary.append(text)
             files.write_text(reports / "n1.txt", "\n".join(summary))
             print(text, end="")
-            for line in diode_bias.listing_problems(cell, data.get("left_out", {}), listed):
+            for line in diode_bias.listing_problems(cell, corner.name, data.get("left_out", {}),
+                                                    listed):
                 status = 1
-                print(f"lib: {line} ({args.pending})", file=sys.stderr)
+                print(f"lib: {line} ({pending_path})", file=sys.stderr)
             if problems:
                 status = 1
                 print(f"lib: {cell} left out of the library, N1 missed", file=sys.stderr)
                 continue
+
+            # H1 before the library is written
+            data = holdout.check(cell, corner, build, workers, keep, cache)
+            text = holdout.report(cell, corner, data, listed)
+            text += characterise.runs_report(f"{cell} H1", corner.name, data["h1"]["budget"])
+            files.write_text(reports / f"{cell}.h1.txt", text)
+            print(text, end="")
+            left_out = data.get("left_out", {})
+            for line in (holdout.listing_problems(cell, corner.name, left_out, listed)
+                         + diode_bias.stale_rows(cell, corner.name, left_out, listed)):
+                status = 1
+                print(f"lib: {line} ({pending_path})", file=sys.stderr)
             print(f"lib: wrote {write_library(build, corner, cell)}")
     return status
 
@@ -159,6 +187,48 @@ def cmd_d1(args):
 def cmd_y1(args):
     corner = corners.parse(args.corner)
     return mapping.main(corner, _cells(args.cells), Path(args.build))
+
+
+def cmd_study(args):
+    plan = study.read(args.file)
+    build = Path(args.build)
+    statuses = []
+
+    # Every corner's runs counted against one plan; a corner that can't be
+    # characterised is reported and the study goes on with the next
+    built = []
+    with jobs.counted(study.planned(plan)):
+        for corner in plan.corners:
+            try:
+                status = lib_corner(corner, list(plan.cells), build, Path(args.pending),
+                                    args.workers, args.keep, counted=False)
+            except KNOWN_ERRORS as error:
+                _refuse(f"study {plan.name} corner {corner.name}: {error}")
+                status = ERROR_STATUS
+            else:
+                built.append(corner)
+            statuses.append((f"lib {corner.name}", status))
+
+    # Checks of the written libraries
+    for corner in built:
+        if corner.kit_name is not None:
+            statuses.append((f"k1 {corner.name}", kit_median.main(corner, list(plan.cells), build)))
+        if corner == plan.typical:
+            statuses.append((f"c1 {corner.name}", capacitance.main(corner, list(plan.cells), build,
+                                                                    args.workers, False)))
+            statuses.append((f"d1 {corner.name}", disable_delay.main(corner, list(plan.cells), build,
+                                                                      args.workers, False)))
+        statuses.append((f"views {corner.name}", views.main(corner, list(plan.cells), build)))
+        statuses.append((f"y1 {corner.name}", mapping.main(corner, list(plan.cells), build)))
+
+    # Temperature inversion and summary
+    reports = build / "reports" / plan.name
+    statuses.append(("inversion", inversion.main([c.name for c in built], list(plan.cells),
+                                                 build, reports)))
+    text = study.report(plan, study.cell_rows(plan, built, build), statuses)
+    files.write_text(reports / "study.txt", text)
+    print(text, end="")
+    return 1 if any(status for _, status in statuses) else 0
 
 
 def cmd_pending(args):
@@ -217,6 +287,13 @@ COMMANDS = {
                 "runs every off-grid slew."),
     "y1":      ("check Y1, Yosys maps a pad design with the libraries",
                 "Map a pad ring design with Yosys on the written libraries and compare areas."),
+    "study":   ("characterise a list of corners through the run cache",
+                "Run lib, with N1 and H1, at every corner of a study file, then K1 at the kit's "
+                "shipped corners, C1 and D1 at its typical corner, views and Y1 at every corner, "
+                "and the temperature-inversion report. Runs already in <build>/cache/ are read "
+                "back, so a stopped study resumes where it stopped. Progress is printed as runs "
+                "done of runs planned over the whole study. The summary goes to "
+                "<build>/reports/<study>/study.txt."),
     "pending": ("print the open items and screen them",
                 "Print the open list and check each item's form."),
 }
@@ -271,6 +348,13 @@ def parser():
         p.add_argument("--full", action="store_true",
                        help=f"run {what} of the built cells (default: the fixed sample, {sample})")
     options(command("y1", cmd_y1))
+
+    p = command("study", cmd_study)
+    p.add_argument("--file", default="study/slice_1.toml", help="study file (default: %(default)s)")
+    p.add_argument("--workers", type=_workers, default=None, help=WORKERS_HELP)
+    p.add_argument("--keep", action="store_true", help="keep run folders of good runs")
+    p.add_argument("--pending", default="signoff/pending",
+                   help="open list that names left-out arcs (default: %(default)s)")
 
     p = command("pending", cmd_pending)
     p.add_argument("--file", default="signoff/pending", help="open list (default: %(default)s)")

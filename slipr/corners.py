@@ -20,6 +20,11 @@ IOVDD_MAX =   3.96
 TEMP_MIN  = -40
 TEMP_MAX  = 150
 
+# Upper end of the kit's device and diode models
+MODEL_TEMP_MAX = 125
+EXTRAPOLATION_NOTE = (f"model extrapolation above the {MODEL_TEMP_MAX} C range of the kit's "
+                      f"device and diode models")
+
 # Kit corner names of the shipped sg13g2_io libraries
 KIT_CORNERS = {
     "typ_1p2V_3p3V_25C":    ("tt", 1.20, 3.30, 25),
@@ -86,6 +91,11 @@ class Corner:
 
     def supply(self, rail):
         return {"vdd": self.vdd, "iovdd": self.iovdd, "vss": 0.0, "iovss": 0.0}[rail]
+
+
+def extrapolated(corner):
+    """Whether a corner lies past the models' temperature range"""
+    return corner.temp > MODEL_TEMP_MAX
 
 
 def _volts(value):

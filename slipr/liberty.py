@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import files, kit, tables
+from . import corners, files, kit, tables
 
 RAILS = (
     ("iovdd", "primary_power"),
@@ -259,8 +259,13 @@ def write_library(data, path, header=None, view=None):
     out = []
     put = out.append
     put(f"/* {cell} at {corner}, written by slipr.liberty from the project's ngspice runs */")
+    comment = f"slipr characterisation of {cell}, corner {corner}"
+    if conditions["temp"] > corners.MODEL_TEMP_MAX:
+        note = f"{conditions['temp']:g} C is {corners.EXTRAPOLATION_NOTE}"
+        put(f"/* {note} */")
+        comment += f", {note}"
     put(f"library ({cell}_{corner}) {{")
-    put(f'  comment : "slipr characterisation of {cell}, corner {corner}";')
+    put(f'  comment : "{comment}";')
     put(f"  delay_model : {header['delay_model']};")
     load_value, load_unit = header["capacitive_load_unit"]
     put(f"  capacitive_load_unit ({_num(load_value)}, {load_unit});")

@@ -7,12 +7,12 @@ import json
 import pytest
 
 from slipr import characterise, cli, corners, kit, tables
-from slipr.checks import diode_bias
+from slipr.checks import diode_bias, holdout
 
 CELL   = "sg13g2_IOPadInOut30mA"
 CORNER = corners.parse("tt_1p20V_3p30V_25C")
 P2C    = "pad_to_p2c_combinational"
-KEY    = f"slipr:arc:{CELL}/{P2C}"
+KEY    = f"slipr:arc:{CELL}/{CORNER.name}/{P2C}"
 
 # Measured bias of the left-out arc, 327 mV as the report rounds it
 MEASURED_V = 0.3272
@@ -90,7 +90,7 @@ def made_up_tables():
 def fake_characterise(tmp_path, monkeypatch):
     measured = {"forward_v": MEASURED_V}
 
-    def run(cell, corner, build, workers=None, keep=False, stream=None):
+    def run(cell, corner, build, workers=None, keep=False, stream=None, cache=None):
         data = made_up_tables()
         data["left_out"][P2C]["figures"]["forward_v"] = measured["forward_v"]
         data["left_out"][P2C]["figures"]["judged_v"] = measured["forward_v"]
@@ -99,6 +99,13 @@ def fake_characterise(tmp_path, monkeypatch):
         out.write_text(json.dumps(data))
         return data
     monkeypatch.setattr(characterise, "characterise", run)
+
+    # H1 judges no arc of the made-up tables
+    def judged(cell, corner, build, workers=None, keep=False, cache=None, stream=None):
+        data = tables.load(build / "tables" / corner.name / f"{cell}.json")
+        data["h1"] = {"rows": [], "worst": {}, "budget": data["budget"]}
+        return data
+    monkeypatch.setattr(holdout, "check", judged)
     return tmp_path, measured
 
 
@@ -141,7 +148,7 @@ def test_listed_row_without_a_figure_fails(fake_characterise, capsys):
 
 def test_unlisted_arc_fails(fake_characterise, capsys):
     build, _ = fake_characterise
-    assert lib(build, listed(build, "slipr:arc:other/pad_to_p2c_combinational    another row")) == 1
+    assert lib(build, listed(build, f"slipr:arc:other/{CORNER.name}/pad_to_p2c_combinational    another row")) == 1
     assert f"does not list {KEY}" in capsys.readouterr().err
     report = (build / "reports" / CORNER.name / f"{CELL}.n1.txt").read_text()
     assert "NOT LISTED" in report
@@ -169,13 +176,15 @@ def entry(forward, share=None):
 
 def test_row_of_a_written_arc_fails():
     rows = {KEY: "left out: N1 forward bias 327 mV"}
-    (line,) = diode_bias.listing_problems(CELL, {}, rows)
-    assert "passes N1 and is written" in line
+    (line,) = diode_bias.stale_rows(CELL, CORNER.name, {}, rows)
+    assert "passes N1 and H1 and is written" in line
 
 
 def test_rows_of_other_cells_ignored():
-    rows = {"slipr:arc:other/x": "left out: N1 forward bias 327 mV"}
-    assert diode_bias.listing_problems(CELL, {}, rows) == []
+    rows = {f"slipr:arc:other/{CORNER.name}/x": "left out: N1 forward bias 327 mV",
+            f"slipr:arc:{CELL}/tt_1p20V_3p30V_m40C/x": "left out: N1 forward bias 327 mV"}
+    assert diode_bias.listing_problems(CELL, CORNER.name, {}, rows) == []
+    assert diode_bias.stale_rows(CELL, CORNER.name, {}, rows) == []
 
 
 @pytest.mark.parametrize("reason, problems", [
@@ -185,12 +194,13 @@ def test_rows_of_other_cells_ignored():
 ])
 def test_share_miss_stated_with_the_bias(reason, problems):
     left_out = {P2C: entry(0.3272, 1.5e-3)}
-    assert len(diode_bias.listing_problems(CELL, left_out, {KEY: reason})) == problems
+    assert len(diode_bias.listing_problems(CELL, CORNER.name, left_out, {KEY: reason})) == problems
 
 
 def test_left_out_arc_without_figures_fails():
     with pytest.raises(diode_bias.DiodeBiasError, match="carries no N1 figures"):
-        diode_bias.listing_problems(CELL, {P2C: {"misses": []}}, {KEY: "N1 forward bias 327 mV"})
+        diode_bias.listing_problems(CELL, CORNER.name, {P2C: {"misses": []}},
+                                    {KEY: "N1 forward bias 327 mV"})
 
 
 @pytest.mark.parametrize("forward, share, text", [

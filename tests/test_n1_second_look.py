@@ -16,7 +16,7 @@ from slipr.netlist import NetlistError
 CELL     = "sg13g2_IOPadInOut30mA"
 CORNER   = corners.parse("tt_1p20V_3p30V_25C")
 P2C      = "pad_to_p2c_combinational"
-KEY      = diode_bias.left_out_key(CELL, P2C)
+KEY      = diode_bias.left_out_key(CELL, CORNER.name, P2C)
 REPORT   = "reports/tt_1p20V_3p30V_25C/sg13g2_IOPadInOut30mA.n1.txt"
 
 # Node pairs of the driver gates, one dpantenna and one dantenna
@@ -462,7 +462,7 @@ def test_arc_passed_by_the_second_look_is_written(tmp_path, runs, capsys):
 
 def test_row_of_an_arc_passed_by_the_second_look_fails(tmp_path, runs, capsys):
     assert lib(tmp_path, "N1 forward bias 250 mV") == 1
-    assert "passes N1 and is written; remove the row" in capsys.readouterr().err
+    assert "passes N1 and H1 and is written; remove the row" in capsys.readouterr().err
 
 
 def test_report_names_both_cards_of_a_restored_instance(tmp_path, runs):

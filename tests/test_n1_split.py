@@ -102,7 +102,7 @@ def test_every_arc_under_the_bound_written(tmp_path, made_up_runs):
 def test_left_out_arc_reported_and_held_to_its_row(tmp_path, made_up_runs, capsys):
     made_up_runs.update({ENABLE: PAST, DATA: UNDER})
     pending = tmp_path / "pending"
-    key = diode_bias.left_out_key(CELL, ENABLE)
+    key = diode_bias.left_out_key(CELL, CORNER.name, ENABLE)
 
     # Listed at the measured figures
     pending.write_text(f"{key}    left out of the library: N1 forward bias 250 mV, "

@@ -171,10 +171,22 @@ def test_tool_row_holding_an_own_or_accuracy_gate_fails(checkout, key):
     ("left out of the library: N1 tt charge share 1.500e-01 %", True),
     ("left out of the library on N1 at 0.12 ns", False),
     ("left out of the library: N1 forward bias 0.327 V", False),
+    ("left out of the library: H1 worst error +6.5 ps (+6.5 %)", True),
+    ("left out of the library: H1 worst error 6.5 ps", False),
 ])
 def test_left_out_row_states_its_figure(checkout, reason, admitted):
-    key = "slipr:arc:sg13g2_IOPadInOut30mA/pad_to_p2c_combinational"
+    key = "slipr:arc:sg13g2_IOPadInOut30mA/tt_1p20V_3p30V_25C/pad_to_p2c_combinational"
     assert (pending.accuracy_rows([(key, reason)], checkout) == []) == admitted
+
+
+@pytest.mark.parametrize("key", [
+    "slipr:arc:sg13g2_IOPadInOut30mA/pad_to_p2c_combinational",
+    "slipr:arc:sg13g2_IOPadInOut30mA/nokit_1p20V_3p30V_25C/pad_to_p2c_combinational",
+    "slipr:arc:sg13g2_IOPadInOut30mA/tt_1p20V_3p30V_25C/pad/p2c",
+])
+def test_left_out_row_names_cell_corner_and_arc(checkout, key):
+    reason = "left out of the library: N1 forward bias 327 mV"
+    assert pending.accuracy_rows([(key, reason)], checkout) == [(key, reason)]
 
 
 def test_two_gates_in_either_order(checkout):

@@ -15,6 +15,7 @@ import pytest
 
 import process_tree
 from slipr import arcs, characterise, cli, corners, jobs, kit, netlist
+from slipr.checks import holdout
 
 ROOT     = Path(__file__).resolve().parents[1]
 CELL     = "sg13g2_IOPadIn"
@@ -596,6 +597,11 @@ def planned():
     return {cell: characterise.planned_runs(arcs.plan(cell)) for cell in arcs.CELLS}
 
 
+def lib_planned(cell):
+    """Runs that lib plans for a cell, H1's points among them"""
+    return characterise.planned_runs(arcs.plan(cell)) + holdout.planned_points(arcs.plan(cell))
+
+
 class Recorded(Exception):
     """Raised by the stand-in pool once it has seen its jobs"""
 
@@ -627,7 +633,7 @@ def test_lib_counts_runs_over_all_cells(tmp_path, planned, recorded_pool):
                                              "--cells", " ".join(cells)]))
     (points, progress), = recorded_pool
     assert points == planned[CELL]
-    assert progress.planned == planned[CELL] + planned[OUT_CELL]
+    assert progress.planned == lib_planned(CELL) + lib_planned(OUT_CELL)
     assert progress.done == 0
 
 
@@ -635,7 +641,7 @@ def test_progress_lines_count_over_all_cells(tmp_path, planned, ngspice_calls):
     build = tmp_path / "build"
     result = slipr(build, "lib", "--cells", f"{CELL} {OUT_CELL}", "--workers", "2")
     assert result.returncode == 2
-    total = planned[CELL] + planned[OUT_CELL]
+    total = lib_planned(CELL) + lib_planned(OUT_CELL)
     lines = result.stdout.splitlines()
     counts = [re.fullmatch(rf"{CELL} {CORNER}: (\d+) of {total} runs done", line) for line in lines]
     assert all(counts), result.stdout
@@ -657,7 +663,7 @@ def test_stopped_lib_leaves_no_process(tmp_path, planned, number):
                                start_new_session=True)
     try:
         first = process.stdout.readline()
-        assert re.fullmatch(rf"{CELL} {CORNER}: \d+ of {planned[CELL]} runs done\n", first), first
+        assert re.fullmatch(rf"{CELL} {CORNER}: \d+ of {lib_planned(CELL)} runs done\n", first), first
         process_tree.wait_for_lines(calls, 3)
         failed = (calls.parent / f"{calls.name}.first" / "folder").read_text().strip()
         tree = process_tree.descendants(process.pid)

@@ -253,9 +253,15 @@ _LISTED = re.compile(r"N1 forward bias \d+ mV|N1 tt charge share \d\.\d{3}e[-+]\
                      r"|second look moves \w+ \d+\.\d ps|second look did not converge")
 
 
-def left_out_key(cell, arc_key):
-    """Open-list key of an arc left out of a library"""
-    return f"slipr:arc:{cell}/{arc_key}"
+def left_out_key(cell, corner_name, arc_key):
+    """Open-list key of an arc left out of one corner's library"""
+    return f"slipr:arc:{cell}/{corner_name}/{arc_key}"
+
+
+def n1_entries(left_out):
+    """Left-out arcs of N1, an entry naming no check being one"""
+    return {key: entry for key, entry in left_out.items()
+            if not isinstance(entry, dict) or entry.get("check", "N1") == "N1"}
 
 
 def listed_text(figures):
@@ -288,11 +294,11 @@ def _figures_of(cell, key, entry):
     return figures
 
 
-def listing_problems(cell, left_out, listed):
+def listing_problems(cell, corner_name, left_out, listed):
     """Left-out arcs whose open-list row is missing, stale or states another figure"""
     out = []
-    for key, entry in left_out.items():
-        row = left_out_key(cell, key)
+    for key, entry in n1_entries(left_out).items():
+        row = left_out_key(cell, corner_name, key)
         stated = listed_figures(listed.get(row, ""))
         measured = listed_text(_figures_of(cell, key, entry))
         if row not in listed:
@@ -300,19 +306,22 @@ def listing_problems(cell, left_out, listed):
         elif sorted(stated) != sorted(measured):
             out.append(f"{row} states {', '.join(stated) or 'no N1 figure'} where the run "
                        f"measures {', '.join(measured)}")
-    prefix = left_out_key(cell, "")
-    for row in listed:
-        if row.startswith(prefix) and row[len(prefix):] not in left_out:
-            out.append(f"{row} is listed, but the arc passes N1 and is written; remove the row")
     return out
 
 
-def left_out_report(cell, left_out, listed):
+def stale_rows(cell, corner_name, left_out, listed):
+    """Open-list rows of this cell and corner whose arc is written"""
+    prefix = left_out_key(cell, corner_name, "")
+    return [f"{row} is listed, but the arc passes N1 and H1 and is written; remove the row"
+            for row in listed if row.startswith(prefix) and row[len(prefix):] not in left_out]
+
+
+def left_out_report(cell, corner_name, left_out, listed):
     """N1 report lines of the arcs left out"""
     lines = []
-    for key, entry in left_out.items():
-        state = "listed" if left_out_key(cell, key) in listed else "NOT LISTED"
-        lines.append(f"  left out {key}, {state} as {left_out_key(cell, key)}")
+    for key, entry in n1_entries(left_out).items():
+        row = left_out_key(cell, corner_name, key)
+        lines.append(f"  left out {key}, {'listed' if row in listed else 'NOT LISTED'} as {row}")
         lines += [f"    {miss}" for miss in entry["misses"]]
         lines.append(f"    row states  {', '.join(listed_text(_figures_of(cell, key, entry)))}")
     return "\n".join(lines) + "\n" if lines else ""

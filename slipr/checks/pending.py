@@ -6,7 +6,8 @@ import re
 import sys
 from pathlib import Path
 
-from . import diode_bias
+from .. import corners
+from . import diode_bias, holdout
 
 NOT_BUILT = "not built yet"
 
@@ -46,8 +47,9 @@ TOOL_ITEMS = {
     "reference": "K1",
 }
 
-# Arcs left out on N1
-LEFT_OUT = re.compile(r"^slipr:arc:[^/\s]+/\S+$")
+# Arcs left out of one corner's library on N1 or H1, by cell, corner and arc
+ARC_ROW  = re.compile(r"^slipr:arc:\S*/")
+LEFT_OUT = re.compile(r"^slipr:arc:[^/\s]+/[^/\s]+/[^/\s]+$")
 
 # held-out also held_out or heldout
 _WORD_PATTERNS = {word: re.compile(re.escape(word).replace(r"\-", "[-_]?"), re.IGNORECASE)
@@ -107,8 +109,15 @@ def problem(key, reason, root):
             return f"gate word {word} names a built gate, {builder} exists"
         if not reason.startswith(NOT_BUILT):
             return f"gate word {word} and the reason does not start with '{NOT_BUILT}'"
-    if LEFT_OUT.match(key) and not diode_bias.listed_figures(reason):
-        return "an arc left out of a library and the reason states no measured N1 figure"
+    if ARC_ROW.match(key) and not LEFT_OUT.match(key):
+        return "an arc row names no cell, corner and arc as slipr:arc:<cell>/<corner>/<arc>"
+    if LEFT_OUT.match(key):
+        try:
+            corners.parse(key.split("/")[1])
+        except corners.CornerError as error:
+            return f"an arc row names no corner: {error}"
+        if not (diode_bias.listed_figures(reason) or holdout.listed_figures(reason)):
+            return "an arc left out of a library and the reason states no measured N1 or H1 figure"
     return None
 
 

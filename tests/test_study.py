@@ -1,0 +1,199 @@
+# ------------------------------------------------------------------------------
+# tests/test_study.py  Study files, summary and a stopped study resumed
+# ------------------------------------------------------------------------------
+
+import json
+import os
+import re
+import signal
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from slipr import arcs, characterise, corners, study
+from slipr.checks import holdout
+
+ROOT   = Path(__file__).resolve().parent.parent
+RESUME = ROOT / "tests" / "cases" / "study" / "resume.toml"
+SLICE  = ROOT / "study" / "slice_1.toml"
+
+GOOD = """
+name    = "part"
+cells   = ["sg13g2_IOPadIn", "sg13g2_IOPadOut4mA"]
+typical = "tt_1p20V_3p30V_25C"
+corners = ["tt_1p20V_3p30V_25C", "tt_1p20V_3p30V_150C"]
+"""
+
+
+def written(tmp_path, text):
+    path = tmp_path / "study.toml"
+    path.write_text(text)
+    return path
+
+
+# ==============================================================================
+# Study file
+# ==============================================================================
+
+def test_slice_holds_the_ten_corners_of_the_first_part():
+    plan = study.read(SLICE)
+    names = [c.name for c in plan.corners]
+    assert len(names) == 10
+    assert {c.temp for c in plan.corners if c.vdd == 1.20} == {-40, 0, 25, 85, 125, 150}
+    assert {c.temp for c in plan.corners if c.vdd == 1.08} == {-40, 25, 125, 150}
+    assert {(c.process, c.iovdd) for c in plan.corners} == {("tt", 3.30)}
+    assert plan.typical.name == "tt_1p20V_3p30V_25C"
+    assert plan.cells == arcs.CELLS
+
+
+def test_good_file_read(tmp_path):
+    plan = study.read(written(tmp_path, GOOD))
+    assert plan.name == "part"
+    assert [c.name for c in plan.corners] == ["tt_1p20V_3p30V_25C", "tt_1p20V_3p30V_150C"]
+    assert plan.typical == corners.parse("tt_1p20V_3p30V_25C")
+
+
+def test_typical_is_optional(tmp_path):
+    plan = study.read(written(tmp_path, GOOD.replace('typical = "tt_1p20V_3p30V_25C"', "")))
+    assert plan.typical is None
+
+
+@pytest.mark.parametrize("text, match", [
+    ("name = 'x'\ncells = ['sg13g2_IOPadIn']\n", "needs the keys"),
+    (GOOD + "extra = 1\n", "needs the keys"),
+    (GOOD.replace("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut16mA"), "has no arc plan"),
+    (GOOD.replace("tt_1p20V_3p30V_150C", "tt_1p20V_3p30V_175C"), "175"),
+    (GOOD.replace("tt_1p20V_3p30V_150C", "nokit_1p20V_3p30V_25C"), "does not follow"),
+    (GOOD.replace("tt_1p20V_3p30V_150C", "tt_1p20V_3p30V_25C"), "repeated"),
+    (GOOD.replace('typical = "tt_1p20V_3p30V_25C"', 'typical = "tt_1p20V_3p30V_0C"'),
+     "not among its corners"),
+    (GOOD.replace('name    = "part"', 'name = "a/b"'), "not a folder name"),
+    (GOOD.replace('corners = [', 'corners = "x"\nold = ['), "needs the keys"),
+    ("name = [", "not TOML"),
+])
+def test_bad_file_fails(tmp_path, text, match):
+    with pytest.raises(study.StudyError, match=match):
+        study.read(written(tmp_path, text))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(study.StudyError, match="missing"):
+        study.read(tmp_path / "none.toml")
+
+
+def test_planned_counts_table_and_h1_points_at_every_corner(tmp_path):
+    plan = study.read(written(tmp_path, GOOD))
+    one = sum(characterise.planned_runs(arcs.plan(c)) + holdout.planned_points(arcs.plan(c))
+              for c in plan.cells)
+    assert study.planned(plan) == 2 * one
+
+
+# ==============================================================================
+# Summary
+# ==============================================================================
+
+def budget(decks, core_s, cached=0, cached_core_s=0.0):
+    return {"parts": {"a": {"decks": decks, "runs": decks, "attempts": decks, "core_s": core_s,
+                            "cached": cached, "cached_core_s": cached_core_s}},
+            "runs": decks, "core_s": core_s, "wall_s": 1.0, "retries": []}
+
+
+def table_file(build, corner, cell, h1=True):
+    worst = {"arc": "a", "kind": "cell_rise", "slew": 0.4, "load": 2.0, "table": 0.1021,
+             "direct": 0.1000, "margin": 0.42}
+    data = {"cell": cell, "corner": corner, "arcs": {}, "capacitance": {},
+            "budget": budget(10, 20.0, 3, 6.0), "left_out": {}}
+    if h1:
+        data["h1"] = {"rows": [worst], "worst": {"a": worst}, "budget": budget(2, 4.0)}
+    path = build / "tables" / corner / f"{cell}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data))
+
+
+def test_summary_counts_simulated_and_cached_and_marks_150C(tmp_path):
+    plan = study.read(written(tmp_path, GOOD))
+    for corner in plan.corners:
+        for cell in plan.cells:
+            table_file(tmp_path, corner.name, cell)
+    text = study.report(plan, study.cell_rows(plan, plan.corners, tmp_path), [("lib x", 0)])
+    row = next(line for line in text.splitlines() if "150C" in line and "sg13g2_IOPadIn " in line)
+    assert row.startswith("* ")
+    assert re.search(r"\s12\s+12\s+24\.0\s+3\s+6\.0\s+4\.0\s+0$", row)
+    assert "+2.10" in text
+    assert "150 C is model extrapolation" in text
+    assert "total" in text
+
+
+def test_summary_of_a_cell_without_h1_says_so(tmp_path):
+    plan = study.read(written(tmp_path, GOOD))
+    for corner in plan.corners:
+        for cell in plan.cells:
+            table_file(tmp_path, corner.name, cell, h1=cell != "sg13g2_IOPadIn")
+    text = study.report(plan, study.cell_rows(plan, plan.corners, tmp_path), [])
+    assert text.count("H1 not run, the cell is not written") == 2
+
+
+def test_summary_of_a_missing_table_fails(tmp_path):
+    plan = study.read(written(tmp_path, GOOD))
+    with pytest.raises(Exception, match="table file missing"):
+        study.cell_rows(plan, plan.corners, tmp_path)
+
+
+# ==============================================================================
+# Stopped and resumed
+# ==============================================================================
+
+def slipr(build, pending, *extra):
+    env = dict(os.environ, PDK="ihp-sg13g2", PYTHONUNBUFFERED="1")
+    return [sys.executable, "-m", "slipr", "--build", str(build), "study", "--file", str(RESUME),
+            "--workers", "2", "--pending", str(pending), *extra], env
+
+
+def cached_files(build):
+    return sorted((build / "cache").rglob("*.json"))
+
+
+@pytest.mark.spice
+def test_stopped_study_resumes_with_only_what_was_missing(tmp_path):
+    build, pending = tmp_path / "build", tmp_path / "pending"
+    pending.write_text("")
+    command, env = slipr(build, pending)
+
+    # Stopped by count, once 24 of its table points are done
+    child = subprocess.Popen(command, cwd=ROOT, env=env, stdout=subprocess.PIPE,
+                             stderr=subprocess.STDOUT, text=True, start_new_session=True)
+    for line in child.stdout:
+        match = re.search(r"(\d+) of (\d+) runs done", line)
+        if match and int(match.group(1)) >= 24:
+            child.send_signal(signal.SIGTERM)
+            break
+    child.stdout.read()
+    assert child.wait() == 143
+    kept = cached_files(build)
+    plan = arcs.plan("sg13g2_IOPadIn")
+    decks = sum(len(arc.slews) for arc in plan.arcs) + len(plan.pins) + 1
+    assert 0 < len(kept) < decks
+
+    # Resumed: what was kept is read, the rest simulated once
+    done = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    corner = corners.parse("tt_1p20V_3p30V_m40C")
+    data = json.loads((build / "tables" / corner.name / "sg13g2_IOPadIn.json").read_text())
+    parts = data["budget"]["parts"].values()
+    assert sum(p["cached"] for p in parts) == len(kept)
+    assert sum(p["decks"] - p["cached"] for p in parts) == decks - len(kept)
+    h1_decks = len(holdout.points(plan.arcs[0]))
+    assert sum(p["cached"] for p in data["h1"]["budget"]["parts"].values()) == 0
+    assert len(cached_files(build)) == decks + h1_decks
+
+    # Run again: nothing simulated
+    again = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
+    assert again.returncode == 0, again.stderr[-2000:]
+    data = json.loads((build / "tables" / corner.name / "sg13g2_IOPadIn.json").read_text())
+    for budget_of in (data["budget"], data["h1"]["budget"]):
+        assert all(p["cached"] == p["decks"] for p in budget_of["parts"].values())
+        assert all(p["core_s"] == 0 for p in budget_of["parts"].values())
+    summary = (build / "reports" / "resume" / "study.txt").read_text()
+    assert "tt_1p20V_3p30V_m40C" in summary

@@ -19,6 +19,7 @@ Two commands do all the set-up on a fresh machine, because each first installs e
 | `CELLS=` | the five pads | the cells, separated by spaces |
 | `WORKERS=` | one a core | the worker processes of the ngspice runs, each running one run with one thread, for example `WORKERS=2` |
 | `CHECKS=` | `sample` | the set that checks C1 and D1 run, `sample` for their fixed sample or `full` for every pin and every off-grid slew. Any other value stops make before it runs anything |
+| `STUDY=` | `study/slice_1.toml` | the study file that `make study` runs, a list of corners characterised as `make lib` does and resumed through `build/cache/` |
 | `BUILD=` | `build` | the folder that receives every file written |
 | `PYTHON=` | `python3` | the Python that runs `-m slipr` and the tests |
 
