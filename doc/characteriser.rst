@@ -153,6 +153,35 @@ The value does not depend on the load, so a disable deck runs once per slew and 
 
 The pad pin's capacitance of the three-state pads is measured with the driver off, c2p_en and c2p low, on a 0.6 ns ramp. Charge over swing on sg13g2_IOPadTriOut16mA at tt_1p20V_3p30V_25C moved by 0.04% between ramps of 0.02 and 1 ns, while the fastest ramps coupled the pad's edge through the driver's gate to drain capacitance and forward-biased the gate antenna diodes past N1's bound, by 546 mV at 0.02 ns and 273 mV at 0.12 ns (probe runs of the product's capacitance deck at e271184).
 
+3.2 Run cache
+-------------
+
+A finished run's measured results are kept in ``<build>/cache/``, which outlives the run folders, and a rerun of an unchanged deck reads them instead of simulating (``slipr/cache.py``). A job that names the cache folder is keyed by the deck of its first attempt, with trapezoidal integration and the first window, so a run that needed a retry is found again under the same key. The stored results are everything the run returned, its attempts, retries and data file texts included. The key is a SHA-256 hash of the inputs listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - held in the key as
+   * - deck
+     - its text
+   * - run files, the rendered netlist
+     - each file's name and text
+   * - measurements
+     - the required measurement names and the names of the data files read
+   * - model files
+     - the text of every file that a ``.lib FILE SECTION``, ``.include`` or ``.inc`` line reaches from the deck, the run files and the model files in turn, every section of a ``.lib`` file included
+   * - ``.spiceinit``
+     - its text
+   * - OSDI files
+     - the bytes of every file that an ``osdi`` line of the ``.spiceinit`` loads
+   * - ngspice
+     - the version that ``ngspice --version`` prints
+
+Include names are looked up in the order that ngspice 45 uses, first the run folder, then the sourcepath folders that the ``.spiceinit`` sets, then the folder of the including file. A probe run of ngspice 45 with one name in both a sourcepath folder and the including file's folder read the sourcepath's file. Model files stand in the key by the name written and their digest, never by their path, so a copy of ``build/`` in another checkout reads the same results. Each file is hashed once a process and its digest reused while its modification time and size stay the same.
+
+A failed run is never kept, so a sweep that was stopped simulates again only the decks without a stored result. An include or OSDI file that can't be found fails the run, and so does a stored file that is not JSON, carries another key or lacks a required measurement. Each result is written to a temporary file beside it and renamed into place, so a stop during the write leaves no partial file. The run report counts the decks read from cache and their stored core-seconds apart from the core-seconds spent by the command, which a cached deck does not add to.
+
 4 Liberty
 =========
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arcs, jobs, kit, netlist, spice
+from . import arcs, cache, jobs, kit, netlist, spice
 from .decks import DECKS, capacitance_deck, diode_deck
 from .decks.stimulus import counted_stop
 from .files import write_text
@@ -31,8 +31,27 @@ def retry_lines(record):
 
 
 def run_job(job):
-    """One deck in its own folder, with counted retries"""
+    """One deck in its own folder, with counted retries, or its stored results"""
     started = time.perf_counter()
+
+    # Stored results, keyed by the first attempt's deck
+    folder = job.get("cache")
+    if folder is not None:
+        first = job["make"](window_scale=1.0, method="trap")
+        made = cache.key(first, job["files"], job["required"], job.get("read"))
+        stored = cache.read(folder, made)
+        if stored is not None:
+            wanted = list(job["required"]) + (["_file"] if job.get("read") is not None else [])
+            missing = [name for name in wanted if name.lower() not in stored]
+            if missing:
+                raise cache.CacheError(f"stored result {cache.path_of(folder, made)} lacks "
+                                       f"{', '.join(missing[:4])}")
+
+            # JSON keeps a tuple of data files as a list
+            if isinstance(job.get("read"), tuple):
+                stored["_file"] = tuple(stored["_file"])
+            return dict(stored, _cached=True)
+
     scale, method, record = 0, "trap", []
     while True:
         deck = job["make"](window_scale=2.0 ** scale, method=method)
@@ -57,6 +76,9 @@ def run_job(job):
         results["_attempts"] = len(record)
         results["_retries"] = retry_lines(record)
         results["_record"] = record
+        if folder is not None:
+            results["_cached"] = False
+            cache.store(folder, made, results)
         return results
 
 
@@ -412,25 +434,36 @@ def n1_label(arc_key, slew, load):
 
 
 def _budget(job_list, results, keys, elapsed):
-    """Runs, retries and core-seconds per arc"""
+    """Runs, retries and core-seconds per arc, simulated now and read from cache"""
     parts = {}
     for job, result, key in zip(job_list, results, keys):
-        part = parts.setdefault(key, {"decks": 0, "runs": 0, "attempts": 0, "core_s": 0.0})
+        part = parts.setdefault(key, {"decks": 0, "runs": 0, "attempts": 0, "core_s": 0.0,
+                                      "cached": 0, "cached_core_s": 0.0})
         part["decks"] += 1
         part["runs"] += job["points"]
-        part["attempts"] += result["_attempts"]
-        part["core_s"] += result["_seconds"]
+
+        # A stored deck spent its attempts and seconds in an earlier command
+        if result.get("_cached"):
+            part["cached"] += 1
+            part["cached_core_s"] += result["_seconds"]
+        else:
+            part["attempts"] += result["_attempts"]
+            part["core_s"] += result["_seconds"]
     total = sum(p["core_s"] for p in parts.values())
+    stored = sum(p["cached_core_s"] for p in parts.values())
     for part in parts.values():
         part["core_s"] = round(part["core_s"], 2)
-    retries = [{"deck": job["name"], "retry": retry}
+        part["cached_core_s"] = round(part["cached_core_s"], 2)
+    retries = [{"deck": job["name"], "retry": retry, "cached": bool(result.get("_cached"))}
                for job, result in zip(job_list, results) for retry in result["_retries"]]
     return {
-        "parts":   parts,
-        "runs":    sum(p["runs"] for p in parts.values()),
-        "core_s":  round(total, 2),
-        "wall_s":  round(elapsed, 2),
-        "retries": retries,
+        "parts":         parts,
+        "runs":          sum(p["runs"] for p in parts.values()),
+        "core_s":        round(total, 2),
+        "cached":        sum(p["cached"] for p in parts.values()),
+        "cached_core_s": round(stored, 2),
+        "wall_s":        round(elapsed, 2),
+        "retries":       retries,
     }
 
 
@@ -440,15 +473,18 @@ def runs_report(cell, corner_name, budget):
         f"runs {cell} {corner_name}",
         f"  table points and runs   {budget['runs']}",
         f"  core-seconds            {budget['core_s']:.2f}",
+        f"  decks read from cache   {budget['cached']}",
+        f"  cached core-seconds     {budget['cached_core_s']:.2f}",
         f"  wall seconds            {budget['wall_s']:.2f}",
         "",
-        "  part                                 decks  runs  attempts  core-s",
+        "  part                                 decks  runs  attempts  core-s  cached  cached core-s",
     ]
     for name, part in budget["parts"].items():
         lines.append(f"  {name:36s} {part['decks']:5d} {part['runs']:5d} {part['attempts']:9d} "
-                     f"{part['core_s']:7.2f}")
+                     f"{part['core_s']:7.2f} {part['cached']:7d} {part['cached_core_s']:14.2f}")
     lines += ["", f"  retries                 {len(budget['retries'])}"]
-    lines += [f"    {r['deck']}: {r['retry']}" for r in budget["retries"]]
+    lines += [f"    {r['deck']}: {r['retry']}{' (read from cache)' if r['cached'] else ''}"
+              for r in budget["retries"]]
     return "\n".join(lines) + "\n"
 
 

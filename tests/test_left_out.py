@@ -82,7 +82,8 @@ def made_up_tables():
                            "figures": {"forward_v": MEASURED_V, "forward_at": "slew 0.12 ns",
                                        "judged_v": MEASURED_V, "judged_at": "slew 0.12 ns",
                                        "share": None, "share_at": None, "second_look": []}}},
-        "budget": {"parts": {}, "runs": 0, "core_s": 0.0, "wall_s": 0.0, "retries": []},
+        "budget": {"parts": {}, "runs": 0, "core_s": 0.0, "cached": 0, "cached_core_s": 0.0,
+                   "wall_s": 0.0, "retries": []},
     }
 
 

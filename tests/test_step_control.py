@@ -281,8 +281,9 @@ def test_retries_in_the_budget_and_report():
     results = [{"_attempts": 1, "_seconds": 1.0, "_retries": []},
                {"_attempts": 2, "_seconds": 3.0, "_retries": ["gear integration after: x"]}]
     budget = characterise._budget(jobs, results, ["arc", "arc"], 2.5)
-    assert budget["retries"] == [{"deck": "b", "retry": "gear integration after: x"}]
-    assert budget["parts"]["arc"] == {"decks": 2, "runs": 12, "attempts": 3, "core_s": 4.0}
+    assert budget["retries"] == [{"deck": "b", "retry": "gear integration after: x", "cached": False}]
+    assert budget["parts"]["arc"] == {"decks": 2, "runs": 12, "attempts": 3, "core_s": 4.0,
+                                      "cached": 0, "cached_core_s": 0.0}
     text = characterise.runs_report("cell", "corner", budget)
     assert "retries                 1" in text
     assert "b: gear integration after: x" in text
