@@ -254,7 +254,7 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None, cac
         else:
             n1_rows += rows
 
-    budget = _budget(job_list + [job for job, _ in repeats], results + repeat_results,
+    budget = run_budget(job_list + [job for job, _ in repeats], results + repeat_results,
                      budget_keys + [f"{job['arc']} second look" for job, _ in repeats], elapsed)
     data = {
         "cell": cell,
@@ -436,7 +436,7 @@ def n1_label(arc_key, slew, load):
     return f"{arc_key} slew {slew:g} ns load {load:g} pF"
 
 
-def _budget(job_list, results, keys, elapsed):
+def run_budget(job_list, results, keys, elapsed):
     """Runs, retries and core-seconds per arc, simulated now and read from cache"""
     parts = {}
     for job, result, key in zip(job_list, results, keys):

@@ -139,7 +139,7 @@ def report(study, rows, statuses):
                  f"{total['cached']:7d} {total['cached_core_s']:14.1f}")
 
     lines += ["", "2 H1 worst error per cell and arc, as error over its allowance", "",
-              f"  {'corner':24s} {'cell':24s} {'arc':40s} {'worst':>6s} {'kind':15s} "
+              f"  {'corner':24s} {'cell':24s} {'arc':40s} {'margin':>6s} {'kind':15s} "
               f"{'slew ns':>8s} {'load pF':>8s} {'error ps':>9s} {'error %':>8s}"]
     for row in rows:
         for key, worst in row["worst"].items():

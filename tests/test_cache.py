@@ -353,7 +353,7 @@ def test_budget_keeps_cached_decks_apart():
                {"_attempts": 2, "_seconds": 30.0, "_retries": ["gear integration after: x"],
                 "_cached": True},
                {"_attempts": 1, "_seconds": 0.5, "_retries": []}]
-    budget = characterise._budget(jobs, results, ["arc", "arc", "capacitance c2p"], 2.5)
+    budget = characterise.run_budget(jobs, results, ["arc", "arc", "capacitance c2p"], 2.5)
     assert budget["parts"]["arc"] == {"decks": 2, "runs": 12, "attempts": 1, "core_s": 1.0,
                                       "cached": 1, "cached_core_s": 30.0}
     assert (budget["core_s"], budget["cached"], budget["cached_core_s"]) == (1.5, 1, 30.0)

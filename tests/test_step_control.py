@@ -280,7 +280,7 @@ def test_retries_in_the_budget_and_report():
     jobs = [{"name": "a", "points": 6}, {"name": "b", "points": 6}]
     results = [{"_attempts": 1, "_seconds": 1.0, "_retries": []},
                {"_attempts": 2, "_seconds": 3.0, "_retries": ["gear integration after: x"]}]
-    budget = characterise._budget(jobs, results, ["arc", "arc"], 2.5)
+    budget = characterise.run_budget(jobs, results, ["arc", "arc"], 2.5)
     assert budget["retries"] == [{"deck": "b", "retry": "gear integration after: x", "cached": False}]
     assert budget["parts"]["arc"] == {"decks": 2, "runs": 12, "attempts": 3, "core_s": 4.0,
                                       "cached": 0, "cached_core_s": 0.0}

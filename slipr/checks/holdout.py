@@ -289,7 +289,7 @@ def check(cell, corner, build, workers=None, keep=False, cache=None, stream=None
                                  "table": data["arcs"].pop(arc.key)}
 
     keys = [f"H1 {arc.key}" for arc, start, end in spans for _ in range(start, end)]
-    budget = characterise._budget(work, results, keys, elapsed)
+    budget = characterise.run_budget(work, results, keys, elapsed)
     data["h1"] = {"rows": rows, "worst": worst_rows, "budget": budget}
     data.setdefault("left_out", {}).update(left_out)
     write_text(path, json.dumps(data, indent=1))
