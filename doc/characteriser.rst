@@ -460,8 +460,61 @@ The sample leaves out 8 of the 12 off-grid decks and none of the four fixture de
 
 Y1 maps a small design with Yosys. A register of the kit's standard cells sits between the p2c pin of sg13g2_IOPadIn and the c2p pin of each output, three-state and bidirectional pad, whose c2p_en is tied high, and each pad is read from the library written at the corner. The flip-flop comes from the kit's typical standard cell library at every corner, since only its area is used. Y1 passes when Yosys ends without an error, every written pad library is placed and read, and ``stat -liberty`` gives each pad the area of its written library and a chip area equal to the sum over the mapped cells. Any line of the ``stat`` output that the check can't parse fails it.
 
-9 Planted faults
-================
+9 Check H1
+==========
+
+H1 judges the written tables between their grid points. After N1 and before the library is written, each arc that N1 keeps is run afresh at a fixed list of off-grid points, and each table's bilinear value there is compared with the direct run (``slipr/checks/holdout.py``). The bound is 5% of the direct value or 2 ps, whichever is larger, for delays and transitions alike. The bilinear value is the one that a Liberty reader takes between the four grid points around the point.
+
+The list is fixed by the arc's grid. Each point lies at the middle of one slew interval and one load interval. The slew intervals are taken in turn, each paired with the load interval of the same count taken in turn, until every interval of both axes holds a point, and the pair of the last slew and the last load interval is added where the turn misses it. A disable arc takes one point a slew interval, since its value does not depend on the load. The points of each arc at the typical corner are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - grid
+     - points
+   * - sg13g2_IOPadIn pad to p2c, sg13g2_IOPadInOut30mA pad to p2c
+     - 11 slews by 8 loads
+     - 11, the pair of the last intervals added
+   * - c2p to pad of the four output, three-state and bidirectional pads, c2p_en to pad enable
+     - 7 by 6
+     - 7, the pair of the last intervals added
+   * - c2p_en to pad disable
+     - 7 by 6
+     - 6
+
+Each point is one deck with one slew and one load, built by the same code as the table decks, so it takes the same step rule, retries and cache. The points' runs are not table points, and N1 does not judge their diode figures. An arc whose worst point misses is left out of that corner's library, like an N1 miss, and its tables move to the table file's ``left_out`` entry with the figures of the worst point. The row ``slipr:arc:<cell>/<corner>/<arc>`` must then stand in ``signoff/pending`` and state the signed error of the worst point in picoseconds and as a share of the direct value, both to one decimal, as ``H1 worst error -3.1 ps (-93.9 %)``. ``slipr lib`` fails when the row is missing or states another figure, and when a listed arc of the cell and corner passes and is written. A cell whose every arc is left out is not written, and an earlier library of it is removed. H1 itself never stands in the list.
+
+The report ``build/reports/<corner>/<cell>.h1.txt`` gives each arc's worst point with its margin, the error over its allowance, and the runs that H1 took. At a corner above 125 C the report's first line carries a ``*`` and a line saying that the corner is model extrapolation above the 125 C range of the kit's device and diode models. The library of such a corner carries the same words in a comment before its library group and in its ``comment`` attribute.
+
+10 Studies
+==========
+
+A study characterises a list of corners from a committed file under ``study/`` through one run cache (section 3.2). ``make study`` runs ``study/slice_1.toml`` and ``make study STUDY=<file>`` another file. ``python3 -m slipr study --file <file>`` does the same without the netlist step. The file's keys are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - meaning
+   * - ``name``
+     - the study's report folder, ``build/reports/<name>/``
+   * - ``cells``
+     - the cells characterised at every corner
+   * - ``corners``
+     - the corners, each run as ``make lib`` runs it with N1 and H1
+   * - ``typical``
+     - optional, the one corner at which C1 and D1 run
+
+The study runs ``slipr lib`` at each corner in the file's order and prints its runs done of runs planned over the whole study, then K1 at each corner that the kit ships, C1 and D1 at the typical corner, and the views check and Y1 at every corner. A corner that can't be characterised is reported and the study goes on with the next. Runs already in the cache are read back, so a stopped study simulates again only what was missing. ``build/reports/<name>/study.txt`` gives the decks, runs and core-seconds of every cell and corner, simulated and read from the cache apart, H1's worst point for every arc, the arcs left out by name with their check, and the verdict of each step. Corners above 125 C carry the mark of section 9.
+
+10.1 Temperature inversion
+--------------------------
+
+The temperature-inversion report reads the delay tables of a study's corners (``slipr/inversion.py``, ``build/reports/<name>/inversion.txt``). It groups the corners into supply series of one process, vdd and iovdd, ordered by temperature. For each cell, arc and edge, at the table's middle point and its four corners, it gives the delays in picoseconds at each temperature, the trend, and the spans over which delay falls as temperature rises. A step between two temperatures counts as flat while the change stays within the larger of 0.2% of the larger value and 0.5 ps. A series rises, falls, stays flat or turns over at a named temperature. A summary gives the supplies at which each arc's middle point falls over at least one step, and one PNG per arc plots delay against temperature at the middle point with a line per supply, rise solid and fall dashed. An arc left out at a corner is named and its series skips that corner.
+
+11 Planted faults
+=================
 
 Each planted fault is a patch in ``tests/faults/`` that ``signoff run`` applies to a copy of the project. The faults are listed below.
 
@@ -488,10 +541,14 @@ Each planted fault is a patch in ``tests/faults/`` that ``signoff run`` applies 
      - the disable deck times the delay to the driver current's 90% point in place of its 10% point
      - sg13g2_IOPadTriOut16mA re-characterised, then ``slipr d1`` on that cell
      - D1's rows of the written delay against its own crossing of the held-level record, which fail by 283 ps low to Z and 731 ps high to Z (the fault's command in a copy at 4b7b8f7); ``tests/test_disable_target_fault.py`` applies the same patch and runs the two decks in ngspice
+   * - ``h1_grid_point``
+     - the grid file loses sg13g2_IOPadIn's added slew of 0.9 ns, so its tables step from 0.6 to 1.2 ns across the slew at which the rising delay crosses zero
+     - sg13g2_IOPadIn re-characterised
+     - H1's point at 0.9 ns and 0.12 pF, where the table gives 0.20 ps against 3.35 ps direct, 1.57 of the allowance (``python3 -m slipr lib --cells sg13g2_IOPadIn --workers 2`` with the patch applied at 0a94cc1); the arc is left out, the cell has no other arc and is not written, and ``slipr lib`` fails on the unlisted miss
 
 ``slipr lib`` does not write ``build/netlist/``, so a fault's build changes only what the characteriser simulated.
 
-10 Parts not built
+12 Parts not built
 ==================
 
 The rules below bind parts that are not built yet. Each part stands in ``signoff/pending``.

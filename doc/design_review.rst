@@ -5,7 +5,7 @@ Slipr design review findings
 1 Scope
 =======
 
-This table follows the findings of the design review of the architecture (revision 1, findings R1 to R8), the cases of the second review of the plan (S1 to S5), the findings of the review of revision 3 (T1 to T4), what the review of the five landed pads saw (architecture section 13) and finding U1 of the review of revision 4. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the part that will carry its test, and that part stands in ``signoff/pending``.
+This table follows the findings of the design review of the architecture (revision 1, findings R1 to R8), the cases of the second review of the plan (S1 to S5), the findings of the review of revision 3 (T1 to T4), what the review of the five landed pads saw (architecture section 13) and findings U1 and U5 of the review of revision 4. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the part that will carry its test, and that part stands in ``signoff/pending``.
 
 2 First review
 ==============
@@ -99,7 +99,7 @@ The cases of the second review were found by reading the plan. The table below g
 4 Review of revision 3
 ======================
 
-The findings of the review of revision 3 came from short ngspice runs on the project's netlist render. The table below gives those that bind parts built so far, with what was done.
+The findings of the review of revision 3 came from short ngspice runs on the project's netlist render. The table below gives each finding with what was done.
 
 .. list-table::
    :header-rows: 1
@@ -125,6 +125,11 @@ The findings of the review of revision 3 came from short ngspice runs on the pro
      - sg13g2_IOPadIn's rising delay crosses zero between grid slews, and the crossing moves with the corner, so points added at one corner leave other corners' interpolation off.
      - Points are chosen from one dense sweep of slews and loads at eleven corners from ff -40 C to ss 150 C and kept in ``slipr/grids.toml``, which every corner's grid takes in. The sweep added 0.3, 0.9, 1.6 and 1.8 ns and 0.012 pF.
      - ``runs/slew_sweep.md``, ``tests/test_offgrid_cases.py``, which runs the typical corner's drawn point and the slow corner's point in ngspice, and ``tests/test_grids.py``.
+   * - T4
+     - medium
+     - Kept results lived in run folders that are removed after a good run, and their key left out the ``.spiceinit``, the OSDI model code and the ngspice version, so nothing was reused and a kit or simulator update would have reused stale tables.
+     - Every finished run's results are kept in ``build/cache/`` under a SHA-256 key of its deck, run files, every model file that its includes reach, the ``.spiceinit``, the OSDI files that it loads and the ngspice version (``slipr/cache.py``). A failed run is never kept. ``slipr lib``, H1 and ``slipr study`` read the cache, and signoff's copy of ``build/`` carries it into each fault's copy. C1 and D1 run their own decks and do not use it.
+     - ``tests/test_cache.py``, whose key changes with the netlist, a model file reached through a nested include, the ``.spiceinit``, an OSDI file and the ngspice version, and ``tests/test_study.py``, which stops a study of sg13g2_IOPadIn in ngspice after 24 of its runs and resumes it, simulating only the decks not kept. The first part of the slice records what a resumed study saved (``runs/slice_1.md``).
 
 5 Review of the landed pads
 ===========================
@@ -142,14 +147,14 @@ A review of the five pads as landed ran them from a clean clone of ba77b79 and r
      - Measured per arc and cell. The narrower step rule and the fixed sample of C1 and D1 are not built yet.
      - ``runs/budget.md``.
    * - The 0.02 ns slew's run keeps a quarter of its ramp as its largest step for the whole run.
-     - Not built yet. The step rule is to be measured against a fixed-step reference of 1 ps.
-     - The step rule's study, which does not exist yet.
+     - The step rule was measured against a fixed-step reference of 1 ps. The timing decks of the four output, three-state and bidirectional pads take the least of the transition over 40 and the unloaded edge over 4, with reltol 1e-4, and sg13g2_IOPadIn keeps the ramp rule.
+     - ``runs/step_rule.md`` (``python3 study/step_rule.py`` at c9e423e) and ``tests/test_step_rule_study.py``.
    * - OpenSTA warns on a disable arc without transition tables.
      - Disable arcs carry the driver current's fall from 90% to 10% as their transition.
      - ``tests/test_liberty_writer.py``, signoff's liberty check, and D1's rows of the written transition against the held-level record.
    * - sg13g2_IOPadOut4mA's cell_fall at 7 and 10 pF dips with slew where a 4 ps-step run rises.
-     - Not built yet. The step rule's study takes in these points.
-     - The step rule's study, which does not exist yet.
+     - The step rule's study took in these points. Under the adopted rule the 7 pF row rises with slew, as the 1 ps reference does.
+     - ``runs/step_rule.md``, section 6.
    * - The drive current of every output pad lies within 0.1% of the kit's rated current.
      - No change.
      - The review's run.
@@ -169,13 +174,13 @@ A review of the five pads as landed ran them from a clean clone of ba77b79 and r
      - The 'tool:' rows give the figures of the ``signoff run`` at ba77b79, 35.0 uS for 7.09 ns on sg13g2_IOPadTriOut16mA and 20.2 uS for 12.30 ns on sg13g2_IOPadInOut30mA.
      - ``tests/test_three_state_logic.py``, which stands in for these items.
    * - sg13g2_IOPadInOut30mA's pad to p2c arc is left out on a bias proxy alone.
-     - Not built yet. N1 is to repeat a tripping run with the kit's own diode card on that diode alone.
-     - ``slipr:arc:sg13g2_IOPadInOut30mA/pad_to_p2c_combinational`` in ``signoff/pending``, with its figure.
+     - N1 repeats a tripping run with the kit's own card on every diode instance of its tripping pairs, and the arc passes when no measured value moves by 0.1% or 1 ps. At the typical corner the repeat of the 0.12 ns deck stops at its count of 5000 time points, so the arc stays out.
+     - ``tests/test_n1_second_look.py``, and ``slipr:arc:sg13g2_IOPadInOut30mA/tt_1p20V_3p30V_25C/pad_to_p2c_combinational`` in ``signoff/pending``, with its figures.
 
 6 Review of revision 4
 ======================
 
-The review of revision 4 worked by reading the plan. Its finding U1 binds a part built so far, and is listed below.
+The review of revision 4 worked by reading the plan. Its findings U1 and U5 bind parts built so far, and are listed below. U2 to U4 bind the surrogate, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -191,3 +196,8 @@ The review of revision 4 worked by reading the plan. Its finding U1 binds a part
      - The plan passed the recorded driver current through the pull fixture as a fixed current. A driver held against 1 kohm sits in its linear region, so a current fixed in pad voltage lands the pad's 10% move early and D1 would fail a correct cell.
      - The project had built the fixture with the current recorded at five held levels, i(t, v) piecewise linear in v. Only the plan's text was wrong, and revision 4 states the five levels.
      - ``tests/test_disable_delay.py::test_fixed_current_lands_early_against_five_levels``, in which the one-level calculation lands 37.03 ps early against the five-level one on a linear driver, on both edges.
+   * - U5
+     - high
+     - At about 2,900 core-seconds a corner with H1, the 30-corner slice would take 24 core-hours, 12 hours on 2 cores, in one issue's runs, and a new machine loses the cache.
+     - The direct corners run in parts, each a committed study file that ``make study`` runs through ``build/cache/``, so a stopped part resumes on the machine that ran it. The first part, ``study/slice_1.toml``, holds the ten typical corners. The slow and fast rows with the shipped corners, and the split additions, are the next parts and are not built yet.
+     - ``tests/test_study.py`` and the recorded run of the first part, ``runs/slice_1.md``, which gives its core-seconds per cell and corner and the estimate of the next parts.

@@ -132,6 +132,7 @@ def lib_corner(corner, cells, build, pending_path, workers=None, keep=False, cou
                 print(f"lib: {line} ({pending_path})", file=sys.stderr)
             if problems:
                 status = 1
+                drop_library(build, corner, cell)
                 print(f"lib: {cell} left out of the library, N1 missed", file=sys.stderr)
                 continue
 
@@ -146,8 +147,17 @@ def lib_corner(corner, cells, build, pending_path, workers=None, keep=False, cou
                          + diode_bias.stale_rows(cell, corner.name, left_out, listed)):
                 status = 1
                 print(f"lib: {line} ({pending_path})", file=sys.stderr)
+            if not data["arcs"]:
+                drop_library(build, corner, cell)
+                print(f"lib: {cell} not written, every arc is left out", file=sys.stderr)
+                continue
             print(f"lib: wrote {write_library(build, corner, cell)}")
     return status
+
+
+def drop_library(build, corner, cell):
+    """Remove a library that an earlier run wrote"""
+    (build / "lib" / corner.name / f"{cell}.lib").unlink(missing_ok=True)
 
 
 def write_library(build, corner, cell):

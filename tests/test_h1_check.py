@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from slipr import arcs, corners
+from slipr import arcs, corners, kit, netlist
 from slipr.checks import diode_bias, holdout, pending
 
 CELL   = "sg13g2_IOPadOut4mA"
@@ -67,7 +67,17 @@ def test_every_planned_arc_has_points_off_its_grid(cell):
             assert slew not in planned.slews
             assert planned.loads[0] < load < planned.loads[-1]
             assert load not in planned.loads
-    assert holdout.planned_points(plan) > 0
+
+
+@pytest.mark.parametrize("cell", arcs.CELLS)
+def test_planned_points_count_the_jobs_of_every_arc(tmp_path, cell):
+    plan = arcs.plan(cell)
+    header = kit.header()
+    diodes = netlist.diodes(cell, netlist.kit_subckts())
+    work = [job for planned in plan.arcs
+            for job in holdout.arc_jobs(plan, planned, CORNER, header, diodes, {}, tmp_path)]
+    assert holdout.planned_points(plan) == sum(job["points"] for job in work)
+    assert len(work) == sum(len(holdout.points(planned)) for planned in plan.arcs)
 
 
 # ==============================================================================

@@ -26,16 +26,23 @@ TABLES   = Path(__file__).resolve().parent / "cases"
 OUT_CELL = "sg13g2_IOPadOut4mA"
 PLANNED  = ", ".join(arcs.CELLS)
 
+# Version answer of the stand-ins, asked by the run cache and not recorded
+VERSION = """if [ "$1" = "--version" ]; then
+    echo "** ngspice-45 : stand-in"
+    exit 0
+fi
+"""
+
 # Stand-in ngspice that records each call
 RECORDING_NGSPICE = """#!/bin/sh
-echo "$PWD $*" >> "$SLIPR_NGSPICE_CALLS"
+""" + VERSION + """echo "$PWD $*" >> "$SLIPR_NGSPICE_CALLS"
 exit 1
 """
 
 
 # Stand-in ngspice whose first call fails and whose later calls run long
 SLEEPING_NGSPICE = """#!/bin/sh
-if mkdir "$SLIPR_NGSPICE_CALLS.first" 2>/dev/null; then
+""" + VERSION + """if mkdir "$SLIPR_NGSPICE_CALLS.first" 2>/dev/null; then
     echo "$PWD" > "$SLIPR_NGSPICE_CALLS.first/folder"
     echo "$PWD" >> "$SLIPR_NGSPICE_CALLS"
     exit 1

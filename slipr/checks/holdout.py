@@ -146,9 +146,14 @@ def points(arc):
     return [(middle(arc.slews, i), middle(arc.loads, j)) for i, j in intervals(arc)]
 
 
+def arc_points(arc):
+    """Table points of an arc's fixed list, one deck a point"""
+    return characterise.deck_points(replace(arc, loads=arc.loads[:1])) * len(points(arc))
+
+
 def planned_points(plan):
     """Table points that H1 runs for a cell"""
-    return sum(characterise.deck_points(arc) * len(points(arc)) for arc in plan.arcs)
+    return sum(arc_points(arc) for arc in plan.arcs)
 
 
 def arc_jobs(plan, arc, corner, header, diodes, files, folder, keep=False, cache=None):
@@ -259,8 +264,7 @@ def check(cell, corner, build, workers=None, keep=False, cache=None, stream=None
     unknown = sorted(set(data["arcs"]) - {arc.key for arc in plan.arcs})
     if unknown:
         raise HoldoutError(f"{path}: arcs {', '.join(unknown)} are in no plan of {cell}")
-    skipped = sum(characterise.deck_points(arc) * len(points(arc))
-                  for arc in plan.arcs if arc not in judged)
+    skipped = sum(arc_points(arc) for arc in plan.arcs if arc not in judged)
     if skipped and jobs.command_progress is not None:
         jobs.command_progress.planned -= skipped
 

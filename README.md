@@ -11,6 +11,8 @@ Two commands do all the set-up on a fresh machine, because each first installs e
 | `make lib` | main job: writes the sign-off netlists, characterises the pads at one corner, writes their Liberty files and runs the own checks K1, C1, D1, Y1 and the pin-view check |
 | `make test` | the tests, with pytest; `.ci/run` calls it |
 
+`make study` runs the corners of a committed study file through the same steps, outside CI (section 5).
+
 `make lib` characterises sg13g2_IOPadIn, sg13g2_IOPadOut4mA, sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA at tt_1p20V_3p30V_25C (tt, vdd 1.20 V, iovdd 3.30 V, 25 C). Make variables on the command line change what it does. They are listed below.
 
 | variable | default | meaning |
@@ -34,9 +36,11 @@ The results land in `build/`. The table below lists what it holds.
 | path | holds |
 |---|---|
 | `build/netlist/<cell>.sp` | the sign-off netlist, the kit's hierarchy with the swapped diode cards |
-| `build/tables/<corner>/<cell>.json` | measured tables, pin capacitances, N1 figures, the arcs left out on an N1 miss and the run budget |
+| `build/tables/<corner>/<cell>.json` | measured tables, pin capacitances, N1 and H1 figures, the arcs left out on an N1 or H1 miss and the run budget |
+| `build/cache/` | the measured results of every finished run, keyed by a hash of its deck, netlist, model files, `.spiceinit`, OSDI files and ngspice version, read back in place of a rerun |
 | `build/lib/<corner>/<cell>.lib` | the Liberty library `<cell>_<corner>` |
-| `build/reports/<corner>/` | N1 and run reports per cell, the K1 report and its histogram plot, and the C1, D1 and Y1 reports |
+| `build/reports/<corner>/` | N1, H1 and run reports per cell, the K1 report and its histogram plot, and the C1, D1 and Y1 reports |
+| `build/reports/<study>/` | a study's summary, `study.txt`, and its temperature-inversion report, `inversion.txt`, with one plot per arc |
 | `build/yosys/<corner>/` | the Y1 design, script, log and `stat` output |
 
 ## 2 Tools
@@ -53,16 +57,17 @@ The project's own checks stand where signoff does not serve the pads. They are l
 |---|---|---|---|
 | K1 | median error of delay and transition against the kit's shipped tables, pooled and per cell, with a histogram per arc class, the enable and disable arcs among them, and each pin capacitance as a ratio to the kit's, reported and not bound | 25% | `slipr/checks/kit_median.py` |
 | N1 | forward bias of every antenna and ESD diode in every run, and the largest tt times diode current as a share of the load charge; a run whose bias passes the bound is repeated with the kit's card on the tripping diodes, and its arc passes when no measured value moves by 0.1% or 1 ps, whichever is larger | below 0.25 V and below 0.1% | `slipr/checks/diode_bias.py`, run by the characteriser |
+| H1 | each table's bilinear value against a direct run at fixed off-grid points of every arc, the middles of every slew and load interval, the last pair of intervals among them, before the library is written; a missed arc is left out of that corner's library | 5% or 2 ps | `slipr/checks/holdout.py`, run by `slipr lib` |
 | C1 | rise and fall pin capacitance by charge over swing against the small-signal capacitance integrated over a DC sweep across the swing, one point per pin, on a fixed sample of sg13g2_IOPadOut4mA's c2p, sg13g2_IOPadIn's pad and sg13g2_IOPadTriOut16mA's pad with the driver off, or on every pin with `CHECKS=full` | 5% | `slipr/checks/capacitance.py` |
 | D1 | disable delays and transitions against direct runs at the midpoint of the first and the last slew interval, or of every interval with `CHECKS=full`, the pad's 10% move in the 1 kohm pull fixture calculated from the driver current recorded at five held levels against a direct run of the fixture at the smallest load, and the written delay and transition at the first slew and smallest load against D1's own crossings of the held-level record at 10% and 90% of the held current | 5% or 2 ps | `slipr/checks/disable_delay.py` |
 | Y1 | Yosys maps a register between sg13g2_IOPadIn and the output pads with the written libraries, and `stat -liberty` reports each pad's area from them | no error, areas equal | `slipr/checks/mapping.py` |
 | views | Liberty pin names against the kit's Verilog, and the cell's area, pad flags, footprint and pad counts, each pin's direction, pad flag, function, three-state condition, drive current, rails and voltage groups, and each pin's timing arcs with their type and sense against the kit's Liberty, which the check parses itself | equal | `slipr/checks/views.py` |
 
-signoff's reference check compares only the kit's sg13g2_stdcell tables. It answers N/A for the pads, with the words "the kit ships none of its cells at tt, 1.2 V, 25 C", while the kit's sg13g2_io Liberty ships all five pads at typ_1p2V_3p3V_25C. That item stands in `signoff/pending` under the project's key `slipr:signoff:reference`, with a reason that starts with 'tool:' and names K1 as the check that stands in. The pending screen (`python3 -m slipr pending`) admits such a row only for a signoff item that can't serve the pads and only where it names the check standing in. It fails any row keyed by one of the own checks K1, H1, D1, C1, N1 or the path checks. An arc left out of a library on an N1 miss stands under `slipr:arc:<cell>/<arc>`, and its row states the measured figure as the N1 report prints it. `slipr lib` fails when the measured figure differs from the listed one. signoff also asks Liberty and Verilog pin directions to be equal, while the kit's Verilog declares every pad pin inout. That item stands in `signoff/pending` with a reason that starts with 'tool:', and the views check stands in for it. signoff's logic bench reads a disabled pad after pulling it for 1.55 time constants of the pad's own capacitance on sg13g2_IOPadTriOut16mA and 1.03 on sg13g2_IOPadInOut30mA (`signoff run` at ba77b79), so the pad of both three-state pads stays far from the rail it is pulled to, and the kit's Verilog gives p2c as z while the pad floats. Those items stand in `signoff/pending` with 'tool:' reasons, and `tests/test_three_state_logic.py` stands in with operating points against the bench's pull.
+signoff's reference check compares only the kit's sg13g2_stdcell tables. It answers N/A for the pads, with the words "the kit ships none of its cells at tt, 1.2 V, 25 C", while the kit's sg13g2_io Liberty ships all five pads at typ_1p2V_3p3V_25C. That item stands in `signoff/pending` under the project's key `slipr:signoff:reference`, with a reason that starts with 'tool:' and names K1 as the check that stands in. The pending screen (`python3 -m slipr pending`) admits such a row only for a signoff item that can't serve the pads and only where it names the check standing in. It fails any row keyed by one of the own checks K1, H1, D1, C1, N1 or the path checks. An arc left out of a corner's library on an N1 or H1 miss stands under `slipr:arc:<cell>/<corner>/<arc>`, and its row states the measured figure as the N1 or H1 report prints it. `slipr lib` fails when the measured figure differs from the listed one. signoff also asks Liberty and Verilog pin directions to be equal, while the kit's Verilog declares every pad pin inout. That item stands in `signoff/pending` with a reason that starts with 'tool:', and the views check stands in for it. signoff's logic bench reads a disabled pad after pulling it for 1.55 time constants of the pad's own capacitance on sg13g2_IOPadTriOut16mA and 1.03 on sg13g2_IOPadInOut30mA (`signoff run` at ba77b79), so the pad of both three-state pads stays far from the rail it is pulled to, and the kit's Verilog gives p2c as z while the pad floats. Those items stand in `signoff/pending` with 'tool:' reasons, and `tests/test_three_state_logic.py` stands in with operating points against the bench's pull.
 
 ## 4 Continuous integration
 
-`.ci/run` installs what it uses, runs `make test`, characterises the five pads afresh with `make lib`, runs `signoff run signoff/sg13g2_io.toml` whole and prints `signoff/pending` through `python3 -m slipr pending`. It fails when any step fails, when signoff ends with anything but SIGNOFF PASS or SIGNOFF OPEN, and when an accuracy gate stands on the pending list.
+`.ci/run` installs what it uses, runs `make test`, characterises the five pads afresh with `make lib`, H1 on every arc among its steps, runs `signoff run signoff/sg13g2_io.toml` whole and prints `signoff/pending` through `python3 -m slipr pending`. It fails when any step fails, when signoff ends with anything but SIGNOFF PASS or SIGNOFF OPEN, and when an accuracy gate stands on the pending list.
 
 ## 5 Recorded runs
 
