@@ -20,8 +20,6 @@ PS_PER_NS      = 1000.0
 FLAT_PCT       = 0.2
 FLAT_PS        = 0.5
 
-# The kit's device and diode models state a range up to this temperature
-MODEL_TEMP_MAX = 125
 EXTRAPOLATED   = "*"
 
 STEP_RISING    = "rising"
@@ -274,13 +272,13 @@ def rows_of(gathered):
 
 
 def temperature_heading(temp):
-    return f"{temp:g} C" + (EXTRAPOLATED if temp > MODEL_TEMP_MAX else "")
+    return f"{temp:g} C" + (EXTRAPOLATED if temp > corners.MODEL_TEMP_MAX else "")
 
 
 def value_text(values, temp):
     if temp not in values:
         return "-"
-    return f"{values[temp]:.1f}" + (EXTRAPOLATED if temp > MODEL_TEMP_MAX else "")
+    return f"{values[temp]:.1f}" + (EXTRAPOLATED if temp > corners.MODEL_TEMP_MAX else "")
 
 
 def columns(heads, body, right=()):
@@ -351,9 +349,9 @@ def report(gathered):
         f"  flat band          {FLAT_PCT:g} % of the larger value, at least {FLAT_PS:g} ps, "
         "for each step between neighbouring temperatures",
     ]
-    if any(t > MODEL_TEMP_MAX for t in temperatures):
-        lines.append(f"  {EXTRAPOLATED} values above {MODEL_TEMP_MAX} C are model extrapolation "
-                     f"above the {MODEL_TEMP_MAX} C of the kit's device and diode models")
+    if any(t > corners.MODEL_TEMP_MAX for t in temperatures):
+        lines.append(f"  {EXTRAPOLATED} values above {corners.MODEL_TEMP_MAX} C are "
+                     f"{corners.EXTRAPOLATION_NOTE}")
 
     # Middle points
     lines += ["", "  The middle point of each arc takes the middle index of each axis, the lower "
@@ -408,8 +406,8 @@ def plot(cell, key, arc, path):
         axis.set_title(f"{cell} {key}", fontsize=9)
         axis.text(0.5, 0.5, "left out at every corner", transform=axis.transAxes,
                   ha="center", va="center")
-    elif max(drawn) > MODEL_TEMP_MAX:
-        axis.axvspan(MODEL_TEMP_MAX, max(drawn), color="0.9", zorder=0,
+    elif max(drawn) > corners.MODEL_TEMP_MAX:
+        axis.axvspan(corners.MODEL_TEMP_MAX, max(drawn), color="0.9", zorder=0,
                      label="model extrapolation")
     if drawn:
         axis.set_xticks(sorted(set(drawn)))

@@ -109,6 +109,16 @@ def written(tmp_path):
 # Text
 # ==============================================================================
 
+@pytest.mark.parametrize("temp, marked", [(125, False), (126, True), (150, True)])
+def test_model_extrapolation_comment_above_125C(tmp_path, temp, marked):
+    data = fake_data()
+    data["conditions"]["temp"] = temp
+    text = liberty.write_library(data, tmp_path / f"{CELL}.lib").read_text()
+    note = f"{temp} C is model extrapolation above the 125 C range of the kit's device and diode models"
+    assert (f"/* {note} */" in text) is marked
+    assert (f'comment : "slipr characterisation of {CELL}, corner {CORNER}, {note}";' in text) is marked
+
+
 def test_four_table_kinds(written):
     for kind in tables.TABLE_KINDS:
         assert len(re.findall(rf"^\s+{kind} \(delay_template_2x2_1\) {{$", written, re.M)) == 1
