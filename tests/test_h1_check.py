@@ -2,6 +2,7 @@
 # tests/test_h1_check.py  H1's fixed points, judging and listing
 # ------------------------------------------------------------------------------
 
+import json
 import math
 
 import pytest
@@ -279,3 +280,23 @@ def test_report_marks_a_corner_past_the_model_range():
 def test_report_without_h1_section_fails():
     with pytest.raises(holdout.HoldoutError, match="no H1 section"):
         holdout.report(CELL, CORNER, {"left_out": {}}, {})
+
+
+# ==============================================================================
+# Check of a cell
+# ==============================================================================
+
+def test_missing_table_file_fails(tmp_path):
+    with pytest.raises(Exception, match="table file missing"):
+        holdout.check(CELL, CORNER, tmp_path)
+
+
+def test_arc_in_no_plan_fails(tmp_path):
+    path = tmp_path / "tables" / CORNER.name / f"{CELL}.json"
+    path.parent.mkdir(parents=True)
+    stray = dict(entry(), related_pin="c2p", pin="pad", timing_type="combinational",
+                 timing_sense="positive_unate")
+    path.write_text(json.dumps({"cell": CELL, "corner": CORNER.name, "capacitance": {},
+                                "arcs": {"c2p_to_p2c_combinational": stray}}))
+    with pytest.raises(holdout.HoldoutError, match="in no plan"):
+        holdout.check(CELL, CORNER, tmp_path)
