@@ -553,6 +553,6 @@ Each planted fault is a patch in ``tests/faults/`` that ``signoff run`` applies 
 
 The rules below bind parts that are not built yet. Each part stands in ``signoff/pending``.
 
-1. Check H1 compares a fixed list of off-grid points on every arc with direct runs, and its misses add points to ``slipr/grids.toml``. The nominal, training and target tables are all run on that one grid.
+1. At the slow and fast rows of the slice, a miss of H1 adds points to ``slipr/grids.toml``, chosen over the bounding corners from ff -40 C to ss 150 C, and every corner built is run again on that grid. The nominal, training and target tables are all run on that one grid.
 2. Before a predicted library is written, each of its cells and arcs is scored at that corner on a fixed few fresh ngspice points, and what misses is left out and listed.
 3. CI predicts every held-out corner of the split and scores each arc there at a fixed few off-grid points against fresh runs.

@@ -8,7 +8,7 @@ import signal
 import sys
 from pathlib import Path
 
-from . import arcs, characterise, corners, files, grids, inversion, jobs, kit, liberty, netlist, spice, study, tables
+from . import arcs, cache, characterise, corners, files, grids, inversion, jobs, kit, liberty, netlist, spice, study, tables
 from .checks import capacitance, diode_bias, disable_delay, holdout, kit_median, mapping, pending, views
 
 
@@ -19,6 +19,7 @@ class CommandError(ValueError):
 # Project errors, printed as one line without a traceback
 KNOWN_ERRORS = (
     CommandError,
+    cache.CacheError,
     corners.CornerError,
     files.FileError,
     jobs.JobError,
