@@ -343,7 +343,7 @@ def report(gathered):
     rows = rows_of(gathered)
     temperatures = gathered["temperatures"]
     lines = [
-        "Temperature inversion of delay",
+        "Temperature inversion of delay, written by slipr/inversion.py from the table files",
         f"  corners read       {', '.join(gathered['corners'])}",
         f"  cells              {', '.join(entry['cell'] for entry in gathered['cells'])}",
         f"  flat band          {FLAT_PCT:g} % of the larger value, at least {FLAT_PS:g} ps, "

@@ -122,7 +122,8 @@ def _mark(corner):
 
 def report(study, rows, statuses):
     """Study summary, runs and H1 a corner and cell"""
-    lines = [f"study {study.name}, {len(study.corners)} corners, {len(study.cells)} cells", ""]
+    lines = [f"study {study.name}, {len(study.corners)} corners, {len(study.cells)} cells, "
+             f"written by slipr/study.py from the table files", ""]
 
     lines += ["1 Runs and core-seconds per cell and corner, simulated now and read from build/cache/", "",
               f"  {'corner':24s} {'cell':24s} {'decks':>6s} {'runs':>6s} {'core-s':>9s} "

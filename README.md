@@ -11,7 +11,7 @@ Two commands do all the set-up on a fresh machine, because each first installs e
 | `make lib` | main job: writes the sign-off netlists, characterises the pads at one corner, writes their Liberty files and runs the own checks K1, C1, D1, Y1 and the pin-view check |
 | `make test` | the tests, with pytest; `.ci/run` calls it |
 
-`make study` runs the corners of a committed study file through the same steps, outside CI (section 5).
+`make study` runs the corners of a committed study file through the same steps, outside CI, and reads back every run already kept in `build/cache/`, so a stopped study resumes where it stopped (section 5).
 
 `make lib` characterises sg13g2_IOPadIn, sg13g2_IOPadOut4mA, sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA at tt_1p20V_3p30V_25C (tt, vdd 1.20 V, iovdd 3.30 V, 25 C). Make variables on the command line change what it does. They are listed below.
 
@@ -79,3 +79,4 @@ Short reports of recorded runs stand under `runs/`, each naming the command and 
 | `runs/slew_sweep.md` | sg13g2_IOPadIn's pad to p2c arc on a dense raster of slews and loads at eleven corners from ff -40 C to ss 150 C, the misses between grid points and the points added to `slipr/grids.toml` |
 | `runs/budget.md` | ngspice runs and core-seconds per arc and cell at the typical and the slow corner, the time of one run of sg13g2_IOPadOut30mA at 30 pF, the time of each CI step on 2 cores, and the set-up time before and after the checkout's own Python environment |
 | `runs/kit_corners.md` | K1 of the three built pads at the six shipped kit corners, written by `study/kit_corners.py` |
+| `runs/slice_1.md` | the first part of the automotive slice, ten typical corners run by `make study`, with H1's worst point per cell and arc, the arcs left out, the temperature inversion, `signoff run signoff/slice_1.toml` at two of its corners, the budget and what a resumed study saved; `runs/slice_1/` holds the study's summary and inversion report as written and two of its plots |
