@@ -263,7 +263,7 @@ Check K1 lists each output pad's limit beside the kit's and their ratio, reporte
 
 N1 judges every characterised run. Each run prints the largest forward bias of every antenna and ESD diode node pair. One DC sweep per cell and corner gives each diode size's current against bias, and the charge tt times current is summed over the diodes of each pair with the kit's tt of each card. N1 passes when every forward bias is below 0.25 V, or its run is cleared by the second look of section 5.1, and the largest charge is below 0.1% of the load charge (load capacitance times output swing). Disable runs hold the pad still and carry no load charge, so they are judged on forward bias alone.
 
-N1 judges each arc's runs apart. An arc that misses is left out of the written library, its tables move to ``left_out`` in the table file, and its pins carry no characterised limit from it. ``slipr lib`` then ends with status 1 unless ``signoff/pending`` names the arc as ``slipr:arc:<cell>/<arc>`` and states its measured figures as the N1 report prints them. The figures and their form are listed below.
+N1 judges each arc's runs apart. An arc that misses is left out of the written library, its tables move to ``left_out`` in the table file, and its pins carry no characterised limit from it. ``slipr lib`` then ends with status 1 unless ``signoff/pending`` names the arc at that corner as ``slipr:arc:<cell>/<corner>/<arc>`` and states its measured figures as the N1 report prints them. The figures and their form are listed below.
 
 .. list-table::
    :header-rows: 1
