@@ -7,10 +7,10 @@ import hashlib
 import json
 import os
 import re
-import tempfile
 from pathlib import Path
 
 from . import kit, provenance
+from .files import write_text
 
 # Changed with the stored layout or the key's contents
 FORMAT = 1
@@ -241,19 +241,5 @@ def read(folder, key):
 
 def store(folder, key, results):
     """Results of one key, written whole or not at all"""
-    path = path_of(folder, key)
-    path.parent.mkdir(parents=True, exist_ok=True)
     text = json.dumps({"key": key, "results": results}, allow_nan=False)
-
-    # Temporary file beside the result, so the rename stays on one file system
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{key}.", suffix=".tmp")
-    try:
-        with os.fdopen(handle, "w") as out:
-            out.write(text)
-            out.flush()
-            os.fsync(out.fileno())
-        os.replace(temporary, path)
-    except BaseException:
-        os.unlink(temporary)
-        raise
-    return path
+    return write_text(path_of(folder, key), text)

@@ -249,13 +249,14 @@ def characterise(cell, corner, build, workers=None, keep=False, stream=None, cac
         part_looks = looks.get(part, [])
         misses = diode_bias.part_failures(rows, part_looks) if part in tables else []
         if misses:
-            left_out[part] = {"check": "N1", "misses": misses, "figures": diode_bias.part_figures(rows, part_looks),
+            left_out[part] = {"check": "N1", "misses": misses,
+                              "figures": diode_bias.part_figures(rows, part_looks),
                               "table": tables.pop(part)}
         else:
             n1_rows += rows
 
     budget = run_budget(job_list + [job for job, _ in repeats], results + repeat_results,
-                     budget_keys + [f"{job['arc']} second look" for job, _ in repeats], elapsed)
+                        budget_keys + [f"{job['arc']} second look" for job, _ in repeats], elapsed)
     data = {
         "cell": cell,
         "corner": corner.name,

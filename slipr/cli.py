@@ -8,7 +8,8 @@ import signal
 import sys
 from pathlib import Path
 
-from . import arcs, cache, characterise, corners, files, grids, inversion, jobs, kit, liberty, netlist, spice, study, tables
+from . import (arcs, cache, characterise, corners, files, grids, inversion, jobs, kit, liberty,
+               netlist, spice, study, tables)
 from .checks import capacitance, diode_bias, disable_delay, holdout, kit_median, mapping, pending, views
 
 
@@ -107,12 +108,9 @@ def lib_corner(corner, cells, build, pending_path, workers=None, keep=False, cou
     listed = read_pending(pending_path)
     reports = build / "reports" / corner.name
     cache = build / "cache"
-    planned = sum(characterise.planned_runs(arcs.plan(cell)) + holdout.planned_points(arcs.plan(cell))
-                  for cell in cells)
-
     status = 0
     summary = []
-    with (jobs.counted(planned) if counted else contextlib.nullcontext()):
+    with (jobs.counted(study.corner_runs(cells)) if counted else contextlib.nullcontext()):
         for cell in cells:
             data = characterise.characterise(cell, corner, build, workers, keep, cache=cache)
             runs = characterise.runs_report(cell, corner.name, data["budget"])
@@ -207,35 +205,38 @@ def cmd_study(args):
 
     # Every corner's runs counted against one plan; a corner that can't be
     # characterised is reported and the study goes on with the next
+    cells = list(plan.cells)
+
+    def step(name, function, *values):
+        """One step's status; a project error is reported and the study goes on"""
+        try:
+            status = function(*values)
+        except KNOWN_ERRORS as error:
+            _refuse(f"study {plan.name} {name}: {error}")
+            status = ERROR_STATUS
+        statuses.append((name, status))
+        return status
+
     built = []
     with jobs.counted(study.planned(plan)):
         for corner in plan.corners:
-            try:
-                status = lib_corner(corner, list(plan.cells), build, Path(args.pending),
-                                    args.workers, args.keep, counted=False)
-            except KNOWN_ERRORS as error:
-                _refuse(f"study {plan.name} corner {corner.name}: {error}")
-                status = ERROR_STATUS
-            else:
+            if step(f"lib {corner.name}", lib_corner, corner, cells, build, Path(args.pending),
+                    args.workers, args.keep, False) != ERROR_STATUS:
                 built.append(corner)
-            statuses.append((f"lib {corner.name}", status))
 
     # Checks of the written libraries
     for corner in built:
         if corner.kit_name is not None:
-            statuses.append((f"k1 {corner.name}", kit_median.main(corner, list(plan.cells), build)))
+            step(f"k1 {corner.name}", kit_median.main, corner, cells, build)
         if corner == plan.typical:
-            statuses.append((f"c1 {corner.name}", capacitance.main(corner, list(plan.cells), build,
-                                                                    args.workers, False)))
-            statuses.append((f"d1 {corner.name}", disable_delay.main(corner, list(plan.cells), build,
-                                                                      args.workers, False)))
-        statuses.append((f"views {corner.name}", views.main(corner, list(plan.cells), build)))
-        statuses.append((f"y1 {corner.name}", mapping.main(corner, list(plan.cells), build)))
+            step(f"c1 {corner.name}", capacitance.main, corner, cells, build, args.workers, False)
+            step(f"d1 {corner.name}", disable_delay.main, corner, cells, build, args.workers, False)
+        step(f"views {corner.name}", views.main, corner, cells, build)
+        step(f"y1 {corner.name}", mapping.main, corner, cells, build)
 
     # Temperature inversion and summary
     reports = build / "reports" / plan.name
-    statuses.append(("inversion", inversion.main([c.name for c in built], list(plan.cells),
-                                                 build, reports)))
+    step("inversion", inversion.main, [c.name for c in built], cells, build, reports)
     text = study.report(plan, study.cell_rows(plan, built, build), statuses)
     files.write_text(reports / "study.txt", text)
     print(text, end="")

@@ -93,9 +93,13 @@ class Corner:
         return {"vdd": self.vdd, "iovdd": self.iovdd, "vss": 0.0, "iovss": 0.0}[rail]
 
 
-def extrapolated(corner):
-    """Whether a corner lies past the models' temperature range"""
-    return corner.temp > MODEL_TEMP_MAX
+def extrapolated(temp):
+    """Whether a temperature lies past the models' range"""
+    return temp > MODEL_TEMP_MAX
+
+
+def extrapolation_note(temp):
+    return f"{temp:g} C is {EXTRAPOLATION_NOTE}"
 
 
 def _volts(value):

@@ -272,13 +272,13 @@ def rows_of(gathered):
 
 
 def temperature_heading(temp):
-    return f"{temp:g} C" + (EXTRAPOLATED if temp > corners.MODEL_TEMP_MAX else "")
+    return f"{temp:g} C" + (EXTRAPOLATED if corners.extrapolated(temp) else "")
 
 
 def value_text(values, temp):
     if temp not in values:
         return "-"
-    return f"{values[temp]:.1f}" + (EXTRAPOLATED if temp > corners.MODEL_TEMP_MAX else "")
+    return f"{values[temp]:.1f}" + (EXTRAPOLATED if corners.extrapolated(temp) else "")
 
 
 def columns(heads, body, right=()):
@@ -349,7 +349,7 @@ def report(gathered):
         f"  flat band          {FLAT_PCT:g} % of the larger value, at least {FLAT_PS:g} ps, "
         "for each step between neighbouring temperatures",
     ]
-    if any(t > corners.MODEL_TEMP_MAX for t in temperatures):
+    if any(corners.extrapolated(t) for t in temperatures):
         lines.append(f"  {EXTRAPOLATED} values above {corners.MODEL_TEMP_MAX} C are "
                      f"{corners.EXTRAPOLATION_NOTE}")
 
@@ -406,7 +406,7 @@ def plot(cell, key, arc, path):
         axis.set_title(f"{cell} {key}", fontsize=9)
         axis.text(0.5, 0.5, "left out at every corner", transform=axis.transAxes,
                   ha="center", va="center")
-    elif max(drawn) > corners.MODEL_TEMP_MAX:
+    elif corners.extrapolated(max(drawn)):
         axis.axvspan(corners.MODEL_TEMP_MAX, max(drawn), color="0.9", zorder=0,
                      label="model extrapolation")
     if drawn:

@@ -260,8 +260,8 @@ def write_library(data, path, header=None, view=None):
     put = out.append
     put(f"/* {cell} at {corner}, written by slipr.liberty from the project's ngspice runs */")
     comment = f"slipr characterisation of {cell}, corner {corner}"
-    if conditions["temp"] > corners.MODEL_TEMP_MAX:
-        note = f"{conditions['temp']:g} C is {corners.EXTRAPOLATION_NOTE}"
+    if corners.extrapolated(conditions["temp"]):
+        note = corners.extrapolation_note(conditions["temp"])
         put(f"/* {note} */")
         comment += f", {note}"
     put(f"library ({cell}_{corner}) {{")

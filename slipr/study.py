@@ -69,11 +69,15 @@ def read(path):
     return Study(name, tuple(cells), typical, tuple(corner_list))
 
 
+def corner_runs(cells):
+    """Table points that lib plans for the cells at one corner, H1's included"""
+    return sum(characterise.planned_runs(arcs.plan(cell)) + holdout.planned_points(arcs.plan(cell))
+               for cell in cells)
+
+
 def planned(study):
-    """Table points of every corner and cell, H1's included"""
-    per_corner = sum(characterise.planned_runs(arcs.plan(cell)) + holdout.planned_points(arcs.plan(cell))
-                     for cell in study.cells)
-    return per_corner * len(study.corners)
+    """Table points of every corner and cell"""
+    return corner_runs(study.cells) * len(study.corners)
 
 
 # ==============================================================================
@@ -117,7 +121,7 @@ def cell_rows(study, built, build):
 
 
 def _mark(corner):
-    return "*" if corners.extrapolated(corner) else " "
+    return "*" if corners.extrapolated(corner.temp) else " "
 
 
 def report(study, rows, statuses):
@@ -160,7 +164,6 @@ def report(study, rows, statuses):
     lines += ["", "4 Step verdicts", ""]
     lines += [f"  {name:40s} {'pass' if status == 0 else 'FAIL'}" for name, status in statuses]
 
-    if any(corners.extrapolated(c) for c in study.corners):
-        top = max(c.temp for c in study.corners)
-        lines += ["", f"* {top:g} C is {corners.EXTRAPOLATION_NOTE}"]
+    if any(corners.extrapolated(c.temp) for c in study.corners):
+        lines += ["", f"* {corners.extrapolation_note(max(c.temp for c in study.corners))}"]
     return "\n".join(lines) + "\n"

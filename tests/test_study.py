@@ -12,8 +12,8 @@ from pathlib import Path
 
 import pytest
 
-from slipr import arcs, characterise, corners, study
-from slipr.checks import holdout
+from slipr import arcs, characterise, cli, corners, inversion, study, tables
+from slipr.checks import capacitance, disable_delay, holdout, kit_median, mapping, views
 
 ROOT   = Path(__file__).resolve().parent.parent
 RESUME = ROOT / "tests" / "cases" / "study" / "resume.toml"
@@ -200,3 +200,32 @@ def test_stopped_study_resumes_with_only_what_was_missing(tmp_path):
         assert all(p["core_s"] == 0 for p in budget_of["parts"].values())
     summary = (build / "reports" / "resume" / "study.txt").read_text()
     assert "tt_1p20V_3p30V_m40C" in summary
+
+
+# ==============================================================================
+# Steps that fail
+# ==============================================================================
+
+def test_a_failed_step_is_reported_and_the_study_goes_on(tmp_path, monkeypatch, capsys):
+    def lib(corner, *values):
+        if corner.temp == 150:
+            raise tables.TableError("table file garbled")
+        return 0
+
+    def view_check(corner, cells, build):
+        raise views.ViewError("pin view unreadable")
+
+    monkeypatch.setattr(cli, "lib_corner", lib)
+    monkeypatch.setattr(views, "main", view_check)
+    for module in (kit_median, mapping, capacitance, disable_delay, inversion):
+        monkeypatch.setattr(module, "main", lambda *values: 0)
+    monkeypatch.setattr(study, "cell_rows", lambda plan, built, build: [])
+    path = written(tmp_path, GOOD)
+    assert cli.main(["--build", str(tmp_path / "build"), "study", "--file", str(path)]) == 1
+    out, err = capsys.readouterr()
+    assert re.search(r"lib tt_1p20V_3p30V_150C\s+FAIL", out)
+    assert re.search(r"lib tt_1p20V_3p30V_25C\s+pass", out)
+    assert re.search(r"views tt_1p20V_3p30V_25C\s+FAIL", out)
+    assert re.search(r"y1 tt_1p20V_3p30V_25C\s+pass", out)
+    assert "views tt_1p20V_3p30V_150C" not in out
+    assert "table file garbled" in err and "pin view unreadable" in err

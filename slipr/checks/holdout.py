@@ -83,11 +83,16 @@ def point_jobs(cell, corner, slew, load, folder, arc_key=None):
     files = {"dut.sp": netlist.render(cell, subckts)}
     out = []
     for name, at_slews, at_loads in (("grid", slews, loads), ("point", (slew,), (load,))):
-        single = replace(plan, arcs=[replace(arc, slews=list(at_slews), loads=list(at_loads))], pins=[])
-        work, _, _ = characterise.transient_jobs(single, corner, header, diodes, files,
-                                                 Path(folder) / name)
-        out += work
+        out += arc_decks(plan, arc, at_slews, at_loads, corner, header, diodes, files,
+                         Path(folder) / name)
     return out, slews, loads, header["slew_derate_from_library"]
+
+
+def arc_decks(plan, arc, slews, loads, corner, header, diodes, files, folder, keep=False):
+    """Transient jobs of one arc on a grid of its own, no pin capacitance"""
+    single = replace(plan, arcs=[replace(arc, slews=list(slews), loads=list(loads))], pins=[])
+    work, _, _ = characterise.transient_jobs(single, corner, header, diodes, files, folder, keep)
+    return work
 
 
 def judge_point(results, slews, loads, slew, load, derate):
@@ -160,9 +165,8 @@ def arc_jobs(plan, arc, corner, header, diodes, files, folder, keep=False, cache
     """One deck for each fixed point of an arc"""
     out = []
     for k, (slew, load) in enumerate(points(arc)):
-        single = replace(plan, arcs=[replace(arc, slews=[slew], loads=[load])], pins=[])
-        work, _, _ = characterise.transient_jobs(single, corner, header, diodes, files,
-                                                 Path(folder) / f"h1_{arc.key}_{k}", keep)
+        work = arc_decks(plan, arc, [slew], [load], corner, header, diodes, files,
+                         Path(folder) / f"h1_{arc.key}_{k}", keep)
         for job in work:
             job["name"] = f"{plan.cell} H1 {arc.key} slew {slew:g} ns load {load:g} pF"
             if cache is not None:
@@ -330,7 +334,7 @@ def listing_problems(cell, corner_name, left_out, listed):
 
 def report(cell, corner, data, listed):
     """Short H1 report of one cell at one corner"""
-    mark = " *" if corners.extrapolated(corner) else ""
+    mark = " *" if corners.extrapolated(corner.temp) else ""
     h1 = data.get("h1")
     if not isinstance(h1, dict) or "worst" not in h1:
         raise HoldoutError(f"{cell} {corner.name}: table file carries no H1 section")
@@ -357,7 +361,7 @@ def report(cell, corner, data, listed):
         lines += [f"    {miss}" for miss in entry["misses"]]
         lines.append(f"    row states  {', '.join(listed_text(entry['h1']))}")
     if mark:
-        lines.append(f"  * {corner.temp:g} C is {corners.EXTRAPOLATION_NOTE}")
+        lines.append(f"  * {corners.extrapolation_note(corner.temp)}")
     missed = [key for key, entry in data.get("left_out", {}).items() if entry.get("check") == "H1"]
     lines.append(f"  verdict                 {'pass' if not missed else 'left out ' + ', '.join(missed)}")
     return "\n".join(lines) + "\n"
