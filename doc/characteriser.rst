@@ -490,7 +490,7 @@ The report ``build/reports/<corner>/<cell>.h1.txt`` gives each arc's worst point
 10 Studies
 ==========
 
-A study characterises a list of corners from a committed file under ``study/`` through one run cache (section 3.2). ``make study`` runs ``study/slice_1.toml`` and ``make study STUDY=<file>`` another file. ``python3 -m slipr study --file <file>`` does the same without the netlist step. The file's keys are listed below.
+A study characterises a list of corners from a committed file under ``study/`` through one run cache (section 3.2). ``make study`` runs ``study/slice_1.toml`` and ``make study STUDY=<file>`` another file. The slice's two parts are ``study/slice_1.toml`` and ``study/slice_2.toml``, and ``study/slice.toml`` joins them, so that its run reads both parts back from the cache and reports on all 25 corners. ``python3 -m slipr study --file <file>`` does the same without the netlist step. The file's keys are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -503,10 +503,12 @@ A study characterises a list of corners from a committed file under ``study/`` t
      - the cells characterised at every corner
    * - ``corners``
      - the corners, each run as ``make lib`` runs it with N1 and H1
+   * - ``parts``
+     - in place of ``corners``, the study files whose corners the study joins, in their order
    * - ``typical``
      - optional, the one corner at which C1 and D1 run
 
-The study runs ``slipr lib`` at each corner in the file's order and prints its runs done of runs planned over the whole study, then K1 at each corner that the kit ships, C1 and D1 at the typical corner, and the views check and Y1 at every corner. A corner that can't be characterised is reported and the study goes on with the next. Runs already in the cache are read back, so a stopped study simulates again only what was missing. ``build/reports/<name>/study.txt`` gives the decks, runs and core-seconds of every cell and corner, simulated and read from the cache apart, H1's worst point for every arc, the arcs left out by name with their check, and the verdict of each step. Corners above 125 C carry the mark of section 9.
+The study runs ``slipr lib`` at each corner in the file's order and prints its runs done of runs planned over the whole study, then K1 at each corner that the kit ships, C1 and D1 at the typical corner, and the views check and Y1 at every corner. A part file must name the same cells and may not join parts of its own, and a corner may stand in only one part. A corner that can't be characterised is reported and the study goes on with the next. Runs already in the cache are read back, so a stopped study simulates again only what was missing. ``build/reports/<name>/study.txt`` gives the decks, runs and core-seconds of every cell and corner, simulated and read from the cache apart, H1's worst point for every arc, the arcs left out by name with their check, and the verdict of each step. Corners above 125 C carry the mark of section 9.
 
 10.1 Temperature inversion
 --------------------------

@@ -9,8 +9,11 @@ from pathlib import Path
 from . import arcs, characterise, corners, tables
 from .checks import holdout
 
-KEYS     = ("name", "cells", "typical", "corners")
+KEYS     = ("name", "cells", "typical", "corners", "parts")
 OPTIONAL = ("typical",)
+
+# A study names its corners or the study files whose corners it joins
+CORNER_KEYS = ("corners", "parts")
 
 
 class StudyError(ValueError):
@@ -32,17 +35,14 @@ class Study:
 def read(path):
     """Study of a committed file, checked"""
     path = Path(path)
-    if not path.exists():
-        raise StudyError(f"study file missing: {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise StudyError(f"study file {path} is not TOML: {error}") from error
+    data = _load(path)
     unknown = sorted(set(data) - set(KEYS))
-    missing = [key for key in KEYS if key not in data and key not in OPTIONAL]
-    if unknown or missing:
-        raise StudyError(f"study file {path} needs the keys {', '.join(KEYS)} "
-                         f"({', '.join(OPTIONAL)} optional)")
+    missing = [key for key in KEYS
+               if key not in data and key not in OPTIONAL + CORNER_KEYS]
+    given = [key for key in CORNER_KEYS if key in data]
+    if unknown or missing or len(given) != 1:
+        raise StudyError(f"study file {path} needs the keys name, cells and one of "
+                         f"{' or '.join(CORNER_KEYS)} (typical optional)")
     name = data["name"]
     if not isinstance(name, str) or not name.strip() or "/" in name:
         raise StudyError(f"study file {path}: name {name!r} is not a folder name")
@@ -52,9 +52,12 @@ def read(path):
     for cell in cells:
         if cell not in arcs.CELLS:
             raise StudyError(f"study file {path}: cell {cell!r} has no arc plan")
-    names = data["corners"]
-    if not isinstance(names, list) or not names:
-        raise StudyError(f"study file {path}: corners is not a list of corners")
+    if "parts" in data:
+        names = _part_corners(path, data["parts"], cells)
+    else:
+        names = data["corners"]
+        if not isinstance(names, list) or not names:
+            raise StudyError(f"study file {path}: corners is not a list of corners")
     try:
         corner_list = [corners.parse(str(n)) for n in names]
         typical = corners.parse(data["typical"]) if "typical" in data else None
@@ -67,6 +70,33 @@ def read(path):
     if typical is not None and typical not in corner_list:
         raise StudyError(f"study file {path}: typical corner {typical.name} is not among its corners")
     return Study(name, tuple(cells), typical, tuple(corner_list))
+
+
+def _load(path):
+    """TOML of one study file"""
+    if not path.exists():
+        raise StudyError(f"study file missing: {path}")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise StudyError(f"study file {path} is not TOML: {error}") from error
+
+
+def _part_corners(path, parts, cells):
+    """Corner names of the part files, in their order"""
+    if not isinstance(parts, list) or not parts or not all(isinstance(p, str) for p in parts):
+        raise StudyError(f"study file {path}: parts is not a list of study files")
+
+    # Parts are named from the project's root, as make passes them
+    names = []
+    for part in parts:
+        if "parts" in _load(Path(part)):
+            raise StudyError(f"study file {path}: part {part} joins parts of its own")
+        plan = read(part)
+        if plan.cells != tuple(cells):
+            raise StudyError(f"study file {path}: part {part} names other cells")
+        names += [corner.name for corner in plan.corners]
+    return names
 
 
 def corner_runs(cells):

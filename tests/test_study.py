@@ -18,6 +18,8 @@ from slipr.checks import capacitance, disable_delay, holdout, kit_median, mappin
 ROOT   = Path(__file__).resolve().parent.parent
 RESUME = ROOT / "tests" / "cases" / "study" / "resume.toml"
 SLICE  = ROOT / "study" / "slice_1.toml"
+SLICE2 = ROOT / "study" / "slice_2.toml"
+BOTH   = ROOT / "study" / "slice.toml"
 
 GOOD = """
 name    = "part"
@@ -46,6 +48,78 @@ def test_slice_holds_the_ten_corners_of_the_first_part():
     assert {(c.process, c.iovdd) for c in plan.corners} == {("tt", 3.30)}
     assert plan.typical.name == "tt_1p20V_3p30V_25C"
     assert plan.cells == arcs.CELLS
+
+
+def test_second_part_holds_the_slow_and_fast_rows_and_three_shipped_corners():
+    plan = study.read(SLICE2)
+    names = [c.name for c in plan.corners]
+    assert len(names) == 15
+    rows = {("ss", 1.08, 3.00), ("ff", 1.32, 3.60)}
+    for process, vdd, iovdd in rows:
+        assert {c.temp for c in plan.corners
+                if (c.process, c.vdd, c.iovdd) == (process, vdd, iovdd)} == {-40, 0, 25, 85, 125, 150}
+    others = [c for c in plan.corners if (c.process, c.vdd, c.iovdd) not in rows]
+    assert {c.kit_name for c in others} == {"typ_1p5V_3p3V_25C", "slow_1p35V_3p0V_125C",
+                                            "fast_1p65V_3p6V_m40C"}
+    assert plan.typical is None
+    assert plan.cells == arcs.CELLS
+
+
+def test_whole_slice_joins_both_parts_and_holds_the_six_shipped_corners():
+    plan = study.read(BOTH)
+    first, second = study.read(SLICE), study.read(SLICE2)
+    assert plan.corners == first.corners + second.corners
+    assert {c.kit_name for c in plan.corners} - {None} == set(corners.KIT_CORNERS)
+    assert plan.typical == first.typical
+
+
+def part_file(tmp_path, name, cells, corner_names):
+    path = tmp_path / f"{name}.toml"
+    path.write_text(f"name = {name!r}\ncells = {cells!r}\ncorners = {corner_names!r}\n")
+    return path
+
+
+def test_parts_joined_in_their_order(tmp_path):
+    cells = ["sg13g2_IOPadIn"]
+    one = part_file(tmp_path, "one", cells, ["tt_1p20V_3p30V_85C"])
+    two = part_file(tmp_path, "two", cells, ["ss_1p08V_3p00V_m40C", "tt_1p20V_3p30V_25C"])
+    plan = study.read(written(tmp_path, f"name = 'both'\ncells = {cells!r}\n"
+                                        f"parts = [{str(two)!r}, {str(one)!r}]\n"))
+    assert [c.name for c in plan.corners] == ["ss_1p08V_3p00V_m40C", "tt_1p20V_3p30V_25C",
+                                              "tt_1p20V_3p30V_85C"]
+
+
+@pytest.mark.parametrize("case, match", [
+    ("missing", "study file missing"),
+    ("other cells", "names other cells"),
+    ("repeated", "corners repeated: tt_1p20V_3p30V_25C"),
+    ("nested", "joins parts of its own"),
+    ("both keys", "needs the keys"),
+    ("not a list", "not a list of study files"),
+    ("garbled part", "not TOML"),
+])
+def test_bad_parts_fail(tmp_path, case, match):
+    cells = ["sg13g2_IOPadIn"]
+    one = part_file(tmp_path, "one", cells, ["tt_1p20V_3p30V_25C"])
+    two = part_file(tmp_path, "two", cells, ["tt_1p20V_3p30V_0C"])
+    parts = [str(one), str(two)]
+    extra = ""
+    if case == "missing":
+        parts[1] = str(tmp_path / "none.toml")
+    elif case == "other cells":
+        two = part_file(tmp_path, "two", ["sg13g2_IOPadOut4mA"], ["tt_1p20V_3p30V_0C"])
+    elif case == "repeated":
+        two = part_file(tmp_path, "two", cells, ["tt_1p20V_3p30V_25C"])
+    elif case == "nested":
+        two.write_text(f"name = 'two'\ncells = {cells!r}\nparts = [{str(one)!r}]\n")
+    elif case == "both keys":
+        extra = "corners = ['tt_1p20V_3p30V_85C']\n"
+    elif case == "garbled part":
+        two.write_text("name = [")
+    text = f"name = 'both'\ncells = {cells!r}\n{extra}"
+    text += "parts = 'one.toml'\n" if case == "not a list" else f"parts = {parts!r}\n"
+    with pytest.raises(study.StudyError, match=match):
+        study.read(written(tmp_path, text))
 
 
 def test_good_file_read(tmp_path):
