@@ -943,3 +943,118 @@ def test_disable_transition_marked_with_the_repeat():
     marked = kit_median.marks(result, rows)
     name = f"{TRI_STATE} c2p_en to pad three_state_disable fall_transition"
     assert marked[name]["text"] == "kit transition table repeats its cell_fall table"
+
+
+# ==============================================================================
+# Measured values offset from the kit's
+# ==============================================================================
+
+def offset_rows(offset_ns, width_pct, kind="cell_fall"):
+    """Disable rows offset from the kit's, the offset varying by a share of itself along slew"""
+    def ours_of(slews, loads, theirs):
+        steps = np.linspace(-0.5, 0.5, slews.size)[:, None]
+        return theirs + offset_ns * (1 + width_pct / 100 * steps)
+    return disable_rows(ours_of, kind)
+
+
+@pytest.mark.parametrize("factor, shifted", [(0.999, True), (1.001, False)])
+@pytest.mark.parametrize("offset", [0.5, -0.5], ids=["later", "earlier"])
+def test_offset_at_its_limit(factor, shifted, offset):
+    found = kit_median.cause(offset_rows(offset, kit_median.OFFSET_SPREAD_PCT * factor))
+    assert found["shifted"] == shifted
+    assert found["offset_ns"] == pytest.approx(offset)
+    if shifted:
+        assert found["text"] == (f"measured values offset from the kit's by a near-constant "
+                                 f"{offset * 1000:+.0f} ps")
+    else:
+        assert found["text"] == "cause not determined"
+
+
+def test_no_offset_where_values_agree():
+    found = kit_median.cause(class_rows(GROW, GROW))
+    assert found["offset_ns"] == 0.0
+    assert not found["shifted"]
+
+
+def test_offset_on_a_table_whose_corners_all_differ():
+    # Offsets 0.40 to 0.43 ns at the four corners, kit values all different
+    ours = [[g + 0.40 + 0.01 * i + 0.005 * j for j, g in enumerate(row)] for i, row in enumerate(GROW)]
+    found = kit_median.cause(class_rows(GROW, ours))
+    assert found["shifted"]
+    assert found["offset_width_ns"] == pytest.approx(0.04)
+    assert found["offset_ns"] == pytest.approx(np.median([0.40 + 0.01 * i + 0.005 * j
+                                                          for i in range(4) for j in range(3)]))
+
+
+def transition_rows(value_ns, kind="fall_transition"):
+    """Our disable transition held at one value against the kit's table"""
+    return disable_rows(lambda slews, loads, theirs: np.full_like(theirs, value_ns), kind)
+
+
+@pytest.mark.parametrize("offset, fall, level", [
+    (0.4, 0.8, 50.0),        # half the fall, 10 + 80 * 0.5
+    (0.1, 0.8, 20.0),
+    (0.8, 0.8, 90.0),
+])
+def test_disable_offset_by_hand(offset, fall, level):
+    rows = offset_rows(offset, 0.0) + transition_rows(fall)
+    name = rows[0]["class"]
+    weighed = kit_median.disable_offset(name, kit_median.cause(rows[:42]), rows)
+    assert weighed["fall_ns"] == pytest.approx(fall)
+    assert weighed["share"] == pytest.approx(offset / fall)
+    assert weighed["level_pct"] == pytest.approx(level)
+    assert weighed["text"] == (f"the kit's delay ends near the driver current's {level:.0f}% point "
+                               "on a straight fall")
+
+
+def test_disable_offset_takes_its_own_edge():
+    # The rise transition of the same arc must not weigh the fall delay
+    rows = offset_rows(0.4, 0.0) + transition_rows(0.8) + transition_rows(0.2, "rise_transition")
+    weighed = kit_median.disable_offset(rows[0]["class"], kit_median.cause(rows[:42]), rows)
+    assert weighed["level_pct"] == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("offset, fall, words", [
+    (-0.2, 0.8, "after the driver current's 10% point"),
+    (1.2, 0.8, "before the driver current's 90% point"),
+])
+def test_disable_offset_outside_the_fall(offset, fall, words):
+    rows = offset_rows(offset, 0.0) + transition_rows(fall)
+    weighed = kit_median.disable_offset(rows[0]["class"], kit_median.cause(rows[:42]), rows)
+    assert weighed["level_pct"] is None
+    assert words in weighed["text"]
+
+
+def test_disable_offset_without_its_transition_fails():
+    rows = offset_rows(0.4, 0.0)
+    with pytest.raises(KitMedianError, match="no fall_transition"):
+        kit_median.disable_offset(rows[0]["class"], kit_median.cause(rows), rows)
+
+
+@pytest.mark.parametrize("fall", [0.0, float("nan")])
+def test_disable_offset_on_a_garbled_transition_fails(fall):
+    rows = offset_rows(0.4, 0.0) + transition_rows(fall)
+    with pytest.raises(KitMedianError, match="not a positive number"):
+        kit_median.disable_offset(rows[0]["class"], kit_median.cause(rows[:42]), rows)
+
+
+def test_enable_or_unshifted_class_is_not_weighed():
+    rows = offset_rows(0.4, 20.0) + transition_rows(0.8)
+    assert kit_median.disable_offset(rows[0]["class"], kit_median.cause(rows[:42]), rows) is None
+    found = {"shifted": True, "offset_ns": 0.4}
+    assert kit_median.disable_offset(f"{TRI_STATE} c2p_en to pad three_state_enable cell_fall",
+                                     found, rows) is None
+
+
+def test_marked_disable_class_reports_its_offset():
+    rows = offset_rows(0.4, 0.0) + transition_rows(0.8)
+    result, misses = kit_median.judge(rows, capacitance=EVEN)
+    name = rows[0]["class"]
+    marked = kit_median.marks(result, rows)
+    assert marked[name]["text"] == ("measured values offset from the kit's by a near-constant "
+                                    "+400 ps, so the kit's delay ends near the driver current's "
+                                    "50% point on a straight fall")
+    text = kit_median.report(corners.DEFAULT, KIT_CORNER, result, misses, rows, load_limits=LIMITS)
+    assert "median +400.0 ps, 0.0 ps from least to greatest" in text
+    assert "current fall          800.0 ps from 90 % to 10 % of the held current " \
+           "(median fall_transition), offset 0.50 of it" in text

@@ -13,9 +13,16 @@ BOUND_PCT          = 25.0
 BINS_PCT           = (0, 2, 5, 10, 15, 20, 25, 35, 50, 75, 100, np.inf)
 TIMING_TYPES       = ("combinational", "three_state_enable", "three_state_disable")
 EDGES              = ("rise", "fall")
+PS_PER_NS          = 1000.0
 
 # Kit values moving less than this along an axis are a fill
 NEAR_CONSTANT_PCT  = 1.0
+
+# An offset from the kit that varies less than this share of itself is a shift
+OFFSET_SPREAD_PCT  = 10.0
+
+# Share of the held current at the ends of a disable arc's transition
+DISABLE_LEVELS_PCT = (90.0, 10.0)
 
 # K1 measures nothing that could explain a capacitance ratio
 RATIO_CAUSE        = "unknown, not measured"
@@ -279,6 +286,12 @@ def cause(group):
     sign_slew = _ranges(along_slew, "pF")
     sign_load = _ranges(along_load, "ns")
 
+    # Offset of the measured values from the kit's, over the whole table
+    offsets = ours - theirs
+    offset = float(np.median(offsets))
+    offset_width = float(offsets.max() - offsets.min())
+    shifted = offset != 0 and offset_width <= OFFSET_SPREAD_PCT / 100.0 * abs(offset)
+
     # A disable delay is flat along load in both tables, so that is no fill
     flat = [axis for axis in ("slew", "load") if spread[axis] < NEAR_CONSTANT_PCT]
     shared = [axis for axis in flat if measured[axis] < NEAR_CONSTANT_PCT]
@@ -291,6 +304,9 @@ def cause(group):
         text = fill
     elif crossing:
         text = "measured values change sign"
+    elif shifted:
+        text = (f"measured values offset from the kit's by a near-constant "
+                f"{offset * PS_PER_NS:+.0f} ps")
     else:
         text = "cause not determined"
     return {
@@ -300,8 +316,41 @@ def cause(group):
         "shared_constant": shared,
         "sign_slew":       sign_slew,
         "sign_load":       sign_load,
+        "offset_ns":       offset,
+        "offset_width_ns": offset_width,
+        "shifted":         shifted,
         "text":            text,
     }
+
+
+def disable_offset(name, found, rows):
+    """An offset disable delay as a share of the arc's own current fall, or None"""
+    prefix, kind = name.rsplit(" ", 1)
+    if not found.get("shifted") or kind not in DELAY_OF.values() \
+            or not prefix.endswith(" three_state_disable"):
+        return None
+
+    # The transition of a disable arc is the driver current's fall
+    edge = kind.removeprefix("cell_")
+    falls = [r["ours"] for r in rows if r["class"] == f"{prefix} {edge}_transition"]
+    if not falls:
+        raise KitMedianError(f"{name}: no {edge}_transition of the arc to weigh its offset")
+    fall = float(np.median(falls))
+    if not (np.isfinite(fall) and fall > 0):
+        raise KitMedianError(f"{name}: {edge}_transition median {fall} is not a positive number")
+    share = found["offset_ns"] / fall
+    upper, lower = DISABLE_LEVELS_PCT
+    out = {"edge": edge, "fall_ns": fall, "share": share, "level_pct": None}
+    if 0 < share <= 1:
+        # Earlier than the 10 % point by the share of a fall taken as straight
+        out["level_pct"] = lower + (upper - lower) * share
+        out["text"] = (f"the kit's delay ends near the driver current's "
+                       f"{out['level_pct']:.0f}% point on a straight fall")
+    elif share < 0:
+        out["text"] = f"the kit's delay ends after the driver current's {lower:g}% point"
+    else:
+        out["text"] = (f"the kit's delay ends before the driver current's {upper:g}% point")
+    return out
 
 
 # Delay table of each transition table's edge
@@ -331,6 +380,10 @@ def marks(result, rows, bound=BOUND_PCT):
             delay = repeats_delay(name, rows)
             if delay is not None:
                 found["text"] = f"kit transition table repeats its {delay} table"
+            weighed = disable_offset(name, found, rows)
+            if weighed is not None:
+                found["disable"] = weighed
+                found["text"] += f", so {weighed['text']}"
             out[name] = found
     return out
 
@@ -382,6 +435,16 @@ def report(corner, kit_corner, result, misses, rows, load_limits):
         if found["shared_constant"]:
             lines.append(f"    {'both near-constant':21s} kit and measured, along "
                          f"{' and '.join(found['shared_constant'])}")
+        if found["shifted"]:
+            lines.append(f"    {'offset from the kit':21s} median {found['offset_ns'] * PS_PER_NS:+.1f} ps, "
+                         f"{found['offset_width_ns'] * PS_PER_NS:.1f} ps from least to greatest  "
+                         f"(within {OFFSET_SPREAD_PCT:g} % of the median)")
+        if "disable" in found:
+            weighed = found["disable"]
+            upper, lower = DISABLE_LEVELS_PCT
+            lines.append(f"    {'current fall':21s} {weighed['fall_ns'] * PS_PER_NS:.1f} ps from "
+                         f"{upper:g} % to {lower:g} % of the held current "
+                         f"(median {weighed['edge']}_transition), offset {weighed['share']:.2f} of it")
         lines.append(f"    {'cause':21s} {found['text']}")
 
     # Pin capacitance
