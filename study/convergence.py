@@ -12,12 +12,16 @@ from dataclasses import replace
 from pathlib import Path
 
 from slipr import arcs, characterise, corners, decks, jobs, kit, netlist, provenance, spice
+from slipr import study, tables
+from slipr.checks import diode_bias
 from slipr.decks import stimulus
 
 ROOT       = Path(__file__).resolve().parent.parent
 BUILD      = ROOT / "build" / "study" / "convergence"
 REPORT     = ROOT / "runs" / "convergence.md"
 COMMAND    = "python3 study/convergence.py"
+SLICE      = ("study/slice_1.toml", "study/slice_2.toml")
+TABLES     = Path("build") / "tables"
 
 CELLS      = arcs.CELLS
 CORNERS    = tuple(corners.Corner(*values) for values in corners.KIT_CORNERS.values())
@@ -31,6 +35,17 @@ STEP_BOUND = 100000
 
 _STOP    = re.compile(r"condition met: stop\s+after\s+(\d+)", re.I)
 _SMALL   = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.I)
+_RETRY   = re.compile(r"(gear integration|window doubled) after: (.+)")
+_NODE    = re.compile(r'trouble with node "([^"]+)"')
+_DEVICE  = re.compile(r"trouble with (\S+)-instance (\S+)")
+
+# Deck names in a table file's retries, after the cell
+_DECK_NAMES = (
+    ("H1",               re.compile(r"H1 (?P<arc>\S+) slew (?P<slew>\S+) ns load (?P<load>\S+) pF")),
+    ("second look",      re.compile(r"(?P<arc>\S+) slew (?P<slew>\S+) second look")),
+    ("characterisation", re.compile(r"(?P<arc>\S+) slew (?P<slew>\S+)")),
+    ("characterisation", re.compile(r"(?P<arc>capacitance \S+|diode current)")),
+)
 
 PROBE_DECK = """\
 * slipr study: does ngspice honour itl5
@@ -434,6 +449,225 @@ def largest_differences(rows):
 
 
 # ==============================================================================
+# Automotive slice
+# ==============================================================================
+
+def slice_record(root=None):
+    """Deck counts and retries of every slice corner and cell, from its table files"""
+    root = Path(ROOT if root is None else root)
+    record = {"studies": [], "rows": [], "retries": [], "tables": 0}
+    held = {}
+    for name in SLICE:
+        try:
+            part = study.read(root / name)
+        except study.StudyError as error:
+            raise StudyError(str(error)) from error
+        record["studies"].append({"file": name, "name": part.name,
+                                  "corners": len(part.corners), "cells": len(part.cells)})
+        for corner in part.corners:
+            if corner.name in held:
+                raise StudyError(f"slice corner {corner.name} is in both {held[corner.name]} and {name}")
+            held[corner.name] = name
+            for cell in part.cells:
+                row, listed = table_record(root, name, corner, cell)
+                record["rows"].append(row)
+                record["retries"] += listed
+                record["tables"] += 1
+
+    # By cell, then in the slice's corner order
+    record["retries"].sort(key=lambda retry: CELLS.index(retry["cell"]))
+    return record
+
+
+def table_record(root, name, corner, cell):
+    """Counts and retries of one slice cell at one corner"""
+    relative = TABLES / corner.name / f"{cell}.json"
+    where = f"slice table file {relative}"
+    if not (root / relative).exists():
+        raise StudyError(f"{where} is missing, run make study STUDY={name}")
+    try:
+        data = tables.load(root / relative)
+    except tables.TableError as error:
+        raise StudyError(f"{where} can't be read: {error}") from error
+
+    # N1 summary and H1 section
+    n1 = data.get("n1")
+    looks = n1.get("second_look") if isinstance(n1, dict) else None
+    if not isinstance(looks, list) or not all(isinstance(look, dict) for look in looks):
+        raise StudyError(f"{where} has no N1 summary with its second looks")
+    spent = checked_budget(where, data.get("budget"), "budget")
+    h1 = data.get("h1")
+    try:
+        kept_out = bool(diode_bias.failures(n1))
+    except (TypeError, ValueError) as error:
+        raise StudyError(f"{where} has a garbled N1 summary: {error}") from error
+    if h1 is None:
+        # A cell that N1 keeps out of its library runs no H1
+        if not kept_out:
+            raise StudyError(f"{where} passes N1 but has no H1 section, run make study STUDY={name}")
+        h1_spent = None
+    elif not isinstance(h1, dict):
+        raise StudyError(f"{where} has a garbled H1 section")
+    else:
+        h1_spent = checked_budget(where, h1.get("budget"), "H1 budget")
+
+    # Retries against the attempts of each budget part
+    plan = arcs.plan(cell)
+    listed = []
+    for budget, in_h1 in ((spent, False), (h1_spent, True)):
+        if budget is None:
+            continue
+        simulated = {}
+        for entry in budget["retries"]:
+            retry = slice_retry(where, cell, corner, plan, entry)
+            if (retry["part"] == "H1") != in_h1 or retry["key"] not in budget["parts"]:
+                raise StudyError(f"{where} has a retry entry outside its budget parts: {entry!r}")
+            if not retry["cached"]:
+                simulated[retry["key"]] = simulated.get(retry["key"], 0) + 1
+            listed.append(retry)
+        for key, part in budget["parts"].items():
+            expected = part["decks"] - part.get("cached", 0) + simulated.get(key, 0)
+            if part["attempts"] != expected:
+                raise StudyError(f"{where}: part {key} counts {part['attempts']} attempts, "
+                                 f"its decks and retries make {expected}")
+
+    # Counts of the row
+    converged = [look.get("converged") for look in looks]
+    if not all(isinstance(value, bool) for value in converged):
+        raise StudyError(f"{where} has a second look without a converged flag")
+    second = {key: part for key, part in spent["parts"].items() if key.endswith(" second look")}
+    every = [part for budget in (spent, h1_spent) if budget for part in budget["parts"].values()]
+    row = {
+        "corner":        corner.name,
+        "temp":          corner.temp,
+        "cell":          cell,
+        "study":         name,
+        "decks":         sum(part["decks"] for key, part in spent["parts"].items() if key not in second),
+        "looks":         sum(part["decks"] for part in second.values()),
+        "h1_run":        h1_spent is not None,
+        "h1_decks":      sum(part["decks"] for part in h1_spent["parts"].values()) if h1_spent else 0,
+        "cached":        sum(part.get("cached", 0) for part in every),
+        "retries":       part_retries(listed, "characterisation"),
+        "look_retries":  part_retries(listed, "second look"),
+        "look_failures": converged.count(False),
+        "h1_retries":    part_retries(listed, "H1"),
+    }
+    if row["looks"] != len(looks):
+        raise StudyError(f"{where} budgets {row['looks']} second looks and its N1 summary "
+                         f"holds {len(looks)}")
+    return row, listed
+
+
+def part_retries(listed, part):
+    return sum(1 for retry in listed if retry["part"] == part)
+
+
+def checked_budget(where, budget, label):
+    """A budget with its parts and retry list, each count a whole number"""
+    if budget is None:
+        raise StudyError(f"{where} has no {label}")
+    if (not isinstance(budget, dict) or not isinstance(budget.get("parts"), dict)
+            or not isinstance(budget.get("retries"), list)):
+        raise StudyError(f"{where} has a garbled {label}")
+    for key, part in budget["parts"].items():
+        counts = [part.get("decks"), part.get("attempts"), part.get("cached", 0)] \
+            if isinstance(part, dict) else [None]
+        if not all(isinstance(count, int) and not isinstance(count, bool) and count >= 0
+                   for count in counts):
+            raise StudyError(f"{where} has a garbled {label} part {key}")
+    return budget
+
+
+def slice_retry(where, cell, corner, plan, entry):
+    """One retry entry of a table file, checked and split into its fields"""
+    if not isinstance(entry, dict):
+        raise StudyError(f"{where} has a garbled retry entry: {entry!r}")
+    deck, text, cached = entry.get("deck"), entry.get("retry"), entry.get("cached")
+    point = deck_point(cell, plan, deck) if isinstance(deck, str) else None
+    retried = _RETRY.fullmatch(text) if isinstance(text, str) else None
+    if point is None or retried is None or not isinstance(cached, bool):
+        raise StudyError(f"{where} has a garbled retry entry: {entry!r}")
+    kind, failure = retried.groups()
+    return {"cell": cell, "corner": corner.name, "temp": corner.temp, **point, "retry": kind,
+            "after": failure_text(failure), "node": named_node(failure), "failure": failure,
+            "cached": cached}
+
+
+def deck_point(cell, plan, deck):
+    """Part, arc, slew and load that a deck name gives, None where it fits no form"""
+    if not deck.startswith(f"{cell} "):
+        return None
+    rest = deck[len(cell) + 1:]
+    for part, pattern in _DECK_NAMES:
+        match = pattern.fullmatch(rest)
+        if match is None:
+            continue
+        found = match.groupdict()
+        arc, slew, load = found["arc"], found.get("slew"), found.get("load")
+        if slew is None:
+            known = arc == "diode current" or arc in {f"capacitance {pin.pin}" for pin in plan.pins}
+        else:
+            known = arc in {item.key for item in plan.arcs} and all(
+                positive(value) for value in (slew, load) if value is not None)
+        if not known:
+            return None
+        key = {"H1": f"H1 {arc}", "second look": f"{arc} second look"}.get(part, arc)
+        return {"part": part, "arc": arc, "slew": slew, "load": load, "key": key}
+    return None
+
+
+def positive(text):
+    try:
+        value = float(text)
+    except ValueError:
+        return False
+    return math.isfinite(value) and value > 0
+
+
+def failure_text(reason):
+    """Short form of the failure before a retry"""
+    small = _SMALL.search(reason)
+    if small and positive(small.group(1)):
+        return f"timestep too small at {float(small.group(1)) * 1e9:.3f} ns"
+    if small:
+        return "timestep too small"
+    if reason.startswith("measure failed"):
+        return "measure outside the window"
+    if reason.startswith("measurements missing"):
+        return "measurements missing"
+    return reason.removeprefix("ngspice reported in deck.log: ")
+
+
+def named_node(reason):
+    """Node or device instance that ngspice named in a failure"""
+    node = _NODE.search(reason)
+    if node:
+        return node.group(1)
+    device = _DEVICE.search(reason)
+    if device:
+        return f"{device.group(2)} ({device.group(1)})"
+    return "none named"
+
+
+def slice_retries(row):
+    return row["retries"] + row["look_retries"] + row["h1_retries"]
+
+
+def most_retries(rows):
+    """Row with the most retries, the first of equals"""
+    found = None
+    for row in rows:
+        if found is None or slice_retries(row) > slice_retries(found):
+            found = row
+    return found
+
+
+def marked(name, temp):
+    """Corner name, starred past the models' range"""
+    return f"{name}*" if corners.extrapolated(temp) else name
+
+
+# ==============================================================================
 # Report
 # ==============================================================================
 
@@ -473,6 +707,7 @@ def report(results, context):
     compare = [r for r in results if r["kind"] == "compare"]
     rows = budget(results)
     totals = corner_totals(rows)
+    record = context["slice"]
     out = ["# Convergence at the shipped corners", ""]
 
     # 1. Design
@@ -485,6 +720,9 @@ def report(results, context):
         "The kit cards darea and dperim in $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/diodes.lib "
         f"carry tt={context['kit_tt_ns']:g} ns, and the swapped cards are project copies with tt removed.",
         "Both netlists carry the same substrate tie, so the diode cards are the only difference.",
+        "Beside its own runs, the study reads the convergence record of the automotive slice, the "
+        f"{slice_corners(record)} corners of {listing(slice_files(record))}, from the table files "
+        "under build/tables/ that make study wrote, and runs none of those decks again.",
     ]
     out += ["## 1. Design", "", " ".join(design), ""]
 
@@ -498,6 +736,8 @@ def report(results, context):
         ["Wall time",    f"{context['wall_s']:.1f} s"],
         ["Core-seconds", f"{sum(r['seconds'] for r in results):.1f}"],
         ["CPU seconds",  f"{sum(r['cpu_seconds'] for r in results):.1f}"],
+        ["Slice files",  listing(slice_files(record))],
+        ["Slice tables", f"{record['tables']} table files under build/tables/, read only"],
     ]
     run = ["The table names the run that wrote this file."]
     if context["changed"]:
@@ -509,6 +749,8 @@ def report(results, context):
         "counts them in its budget.",
         "CPU seconds are the user and system time of the ngspice processes, which the wall time "
         "exceeds when other work shares the cores.",
+        "The slice rows name the study files and table files that sections 10 and 11 read. "
+        "Their decks ran under make study, and their seconds are not counted here.",
     ]
     out += ["## 2. Run", "", run[0], "", table(["Item", "Value"], run_rows), "",
             " ".join(run[1:]), ""]
@@ -683,9 +925,11 @@ def report(results, context):
         if absent:
             out += [f"{cell} has no comparison runs at {listing(absent)}.", ""]
 
-    # 10. Scope
+    out += slice_sections(record)
+
+    # 12. Scope
     out += [
-        "## 10. Scope", "",
+        "## 12. Scope", "",
         "The study runs the transient decks of the built cells at the six shipped corners. "
         "It does not run the diode current sweep, which has no transient, the small-signal decks "
         "of check C1, or corners outside the six. "
@@ -695,12 +939,107 @@ def report(results, context):
     return "\n".join(out)
 
 
+def slice_sections(record):
+    """Sections 10 and 11, the slice's deck counts and every retry"""
+    slice_rows, listed = record["rows"], record["retries"]
+    total = {name: sum(row[name] for row in slice_rows)
+             for name in ("decks", "looks", "h1_decks", "cached", "look_failures")}
+    retried = sum(slice_retries(row) for row in slice_rows)
+    unrun = [row for row in slice_rows if not row["h1_run"]]
+    hot = [row for row in slice_rows if corners.extrapolated(row["temp"])]
+
+    # 10. Deck counts
+    method = [
+        f"The automotive slice is the {slice_corners(record)} corners of "
+        f"{listing(slice_files(record))}, which make study ran with the same run_job and retries "
+        "as section 4.",
+        "This section counts its decks, retries and failures from the budget of each table file "
+        "under build/tables/, over characterisation, N1 second looks and H1.",
+        "Characterisation holds the slew, capacitance and diode current decks, a second look is "
+        "N1's repeat of a deck whose forward bias reaches its bound, and H1 runs one deck at each "
+        "of its off-grid points.",
+        "A characterisation or H1 deck that fails after its retries stops make study before the "
+        "table file is written, so only the second looks, which keep a failed repeat as their "
+        "result, count failures.",
+        "Cached counts the decks read from build/cache/.",
+    ]
+    summary = [
+        f"The slice ran {total['decks']} characterisation decks, {total['looks']} second looks "
+        f"and {total['h1_decks']} H1 decks, {total['cached']} of them read from build/cache/, "
+        f"with {plural(retried, 'retry', 'retries')} and "
+        f"{plural(total['look_failures'], 'failed second look', 'failed second looks')}.",
+    ]
+    if retried:
+        most = most_retries(slice_rows)
+        summary.append(f"The most retries of one cell at one corner were {slice_retries(most)}, "
+                       f"for {most['cell']} at {most['corner']}.")
+    if unrun:
+        summary.append(f"N1 kept {plural(len(unrun), 'cell and corner', 'cells and corners')} "
+                       "out of the library, where H1 does not run and its columns read not run.")
+    count_rows = []
+    for row in slice_rows:
+        h1 = [row["h1_decks"], row["h1_retries"]] if row["h1_run"] else ["not run", "not run"]
+        count_rows.append([marked(row["corner"], row["temp"]), row["cell"], row["decks"],
+                           row["retries"], row["looks"], row["look_retries"],
+                           row["look_failures"], *h1, row["cached"]])
+    out = [
+        "## 10. Convergence of the automotive slice", "",
+        " ".join(method), "",
+        " ".join(summary), "",
+        "The table gives the counts of each cell at each corner of the slice, with a row for "
+        "every cell and corner.", "",
+        table(["Corner", "Cell", "Decks", "Retries", "Second looks", "Look retries",
+               "Look failures", "H1 decks", "H1 retries", "Cached"], count_rows), "",
+    ]
+    if hot:
+        out += [extrapolation(hot), ""]
+
+    # 11. Every retry
+    out += ["## 11. Retries of the automotive slice", ""]
+    if not listed:
+        return out + ["No deck of the slice needed a retry.", ""]
+    retry_rows = [[r["cell"], marked(r["corner"], r["temp"]), r["part"], r["arc"], r["slew"] or "",
+                   r["load"] or "", r["retry"], r["after"], r["node"], "yes" if r["cached"] else "no"]
+                  for r in listed]
+    out += [
+        "Each retry of the slice is listed by cell, corner, arc and point, with the failure before "
+        "it and the node or device instance that ngspice named. Gear integration follows a "
+        "\"Timestep too small\", and the window is doubled when a measure falls outside it. "
+        "A deck read from build/cache/ lists the retry that it took when it was first simulated, "
+        "and that retry was counted then.", "",
+        table(["Cell", "Corner", "Part", "Arc", "Slew (ns)", "Load (pF)", "Retry", "After",
+               "Node", "Read from cache"], retry_rows), "",
+    ]
+    hot = [r for r in listed if corners.extrapolated(r["temp"])]
+    if hot:
+        out += [extrapolation(hot), ""]
+    return out
+
+
+def extrapolation(marked_rows):
+    hottest = max(row["temp"] for row in marked_rows)
+    return (f"Corners marked * run above {corners.MODEL_TEMP_MAX} C, and "
+            f"{corners.extrapolation_note(hottest)}.")
+
+
+def slice_files(record):
+    return [entry["file"] for entry in record["studies"]]
+
+
+def slice_corners(record):
+    return sum(entry["corners"] for entry in record["studies"])
+
+
 # ==============================================================================
 # Main
 # ==============================================================================
 
 def main():
     started = time.perf_counter()
+
+    # Slice record first, so a missing table file fails before any run
+    record = slice_record()
+
     commit = provenance.commit()
     changed = provenance.changed()
     header = kit.header()
@@ -724,6 +1063,7 @@ def main():
         "wall_s":     time.perf_counter() - started,
         "conditions": conditions,
         "kit_tt_ns":  netlist.kit_transit_times()["dantenna"] * 1e9,
+        "slice":      record,
     }
     (BUILD / "results.json").write_text(json.dumps({"context": context, "results": results}, indent=1))
     REPORT.parent.mkdir(parents=True, exist_ok=True)

@@ -2,6 +2,7 @@
 # tests/test_convergence_study.py  Helpers of the convergence study script
 # ------------------------------------------------------------------------------
 
+import json
 import re
 from pathlib import Path
 
@@ -84,6 +85,12 @@ def failed_product(cell=CELL, corner=CORNER, deck="arc slew 0.64"):
                    attempts=[attempt(), attempt("gear", SMALL)])
 
 
+def empty_slice():
+    return {"studies": [{"file": "study/slice_1.toml", "name": "slice_1", "corners": 1, "cells": 1},
+                        {"file": "study/slice_2.toml", "name": "slice_2", "corners": 1, "cells": 1}],
+            "rows": [], "retries": [], "tables": 2}
+
+
 def context():
     conditions = {"related_pin": "pad", "pin": "p2c", "slew": 0.6, "load": 0.096,
                   "slews": 7, "loads": 7, "pins": ["pad"]}
@@ -99,6 +106,7 @@ def context():
         "wall_s":     12.5,
         "conditions": {CELL: conditions},
         "kit_tt_ns":  700.9,
+        "slice":      empty_slice(),
     }
 
 
@@ -248,6 +256,7 @@ def isolated(study, tmp_path, monkeypatch):
     monkeypatch.setattr(study, "REPORT", tmp_path / "runs" / "convergence.md")
     monkeypatch.setattr(study.provenance, "commit", lambda: "abc1234")
     monkeypatch.setattr(study.provenance, "changed", lambda: [])
+    monkeypatch.setattr(study, "slice_record", empty_slice)
 
 
 def test_failed_product_run_fails_the_study(study, tmp_path, monkeypatch):
@@ -431,7 +440,7 @@ def test_report_sections_and_rows(study):
     titles = [line for line in text.splitlines() if line.startswith("## ")]
     assert titles[0] == "## 1. Design"
     assert [title.split()[1] for title in titles] == [f"{n}." for n in range(1, len(titles) + 1)]
-    assert "| Command      | `python3 study/convergence.py` |" in text
+    assert re.search(r"\| Command      \| `python3 study/convergence.py` +\|", text)
     assert "| Commit       | abc1234" in text
     assert "| Workers      | 4, one ngspice thread each" in text
     assert "| Run folder   | build/study/convergence" in text
@@ -463,3 +472,288 @@ def test_error_shown_only_when_it_names_another_line(study):
 def test_table_columns_aligned(study):
     lines = study.table(["Cell", "Seconds"], [["sg13g2_IOPadIn", "0.50"], ["x", "121.03"]]).splitlines()
     assert len({len(line) for line in lines}) == 1
+
+
+# ==============================================================================
+# Automotive slice
+# ==============================================================================
+
+ARC      = "pad_to_p2c_combinational"
+HOT      = "tt_1p20V_3p30V_150C"
+STEP     = ("ngspice reported in deck.log: doAnalyses: TRAN:  Timestep too small; "
+            "time = 5.49126e-09, timestep = 1.788e-23: trouble with node \"xdut.x1\"")
+DEVICE   = ("ngspice reported in deck.log: doAnalyses: TRAN:  Timestep too small; "
+            "time = 5.41716e-08, timestep = 3.15625e-22: trouble with slipr_darea-instance "
+            "d.xdut.xdcndiode.xdcdiode[0].d1")
+MEASURE  = "measure failed: Error: measure  delay_rise_0  trig(TARG) : out of interval"
+N1_PASS  = {"forward_v": 0.01, "judged_v": 0.01, "share": 1e-9, "second_look": []}
+N1_MISS  = {"forward_v": 0.30, "judged_v": 0.30, "judged_at": "pad slew 0.64 ns: iovss to pad",
+            "share": 1e-9, "second_look": []}
+
+
+def study_files(root, first, second=(), cells=(CELL,)):
+    """Both slice study files under root, with the corners given"""
+    for name, corner_list in (("slice_1", first), ("slice_2", second or [OTHER])):
+        text = (f'name    = "{name}"\n'
+                f"cells   = {json.dumps(list(cells))}\n"
+                f"corners = {json.dumps(list(corner_list))}\n")
+        (root / "study").mkdir(exist_ok=True)
+        (root / "study" / f"{name}.toml").write_text(text)
+
+
+def retry(deck, kind="gear integration", after=STEP, cached=False):
+    return {"deck": f"{CELL} {deck}", "retry": f"{kind} after: {after}", "cached": cached}
+
+
+def part(decks, attempts=None, cached=0):
+    return {"decks": decks, "runs": decks, "attempts": decks if attempts is None else attempts,
+            "core_s": 1.0, "cached": cached, "cached_core_s": 0.0}
+
+
+def budget_of(parts, retries=()):
+    return {"parts": parts, "runs": 1, "core_s": 1.0, "cached": 0, "cached_core_s": 0.0,
+            "wall_s": 1.0, "retries": list(retries)}
+
+
+def table_file(root, corner, retries=(), parts=None, h1_retries=(), n1=N1_PASS, **changes):
+    """A made-up table file of the slice cell at one corner, a change of None drops its key"""
+    parts = parts or {ARC: part(11, 11 + sum(not r["cached"] for r in retries)),
+                      "capacitance pad": part(1), "diode current": part(1)}
+    h1_parts = {f"H1 {ARC}": part(11, 11 + len(h1_retries))}
+    data = {"cell": CELL, "corner": corner, "arcs": {}, "capacitance": {}, "left_out": {},
+            "n1": n1, "budget": budget_of(parts, retries),
+            "h1": {"rows": [], "worst": {}, "budget": budget_of(h1_parts, h1_retries)}}
+    data.update(changes)
+    data = {name: value for name, value in data.items() if value is not None}
+    path = root / "build" / "tables" / corner / f"{CELL}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data))
+    return path
+
+
+def sliced(study, root):
+    record = study.slice_record(root)
+    return record, "\n".join(study.slice_sections(record))
+
+
+def row_of(record, corner):
+    return next(row for row in record["rows"] if row["corner"] == corner)
+
+
+def test_slice_retry_listed_with_cell_corner_arc_and_slew(study, tmp_path):
+    study_files(tmp_path, [CORNER])
+    table_file(tmp_path, CORNER, retries=[retry(f"{ARC} slew 0.64")])
+    table_file(tmp_path, OTHER)
+    record, text = sliced(study, tmp_path)
+    assert len(record["retries"]) == 1
+    listed = record["retries"][0]
+    assert {name: listed[name] for name in ("cell", "corner", "part", "arc", "slew", "load")} == \
+        {"cell": CELL, "corner": CORNER, "part": "characterisation", "arc": ARC,
+         "slew": "0.64", "load": None}
+    assert listed["retry"] == "gear integration"
+    assert listed["node"] == "xdut.x1"
+    assert re.search(rf"\| {CELL} +\| {CORNER} +\| characterisation \| {ARC} \| 0.64 +\| +\| "
+                     r"gear integration \| timestep too small at 5.491 ns \| xdut.x1 +\| no", text)
+
+
+def test_slice_corner_without_retry_shown_with_zero(study, tmp_path):
+    study_files(tmp_path, [CORNER])
+    table_file(tmp_path, CORNER, retries=[retry(f"{ARC} slew 0.64")])
+    table_file(tmp_path, OTHER)
+    record, text = sliced(study, tmp_path)
+    assert [row["corner"] for row in record["rows"]] == [CORNER, OTHER]
+    quiet = row_of(record, OTHER)
+    assert (quiet["decks"], quiet["retries"], quiet["look_retries"], quiet["h1_retries"]) == (13, 0, 0, 0)
+    assert re.search(rf"\| {OTHER} \| {CELL} \| 13 +\| 0 +\| 0 +\| 0 +\| 0 +\| 11 +\| 0 +\| 0 +\|", text)
+
+
+def test_slice_without_retries_says_so(study, tmp_path):
+    study_files(tmp_path, [CORNER])
+    table_file(tmp_path, CORNER)
+    table_file(tmp_path, OTHER)
+    _, text = sliced(study, tmp_path)
+    assert "No deck of the slice needed a retry." in text
+    assert "with 0 retries and 0 failed second looks." in text
+
+
+def test_slice_h1_and_second_look_retries_counted(study, tmp_path):
+    study_files(tmp_path, [CORNER])
+    looks = [{"deck": f"{ARC} slew 0.64 ns", "converged": False, "failure": "no"}]
+    parts = {ARC: part(11), "capacitance pad": part(1), "diode current": part(1),
+             f"{ARC} second look": part(1, 2)}
+    table_file(tmp_path, CORNER, parts=parts,
+               retries=[retry(f"{ARC} slew 0.64 second look", after=DEVICE)],
+               h1_retries=[retry(f"H1 {ARC} slew 0.9 ns load 0.096 pF", "window doubled", MEASURE)],
+               n1=dict(N1_PASS, second_look=looks))
+    table_file(tmp_path, OTHER)
+    record, text = sliced(study, tmp_path)
+    row = row_of(record, CORNER)
+    assert (row["decks"], row["retries"], row["looks"], row["look_retries"], row["look_failures"],
+            row["h1_decks"], row["h1_retries"]) == (13, 0, 1, 1, 1, 11, 1)
+    h1, look = sorted(record["retries"], key=lambda r: r["part"])
+    assert (h1["part"], h1["slew"], h1["load"], h1["retry"]) == ("H1", "0.9", "0.096", "window doubled")
+    assert h1["after"] == "measure outside the window"
+    assert (look["part"], look["slew"], look["node"]) == \
+        ("second look", "0.64", "d.xdut.xdcndiode.xdcdiode[0].d1 (slipr_darea)")
+    assert "with 2 retries and 1 failed second look." in text
+    assert re.search(rf"\| {CORNER} +\| H1 +\| {ARC} \| 0.9 +\| 0.096 +\| window doubled", text)
+
+
+def test_slice_cached_deck_shown(study, tmp_path):
+    study_files(tmp_path, [CORNER])
+    parts = {ARC: part(11, 10, cached=1), "capacitance pad": part(1), "diode current": part(1)}
+    table_file(tmp_path, CORNER, parts=parts, retries=[retry(f"{ARC} slew 0.64", cached=True)])
+    table_file(tmp_path, OTHER)
+    record, text = sliced(study, tmp_path)
+    assert record["retries"][0]["cached"] is True
+    assert row_of(record, CORNER)["cached"] == 1
+    assert re.search(r"\| xdut.x1 +\| yes +\|", text)
+    assert "The slice ran 26 characterisation decks, 0 second looks and 22 H1 decks, 1 of them " \
+        "read from build/cache/, with 1 retry" in text
+
+
+def test_slice_cell_kept_out_on_n1_runs_no_h1(study, tmp_path):
+    study_files(tmp_path, [CORNER])
+    table_file(tmp_path, CORNER, n1=N1_MISS, h1=None)
+    table_file(tmp_path, OTHER, h1=None)
+    with pytest.raises(study.StudyError, match=rf"{OTHER}/{CELL}.json passes N1 but has no H1"):
+        study.slice_record(tmp_path)
+
+    table_file(tmp_path, OTHER)
+    record, text = sliced(study, tmp_path)
+    assert row_of(record, CORNER)["h1_run"] is False
+    assert re.search(rf"\| {CORNER} +\| {CELL} \| 13 +\| 0 +\| 0 +\| 0 +\| 0 +\| not run +\| not run", text)
+    assert "N1 kept 1 cell and corner out of the library" in text
+
+
+def test_slice_corner_past_the_models_marked(study, tmp_path):
+    study_files(tmp_path, [HOT])
+    table_file(tmp_path, HOT, retries=[retry(f"{ARC} slew 0.64")])
+    table_file(tmp_path, OTHER)
+    _, text = sliced(study, tmp_path)
+    assert f"| {HOT}* |" in text
+    assert f"| {OTHER}  |" in text
+    assert "Corners marked * run above 125 C, and 150 C is model extrapolation" in text
+    assert re.search(rf"\| {CELL} +\| {HOT}\* +\| characterisation", text)
+
+
+@pytest.mark.parametrize("name", ["study/slice_1.toml", "study/slice_2.toml"])
+def test_slice_missing_table_file_fails(study, tmp_path, name):
+    study_files(tmp_path, [CORNER])
+    table_file(tmp_path, CORNER)
+    table_file(tmp_path, OTHER)
+    missing = CORNER if name.endswith("1.toml") else OTHER
+    (tmp_path / "build" / "tables" / missing / f"{CELL}.json").unlink()
+    with pytest.raises(study.StudyError,
+                       match=rf"build/tables/{missing}/{CELL}.json is missing, run make study STUDY={name}"):
+        study.slice_record(tmp_path)
+
+
+def test_slice_table_file_without_budget_fails(study, tmp_path):
+    study_files(tmp_path, [CORNER])
+    table_file(tmp_path, CORNER, budget=None)
+    table_file(tmp_path, OTHER)
+    with pytest.raises(study.StudyError, match=rf"{CORNER}/{CELL}.json has no budget"):
+        study.slice_record(tmp_path)
+
+
+def test_slice_h1_section_without_budget_fails(study, tmp_path):
+    study_files(tmp_path, [CORNER])
+    table_file(tmp_path, CORNER, h1={"rows": [], "worst": {}})
+    table_file(tmp_path, OTHER)
+    with pytest.raises(study.StudyError, match=rf"{CORNER}/{CELL}.json has no H1 budget"):
+        study.slice_record(tmp_path)
+
+
+@pytest.mark.parametrize("entry", [
+    "gear integration after: timestep too small",
+    {"deck": f"{CELL} {ARC} slew 0.64", "retry": "gear after: x", "cached": False},
+    {"deck": f"{CELL} {ARC} slew 0.64", "retry": f"gear integration after: {STEP}", "cached": "no"},
+    {"deck": f"{CELL} {ARC} slew 0.64", "cached": False},
+    {"deck": f"sg13g2_IOPadOut4mA {ARC} slew 0.64", "retry": f"window doubled after: {MEASURE}",
+     "cached": False},
+    {"deck": f"{CELL} c2p_to_pad_combinational slew 0.64", "retry": f"window doubled after: {MEASURE}",
+     "cached": False},
+    {"deck": f"{CELL} {ARC} slew fast", "retry": f"window doubled after: {MEASURE}", "cached": False},
+    {"deck": f"{CELL} H1 {ARC} slew 0.9 ns load 0.096 pF", "retry": f"window doubled after: {MEASURE}",
+     "cached": False},
+])
+def test_slice_garbled_retry_fails(study, tmp_path, entry):
+    study_files(tmp_path, [CORNER])
+    path = table_file(tmp_path, CORNER, retries=[retry(f"{ARC} slew 0.64")])
+    data = json.loads(path.read_text())
+    data["budget"]["retries"] = [entry]
+    path.write_text(json.dumps(data))
+    table_file(tmp_path, OTHER)
+    with pytest.raises(study.StudyError, match=rf"{CORNER}/{CELL}.json has a "):
+        study.slice_record(tmp_path)
+
+
+def test_slice_attempts_that_disagree_with_retries_fail(study, tmp_path):
+    study_files(tmp_path, [CORNER])
+    parts = {ARC: part(11), "capacitance pad": part(1), "diode current": part(1)}
+    table_file(tmp_path, CORNER, parts=parts, retries=[retry(f"{ARC} slew 0.64")])
+    table_file(tmp_path, OTHER)
+    with pytest.raises(study.StudyError, match=rf"part {ARC} counts 11 attempts, its decks and retries make 12"):
+        study.slice_record(tmp_path)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_slice_most_retries_in_either_order(study, tmp_path, order):
+    corner_list = [CORNER, HOT]
+    study_files(tmp_path, [corner_list[i] for i in order])
+    entries = [retry(f"{ARC} slew 0.64"), retry(f"{ARC} slew 3.5", "window doubled", MEASURE)]
+    table_file(tmp_path, CORNER, retries=entries[:1])
+    table_file(tmp_path, HOT, retries=[entries[i] for i in order])
+    table_file(tmp_path, OTHER)
+    record, text = sliced(study, tmp_path)
+    assert [row_of(record, c)["retries"] for c in corner_list] == [1, 2]
+    assert study.most_retries(record["rows"])["corner"] == HOT
+    assert f"The most retries of one cell at one corner were 2, for {CELL} at {HOT}." in text
+    assert "with 3 retries" in text
+
+
+def test_slice_corner_in_both_files_fails(study, tmp_path):
+    study_files(tmp_path, [CORNER], [CORNER])
+    table_file(tmp_path, CORNER)
+    with pytest.raises(study.StudyError, match=f"slice corner {CORNER} is in both"):
+        study.slice_record(tmp_path)
+
+
+def test_missing_slice_fails_before_any_run(study, tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "ROOT", tmp_path)
+    study_files(tmp_path, [CORNER])
+
+    def refused(*args, **kwargs):
+        raise AssertionError("the study began its own runs")
+
+    for name in ("compare_jobs", "product_jobs", "probe_itl5"):
+        monkeypatch.setattr(study, name, refused)
+    monkeypatch.setattr(study.jobs, "run_all", refused)
+    with pytest.raises(study.StudyError, match="make study STUDY=study/slice_1.toml"):
+        study.main()
+
+
+def test_report_reads_the_slice(study):
+    record = empty_slice()
+    record["rows"] = [{"corner": CORNER, "temp": 25, "cell": CELL, "study": "study/slice_1.toml",
+                       "decks": 13, "looks": 0, "h1_run": True, "h1_decks": 11, "cached": 0,
+                       "retries": 0, "look_retries": 0, "look_failures": 0, "h1_retries": 0}]
+    text = study.report([product(CELL, CORNER, "arc slew 0.12")], dict(context(), slice=record))
+    design = text.split("## 1. Design")[1].split("## 2.")[0]
+    assert "the 2 corners of study/slice_1.toml and study/slice_2.toml" in design
+    assert "| Slice files  | study/slice_1.toml and study/slice_2.toml" in text
+    assert "| Slice tables | 2 table files under build/tables/, read only" in text
+    titles = [line for line in text.splitlines() if line.startswith("## ")]
+    assert titles[-3:] == ["## 10. Convergence of the automotive slice",
+                           "## 11. Retries of the automotive slice", "## 12. Scope"]
+
+
+def test_slice_second_looks_that_disagree_with_n1_fail(study, tmp_path):
+    study_files(tmp_path, [CORNER])
+    parts = {ARC: part(11), "capacitance pad": part(1), "diode current": part(1),
+             f"{ARC} second look": part(2)}
+    table_file(tmp_path, CORNER, parts=parts)
+    table_file(tmp_path, OTHER)
+    with pytest.raises(study.StudyError, match="budgets 2 second looks and its N1 summary holds 0"):
+        study.slice_record(tmp_path)
