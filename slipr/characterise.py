@@ -149,7 +149,12 @@ def transient_jobs(plan, corner, header, diodes, files, runs, keep=False):
 
 
 def characterise(cell, corner, build, workers=None, keep=False, stream=None, cache=None):
-    """One cell at one corner"""
+    """One cell at one corner, its run folders held against a second command"""
+    with jobs.folder_lock(Path(build) / "runs" / corner.name / cell):
+        return _characterise(cell, corner, build, workers, keep, stream, cache)
+
+
+def _characterise(cell, corner, build, workers, keep, stream, cache):
     build = Path(build)
     header = kit.header()
     plan = arcs.plan(cell)

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import contextlib
+import fcntl
 import os
 import shutil
 import signal
@@ -10,6 +11,7 @@ import subprocess
 import sys
 import threading
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
+from pathlib import Path
 
 # Signals that stop a command
 STOP_SIGNALS = (signal.SIGINT, signal.SIGTERM)
@@ -77,6 +79,42 @@ def workers(requested=None):
     if requested < 1:
         raise JobError(f"workers must be at least 1, not {requested}")
     return requested
+
+
+# ==============================================================================
+# Run folders
+# ==============================================================================
+
+LOCK_NAME = ".lock"
+
+
+@contextlib.contextmanager
+def folder_lock(folder):
+    """Hold a cell's run folders against a second command"""
+    # Two commands on one cell and corner write the same run folders, and
+    # each then reads the other's logs as its own, seen as measures missing
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / LOCK_NAME, "a") as handle:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            raise JobError(f"run folders {folder} are in use by another command, which "
+                           f"characterises the same cell at the same corner in the same "
+                           f"build folder") from None
+        try:
+            yield folder
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
+
+
+@contextlib.contextmanager
+def folders_locked(folders):
+    """Hold every cell's run folders of one pool"""
+    with contextlib.ExitStack() as stack:
+        for folder in sorted({Path(f) for f in folders}):
+            stack.enter_context(folder_lock(folder))
+        yield
 
 
 # ==============================================================================

@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 
 import process_tree
-from slipr import jobs
+from slipr import cli, jobs
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -210,3 +210,40 @@ def test_stopped_pool_leaves_no_process(tmp_path, number):
     assert process_tree.settled(lambda: process_tree.alive(tree)) == []
     assert process_tree.settled(lambda: process_tree.working_in(tmp_path)) == []
     assert sorted(path.name for path in runs.iterdir()) == ["job0", "started"]
+
+
+# ==============================================================================
+# Run folder lock
+# ==============================================================================
+
+def test_second_hold_of_a_cell_folder_fails(tmp_path):
+    folder = tmp_path / "runs" / "tt_1p20V_3p30V_25C" / "sg13g2_IOPadIn"
+    with jobs.folder_lock(folder):
+        with pytest.raises(jobs.JobError, match=f"run folders {folder} are in use"):
+            with jobs.folder_lock(folder):
+                pass
+    with jobs.folder_lock(folder):
+        pass
+
+
+@pytest.mark.parametrize("held", [0, 1])
+def test_pool_folders_fail_when_any_is_held(tmp_path, held):
+    folders = [tmp_path / "a", tmp_path / "b"]
+    with jobs.folder_lock(folders[held]):
+        with pytest.raises(jobs.JobError, match=str(folders[held])):
+            with jobs.folders_locked(folders):
+                pass
+
+    # The other folder is free again after the failure
+    with jobs.folder_lock(folders[1 - held]):
+        pass
+
+
+def test_lib_refuses_a_cell_whose_folders_another_command_holds(tmp_path, capsys):
+    folder = tmp_path / "runs" / "tt_1p20V_3p30V_25C" / "sg13g2_IOPadIn"
+    with jobs.folder_lock(folder):
+        status = cli.main(["--build", str(tmp_path), "lib", "--cells", "sg13g2_IOPadIn"])
+    assert status == 2
+    assert f"run folders {folder} are in use by another command" in capsys.readouterr().err
+    assert sorted(p.name for p in folder.iterdir()) == [jobs.LOCK_NAME]
+    assert not (tmp_path / "tables").exists()

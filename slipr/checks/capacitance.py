@@ -407,10 +407,11 @@ def main(corner, cells, build, workers=None, full=True):
             meta.append((cell, pin.pin, decks.capacitance.pin_swing(plan, pin, corner), charges[pin.pin]))
 
     started = time.time()
-    if len(job_list) > 1:
-        results = jobs.run_all(run_job, job_list, f"C1 {corner.name}", workers)
-    else:
-        results = [run_job(job) for job in job_list]
+    with jobs.folders_locked(Path(job["folder"]).parent for job in job_list):
+        if len(job_list) > 1:
+            results = jobs.run_all(run_job, job_list, f"C1 {corner.name}", workers)
+        else:
+            results = [run_job(job) for job in job_list]
     seconds = {"wall": time.time() - started, "core": sum(r["seconds"] for r in results)}
 
     rows = []

@@ -598,7 +598,8 @@ def main(corner, cells, build, workers=None, full=True):
             left.append((cell, slews))
 
     started = time.time()
-    results = jobs.run_all(run_job, job_list, f"D1 {corner.name}", workers) if job_list else []
+    with jobs.folders_locked(Path(job["folder"]).parent for job in job_list):
+        results = jobs.run_all(run_job, job_list, f"D1 {corner.name}", workers) if job_list else []
     seconds = {"wall": time.time() - started, "core": sum(r["seconds"] for r in results)}
 
     offgrid, fixture, record, retries = [], [], [], []

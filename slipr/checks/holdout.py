@@ -253,6 +253,11 @@ def listed_figures(reason):
 
 def check(cell, corner, build, workers=None, keep=False, cache=None, stream=None):
     """H1 on every written arc of a cell, misses moved out of its tables"""
+    with jobs.folder_lock(Path(build) / "runs" / corner.name / cell):
+        return _check(cell, corner, build, workers, keep, cache, stream)
+
+
+def _check(cell, corner, build, workers, keep, cache, stream):
     build = Path(build)
     path = build / "tables" / corner.name / f"{cell}.json"
     data = tables.load(path)

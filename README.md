@@ -21,7 +21,7 @@ Two commands do all the set-up on a fresh machine, because each first installs e
 | `CELLS=` | the five pads | the cells, separated by spaces |
 | `WORKERS=` | one a core | the worker processes of the ngspice runs, each running one run with one thread, for example `WORKERS=2` |
 | `CHECKS=` | `sample` | the set that checks C1 and D1 run, `sample` for their fixed sample or `full` for every pin and every off-grid slew. Any other value stops make before it runs anything |
-| `STUDY=` | `study/slice_1.toml` | the study file that `make study` runs, a list of corners characterised as `make lib` does and resumed through `build/cache/` |
+| `STUDY=` | `study/slice_1.toml` | the study file that `make study` runs, a list of corners characterised as `make lib` does and resumed through `build/cache/`. `study/slice_2.toml` holds the slice's second part, and `study/slice.toml` joins both parts |
 | `BUILD=` | `build` | the folder that receives every file written |
 | `PYTHON=` | `python3` | the Python that runs `-m slipr` and the tests |
 
@@ -30,6 +30,8 @@ Two commands do all the set-up on a fresh machine, because each first installs e
 While it characterises, `make lib` prints one line as each deck ends, in the form `<cell> <corner>: <done> of <planned> runs done`. Both counts run over all cells of the command, one run being one table point with both edges. The checks C1 and D1 count their own runs over their cells in the same way.
 
 Ctrl-C (SIGINT) ends the command with the line `slipr: stopped by SIGINT` and exit status 130, and SIGTERM ends it with `slipr: stopped by SIGTERM` and status 143, the conventional 128 plus the signal number. Under `make lib`, make adds a line of its own that names the step. The ngspice runs in progress and their worker processes end with the command. The folders of runs that had not finished are removed, and the line gives their count. Table files and Liberty files are written to a temporary file beside the target and renamed over it, so an interrupted command leaves either the old file or the new one. A report folder is made only when a report is written into it.
+
+Each cell's runs at a corner go to `build/runs/<corner>/<cell>/`, which a command holds while its runs last. A second command that would characterise or check the same cell at the same corner in the same build folder ends with status 2 and a line that names the held folder, since the two would write the same run folders. Commands on other corners or cells, or on other build folders, run side by side.
 
 The results land in `build/`. The table below lists what it holds.
 
@@ -55,7 +57,7 @@ The project's own checks stand where signoff does not serve the pads. They are l
 
 | id | check | bound | where |
 |---|---|---|---|
-| K1 | median error of delay and transition against the kit's shipped tables, pooled and per cell, with a histogram per arc class, the enable and disable arcs among them, and each pin capacitance as a ratio to the kit's, reported and not bound | 25% | `slipr/checks/kit_median.py` |
+| K1 | median error of delay and transition against the kit's shipped tables, pooled and per cell, with a histogram per arc class, the enable and disable arcs among them, each class above 25% marked with its cause found in the tables (a kit fill, a sign change, a kit transition table that repeats its delay table, or a near-constant offset), and each pin capacitance as a ratio to the kit's, reported and not bound | 25% | `slipr/checks/kit_median.py` |
 | N1 | forward bias of every antenna and ESD diode in every run, and the largest tt times diode current as a share of the load charge; a run whose bias passes the bound is repeated with the kit's card on the tripping diodes, and its arc passes when no measured value moves by 0.1% or 1 ps, whichever is larger | below 0.25 V and below 0.1% | `slipr/checks/diode_bias.py`, run by the characteriser |
 | H1 | each table's bilinear value against a direct run at fixed off-grid points of every arc, the middles of every slew and load interval, the last pair of intervals among them, before the library is written; a missed arc is left out of that corner's library | 5% or 2 ps | `slipr/checks/holdout.py`, run by `slipr lib` |
 | C1 | rise and fall pin capacitance by charge over swing against the small-signal capacitance integrated over a DC sweep across the swing, one point per pin, on a fixed sample of sg13g2_IOPadOut4mA's c2p, sg13g2_IOPadIn's pad and sg13g2_IOPadTriOut16mA's pad with the driver off, or on every pin with `CHECKS=full` | 5% | `slipr/checks/capacitance.py` |
@@ -75,8 +77,10 @@ Short reports of recorded runs stand under `runs/`, each naming the command and 
 
 | report | what it holds |
 |---|---|
-| `runs/convergence.md` | every transient deck of the three pads at the six shipped corners through the characteriser's retries, and the kit's diode cards against the swapped cards at each pad's middle point |
+| `runs/convergence.md` | every transient deck of the three pads at the six shipped corners through the characteriser's retries, the kit's diode cards against the swapped cards at each pad's middle point, and every retry of the slice's 25 corners by cell, corner and point, read from the slice's table files |
 | `runs/slew_sweep.md` | sg13g2_IOPadIn's pad to p2c arc on a dense raster of slews and loads at eleven corners from ff -40 C to ss 150 C, the misses between grid points and the points added to `slipr/grids.toml` |
 | `runs/budget.md` | ngspice runs and core-seconds per arc and cell at the typical and the slow corner, the time of one run of sg13g2_IOPadOut30mA at 30 pF, the time of each CI step on 2 cores, and the set-up time before and after the checkout's own Python environment |
-| `runs/kit_corners.md` | K1 of the three built pads at the six shipped kit corners, written by `study/kit_corners.py` |
+| `runs/kit_corners.md` | K1 of the five pads at the six shipped kit corners, with each arc class's median and histogram, the cause of each class above 25%, the pin capacitance ratios and the pad load limits, written by `study/kit_corners.py` |
+| `runs/disable_levels.md` | the share of the driver's held current at which the kit's disable delays land, from the product's disable decks at the six shipped corners, written by `study/disable_levels.py` |
 | `runs/slice_1.md` | the first part of the automotive slice, ten typical corners run by `make study`, with H1's worst point per cell and arc, the arcs left out, the temperature inversion, `signoff run signoff/slice_1.toml` at two of its corners, the budget and what a resumed study saved; `runs/slice_1/` holds the study's summary and inversion report as written and two of its plots |
+| `runs/slice_2.md` | the second part of the automotive slice, the slow and fast rows and three shipped corners run by `make study`, with H1's worst point per cell and arc class, the arcs left out, the temperature inversion and the retries over both parts, `signoff run signoff/slice_2.toml` at two of its corners and the budget; `runs/slice_2/` holds the summaries and inversion report of the part and of both parts as written |
