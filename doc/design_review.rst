@@ -199,5 +199,5 @@ The review of revision 4 worked by reading the plan. Its findings U1 and U5 bind
    * - U5
      - high
      - At about 2,900 core-seconds a corner with H1, the 30-corner slice would take 24 core-hours, 12 hours on 2 cores, in one issue's runs, and a new machine loses the cache.
-     - The direct corners run in parts, each a committed study file that ``make study`` runs through ``build/cache/``, so a stopped part resumes on the machine that ran it. The first part, ``study/slice_1.toml``, holds the ten typical corners. The slow and fast rows with the shipped corners, and the split additions, are the next parts and are not built yet.
-     - ``tests/test_study.py`` and the recorded run of the first part, ``runs/slice_1.md``, which gives its core-seconds per cell and corner and the estimate of the next parts.
+     - The direct corners run in parts, each a committed study file that ``make study`` runs through ``build/cache/``, so a stopped part resumes on the machine that ran it. The first part, ``study/slice_1.toml``, holds the ten typical corners, and the second, ``study/slice_2.toml``, the slow and fast rows with the three shipped corners that the first lacks. The split additions are the next part and are not built yet.
+     - ``tests/test_study.py`` and the recorded runs of the two parts, ``runs/slice_1.md`` and ``runs/slice_2.md``, which give their core-seconds per cell and corner and the estimate of the split additions.

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# study/convergence.py  Product decks and diode cards at shipped corners
+# study/convergence.py  Deck convergence at shipped corners and the slice
 # ------------------------------------------------------------------------------
 
 import json
@@ -708,7 +708,7 @@ def report(results, context):
     rows = budget(results)
     totals = corner_totals(rows)
     record = context["slice"]
-    out = ["# Convergence at the shipped corners", ""]
+    out = ["# Convergence at the shipped corners and over the automotive slice", ""]
 
     # 1. Design
     design = [
