@@ -23,7 +23,9 @@ COMMAND    = "python3 study/convergence.py"
 SLICE      = ("study/slice_1.toml", "study/slice_2.toml")
 TABLES     = Path("build") / "tables"
 
-CELLS      = arcs.CELLS
+# The three-state pads' decks at these corners run in the slice, whose
+# record below covers all five pads
+CELLS      = ("sg13g2_IOPadIn", "sg13g2_IOPadOut4mA", "sg13g2_IOPadOut30mA")
 CORNERS    = tuple(corners.Corner(*values) for values in corners.KIT_CORNERS.values())
 CARD_SETS  = ("kit", "swapped")
 FIGURES    = ("delay_rise", "delay_fall", "slew_rise", "slew_fall")
@@ -475,7 +477,7 @@ def slice_record(root=None):
                 record["tables"] += 1
 
     # By cell, then in the slice's corner order
-    record["retries"].sort(key=lambda retry: CELLS.index(retry["cell"]))
+    record["retries"].sort(key=lambda retry: arcs.CELLS.index(retry["cell"]))
     return record
 
 

@@ -130,11 +130,12 @@ def test_sweep_deck_refused(study):
         study.bounded(DECK.replace("destroy all", "destroy all\ndestroy all"))
 
 
-def test_six_shipped_corners_and_built_cells(study):
+def test_six_shipped_corners_and_three_pads(study):
     from slipr import arcs, corners
     assert len(study.CORNERS) == 6
     assert {c.kit_name for c in study.CORNERS} == set(corners.KIT_CORNERS)
-    assert study.CELLS == arcs.CELLS
+    assert study.CELLS == ("sg13g2_IOPadIn", "sg13g2_IOPadOut4mA", "sg13g2_IOPadOut30mA")
+    assert set(study.CELLS) < set(arcs.CELLS)
 
 
 # ==============================================================================
