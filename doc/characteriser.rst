@@ -515,6 +515,35 @@ The study runs ``slipr lib`` at each corner in the file's order and prints its r
 
 The temperature-inversion report reads the delay tables of a study's corners (``slipr/inversion.py``, ``build/reports/<name>/inversion.txt``). It groups the corners into supply series of one process, vdd and iovdd, ordered by temperature. For each cell, arc and edge, at the table's middle point and its four corners, it gives the delays in picoseconds at each temperature, the trend, and the spans over which delay falls as temperature rises. A step between two temperatures counts as flat while the change stays within the larger of 0.2% of the larger value and 0.5 ps. A series rises, falls, stays flat or turns over at a named temperature. A summary gives the supplies at which each arc's middle point falls over at least one step, and one PNG per arc plots delay against temperature at the middle point with a line per supply, rise solid and fall dashed. An arc left out at a corner is named and its series skips that corner.
 
+10.2 Kit comparison at the shipped corners
+------------------------------------------
+
+``python3 study/kit_corners.py`` runs ``slipr lib`` for the five pads at the six corners that the kit ships, in the project's build folder, so it reads back every deck that the slice's studies stored and simulates only what is missing. It then runs K1 at each corner and writes ``runs/kit_corners.md``. The report gives the pooled and per-cell medians against the 25% bound, each cell's largest median over the six corners, the median and histogram of every arc class, each pin capacitance as a ratio to the kit's and each output pad's max_capacitance beside the kit's.
+
+An arc class whose median passes 25% is reported with a cause found in the tables, and is not bound. The causes are listed below in the order in which K1 tries them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cause
+     - found when
+   * - kit table near-constant along slew or load while measured values change sign
+     - the kit's values move less than 1% along an axis on which the measured values do not, and the measured values cross zero between neighbouring grid points
+   * - kit table near-constant along slew or load
+     - as above, without a sign change
+   * - measured values change sign
+     - a sign change without a kit fill
+   * - kit transition table repeats its delay table
+     - every kit transition value equals the same arc's kit delay value at the same point
+   * - measured values offset from the kit's by a near-constant amount
+     - the measured value less the kit's varies over the table by no more than 10% of its median
+   * - cause not determined
+     - none of the above
+
+An offset means that the measured and kit values change alike with slew and load, and that the two time different events. For a disable delay, K1 also weighs the offset against the same arc's written transition, the driver current's fall from 90% to 10% of its held value. On a current that falls in a straight line, a kit delay earlier than the product's by that share of the fall ends at 10% plus 80% times the share of the held current. ``python3 study/disable_levels.py`` measures the same share directly, from the product's disable decks at every slew with the times of the current's 10% to 90% points (``runs/disable_levels.md``).
+
+The run at 6bf9089 (``runs/kit_corners.md``) marks three kinds of class. sg13g2_IOPadIn's rising pad to p2c delay is a kit fill along slew against measured values that change sign, as at the typical corner. The kit's disable transition tables of both three-state pads repeat their delay tables. sg13g2_IOPadInOut30mA's disable cell_fall class, 33.69% at tt_1p20V_3p30V_25C and 34.34% to 46.32% elsewhere, is a near-constant offset of +552 to +873 ps at every corner. sg13g2_IOPadTriOut16mA's, marked only at ff_1p65V_3p60V_m40C (30.53%), is an offset of +239 ps. The straight-fall estimate puts the kit's cell_fall at 44% to 54% of the held current on sg13g2_IOPadInOut30mA and at 46% on sg13g2_IOPadTriOut16mA, and the direct measurement at 43.5% to 58.4% and 24.0% to 50.3% over the six corners. The share moves with the corner, so no single share of the driver current reproduces the kit's disable cell_fall, and its own method is not known here.
+
 11 Planted faults
 =================
 
