@@ -104,7 +104,7 @@ Two retries are counted, and each is written in the cell's run report (``build/r
      - the window doubled
      - twice
 
-Any other ngspice error, a result that is not a plain number, a failed measure after the last retry or a missing measure fails the run, and the error names the run folder and its log. A cell's run folders at a corner lie under ``build/runs/<corner>/<cell>/``, and the command that runs them holds a lock on that folder (``slipr/jobs.py``), so a second command on the same cell and corner and build folder stops at once with the folder named. Before the lock, a study and a ``slipr lib`` command that met on one corner of the slice's second part wrote into the same run folders, and each read the other's logs as measures missing (``runs/slice_2.md``).
+Any other ngspice error, a result that is not a plain number, a failed measure after the last retry or a missing measure fails the run, and the error names the run folder and its log. A cell's run folders at a corner lie under ``build/runs/<corner>/<cell>/``, and the command that runs them holds a lock file beside that folder, ``<cell>.lock`` (``slipr/jobs.py``), so a second command on the same cell and corner and build folder stops at once with the folder named. Before the lock, a study and a ``slipr lib`` command that met on one corner of the slice's second part wrote into the same run folders, and each read the other's logs as measures missing (``runs/slice_2.md``).
 
 Index grids are read for each cell and arc from the kit's typical library, and the same grid serves every corner. The p2c load axis gains a first point at 0.005 pF. Points added to a kit grid stand in ``slipr/grids.toml``, each with its cell, arc, axis and the run that showed its need, and ``slipr/arcs.py`` merges them into the grid of every corner. A point that the kit's grid already holds, a repeated point or a point without its run is refused. The added points are listed below.
 
@@ -584,6 +584,6 @@ Each planted fault is a patch in ``tests/faults/`` that ``signoff run`` applies 
 
 The rules below bind parts that are not built yet. Each part stands in ``signoff/pending``.
 
-1. At the slow and fast rows of the slice, a miss of H1 adds points to ``slipr/grids.toml``, chosen over the bounding corners from ff -40 C to ss 150 C, and every corner built is run again on that grid. The nominal, training and target tables are all run on that one grid.
+1. At the split additions, a miss of H1 adds points to ``slipr/grids.toml``, chosen over the bounding corners from ff -40 C to ss 150 C, and every corner built is run again on that grid. The nominal, training and target tables are all run on that one grid. The slice's 25 corners needed no point (``runs/slice_2.md``).
 2. Before a predicted library is written, each of its cells and arcs is scored at that corner on a fixed few fresh ngspice points, and what misses is left out and listed.
 3. CI predicts every held-out corner of the split and scores each arc there at a fixed few off-grid points against fresh runs.

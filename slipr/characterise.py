@@ -149,18 +149,22 @@ def transient_jobs(plan, corner, header, diodes, files, runs, keep=False):
 
 
 def characterise(cell, corner, build, workers=None, keep=False, stream=None, cache=None):
-    """One cell at one corner, its run folders held against a second command"""
-    with jobs.folder_lock(Path(build) / "runs" / corner.name / cell):
-        return _characterise(cell, corner, build, workers, keep, stream, cache)
-
-
-def _characterise(cell, corner, build, workers, keep, stream, cache):
+    """One cell at one corner"""
     build = Path(build)
     header = kit.header()
     plan = arcs.plan(cell)
     subckts = netlist.kit_subckts()
     dut = netlist.render(cell, subckts)
     diodes = netlist.diodes(cell, subckts)
+
+    # The kit is read before any folder is made; the runs hold their folders
+    with jobs.folder_lock(build / "runs" / corner.name / cell):
+        return _run_cell(cell, corner, build, workers, keep, stream, cache,
+                         header, plan, subckts, dut, diodes)
+
+
+def _run_cell(cell, corner, build, workers, keep, stream, cache, header, plan, subckts, dut, diodes):
+    """Runs, N1 and table file of one cell at one corner"""
     files = {"dut.sp": dut}
     runs = build / "runs" / corner.name / cell
 

@@ -85,17 +85,18 @@ def workers(requested=None):
 # Run folders
 # ==============================================================================
 
-LOCK_NAME = ".lock"
+LOCK_SUFFIX = ".lock"
 
 
 @contextlib.contextmanager
 def folder_lock(folder):
     """Hold a cell's run folders against a second command"""
     # Two commands on one cell and corner write the same run folders, and
-    # each then reads the other's logs as its own, seen as measures missing
+    # each then reads the other's logs as its own, seen as measures missing.
+    # The lock file lies beside the folder, which holds run folders only.
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    with open(folder / LOCK_NAME, "a") as handle:
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    with open(folder.parent / f"{folder.name}{LOCK_SUFFIX}", "a") as handle:
         try:
             fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
         except BlockingIOError:

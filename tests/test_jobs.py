@@ -245,5 +245,12 @@ def test_lib_refuses_a_cell_whose_folders_another_command_holds(tmp_path, capsys
         status = cli.main(["--build", str(tmp_path), "lib", "--cells", "sg13g2_IOPadIn"])
     assert status == 2
     assert f"run folders {folder} are in use by another command" in capsys.readouterr().err
-    assert sorted(p.name for p in folder.iterdir()) == [jobs.LOCK_NAME]
+    assert not folder.exists()
     assert not (tmp_path / "tables").exists()
+
+
+def test_lock_file_lies_beside_the_run_folders(tmp_path):
+    folder = tmp_path / "runs" / "tt_1p20V_3p30V_25C" / "sg13g2_IOPadIn"
+    with jobs.folder_lock(folder):
+        pass
+    assert sorted(p.name for p in folder.parent.iterdir()) == [f"sg13g2_IOPadIn{jobs.LOCK_SUFFIX}"]

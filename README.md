@@ -31,7 +31,7 @@ While it characterises, `make lib` prints one line as each deck ends, in the for
 
 Ctrl-C (SIGINT) ends the command with the line `slipr: stopped by SIGINT` and exit status 130, and SIGTERM ends it with `slipr: stopped by SIGTERM` and status 143, the conventional 128 plus the signal number. Under `make lib`, make adds a line of its own that names the step. The ngspice runs in progress and their worker processes end with the command. The folders of runs that had not finished are removed, and the line gives their count. Table files and Liberty files are written to a temporary file beside the target and renamed over it, so an interrupted command leaves either the old file or the new one. A report folder is made only when a report is written into it.
 
-Each cell's runs at a corner go to `build/runs/<corner>/<cell>/`, which a command holds while its runs last. A second command that would characterise or check the same cell at the same corner in the same build folder ends with status 2 and a line that names the held folder, since the two would write the same run folders. Commands on other corners or cells, or on other build folders, run side by side.
+Each cell's runs at a corner go to `build/runs/<corner>/<cell>/`, which a command holds through the lock file `build/runs/<corner>/<cell>.lock` while its runs last. A second command that would characterise or check the same cell at the same corner in the same build folder ends with status 2 and a line that names the held folder, since the two would write the same run folders. Commands on other corners or cells, or on other build folders, run side by side.
 
 The results land in `build/`. The table below lists what it holds.
 
