@@ -9,9 +9,10 @@ The figures below come from the runs listed below.
 | CI on 2 cores, before    | `bash .ci/run` on a clean clone, CI=true, empty HOME, under `taskset -c 0,1`                                               | ea6cc60             | 2            |
 | CI on 2 cores, after     | the same                                                                                                                   | 9cbd235             | 2            |
 | CI on 2 cores, with H1   | the same, with check H1 in `slipr lib`, the run cache and the fault `h1_grid_point`                                         | b74d212             | 2            |
+| CI on 2 cores, slice     | the same, after the slice's second part, K1's offset cause and the run folder lock                                          | 738fe0c             | 2            |
 | bench, before and after  | `python3 -m slipr --build <folder> lib --workers 3`, at both commits at the same time, each with its own build folder       | c2f3766 and 038df6c | 8, 3 each    |
 | step rules               | `python3 study/step_rule.py`, reported in `runs/step_rule.md`                                                              | c9e423e             | 8, pool of 4 |
-| shipped corners          | `python3 study/kit_corners.py --workers 4`, reported in `runs/kit_corners.md`                                              | 3664add             | 8, pool of 4 |
+| shipped corners          | `python3 study/kit_corners.py --workers 4`, whose report `runs/kit_corners.md` was written again at 6bf9089 from the slice's stored runs | 3664add             | 8, pool of 4 |
 | set-up                   | `make setup` on this checkout, three times after a first call                                                              | f686447 and 7c3136f | 8            |
 
 A run is one table point with both edges, and each deck serves one arc at one slew. Core-seconds are the wall time of each single-threaded ngspice deck, summed, from the `budget` record that the characteriser writes into `build/tables/<corner>/<cell>.json` and prints in each cell's run report. They grow with the load that other work puts on the machine, so only figures of one run, or of two runs made side by side, are compared below.
@@ -98,16 +99,16 @@ The table gives the core-seconds and wall time of checks C1 and D1 in the two CI
 
 ## 6. CI steps
 
-The table gives the wall time of each step of `.ci/run` on 2 cores, as the script printed it. The third run adds check H1 on every arc inside the characterisation, the run cache under `build/cache/`, which signoff's fault copies carry, and a fifth planted fault.
+The table gives the wall time of each step of `.ci/run` on 2 cores, as the script printed it. The third run adds check H1 on every arc inside the characterisation, the run cache under `build/cache/`, which signoff's fault copies carry, and a fifth planted fault. The fourth adds no step. It runs the tests of the slice's second part, of K1's offset cause and of the run folder lock.
 
-| step             | before (s) | after (s) | with H1 (s) | holds                                                                           |
-|------------------|------------|-----------|-------------|---------------------------------------------------------------------------------|
-| set-up           | 28         | 37        | 43          | the checkout's Python environment made afresh, packages downloaded              |
-| unit tests       | 145        | 169       | 220         | `make test`, 1,531 tests and 1 listed xfail in the second run, 1,696 and 1 in the third |
-| characterisation | 628        | 571       | 736         | netlists, five pads, N1 with its second look, H1 in the third run, Liberty, K1, C1, D1, views and Y1 |
-| signoff run      | 367        | 253       | 216         | whole, with the four planted faults at 217 s in the second run and the five at 174 s in the third |
-| pending list     | 1          | 1         | 1           | printing and screening `signoff/pending`                                        |
-| total            | 1169       | 1031      | 1216        | 19 min 29 s, 17 min 11 s and 20 min 16 s, against the 60 min bound              |
+| step             | before (s) | after (s) | with H1 (s) | slice (s) | holds                                                                           |
+|------------------|------------|-----------|-------------|-----------|---------------------------------------------------------------------------------|
+| set-up           | 28         | 37        | 43          | 34        | the checkout's Python environment made afresh, packages downloaded              |
+| unit tests       | 145        | 169       | 220         | 221       | `make test`, 1,531 tests and 1 listed xfail in the second run, 1,696 and 1 in the third, 1,779 and 1 in the fourth |
+| characterisation | 628        | 571       | 736         | 589       | netlists, five pads, N1 with its second look, H1 in the third run, Liberty, K1, C1, D1, views and Y1 |
+| signoff run      | 367        | 253       | 216         | 193       | whole, with the four planted faults at 217 s in the second run, the five at 174 s in the third and at 158 s in the fourth |
+| pending list     | 1          | 1         | 1           | 1         | printing and screening `signoff/pending`                                        |
+| total            | 1169       | 1031      | 1216        | 1038      | 19 min 29 s, 17 min 11 s, 20 min 16 s and 17 min 18 s, against the 60 min bound |
 
 In the third run the five pads took 1,077.8 core-seconds at the typical corner without H1, and H1 took 119.4 more: 7.2 for sg13g2_IOPadIn, 6.6 for sg13g2_IOPadOut4mA, 10.6 for sg13g2_IOPadOut30mA, 39.8 for sg13g2_IOPadTriOut16mA and 55.2 for sg13g2_IOPadInOut30mA. The unit tests gained the stopped and resumed study of `tests/test_study.py`, which starts a study of sg13g2_IOPadIn three times, the third read wholly from the cache. The planted faults took 43 s less with a fifth fault added. Each fault's copy carries the cache, and reads from it the decks that its patch leaves unchanged.
 
