@@ -13,13 +13,13 @@ The part ran once as a study, was run again in full into a fresh build folder to
 | Item | Value |
 |------|-------|
 | Study of the part | `make study STUDY=study/slice_2.toml WORKERS=6`, at 2376489 with `study/slice_2.toml` not yet committed (committed unchanged at 9c615a3), 74 min 21 s, written to `runs/slice_2/study_slice_2.txt` |
-| Runs beside it | `python3 -m slipr lib --corner <corner> --workers 3` in the same build folder at seven corners of the part, last first, and the first part's study with 2 workers, so that 11 to 13 ngspice runs shared the 8 cores |
+| Runs beside it | `python3 -m slipr lib --corner <corner> --workers 3` in the same build folder at seven corners of the part, last first, and the first part's study with 2 workers and `slipr lib` at five of its corners with 2 workers, so that 11 to 13 ngspice runs shared the 8 cores |
 | Study of both parts | `make study STUDY=study/slice.toml WORKERS=2` at 635f311, 40 min 5 s, exit status 0, 3961 of 3987 decks read from the cache, written to `runs/slice_2/study_slice.txt` and `runs/slice_2/inversion.txt` |
 | Budget run | `python3 -m slipr --build <fresh folder> lib --corner <corner> --workers 3` at 635f311 over the 15 corners, in two loops of 3 workers side by side, with no stored run |
 | Signoff run | `signoff run signoff/slice_2.toml` at e55bef1, signoff 1.6c |
 | Machine | 8 cores, ngspice 45, one ngspice thread a run |
 
-The study of the part and one of the `slipr lib` commands beside it characterised ff_1p32V_3p60V_85C at the same time. Both wrote sg13g2_IOPadInOut30mA's run folders, and each read the other's logs. Three decks failed in each command with measures missing, and six decks passed on a second attempt with the window doubled and were stored with that retry. The study's `lib ff_1p32V_3p60V_85C` step therefore failed, and the cell was characterised again at that corner alone. The six stored results were then moved out of `build/cache/` and the cell run once more, with no retry and the same tables. `slipr lib` now holds each cell's run folders at a corner, so a second command on the same cell, corner and build folder stops at once with the folder named (`slipr/jobs.py`, `tests/test_jobs.py`). The summary of both parts was written before the six results were moved, and its row of sg13g2_IOPadInOut30mA at ff_1p32V_3p60V_85C counts their 12 retries.
+The study of the part and one of the `slipr lib` commands beside it characterised ff_1p32V_3p60V_85C at the same time. Both wrote sg13g2_IOPadInOut30mA's run folders, and each read the other's logs. Six decks were hit. Each command failed three of them with measures missing after its retries, and stored the other three after doubling its window twice on each, 12 retries in all. The study's `lib ff_1p32V_3p60V_85C` step therefore failed, and the cell was characterised again at that corner alone. The six stored results were then moved out of `build/cache/` and the cell run once more, with no retry and the same tables. `slipr lib` now holds each cell's run folders at a corner, so a second command on the same cell, corner and build folder stops at once with the folder named (`slipr/jobs.py`, `tests/test_jobs.py`). The summary of both parts was written before the six results were moved, and its row of sg13g2_IOPadInOut30mA at ff_1p32V_3p60V_85C counts their 12 retries.
 
 The budget run found every table value, pin capacitance and H1 worst point of the 15 corners equal to those of the study, bit for bit.
 
