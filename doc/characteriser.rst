@@ -540,7 +540,7 @@ An arc class whose median passes 25% is reported with a cause found in the table
    * - cause not determined
      - none of the above
 
-An offset means that the measured and kit values change alike with slew and load, and that the two time different events. For a disable delay, K1 also weighs the offset against the same arc's written transition, the driver current's fall from 90% to 10% of its held value. On a current that falls in a straight line, a kit delay earlier than the product's by that share of the fall ends at 10% plus 80% times the share of the held current. ``python3 study/disable_levels.py`` measures the same share directly, from the product's disable decks at every slew with the times of the current's 10% to 90% points (``runs/disable_levels.md``).
+An offset means that the measured and kit values change alike with slew and load, and that the two time different events. For a disable delay whose cause is such an offset, K1 also weighs the offset against the same arc's written transition, the driver current's fall from 90% to 10% of its held value. On a current that falls in a straight line, a kit delay earlier than the product's by that share of the fall ends at 10% plus 80% times the share of the held current. ``python3 study/disable_levels.py`` measures the same share directly, from the product's disable decks at every slew with the times of the current's 10% to 90% points (``runs/disable_levels.md``).
 
 The run at 6bf9089 (``runs/kit_corners.md``) marks three kinds of class. sg13g2_IOPadIn's rising pad to p2c delay is a kit fill along slew against measured values that change sign, as at the typical corner. The kit's disable transition tables of both three-state pads repeat their delay tables. sg13g2_IOPadInOut30mA's disable cell_fall class, 33.69% at tt_1p20V_3p30V_25C and 34.34% to 46.32% at four more corners, is a near-constant offset of +552 to +873 ps wherever it is marked, and lies at 22.52% at ss_1p08V_3p00V_125C. sg13g2_IOPadTriOut16mA's, marked only at ff_1p65V_3p60V_m40C (30.53%), is an offset of +239 ps. The straight-fall estimate puts the kit's cell_fall at 44% to 54% of the held current on sg13g2_IOPadInOut30mA and at 46% on sg13g2_IOPadTriOut16mA, and the direct measurement at 43.5% to 58.4% and 24.0% to 50.3% over the six corners (``python3 study/disable_levels.py`` at 5f2e8f2). The share moves with the corner, so no single share of the driver current reproduces the kit's disable cell_fall, and its own method is not known here.
 

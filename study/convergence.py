@@ -13,6 +13,7 @@ from pathlib import Path
 
 from slipr import arcs, characterise, corners, decks, jobs, kit, netlist, provenance, spice
 from slipr import study, tables
+from slipr.markdown import table
 from slipr.checks import diode_bias
 from slipr.decks import stimulus
 
@@ -672,16 +673,6 @@ def marked(name, temp):
 # ==============================================================================
 # Report
 # ==============================================================================
-
-def table(header, rows):
-    """A Markdown table with columns padded to one width."""
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    lines = ["| " + " | ".join(str(c).ljust(w) for c, w in zip(header, widths)) + " |",
-             "|" + "|".join("-" * (w + 2) for w in widths) + "|"]
-    for row in rows:
-        lines.append("| " + " | ".join(str(c).ljust(w) for c, w in zip(row, widths)) + " |")
-    return "\n".join(lines)
-
 
 def listing(names):
     names = list(names)

@@ -13,7 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from slipr import arcs, characterise, corners, decks, jobs, kit, netlist, provenance, spice
-from slipr.checks import kit_median
+from slipr.markdown import table
+from slipr.checks import disable_delay, kit_median
 
 ROOT        = Path(__file__).resolve().parent.parent
 BUILD       = ROOT / "build" / "study" / "disable_levels"
@@ -22,7 +23,7 @@ COMMAND     = "python3 study/disable_levels.py"
 WORKERS     = 2
 
 CELLS       = ("sg13g2_IOPadTriOut16mA", "sg13g2_IOPadInOut30mA")
-TIMING_TYPE = "three_state_disable"
+TIMING_TYPE = disable_delay.TIMING_TYPE
 SHARES_PCT  = (10, 20, 30, 40, 50, 60, 70, 80, 90)
 PS_PER_NS   = 1000.0
 
@@ -117,10 +118,10 @@ def levelled_deck(plan, arc, slew, corner, header, diodes, window_scale=1.0, met
 # ==============================================================================
 
 def disable_arc(plan):
-    found = [arc for arc in plan.arcs if arc.timing_type == TIMING_TYPE]
-    if len(found) != 1:
-        raise StudyError(f"{plan.cell} has {len(found)} {TIMING_TYPE} arcs, not one")
-    return found[0]
+    arc = disable_delay.disable_arc(plan)
+    if arc is None:
+        raise StudyError(f"{plan.cell} has no {TIMING_TYPE} arc")
+    return arc
 
 
 def kit_corner_list():
@@ -252,11 +253,10 @@ def extremes(values):
 
 def straight_fall(offsets_ns, falls_ns):
     """K1's share of the held current on a current falling straight"""
-    upper, lower = kit_median.DISABLE_LEVELS_PCT
     fall = float(np.median(falls_ns))
     if not fall > 0:
         raise StudyError(f"median fall time {fall} ns is not positive")
-    return lower + (upper - lower) * float(np.median(offsets_ns)) / fall
+    return kit_median.straight_fall_pct(float(np.median(offsets_ns)), fall)
 
 
 def slew_rows(records, kit):
@@ -312,13 +312,6 @@ def summary(rows):
 # ==============================================================================
 # Report
 # ==============================================================================
-
-def table(head, rows):
-    widths = [max(len(str(c)) for c in column) for column in zip(head, *rows)]
-    line = lambda cells: "| " + " | ".join(f"{str(c):{w}s}" for c, w in zip(cells, widths)) + " |"
-    return "\n".join([line(head), "|" + "|".join("-" * (w + 2) for w in widths) + "|"]
-                     + [line(r) for r in rows])
-
 
 def pct(value):
     return "none" if value is None else f"{value:.1f}"

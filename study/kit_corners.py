@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from slipr import arcs, characterise, cli, corners, decks, kit, liberty, netlist, provenance, tables
+from slipr.markdown import table
 from slipr.checks import kit_median
 
 ROOT     = Path(__file__).resolve().parent.parent
@@ -76,15 +77,10 @@ def characterise_corner(name, workers, build=BUILD):
 
     corner = corners.parse(name)
     data = read_tables(build, name, CELLS)
-    result, misses, _ = kit_median.corner_report(corner, CELLS, build)
-
-    # Rows and load limits again, since corner_report returns neither
-    rows, limits = [], []
-    for cell in CELLS:
-        rows += kit_median.entries(data[cell], corner.kit_name)
-        limits += kit_median.load_limits(data[cell], corner.kit_name)
+    found = kit_median.corner_report(corner, CELLS, build)
     budgets = {cell: data[cell]["budget"] for cell in CELLS}
-    return corner_entry(name, corner.kit_name, result, misses, rows, limits, budgets)
+    return corner_entry(name, corner.kit_name, found["result"], found["misses"], found["rows"],
+                        found["limits"], budgets)
 
 
 def slow_point(workers, build=BUILD):
@@ -157,13 +153,6 @@ def worst(corner_results):
 # ==============================================================================
 # Report
 # ==============================================================================
-
-def table(head, rows):
-    widths = [max(len(str(c)) for c in column) for column in zip(head, *rows)]
-    line = lambda cells: "| " + " | ".join(f"{str(c):{w}s}" for c, w in zip(cells, widths)) + " |"
-    return "\n".join([line(head), "|" + "|".join("-" * (w + 2) for w in widths) + "|"]
-                     + [line(r) for r in rows])
-
 
 def verdict(median):
     return "FAIL" if median > kit_median.BOUND_PCT else "pass"

@@ -1041,7 +1041,7 @@ def test_disable_offset_on_a_garbled_transition_fails(fall):
 def test_enable_or_unshifted_class_is_not_weighed():
     rows = offset_rows(0.4, 20.0) + transition_rows(0.8)
     assert kit_median.disable_offset(rows[0]["class"], kit_median.cause(rows[:42]), rows) is None
-    found = {"shifted": True, "offset_ns": 0.4}
+    found = {"shifted": True, "offset_cause": True, "offset_ns": 0.4}
     assert kit_median.disable_offset(f"{TRI_STATE} c2p_en to pad three_state_enable cell_fall",
                                      found, rows) is None
 
@@ -1058,3 +1058,17 @@ def test_marked_disable_class_reports_its_offset():
     assert "median +400.0 ps, 0.0 ps from least to greatest" in text
     assert "current fall          800.0 ps from 90 % to 10 % of the held current " \
            "(median fall_transition), offset 0.50 of it" in text
+
+
+def test_offset_behind_an_earlier_cause_is_not_weighed():
+    # A shift that a sign change explains first is no disable offset
+    found = kit_median.cause(class_rows(GROW, [[g - 0.35 for g in row] for row in GROW]))
+    assert found["shifted"] and not found["offset_cause"]
+    assert found["text"] == "measured values change sign"
+    name = f"{TRI_STATE} c2p_en to pad three_state_disable cell_fall"
+    assert kit_median.disable_offset(name, found, transition_rows(0.8)) is None
+
+
+@pytest.mark.parametrize("offset, fall, level", [(0.4, 0.8, 50.0), (0.0, 0.8, 10.0), (0.8, 0.8, 90.0)])
+def test_straight_fall_share_by_hand(offset, fall, level):
+    assert kit_median.straight_fall_pct(offset, fall) == pytest.approx(level)

@@ -309,6 +309,7 @@ def cause(group):
                 f"{offset * PS_PER_NS:+.0f} ps")
     else:
         text = "cause not determined"
+    offset_cause = shifted and not (fill_axes or crossing)
     return {
         "spread_slew_pct": spread["slew"],
         "spread_load_pct": spread["load"],
@@ -319,14 +320,22 @@ def cause(group):
         "offset_ns":       offset,
         "offset_width_ns": offset_width,
         "shifted":         shifted,
+        "offset_cause":    offset_cause,
         "text":            text,
     }
+
+
+def straight_fall_pct(offset_ns, fall_ns):
+    """Share of the held current that a delay offset by offset_ns ends at"""
+    # Earlier than the 10 % point by the share of a fall taken as straight
+    upper, lower = DISABLE_LEVELS_PCT
+    return lower + (upper - lower) * offset_ns / fall_ns
 
 
 def disable_offset(name, found, rows):
     """An offset disable delay as a share of the arc's own current fall, or None"""
     prefix, kind = name.rsplit(" ", 1)
-    if not found.get("shifted") or kind not in DELAY_OF.values() \
+    if not found.get("offset_cause") or kind not in DELAY_OF.values() \
             or not prefix.endswith(" three_state_disable"):
         return None
 
@@ -342,8 +351,7 @@ def disable_offset(name, found, rows):
     upper, lower = DISABLE_LEVELS_PCT
     out = {"edge": edge, "fall_ns": fall, "share": share, "level_pct": None}
     if 0 < share <= 1:
-        # Earlier than the 10 % point by the share of a fall taken as straight
-        out["level_pct"] = lower + (upper - lower) * share
+        out["level_pct"] = straight_fall_pct(found["offset_ns"], fall)
         out["text"] = (f"the kit's delay ends near the driver current's "
                        f"{out['level_pct']:.0f}% point on a straight fall")
     elif share < 0:
@@ -563,10 +571,10 @@ def corner_report(corner, cells, build):
     out.mkdir(parents=True, exist_ok=True)
     (out / "k1.txt").write_text(text)
     plot(result, out / "k1.png", corner.name, kit_corner)
-    return result, misses, text
+    return {"result": result, "misses": misses, "text": text, "rows": rows, "limits": limits}
 
 
 def main(corner, cells, build):
-    _, misses, text = corner_report(corner, cells, build)
-    sys.stdout.write(text)
-    return 1 if misses else 0
+    found = corner_report(corner, cells, build)
+    sys.stdout.write(found["text"])
+    return 1 if found["misses"] else 0
