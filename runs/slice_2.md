@@ -49,7 +49,7 @@ In the study of the part, `slipr lib` failed at every corner, because `signoff/p
 
 ## 4. H1
 
-H1 ran 11 points on sg13g2_IOPadIn's arc, 7 on each c2p to pad and enable arc, and 6 on each disable arc, 65 decks a corner. The table gives the worst margin, the error over its allowance of 5% or 2 ps, of each cell and arc class at each corner.
+H1 ran 11 points on sg13g2_IOPadIn's arc, 7 on each c2p to pad and enable arc, and 6 on each disable arc, 65 decks a corner. The figures are those of the study of the part, which the study of both parts and the budget run found again. The table gives the worst margin, the error over its allowance of 5% or 2 ps, of each cell and arc class at each corner.
 
 | Corner | IOPadIn pad to p2c | Out4mA data | Out30mA data | TriOut16mA data | TriOut16mA enable | TriOut16mA disable | InOut30mA data | InOut30mA enable | InOut30mA disable |
 |--------|------|------|------|------|------|------|------|------|------|
@@ -87,7 +87,7 @@ No grid point was added. H1 passed on every arc at every corner of both parts wi
 
 ## 6. Misses by name
 
-The one arc left out at every corner is sg13g2_IOPadInOut30mA's pad to p2c, on N1, as in the first part. Its 0.12 ns deck passes 0.25 V of forward bias, and the second look with the kit's card stops at its count of 5000 time points at every corner. At ff_1p32V_3p60V_150C the 0.24 ns deck's second look stops too. Its figures per corner are listed below, as `signoff/pending` states them. The tripping pair is pgate above iovdd at the cold corners and ngate below iovss from 85 C up, and at ss also at 25 C, where the charge that the kit card's tt would carry passes N1's 0.1% share from 85 C up.
+The one arc left out at every corner is sg13g2_IOPadInOut30mA's pad to p2c, on N1, as in the first part. Its 0.12 ns deck passes 0.25 V of forward bias, and the second look with the kit's card stops at its count of 5000 time points at every corner. At ff_1p32V_3p60V_150C the 0.24 ns deck's second look stops too. Its figures per corner are listed below, as `signoff/pending` states them from the study of the part and the study of both parts confirms them. The tripping pair is pgate above iovdd at the cold corners and ngate below iovss from 85 C up, and at ss also at 25 C, where the charge that the kit card's tt would carry passes N1's 0.1% share from 85 C up.
 
 | Corner | Forward bias | Pair | tt charge share | Second look |
 |--------|--------------|------|-----------------|-------------|
@@ -183,6 +183,6 @@ The runs of each corner are the same at every corner: 101 for sg13g2_IOPadIn, 51
 
 The part took 17,048.9 core-seconds, 1,137 a corner, from 927.0 at ff_1p32V_3p60V_m40C to 1,408.5 at ss_1p35V_3p00V_125C. H1 took 2,015.6 of them and the second looks 2,054.3. sg13g2_IOPadInOut30mA's pad to p2c arc and its second looks took 7,625.3, 45% of the part, and none of it is written. On 2 cores at full use the part would take about 2.4 hours, under the 3 hours of a part. The ss and ff rows cost 927 to 1,315 core-seconds a corner, inside the 919.7 to 1,318.5 that the first part's study measured at its typical corners, so the slow corner's decks cost no more than the typical ones. The three shipped corners at the higher core supplies cost 1,202.5 to 1,408.5.
 
-Run times are wall seconds of each single-threaded run, so they grow when more runs than cores share the machine. The study of the part ran beside other runs, 11 to 13 on 8 cores, and its table files counted 22,101.2 core-seconds for the 74 cells and corners that it wrote, 1.35 times the budget run's 16,314.1 for the same. At ss_1p08V_3p00V_125C a run of the five cells with 6 workers beside 2 other runs took 1,169.5 core-seconds, against 1,759.1 in the study.
+Run times are wall seconds of each single-threaded run, so they grow when more runs than cores share the machine. The study of the part ran beside other runs, 11 to 13 on 8 cores, and its table files counted 22,101.2 core-seconds for the 74 cells and corners that it wrote, 1.35 times the budget run's 16,314.1 for the same. At ss_1p08V_3p00V_125C a run of the five cells at 635f311 (`python3 -m slipr --build <fresh folder> lib --corner ss_1p08V_3p00V_125C --workers 6`) beside 2 other runs took 1,169.5 core-seconds, against 1,759.1 in the study.
 
 The next part, the split additions, is not written yet (`study/split.toml`). If it takes tt at vdd 1.65 V and the two other iovdd values at each process corner at one temperature, seven corners, it comes to about 8,000 core-seconds at this part's 1,137 a corner, 2.2 core-hours, 17 minutes on 8 cores at full use and 66 minutes on 2.
