@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arcs, cache, jobs, kit, netlist, spice
+from . import arcs, cache, jobs, kit, netlist, scan, spice
 from .decks import DECKS, capacitance_deck, diode_deck
 from .decks.stimulus import counted_stop
 from .files import write_text
@@ -235,18 +235,38 @@ def _run_cell(cell, corner, build, workers, keep, stream, cache, header, plan, s
             jobs.command_progress.planned += sum(job["points"] for job, _ in repeats)
         repeat_results = jobs.run_all(run_second_look, [job for job, _ in repeats],
                                       f"{cell} {corner.name} second look", workers, **kwargs)
-    elapsed = time.time() - started
-
     if len(repeat_results) != len(repeats):
         raise diode_bias.DiodeBiasError(f"{cell}: {len(repeat_results)} second look results "
                                         f"for {len(repeats)} repeated decks")
+
+    # Transit-time scan of each repeat that stopped at its count
+    scans, unread = scan_jobs(cell, subckts, repeats, repeat_results, dut)
+    scan_results = []
+    if scans:
+        if jobs.command_progress is not None:
+            jobs.command_progress.planned += sum(job["points"] for job, _ in scans)
+        scan_results = jobs.run_all(run_scan, [job for job, _ in scans],
+                                    f"{cell} {corner.name} transit-time scan", workers, **kwargs)
+    elapsed = time.time() - started
+    if len(scan_results) != len(scans):
+        raise diode_bias.DiodeBiasError(f"{cell}: {len(scan_results)} scan results "
+                                        f"for {len(scans)} scan runs")
+    points = {}
+    for (job, (position, divisor)), result in zip(scans, scan_results):
+        points.setdefault(position, []).append((divisor, result))
+
     looks = {}
-    for (job, (index, tripping, loads)), repeat in zip(repeats, repeat_results):
+    for position, ((job, (index, tripping, loads)), repeat) in enumerate(zip(repeats, repeat_results)):
         _, arc, i, forward, pairs = meta[index]
         chosen = forward if loads is None else [forward[k] for k in loads]
         named = [(name, pair) for names in chosen for name, pair in forward_pairs(names, pairs)]
-        item = diode_bias.look(f"{arc.key} slew {arc.slews[i]:g} ns", tripping, named,
-                               measured_values(arc, loads), results[index], repeat)
+        deck = f"{arc.key} slew {arc.slews[i]:g} ns"
+        values = measured_values(arc, loads)
+        found = None
+        if repeat.get("_stopped"):
+            found = diode_bias.scan_look(deck, values, results[index], points.get(position, []),
+                                         unread.get(position))
+        item = diode_bias.look(deck, tripping, named, values, results[index], repeat, found)
         looks.setdefault(arc.key, []).append(item)
         if item["passes"]:
             for row in deck_rows[index]:
@@ -264,8 +284,16 @@ def _run_cell(cell, corner, build, workers, keep, stream, cache, header, plan, s
         else:
             n1_rows += rows
 
-    budget = run_budget(job_list + [job for job, _ in repeats], results + repeat_results,
-                        budget_keys + [f"{job['arc']} second look" for job, _ in repeats], elapsed)
+    # A pass that rests on a scaled move says so in the written arc
+    for key, items in looks.items():
+        scanned = [item["scan"] for item in items if item["passes"] and item["scan"] is not None]
+        if key in tables and scanned:
+            tables[key]["note"] = diode_bias.scan_note(scanned)
+
+    budget = run_budget(job_list + [job for job, _ in repeats] + [job for job, _ in scans],
+                        results + repeat_results + scan_results,
+                        budget_keys + [f"{job['arc']} second look" for job, _ in repeats]
+                        + [f"{job['arc']} transit-time scan" for job, _ in scans], elapsed)
     data = {
         "cell": cell,
         "corner": corner.name,
@@ -390,8 +418,66 @@ def run_second_look(job):
         result = run_job(job)
     except spice.SpiceError as error:
         return {"_failed": str(error), "_seconds": time.perf_counter() - started,
-                "_attempts": max(len(error.attempts), 1), "_retries": retry_lines(error.attempts)}
+                "_attempts": max(len(error.attempts), 1), "_retries": retry_lines(error.attempts),
+                "_stopped": error.stopped}
     return {job["rename"].get(name, name): value for name, value in result.items()}
+
+
+# ==============================================================================
+# Transit-time scan
+# ==============================================================================
+
+class _Waves:
+    """Deck maker that also writes each transient's measured vectors"""
+
+    def __init__(self, make):
+        self.make = make
+
+    def __call__(self, window_scale=1.0, method="trap"):
+        return scan.wave_deck(self.make(window_scale=window_scale, method=method))[0]
+
+
+def scan_jobs(cell, subckts, repeats, repeat_results, dut):
+    """Reference and tt-divided runs of each repeat that stopped at its count"""
+    out, unread = [], {}
+    for position, ((job, _), repeat) in enumerate(zip(repeats, repeat_results)):
+        if not repeat.get("_stopped"):
+            continue
+        make = _Waves(job["make"])
+        try:
+            names = scan.wave_deck(job["make"]())[1]
+        except scan.ScanError as error:
+            unread[position] = str(error)
+            continue
+        for divisor in (None,) + scan.DIVISORS:
+            text = dut if divisor is None else netlist.render(cell, subckts, divisor=divisor)
+            tag = "reference" if divisor is None else f"tt{divisor:g}"
+            out.append(({**job, "name": f"{job['name']} scan {tag}",
+                         "folder": f"{job['folder']}_scan_{tag}",
+                         "files": {"dut.sp": text}, "read": tuple(names), "make": make},
+                        (position, divisor)))
+    return out, unread
+
+
+def run_scan(job):
+    """One scan run with its measures taken from the written waveforms"""
+    started = time.perf_counter()
+    try:
+        result = run_job(job)
+        waves = {}
+        for block, text in zip(scan.measures(job["make"]()), result.pop("_file")):
+            waves.update(scan.evaluate(block, text))
+    except (spice.SpiceError, scan.ScanError) as error:
+        attempts = getattr(error, "attempts", [])
+        return {"_failed": str(error), "_seconds": time.perf_counter() - started,
+                "_attempts": max(len(attempts), 1), "_retries": retry_lines(attempts)}
+    rename = job["rename"]
+    out = {rename.get(name, name): value for name, value in result.items()}
+    out["_waves"] = {rename.get(name, name): value for name, value in waves.items()
+                     if not name.endswith("_at")}
+    out["_waves_at"] = {rename.get(name[:-3], name[:-3]): value for name, value in waves.items()
+                        if name.endswith("_at")}
+    return out
 
 
 # ==============================================================================
@@ -482,6 +568,7 @@ def run_budget(job_list, results, keys, elapsed):
 
 def runs_report(cell, corner_name, budget):
     """Run report of one cell"""
+    width = max([36] + [len(name) for name in budget["parts"]])
     lines = [
         f"runs {cell} {corner_name}",
         f"  table points and runs   {budget['runs']}",
@@ -490,10 +577,10 @@ def runs_report(cell, corner_name, budget):
         f"  cached core-seconds     {budget['cached_core_s']:.2f}",
         f"  wall seconds            {budget['wall_s']:.2f}",
         "",
-        "  part                                 decks  runs  attempts  core-s  cached  cached core-s",
+        f"  {'part':{width}s} decks  runs  attempts  core-s  cached  cached core-s",
     ]
     for name, part in budget["parts"].items():
-        lines.append(f"  {name:36s} {part['decks']:5d} {part['runs']:5d} {part['attempts']:9d} "
+        lines.append(f"  {name:{width}s} {part['decks']:5d} {part['runs']:5d} {part['attempts']:9d} "
                      f"{part['core_s']:7.2f} {part['cached']:7d} {part['cached_core_s']:14.2f}")
     lines += ["", f"  retries                 {len(budget['retries'])}"]
     lines += [f"    {r['deck']}: {r['retry']}{' (read from cache)' if r['cached'] else ''}"

@@ -365,6 +365,10 @@ def write_library(data, path, header=None, view=None):
                 put(",  \\\n".join(f"            {r}" for r in rows) + " \\")
                 put("          );")
                 put("        }")
+            if arc.get("note"):
+                if "*/" in arc["note"]:
+                    raise tables.TableError(f"{where}: arc note closes a comment: {arc['note']}")
+                put(f"        /* {arc['note']} */")
             put("      }")
         put("    }")
     put("  }")

@@ -141,6 +141,37 @@ def kit_transit_times():
     return result
 
 
+def scaled_name(kind, divisor):
+    """Subcircuit of a diode kind with the kit's tt divided"""
+    return f"slipr_{kind}_tt{divisor:g}"
+
+
+def scaled_cards(divisor):
+    """Copies of the kit's darea and dperim cards with tt divided"""
+    if not divisor > 1:
+        raise NetlistError(f"transit-time divisor {divisor!r} is not above 1")
+    text = kit.diode_cards().read_text()
+    lines = [f"* Copies of the kit's darea and dperim cards with tt divided by {divisor:g} (slipr.netlist)"]
+    names = {}
+    for kit_name in CARD_NAMES:
+        card = _card(text, kit_name)
+        match = re.search(r"\btt\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)", card, re.I)
+        if not match:
+            raise NetlistError(f"kit diode card {kit_name} has no tt to divide")
+        names[kit_name] = f"slipr_{kit_name}_tt{divisor:g}"
+        card = re.sub(rf"(\.MODEL\s+){kit_name}\b", rf"\g<1>{names[kit_name]}", card, flags=re.I)
+        card = _TT.sub(f" tt={float(match.group(1)) / divisor:.6e}", card)
+        lines.append(card)
+    match = re.search(r"^\.subckt\s+dantenna\b.*?^\.ends\s+dantenna", text, re.M | re.S | re.I)
+    if not match:
+        raise NetlistError("kit diode cards have no subcircuit dantenna")
+    body = re.sub(r"\bdantenna\b", scaled_name("dantenna", divisor), match.group(0))
+    for kit_name, own_name in names.items():
+        body = re.sub(rf"\b{kit_name}\b", own_name, body)
+    lines.append(body)
+    return "\n".join(lines) + "\n"
+
+
 def swapped_cards():
     """Diode cards without transit time"""
     text = kit.diode_cards().read_text()
@@ -192,9 +223,11 @@ def _subckt_text(name, sub, lines):
     return out
 
 
-def render(cell, subckts=None, swap=True):
-    """Netlist text of one cell"""
+def render(cell, subckts=None, swap=True, divisor=None):
+    """Netlist text of one cell, on the swapped, the kit's or tt-divided cards"""
     subckts = subckts or kit_subckts()
+    if divisor is not None:
+        return _render_scaled(cell, subckts, divisor)
     out = [
         f"* {cell}: kit hierarchy from sg13g2_io.spi, written by slipr.netlist",
         "* Device lines are the kit's; dantenna instances use slipr_dantenna."
@@ -206,6 +239,27 @@ def render(cell, subckts=None, swap=True):
     for name in hierarchy(cell, subckts):
         sub = subckts[name]
         out += _subckt_text(name, sub, [swap_line(line) if swap else line for line in sub.lines])
+    return "\n".join(out)
+
+
+def _render_scaled(cell, subckts, divisor):
+    """Netlist text with every dantenna instance on the kit's cards, tt divided"""
+    scaled = {kind: scaled_name(kind, divisor) for kind in SWAPPED}
+
+    def line_of(line):
+        if line[0] not in "Xx" or parse_instance(line).callee not in scaled:
+            return line
+        return _with_callee(line, scaled[parse_instance(line).callee])
+
+    out = [
+        f"* {cell}: kit hierarchy from sg13g2_io.spi, written by slipr.netlist",
+        f"* Device lines are the kit's; dantenna instances use the kit's cards with tt "
+        f"divided by {divisor:g}.",
+        "",
+        scaled_cards(divisor),
+    ]
+    for name in hierarchy(cell, subckts):
+        out += _subckt_text(name, subckts[name], [line_of(line) for line in subckts[name].lines])
     return "\n".join(out)
 
 

@@ -17,6 +17,7 @@ DECKS = Path(__file__).parent / "decks"
 _RESULT = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)(?:\s|$)", re.I)
 _NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?", re.I)
 _TIMESTEP = re.compile(r"timestep too small", re.I)
+_STOPPED  = re.compile(r"condition met: stop", re.I)
 _MEASURE = re.compile(r"\bmeas(ure)?\b.*\b(failed|out of interval)\b", re.I)
 _FAILURE = (
     re.compile(r"\berror\b", re.I),
@@ -24,7 +25,7 @@ _FAILURE = (
     _TIMESTEP,
     re.compile(r"singular matrix", re.I),
     re.compile(r"\baborted\b", re.I),
-    re.compile(r"condition met: stop", re.I),
+    _STOPPED,
     re.compile(r"\bnan\b", re.I),
 )
 
@@ -32,16 +33,18 @@ _FAILURE = (
 class SpiceError(RuntimeError):
     """Failed run or missing measure"""
 
-    def __init__(self, folder, reason, missing=False, timestep=False, attempts=()):
+    def __init__(self, folder, reason, missing=False, timestep=False, attempts=(), stopped=False):
         super().__init__(f"{reason} (run folder {folder})")
         self.folder   = folder
         self.reason   = reason
         self.missing  = missing
         self.timestep = timestep
         self.attempts = list(attempts)
+        self.stopped  = stopped
 
     def __reduce__(self):
-        return (SpiceError, (self.folder, self.reason, self.missing, self.timestep, self.attempts))
+        return (SpiceError, (self.folder, self.reason, self.missing, self.timestep, self.attempts,
+                             self.stopped))
 
 
 def template(name):
@@ -121,7 +124,9 @@ def run(folder, deck, files, required, keep=False, read=None):
     results, failures, measures = parse_log(text)
     if failures:
         timestep = any(_TIMESTEP.search(line) for line in failures)
-        raise SpiceError(folder, f"ngspice reported in deck.log: {failures[0]}", timestep=timestep)
+        stopped = any(_STOPPED.search(line) for line in failures)
+        raise SpiceError(folder, f"ngspice reported in deck.log: {failures[0]}", timestep=timestep,
+                         stopped=stopped)
     if returncode != 0:
         raise SpiceError(folder, f"ngspice exited with {returncode}")
     missing = [name for name in required if name.lower() not in results]

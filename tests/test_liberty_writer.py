@@ -620,3 +620,23 @@ def test_garbled_index_fails(tmp_path, axis, garbled):
     data["arcs"][ARC_KEY][axis] = garbled
     with pytest.raises(tables.TableError):
         liberty.write_library(data, tmp_path / "bad.lib")
+
+
+# ==============================================================================
+# Arc note
+# ==============================================================================
+
+def test_arc_note_written_inside_its_timing_group(tmp_path):
+    data = tri_data(INOUT30)
+    data["arcs"]["pad_to_p2c_combinational"]["note"] = "N1 passed by a transit-time scan"
+    text = liberty.write_library(data, tmp_path / f"{INOUT30}.lib").read_text()
+    assert text.count("/* N1 passed by a transit-time scan */") == 1
+    group = pin_group(text, INOUT30, "p2c")
+    assert len(group.get_groups("timing")) == 1
+
+
+def test_arc_note_that_closes_a_comment_fails(tmp_path):
+    data = tri_data(INOUT30)
+    data["arcs"]["pad_to_p2c_combinational"]["note"] = "ends */ early"
+    with pytest.raises(tables.TableError, match="closes a comment"):
+        liberty.write_library(data, tmp_path / f"{INOUT30}.lib")

@@ -6,12 +6,24 @@ import re
 
 import numpy as np
 
+from .. import scan
+
 FORWARD_LIMIT_V = 0.25
 SHARE_LIMIT     = 1e-3
 
 # Second look, a repeat with the kit's card on the tripping diodes
 MOVE_SHARE      = 1e-3
 MOVE_FLOOR_S    = 1e-12
+
+# Transit-time scan, a move's growth over each decade of tt
+SCAN_FACTOR     = 2.0
+
+# Digits of an ngspice measure line, six after the point
+LOG_DIGITS      = 7
+
+# Scan verdicts that keep an arc out, as a row states them
+SCAN_MISSES     = ("cannot run", "did not converge", "reference differs", "waveform differs",
+                   "unresolved", "not in proportion")
 
 
 class DiodeBiasError(ValueError):
@@ -179,12 +191,14 @@ def moved(item):
     return not item["move_s"] < item["allowance_s"]
 
 
-def look(deck, tripping, forward, values, first, repeat):
+def look(deck, tripping, forward, values, first, repeat, scanned=None):
     """Second look of one deck, judged on every value it measures
 
     tripping lists the pairs past the bound with the cards of their
     instances, forward each bias result of the deck with its pair, and
-    values each measured result with its table name and load.
+    values each measured result with its table name and load. Where the
+    repeat stopped at its count, scanned is the transit-time scan that
+    takes its place.
     """
     if not isinstance(repeat, dict):
         raise DiodeBiasError(f"{deck}: no second look result")
@@ -219,8 +233,141 @@ def look(deck, tripping, forward, values, first, repeat):
         "converged": converged,
         "failure":   failure,
         "move":      worst,
-        "passes":    converged and not moved(worst),
+        "scan":      scanned,
+        "passes":    (converged and not moved(worst)) or
+                     (not converged and scanned is not None and scanned["passes"]),
     }
+
+
+# ==============================================================================
+# Transit-time scan
+# ==============================================================================
+
+def log_unit(value):
+    """One unit in the last digit of an ngspice measure line"""
+    if value == 0:
+        return 0.0
+    return 10.0 ** (np.floor(np.log10(abs(value))) - (LOG_DIGITS - 1))
+
+
+def proportion(small, large, ratio):
+    """A move's growth over one step of tt, within SCAN_FACTOR of the step"""
+    grown = large / small
+    return {"grown": grown, "ratio": ratio,
+            "holds": ratio / SCAN_FACTOR <= grown <= ratio * SCAN_FACTOR}
+
+
+def scan_look(deck, values, first, points, unread=None):
+    """Transit-time scan of one deck whose kit-card repeat stopped at its count
+
+    points holds (divisor, result) of the reference run, divisor None, and
+    of each run at the kit's cards with tt divided. Every point must
+    converge, and every value's move from the reference must be resolved,
+    grow in proportion to tt over each decade within SCAN_FACTOR, and,
+    scaled from the largest tt of the scan to the kit's, stay below the
+    second look's allowance.
+    """
+    item = {"deck": deck, "points": [], "values": [], "verdict": None, "reason": None,
+            "scaled": None, "passes": False}
+    if unread is not None:
+        item["verdict"], item["reason"] = "cannot run", f"the scan can't read the deck: {unread}"
+        return item
+    found = dict(points)
+    wanted = (None,) + scan.DIVISORS
+    if sorted(found, key=str) != sorted(wanted, key=str) or len(points) != len(wanted):
+        raise DiodeBiasError(f"{deck}: scan holds points {sorted(found, key=str)}, "
+                             f"expected {sorted(wanted, key=str)}")
+    for divisor in wanted:
+        result = found[divisor]
+        failure = result.get("_failed") if isinstance(result, dict) else "no result"
+        item["points"].append({"divisor": divisor, "failure": failure, "largest": None})
+    misses = []
+    failed = [point for point in item["points"] if point["failure"] is not None]
+    for point in failed[:1]:
+        tag = "reference" if point["divisor"] is None else f"tt divided by {point['divisor']:g}"
+        misses.append(("did not converge", f"the {tag} run did not converge: {point['failure']}"))
+    if found[None].get("_failed") is None:
+        misses += _scan_moves(item, deck, values, first, found)
+    if misses:
+        item["verdict"], item["reason"] = misses[0]
+        return item
+
+    # Largest tt of the scan scaled to the kit's
+    divisor = scan.DIVISORS[-1]
+    scaled = [move(row["value"], row["load"], row["first_s"],
+                   row["first_s"] + divisor * row["moves_s"][-1]) for row in item["values"]]
+    item["scaled"] = largest_move(scaled)
+    if moved(item["scaled"]):
+        item["verdict"] = "moved"
+        item["reason"] = (f"the move at tt divided by {divisor:g}, scaled by {divisor:g}, "
+                          f"is {move_text(item['scaled'])}")
+        return item
+    item["passes"], item["verdict"] = True, "pass"
+    return item
+
+
+def _scan_moves(item, deck, values, first, found):
+    """Each value's moves at the converged points, with what misses"""
+    misses = []
+    converged = [d for d in scan.DIVISORS if found[d].get("_failed") is None]
+
+    # Reference against the first run, and waveforms against the log
+    reference = found[None]
+    for name, table, load in values:
+        stated = _number(deck, "first", name, first)
+        logged = _number(deck, "reference", name, reference)
+        if abs(logged - stated) > log_unit(stated):
+            misses.append(("reference differs", f"the reference run's {name} {logged:.6e} s is "
+                                                f"not the first run's {stated:.6e} s"))
+        for divisor in [None] + converged:
+            result = found[divisor]
+            waves = result.get("_waves", {})
+            if name not in waves or not np.isfinite(waves[name]):
+                raise DiodeBiasError(f"{deck}: scan run {divisor} has no waveform value {name}")
+            logged = _number(deck, f"scan {divisor}", name, result)
+            if abs(waves[name] - logged) > log_unit(logged):
+                misses.append(("waveform differs",
+                               f"{name} from the waveform, {waves[name]:.15e} s, is not the "
+                               f"log's {logged:.6e} s at tt divided by {divisor}"))
+
+    # Moves from the reference
+    for name, table, load in values:
+        base = reference["_waves"][name]
+        at = reference.get("_waves_at", {}).get(name, abs(base))
+        row = {"value": table, "load": load, "first_s": _number(deck, "first", name, first),
+               "moves_s": [found[d]["_waves"][name] - base if d in converged else None
+                           for d in scan.DIVISORS],
+               "resolution_s": scan.resolution(at), "decades": []}
+        item["values"].append(row)
+        if len(converged) < len(scan.DIVISORS):
+            continue
+        if any(abs(m) < row["resolution_s"] for m in row["moves_s"]):
+            misses.append(("unresolved", f"{table} at {_load_text(load)} moves below the "
+                                         f"resolution of {row['resolution_s']:.1e} s"))
+            continue
+        steps = list(zip(scan.DIVISORS, row["moves_s"]))
+        for (small_div, small), (large_div, large) in zip(steps, steps[1:]):
+            row["decades"].append(proportion(small, large, small_div / large_div))
+        if not all(decade["holds"] for decade in row["decades"]):
+            grown = [f"{decade['grown']:.3g}" for decade in row["decades"]]
+            misses.append(("not in proportion", f"{table} at {_load_text(load)} grows "
+                                                f"{' and '.join(grown)} times over the decades "
+                                                f"of tt, not within {SCAN_FACTOR:g} of 10"))
+    for index, divisor in enumerate(scan.DIVISORS):
+        if divisor not in converged:
+            continue
+        largest = max(item["values"], key=lambda row: abs(row["moves_s"][index]))
+        item["points"][index + 1]["largest"] = {"value": largest["value"], "load": largest["load"],
+                                                "move_s": largest["moves_s"][index]}
+    return misses
+
+
+def scan_note(items):
+    """Comment of an arc whose N1 pass rests on a scaled move"""
+    worst = largest_move([item["scaled"] for item in items])
+    return (f"N1 passed by a transit-time scan, not a run of the kit's card: the largest move at "
+            f"tt divided by {scan.DIVISORS[-1]:g}, scaled to the kit's tt, is {worst['value']} "
+            f"{worst['move_s'] * 1e12:.3f} ps against {worst['allowance_s'] * 1e12:.3f} ps")
 
 
 def _load_text(load):
@@ -236,6 +383,9 @@ def move_text(item):
 
 def look_failure(item):
     """Line naming a second look that misses"""
+    if not item["converged"] and item["scan"] is not None:
+        return (f"N1 second look of {item['deck']} stopped at its count, and its transit-time "
+                f"scan {item['scan']['verdict']}: {item['scan']['reason']}")
     if not item["converged"]:
         return f"N1 second look of {item['deck']} did not converge: {item['failure']}"
     return (f"N1 second look of {item['deck']} moves {move_text(item['move'])}, "
@@ -250,7 +400,9 @@ def look_failure(item):
 # bias in whole millivolts, the share to four digits and the second look's
 # largest move to a tenth of a picosecond
 _LISTED = re.compile(r"N1 forward bias \d+ mV|N1 tt charge share \d\.\d{3}e[-+]\d+ %"
-                     r"|second look moves \w+ \d+\.\d ps|second look did not converge")
+                     r"|second look moves \w+ \d+\.\d ps|second look did not converge"
+                     r"|transit-time scan (?:moves \w+ \d+\.\d ps|"
+                     + "|".join(SCAN_MISSES) + ")")
 
 
 def left_out_key(cell, corner_name, arc_key):
@@ -272,7 +424,15 @@ def listed_text(figures):
     if figures["share"] is not None and figures["share"] >= SHARE_LIMIT:
         parts.append(f"N1 tt charge share {100 * figures['share']:.3e} %")
     missed = [item for item in figures["second_look"] if not item["passes"]]
-    if any(not item["converged"] for item in missed):
+    scanned = [item["scan"] for item in missed if not item["converged"] and item.get("scan")]
+    if scanned:
+        worst = scanned[0]
+        if worst["verdict"] == "moved":
+            parts.append(f"transit-time scan moves {worst['scaled']['value']} "
+                         f"{worst['scaled']['move_s'] * 1e12:.1f} ps")
+        else:
+            parts.append(f"transit-time scan {worst['verdict']}")
+    elif any(not item["converged"] for item in missed):
         parts.append("second look did not converge")
     elif missed:
         worst = largest_move([item["move"] for item in missed])
@@ -373,7 +533,9 @@ def look_report(looks):
     lines.append(f"    bound                 every measured value moves less than "
                  f"{100 * MOVE_SHARE:g} % or {MOVE_FLOOR_S * 1e12:g} ps, whichever is larger")
     for item in looks:
-        if item["passes"]:
+        if item["passes"] and item["scan"] is not None:
+            result = "pass, by the transit-time scan below, after the repeat stopped at its count"
+        elif item["passes"]:
             result = "pass"
         elif item["converged"]:
             result = "FAIL, a value moves past its allowance"
@@ -399,6 +561,42 @@ def look_report(looks):
                                  f"render swaps {card['kind']}, so the repeat restores nothing here")
         if item["move"] is not None:
             lines.append(f"      largest move        {move_text(item['move'])}")
+        if item["scan"] is not None:
+            lines += scan_report(item["scan"])
+    return lines
+
+
+def _tt_text(divisor):
+    return "reference, tt removed" if divisor is None else f"tt divided by {divisor:g}"
+
+
+def scan_report(item):
+    """Report lines of one transit-time scan, every point printed"""
+    lines = [f"      transit-time scan   the deck again at the kit's cards on every dantenna "
+             f"instance, tt divided by {', '.join(f'{d:g}' for d in scan.DIVISORS)}",
+             f"        bound             each move resolved, growing with tt within "
+             f"{SCAN_FACTOR:g} of 10 a decade, and scaled by {scan.DIVISORS[-1]:g} below the "
+             f"allowance"]
+    for point in item["points"]:
+        if point["failure"] is not None:
+            text = f"FAIL, {point['failure']}"
+        elif point["largest"] is None:
+            text = "converged"
+        else:
+            largest = point["largest"]
+            text = (f"converged, largest move {largest['value']} at {_load_text(largest['load'])} "
+                    f"{largest['move_s'] * 1e12:+.4e} ps")
+        lines.append(f"        {_tt_text(point['divisor']):24s}{text}")
+    for row in item["values"]:
+        moves = " ".join("none" if m is None else f"{m * 1e12:+.4e}" for m in row["moves_s"])
+        grown = " ".join(f"{d['grown']:.3g}" for d in row["decades"]) or "not judged"
+        lines.append(f"        {row['value']} at {_load_text(row['load'])}: moves {moves} ps, "
+                     f"grows {grown} a decade, resolution {row['resolution_s'] * 1e12:.1e} ps")
+    if item["scaled"] is not None:
+        lines.append(f"        scaled move       {move_text(item['scaled'])}")
+    result = "pass, resting on a scaled move, not a run of the kit's card" \
+        if item["passes"] else f"FAIL, {item['verdict']}: {item['reason']}"
+    lines.append(f"        result            {result}")
     return lines
 
 
