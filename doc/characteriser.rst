@@ -513,7 +513,25 @@ The study runs ``slipr lib`` at each corner in the file's order and prints its r
 10.1 Temperature inversion
 --------------------------
 
-The temperature-inversion report reads the delay tables of a study's corners (``slipr/inversion.py``, ``build/reports/<name>/inversion.txt``). It groups the corners into supply series of one process, vdd and iovdd, ordered by temperature. For each cell, arc and edge, at the table's middle point and its four corners, it gives the delays in picoseconds at each temperature, the trend, and the spans over which delay falls as temperature rises. A step between two temperatures counts as flat while the change stays within the larger of 0.2% of the larger value and 0.5 ps. A series rises, falls, stays flat or turns over at a named temperature. A summary gives the supplies at which each arc's middle point falls over at least one step, and one PNG per arc plots delay against temperature at the middle point with a line per supply, rise solid and fall dashed. An arc left out at a corner is named and its series skips that corner.
+The temperature-inversion report reads the delay tables of a study's corners (``slipr/inversion.py``, ``build/reports/<name>/inversion.txt``). It groups the corners into supply series of one process, vdd and iovdd, ordered by temperature. For each cell, arc and edge, at the table's middle point and its four corners, it gives the delays in picoseconds at each temperature, the trend, and the spans over which delay falls as temperature rises. A summary gives the supplies at which each arc's middle point falls over at least one span, and one PNG per arc plots delay against temperature at the middle point with a line per supply, rise solid and fall dashed. An arc left out at a corner is named and its series skips that corner.
+
+The trend is judged over spans of temperature, so that it does not depend on how densely a study samples temperature. The flat band of a change is the larger of 0.2% of the larger value and 0.5 ps. A span falls when its delay at the last temperature lies below that at the first by more than the band, and no rise inside it passes the band, whether over one step or over several. A rising span is judged the same way. Each span runs from one extreme of the delay to the next, the first from the greatest or least delay before it. A linear trend thus gets one verdict and one span at three, six or eleven temperatures, where a rule on single steps would call a fall of 0.15% a step flat at any density. The verdicts are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - verdict
+     - given when
+   * - rises, falls
+     - one span passes the band, and no move back from its extreme does
+   * - turns over at a named temperature
+     - two or more spans pass the band, and each extreme between two spans is named
+   * - flat
+     - no span passes the band
+   * - fewer than two temperatures
+     - the series has one corner only
+
+``python3 -m slipr inversion --file <file>`` writes the report and its plots again from the table files of the study's corners into ``build/reports/<name>/``, without running anything. A corner without a table file of a cell fails the command, and the error names the corner and the file.
 
 10.2 Kit comparison at the shipped corners
 ------------------------------------------

@@ -243,6 +243,13 @@ def cmd_study(args):
     return 1 if any(status for _, status in statuses) else 0
 
 
+def cmd_inversion(args):
+    plan = study.read(args.file)
+    build = Path(args.build)
+    return inversion.main([corner.name for corner in plan.corners], list(plan.cells), build,
+                          build / "reports" / plan.name)
+
+
 def cmd_pending(args):
     return pending.main(args.file)
 
@@ -306,6 +313,11 @@ COMMANDS = {
                 "back, so a stopped study resumes where it stopped. Progress is printed as runs "
                 "done of runs planned over the whole study. The summary goes to "
                 "<build>/reports/<study>/study.txt."),
+    "inversion": ("write a study's temperature-inversion report from its table files",
+                  "Read <build>/tables/<corner>/<cell>.json at every corner and cell of a study "
+                  "file and write the temperature-inversion report, "
+                  "<build>/reports/<study>/inversion.txt, with one plot per arc. Nothing is run, "
+                  "and a corner without a table file of a cell ends the command."),
     "pending": ("print the open items and screen them",
                 "Print the open list and check each item's form."),
 }
@@ -367,6 +379,9 @@ def parser():
     p.add_argument("--keep", action="store_true", help="keep run folders of good runs")
     p.add_argument("--pending", default="signoff/pending",
                    help="open list that names left-out arcs (default: %(default)s)")
+
+    p = command("inversion", cmd_inversion)
+    p.add_argument("--file", default="study/slice_1.toml", help="study file (default: %(default)s)")
 
     p = command("pending", cmd_pending)
     p.add_argument("--file", default="signoff/pending", help="open list (default: %(default)s)")

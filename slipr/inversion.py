@@ -13,7 +13,7 @@ DELAY_KINDS    = {"cell_rise": "rise", "cell_fall": "fall"}
 PLOT_STYLES    = {"cell_rise": "-", "cell_fall": "--"}
 PS_PER_NS      = 1000.0
 
-# Flat band of one temperature step
+# Flat band of a change between two temperatures
 # The 0.2 % is the bound that the step rule's study set on table values
 # against a 1 ps fixed-step reference (runs/step_rule.md). The 0.5 ps floor
 # keeps a band for delays near zero, where 0.2 % of the value shrinks to nothing.
@@ -63,6 +63,8 @@ def ordered_corners(corner_names):
 def read_tables(build, corner, cell):
     """One corner's table file of a cell, checked against its name"""
     path = Path(build) / "tables" / corner.name / f"{cell}.json"
+    if not path.exists():
+        raise InversionError(f"corner {corner.name} has no table file of {cell}: {path}")
     try:
         data = tables.load(path)
     except tables.TableError as error:
@@ -157,7 +159,7 @@ def points(index_1, index_2):
 
 
 # ==============================================================================
-# Step and series trend
+# Spans and series trend
 # ==============================================================================
 
 def flat_band(before, after):
@@ -165,37 +167,54 @@ def flat_band(before, after):
 
 
 def step(before, after):
-    """Direction of one temperature step, in ps"""
+    """Direction of the change from one delay to a later one, in ps"""
     change = after - before
     if abs(change) <= flat_band(before, after):
         return STEP_FLAT
     return STEP_RISING if change > 0 else STEP_FALLING
 
 
-def runs_of(steps):
-    """Runs of one direction over the steps that move, as [direction, first, last]"""
+def further(direction, value, extreme):
+    return value > extreme if direction == STEP_RISING else value < extreme
+
+
+def runs_of(values):
+    """Runs of one direction, as [direction, first, last] from extreme to extreme"""
+
+    # A move back is taken from the run's extreme, so a slow one over several
+    # steps ends the run as a fast one does and the density of temperatures
+    # does not decide the trend. Of equal values the first is the extreme.
     runs = []
-    for number, direction in enumerate(steps):
-        if direction == STEP_FLAT:
+    greatest = least = 0
+    for number in range(1, len(values)):
+        value = values[number]
+
+        # No run yet, both extremes held
+        if not runs:
+            greatest = number if value > values[greatest] else greatest
+            least = number if value < values[least] else least
+            if step(values[least], value) == STEP_RISING:
+                runs.append([STEP_RISING, least, number])
+            elif step(values[greatest], value) == STEP_FALLING:
+                runs.append([STEP_FALLING, greatest, number])
             continue
-        if runs and runs[-1][0] == direction:
+
+        # The run goes on, or turns back past the band from its extreme
+        direction, _, extreme = runs[-1]
+        if further(direction, value, values[extreme]):
             runs[-1][2] = number
-        else:
-            runs.append([direction, number, number])
+        elif step(values[extreme], value) not in (STEP_FLAT, direction):
+            runs.append([step(values[extreme], value), extreme, number])
     return runs
 
 
-def falling_spans(temps, steps):
-    """Temperature spans of neighbouring falling steps"""
-    spans = []
-    for number, direction in enumerate(steps):
-        if direction != STEP_FALLING:
-            continue
-        if spans and spans[-1][1] == temps[number]:
-            spans[-1][1] = temps[number + 1]
-        else:
-            spans.append([temps[number], temps[number + 1]])
-    return [tuple(span) for span in spans]
+def checked_values(temps, values):
+    """Delays as floats, a missing or garbled one named by its temperature"""
+    for temp, value in zip(temps, values):
+        number = isinstance(value, (int, float, np.number)) and not isinstance(value, bool)
+        if not number or not np.isfinite(value):
+            raise InversionError(f"delay at {temp:g} C is not a finite number: {value!r}")
+    return [float(value) for value in values]
 
 
 def trend(temps, values):
@@ -204,24 +223,19 @@ def trend(temps, values):
         raise InversionError(f"{len(temps)} temperatures for {len(values)} values")
     if any(later <= earlier for earlier, later in zip(temps, temps[1:])):
         raise InversionError(f"temperatures {temps} do not increase")
+    values = checked_values(temps, values)
     if len(temps) < 2:
         return {"text": NO_TREND, "falling": [], "inverts": False}
-    steps = [step(values[k], values[k + 1]) for k in range(len(values) - 1)]
-    runs = runs_of(steps)
-    spans = falling_spans(temps, steps)
+    runs = runs_of(values)
+    spans = [(temps[first], temps[last]) for direction, first, last in runs
+             if direction == STEP_FALLING]
     if not runs:
         text = "flat"
     elif len(runs) == 1:
         text = "rises" if runs[0][0] == STEP_RISING else "falls"
     else:
-
-        # Flat steps between two runs leave a plateau, its extreme is named
-        extremes = []
-        for (direction, _, last), (_, first, _) in zip(runs, runs[1:]):
-            between = range(last + 1, first + 1)
-            pick = min if direction == STEP_FALLING else max
-            extremes.append(temps[pick(between, key=lambda k: values[k])])
-        text = f"turns over at {' and '.join(f'{t:g}' for t in extremes)} C"
+        turns = [temps[first] for _, first, _ in runs[1:]]
+        text = f"turns over at {' and '.join(f'{t:g}' for t in turns)} C"
     return {"text": text, "falling": spans, "inverts": bool(spans)}
 
 
@@ -347,7 +361,7 @@ def report(gathered):
         f"  corners read       {', '.join(gathered['corners'])}",
         f"  cells              {', '.join(entry['cell'] for entry in gathered['cells'])}",
         f"  flat band          {FLAT_PCT:g} % of the larger value, at least {FLAT_PS:g} ps, "
-        "for each step between neighbouring temperatures",
+        "for the change over a span of temperatures",
     ]
     if any(corners.extrapolated(t) for t in temperatures):
         lines.append(f"  {EXTRAPOLATED} values above {corners.MODEL_TEMP_MAX} C are "
@@ -362,12 +376,17 @@ def report(gathered):
     lines += ["", "  Each row gives the trend of one delay table point in one supply series "
                   "(process, vdd, iovdd)", "  over temperature, its falling spans and its delays "
                   "in ps. A dash marks a temperature at which", "  the series has no table, and "
-                  "the falling spans of a series without a trend.", ""]
+                  "the falling spans of a series without a trend.", "",
+              "  A span falls when its delay falls past the flat band from its first to its last "
+              "temperature", "  and no rise inside it, over one step or several, passes the band. "
+              "A rising span is judged", "  the same way. Each span runs from one extreme of "
+              "the delay to the next, and the series", "  turns over at each extreme between "
+              "two spans.", ""]
     lines += trend_text(rows, temperatures)
 
     # Summary
     lines += ["", "  The summary gives, for each delay table, the supplies at which its middle "
-                  "point falls over at least", f"  one temperature step, and those at which it "
+                  "point falls over at least", f"  one span, and those at which it "
                   f"has {NO_TREND}.", ""]
     lines += summary_text(rows)
     return "\n".join(lines) + "\n"

@@ -7,7 +7,7 @@ import json
 import numpy as np
 import pytest
 
-from slipr import inversion, tables
+from slipr import cli, inversion, tables
 from slipr.inversion import InversionError
 
 CELL     = "sg13g2_IOPadOut4mA"
@@ -142,16 +142,121 @@ def test_negative_delays(values, text, spans):
     assert (found["text"], found["falling"]) == (text, spans)
 
 
-def test_flat_steps_split_falling_spans_and_plateau_extreme():
+def test_flat_step_inside_a_fall_keeps_one_span_and_plateau_extreme():
     found = inversion.trend([-40, 0, 25, 85, 125], [50.0, 30.0, 30.1, 10.0, 40.0])
     assert found["text"] == "turns over at 85 C"
-    assert found["falling"] == [(-40, 0), (25, 85)]
+    assert found["falling"] == [(-40, 85)]
 
     # Plateau at the bottom, the least of its values is the extreme
     found = inversion.trend([-40, 0, 25, 85], [50.0, 10.2, 10.0, 40.0])
     assert found["text"] == "turns over at 25 C"
     found = inversion.trend([-40, 0, 25, 85], [50.0, 10.0, 10.2, 40.0])
     assert found["text"] == "turns over at 0 C"
+
+
+# ==============================================================================
+# Spans judged whole, at any density of temperatures
+# ==============================================================================
+
+# Temperatures over one range, at three densities
+DENSITIES = {count: [-40 + 190 * k // (count - 1) for k in range(count)] for count in (3, 6, 11)}
+
+# Falling delay of sg13g2_IOPadIn at the first slew and last load, vdd 1.20 V
+SLOW_FALL = [592.4, 589.7, 588.7, 587.1, 586.4, 586.0]
+
+
+@pytest.mark.parametrize("total", [5.0, -5.0])
+def test_linear_trend_same_at_every_density(total):
+    found = []
+    for temps in DENSITIES.values():
+        values = [1000.0 - total * (t + 40) / 190 for t in temps]
+        result = inversion.trend(temps, values)
+        found.append((result["text"], result["falling"]))
+    expected = ("falls", [(-40, 150)]) if total > 0 else ("rises", [])
+    assert found == [expected] * len(DENSITIES)
+
+
+@pytest.mark.parametrize("count", list(DENSITIES))
+def test_fall_of_a_small_share_each_step_falls(count):
+    temps = DENSITIES[count]
+    values = [1000.0 * 0.9985 ** k for k in range(count)]
+    found = inversion.trend(temps, values)
+    assert found["text"] == "falls"
+    assert found["falling"] == [(-40, 150)]
+    assert found["inverts"]
+
+
+def test_slow_fall_of_the_slice_falls_whole(tmp_path):
+    base = base_ns("cell_rise")[2][1] * 1000.0
+    names = write_series(tmp_path, [value - base for value in SLOW_FALL])
+    (row,) = rows_at(names, tmp_path)
+    assert [round(value, 1) for value in row["values"].values()] == SLOW_FALL
+    assert row["trend"] == "falls"
+    assert row["falling"] == [(-40, 150)]
+
+
+@pytest.mark.parametrize("count", [5, 11])
+@pytest.mark.parametrize("shape", ["rise then fall", "fall then rise"])
+def test_equal_rise_and_fall_turn_at_the_extreme(count, shape):
+    temps = [-40 + 190 * k // (count - 1) for k in range(count)]
+    middle = temps[count // 2]
+
+    # 3 ps each way at 1000 ps, each step well inside the band
+    sign = 1.0 if shape == "rise then fall" else -1.0
+    values = [1000.0 + sign * 3.0 * (1 - abs(t - middle) / (middle + 40)) for t in temps]
+    found = inversion.trend(temps, values)
+    assert found["text"] == f"turns over at {middle:g} C"
+    assert found["falling"] == ([(middle, 150)] if sign > 0 else [(-40, middle)])
+
+
+@pytest.mark.parametrize("top, text", [([1003.0, 1002.9], "turns over at 0 C"),
+                                       ([1002.9, 1003.0], "turns over at 25 C")])
+def test_plateau_at_the_top_names_its_greatest(top, text):
+    found = inversion.trend([-40, 0, 25, 85, 125], [1000.0, *top, 1001.5, 1000.0])
+    assert found["text"] == text
+
+
+@pytest.mark.parametrize("values, spans", [
+    ([1000.0, 1001.0, 1000.9, 990.0],  [(0, 85)]),
+    ([1000.0, 1000.9, 1001.0, 990.0],  [(25, 85)]),
+    ([1010.0, 1000.0, 999.9, 1000.5],  [(-40, 25)]),
+    ([1010.0, 999.9, 1000.0, 1000.5],  [(-40, 0)]),
+])
+def test_span_runs_from_extreme_to_extreme(values, spans):
+    found = inversion.trend([-40, 0, 25, 85], values)
+    assert (found["text"], found["falling"]) == ("falls", spans)
+
+
+@pytest.mark.parametrize("start, change, text", [(1000.0, 1.995, "flat"), (1000.0, 2.1, "falls"),
+                                                 (100.0, 0.49, "flat"), (100.0, 0.51, "falls")])
+def test_span_just_inside_and_past_the_band(start, change, text):
+    temps = DENSITIES[6]
+    found = inversion.trend(temps, [start - change * k / 5 for k in range(6)])
+    assert found["text"] == text
+    assert found["falling"] == ([(-40, 150)] if text == "falls" else [])
+
+
+@pytest.mark.parametrize("rise, text, spans", [
+    (1.99, "falls",                     [(-40, 85)]),
+    (2.1,  "turns over at 0 and 25 C", [(-40, 0), (25, 85)]),
+])
+def test_rise_inside_a_fall_just_inside_and_past_the_band(rise, text, spans):
+    found = inversion.trend([-40, 0, 25, 85], [1010.0, 1000.0, 1000.0 + rise, 990.0])
+    assert (found["text"], found["falling"]) == (text, spans)
+
+
+def test_slow_rise_inside_a_fall_splits_it():
+    # 2.4 ps up over two steps of 1.2 ps, past the band only as a span
+    found = inversion.trend([-40, 0, 25, 85, 125], [1010.0, 1000.0, 1001.2, 1002.4, 990.0])
+    assert found["text"] == "turns over at 0 and 85 C"
+    assert found["falling"] == [(-40, 0), (85, 125)]
+
+
+@pytest.mark.parametrize("values", [[1.0, float("nan"), 2.0], [1.0, float("inf"), 2.0],
+                                    [1.0, None, 2.0], [1.0, "2.0", 3.0]])
+def test_trend_of_a_missing_or_garbled_value_fails(values):
+    with pytest.raises(InversionError, match="at 0 C"):
+        inversion.trend([-40, 0, 25], values)
 
 
 def test_two_turns_named():
@@ -347,6 +452,23 @@ def test_non_finite_value_fails(tmp_path):
         inversion.gather(names, [CELL], tmp_path)
 
 
+@pytest.mark.parametrize("change", ["text", "short row", "missing table"])
+def test_garbled_or_missing_value_fails(tmp_path, change):
+    names = write_series(tmp_path, RISES)
+    path = tmp_path / "tables" / names[2] / f"{CELL}.json"
+    data = json.loads(path.read_text())
+    arc = data["arcs"][ARC_KEY]
+    if change == "text":
+        arc["cell_rise"][0][1] = "1.2 ns"
+    elif change == "short row":
+        del arc["cell_rise"][3][-1]
+    else:
+        del arc["cell_fall"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(InversionError, match=str(path)):
+        inversion.gather(names, [CELL], tmp_path)
+
+
 def test_grid_that_differs_fails(tmp_path):
     names = write_series(tmp_path, RISES)
     path = tmp_path / "tables" / names[5] / f"{CELL}.json"
@@ -395,3 +517,44 @@ def test_main_writes_text_and_png(tmp_path, capsys):
     assert capsys.readouterr().out == text
     assert (out / f"{CELL}_{ARC_KEY}.png").read_bytes().startswith(PNG)
     assert {path.name for path in out.iterdir()} == {f"{CELL}_{ARC_KEY}.png", "inversion.txt"}
+
+
+# ==============================================================================
+# Command on a study's table files
+# ==============================================================================
+
+def study_file(folder, names, name="made_up"):
+    path = folder / f"{name}.toml"
+    path.write_text(f"name = {name!r}\ncells = [{CELL!r}]\ncorners = {names!r}\n")
+    return path
+
+
+def test_command_writes_the_report_from_table_files(tmp_path, capsys):
+    build = tmp_path / "build"
+    names = write_series(build, VALLEY, HILL)
+    path = study_file(tmp_path, names)
+    assert cli.main(["--build", str(build), "inversion", "--file", str(path)]) == 0
+    out = build / "reports" / "made_up"
+    text = (out / "inversion.txt").read_text()
+    assert text == inversion.report(inversion.gather(names, [CELL], build))
+    assert capsys.readouterr().out == text
+    assert (out / f"{CELL}_{ARC_KEY}.png").read_bytes().startswith(PNG)
+
+    # Nothing run, only the report folder written
+    assert sorted(path.name for path in build.iterdir()) == ["reports", "tables"]
+
+
+def test_command_fails_on_a_corner_without_table_file(tmp_path, capsys):
+    build = tmp_path / "build"
+    names = write_series(build, VALLEY)
+    path = study_file(tmp_path, names + [corner_name(25, LOW)])
+    assert cli.main(["--build", str(build), "inversion", "--file", str(path)]) == 2
+    err = capsys.readouterr().err
+    assert f"corner {corner_name(25, LOW)} has no table file of {CELL}" in err
+    assert not (build / "reports").exists()
+
+
+def test_command_fails_on_a_missing_study_file(tmp_path, capsys):
+    path = tmp_path / "none.toml"
+    assert cli.main(["--build", str(tmp_path / "build"), "inversion", "--file", str(path)]) == 2
+    assert f"study file missing: {path}" in capsys.readouterr().err

@@ -13,6 +13,8 @@ Two commands do all the set-up on a fresh machine, because each first installs e
 
 `make study` runs the corners of a committed study file through the same steps, outside CI, and reads back every run already kept in `build/cache/`, so a stopped study resumes where it stopped (section 5).
 
+`python3 -m slipr inversion --file <study file>` writes a study's temperature-inversion report and plots again from its table files under `build/tables/`, without running anything.
+
 `make lib` characterises sg13g2_IOPadIn, sg13g2_IOPadOut4mA, sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA at tt_1p20V_3p30V_25C (tt, vdd 1.20 V, iovdd 3.30 V, 25 C). Make variables on the command line change what it does. They are listed below.
 
 | variable | default | meaning |
