@@ -84,5 +84,5 @@ Short reports of recorded runs stand under `runs/`, each naming the command and 
 | `runs/budget.md` | ngspice runs and core-seconds per arc and cell at the typical and the slow corner, the time of one run of sg13g2_IOPadOut30mA at 30 pF, the time of each CI step on 2 cores, and the set-up time before and after the checkout's own Python environment |
 | `runs/kit_corners.md` | K1 of the five pads at the six shipped kit corners, with each arc class's median and histogram, the cause of each class above 25%, the pin capacitance ratios and the pad load limits, written by `study/kit_corners.py` |
 | `runs/disable_levels.md` | the share of the driver's held current at which the kit's disable delays land, from the product's disable decks at the six shipped corners, written by `study/disable_levels.py` |
-| `runs/slice_1.md` | the first part of the automotive slice, ten typical corners run by `make study`, with H1's worst point per cell and arc, the arcs left out, the temperature inversion, `signoff run signoff/slice_1.toml` at two of its corners, the budget and what a resumed study saved; `runs/slice_1/` holds the study's summary and inversion report as written and two of its plots |
-| `runs/slice_2.md` | the second part of the automotive slice, the slow and fast rows and three shipped corners run by `make study`, with H1's worst point per cell and arc class, the arcs left out, the temperature inversion and the retries over both parts, `signoff run signoff/slice_2.toml` at two of its corners and the budget; `runs/slice_2/` holds the part's summary, the summary and inversion report of both parts as written, and two of its plots |
+| `runs/slice_1.md` | the first part of the automotive slice, ten typical corners run by `make study`, with H1's worst point per cell and arc, the arcs left out, the temperature inversion, `signoff run signoff/slice_1.toml` at two of its corners, the budget and what a resumed study saved; `runs/slice_1/` holds the study's summary as written, its inversion report as `slipr inversion` wrote it again and two of its plots |
+| `runs/slice_2.md` | the second part of the automotive slice, the slow and fast rows and three shipped corners run by `make study`, with H1's worst point per cell and arc class, the arcs left out, the temperature inversion and the retries over both parts, `signoff run signoff/slice_2.toml` at two of its corners and the budget; `runs/slice_2/` holds the part's summary and the summary of both parts as written, the inversion report of both parts as `slipr inversion` wrote it again, and two of its plots |

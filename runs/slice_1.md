@@ -4,7 +4,7 @@
 
 The first part of the slice characterises the five pads directly at ten typical corners. They are tt with vdd 1.20 V and iovdd 3.30 V at -40, 0, 25, 85, 125 and 150 C, and tt with vdd 1.08 V and iovdd 3.30 V at -40, 25, 125 and 150 C (`study/slice_1.toml`). Every corner runs N1 and H1 on every arc before its libraries are written. C1 and D1 run at tt_1p20V_3p30V_25C only, K1 at that corner only, since the kit ships no other corner of this part, and the views check and Y1 run at every corner. The 150 C corners are model extrapolation above the 125 C range of the kit's device and diode models, and they carry a `*` in the tables below.
 
-The study's own summary and its temperature-inversion report are committed beside this file in `runs/slice_1/`, as `slipr/study.py` and `slipr/inversion.py` wrote them. The inversion plots of sg13g2_IOPadIn's pad to p2c arc and sg13g2_IOPadOut30mA's c2p to pad arc are there too.
+The study's own summary and its temperature-inversion report are committed beside this file in `runs/slice_1/`, the summary as `slipr/study.py` wrote it and the inversion report as `slipr inversion` wrote it again from the study's table files at efaf177 (section 7). The inversion plots of sg13g2_IOPadIn's pad to p2c arc and sg13g2_IOPadOut30mA's c2p to pad arc are there too.
 
 ## 2. Run
 
@@ -18,6 +18,7 @@ The study was stopped once by SIGTERM and resumed, to measure what the cache sav
 | Decks changed between the commits | none; the commits between them changed H1's progress count, the handling of a cell whose every arc is left out, the inversion report's wording, a planted fault, tests and documents |
 | Machine | 8 cores, ngspice 45, one ngspice thread a run |
 | Signoff run | `signoff run signoff/slice_1.toml` at 5c5358b, signoff 1.6c |
+| Inversion report | `python3 -m slipr inversion --file study/slice_1.toml` at efaf177 on the study's table files, which runs nothing and writes `inversion.txt` and the plots |
 
 ## 3. Corners
 
@@ -80,19 +81,17 @@ The one arc left out at every corner is sg13g2_IOPadInOut30mA's pad to p2c, on N
 
 ## 7. Temperature inversion
 
-The inversion report reads the delay tables at the table's middle point and its four corners, in two supply series, vdd 1.20 V and vdd 1.08 V, both at iovdd 3.30 V (`runs/slice_1/inversion.txt`). A step counts as flat within the larger of 0.2% and 0.5 ps. Only sg13g2_IOPadIn's pad to p2c arc has delays that fall as temperature rises. Every delay of the four output, three-state and bidirectional pads rises with temperature at every point and both supplies. The falling points are listed below.
+The inversion report reads the delay tables at the table's middle point and its four corners, in two supply series, vdd 1.20 V and vdd 1.08 V, both at iovdd 3.30 V (`runs/slice_1/inversion.txt`). It was written again at efaf177 by `python3 -m slipr inversion --file study/slice_1.toml` from the study's table files, with the span rule of `doc/characteriser.rst` section 10.1. A span falls when its delay falls by more than the larger of 0.2% and 0.5 ps from its first to its last temperature, and no rise inside it passes that band. The printed delays are those of the study's report, and the two plots equal its plots byte for byte. Only sg13g2_IOPadIn's pad to p2c arc has delays that fall as temperature rises. Every delay of the four output, three-state and bidirectional pads rises with temperature at every point and both supplies. The falling points are listed below.
 
 | Cell, arc, edge | Point | Supply | Trend | Falling over |
 |-----------------|-------|--------|-------|--------------|
 | sg13g2_IOPadIn pad to p2c, fall | middle, 0.9 ns and 0.048 pF | 1.20 V and 1.08 V | falls | -40 to 150 C |
-| sg13g2_IOPadIn pad to p2c, fall | first slew, first load | 1.20 V and 1.08 V | falls | -40 to 150 C |
-| sg13g2_IOPadIn pad to p2c, fall | first slew, last load | 1.08 V | falls | -40 to 150 C |
-| sg13g2_IOPadIn pad to p2c, fall | first slew, last load | 1.20 V | falls | -40 to 0 C and 25 to 85 C |
+| sg13g2_IOPadIn pad to p2c, fall | first slew, both loads | 1.20 V and 1.08 V | falls | -40 to 150 C |
 | sg13g2_IOPadIn pad to p2c, fall | last slew, both loads | 1.20 V and 1.08 V | falls | -40 to 150 C |
-| sg13g2_IOPadIn pad to p2c, rise | last slew, first load | 1.08 V | turns over at 25 C | 125 to 150 C |
+| sg13g2_IOPadIn pad to p2c, rise | last slew, first load | 1.08 V | turns over at 25 C | 25 to 150 C |
 | sg13g2_IOPadIn pad to p2c, rise | last slew, last load | 1.08 V | turns over at 125 C | 125 to 150 C |
 
-At the middle point the falling delay drops from 863.6 ps at -40 C to 808.1 ps at 150 C at 1.20 V, and from 1046.4 to 909.9 ps at 1.08 V. The rising delay at the middle point rises from -69.7 to -21.1 ps at 1.20 V. Both falling spans of the rising edge end at the 150 C point, which is model extrapolation. sg13g2_IOPadInOut30mA's pad to p2c arc has no table at any corner and shows no trend. The plots `runs/slice_1/sg13g2_IOPadIn_pad_to_p2c_combinational.png` and `runs/slice_1/sg13g2_IOPadOut30mA_c2p_to_pad_combinational.png` draw the middle point against temperature, a line per supply and edge.
+At the middle point the falling delay drops from 863.6 ps at -40 C to 808.1 ps at 150 C at 1.20 V, and from 1046.4 to 909.9 ps at 1.08 V. At the first slew and last load at 1.20 V it drops at all five steps, from 592.4 ps at -40 C to 586.0 ps at 150 C. Its steps from 0 to 25 C and from 85 to 150 C each stay within the band, so the step rule of the study's run named only -40 to 0 C and 25 to 85 C, while the span rule names -40 to 150 C. The rising delay at the middle point rises from -69.7 to -21.1 ps at 1.20 V. At the last slew and first load at 1.08 V the rising delay is greatest at 25 C, -822.1 ps, and falls to -822.8 ps at 125 C and -827.5 ps at 150 C, so its falling span starts at 25 C where the step rule gave 125 to 150 C. Both falling spans of the rising edge end at the 150 C point, which is model extrapolation. sg13g2_IOPadInOut30mA's pad to p2c arc has no table at any corner and shows no trend. The plots `runs/slice_1/sg13g2_IOPadIn_pad_to_p2c_combinational.png` and `runs/slice_1/sg13g2_IOPadOut30mA_c2p_to_pad_combinational.png` draw the middle point against temperature, a line per supply and edge.
 
 ## 8. Signoff at two corners
 

@@ -4,7 +4,7 @@
 
 The second part of the slice characterises the five pads directly at 15 corners (`study/slice_2.toml`). They are ss with vdd 1.08 V and iovdd 3.00 V and ff with vdd 1.32 V and iovdd 3.60 V, each at -40, 0, 25, 85, 125 and 150 C, and the three shipped corners that the first part lacks, tt_1p50V_3p30V_25C, ss_1p35V_3p00V_125C and ff_1p65V_3p60V_m40C. Every corner runs N1 and H1 on every arc before its libraries are written. K1 runs at the five shipped corners of the part, and the views check and Y1 at every corner. The 150 C corners are model extrapolation above the 125 C range of the kit's device and diode models, and they carry a `*` in the tables below.
 
-`study/slice.toml` joins both parts, 25 corners. Its run reads every deck of both parts back from `build/cache/` and gives the summary, the K1 steps at all six shipped corners and the temperature-inversion report over both parts. The study summaries and the inversion report are committed beside this file in `runs/slice_2/`, as `slipr/study.py` and `slipr/inversion.py` wrote them, with the inversion plots of sg13g2_IOPadIn's pad to p2c arc and sg13g2_IOPadOut30mA's c2p to pad arc.
+`study/slice.toml` joins both parts, 25 corners. Its run reads every deck of both parts back from `build/cache/` and gives the summary, the K1 steps at all six shipped corners and the temperature-inversion report over both parts. The study summaries are committed beside this file in `runs/slice_2/` as `slipr/study.py` wrote them, and the inversion report of both parts as `slipr inversion` wrote it again from the table files at efaf177 (section 8), with the inversion plots of sg13g2_IOPadIn's pad to p2c arc and sg13g2_IOPadOut30mA's c2p to pad arc.
 
 ## 2. Run
 
@@ -14,9 +14,10 @@ The part ran once as a study, was run again in full into a fresh build folder to
 |------|-------|
 | Study of the part | `make study STUDY=study/slice_2.toml WORKERS=6`, at 2376489 with `study/slice_2.toml` not yet committed (committed unchanged at 9c615a3), 74 min 21 s, written to `runs/slice_2/study_slice_2.txt` |
 | Runs beside it | `python3 -m slipr lib --corner <corner> --workers 3` in the same build folder at seven corners of the part, last first, and the first part's study with 2 workers and `slipr lib` at five of its corners with 2 workers, so that 11 to 13 ngspice runs shared the 8 cores |
-| Study of both parts | `make study STUDY=study/slice.toml WORKERS=2` at 635f311, 40 min 5 s, exit status 0, 3961 of 3987 decks read from the cache, written to `runs/slice_2/study_slice.txt` and `runs/slice_2/inversion.txt` |
+| Study of both parts | `make study STUDY=study/slice.toml WORKERS=2` at 635f311, 40 min 5 s, exit status 0, 3961 of 3987 decks read from the cache, written to `runs/slice_2/study_slice.txt` and the first inversion report of both parts, which the inversion report of the row below replaces |
 | Budget run | `python3 -m slipr --build <fresh folder> lib --corner <corner> --workers 3` at 635f311 over the 15 corners, in two loops of 3 workers side by side, with no stored run |
 | Signoff run | `signoff run signoff/slice_2.toml` at e55bef1, signoff 1.6c |
+| Inversion report | `python3 -m slipr inversion --file study/slice.toml` at efaf177 on the table files of both parts, which runs nothing and writes `runs/slice_2/inversion.txt` and the plots |
 | Machine | 8 cores, ngspice 45, one ngspice thread a run |
 
 The study of the part and one of the `slipr lib` commands beside it characterised ff_1p32V_3p60V_85C at the same time. Both wrote sg13g2_IOPadInOut30mA's run folders, and each read the other's logs. Six decks were hit. Each command failed three of them with measures missing after its retries, and stored the other three after doubling its window twice on each, 12 retries in all. The study's `lib ff_1p32V_3p60V_85C` step therefore failed, and the cell was characterised again at that corner alone. The six stored results were then moved out of `build/cache/` and the cell run once more, with no retry and the same tables. `slipr lib` now holds each cell's run folders at a corner, so a second command on the same cell, corner and build folder stops at once with the folder named (`slipr/jobs.py`, `tests/test_jobs.py`). The summary of both parts was written before the six results were moved, and its row of sg13g2_IOPadInOut30mA at ff_1p32V_3p60V_85C counts their 12 retries.
@@ -126,7 +127,7 @@ Every class above 25% now has a cause found in the tables. sg13g2_IOPadInOut30mA
 
 ## 8. Temperature inversion
 
-The inversion report of both parts reads the delay tables of the 25 corners in seven supply series (`runs/slice_2/inversion.txt`). Four series span temperature, ss 1.08 V 3.00 V, tt 1.08 V 3.30 V, tt 1.20 V 3.30 V and ff 1.32 V 3.60 V. The three shipped corners at 1.35, 1.50 and 1.65 V stand alone and show no trend. A step counts as flat within the larger of 0.2% and 0.5 ps. The points of the ss and ff rows whose delay falls as temperature rises are listed below. The tt rows are as in `runs/slice_1.md` section 7.
+The inversion report of both parts reads the delay tables of the 25 corners in seven supply series (`runs/slice_2/inversion.txt`). It was written again at efaf177 by `python3 -m slipr inversion --file study/slice.toml` from the table files of both parts, with the span rule of `doc/characteriser.rst` section 10.1. Its printed delays are those of the study's report, and the two plots equal its plots byte for byte. Four series span temperature, ss 1.08 V 3.00 V, tt 1.08 V 3.30 V, tt 1.20 V 3.30 V and ff 1.32 V 3.60 V. The three shipped corners at 1.35, 1.50 and 1.65 V stand alone and show no trend. A span falls when its delay falls by more than the larger of 0.2% and 0.5 ps from its first to its last temperature, and no rise inside it passes that band. The points of the ss and ff rows whose delay falls as temperature rises are listed below. The tt rows are as in `runs/slice_1.md` section 7.
 
 | Cell, arc, edge | Point | Supply | Trend | Falling over | Delays at -40 and 150 C (ps) |
 |-----------------|-------|--------|-------|--------------|------------------------------|
@@ -135,10 +136,10 @@ The inversion report of both parts reads the delay tables of the 25 corners in s
 | sg13g2_IOPadIn pad to p2c, fall | last slew, both loads | ss 1.08 V | falls | -40 to 150 C | 2627.8, 2311.7 and 2935.3, 2615.9 |
 | sg13g2_IOPadIn pad to p2c, rise | last slew, both loads | ss 1.08 V | turns over at 85 C | 85 to 150 C | -603.6, -599.1 and -345.5, -293.2 |
 | sg13g2_IOPadTriOut16mA enable, fall | last slew, first load | ss 1.08 V | turns over at 125 C | 125 to 150 C | 2053.4, 2324.1 |
-| sg13g2_IOPadIn pad to p2c, fall | middle, 0.9 ns and 0.048 pF | ff 1.32 V | falls | 25 to 125 C | 706.2, 699.8 |
+| sg13g2_IOPadIn pad to p2c, fall | middle, 0.9 ns and 0.048 pF | ff 1.32 V | falls | -40 to 150 C | 706.2, 699.8 |
 | sg13g2_IOPadIn pad to p2c, fall | last slew, both loads | ff 1.32 V | falls | -40 to 150 C | 2027.7, 1930.8 and 2164.2, 2089.8 |
 
-So sg13g2_IOPadIn's falling delay inverts at every process corner, at all five points read at ss and in both tt rows, and at the middle and the last slew at ff, where its first slew rises with temperature. At ff the middle point falls by 6.4 ps over the whole span, while its steps from -40 to 25 C and from 125 to 150 C each stay within the flat band, so the report names only 25 to 125 C. Every delay of the four output, three-state and bidirectional pads rises with temperature at every point and supply, but for sg13g2_IOPadTriOut16mA's enable fall at ss at the last slew and first load, which turns over at 125 C and falls by 6.6 ps to 150 C, model extrapolation. sg13g2_IOPadInOut30mA's pad to p2c arc has no table at any corner. The plots in `runs/slice_2/` draw the middle point of two arcs against temperature, a line per supply and edge.
+So sg13g2_IOPadIn's falling delay inverts at every process corner, at all five points read at ss and in both tt rows, and at the middle and the last slew at ff, where its first slew rises with temperature. At ff the middle point falls by 6.4 ps over the whole span in steps of 0.7 to 2.0 ps, and the report names -40 to 150 C, where the step rule of the study's run named only 25 to 125 C since its steps from -40 to 25 C and from 125 to 150 C each stay within the band. Every delay of the four output, three-state and bidirectional pads rises with temperature at every point and supply, but for sg13g2_IOPadTriOut16mA's enable fall at ss at the last slew and first load, which turns over at 125 C and falls by 6.6 ps to 150 C, model extrapolation. sg13g2_IOPadInOut30mA's pad to p2c arc has no table at any corner. The plots in `runs/slice_2/` draw the middle point of two arcs against temperature, a line per supply and edge.
 
 ## 9. Retries
 
