@@ -180,7 +180,11 @@ A finished run's measured results are kept in ``<build>/cache/``, which outlives
 
 Include names are looked up in the order that ngspice 45 uses, first the run folder, then the sourcepath folders that the ``.spiceinit`` sets, then the folder of the including file. A probe run of ngspice 45 with one name in both a sourcepath folder and the including file's folder read the sourcepath's file. Model files stand in the key by the name written and their digest, never by their path, so a copy of ``build/`` in another checkout reads the same results. Each file is hashed once a process and its digest reused while its modification time and size stay the same.
 
-A failed run is never kept, so a sweep that was stopped simulates again only the decks without a stored result. An include or OSDI file that can't be found fails the run, and so does a stored file that is not JSON, carries another key or lacks a required measurement. Each result is written to a temporary file beside it and renamed into place, so a stop during the write leaves no partial file. The run report counts the decks read from cache and their stored core-seconds apart from the core-seconds spent by the command, which a cached deck does not add to.
+A failed run is never kept, so a sweep that was stopped simulates again only the decks without a stored result. An include or OSDI file that can't be found fails the run. Each result is written to a temporary file beside it and renamed into place, so a stop during the write leaves no partial file. The run report counts the decks read from cache and their stored core-seconds apart from the core-seconds spent by the command, which a cached deck does not add to.
+
+Each stored result carries a digest, the SHA-256 hash of its results written as JSON with sorted names, beside its key. The key and ``cache.FORMAT`` are those of the results stored before the digest, so a signed cache keeps every run. A reader trusts a stored file only when it parses, carries the key of its name, holds results and a digest, and the digest matches. The digest catches a one-ulp change of a stored number. Any other file is named on stderr in one line with what is wrong with it, as in ``cache: <path> has a digest that does not match its results, moved to <path>``, and it is moved to ``<build>/cache/aside/<name>.<n>``, where ``<n>`` is the first number not taken. The read then finds nothing, so the deck is simulated again and a fresh signed result is stored. A signed result that lacks a required measurement is set aside in the same way.
+
+A result stored before the digest carries none, and the reader treats it as not to be trusted. Such a cache is signed once with ``python3 -m slipr --build build cache --sign``, run while no other command uses the cache. The command adds the digest to each entry that parses, carries its key and has none, and leaves signed entries alone. Entries that would not be trusted are moved aside as a reader moves them, and one whose digest does not match is never signed. The command prints how many entries it signed, found signed and moved aside, and a second run signs none. Each entry is rewritten through a temporary file and a rename. ``python3 -m slipr cache`` without ``--sign`` counts signed, unsigned and untrusted entries, names each untrusted one on stderr and changes nothing. It ends with status 1 while any entry is unsigned or untrusted.
 
 4 Liberty
 =========

@@ -7,6 +7,7 @@ import hashlib
 import json
 import os
 import re
+import sys
 from pathlib import Path
 
 from . import kit, provenance
@@ -26,9 +27,18 @@ _COMMENT    = re.compile(r";.*$|\s\$(\s.*)?$")
 # Digest and include names of each file read, by path, mtime and size
 _FILES = {}
 
+# Folder under the cache for stored files that can't be trusted
+ASIDE = "aside"
+
+# Name of a stored result, its key
+_ENTRY = re.compile(r"^[0-9a-f]{64}\.json$")
+
+# What is wrong with an entry stored before the digest
+UNSIGNED = "has no digest, stored before the digest and not signed"
+
 
 class CacheError(RuntimeError):
-    """A key that can't be made or a stored result that can't be read"""
+    """A key that can't be made or a cache folder that is missing"""
 
 
 # ==============================================================================
@@ -223,23 +233,127 @@ def path_of(folder, key):
     return Path(folder) / key[:2] / f"{key}.json"
 
 
-def read(folder, key):
-    """Stored results of one key, or None"""
-    path = path_of(folder, key)
-    if not path.exists():
-        return None
-    try:
-        stored = json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise CacheError(f"stored result {path} is garbled: {error}") from error
-    if not isinstance(stored, dict) or stored.get("key") != key:
-        raise CacheError(f"stored result {path} does not carry its key")
-    if not isinstance(stored.get("results"), dict):
-        raise CacheError(f"stored result {path} holds no results")
-    return stored["results"]
+def digest(results):
+    """Hex sha256 of results in canonical JSON"""
+    text = json.dumps(results, sort_keys=True, allow_nan=False)
+    return hashlib.sha256(text.encode()).hexdigest()
 
 
 def store(folder, key, results):
-    """Results of one key, written whole or not at all"""
-    text = json.dumps({"key": key, "results": results}, allow_nan=False)
+    """Results of one key with their digest, written whole or not at all"""
+    # Signed as the reader will see them, a tuple read back as a list
+    plain = json.loads(json.dumps(results, allow_nan=False))
+    text = json.dumps({"key": key, "digest": digest(plain), "results": results},
+                      allow_nan=False)
     return write_text(path_of(folder, key), text)
+
+
+# ==============================================================================
+# Checked reads
+# ==============================================================================
+
+def _parsed(path, key):
+    """Stored entry of a path, and what is wrong with it or None"""
+    try:
+        stored = json.loads(path.read_text())
+    except UnicodeDecodeError:
+        return None, "is not JSON text"
+    except json.JSONDecodeError as error:
+        return None, f"is not JSON ({error})"
+    if not isinstance(stored, dict):
+        return None, "is not a stored result"
+    if stored.get("key") != key:
+        return stored, "carries another key than its name"
+    if not isinstance(stored.get("results"), dict):
+        return stored, "holds no results"
+    try:
+        made = digest(stored["results"])
+    except ValueError:
+        return stored, "holds a value that is not a number"
+    if "digest" not in stored:
+        return stored, UNSIGNED
+    if stored["digest"] != made:
+        return stored, "has a digest that does not match its results"
+    return stored, None
+
+
+def set_aside(folder, path, wrong):
+    """Move a stored file under the aside folder, named on stderr"""
+    # The name is taken with O_EXCL before the rename, so two readers of one
+    # bad file never write over an earlier file set aside
+    aside = Path(folder) / ASIDE
+    aside.mkdir(parents=True, exist_ok=True)
+    number = 1
+    while True:
+        target = aside / f"{path.name}.{number}"
+        try:
+            os.close(os.open(target, os.O_CREAT | os.O_EXCL | os.O_WRONLY, 0o666))
+            break
+        except FileExistsError:
+            number += 1
+    try:
+        os.replace(path, target)
+    except FileNotFoundError:
+        target.unlink()
+        print(f"cache: {path} {wrong}, already moved by another reader", file=sys.stderr,
+              flush=True)
+        return None
+    print(f"cache: {path} {wrong}, moved to {target}", file=sys.stderr, flush=True)
+    return target
+
+
+def read(folder, key):
+    """Stored results of one key, or None where absent or not trusted"""
+    path = path_of(folder, key)
+    try:
+        stored, wrong = _parsed(path, key)
+    except FileNotFoundError:
+        return None
+    if wrong is not None:
+        set_aside(folder, path, wrong)
+        return None
+    return stored["results"]
+
+
+# ==============================================================================
+# Signing entries stored before the digest
+# ==============================================================================
+
+def entries(folder):
+    """Each stored file of a cache folder with its entry and what is wrong"""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise CacheError(f"no run cache at {folder}")
+    for path in sorted(folder.glob("??/*.json")):
+        if _ENTRY.match(path.name) and path.parent.name == path.name[:2]:
+            yield (path, *_parsed(path, path.stem))
+
+
+def sign(folder):
+    """Add the digest to unsigned entries, counted by what was done"""
+    counts = {"signed": 0, "already": 0, "aside": 0}
+    for path, stored, wrong in entries(folder):
+        if wrong is None:
+            counts["already"] += 1
+        elif wrong == UNSIGNED:
+            stored["digest"] = digest(stored["results"])
+            write_text(path, json.dumps(stored, allow_nan=False))
+            counts["signed"] += 1
+        else:
+            set_aside(folder, path, wrong)
+            counts["aside"] += 1
+    return counts
+
+
+def survey(folder):
+    """Signed, unsigned and untrusted entries counted, each untrusted one named"""
+    counts = {"signed": 0, "unsigned": 0, "untrusted": 0}
+    for path, _, wrong in entries(folder):
+        if wrong is None:
+            counts["signed"] += 1
+        elif wrong == UNSIGNED:
+            counts["unsigned"] += 1
+        else:
+            print(f"cache: {path} {wrong}", file=sys.stderr, flush=True)
+            counts["untrusted"] += 1
+    return counts

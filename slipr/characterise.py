@@ -43,9 +43,14 @@ def run_job(job):
         if stored is not None:
             wanted = list(job["required"]) + (["_file"] if job.get("read") is not None else [])
             missing = [name for name in wanted if name.lower() not in stored]
+
+            # A signed result without a measure is set aside and simulated again
             if missing:
-                raise cache.CacheError(f"stored result {cache.path_of(folder, made)} lacks "
-                                       f"{', '.join(missing[:4])}")
+                cache.set_aside(folder, cache.path_of(folder, made),
+                                f"lacks {', '.join(missing[:4])}")
+                stored = None
+
+        if stored is not None:
 
             # JSON keeps a tuple of data files as a list
             if isinstance(job.get("read"), tuple):

@@ -247,6 +247,21 @@ def cmd_pending(args):
     return pending.main(args.file)
 
 
+def cmd_cache(args):
+    folder = Path(args.build) / "cache"
+    if args.sign:
+        counts = cache.sign(folder)
+        print(f"cache: {counts['signed']} signed, {counts['already']} already signed, "
+              f"{counts['aside']} moved aside, in {folder}")
+        return 0
+
+    # Counted only, a file that can't be trusted fails the count
+    counts = cache.survey(folder)
+    print(f"cache: {counts['signed']} signed, {counts['unsigned']} unsigned, "
+          f"{counts['untrusted']} not trusted, in {folder}, nothing changed")
+    return 1 if counts["unsigned"] or counts["untrusted"] else 0
+
+
 # ==============================================================================
 # Parser
 # ==============================================================================
@@ -308,6 +323,12 @@ COMMANDS = {
                 "<build>/reports/<study>/study.txt."),
     "pending": ("print the open items and screen them",
                 "Print the open list and check each item's form."),
+    "cache":   ("count or sign the run cache's entries",
+                "Count the entries of <build>/cache/ that are signed, unsigned and not to be "
+                "trusted, and change nothing. With --sign, add the digest of its results to "
+                "each entry that has none, leave signed entries alone, and move the entries "
+                "not to be trusted to <build>/cache/aside/. Run it while no other command uses "
+                "the cache."),
 }
 
 
@@ -370,6 +391,11 @@ def parser():
 
     p = command("pending", cmd_pending)
     p.add_argument("--file", default="signoff/pending", help="open list (default: %(default)s)")
+
+    p = command("cache", cmd_cache)
+    p.add_argument("--sign", action="store_true",
+                   help="sign the entries stored before the digest and move the entries not "
+                        "to be trusted aside (default: count them and change nothing)")
     return top
 
 

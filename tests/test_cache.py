@@ -1,14 +1,19 @@
 # ------------------------------------------------------------------------------
-# tests/test_cache.py  Run cache keys, stored results and run_job reuse
+# tests/test_cache.py  Run cache keys, digests, signing and run_job reuse
 # ------------------------------------------------------------------------------
 
+import hashlib
 import json
+import math
 import os
 import re
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
-from slipr import cache, characterise, spice
+from slipr import cache, characterise, cli, spice
 from slipr.cache import CacheError
 from slipr.spice import SpiceError
 
@@ -203,16 +208,83 @@ def test_store_stopped_before_the_rename_leaves_nothing(tmp_path, monkeypatch):
     assert os.listdir(tmp_path / "ef") == []
 
 
-@pytest.mark.parametrize("text", ["{\"key\": \"ab", "[1, 2]", "\xff\xfe",
-                                  json.dumps({"key": "ab" + "1" * 62, "results": RESULTS}),
-                                  json.dumps({"key": "ab" + "0" * 62, "results": [1]})])
-def test_garbled_stored_file_fails(tmp_path, text):
-    key = "ab" + "0" * 62
-    path = tmp_path / "ab" / f"{key}.json"
+def signed(results):
+    """Digest of stored results, as the cache's readers ask it"""
+    return hashlib.sha256(json.dumps(results, sort_keys=True, allow_nan=False).encode()).hexdigest()
+
+
+def aside_of(folder, path, number=1):
+    return Path(folder) / "aside" / f"{path.name}.{number}"
+
+
+def stderr_lines(capsys):
+    return [line for line in capsys.readouterr().err.splitlines() if line.strip()]
+
+
+KEY = "ab" + "0" * 62
+
+
+@pytest.mark.parametrize("text, why", [
+    ("{\"key\": \"ab", "not JSON"),
+    ("[1, 2]", "not a stored result"),
+    ("\xff\xfe", "not JSON"),
+    (json.dumps({"key": "ab" + "1" * 62, "digest": signed(RESULTS), "results": RESULTS}),
+     "another key"),
+    (json.dumps({"key": KEY, "digest": signed([1]), "results": [1]}), "no results"),
+    (json.dumps({"key": KEY, "results": RESULTS}), "no digest"),
+    (json.dumps({"key": KEY, "digest": None, "results": RESULTS}), "digest"),
+    (json.dumps({"key": KEY, "digest": signed(RESULTS)[::-1], "results": RESULTS}), "digest"),
+], ids=["cut", "list", "bytes", "other_key", "results_list", "unsigned", "null_digest",
+        "wrong_digest"])
+def test_garbled_stored_file_moved_aside(tmp_path, capsys, text, why):
+    path = tmp_path / "ab" / f"{KEY}.json"
     path.parent.mkdir()
     path.write_text(text)
-    with pytest.raises(CacheError):
-        cache.read(tmp_path, key)
+    assert cache.read(tmp_path, KEY) is None
+    assert not path.exists()
+    assert aside_of(tmp_path, path).read_text() == text
+    (line,) = stderr_lines(capsys)
+    assert str(path) in line and why in line and str(aside_of(tmp_path, path)) in line
+
+
+def test_file_not_utf8_moved_aside(tmp_path, capsys):
+    path = tmp_path / "ab" / f"{KEY}.json"
+    path.parent.mkdir()
+    path.write_bytes(b"\xff\xfe{}")
+    assert cache.read(tmp_path, KEY) is None
+    assert aside_of(tmp_path, path).read_bytes() == b"\xff\xfe{}"
+    (line,) = stderr_lines(capsys)
+    assert str(path) in line and "not JSON" in line
+
+
+def test_stored_result_carries_its_digest(tmp_path):
+    path = cache.store(tmp_path, KEY, RESULTS)
+    stored = json.loads(path.read_text())
+    assert stored["key"] == KEY
+    assert stored["digest"] == signed(RESULTS)
+
+
+@pytest.mark.parametrize("towards", [math.inf, -math.inf])
+def test_one_ulp_change_caught(tmp_path, capsys, towards):
+    path = cache.store(tmp_path, KEY, RESULTS)
+    value = RESULTS["delay_rise"]
+    moved = math.nextafter(value, towards)
+    assert repr(moved) != repr(value) and repr(value) in path.read_text()
+    path.write_text(path.read_text().replace(repr(value), repr(moved)))
+    assert cache.read(tmp_path, KEY) is None
+    assert aside_of(tmp_path, path).exists()
+    assert len(stderr_lines(capsys)) == 1
+
+
+def test_aside_keeps_every_earlier_file(tmp_path, capsys):
+    path = tmp_path / "ab" / f"{KEY}.json"
+    path.parent.mkdir()
+    for text in ("first", "second", "third"):
+        path.write_text(text)
+        assert cache.read(tmp_path, KEY) is None
+    assert [aside_of(tmp_path, path, n).read_text() for n in (1, 2, 3)] == \
+        ["first", "second", "third"]
+    assert len(stderr_lines(capsys)) == 3
 
 
 # ==============================================================================
@@ -299,16 +371,77 @@ def test_data_files_read_back_as_run(tmp_path, monkeypatch):
     assert second["_file"] == first["_file"] == ("a\n", "b\n")
 
 
-def test_stored_result_without_a_required_measure_fails(tmp_path, monkeypatch):
-    scripted(monkeypatch, [{"delay_rise": 6.93e-10}])
-    one = job(tmp_path)
-    characterise.run_job(one)
+def test_stored_result_without_a_required_measure_simulated_again(tmp_path, monkeypatch,
+                                                                  capsys):
+    folders = scripted(monkeypatch, [{"delay_rise": 6.93e-10}, {"delay_rise": 6.93e-10}])
+    characterise.run_job(job(tmp_path))
     (path,) = (tmp_path / "cache").rglob("*.json")
     stored = json.loads(path.read_text())
     del stored["results"]["delay_rise"]
+    stored["digest"] = signed(stored["results"])
     path.write_text(json.dumps(stored))
-    with pytest.raises(CacheError, match="delay_rise"):
-        characterise.run_job(job(tmp_path))
+    again = characterise.run_job(job(tmp_path))
+    assert len(folders) == 2 and again["delay_rise"] == 6.93e-10
+    (line,) = stderr_lines(capsys)
+    assert str(path) in line and "delay_rise" in line
+    assert aside_of(tmp_path / "cache", path).exists()
+
+
+def tampered(path, old, new):
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+
+
+def test_changed_digit_simulated_again(tmp_path, monkeypatch, capsys):
+    folders = scripted(monkeypatch, [{"delay_rise": 6.93e-10}, {"delay_rise": 6.93e-10}])
+    characterise.run_job(job(tmp_path))
+    (path,) = (tmp_path / "cache").rglob("*.json")
+    tampered(path, "6.93e-10", "6.98e-10")
+    bad = path.read_text()
+    again = characterise.run_job(job(tmp_path))
+
+    # Clean result, simulated again, one line naming the file
+    assert len(folders) == 2
+    assert again["delay_rise"] == 6.93e-10 and again["_cached"] is False
+    (line,) = stderr_lines(capsys)
+    assert str(path) in line
+    assert aside_of(tmp_path / "cache", path).read_text() == bad
+
+    # Fresh entry signed and read back
+    stored = json.loads(path.read_text())
+    assert stored["digest"] == signed(stored["results"])
+    assert characterise.run_job(job(tmp_path))["_cached"] is True
+    assert len(folders) == 2
+
+
+def test_garbled_file_simulated_again(tmp_path, monkeypatch, capsys):
+    folders = scripted(monkeypatch, [{"delay_rise": 6.93e-10}, {"delay_rise": 6.93e-10}])
+    characterise.run_job(job(tmp_path))
+    (path,) = (tmp_path / "cache").rglob("*.json")
+    path.write_text("{\"key\": \"" + path.stem[:20])
+    again = characterise.run_job(job(tmp_path))
+    assert len(folders) == 2
+    assert again["delay_rise"] == 6.93e-10 and again["_cached"] is False
+    (line,) = stderr_lines(capsys)
+    assert str(path) in line
+    assert aside_of(tmp_path / "cache", path).exists()
+    stored = json.loads(path.read_text())
+    assert stored["digest"] == signed(stored["results"])
+
+
+def test_unsigned_entry_read_before_signing_simulated_again(tmp_path, monkeypatch, capsys):
+    folders = scripted(monkeypatch, [{"delay_rise": 6.93e-10}, {"delay_rise": 6.93e-10}])
+    characterise.run_job(job(tmp_path))
+    (path,) = (tmp_path / "cache").rglob("*.json")
+    stored = json.loads(path.read_text())
+    unsigned = json.dumps({"key": stored["key"], "results": stored["results"]})
+    path.write_text(unsigned)
+    again = characterise.run_job(job(tmp_path))
+    assert len(folders) == 2 and again["_cached"] is False
+    (line,) = stderr_lines(capsys)
+    assert str(path) in line and "no digest" in line
+    assert aside_of(tmp_path / "cache", path).read_text() == unsigned
 
 
 @pytest.mark.spice
@@ -341,6 +474,181 @@ def test_real_run_that_fails_stores_nothing(tmp_path):
         characterise.run_job(one)
     assert caught.value.missing is True
     assert not any((tmp_path / "cache").rglob("*"))
+
+
+# ==============================================================================
+# Signing entries stored before the digest
+# ==============================================================================
+
+def old_entry(folder, key, results=RESULTS):
+    """An entry as stored before the digest"""
+    path = Path(folder) / key[:2] / f"{key}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"key": key, "results": results}))
+    return path
+
+
+def test_sign_signs_old_entries_once(tmp_path, capsys):
+    olds = [old_entry(tmp_path, f"{n:02x}" + "0" * 62, dict(RESULTS, delay_rise=n * 1e-10))
+            for n in range(1, 4)]
+    cache.store(tmp_path, "ff" + "0" * 62, RESULTS)
+    assert cache.sign(tmp_path) == {"signed": 3, "already": 1, "aside": 0}
+    for n, path in enumerate(olds, 1):
+        stored = json.loads(path.read_text())
+        assert stored["digest"] == signed(stored["results"])
+        assert cache.read(tmp_path, path.stem) == dict(RESULTS, delay_rise=n * 1e-10)
+    assert cache.sign(tmp_path) == {"signed": 0, "already": 4, "aside": 0}
+    assert stderr_lines(capsys) == []
+    assert not (tmp_path / "aside").exists()
+
+
+def test_sign_moves_a_wrong_digest_aside(tmp_path, capsys):
+    path = cache.store(tmp_path, KEY, RESULTS)
+    tampered(path, repr(RESULTS["delay_rise"]), repr(math.nextafter(RESULTS["delay_rise"], 0)))
+    bad = path.read_text()
+    assert cache.sign(tmp_path) == {"signed": 0, "already": 0, "aside": 1}
+    assert not path.exists()
+    assert aside_of(tmp_path, path).read_text() == bad
+    (line,) = stderr_lines(capsys)
+    assert str(path) in line and "digest" in line
+
+
+@pytest.mark.parametrize("text", ["{\"key\": \"ab", "[1, 2]",
+                                  json.dumps({"key": "ab" + "1" * 62, "results": RESULTS}),
+                                  json.dumps({"key": KEY, "results": [1]}),
+                                  json.dumps({"key": KEY, "results": {"x": float("nan")}})],
+                         ids=["cut", "list", "other_key", "results_list", "nan"])
+def test_sign_moves_a_garbled_entry_aside(tmp_path, capsys, text):
+    path = tmp_path / "ab" / f"{KEY}.json"
+    path.parent.mkdir()
+    path.write_text(text)
+    good = old_entry(tmp_path, "cd" + "0" * 62)
+    assert cache.sign(tmp_path) == {"signed": 1, "already": 0, "aside": 1}
+    assert aside_of(tmp_path, path).read_text() == text
+    assert cache.read(tmp_path, good.stem) == RESULTS
+    (line,) = stderr_lines(capsys)
+    assert str(path) in line
+
+
+def test_sign_stopped_before_the_rename_leaves_the_entry(tmp_path, monkeypatch):
+    path = old_entry(tmp_path, KEY)
+    before = path.read_text()
+
+    def stopped(source, target):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(os, "replace", stopped)
+    with pytest.raises(KeyboardInterrupt):
+        cache.sign(tmp_path)
+    assert path.read_text() == before
+    assert os.listdir(path.parent) == [path.name]
+
+
+def test_sign_of_a_missing_cache_fails(tmp_path):
+    with pytest.raises(CacheError, match="no run cache"):
+        cache.sign(tmp_path / "absent")
+
+
+def test_sign_command_says_how_many(tmp_path, capsys):
+    build = tmp_path / "build"
+    old_entry(build / "cache", KEY)
+    old_entry(build / "cache", "cd" + "0" * 62)
+    (build / "cache" / "ef").mkdir()
+    (build / "cache" / "ef" / ("ef" + "0" * 62 + ".json")).write_text("garbled")
+    assert cli.main(["--build", str(build), "cache", "--sign"]) == 0
+    out, err = capsys.readouterr()
+    assert "2 signed, 0 already signed, 1 moved aside" in out
+    assert len(err.strip().splitlines()) == 1
+    assert cli.main(["--build", str(build), "cache", "--sign"]) == 0
+    out, err = capsys.readouterr()
+    assert "0 signed, 2 already signed, 0 moved aside" in out and err == ""
+
+
+def test_cache_command_counts_and_changes_nothing(tmp_path, capsys):
+    build = tmp_path / "build"
+    unsigned = old_entry(build / "cache", KEY)
+    cache.store(build / "cache", "cd" + "0" * 62, RESULTS)
+    garbled = build / "cache" / "ef" / ("ef" + "0" * 62 + ".json")
+    garbled.parent.mkdir()
+    garbled.write_text("garbled")
+    before = {path: path.read_text() for path in (build / "cache").rglob("*.json")}
+    assert cli.main(["--build", str(build), "cache"]) == 1
+    out, err = capsys.readouterr()
+    assert "1 signed, 1 unsigned, 1 not trusted" in out and "nothing changed" in out
+    (line,) = err.strip().splitlines()
+    assert str(garbled) in line and str(unsigned) not in err
+    assert {path: path.read_text() for path in (build / "cache").rglob("*.json")} == before
+    assert not (build / "cache" / "aside").exists()
+
+    # Signed and moved aside, then counted clean
+    assert cli.main(["--build", str(build), "cache", "--sign"]) == 0
+    capsys.readouterr()
+    assert cli.main(["--build", str(build), "cache"]) == 0
+    assert "2 signed, 0 unsigned, 0 not trusted" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("words", [["cache"], ["cache", "--sign"]])
+def test_cache_command_without_a_cache_refused(tmp_path, capsys, words):
+    (tmp_path / "build").mkdir()
+    assert cli.main(["--build", str(tmp_path / "build"), *words]) == cli.ERROR_STATUS
+    assert "no run cache" in capsys.readouterr().err
+
+
+# ==============================================================================
+# A changed digit and a garbled file under a real library run
+# ==============================================================================
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL = "sg13g2_IOPadIn"
+
+
+def lib_run(build, pending):
+    env = dict(os.environ, PDK="ihp-sg13g2", PYTHONUNBUFFERED="1")
+    done = subprocess.run([sys.executable, "-m", "slipr", "--build", str(build), "lib",
+                           "--cells", CELL, "--workers", "2", "--pending", str(pending)],
+                          cwd=ROOT, env=env, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    return done
+
+
+def table_deck(build):
+    """First stored table deck of the input pad, by file name"""
+    for path in sorted((build / "cache").rglob("*.json")):
+        if "delay_rise_0" in json.loads(path.read_text())["results"]:
+            return path
+    raise AssertionError("no table deck in the cache")
+
+
+@pytest.mark.spice
+def test_changed_digit_and_garbled_file_give_the_clean_library(tmp_path):
+    build, pending = tmp_path / "build", tmp_path / "pending"
+    pending.write_text("")
+    lib_run(build, pending)
+    library = build / "lib" / "tt_1p20V_3p30V_25C" / f"{CELL}.lib"
+    clean = library.read_text()
+
+    # One digit of a stored delay changed
+    path = table_deck(build)
+    stored = json.loads(path.read_text())
+    value = repr(stored["results"]["delay_rise_0"])
+    digit = value[2] if value[1] == "." else value[0]
+    changed = value.replace(digit, "9" if digit != "9" else "8", 1)
+    tampered(path, f'"delay_rise_0": {value}', f'"delay_rise_0": {changed}')
+    done = lib_run(build, pending)
+    assert library.read_text() == clean
+    (line,) = [line for line in done.stderr.splitlines() if str(path) in line]
+    assert "digest" in line
+    assert aside_of(build / "cache", path).exists()
+
+    # The same entry garbled
+    path.write_text(path.read_text()[:100])
+    done = lib_run(build, pending)
+    assert library.read_text() == clean
+    (line,) = [line for line in done.stderr.splitlines() if str(path) in line]
+    assert "not JSON" in line
+    assert aside_of(build / "cache", path, 2).exists()
+    stored = json.loads(path.read_text())
+    assert stored["digest"] == signed(stored["results"])
 
 
 # ==============================================================================

@@ -39,11 +39,14 @@ The results land in `build/`. The table below lists what it holds.
 |---|---|
 | `build/netlist/<cell>.sp` | the sign-off netlist, the kit's hierarchy with the swapped diode cards |
 | `build/tables/<corner>/<cell>.json` | measured tables, pin capacitances, N1 and H1 figures, the arcs left out on an N1 or H1 miss and the run budget |
-| `build/cache/` | the measured results of every finished run, keyed by a hash of its deck, netlist, model files, `.spiceinit`, OSDI files and ngspice version, read back in place of a rerun |
+| `build/cache/` | the measured results of every finished run, keyed by a hash of its deck, netlist, model files, `.spiceinit`, OSDI files and ngspice version and signed with a digest of the results, read back in place of a rerun |
+| `build/cache/aside/` | stored results that failed their digest, did not parse or carried no digest, each moved here by the command that read it |
 | `build/lib/<corner>/<cell>.lib` | the Liberty library `<cell>_<corner>` |
 | `build/reports/<corner>/` | N1, H1 and run reports per cell, the K1 report and its histogram plot, and the C1, D1 and Y1 reports |
 | `build/reports/<study>/` | a study's summary, `study.txt`, and its temperature-inversion report, `inversion.txt`, with one plot per arc |
 | `build/yosys/<corner>/` | the Y1 design, script, log and `stat` output |
+
+A stored result that can't be trusted never stops a command. The command names its file and what is wrong with it in one line on stderr that starts with `cache:`, moves it to `build/cache/aside/<name>.<n>` and simulates its deck again. Results stored before the digest carry none and are treated the same way, so such a cache is signed once with `python3 -m slipr --build build cache --sign`, which prints how many entries it signed, found signed and moved aside. Without `--sign` the command counts them and changes nothing.
 
 ## 2 Tools
 
