@@ -485,6 +485,8 @@ The list is fixed by the arc's grid. Each point lies at the middle of one slew i
 
 Each point is one deck with one slew and one load, built by the same code as the table decks, so it takes the same step rule, retries and cache. The points' runs are not table points, and N1 does not judge their diode figures. An arc whose worst point misses is left out of that corner's library, like an N1 miss, and its tables move to the table file's ``left_out`` entry with the figures of the worst point. The row ``slipr:arc:<cell>/<corner>/<arc>`` must then stand in ``signoff/pending`` and state the signed error of the worst point in picoseconds and as a share of the direct value, both to one decimal, as ``H1 worst error -3.1 ps (-93.9 %)``. ``slipr lib`` fails when the row is missing or states another figure, and when a listed arc of the cell and corner passes and is written. A cell whose every arc is left out is not written, and an earlier library of it is removed. H1 itself never stands in the list.
 
+After each cell, ``slipr lib`` reads its library back with the Liberty reader of the views check and compares its arcs with the table file. It fails when an arc left out on N1 or H1 is in the library, when a written arc is missing from it, and when the library holds an arc that the table file does not list. A cell whose every arc is left out fails when a library file of it is still there. Each left-out arc that is absent is printed, as ``pad_to_p2c_combinational left out on H1 and absent``. A library that can't be parsed, or that is missing where arcs are written, ends the command with status 2.
+
 The report ``build/reports/<corner>/<cell>.h1.txt`` gives each arc's worst point with its margin, the error over its allowance, and the runs that H1 took. At a corner above 125 C the report's first line carries a ``*`` and a line saying that the corner is model extrapolation above the 125 C range of the kit's device and diode models. The library of such a corner carries the same words in a comment before its library group and in its ``comment`` attribute.
 
 10 Studies
@@ -575,7 +577,7 @@ Each planted fault is a patch in ``tests/faults/`` that ``signoff run`` applies 
    * - ``h1_grid_point``
      - the grid file loses sg13g2_IOPadIn's added slew of 0.9 ns, so its tables step from 0.6 to 1.2 ns across the slew at which the rising delay crosses zero
      - sg13g2_IOPadIn re-characterised
-     - H1's point at 0.9 ns and 0.12 pF, where the table gives 0.20 ps against 3.35 ps direct, 1.57 of the allowance (``python3 -m slipr lib --cells sg13g2_IOPadIn --workers 2`` with the patch applied at 0a94cc1); the arc is left out, the cell has no other arc and is not written, and ``slipr lib`` fails on the unlisted miss
+     - H1's point at 0.9 ns and 0.12 pF, where the table gives 0.20 ps against 3.35 ps direct, 1.57 of the allowance (``python3 -m slipr lib --cells sg13g2_IOPadIn --workers 2`` with the patch applied at 0a94cc1); the arc is left out, the cell has no other arc and is not written, and ``slipr lib`` fails on the unlisted miss. The fault's ``says`` is the read-back line ``pad_to_p2c_combinational left out on H1 and absent``, which a copy that keeps the missed arc in its tables does not print
 
 ``slipr lib`` does not write ``build/netlist/``, so a fault's build changes only what the characteriser simulated.
 

@@ -146,11 +146,15 @@ def lib_corner(corner, cells, build, pending_path, workers=None, keep=False, cou
                          + diode_bias.stale_rows(cell, corner.name, left_out, listed)):
                 status = 1
                 print(f"lib: {line} ({pending_path})", file=sys.stderr)
-            if not data["arcs"]:
+            if data["arcs"]:
+                print(f"lib: wrote {write_library(build, corner, cell)}")
+            else:
                 drop_library(build, corner, cell)
                 print(f"lib: {cell} not written, every arc is left out", file=sys.stderr)
-                continue
-            print(f"lib: wrote {write_library(build, corner, cell)}")
+
+            # Library read back against its table file
+            if not read_back(build, corner, cell):
+                status = 1
     return status
 
 
@@ -163,6 +167,17 @@ def write_library(build, corner, cell):
     """Liberty file of one cell from its table file"""
     return liberty.write_library(tables.load(build / "tables" / corner.name / f"{cell}.json"),
                                  build / "lib" / corner.name / f"{cell}.lib")
+
+
+def read_back(build, corner, cell):
+    """Written arcs present and left-out arcs absent, False on a problem"""
+    data = tables.load(build / "tables" / corner.name / f"{cell}.json")
+    lines, problems = liberty.read_back(data, build / "lib" / corner.name / f"{cell}.lib")
+    for line in lines:
+        print(f"lib: {line}")
+    for line in problems:
+        print(f"lib: {line}", file=sys.stderr)
+    return not problems
 
 
 def cmd_write(args):
@@ -280,8 +295,9 @@ COMMANDS = {
                 "<build>/netlist/<cell>.sp."),
     "lib":     ("characterise and write Liberty",
                 "Run every table point of each cell in ngspice, check N1, and write "
-                "<build>/tables/<corner>/<cell>.json and <build>/lib/<corner>/<cell>.lib. "
-                "Progress is printed as runs done of runs planned over all cells."),
+                "<build>/tables/<corner>/<cell>.json and <build>/lib/<corner>/<cell>.lib, "
+                "which is read back against the table file. Progress is printed as runs done "
+                "of runs planned over all cells."),
     "write":   ("write Liberty from characterised tables",
                 "Write <build>/lib/<corner>/<cell>.lib from the table files that lib wrote."),
     "k1":      ("check K1 against the kit's tables",

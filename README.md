@@ -59,7 +59,7 @@ The project's own checks stand where signoff does not serve the pads. They are l
 |---|---|---|---|
 | K1 | median error of delay and transition against the kit's shipped tables, pooled and per cell, with a histogram per arc class, the enable and disable arcs among them, each class above 25% marked with its cause found in the tables (a kit fill, a sign change, a kit transition table that repeats its delay table, or a near-constant offset), and each pin capacitance as a ratio to the kit's, reported and not bound | 25% | `slipr/checks/kit_median.py` |
 | N1 | forward bias of every antenna and ESD diode in every run, and the largest tt times diode current as a share of the load charge; a run whose bias passes the bound is repeated with the kit's card on the tripping diodes, and its arc passes when no measured value moves by 0.1% or 1 ps, whichever is larger | below 0.25 V and below 0.1% | `slipr/checks/diode_bias.py`, run by the characteriser |
-| H1 | each table's bilinear value against a direct run at fixed off-grid points of every arc, the middles of every slew and load interval, the last pair of intervals among them, before the library is written; a missed arc is left out of that corner's library | 5% or 2 ps | `slipr/checks/holdout.py`, run by `slipr lib` |
+| H1 | each table's bilinear value against a direct run at fixed off-grid points of every arc, the middles of every slew and load interval, the last pair of intervals among them, before the library is written; a missed arc is left out of that corner's library, and `slipr lib` reads the library back to find it absent | 5% or 2 ps | `slipr/checks/holdout.py`, run by `slipr lib` |
 | C1 | rise and fall pin capacitance by charge over swing against the small-signal capacitance integrated over a DC sweep across the swing, one point per pin, on a fixed sample of sg13g2_IOPadOut4mA's c2p, sg13g2_IOPadIn's pad and sg13g2_IOPadTriOut16mA's pad with the driver off, or on every pin with `CHECKS=full` | 5% | `slipr/checks/capacitance.py` |
 | D1 | disable delays and transitions against direct runs at the midpoint of the first and the last slew interval, or of every interval with `CHECKS=full`, the pad's 10% move in the 1 kohm pull fixture calculated from the driver current recorded at five held levels against a direct run of the fixture at the smallest load, and the written delay and transition at the first slew and smallest load against D1's own crossings of the held-level record at 10% and 90% of the held current | 5% or 2 ps | `slipr/checks/disable_delay.py` |
 | Y1 | Yosys maps a register between sg13g2_IOPadIn and the output pads with the written libraries, and `stat -liberty` reports each pad's area from them | no error, areas equal | `slipr/checks/mapping.py` |
