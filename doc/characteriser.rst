@@ -577,7 +577,7 @@ Each planted fault is a patch in ``tests/faults/`` that ``signoff run`` applies 
    * - ``h1_grid_point``
      - the grid file loses sg13g2_IOPadIn's added slew of 0.9 ns, so its tables step from 0.6 to 1.2 ns across the slew at which the rising delay crosses zero
      - sg13g2_IOPadIn re-characterised
-     - H1's point at 0.9 ns and 0.12 pF, where the table gives 0.20 ps against 3.35 ps direct, 1.57 of the allowance (``python3 -m slipr lib --cells sg13g2_IOPadIn --workers 2`` with the patch applied at 0a94cc1); the arc is left out, the cell has no other arc and is not written, and ``slipr lib`` fails on the unlisted miss. The fault's ``says`` is the read-back line ``pad_to_p2c_combinational left out on H1 and absent``, which a copy that keeps the missed arc in its tables does not print
+     - H1's point at 0.9 ns and 0.12 pF, where the table gives 0.20 ps against 3.35 ps direct, 1.57 of the allowance (``python3 -m slipr lib --cells sg13g2_IOPadIn --workers 2`` with the patch applied at 0a94cc1); the arc is left out, the cell has no other arc and is not written, and ``slipr lib`` fails on the unlisted miss. The fault's ``says`` is the read-back line ``pad_to_p2c_combinational left out on H1 and absent``, which a copy that keeps the missed arc in its tables does not print, since it writes the arc and the read-back fails on it (the fault's command with the patch applied at 7b0b9b3, with and without H1's removal undone)
 
 ``slipr lib`` does not write ``build/netlist/``, so a fault's build changes only what the characteriser simulated.
 
