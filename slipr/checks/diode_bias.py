@@ -339,15 +339,19 @@ def _scan_moves(item, deck, values, first, found):
                            for d in scan.DIVISORS],
                "resolution_s": scan.resolution(at), "decades": []}
         item["values"].append(row)
-        if len(converged) < len(scan.DIVISORS):
-            continue
-        if any(abs(m) < row["resolution_s"] for m in row["moves_s"]):
+        found_moves = [m for m in row["moves_s"] if m is not None]
+        if any(abs(m) < row["resolution_s"] for m in found_moves):
             misses.append(("unresolved", f"{table} at {_load_text(load)} moves below the "
                                          f"resolution of {row['resolution_s']:.1e} s"))
             continue
+
+        # Each decade whose two points converged, judged only with all three
         steps = list(zip(scan.DIVISORS, row["moves_s"]))
         for (small_div, small), (large_div, large) in zip(steps, steps[1:]):
-            row["decades"].append(proportion(small, large, small_div / large_div))
+            if small is not None and large is not None:
+                row["decades"].append(proportion(small, large, small_div / large_div))
+        if len(converged) < len(scan.DIVISORS):
+            continue
         if not all(decade["holds"] for decade in row["decades"]):
             grown = [f"{decade['grown']:.3g}" for decade in row["decades"]]
             misses.append(("not in proportion", f"{table} at {_load_text(load)} grows "
@@ -587,11 +591,18 @@ def scan_report(item):
             text = (f"converged, largest move {largest['value']} at {_load_text(largest['load'])} "
                     f"{largest['move_s'] * 1e12:+.4e} ps")
         lines.append(f"        {_tt_text(point['divisor']):24s}{text}")
+    if item["values"]:
+        heads = " ".join(f"{'tt/' + format(d, 'g'):>12s}" for d in scan.DIVISORS)
+        lines.append(f"        {'moves in ps':32s}{heads}   growth a decade")
     for row in item["values"]:
-        moves = " ".join("none" if m is None else f"{m * 1e12:+.4e}" for m in row["moves_s"])
-        grown = " ".join(f"{d['grown']:.3g}" for d in row["decades"]) or "not judged"
-        lines.append(f"        {row['value']} at {_load_text(row['load'])}: moves {moves} ps, "
-                     f"grows {grown} a decade, resolution {row['resolution_s'] * 1e12:.1e} ps")
+        moves = " ".join(f"{'none':>12s}" if m is None else f"{m * 1e12:+12.4e}"
+                         for m in row["moves_s"])
+        grown = " ".join(f"{d['grown']:.4g}" for d in row["decades"]) or "none"
+        lines.append(f"        {row['value'] + ' at ' + _load_text(row['load']):32s}{moves}   {grown}")
+    if item["values"]:
+        finest = min(row["resolution_s"] for row in item["values"])
+        lines.append(f"        resolution        {finest * 1e12:.1e} ps or more, from the "
+                     f"{scan.SCAN_DIGITS} digits of the written waveforms")
     if item["scaled"] is not None:
         lines.append(f"        scaled move       {move_text(item['scaled'])}")
     result = "pass, resting on a scaled move, not a run of the kit's card" \
