@@ -288,7 +288,7 @@ A new miss, a larger or smaller figure under the same key, a figure missing from
 5.1 Second look
 ---------------
 
-The bias bound stands for the transit-time charge that the swapped cards drop. A run past it is therefore not judged on its bias alone. After the first pass, each run of an arc that reaches 0.25 V on some node pair is run again on the same pool of workers, with the usual retries. The repeat deck is the first deck with only the loads whose runs reached the bound, or the whole deck for a disable arc, and a counted stop (``stop after 5000``) before its transients, so that no transient of a repeat takes more than 5000 time points. With the kit's ``dantenna`` card on a clamp gate, a repeat reached 0.30 ns of its 8.6 ns transient in 5000 time points, 61 fs a point on average, where its first run took 961 time points in all (section 5.2), and the converged kit-card runs of ``runs/convergence.md`` took at most 2097. The stop ends such a run by count, and the first stopped transient ends the deck. A stopped run fails at its first attempt, without the retries that a missing measure takes. The repeat's netlist carries the kit's own card, tt kept, on every diode instance of the pairs that reached the bound, and the swapped card on every other instance. A bias under the bound takes no repeat, and capacitance runs are not repeated.
+The bias bound stands for the transit-time charge that the swapped cards drop. A run past it is therefore not judged on its bias alone. After the first pass, each run of an arc that reaches 0.25 V on some node pair is run again on the same pool of workers, with the usual retries. The repeat deck is the first deck with only the loads whose runs reached the bound, or the whole deck for a disable arc, and a counted stop (``stop after 5000``) before its transients, so that no transient of a repeat takes more than 5000 time points. With the kit's ``dantenna`` card on a clamp gate, a repeat reached 0.30 ns of its 8.6 ns transient in 5000 time points, 61 fs a point on average, where its first run took 961 time points in all (section 5.3), and the converged kit-card runs of ``runs/convergence.md`` took at most 2097. The stop ends such a run by count, and the first stopped transient ends the deck. A stopped run fails at its first attempt, without the retries that a missing measure takes. The repeat's netlist carries the kit's own card, tt kept, on every diode instance of the pairs that reached the bound, and the swapped card on every other instance. A bias under the bound takes no repeat, and capacitance runs are not repeated.
 
 ``slipr/netlist.py`` writes that netlist from the instances' dotted paths. Each subcircuit on the path to a restored instance is copied under a new name, so that other instances of the same subcircuit keep the swapped card. A restored ``dantenna`` instance calls the kit's ``dantenna``, which the corner's model lines bring in through ``cornerDIO.lib`` and ``diodes.lib``. A ``dpantenna`` instance carries the kit's card ``dparea``, tt 1 ps, in every netlist, so the repeat restores nothing on it, and the netlist's header and the N1 report say so.
 
@@ -303,14 +303,43 @@ The repeat compares every delay and transition that it measures with the same va
      - the deck's runs are cleared, and the arc is written unless another figure misses
    * - a value moves by its allowance or more
      - the arc is left out and listed with its bias and the largest move
-   * - ngspice fails after the usual retries, or stops at its count
+   * - ngspice fails after the usual retries
      - the arc is left out and listed with its bias and ``second look did not converge``
+   * - ngspice stops at its count
+     - the deck takes the transit-time scan of section 5.2 in place of the repeat
    * - a value is missing or is not a finite number
      - the command fails
 
 The largest move is the move largest against its own allowance, named in the report by table, load, picoseconds and per cent. The cell's N1 report (``build/reports/<corner>/<cell>.n1.txt``) gives, for each repeated deck, the pairs that reached the bound with their bias in both runs, each instance's card in the first run and in the repeat, the largest move and the result. A cell whose only bias miss is cleared passes with a verdict that names the second look. The table file records every repeat under ``n1.second_look``. Repeats count in the run report under ``<arc> second look``, and the progress count grows by each repeat's table points before the repeats start, since the plan counts table points only.
 
-5.2 Results at the typical corner
+5.2 Transit-time scan
+---------------------
+
+A repeat that stops at its count gives no figure, since the kit's ``dantenna`` card (tt 700.9 ns) makes ngspice crawl at femtosecond steps on a forward-biased clamp gate. The deck then goes on to a scan. The scan runs the repeat's deck, with the same loads and the same count of 5000 time points a transient, four times on the same pool. The first run is the reference, on the swapped cards of the first run. The other three put every ``dantenna`` instance of the cell on copies of the kit's ``darea`` and ``dperim`` cards with tt divided by 10000, 1000 and 100 (``slipr_dantenna_tt10000`` and so on, written by ``slipr/netlist.py`` from the kit's ``diodes.lib``). ``dpantenna`` keeps the kit's card in every run.
+
+The moves that the scan resolves are far smaller than the six decimal places of an ngspice measure line. Each scan run therefore also writes the waveforms that its measures read, at 15 significant digits (``wrdata`` after ``set numdgt=15``), and ``slipr/scan.py`` takes every delay and transition again from them by the deck's own trig and targ levels, with the same linear interpolation between time points. The checks of the scan are listed below, in the order in which they are judged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - passes when
+   * - convergence
+     - all four runs end with results, after the usual retries
+   * - reference
+     - each value of the reference's log equals the first run's within one unit of its last printed digit
+   * - waveform
+     - each value taken from a waveform equals the same run's log within one unit of its last printed digit
+   * - resolution
+     - each move from the reference is at least twice a unit in the 15th digit of the later crossing time
+   * - proportion
+     - each value's move grows by 5 to 20 from tt/10000 to tt/1000 and from tt/1000 to tt/100, a factor of 10 within 2
+   * - scaled move
+     - 100 times the move at tt/100 is below 0.1% of the first value or 1 ps, whichever is larger
+
+A scan that passes clears the deck's runs as a passing repeat does. The pass then rests on a scaled move, not on a run of the kit's card. The N1 report says so, and the written arc carries a Liberty comment in its timing group that names the largest scaled move. N1's tt charge share is judged as before and stands beside the scan as a second estimate of the same charge. A scan that misses keeps the arc out, and its row states ``transit-time scan`` with the first check that missed, as ``transit-time scan did not converge``, or with the scaled move, as ``transit-time scan moves cell_fall 1.3 ps``. The N1 report prints every scan point with its largest move, and a table of every value's moves at the three divisors with the growth over each decade whose two runs converged. Scan runs count in the run report under ``<arc> transit-time scan``.
+
+5.3 Results at the typical corner
 ---------------------------------
 
 sg13g2_IOPadInOut30mA's pad to p2c arc is the only arc of its cell that reaches the bound at tt_1p20V_3p30V_25C. Its pad ramps fastest with the driver off, and the pad edge couples through the driver's gate to drain capacitance onto both driver gates. Two decks reach the bound, and their second looks are listed below (``python3 -m slipr lib --corner tt_1p20V_3p30V_25C --cells sg13g2_IOPadInOut30mA --workers 4`` at 9e28aa6).
