@@ -28,30 +28,35 @@ export PATH := $(CURDIR)/.venv/bin:$(PATH)
 setup:
 	bash .ci/setup
 
+# Each command replaces its recipe's shell through exec. make passes SIGTERM
+# to its child, and a shell between would end alone and leave the command
+# and its ngspice runs behind.
+
 # A refused corner stops make lib before it writes anything
 corner: setup
-	$(SLIPR) corner --corner $(CORNER)
+	exec $(SLIPR) corner --corner $(CORNER)
 
 netlist: corner
-	$(SLIPR) netlist --cells "$(CELLS)"
+	exec $(SLIPR) netlist --cells "$(CELLS)"
 
+# A check with nothing to judge at the corner or cells says so and lets make go on
 lib: netlist
-	$(SLIPR) lib --corner $(CORNER) --cells "$(CELLS)" $(if $(WORKERS),--workers $(WORKERS))
-	$(SLIPR) k1 --corner $(CORNER) --cells "$(CELLS)"
-	$(SLIPR) c1 --corner $(CORNER) --cells "$(CELLS)" $(if $(WORKERS),--workers $(WORKERS)) $(CHECK_SET)
-	$(SLIPR) d1 --corner $(CORNER) --cells "$(CELLS)" $(if $(WORKERS),--workers $(WORKERS)) $(CHECK_SET)
-	$(SLIPR) views --corner $(CORNER) --cells "$(CELLS)"
-	$(SLIPR) y1 --corner $(CORNER) --cells "$(CELLS)"
+	exec $(SLIPR) lib --corner $(CORNER) --cells "$(CELLS)" $(if $(WORKERS),--workers $(WORKERS))
+	exec $(SLIPR) k1 --corner $(CORNER) --cells "$(CELLS)"
+	exec $(SLIPR) c1 --corner $(CORNER) --cells "$(CELLS)" $(if $(WORKERS),--workers $(WORKERS)) $(CHECK_SET)
+	exec $(SLIPR) d1 --corner $(CORNER) --cells "$(CELLS)" $(if $(WORKERS),--workers $(WORKERS)) $(CHECK_SET)
+	exec $(SLIPR) views --corner $(CORNER) --cells "$(CELLS)"
+	exec $(SLIPR) y1 --corner $(CORNER) --cells "$(CELLS)"
 
 # Corners of a study file, resumed through build/cache/
 study: netlist
-	$(SLIPR) study --file $(STUDY) $(if $(WORKERS),--workers $(WORKERS))
+	exec $(SLIPR) study --file $(STUDY) $(if $(WORKERS),--workers $(WORKERS))
 
 signoff:
-	signoff run signoff/sg13g2_io.toml
+	exec signoff run signoff/sg13g2_io.toml
 
 test: setup
-	$(PYTHON) -m pytest -q tests
+	exec $(PYTHON) -m pytest -q tests
 
 clean:
 	rm -rf $(BUILD)

@@ -60,6 +60,8 @@ Every arc carries cell_rise, cell_fall, rise_transition and fall_transition tabl
      - ``build/reports/<corner>/``
      - ``slipr/checks/``, ``signoff run``
 
+``make lib`` runs the checks K1, C1, D1, the views check and Y1 after the libraries are written. A check with nothing to judge at the corner or cells prints one line, ``<check> <corner> does not apply,`` followed by the reason, writes that line as its report and ends with status 0, so ``make lib`` goes on. K1 does not apply at a corner that the kit does not ship, and the line names the six that it ships. Sections 6.1, 7.1 and 8 give the cases of C1, D1 and Y1. A check that applies fails on a miss, and one whose input is missing or garbled fails too.
+
 2 Netlists
 ==========
 
@@ -363,7 +365,7 @@ The three-state pads measure three pins. c2p is ramped with c2p_en high and the 
      - sg13g2_IOPadTriOut16mA, pad
      - the disabled driver alone, since sg13g2_IOPadInOut30mA's pad adds the receiver that sg13g2_IOPadIn's pad already stands for, at more than twice the cost
 
-The report names the set that ran and lists the pins of the built cells that the sample left out. A kind whose cell is not among ``--cells`` is listed as not run, no other pin stands in for it, and the verdict counts only the kinds that ran, as in ``pass on 2 of 3 kinds, 1 not run``. When no cell of the sample is built, C1 has nothing to judge and fails with ``C1 judged no pin, no cell of the sample is among the built cells``.
+The report names the set that ran and lists the pins of the built cells that the sample left out. A kind whose cell is not among ``--cells`` is listed as not run, no other pin stands in for it, and the verdict counts only the kinds that ran, as in ``pass on 2 of 3 kinds, 1 not run``. When no cell of the sample is built, C1 has nothing to judge and says so in one line, ``C1 <corner> does not apply, no cell of the sample, sg13g2_IOPadOut4mA, sg13g2_IOPadIn and sg13g2_IOPadTriOut16mA, is among the built cells, --full runs every pin``, with status 0. The full set judges every pin of the built cells, so it always applies.
 
 Each set was timed three times at tt_1p20V_3p30V_25C with ``python3 -m slipr c1 --workers 2`` and ``python3 -m slipr c1 --workers 2 --full`` at 60d9917, on the tables of ``python3 -m slipr lib --workers 2`` at ae3a661. The machine's 8 cores ran other ngspice jobs at the same time, at a load average of 3 to 7, so the table below gives the median and the range of the three runs, as the report prints them.
 
@@ -430,7 +432,7 @@ The planted fault ``disable_target`` moves the product's delay target to 90% of 
 7.1 Fixed sample
 ----------------
 
-``make lib`` runs D1 on a fixed sample, and ``make lib CHECKS=full`` runs the full set, as ``python3 -m slipr d1 --full`` does. The sample compares the disable tables with direct runs at two off-grid slews of each cell with a disable arc, the midpoints of the first and the last slew interval, so both ends of the grid are run. A grid of two slews has one interval, and its one midpoint runs once. The fixture and the record comparisons run at the first slew and the smallest load in both sets. The report names the set that ran and lists the off-grid slews that the sample left out. A three-state pad not among ``--cells`` is listed as not run, and the verdict counts only the cells that ran, as in ``pass on the cells run, 1 of the sample not run``. When no cell of the sample is built, D1 has nothing to judge and fails with ``D1 judged no arc, no cell of the sample is among the built cells``.
+``make lib`` runs D1 on a fixed sample, and ``make lib CHECKS=full`` runs the full set, as ``python3 -m slipr d1 --full`` does. The sample compares the disable tables with direct runs at two off-grid slews of each cell with a disable arc, the midpoints of the first and the last slew interval, so both ends of the grid are run. A grid of two slews has one interval, and its one midpoint runs once. The fixture and the record comparisons run at the first slew and the smallest load in both sets. The report names the set that ran and lists the off-grid slews that the sample left out. A three-state pad not among ``--cells`` is listed as not run, and the verdict counts only the cells that ran, as in ``pass on the cells run, 1 of the sample not run``. When no built cell has a disable arc, D1 has nothing to judge in either set and says so in one line with status 0, as in ``D1 tt_1p20V_3p30V_25C does not apply, sg13g2_IOPadIn has no disable arc, only sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA have one``.
 
 Each set was timed three times at tt_1p20V_3p30V_25C with ``python3 -m slipr d1 --workers 2`` and ``python3 -m slipr d1 --workers 2 --full`` at 60d9917, on the tables and machine of section 6.1. The table below gives the median and the range of the three runs, as the report prints them, and counts an off-grid deck as two runs, one for each edge, as D1's progress lines do.
 
@@ -460,6 +462,8 @@ The sample leaves out 8 of the 12 off-grid decks and none of the four fixture de
 
 Y1 maps a small design with Yosys. A register of the kit's standard cells sits between the p2c pin of sg13g2_IOPadIn and the c2p pin of each output, three-state and bidirectional pad, whose c2p_en is tied high, and each pad is read from the library written at the corner. The flip-flop comes from the kit's typical standard cell library at every corner, since only its area is used. Y1 passes when Yosys ends without an error, every written pad library is placed and read, and ``stat -liberty`` gives each pad the area of its written library and a chip area equal to the sum over the mapped cells. Any line of the ``stat`` output that the check can't parse fails it.
 
+The design always places sg13g2_IOPadIn and sg13g2_IOPadOut4mA. When one of them is neither among the built cells nor written at the corner, Y1 has nothing to map and says so in one line with status 0. A built cell whose library is missing or garbled still fails Y1.
+
 9 Check H1
 ==========
 
@@ -483,7 +487,7 @@ The list is fixed by the arc's grid. Each point lies at the middle of one slew i
      - 7 by 6
      - 6
 
-Each point is one deck with one slew and one load, built by the same code as the table decks, so it takes the same step rule, retries and cache. The points' runs are not table points, and N1 does not judge their diode figures. An arc whose worst point misses is left out of that corner's library, like an N1 miss, and its tables move to the table file's ``left_out`` entry with the figures of the worst point. The row ``slipr:arc:<cell>/<corner>/<arc>`` must then stand in ``signoff/pending`` and state the signed error of the worst point in picoseconds and as a share of the direct value, both to one decimal, as ``H1 worst error -3.1 ps (-93.9 %)``. ``slipr lib`` fails when the row is missing or states another figure, and when a listed arc of the cell and corner passes and is written. A cell whose every arc is left out is not written, and an earlier library of it is removed. H1 itself never stands in the list.
+Each point is one deck with one slew and one load, built by the same code as the table decks, so it takes the same step rule, retries and cache. It runs in the folder ``build/runs/<corner>/<cell>/h1_<arc>_<point>``, which a good run removes and a failed run keeps with its log. The points' runs are not table points, and N1 does not judge their diode figures. An arc whose worst point misses is left out of that corner's library, like an N1 miss, and its tables move to the table file's ``left_out`` entry with the figures of the worst point. The row ``slipr:arc:<cell>/<corner>/<arc>`` must then stand in ``signoff/pending`` and state the signed error of the worst point in picoseconds and as a share of the direct value, both to one decimal, as ``H1 worst error -3.1 ps (-93.9 %)``. ``slipr lib`` fails when the row is missing or states another figure, and when a listed arc of the cell and corner passes and is written. A cell whose every arc is left out is not written, and an earlier library of it is removed. H1 itself never stands in the list.
 
 The report ``build/reports/<corner>/<cell>.h1.txt`` gives each arc's worst point with its margin, the error over its allowance, and the runs that H1 took. At a corner above 125 C the report's first line carries a ``*`` and a line saying that the corner is model extrapolation above the 125 C range of the kit's device and diode models. The library of such a corner carries the same words in a comment before its library group and in its ``comment`` attribute.
 

@@ -266,8 +266,9 @@ DESCRIPTION = (
     "Characterise the IHP SG13G2 I/O pads (sg13g2_io) with the project's own ngspice runs "
     "and write one Liberty file per cell and corner. A refused corner, cell, worker count, "
     "build folder or kit install ends the command with one line on stderr and exit status 2, "
-    "a failed check with status 1. SIGINT ends it with status 130 and SIGTERM with 143, and "
-    "the runs in progress end with it."
+    "a failed check with status 1. A check with nothing to judge at the corner or cells says "
+    "so in one line and ends with status 0. SIGINT ends it with status 130 and SIGTERM with "
+    "143, and the runs in progress end with it."
 )
 
 # Subcommand, help line and description
@@ -286,7 +287,8 @@ COMMANDS = {
                 "Write <build>/lib/<corner>/<cell>.lib from the table files that lib wrote."),
     "k1":      ("check K1 against the kit's tables",
                 "Median error of delay and transition against the kit's shipped tables, "
-                "reported under <build>/reports/<corner>/."),
+                "reported under <build>/reports/<corner>/. At a corner that the kit does not "
+                "ship, K1 does not apply and names the shipped corners."),
     "views":   ("check pin names and directions against the kit's views",
                 "Compare the written Liberty cells with the kit's Verilog and Liberty views."),
     "c1":      ("check C1, pin capacitance against a second method",

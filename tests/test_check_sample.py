@@ -129,22 +129,42 @@ def test_c1_main_full_runs_every_pin_of_a_cell(tmp_path, fake_ngspice):
     assert "not run" not in text
 
 
-def test_c1_main_sample_judges_no_pin(tmp_path):
-    assert capacitance.main(CORNER, [OUT30], tmp_path, full=False) == 1
+# Line of a sample with none of its cells built
+C1_NOT_APPLIED = (f"C1 {CORNER.name} does not apply, no cell of the sample, {OUT4}, {IN_CELL} "
+                  f"and {TRI}, is among the built cells, --full runs every pin\n")
+
+
+def test_c1_main_sample_does_not_apply_without_its_cells(tmp_path, capsys):
+    assert capacitance.main(CORNER, [OUT30, INOUT], tmp_path, full=False) == 0
+    assert capsys.readouterr().out == C1_NOT_APPLIED
+    assert c1_report(tmp_path) == C1_NOT_APPLIED
+    assert not (tmp_path / "runs").exists()
+
+
+@pytest.mark.parametrize("cell", [OUT4, IN_CELL, TRI])
+def test_c1_main_sample_applies_with_one_of_its_cells(tmp_path, cell):
+    # No table file, so a check that runs can only fail
+    assert capacitance.main(CORNER, [OUT30, cell], tmp_path, full=False) == 1
     text = c1_report(tmp_path)
-    assert f"  {OUT30:24s} c2p" in text
-    assert "verdict                FAIL" in text
-    assert "C1 judged no pin, no cell of the sample is among the built cells" in text
+    assert "does not apply" not in text
+    assert f"C1 {cell}: table file missing" in text
 
 
-@pytest.mark.parametrize("words, line", [
-    ((), "C1 judged no pin, no cell of the sample is among the built cells"),
-    (("--full",), f"C1 {OUT30}: "),
+def test_c1_main_judging_no_pin_of_a_built_cell_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(capacitance, "selection", lambda pins, full: ([], [], []))
+    assert capacitance.main(CORNER, [IN_CELL], tmp_path, full=True) == 1
+    assert "C1 judged no pin" in c1_report(tmp_path)
+
+
+@pytest.mark.parametrize("words, status, line", [
+    ((), 0, C1_NOT_APPLIED),
+    (("--full",), 1, f"C1 {OUT30}: "),
 ])
-def test_c1_command_sample_by_default(tmp_path, words, line):
+def test_c1_command_sample_by_default(tmp_path, words, status, line):
     result = command(tmp_path, "c1", "--cells", OUT30, "--workers", "1", *words)
-    assert result.returncode == 1, result.stderr
+    assert result.returncode == status, result.stderr
     assert line in c1_report(tmp_path)
+    assert line in result.stdout
 
 
 # ==============================================================================

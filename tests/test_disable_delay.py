@@ -22,6 +22,7 @@ ROOT     = Path(__file__).resolve().parents[1]
 CORNER   = corners.parse(corners.DEFAULT)
 CELL     = "sg13g2_IOPadTriOut16mA"
 IN_CELL  = "sg13g2_IOPadIn"
+OUT_CELL = "sg13g2_IOPadOut4mA"
 OHM      = three_state.PULL_OHM
 FARAD    = 1.2e-12
 TENTH    = math.log(1.0 / 0.9)
@@ -1005,11 +1006,39 @@ def test_main_without_pad_capacitance(tmp_path, fake_runs):
     assert "D1 judged no arc" not in text
 
 
-def test_main_judges_no_arc(tmp_path):
-    assert disable_delay.main(CORNER, [IN_CELL, "sg13g2_IOPadOut4mA"], tmp_path) == 1
+# Cells without a disable arc and the words that name them
+NO_DISABLE = [
+    ([IN_CELL],                     f"{IN_CELL} has"),
+    ([IN_CELL, OUT_CELL],           f"{IN_CELL} and {OUT_CELL} have"),
+    ([OUT_CELL, "sg13g2_IOPadOut30mA", IN_CELL],
+     f"{OUT_CELL}, sg13g2_IOPadOut30mA and {IN_CELL} have"),
+]
+
+
+@pytest.mark.parametrize("full", [True, False], ids=["full", "sample"])
+@pytest.mark.parametrize("cells, named", NO_DISABLE, ids=["one", "two", "three"])
+def test_main_does_not_apply_without_a_disable_arc(tmp_path, capsys, cells, named, full):
+    assert disable_delay.main(CORNER, cells, tmp_path, full=full) == 0
+    line = (f"D1 {CORNER.name} does not apply, {named} no disable arc, "
+            f"only {CELL} and sg13g2_IOPadInOut30mA have one\n")
+    assert capsys.readouterr().out == line
+    assert report_of(tmp_path) == line
+    assert not (tmp_path / "runs").exists()
+
+
+@pytest.mark.parametrize("cells", [[IN_CELL, CELL], [CELL, IN_CELL]], ids=["last", "first"])
+def test_main_applies_with_one_disable_arc_and_fails_without_its_table(tmp_path, cells):
+    assert disable_delay.main(CORNER, cells, tmp_path, full=False) == 1
     text = report_of(tmp_path)
-    assert "D1 judged no arc" in text
-    assert f"no disable arc         {IN_CELL}, sg13g2_IOPadOut4mA" in text
+    assert "does not apply" not in text
+    assert f"D1 {CELL}: table file missing" in text
+
+
+def test_main_judging_nothing_of_a_disable_arc_fails(tmp_path, monkeypatch):
+    write_table(tmp_path)
+    monkeypatch.setattr(disable_delay, "cell_jobs", lambda *values: [])
+    assert disable_delay.main(CORNER, [CELL], tmp_path) == 1
+    assert "D1 judged no arc" in report_of(tmp_path)
 
 
 # Off-grid midpoints of the cell's slew grid, in ns
@@ -1063,15 +1092,8 @@ def test_main_sample_misses_at_its_last_slew_only(tmp_path, fake_runs):
     assert "at 0.95 ns" not in text
 
 
-def test_main_sample_judges_no_arc(tmp_path):
-    assert disable_delay.main(CORNER, [IN_CELL, "sg13g2_IOPadOut4mA"], tmp_path, full=False) == 1
-    text = report_of(tmp_path)
-    assert "D1 judged no arc, no cell of the sample is among the built cells" in text
-    assert f"  {CELL:24s} not run" in text
-    assert f"  {'sg13g2_IOPadInOut30mA':24s} not run" in text
-
-
-@pytest.mark.parametrize("corner, status", [(CORNER.name, 1), ("nokit_1p20V_3p30V_25C", 2)])
+@pytest.mark.parametrize("corner, status", [(CORNER.name, 0), ("tt_1p20V_3p30V_85C", 0),
+                                            ("nokit_1p20V_3p30V_25C", 2)])
 def test_command_exit_status(tmp_path, corner, status):
     result = subprocess.run([sys.executable, "-m", "slipr", "--build", str(tmp_path), "d1",
                              "--corner", corner, "--cells", IN_CELL, "--workers", "1"],
@@ -1081,7 +1103,9 @@ def test_command_exit_status(tmp_path, corner, status):
         assert result.stderr.startswith("slipr: ")
         assert "Traceback" not in result.stderr
     else:
-        assert "D1 judged no arc" in report_of(tmp_path)
+        assert result.stderr == ""
+        assert result.stdout == (f"D1 {corner} does not apply, {IN_CELL} has no disable arc, "
+                                 f"only {CELL} and sg13g2_IOPadInOut30mA have one\n")
 
 
 # ==============================================================================

@@ -1,11 +1,16 @@
 # ------------------------------------------------------------------------------
-# tests/test_holdout.py  Off-grid tolerance, brackets and one point
+# tests/test_holdout.py  Off-grid tolerance, brackets, one point and run folders
 # ------------------------------------------------------------------------------
 
+import json
 import math
+import os
+from pathlib import Path
 
+import numpy as np
 import pytest
 
+from slipr import arcs, corners, jobs, kit, netlist
 from slipr.checks import holdout
 
 
@@ -172,3 +177,81 @@ def test_missing_measure_fails():
     del point["delay_fall_0"]
     with pytest.raises(KeyError):
         holdout.judge_point([LOW, HIGH, point], (0.6, 1.0), (0.04, 0.08), 0.7, 0.07, 1.0)
+
+
+# ==============================================================================
+# Run folders of the fixed points
+# ==============================================================================
+
+CELL   = "sg13g2_IOPadOut4mA"
+CORNER = corners.parse(corners.DEFAULT)
+
+# Stand-in ngspice, its first call failing where asked, then the chosen log
+FIRST_FAILS = """#!/bin/sh
+if [ -n "$SLIPR_FAIL_FIRST" ] && mkdir "$SLIPR_FAIL_FIRST" 2>/dev/null; then
+    echo "$PWD" > "$SLIPR_FAIL_FIRST/folder"
+    echo "stand-in run refused"
+    exit 1
+fi
+cat "$SLIPR_FAKE_LOG"
+"""
+
+
+@pytest.fixture
+def cell_runs(tmp_path, monkeypatch):
+    """CELL's table file on its planned grid, a stand-in ngspice whose log
+    holds every measure of H1's decks, and the cell's run folder"""
+    plan = arcs.plan(CELL)
+    table = {}
+    for arc in plan.arcs:
+        shape = (len(arc.slews), len(arc.loads))
+        table[arc.key] = {"related_pin": arc.related_pin, "pin": arc.pin,
+                          "timing_type": arc.timing_type, "timing_sense": arc.timing_sense,
+                          "index_1": arc.slews, "index_2": arc.loads,
+                          **{kind: np.full(shape, 1.0).tolist() for kind in KINDS}}
+    path = tmp_path / "tables" / CORNER.name / f"{CELL}.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"cell": CELL, "corner": CORNER.name, "arcs": table,
+                                "capacitance": {}}))
+
+    header = kit.header()
+    diodes = netlist.diodes(CELL, netlist.kit_subckts())
+    names = sorted({name for arc in plan.arcs
+                    for job in holdout.arc_jobs(plan, arc, CORNER, header, diodes, {}, tmp_path)
+                    for name in job["required"]})
+    log = tmp_path / "chosen.log"
+    log.write_text("".join(f"{name} = 1.000000e-09\n" for name in names))
+
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    script = bin_dir / "ngspice"
+    script.write_text(FIRST_FAILS)
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ.get('PATH', '')}")
+    monkeypatch.setenv("SLIPR_FAKE_LOG", str(log))
+    monkeypatch.delenv("SLIPR_FAIL_FIRST", raising=False)
+    return tmp_path / "runs" / CORNER.name / CELL
+
+
+def test_good_runs_leave_no_folder(tmp_path, cell_runs):
+    data = holdout.check(CELL, CORNER, tmp_path, workers=2)
+    points = sum(len(holdout.points(arc)) for arc in arcs.plan(CELL).arcs)
+    assert len(data["h1"]["rows"]) == 4 * points
+    assert sorted(path.name for path in cell_runs.iterdir()) == []
+
+
+def test_failed_run_keeps_its_folder_alone(tmp_path, cell_runs, monkeypatch):
+    marker = tmp_path / "first"
+    monkeypatch.setenv("SLIPR_FAIL_FIRST", str(marker))
+    with pytest.raises(jobs.JobError, match="1 of 7 decks failed"):
+        holdout.check(CELL, CORNER, tmp_path, workers=1)
+    failed = Path((marker / "folder").read_text().strip())
+    assert [path for path in cell_runs.rglob("*") if path.is_dir()] == [failed]
+    assert "stand-in run refused" in (failed / "deck.log").read_text()
+
+
+def test_kept_runs_keep_their_folders(tmp_path, cell_runs):
+    holdout.check(CELL, CORNER, tmp_path, workers=2, keep=True)
+    points = sum(len(holdout.points(arc)) for arc in arcs.plan(CELL).arcs)
+    kept = sorted(path for path in cell_runs.rglob("deck.sp"))
+    assert len(kept) == points

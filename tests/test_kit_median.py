@@ -4,6 +4,9 @@
 
 import copy
 import json
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -12,6 +15,7 @@ from slipr import corners, kit, tables
 from slipr.checks import kit_median
 from slipr.checks.kit_median import KitMedianError
 
+ROOT       = Path(__file__).resolve().parents[1]
 CELL       = "sg13g2_IOPadOut4mA"
 OTHER      = "sg13g2_IOPadIn"
 TRI_STATE  = "sg13g2_IOPadTriOut16mA"
@@ -223,10 +227,80 @@ def test_kit_corner_not_shipped():
         kit_median.entries(scaled_data(), "nokit")
 
 
-def test_main_on_corner_without_kit_library(tmp_path):
+def test_corner_report_on_corner_without_kit_library(tmp_path):
     corner = corners.parse("tt_1p20V_3p30V_85C")
-    with pytest.raises(KitMedianError):
-        kit_median.main(corner, [CELL], tmp_path)
+    with pytest.raises(KitMedianError, match="the kit ships no library at tt_1p20V_3p30V_85C"):
+        kit_median.corner_report(corner, [CELL], tmp_path)
+
+
+# ==============================================================================
+# Command at shipped and unshipped corners
+# ==============================================================================
+
+SHIPPED = ("tt_1p20V_3p30V_25C, tt_1p50V_3p30V_25C, ss_1p08V_3p00V_125C, ss_1p35V_3p00V_125C, "
+           "ff_1p32V_3p60V_m40C and ff_1p65V_3p60V_m40C")
+
+
+def write_scaled(build, corner_name, scale):
+    """CELL's tables under a corner, kit values times scale, with c2p's capacitance"""
+    data = dict(scaled_data(scale), corner=corner_name)
+    data["capacitance"] = {"c2p": {"rise_capacitance": 0.04, "fall_capacitance": 0.04}}
+    folder = build / "tables" / corner_name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{CELL}.json").write_text(json.dumps(data))
+
+
+def k1_command(build, corner_name, cells=CELL):
+    return subprocess.run([sys.executable, "-m", "slipr", "--build", str(build), "k1",
+                           "--corner", corner_name, "--cells", cells],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+# Two of the slice's corners, and one a degree and one 10 mV past a shipped corner
+@pytest.mark.parametrize("name", ["tt_1p20V_3p30V_85C", "tt_1p20V_3p30V_0C",
+                                  "tt_1p20V_3p30V_26C", "tt_1p21V_3p30V_25C"])
+def test_command_does_not_apply_at_an_unshipped_corner(tmp_path, name):
+    # Tables that would miss, so a comparison could only fail
+    write_scaled(tmp_path, name, 1.30)
+    result = k1_command(tmp_path, name)
+    line = f"K1 {name} does not apply, the kit ships its libraries only at {SHIPPED}\n"
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    assert result.stdout == line
+    assert (tmp_path / "reports" / name / "k1.txt").read_text() == line
+    assert not (tmp_path / "reports" / name / "k1.png").exists()
+
+
+def test_command_does_not_apply_without_tables(tmp_path):
+    result = k1_command(tmp_path, "tt_1p20V_3p30V_85C", f"{CELL} {OTHER}")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.startswith("K1 tt_1p20V_3p30V_85C does not apply, ")
+
+
+@pytest.mark.parametrize("name", [corners.DEFAULT, KIT_CORNER])
+@pytest.mark.parametrize("scale, status", [(1.24, 0), (1.26, 1)])
+def test_command_at_a_shipped_corner_judges(tmp_path, name, scale, status):
+    write_scaled(tmp_path, corners.DEFAULT, scale)
+    result = k1_command(tmp_path, name)
+    assert result.returncode == status, result.stderr
+    report = (tmp_path / "reports" / corners.DEFAULT / "k1.txt").read_text()
+    assert result.stdout == report
+    assert "does not apply" not in report
+    assert (f"K1 median of {CELL} 26.00% exceeds 25%" in report) == (status == 1)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_command_at_a_shipped_corner_fails_on_its_tables(tmp_path, damage):
+    write_scaled(tmp_path, corners.DEFAULT, 1.10)
+    path = tmp_path / "tables" / corners.DEFAULT / f"{CELL}.json"
+    if damage == "missing":
+        path.unlink()
+    else:
+        path.write_text(path.read_text()[:-40])
+    result = k1_command(tmp_path, corners.DEFAULT)
+    assert result.returncode == 2
+    assert result.stderr.startswith("slipr: ") and "Traceback" not in result.stderr
+    assert str(path) in result.stderr
 
 
 # ==============================================================================

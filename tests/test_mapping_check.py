@@ -213,6 +213,48 @@ def test_garbled_liberty_fails(tmp_path):
         mapping.library_area(path, IN)
 
 
+# A required pad neither asked for nor written, the other written
+@pytest.mark.parametrize("written, absent", [(IN, OUT4), (OUT4, IN)])
+def test_design_without_a_required_pad_does_not_apply(tmp_path, capsys, written, absent):
+    write_minimal(tmp_path, written, 14400.0)
+    assert mapping.main(CORNER, [written], tmp_path) == 0
+    line = (f"Y1 {CORNER.name} does not apply, the design needs {absent}, which is neither "
+            f"among the built cells nor written\n")
+    assert capsys.readouterr().out == line
+    assert (tmp_path / "reports" / CORNER.name / "y1.txt").read_text() == line
+    assert not (tmp_path / "yosys").exists()
+
+
+def test_design_without_either_required_pad_does_not_apply(tmp_path, capsys):
+    write_minimal(tmp_path, OUT30, 14400.0)
+    assert mapping.main(CORNER, [OUT30], tmp_path) == 0
+    assert capsys.readouterr().out == (
+        f"Y1 {CORNER.name} does not apply, the design needs {IN} and {OUT4}, which are neither "
+        f"among the built cells nor written\n")
+
+
+def test_required_pad_written_earlier_is_placed(tmp_path):
+    write_minimal(tmp_path, IN, 14400.0)
+    write_minimal(tmp_path, OUT4, 14400.0)
+    assert mapping.main(CORNER, [IN], tmp_path) == 0
+    text = (tmp_path / "reports" / CORNER.name / "y1.txt").read_text()
+    assert f"pads placed        {IN}, {OUT4}" in text
+    assert "does not apply" not in text
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_built_pad_that_can_not_be_read_fails_alone(tmp_path, damage):
+    path = write_minimal(tmp_path, IN, 14400.0)
+    if damage == "missing":
+        path.unlink()
+    else:
+        path.write_text(path.read_text()[:200])
+    assert mapping.main(CORNER, [IN], tmp_path) == 1
+    text = (tmp_path / "reports" / CORNER.name / "y1.txt").read_text()
+    assert "does not apply" not in text
+    assert str(path) in text
+
+
 def test_asked_library_missing_fails(tmp_path):
     for cell in (IN, OUT4):
         write_minimal(tmp_path, cell, 14400.0)

@@ -251,11 +251,11 @@ def test_stopped_study_resumes_with_only_what_was_missing(tmp_path):
     assert 0 < len(kept) < decks
 
     # Resumed: what was kept is read, the rest simulated once. Y1's pad ring
-    # needs the output pads, so a study of the input pad alone fails Y1.
+    # needs the output pads, so Y1 does not apply to a study of the input pad alone.
     done = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
-    assert done.returncode == 1, done.stdout[-2000:] + done.stderr[-2000:]
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     assert re.search(r"lib tt_1p20V_3p30V_m40C\s+pass", done.stdout)
-    assert re.search(r"y1 tt_1p20V_3p30V_m40C\s+FAIL", done.stdout)
+    assert "Y1 tt_1p20V_3p30V_m40C does not apply, the design needs sg13g2_IOPadOut4mA" in done.stdout
     corner = corners.parse("tt_1p20V_3p30V_m40C")
     data = json.loads((build / "tables" / corner.name / "sg13g2_IOPadIn.json").read_text())
     parts = data["budget"]["parts"].values()
@@ -265,9 +265,12 @@ def test_stopped_study_resumes_with_only_what_was_missing(tmp_path):
     assert sum(p["cached"] for p in data["h1"]["budget"]["parts"].values()) == 0
     assert len(cached_files(build)) == decks + h1_decks
 
+    # Good runs leave no run folder
+    assert list((build / "runs" / corner.name / "sg13g2_IOPadIn").iterdir()) == []
+
     # Run again: nothing simulated
     again = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
-    assert again.returncode == 1, again.stderr[-2000:]
+    assert again.returncode == 0, again.stderr[-2000:]
     data = json.loads((build / "tables" / corner.name / "sg13g2_IOPadIn.json").read_text())
     for budget_of in (data["budget"], data["h1"]["budget"]):
         assert all(p["cached"] == p["decks"] for p in budget_of["parts"].values())

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import arcs, decks, jobs, netlist, spice, tables
+from . import scope
 
 BOUND_PCT       = 5.0
 FREQUENCY_HZ    = 1e5
@@ -381,11 +382,17 @@ def latch_share(steps, values, swing):
 
 def main(corner, cells, build, workers=None, full=True):
     build = Path(build)
-    subckts = netlist.kit_subckts()
     plans = {cell: arcs.plan(cell) for cell in cells}
     run, left, absent = selection({cell: [pin.pin for pin in plan.pins] for cell, plan in plans.items()},
                                   full)
 
+    # Nothing to judge when no cell of the sample is built
+    if not full and not run:
+        sampled = scope.spoken(dict.fromkeys(cell for _, cell, _ in SAMPLE))
+        return scope.not_applied("C1", corner, f"no cell of the sample, {sampled}, is among the "
+                                 "built cells, --full runs every pin", build)
+
+    subckts = netlist.kit_subckts()
     problems, job_list, meta = [], [], []
     for cell, plan in plans.items():
         pins = [pin for pin in plan.pins if (cell, pin.pin) in run]
@@ -432,10 +439,9 @@ def main(corner, cells, build, workers=None, full=True):
     rows, misses = judge(rows)
     problems += misses
 
-    # Nothing judged fails
+    # Nothing judged of a built cell fails
     if not rows and not problems:
-        problems.append("C1 judged no pin" if full else
-                        "C1 judged no pin, no cell of the sample is among the built cells")
+        problems.append("C1 judged no pin")
 
     text = report(corner.name, rows, problems, seconds, full=full, left=left, absent=absent)
     out = build / "reports" / corner.name

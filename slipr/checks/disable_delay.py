@@ -12,7 +12,7 @@ import numpy as np
 
 from .. import arcs, characterise, decks, jobs, kit, netlist, spice, tables
 from ..decks import stimulus, three_state
-from . import holdout
+from . import holdout, scope
 
 TIMING_TYPE        = "three_state_disable"
 EDGES              = ("rise", "fall")
@@ -573,6 +573,13 @@ def sample_cells():
 
 def main(corner, cells, build, workers=None, full=True):
     build = Path(build)
+
+    # Nothing to judge without a disable arc
+    if all(disable_arc(arcs.plan(cell)) is None for cell in cells):
+        verb = "has" if len(cells) == 1 else "have"
+        return scope.not_applied("D1", corner, f"{scope.spoken(cells)} {verb} no disable arc, "
+                                 f"only {scope.spoken(sample_cells())} have one", build)
+
     header = kit.header()
     subckts = netlist.kit_subckts()
     problems, skipped, job_list, written, left = [], [], [], {}, []
@@ -630,10 +637,9 @@ def main(corner, cells, build, workers=None, full=True):
     record, _, misses = judge(record, RECORD_LABEL, RECORD_SOURCE)
     problems += misses
 
-    # Nothing judged fails
+    # Nothing judged of a disable arc fails
     if not job_list and not problems:
-        problems.append("D1 judged no arc" if full else
-                        "D1 judged no arc, no cell of the sample is among the built cells")
+        problems.append("D1 judged no arc")
 
     text = report(corner.name, offgrid, fixture, worst, skipped, problems, seconds, retries,
                   record, full, left, absent)

@@ -165,13 +165,14 @@ def arc_jobs(plan, arc, corner, header, diodes, files, folder, keep=False, cache
     """One deck for each fixed point of an arc"""
     out = []
     for k, (slew, load) in enumerate(points(arc)):
-        work = arc_decks(plan, arc, [slew], [load], corner, header, diodes, files,
-                         Path(folder) / f"h1_{arc.key}_{k}", keep)
-        for job in work:
-            job["name"] = f"{plan.cell} H1 {arc.key} slew {slew:g} ns load {load:g} pF"
-            if cache is not None:
-                job["cache"] = str(cache)
-        out += work
+        job, = arc_decks(plan, arc, [slew], [load], corner, header, diodes, files, folder, keep)
+
+        # The point's one deck runs in the point's folder, which a good run removes
+        job["folder"] = str(Path(folder) / f"h1_{arc.key}_{k}")
+        job["name"] = f"{plan.cell} H1 {arc.key} slew {slew:g} ns load {load:g} pF"
+        if cache is not None:
+            job["cache"] = str(cache)
+        out.append(job)
     return out
 
 

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import kit, liberty, tables
+from .. import corners, kit, liberty, tables
+from . import scope
 
 BOUND_PCT          = 25.0
 BINS_PCT           = (0, 2, 5, 10, 15, 20, 25, 35, 50, 75, 100, np.inf)
@@ -575,6 +576,12 @@ def corner_report(corner, cells, build):
 
 
 def main(corner, cells, build):
+    # Nothing to judge where the kit ships no tables
+    if corner.kit_name is None:
+        shipped = [corners.Corner(*values).name for values in corners.KIT_CORNERS.values()]
+        return scope.not_applied("K1", corner, "the kit ships its libraries only at "
+                                 f"{scope.spoken(shipped)}", build)
+
     found = corner_report(corner, cells, build)
     sys.stdout.write(found["text"])
     return 1 if found["misses"] else 0

@@ -15,6 +15,7 @@ from string import Template
 from liberty.parser import LibertyParserError, parse_liberty
 
 from .. import kit
+from . import scope
 
 YOSYS     = Path(__file__).parent.parent / "yosys"
 TOP       = "pad_ring"
@@ -391,17 +392,26 @@ def main(corner, cells, build):
     build   = Path(build)
     lib_dir = build / "lib" / corner.name
     folder  = build / "yosys" / corner.name
-    stdcell = kit.stdcell_liberty(STDCELL)
 
     optional = optional_cells((YOSYS / "pad_ring.v").read_text())
-    placed, misses = placement(cells, written_cells(lib_dir), optional)
+    written = written_cells(lib_dir)
+    placed, misses = placement(cells, written, optional)
+
+    # A required pad neither built nor written leaves the design nothing to map
+    unplaced = [cell for cell in REQUIRED if cell not in cells and cell not in written]
+    placed = [cell for cell in placed if cell not in unplaced]
     pads = {}
     for cell in placed:
         try:
             pads[cell] = library_area(lib_dir / f"{cell}.lib", cell)
         except MappingError as error:
             misses.append(str(error))
+    if unplaced and not misses:
+        verb = "is" if len(unplaced) == 1 else "are"
+        return scope.not_applied("Y1", corner, f"the design needs {scope.spoken(unplaced)}, which "
+                                 f"{verb} neither among the built cells nor written", build)
 
+    stdcell = kit.stdcell_liberty(STDCELL)
     run, rows = None, []
     if not misses:
         run = run_yosys(folder, script({c: lib_dir / f"{c}.lib" for c in placed}, stdcell))

@@ -27,11 +27,13 @@ Two commands do all the set-up on a fresh machine, because each first installs e
 
 `make lib` first checks the corner with `python3 -m slipr corner`, so a refused corner stops it before anything is written. A corner is refused when vdd lies outside 0.97 to 1.82 V, iovdd outside 2.70 to 3.96 V or the temperature outside -40 to 150 C. A wrong corner, cell, worker count, build folder or kit install ends the command with one line on stderr that starts with `slipr:` and exit status 2. A failed check ends it with status 1. `python3 -m slipr --help` describes each command, and `python3 -m slipr <command> --help` gives its options with their defaults.
 
+Characterising a corner that the kit does not ship is the main job, and there a check can have nothing to judge. K1 does not apply at a corner outside the kit's six, D1 when no chosen cell has a disable arc, C1 when no cell of its sample is chosen, and Y1 when its design needs sg13g2_IOPadIn or sg13g2_IOPadOut4mA and that pad is neither chosen nor written at the corner. Such a check prints one line, `<check> <corner> does not apply,` followed by the reason, writes that line as its report and ends with status 0, so `make lib` goes on. `make lib CORNER=tt_1p20V_3p30V_85C` thus skips K1 alone, and `make lib CELLS=sg13g2_IOPadIn` skips D1 and Y1. A check that applies fails on a miss, and one whose input is missing or garbled fails too.
+
 While it characterises, `make lib` prints one line as each deck ends, in the form `<cell> <corner>: <done> of <planned> runs done`. Both counts run over all cells of the command, one run being one table point with both edges. The checks C1 and D1 count their own runs over their cells in the same way.
 
-Ctrl-C (SIGINT) ends the command with the line `slipr: stopped by SIGINT` and exit status 130, and SIGTERM ends it with `slipr: stopped by SIGTERM` and status 143, the conventional 128 plus the signal number. Under `make lib`, make adds a line of its own that names the step. The ngspice runs in progress and their worker processes end with the command. The folders of runs that had not finished are removed, and the line gives their count. Table files and Liberty files are written to a temporary file beside the target and renamed over it, so an interrupted command leaves either the old file or the new one. A report folder is made only when a report is written into it.
+Ctrl-C (SIGINT) ends the command with the line `slipr: stopped by SIGINT` and exit status 130, and SIGTERM ends it with `slipr: stopped by SIGTERM` and status 143, the conventional 128 plus the signal number. Under `make lib`, make adds a line of its own that names the step. Each recipe that runs slipr, the tests or signoff hands its shell over to that command with `exec`, so SIGTERM sent to make reaches the command itself. The ngspice runs in progress and their worker processes end with the command. The folders of runs that had not finished are removed, and the line gives their count. Table files and Liberty files are written to a temporary file beside the target and renamed over it, so an interrupted command leaves either the old file or the new one. A report folder is made only when a report is written into it.
 
-Each cell's runs at a corner go to `build/runs/<corner>/<cell>/`, which a command holds through the lock file `build/runs/<corner>/<cell>.lock` while its runs last. A second command that would characterise or check the same cell at the same corner in the same build folder ends with status 2 and a line that names the held folder, since the two would write the same run folders. Commands on other corners or cells, or on other build folders, run side by side.
+Each cell's runs at a corner go to `build/runs/<corner>/<cell>/`, which a command holds through the lock file `build/runs/<corner>/<cell>.lock` while its runs last. A run that ends well removes its folder, and a failed run keeps its folder with its deck and `deck.log`. A second command that would characterise or check the same cell at the same corner in the same build folder ends with status 2 and a line that names the held folder, since the two would write the same run folders. Commands on other corners or cells, or on other build folders, run side by side.
 
 The results land in `build/`. The table below lists what it holds.
 
