@@ -18,6 +18,10 @@ _RESULT = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)(?:\s|$)", re.I)
 _NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?", re.I)
 _TIMESTEP = re.compile(r"timestep too small", re.I)
 _STOPPED  = re.compile(r"condition met: stop", re.I)
+
+# ngspice goes on to its next operating-point method after each of these,
+# and a run whose last method fails reports its own error or lacks measures
+_STEPPING = re.compile(r"^warning: (dynamic gmin|true gmin|source) stepping failed$", re.I)
 _MEASURE = re.compile(r"\bmeas(ure)?\b.*\b(failed|out of interval)\b", re.I)
 _FAILURE = (
     re.compile(r"\berror\b", re.I),
@@ -74,6 +78,8 @@ def parse_log(text):
         if _MEASURE.search(line):
             measures.append(line.strip())
             continue
+        if _STEPPING.match(line.strip()):
+            continue
         if any(p.search(line) for p in _FAILURE):
             failures.append(line.strip())
             continue
@@ -114,9 +120,11 @@ def run(folder, deck, files, required, keep=False, read=None):
     # Kit and one thread
     env = dict(os.environ, PDK=kit.KIT, PDK_ROOT=str(kit.pdk_root()), OMP_NUM_THREADS="1")
 
-    # Own process group, killed with the worker when the command stops
+    # Own process group, killed with the worker when the command stops. A
+    # block-buffered stdout let ngspice's notes on stderr land inside a
+    # result line, so stdout is flushed a line at a time
     with open(folder / "deck.log", "w") as log:
-        returncode = jobs.run_child(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+        returncode = jobs.run_child(["stdbuf", "-oL", "ngspice", "-b", "deck.sp"], cwd=folder, env=env,
                                     stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
 
     # Log verdict

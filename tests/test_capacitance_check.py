@@ -501,3 +501,22 @@ def test_latch_charge_by_hand(tmp_path):
     assert share == pytest.approx(3.3 / 1.2, rel=1e-4)
     assert capacitance.integrate(result["bias"], result["capacitance"]) + share == \
         pytest.approx(3.75, rel=1e-4)
+
+
+# ==============================================================================
+# Logs of real runs at the unshipped corners
+# ==============================================================================
+
+@pytest.mark.spice
+@pytest.mark.parametrize("corner_name", ["tt_1p20V_3p30V_85C", "tt_1p20V_3p30V_0C"])
+def test_c2p_small_signal_run_reads_its_whole_log(tmp_path, corner_name):
+    # At 85 C a note on stderr split a result line, and at 0 C ngspice found
+    # the operating point by source stepping after gmin stepping failed
+    cell = "sg13g2_IOPadOut4mA"
+    plan = arcs.plan(cell)
+    (pin,) = [pin for pin in plan.pins if pin.pin == "c2p"]
+    job = {"folder": str(tmp_path / "run"), "plan": plan, "pin": pin,
+           "corner": corners.parse(corner_name), "files": {"dut.sp": netlist.render(cell)}}
+    result = capacitance.run_job(job)
+    assert "error" not in result, result.get("error")
+    assert len(result["capacitance"]) == capacitance.BIAS_POINTS

@@ -75,10 +75,45 @@ def test_stopped_run_is_no_missing_measure(tmp_path, fake_ngspice):
     assert "condition met: stop" in caught.value.reason
 
 
-def test_gmin_stepping_failed():
+def test_gmin_stepping_failed_on_a_singular_matrix():
+    # The stepping line alone is no failure; the singular matrix before it is
     _, failures, measures = spice.parse_log(case("ngspice_gmin.txt"))
-    assert "Warning: Dynamic gmin stepping failed" in failures
+    assert failures == ["Warning: singular matrix:  check node xdut.xleveldown.padres"]
     assert measures == []
+
+
+RECOVERED = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+cap_ac_0 = 2.7746E-14
+"""
+
+
+def test_operating_point_found_by_a_later_method_is_no_failure():
+    results, failures, _ = spice.parse_log(RECOVERED)
+    assert failures == [] and results == {"cap_ac_0": 2.7746e-14}
+
+
+@pytest.mark.parametrize("line", ["Warning: Transient op failed", "tran simulation(s) aborted",
+                                  "Warning: Dynamic gmin stepping failed, again"])
+def test_operating_point_that_fails_at_the_last_method_fails(line):
+    _, failures, _ = spice.parse_log(RECOVERED.replace("Note: Transient op finished successfully", line))
+    assert failures == [line]
+
+
+def test_ngspice_stdout_is_flushed_a_line_at_a_time(tmp_path, fake_ngspice, monkeypatch):
+    # A block-buffered stdout let a note on stderr split a result line
+    seen = []
+    monkeypatch.setattr(spice.jobs, "run_child", lambda argv, **kwargs: seen.append(argv) or 0)
+    (tmp_path / "run").mkdir()
+    with pytest.raises(spice.SpiceError):
+        spice.run(tmp_path / "run", "* deck\n", {}, ["x"])
+    assert seen == [["stdbuf", "-oL", "ngspice", "-b", "deck.sp"]]
 
 
 @pytest.mark.parametrize("value", ["1.345267e-09xyz", "1.2.3e-9", "1e-9e3", "--1e-9", "e-9"])
