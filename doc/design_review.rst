@@ -5,7 +5,7 @@ Slipr design review findings
 1 Scope
 =======
 
-This table follows the findings of the design review of the architecture (revision 1, findings R1 to R8), the cases of the second review of the plan (S1 to S5), the findings of the review of revision 3 (T1 to T4), what the review of the five landed pads saw (architecture section 13) and findings U1 and U5 of the review of revision 4. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the part that will carry its test, and that part stands in ``signoff/pending``.
+This table follows the findings of the design review of the architecture (revision 1, findings R1 to R8), the cases of the second review of the plan (S1 to S5), the findings of the review of revision 3 (T1 to T4), what the review of the five landed pads saw (architecture section 13), findings U1 and U5 of the review of revision 4, and the cases of the third review with finding V5 of the review of revision 5. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose part is not built yet names the part that will carry its test, and that part stands in ``signoff/pending``.
 
 2 First review
 ==============
@@ -201,3 +201,45 @@ The review of revision 4 worked by reading the plan. Its findings U1 and U5 bind
      - At about 2,900 core-seconds a corner with H1, the 30-corner slice would take 24 core-hours, 12 hours on 2 cores, in one issue's runs, and a new machine loses the cache.
      - The direct corners run in parts, each a committed study file that ``make study`` runs through ``build/cache/``, so a stopped part resumes on the machine that ran it. The first part, ``study/slice_1.toml``, holds the ten typical corners, and the second, ``study/slice_2.toml``, the slow and fast rows with the three shipped corners that the first lacks. The split additions are the next part and are not built yet.
      - ``tests/test_study.py`` and the recorded runs of the two parts, ``runs/slice_1.md`` and ``runs/slice_2.md``, which give their core-seconds per cell and corner and the estimate of the split additions.
+
+7 Third review
+==============
+
+The third review ran the landed project from a clean clone as a user would, and read it. Its cases bind parts built so far, and each row below gives the failing case, the fix and the tests that cover it. Every test named here failed on the product before its fix. Finding V5 of the review of revision 5 is the transit-time scan's row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 30 26
+
+   * - part
+     - failing case
+     - fix
+     - covered by
+   * - ``make lib`` at a corner the kit does not ship
+     - ``make lib CORNER=tt_1p20V_3p30V_85C`` wrote the five libraries and ended with status 2 at K1, "the kit ships no library", and likewise at 0 C. ``make lib CELLS=sg13g2_IOPadIn`` ended with status 2 at D1, which judged no arc. Once K1 went on, a real run at 85 C and at 0 C stopped at C1 on sg13g2_IOPadOut4mA's c2p. At 85 C a note that ngspice writes on stderr split a result line of its block-buffered stdout, and at 0 C a failed gmin stepping counted as a failure although source stepping then found the operating point.
+     - K1, D1, the C1 sample and Y1 print one line naming the corner or cells and what they lack, ``<check> <corner> does not apply``, and exit 0. Where they apply they fail on a miss as before. ngspice's stdout is flushed a line at a time (``stdbuf -oL``), and a failed gmin or source stepping is no failure, since a run whose last method fails reports its own error or lacks its measures.
+     - ``tests/test_make.py::test_make_lib_goes_on_past_checks_that_do_not_apply``, ``tests/test_kit_median.py::test_command_does_not_apply_at_an_unshipped_corner`` and ``::test_command_at_a_shipped_corner_judges`` (a 26% table fails), ``tests/test_disable_delay.py::test_main_does_not_apply_without_a_disable_arc``, ``tests/test_capacitance_check.py::test_c2p_small_signal_run_reads_its_whole_log`` (real runs at 85 and 0 C), ``tests/test_spice_log.py::test_operating_point_found_by_a_later_method_is_no_failure``.
+   * - signals through make
+     - SIGTERM to make ended make, while the recipe's shell left the Python process, its workers and two ngspice runs running.
+     - Each recipe line that runs slipr, pytest or signoff hands its shell over with ``exec``, so make's SIGTERM reaches the Python process, which ends its workers and runs.
+     - ``tests/test_make.py::test_sigterm_to_make_leaves_no_process`` (five processes survived before the fix) and ``::test_make_hands_each_long_command_over``.
+   * - run cache integrity
+     - One changed digit in a stored result was read back without a word, and a cell_rise value of the library moved from 0.0345774 to 0.0395774 ns. A garbled file stopped the command until it was removed by hand.
+     - Each stored result carries the sha256 of its results. A file that fails its digest, does not parse, carries another key or no digest is named in one line on stderr, moved to ``build/cache/aside/`` and simulated again. ``slipr cache --sign`` signs the entries stored before the digest once and says how many. It signed 3964 entries of the slice's cache here, and none on a second run.
+     - ``tests/test_cache.py::test_changed_digit_and_garbled_file_give_the_clean_library`` (a real ``slipr lib`` of sg13g2_IOPadIn), ``::test_changed_digit_simulated_again``, ``::test_garbled_file_simulated_again``, ``::test_sign_signs_old_entries_once``.
+   * - H1's removal of a missed arc
+     - A copy of the product in which H1 keeps a missed arc in the tables passed the whole suite apart from spice tests, and the planted fault ``h1_grid_point`` looked only for the words "H1 missed".
+     - ``slipr lib`` reads each written library back against its table file and fails by name on a left-out arc that is present or a written arc that is missing. The fault's ``says`` is the read-back's line.
+     - ``tests/test_h1_library.py::test_missed_arc_absent_from_the_written_library``, which forces an H1 miss on made-up runs, writes the library and parses it, and fails on a copy whose removal line is undone, and ``::test_left_out_arc_present_fails``.
+   * - temperature inversion
+     - Each neighbouring step was judged against 0.2% or 0.5 ps, so a delay falling 0.15% a step was called flat at 3, 6 or 11 temperatures. sg13g2_IOPadIn's fall at the first slew and last load at 1.20 V drops at every step from 592.4 to 586.0 ps, and the report gave only two short spans.
+     - A span runs from one extreme of the delay to the next. It falls when its total fall passes the band and no rise inside it passes the band, in one step or over several. The reports of both parts of the slice were written again by ``slipr inversion`` from their table files.
+     - ``tests/test_inversion.py::test_linear_trend_same_at_every_density``, ``::test_fall_of_a_small_share_each_step_falls``, ``::test_slow_fall_of_the_slice_falls_whole``, ``::test_equal_rise_and_fall_turn_at_the_extreme``.
+   * - N1's second look (V5)
+     - With the kit's ``dantenna`` card (tt 700.9 ns) the 0.12 ns pad to p2c transient of sg13g2_IOPadInOut30mA crawls at 0.3001 ns under every solver setting tried, so the repeat stopped at its count at every corner of the slice and the arc stayed out on a run that could not end.
+     - Where the repeat stops at its count, a scan runs the same deck at the kit's cards with tt divided by 10000, 1000 and 100, takes every value from waveforms written at 15 digits, and passes only if every point converges, every move is resolved and grows in proportion to tt within a factor of 2 a decade, and the move at tt divided by 100, times 100, is below the second look's allowance. A pass is stated in the N1 report and the arc's Liberty comment as resting on a scaled move.
+     - ``tests/test_n1_scan.py`` (a factor of 2 just inside and past on each decade, moves in both orders, a point that does not converge, a move that can't be resolved, a garbled waveform and log), ``runs/n1_scan.md`` and the arc's rows in ``signoff/pending``.
+   * - empty run folders
+     - A good run of sg13g2_IOPadIn left 11 empty ``h1_*`` folders under ``build/runs/<corner>/<cell>/``.
+     - An H1 point runs in its own folder, which a good run removes and a failed run keeps with its log.
+     - ``tests/test_holdout.py::test_good_runs_leave_no_folder`` and ``::test_failed_run_keeps_its_folder_alone``.

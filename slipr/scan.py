@@ -122,7 +122,7 @@ def crossing(time, values, level, edge, number):
         raise ScanError(f"{edge} crossing {number} of {level:g} V not found")
     i = found[number - 1]
     share = (level - values[i]) / (values[i + 1] - values[i])
-    return time[i] + share * (time[i + 1] - time[i])
+    return float(time[i] + share * (time[i + 1] - time[i]))
 
 
 def evaluate(block, text):

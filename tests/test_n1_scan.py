@@ -449,3 +449,15 @@ def test_repeat_that_fails_otherwise_takes_no_scan(tmp_path, stopped):
     data = characterise.characterise(CELL, corners.parse("tt_1p20V_3p30V_25C"), tmp_path)
     assert stopped.scans == []
     assert "pad_to_p2c_combinational" in data["left_out"]
+
+
+def test_scan_figures_from_waveforms_go_into_a_table_file():
+    # Waveform values come from numpy, and the table file is JSON
+    import json
+    found = points()
+    for _, result in found:
+        result["_waves"] = {name: np.float64(value) for name, value in result["_waves"].items()}
+    item = diode_bias.scan_look(DECK, VALUES, FIRST, found)
+    assert item["passes"]
+    json.dumps(item)
+    assert type(scan.crossing(np.array([0.0, 1.0]), np.array([0.0, 1.0]), 0.5, "rise", 1)) is float

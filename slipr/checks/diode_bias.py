@@ -252,9 +252,9 @@ def log_unit(value):
 
 def proportion(small, large, ratio):
     """A move's growth over one step of tt, within SCAN_FACTOR of the step"""
-    grown = large / small
+    grown = float(large / small)
     return {"grown": grown, "ratio": ratio,
-            "holds": ratio / SCAN_FACTOR <= grown <= ratio * SCAN_FACTOR}
+            "holds": bool(ratio / SCAN_FACTOR <= grown <= ratio * SCAN_FACTOR)}
 
 
 def scan_look(deck, values, first, points, unread=None):
@@ -335,7 +335,7 @@ def _scan_moves(item, deck, values, first, found):
         base = reference["_waves"][name]
         at = reference.get("_waves_at", {}).get(name, abs(base))
         row = {"value": table, "load": load, "first_s": _number(deck, "first", name, first),
-               "moves_s": [found[d]["_waves"][name] - base if d in converged else None
+               "moves_s": [float(found[d]["_waves"][name] - base) if d in converged else None
                            for d in scan.DIVISORS],
                "resolution_s": scan.resolution(at), "decades": []}
         item["values"].append(row)

@@ -65,7 +65,7 @@ The project's own checks stand where signoff does not serve the pads. They are l
 | id | check | bound | where |
 |---|---|---|---|
 | K1 | median error of delay and transition against the kit's shipped tables, pooled and per cell, with a histogram per arc class, the enable and disable arcs among them, each class above 25% marked with its cause found in the tables (a kit fill, a sign change, a kit transition table that repeats its delay table, or a near-constant offset), and each pin capacitance as a ratio to the kit's, reported and not bound | 25% | `slipr/checks/kit_median.py` |
-| N1 | forward bias of every antenna and ESD diode in every run, and the largest tt times diode current as a share of the load charge; a run whose bias passes the bound is repeated with the kit's card on the tripping diodes, and its arc passes when no measured value moves by 0.1% or 1 ps, whichever is larger | below 0.25 V and below 0.1% | `slipr/checks/diode_bias.py`, run by the characteriser |
+| N1 | forward bias of every antenna and ESD diode in every run, and the largest tt times diode current as a share of the load charge; a run whose bias passes the bound is repeated with the kit's card on the tripping diodes, and its arc passes when no measured value moves by 0.1% or 1 ps, whichever is larger; where that repeat stops at its count, a scan at the kit's cards with tt divided by 10000, 1000 and 100 must converge, its moves must grow in proportion to tt within a factor of 2 a decade, and the move at tt divided by 100, times 100, stands in for the repeat's | below 0.25 V and below 0.1% | `slipr/checks/diode_bias.py`, run by the characteriser |
 | H1 | each table's bilinear value against a direct run at fixed off-grid points of every arc, the middles of every slew and load interval, the last pair of intervals among them, before the library is written; a missed arc is left out of that corner's library, and `slipr lib` reads the library back to find it absent | 5% or 2 ps | `slipr/checks/holdout.py`, run by `slipr lib` |
 | C1 | rise and fall pin capacitance by charge over swing against the small-signal capacitance integrated over a DC sweep across the swing, one point per pin, on a fixed sample of sg13g2_IOPadOut4mA's c2p, sg13g2_IOPadIn's pad and sg13g2_IOPadTriOut16mA's pad with the driver off, or on every pin with `CHECKS=full` | 5% | `slipr/checks/capacitance.py` |
 | D1 | disable delays and transitions against direct runs at the midpoint of the first and the last slew interval, or of every interval with `CHECKS=full`, the pad's 10% move in the 1 kohm pull fixture calculated from the driver current recorded at five held levels against a direct run of the fixture at the smallest load, and the written delay and transition at the first slew and smallest load against D1's own crossings of the held-level record at 10% and 90% of the held current | 5% or 2 ps | `slipr/checks/disable_delay.py` |
@@ -88,6 +88,7 @@ Short reports of recorded runs stand under `runs/`, each naming the command and 
 | `runs/slew_sweep.md` | sg13g2_IOPadIn's pad to p2c arc on a dense raster of slews and loads at eleven corners from ff -40 C to ss 150 C, the misses between grid points and the points added to `slipr/grids.toml` |
 | `runs/budget.md` | ngspice runs and core-seconds per arc and cell at the typical and the slow corner, the time of one run of sg13g2_IOPadOut30mA at 30 pF, the time of each CI step on 2 cores, and the set-up time before and after the checkout's own Python environment |
 | `runs/kit_corners.md` | K1 of the five pads at the six shipped kit corners, with each arc class's median and histogram, the cause of each class above 25%, the pin capacitance ratios and the pad load limits, written by `study/kit_corners.py` |
+| `runs/n1_scan.md` | N1's transit-time scan of sg13g2_IOPadInOut30mA's pad to p2c arc at the slice's 25 corners, each scan point's largest move, the growth a decade, the scaled move and whether the arc is written, written by `study/n1_scan.py` from the table files |
 | `runs/disable_levels.md` | the share of the driver's held current at which the kit's disable delays land, from the product's disable decks at the six shipped corners, written by `study/disable_levels.py` |
 | `runs/slice_1.md` | the first part of the automotive slice, ten typical corners run by `make study`, with H1's worst point per cell and arc, the arcs left out, the temperature inversion, `signoff run signoff/slice_1.toml` at two of its corners, the budget and what a resumed study saved; `runs/slice_1/` holds the study's summary as written, its inversion report as `slipr inversion` wrote it again and two of its plots |
 | `runs/slice_2.md` | the second part of the automotive slice, the slow and fast rows and three shipped corners run by `make study`, with H1's worst point per cell and arc class, the arcs left out, the temperature inversion and the retries over both parts, `signoff run signoff/slice_2.toml` at two of its corners and the budget; `runs/slice_2/` holds the part's summary and the summary of both parts as written, the inversion report of both parts as `slipr inversion` wrote it again, and two of its plots |
