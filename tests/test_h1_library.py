@@ -105,7 +105,7 @@ def forced_miss(tmp_path, monkeypatch):
         planned = {arc.key: arc for arc in arcs.plan(cell).arcs}
         out = []
         for job in work:
-            key, k = re.fullmatch(r"h1_(.+)_(\d+)", Path(job["folder"]).parent.name).groups()
+            key, k = re.fullmatch(r"h1_(.+)_(\d+)", Path(job["folder"]).name).groups()
             slew, load = holdout.points(planned[key])[int(k)]
             out.append(direct_result(planned[key], slew, load, derate, missed))
         return out
