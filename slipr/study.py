@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import arcs, characterise, corners, tables
-from .checks import holdout
+from .checks import holdout, scope
 
 KEYS     = ("name", "cells", "typical", "corners", "parts")
 OPTIONAL = ("typical",)
@@ -154,6 +154,12 @@ def _mark(corner):
     return "*" if corners.extrapolated(corner.temp) else " "
 
 
+def _verdict(status):
+    if isinstance(status, scope.NotApplied):
+        return "does not apply"
+    return "pass" if status == 0 else "FAIL"
+
+
 def report(study, rows, statuses):
     """Study summary, runs and H1 a corner and cell"""
     lines = [f"study {study.name}, {len(study.corners)} corners, {len(study.cells)} cells, "
@@ -192,7 +198,7 @@ def report(study, rows, statuses):
               for row, key, check in left] or ["  none"]
 
     lines += ["", "4 Step verdicts", ""]
-    lines += [f"  {name:40s} {'pass' if status == 0 else 'FAIL'}" for name, status in statuses]
+    lines += [f"  {name:40s} {_verdict(status)}" for name, status in statuses]
 
     if any(corners.extrapolated(c.temp) for c in study.corners):
         lines += ["", f"* {corners.extrapolation_note(max(c.temp for c in study.corners))}"]

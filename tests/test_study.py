@@ -13,7 +13,7 @@ from pathlib import Path
 import pytest
 
 from slipr import arcs, characterise, cli, corners, inversion, study, tables
-from slipr.checks import capacitance, disable_delay, holdout, kit_median, mapping, views
+from slipr.checks import capacitance, disable_delay, holdout, kit_median, mapping, scope, views
 
 ROOT   = Path(__file__).resolve().parent.parent
 RESUME = ROOT / "tests" / "cases" / "study" / "resume.toml"
@@ -306,3 +306,18 @@ def test_a_failed_step_is_reported_and_the_study_goes_on(tmp_path, monkeypatch, 
     assert re.search(r"y1 tt_1p20V_3p30V_25C\s+pass", out)
     assert "views tt_1p20V_3p30V_150C" not in out
     assert "table file garbled" in err and "pin view unreadable" in err
+
+
+def test_a_step_with_nothing_to_judge_says_so(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(cli, "lib_corner", lambda corner, *values: 0)
+    for module in (kit_median, mapping, capacitance, views, inversion):
+        monkeypatch.setattr(module, "main", lambda *values: 0)
+    monkeypatch.setattr(disable_delay, "main",
+                        lambda corner, *values: scope.not_applied("D1", corner, "no disable arc",
+                                                                  tmp_path / "build"))
+    monkeypatch.setattr(study, "cell_rows", lambda plan, built, build: [])
+    path = written(tmp_path, GOOD)
+    assert cli.main(["--build", str(tmp_path / "build"), "study", "--file", str(path)]) == 0
+    out = capsys.readouterr().out
+    assert re.search(r"d1 tt_1p20V_3p30V_25C\s+does not apply", out)
+    assert re.search(r"c1 tt_1p20V_3p30V_25C\s+pass", out)

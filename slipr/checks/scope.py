@@ -16,6 +16,10 @@ def spoken(names):
     return f"{', '.join(names[:-1])} and {names[-1]}"
 
 
+class NotApplied(int):
+    """Exit status 0 of a check with nothing to judge, as a summary tells it"""
+
+
 def not_applied(check, corner, reason, build):
     """The check's report and output as one line, and status 0"""
     # The line replaces the check's earlier report at the corner, which
@@ -23,4 +27,4 @@ def not_applied(check, corner, reason, build):
     line = f"{check} {corner.name} does not apply, {reason}\n"
     write_text(Path(build) / "reports" / corner.name / f"{check.lower()}.txt", line)
     sys.stdout.write(line)
-    return 0
+    return NotApplied(0)
