@@ -106,6 +106,9 @@ def folder_lock(folder):
         try:
             yield folder
         finally:
+            # Good runs remove their folders, and the cell's goes when empty
+            with contextlib.suppress(OSError):
+                folder.rmdir()
             fcntl.flock(handle, fcntl.LOCK_UN)
 
 

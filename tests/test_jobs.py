@@ -254,3 +254,18 @@ def test_lock_file_lies_beside_the_run_folders(tmp_path):
     with jobs.folder_lock(folder):
         pass
     assert sorted(p.name for p in folder.parent.iterdir()) == [f"sg13g2_IOPadIn{jobs.LOCK_SUFFIX}"]
+
+
+@pytest.mark.parametrize("kept", [False, True])
+def test_cell_folder_goes_when_its_runs_leave_nothing(tmp_path, kept):
+    # A failed run keeps its folder and log, and so the cell's folder
+    folder = tmp_path / "runs" / "tt_1p20V_3p30V_25C" / "sg13g2_IOPadIn"
+    with jobs.folder_lock(folder):
+        run = folder / "pad_to_p2c_combinational_slew0"
+        run.mkdir(parents=True)
+        if kept:
+            (run / "deck.log").write_text("Error: deck failed\n")
+        else:
+            run.rmdir()
+    assert folder.exists() is kept
+    assert (run / "deck.log").exists() is kept
