@@ -306,7 +306,9 @@ def _run_cell(cell, corner, build, workers, keep, stream, cache, header, plan, s
                        "iovdd": corner.iovdd, "temp": corner.temp},
         "arcs": tables,
         "capacitance": capacitance,
-        "n1": diode_bias.summary(n1_rows, [item for items in looks.values() for item in items]),
+        "n1": dict(diode_bias.summary(n1_rows, [item for items in looks.values() for item in items]),
+                   parts={part: diode_bias.part_figures(rows, looks.get(part, []))
+                          for part, rows in n1_parts.items()}),
         "left_out": left_out,
         "budget": budget,
     }

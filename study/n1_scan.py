@@ -40,33 +40,32 @@ def arc_looks(data, where):
         return False, figures, figures["second_look"]
     if ARC not in data.get("arcs", {}):
         raise StudyError(f"{where}: {ARC} is neither written nor left out")
-    looks = [item for item in data["n1"]["second_look"] if item["deck"].startswith(f"{ARC} ")]
-    return True, None, looks
+    figures = data["n1"].get("parts", {}).get(ARC)
+    if not isinstance(figures, dict) or not isinstance(figures.get("second_look"), list):
+        raise StudyError(f"{where}: written {ARC} carries no N1 figures")
+    return True, figures, figures["second_look"]
 
 
 def record(corner_name, data, where):
-    """One corner's row of figures"""
+    """One corner's rows of figures, one for each deck that took a scan"""
     written, figures, looks = arc_looks(data, where)
-    scanned = [item for item in looks if item.get("scan") is not None]
-    if len(scanned) > 1:
-        raise StudyError(f"{where}: {len(scanned)} decks of {ARC} took a scan, the study reads one")
-    out = {"corner": corner_name, "written": written, "looks": len(looks),
-           "bias_v": None if figures is None else figures.get("judged_v"),
-           "share": None if figures is None else figures.get("share"),
-           "deck": None, "points": [], "growth": None, "scaled": None, "verdict": None}
+    base = {"corner": corner_name, "written": written, "looks": len(looks),
+            "bias_v": None if figures is None else figures.get("judged_v"),
+            "share": None if figures is None else figures.get("share"),
+            "deck": None, "points": [], "growth": None, "scaled": None, "verdict": None}
+    scanned = [item["scan"] for item in looks if item.get("scan") is not None]
     if not scanned:
-        return out
-    item = scanned[0]["scan"]
-    out["deck"], out["verdict"] = item["deck"], item["verdict"]
-    for point in item["points"][1:]:
-        largest = point["largest"]
-        out["points"].append(None if point["failure"] is not None else largest["move_s"])
-    out["reference"] = item["points"][0]["failure"] is None
-    growth = [d["grown"] for row in item["values"] for d in row["decades"]]
-    if growth:
-        out["growth"] = (min(growth), max(growth))
-    if item["scaled"] is not None:
-        out["scaled"] = item["scaled"]
+        return [base]
+    out = []
+    for item in scanned:
+        row = dict(base, deck=item["deck"], verdict=item["verdict"])
+        row["points"] = [None if point["failure"] is not None else point["largest"]["move_s"]
+                         for point in item["points"][1:]]
+        growth = [d["grown"] for value in item["values"] for d in value["decades"]]
+        if growth:
+            row["growth"] = (min(growth), max(growth))
+        row["scaled"] = item["scaled"]
+        out.append(row)
     return out
 
 
@@ -81,7 +80,7 @@ def gather(build):
             data = json.loads(path.read_text())
         except json.JSONDecodeError as error:
             raise StudyError(f"table file {path} is not JSON: {error}") from error
-        rows.append(record(corner.name, data, str(path)))
+        rows += record(corner.name, data, str(path))
     return rows
 
 
@@ -101,6 +100,7 @@ def rows_of(records):
         scaled = "none" if r["scaled"] is None else f"{r['scaled']['value']} {r['scaled']['move_s'] * 1e12:.3f}"
         out.append([
             r["corner"],
+            "none" if r["deck"] is None else r["deck"].split(" slew ")[1],
             "none" if r["bias_v"] is None else f"{r['bias_v'] * 1e3:.0f}",
             "none" if r["share"] is None else f"{100 * r['share']:.3e}",
             *[_move(p) for p in points],
@@ -109,25 +109,31 @@ def rows_of(records):
     return out
 
 
+def _count(number, noun):
+    return f"{number} {noun}{'' if number == 1 else 's'}"
+
+
 def report(records, context):
-    heads = ["corner", "bias mV", "share %"] + [f"tt/{d:g} ps" for d in scan.DIVISORS] + \
+    heads = ["corner", "slew", "bias mV", "share %"] + [f"tt/{d:g} ps" for d in scan.DIVISORS] + \
         ["growth a decade", "scaled move ps", "scan", "written"]
-    written = [r["corner"] for r in records if r["written"]]
+    corner_names = list(dict.fromkeys(r["corner"] for r in records))
+    written = list(dict.fromkeys(r["corner"] for r in records if r["written"]))
     verdicts = {}
     for r in records:
-        verdicts.setdefault(r["verdict"] or "no scan", []).append(r["corner"])
+        verdicts.setdefault(r["verdict"] or "no scan", []).append(f"{r['corner']} {r['deck']}")
     lines = [
         "# N1 transit-time scan of sg13g2_IOPadInOut30mA's pad to p2c arc",
         "",
         "## 1. Run",
         "",
         f"This report was written by `{COMMAND}` at {context['commit']} from the table files of "
-        f"the {len(records)} corners of `study/slice.toml`. The table files were written by "
+        f"the {_count(len(corner_names), 'corner')} of `study/slice.toml`. The table files were written by "
         f"{context['source']}.",
         "",
         "## 2. Figures",
         "",
-        "Each row gives the N1 figures of the arc at one corner. The bias is the largest forward "
+        "Each row gives the N1 figures of the arc at one corner and the scan of one deck whose "
+        "kit-card repeat stopped at its count, named by its slew. The bias is the largest forward "
         "bias that no second look clears, and the share is the largest tt charge share of the "
         "arc's runs, both as N1 holds them to their bounds of 250 mV and 0.1%. The three move "
         "columns give the scan's largest move from the reference at each divisor of the kit's tt, "
@@ -140,11 +146,11 @@ def report(records, context):
         "",
         "## 3. Outcome",
         "",
-        f"The arc is written at {len(written)} of {len(records)} corners"
+        f"The arc is written at {len(written)} of {_count(len(corner_names), 'corner')}"
         + (f" ({', '.join(written)})." if written else "."),
     ]
     for verdict, names in sorted(verdicts.items()):
-        lines.append(f"The scan ends as '{verdict}' at {len(names)} corners.")
+        lines.append(f"The scan ends as '{verdict}' on {_count(len(names), 'deck')}.")
     lines.append("")
     return "\n".join(lines)
 

@@ -25,6 +25,8 @@ def table_file(kind, **kwargs):
     if kind == "written":
         data["arcs"]["pad_to_p2c_combinational"] = {}
         data["n1"]["second_look"] = [item]
+        data["n1"]["parts"] = {"pad_to_p2c_combinational": {
+            "judged_v": 0.2, "share": 3.8e-8, "second_look": [item]}}
     else:
         data["left_out"]["pad_to_p2c_combinational"] = {
             "check": "N1", "figures": {"judged_v": 0.327, "share": 3.8e-8, "second_look": [item]}}
@@ -37,7 +39,7 @@ def study(study_script):
 
 
 def test_passing_scan_row(study):
-    row = study.record("c", table_file("written"), "c")
+    (row,) = study.record("c", table_file("written"), "c")
     assert row["written"] and row["verdict"] == "pass"
     assert row["points"][2] == pytest.approx(scans.KIT_MOVE / 100, rel=1e-6)
     assert row["growth"] == pytest.approx((10.0, 10.0), rel=1e-3)
@@ -45,7 +47,7 @@ def test_passing_scan_row(study):
 
 
 def test_scan_point_that_failed_reads_none(study):
-    row = study.record("c", table_file("out", failures={100: "Timestep too small"}), "c")
+    (row,) = study.record("c", table_file("out", failures={100: "Timestep too small"}), "c")
     assert not row["written"] and row["verdict"] == "did not converge"
     assert row["points"][2] is None and row["points"][1] is not None
     assert row["bias_v"] == 0.327
@@ -74,3 +76,22 @@ def test_garbled_table_file_fails(study, tmp_path, monkeypatch, capsys):
     broken.unlink()
     assert study.main(["--build", str(tmp_path), "--source", "x"]) == 1
     assert "table file missing" in capsys.readouterr().err
+
+
+def test_two_scanned_decks_give_two_rows(study):
+    data = table_file("out", failures={1000: "Timestep too small"})
+    second = look()
+    second["deck"] = second["scan"]["deck"] = "pad_to_p2c_combinational slew 0.24 ns"
+    data["left_out"]["pad_to_p2c_combinational"]["figures"]["second_look"].append(second)
+    rows = study.record("c", data, "c")
+    assert [row["deck"].split(" slew ")[1] for row in rows] == ["0.12 ns", "0.24 ns"]
+    assert [row["verdict"] for row in rows] == ["did not converge", "pass"]
+    text = study.report(rows, {"commit": "abc", "source": "a run"})
+    assert "the 1 corner of" in text and "on 1 deck." in text
+
+
+def test_written_arc_without_its_figures_fails(study):
+    data = table_file("written")
+    del data["n1"]["parts"]
+    with pytest.raises(study.StudyError, match="carries no N1 figures"):
+        study.record("c", data, "c")
