@@ -430,7 +430,8 @@ def test_stopped_repeat_takes_a_scan_that_writes_the_arc(tmp_path, stopped):
     assert look["passes"] and look["scan"]["verdict"] == "pass"
     assert data["budget"]["parts"]["pad_to_p2c_combinational transit-time scan"]["decks"] == 4
     figures = data["n1"]["parts"]["pad_to_p2c_combinational"]
-    assert figures["judged_v"] is None and figures["second_look"][0]["scan"]["verdict"] == "pass"
+    assert figures["judged_v"] < diode_bias.FORWARD_LIMIT_V
+    assert figures["second_look"][0]["scan"]["verdict"] == "pass"
     text = liberty.write_library(data, tmp_path / "out.lib").read_text()
     assert "/* N1 passed by a transit-time scan, not a run of the kit's card" in text
 
