@@ -66,6 +66,8 @@ No grid point was added. H1 passed on every arc at every corner with a margin of
 
 The one arc left out at every corner is sg13g2_IOPadInOut30mA's pad to p2c, on N1. Its 0.12 ns deck passes 0.25 V of forward bias, and the second look with the kit's card stops at its count of 5000 time points at every corner. Its figures per corner are listed below, as `signoff/pending` states them. The tripping pair moves from pgate above iovdd at 25 C and below, to ngate below iovss from 85 C up, where the charge that the kit card's tt would carry also passes N1's 0.1% share.
 
+N1's second look now goes on with a transit-time scan where the kit-card repeat stops at its count, and the arc was run again at every corner with it (`runs/n1_scan.md`). The scan's run at tt divided by 100, or at 85 C and up already the run at tt divided by 1000, did not converge at eight of the ten corners. At tt_1p20V_3p30V_m40C and tt_1p08V_3p30V_m40C all its runs converged, but at tt divided by 100 cell_rise and rise_transition at 0.005 and 0.144 pF moved by up to 0.0136 ps against about 2e-8 ps a decade earlier, out of proportion to tt. The arc therefore stays out at all ten corners, and `signoff/pending` now states the scan's verdict in place of `second look did not converge`. The table below keeps the figures of the part as run.
+
 | Corner | Forward bias | Pair | tt charge share | Second look |
 |--------|--------------|------|-----------------|-------------|
 | tt_1p20V_3p30V_m40C  | 323 mV | pgate above iovdd | below 0.1% | stopped at 5000 points |

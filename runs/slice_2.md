@@ -17,7 +17,7 @@ The part ran once as a study, was run again in full into a fresh build folder to
 | Study of both parts | `make study STUDY=study/slice.toml WORKERS=2` at 635f311, 40 min 5 s, exit status 0, 3961 of 3987 decks read from the cache, written to `runs/slice_2/study_slice.txt` and the first inversion report of both parts, which the inversion report of the row below replaces |
 | Budget run | `python3 -m slipr --build <fresh folder> lib --corner <corner> --workers 3` at 635f311 over the 15 corners, in two loops of 3 workers side by side, with no stored run |
 | Signoff run | `signoff run signoff/slice_2.toml` at e55bef1, signoff 1.6c |
-| Inversion report | `python3 -m slipr inversion --file study/slice.toml` at efaf177 on the table files of both parts, which runs nothing and writes `runs/slice_2/inversion.txt` and the plots |
+| Inversion report | `python3 -m slipr inversion --file study/slice.toml` at efaf177 on the table files of both parts, which runs nothing and writes `runs/slice_2/inversion.txt` and the plots, and again at 0864cd5 after the N1 scan |
 | Machine | 8 cores, ngspice 45, one ngspice thread a run |
 
 The study of the part and one of the `slipr lib` commands beside it characterised ff_1p32V_3p60V_85C at the same time. Both wrote sg13g2_IOPadInOut30mA's run folders, and each read the other's logs. Six decks were hit. Each command failed three of them with measures missing after its retries, and stored the other three after doubling its window twice on each, 12 retries in all. The study's `lib ff_1p32V_3p60V_85C` step therefore failed, and the cell was characterised again at that corner alone. The six stored results were then moved out of `build/cache/` and the cell run once more, with no retry and the same tables. `slipr lib` now holds each cell's run folders at a corner, so a second command on the same cell, corner and build folder stops at once with the folder named (`slipr/jobs.py`, `tests/test_jobs.py`). The summary of both parts was written before the six results were moved, and its row of sg13g2_IOPadInOut30mA at ff_1p32V_3p60V_85C counts their 12 retries.
@@ -90,6 +90,8 @@ No grid point was added. H1 passed on every arc at every corner of both parts wi
 
 The one arc left out at every corner is sg13g2_IOPadInOut30mA's pad to p2c, on N1, as in the first part. Its 0.12 ns deck passes 0.25 V of forward bias, and the second look with the kit's card stops at its count of 5000 time points at every corner. At ff_1p32V_3p60V_150C the 0.24 ns deck's second look stops too. Its figures per corner are listed below, as `signoff/pending` states them from the study of the part and the study of both parts confirms them. The tripping pair is pgate above iovdd at the cold corners and ngate below iovss from 85 C up, and at ss also at 25 C, where the charge that the kit card's tt would carry passes N1's 0.1% share from 85 C up.
 
+N1's second look now goes on with a transit-time scan where the kit-card repeat stops at its count, and the arc was run again at every corner with it (`runs/n1_scan.md`). At ss_1p08V_3p00V_m40C, ff_1p32V_3p60V_m40C and ff_1p65V_3p60V_m40C every run of the scan converged, each move grew 9.94 to 10.0 times a decade, and the largest move scaled to the kit's tt was cell_fall's 0.085, 0.051 and 0.025 ps, so the arc is written there. H1 passed on it at those corners with margins of 0.29, 0.53 and 0.55, its worst point cell_rise at 0.18 ns and 0.0085 pF, -1.03, -1.07 and -1.10 ps. At the other twelve corners the scan did not converge, and the arc stays out with the scan's verdict in its row. The table below keeps the figures of the part as run.
+
 | Corner | Forward bias | Pair | tt charge share | Second look |
 |--------|--------------|------|-----------------|-------------|
 | ss_1p08V_3p00V_m40C  | 307 mV | pgate above iovdd, at 0.192 pF | below 0.1% | stopped at 5000 points |
@@ -127,7 +129,7 @@ Every class above 25% now has a cause found in the tables. sg13g2_IOPadInOut30mA
 
 ## 8. Temperature inversion
 
-The inversion report of both parts reads the delay tables of the 25 corners in seven supply series (`runs/slice_2/inversion.txt`). It was written again at efaf177 by `python3 -m slipr inversion --file study/slice.toml` from the table files of both parts, with the span rule of `doc/characteriser.rst` section 10.1. Its printed delays are those of the study's report, and the two plots equal its plots byte for byte. Four series span temperature, ss 1.08 V 3.00 V, tt 1.08 V 3.30 V, tt 1.20 V 3.30 V and ff 1.32 V 3.60 V. The three shipped corners at 1.35, 1.50 and 1.65 V stand alone and show no trend. A span falls when its delay falls by more than the larger of 0.2% and 0.5 ps from its first to its last temperature, and no rise inside it passes that band. The points of the ss and ff rows whose delay falls as temperature rises are listed below. The tt rows are as in `runs/slice_1.md` section 7.
+The inversion report of both parts reads the delay tables of the 25 corners in seven supply series (`runs/slice_2/inversion.txt`). It was written again at efaf177 by `python3 -m slipr inversion --file study/slice.toml` from the table files of both parts, with the span rule of `doc/characteriser.rst` section 10.1, and once more at 0864cd5 after the N1 scan wrote sg13g2_IOPadInOut30mA's pad to p2c arc at three corners at -40 C. Its printed delays are those of the study's report, and the two plots equal its plots byte for byte. That arc stands at one temperature in each series, so it shows no trend. Four series span temperature, ss 1.08 V 3.00 V, tt 1.08 V 3.30 V, tt 1.20 V 3.30 V and ff 1.32 V 3.60 V. The three shipped corners at 1.35, 1.50 and 1.65 V stand alone and show no trend. A span falls when its delay falls by more than the larger of 0.2% and 0.5 ps from its first to its last temperature, and no rise inside it passes that band. The points of the ss and ff rows whose delay falls as temperature rises are listed below. The tt rows are as in `runs/slice_1.md` section 7.
 
 | Cell, arc, edge | Point | Supply | Trend | Falling over | Delays at -40 and 150 C (ps) |
 |-----------------|-------|--------|-------|--------------|------------------------------|
