@@ -232,30 +232,16 @@ def _run_cell(cell, corner, build, workers, keep, stream, cache, header, plan, s
 
     # Second look at each deck whose bias reaches the bound, on the same pool
     repeats = second_look_jobs(cell, subckts, job_list, meta, deck_rows, on_pair, runs, results)
-    repeat_results = []
-    if repeats:
-        # The plan counted table points only; each repeat adds its deck's
-        # points here, once known and before it runs, so done never passes planned
-        if jobs.command_progress is not None:
-            jobs.command_progress.planned += sum(job["points"] for job, _ in repeats)
-        repeat_results = jobs.run_all(run_second_look, [job for job, _ in repeats],
-                                      f"{cell} {corner.name} second look", workers, **kwargs)
-    if len(repeat_results) != len(repeats):
-        raise diode_bias.DiodeBiasError(f"{cell}: {len(repeat_results)} second look results "
-                                        f"for {len(repeats)} repeated decks")
+    repeat_results = _added_runs(run_second_look, [job for job, _ in repeats], workers, kwargs,
+                                 f"{cell} {corner.name} second look", cell,
+                                 "second look results", "repeated decks")
 
     # Transit-time scan of each repeat that stopped at its count
     scans, unread = scan_jobs(cell, subckts, repeats, repeat_results, dut)
-    scan_results = []
-    if scans:
-        if jobs.command_progress is not None:
-            jobs.command_progress.planned += sum(job["points"] for job, _ in scans)
-        scan_results = jobs.run_all(run_scan, [job for job, _ in scans],
-                                    f"{cell} {corner.name} transit-time scan", workers, **kwargs)
+    scan_results = _added_runs(run_scan, [job for job, _ in scans], workers, kwargs,
+                               f"{cell} {corner.name} transit-time scan", cell,
+                               "scan results", "scan runs")
     elapsed = time.time() - started
-    if len(scan_results) != len(scans):
-        raise diode_bias.DiodeBiasError(f"{cell}: {len(scan_results)} scan results "
-                                        f"for {len(scans)} scan runs")
     points = {}
     for (job, (position, divisor)), result in zip(scans, scan_results):
         points.setdefault(position, []).append((divisor, result))
@@ -320,6 +306,21 @@ def _run_cell(cell, corner, build, workers, keep, stream, cache, header, plan, s
     out = build / "tables" / corner.name / f"{cell}.json"
     write_text(out, json.dumps(data, indent=1))
     return data
+
+
+def _added_runs(function, job_list, workers, kwargs, label, cell, found, asked):
+    """Runs that the first pass asked for, on the same pool"""
+    if not job_list:
+        return []
+
+    # The plan counted table points only; these runs add their points here,
+    # once known and before they run, so done never passes planned
+    if jobs.command_progress is not None:
+        jobs.command_progress.planned += sum(job["points"] for job in job_list)
+    results = jobs.run_all(function, job_list, label, workers, **kwargs)
+    if len(results) != len(job_list):
+        raise diode_bias.DiodeBiasError(f"{cell}: {len(results)} {found} for {len(job_list)} {asked}")
+    return results
 
 
 # ==============================================================================

@@ -6,6 +6,8 @@ import re
 
 import numpy as np
 
+from . import spice
+
 # Kit tt divided by each, largest tt last
 DIVISORS    = (10000, 1000, 100)
 
@@ -89,14 +91,10 @@ def wave_deck(deck):
 
 def read_wave(text, count):
     """Time and each vector of one written transient"""
-    rows = []
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        try:
-            rows.append([float(word) for word in line.split()])
-        except ValueError as error:
-            raise ScanError(f"unparsed waveform line: {line.strip()}") from error
+    try:
+        rows = spice.data_rows(text)
+    except ValueError as error:
+        raise ScanError(f"unparsed waveform line: {error}") from error
     if not rows:
         raise ScanError("waveform file holds no line")
     if {len(row) for row in rows} != {count + 1}:

@@ -92,6 +92,19 @@ def parse_log(text):
     return results, failures, measures
 
 
+def data_rows(text):
+    """Numbers of each line of a wrdata file, an unparsed line raised as ValueError"""
+    rows = []
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        try:
+            rows.append([float(word) for word in line.split()])
+        except ValueError:
+            raise ValueError(line.strip()) from None
+    return rows
+
+
 def read_data(folder, read):
     """Data file texts of a run"""
     names = (read,) if isinstance(read, str) else tuple(read)

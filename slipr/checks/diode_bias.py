@@ -6,7 +6,7 @@ import re
 
 import numpy as np
 
-from .. import scan
+from .. import scan, spice
 
 FORWARD_LIMIT_V = 0.25
 SHARE_LIMIT     = 1e-3
@@ -32,14 +32,10 @@ class DiodeBiasError(ValueError):
 
 def read_curves(text, sizes, points):
     """Forward current of each diode size against bias, from wrdata."""
-    rows = []
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        try:
-            rows.append([float(word) for word in line.split()])
-        except ValueError as error:
-            raise DiodeBiasError(f"unparsed diode current line: {line.strip()}") from error
+    try:
+        rows = spice.data_rows(text)
+    except ValueError as error:
+        raise DiodeBiasError(f"unparsed diode current line: {error}") from error
     if len({len(r) for r in rows}) > 1:
         raise DiodeBiasError("diode current lines differ in column count")
     data = np.asarray(rows, dtype=float)

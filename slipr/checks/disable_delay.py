@@ -120,14 +120,10 @@ def table_figures(path, arc):
 
 def read_current(text, name):
     """Times in s and driver current in A of one wrdata record"""
-    rows = []
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        try:
-            rows.append([float(word) for word in line.split()])
-        except ValueError as error:
-            raise DisableDelayError(f"{name}: unparsed line: {line.strip()}") from error
+    try:
+        rows = spice.data_rows(text)
+    except ValueError as error:
+        raise DisableDelayError(f"{name}: unparsed line: {error}") from error
     if len(rows) < 2:
         raise DisableDelayError(f"{name}: {len(rows)} samples, a record needs two")
     if any(len(row) != 2 for row in rows):
