@@ -314,7 +314,7 @@ The repeat compares every delay and transition that it measures with the same va
    * - a value is missing or is not a finite number
      - the command fails
 
-The largest move is the move largest against its own allowance, named in the report by table, load, picoseconds and per cent. The cell's N1 report (``build/reports/<corner>/<cell>.n1.txt``) gives, for each repeated deck, the pairs that reached the bound with their bias in both runs, each instance's card in the first run and in the repeat, the largest move and the result. A cell whose only bias miss is cleared passes with a verdict that names the second look. The table file records every repeat under ``n1.second_look``. Repeats count in the run report under ``<arc> second look``, and the progress count grows by each repeat's table points before the repeats start, since the plan counts table points only.
+The largest move is the move largest against its own allowance, named in the report by table, load, picoseconds and per cent. The cell's N1 report (``build/reports/<corner>/<cell>.n1.txt``) gives, for each repeated deck, the pairs that reached the bound with their bias in both runs, each instance's card in the first run and in the repeat, the largest move and the result. A cell whose only bias miss is cleared passes with a verdict that names the second look. The table file records every repeat under ``n1.second_look``, and each arc's own N1 figures with its repeats under ``n1.parts``. Repeats count in the run report under ``<arc> second look``, and the progress count grows by each repeat's table points before the repeats start, since the plan counts table points only.
 
 5.2 Transit-time scan
 ---------------------

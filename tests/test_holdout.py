@@ -237,7 +237,7 @@ def test_good_runs_leave_no_folder(tmp_path, cell_runs):
     data = holdout.check(CELL, CORNER, tmp_path, workers=2)
     points = sum(len(holdout.points(arc)) for arc in arcs.plan(CELL).arcs)
     assert len(data["h1"]["rows"]) == 4 * points
-    assert sorted(path.name for path in cell_runs.iterdir()) == []
+    assert not cell_runs.exists()
 
 
 def test_failed_run_keeps_its_folder_alone(tmp_path, cell_runs, monkeypatch):
