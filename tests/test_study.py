@@ -266,7 +266,7 @@ def test_stopped_study_resumes_with_only_what_was_missing(tmp_path):
     assert len(cached_files(build)) == decks + h1_decks
 
     # Good runs leave no run folder
-    assert list((build / "runs" / corner.name / "sg13g2_IOPadIn").iterdir()) == []
+    assert not (build / "runs" / corner.name / "sg13g2_IOPadIn").exists()
 
     # Run again: nothing simulated
     again = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
