@@ -1,10 +1,10 @@
 # K1 at the shipped kit corners
 
-This file is written by `python3 study/kit_corners.py`. It was run at commit 6bf9089.
+This file is written by `python3 study/kit_corners.py`. It was run at commit 7ed4a47.
 
 ## 1. Design
 
-The study characterises sg13g2_IOPadIn, sg13g2_IOPadOut4mA, sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA, sg13g2_IOPadInOut30mA at the six corners that the kit ships for the pads, with the same code as `make lib`, and runs K1 against the kit's tables of each corner. It works in the project's build folder, so every deck that `make study` stored in build/cache/ is read back and not simulated again. Its bound is 25% on the pooled median and on each cell's median. Arc class medians, pin capacitance ratios and pad load limits are reported and not bound. CI runs K1 only at the typical corner, and this study is not part of CI. The runs went through a local pool of 2 workers, one ngspice thread each.
+The study characterises sg13g2_IOPadIn, sg13g2_IOPadOut4mA, sg13g2_IOPadOut30mA, sg13g2_IOPadTriOut16mA, sg13g2_IOPadInOut30mA at the six corners that the kit ships for the pads, with the same code as `make lib`, and runs K1 against the kit's tables of each corner. It works in the project's build folder, so every deck that `make study` stored in build/cache/ is read back and not simulated again. Its bound is 25% on the pooled median and on each cell's median. Arc class medians, pin capacitance ratios and pad load limits are reported and not bound. CI runs K1 only at the typical corner, and this study is not part of CI. The runs went through a local pool of 6 workers, one ngspice thread each.
 
 ## 2. Medians per corner
 
@@ -16,8 +16,8 @@ The table gives the pooled median and the median of each cell, in percent.
 | tt_1p50V_3p30V_25C  | typ_1p5V_3p3V_25C    | 1512    | 6.94   | 5.67           | 3.71               | 5.40                | 9.15                   | 7.99                  | pass    |
 | ss_1p08V_3p00V_125C | slow_1p08V_3p0V_125C | 1512    | 7.67   | 5.16           | 4.54               | 5.69                | 8.70                   | 8.59                  | pass    |
 | ss_1p35V_3p00V_125C | slow_1p35V_3p0V_125C | 1512    | 6.79   | 5.33           | 3.73               | 4.83                | 8.76                   | 8.17                  | pass    |
-| ff_1p32V_3p60V_m40C | fast_1p32V_3p6V_m40C | 1512    | 7.21   | 6.63           | 3.93               | 5.58                | 9.53                   | 8.15                  | pass    |
-| ff_1p65V_3p60V_m40C | fast_1p65V_3p6V_m40C | 1512    | 7.27   | 6.08           | 3.94               | 5.57                | 9.39                   | 8.12                  | pass    |
+| ff_1p32V_3p60V_m40C | fast_1p32V_3p6V_m40C | 1680    | 6.99   | 6.63           | 3.93               | 5.58                | 9.53                   | 7.56                  | pass    |
+| ff_1p65V_3p60V_m40C | fast_1p65V_3p6V_m40C | 1680    | 7.01   | 6.08           | 3.94               | 5.57                | 9.39                   | 7.45                  | pass    |
 
 Every corner met the bound on the pooled median and on each cell's median.
 
@@ -261,6 +261,10 @@ The classes above 25% at ss_1p35V_3p00V_125C have the causes below.
 | sg13g2_IOPadInOut30mA c2p_en to pad three_state_enable cell_rise         | 8.09   |       | 0   | 0   | 42   | 0     | 0     | 0     | 0     | 0     | 0     | 0      | 0    |
 | sg13g2_IOPadInOut30mA c2p_en to pad three_state_enable fall_transition   | 5.99   |       | 0   | 14  | 28   | 0     | 0     | 0     | 0     | 0     | 0     | 0      | 0    |
 | sg13g2_IOPadInOut30mA c2p_en to pad three_state_enable rise_transition   | 3.01   |       | 0   | 35  | 7    | 0     | 0     | 0     | 0     | 0     | 0     | 0      | 0    |
+| sg13g2_IOPadInOut30mA pad to p2c cell_fall                               | 0.70   |       | 24  | 18  | 0    | 0     | 0     | 0     | 0     | 0     | 0     | 0      | 0    |
+| sg13g2_IOPadInOut30mA pad to p2c cell_rise                               | 147.88 | above | 0   | 0   | 4    | 2     | 1     | 1     | 2     | 1     | 3     | 4      | 24   |
+| sg13g2_IOPadInOut30mA pad to p2c fall_transition                         | 6.29   |       | 0   | 1   | 41   | 0     | 0     | 0     | 0     | 0     | 0     | 0      | 0    |
+| sg13g2_IOPadInOut30mA pad to p2c rise_transition                         | 5.34   |       | 0   | 19  | 21   | 2     | 0     | 0     | 0     | 0     | 0     | 0      | 0    |
 | sg13g2_IOPadOut30mA c2p to pad cell_fall                                 | 8.54   |       | 0   | 0   | 28   | 14    | 0     | 0     | 0     | 0     | 0     | 0      | 0    |
 | sg13g2_IOPadOut30mA c2p to pad cell_rise                                 | 6.01   |       | 0   | 6   | 36   | 0     | 0     | 0     | 0     | 0     | 0     | 0      | 0    |
 | sg13g2_IOPadOut30mA c2p to pad fall_transition                           | 3.67   |       | 0   | 36  | 6    | 0     | 0     | 0     | 0     | 0     | 0     | 0      | 0    |
@@ -289,6 +293,7 @@ The classes above 25% at ff_1p32V_3p60V_m40C have the causes below.
 | sg13g2_IOPadIn pad to p2c cell_rise                                      | 148.05 | 0.0115              | 100                 | between 0.24 and 0.48 ns at 0.024 to 0.048 pF, between 0.48 and 0.6 ns at 0.096 to 0.144 pF, between 0.6 and 1.2 ns at 0.192 to 0.24 pF | between 0.048 and 0.096 pF at 0.48 ns, between 0.144 and 0.192 pF at 0.6 ns | kit table near-constant along slew while measured values change sign                                                                             |
 | sg13g2_IOPadInOut30mA c2p_en to pad three_state_disable cell_fall        | 40.51  | 19.7                | 1.39                | none                                                                                                                                    | none                                                                        | measured values offset from the kit's by a near-constant +552 ps, so the kit's delay ends near the driver current's 53% point on a straight fall |
 | sg13g2_IOPadInOut30mA c2p_en to pad three_state_disable rise_transition  | 71.22  | 19.3                | 0.00487             | none                                                                                                                                    | none                                                                        | kit transition table repeats its cell_rise table                                                                                                 |
+| sg13g2_IOPadInOut30mA pad to p2c cell_rise                               | 147.88 | 0.0114              | 100                 | between 0.24 and 0.48 ns at 0.024 to 0.048 pF, between 0.48 and 0.6 ns at 0.096 to 0.144 pF, between 0.6 and 1.2 ns at 0.192 to 0.24 pF | between 0.048 and 0.096 pF at 0.48 ns, between 0.144 and 0.192 pF at 0.6 ns | kit table near-constant along slew while measured values change sign                                                                             |
 | sg13g2_IOPadTriOut16mA c2p_en to pad three_state_disable fall_transition | 43.30  | 28.3                | 0.00485             | none                                                                                                                                    | none                                                                        | kit transition table repeats its cell_fall table                                                                                                 |
 | sg13g2_IOPadTriOut16mA c2p_en to pad three_state_disable rise_transition | 78.15  | 22.6                | 0.000624            | none                                                                                                                                    | none                                                                        | kit transition table repeats its cell_rise table                                                                                                 |
 
@@ -312,6 +317,10 @@ The classes above 25% at ff_1p32V_3p60V_m40C have the causes below.
 | sg13g2_IOPadInOut30mA c2p_en to pad three_state_enable cell_rise         | 7.80   |       | 0   | 0   | 42   | 0     | 0     | 0     | 0     | 0     | 0     | 0      | 0    |
 | sg13g2_IOPadInOut30mA c2p_en to pad three_state_enable fall_transition   | 6.51   |       | 0   | 14  | 21   | 7     | 0     | 0     | 0     | 0     | 0     | 0      | 0    |
 | sg13g2_IOPadInOut30mA c2p_en to pad three_state_enable rise_transition   | 2.99   |       | 0   | 35  | 7    | 0     | 0     | 0     | 0     | 0     | 0     | 0      | 0    |
+| sg13g2_IOPadInOut30mA pad to p2c cell_fall                               | 1.66   |       | 28  | 14  | 0    | 0     | 0     | 0     | 0     | 0     | 0     | 0      | 0    |
+| sg13g2_IOPadInOut30mA pad to p2c cell_rise                               | 153.51 | above | 0   | 0   | 4    | 2     | 0     | 1     | 3     | 1     | 3     | 2      | 26   |
+| sg13g2_IOPadInOut30mA pad to p2c fall_transition                         | 6.48   |       | 0   | 6   | 36   | 0     | 0     | 0     | 0     | 0     | 0     | 0      | 0    |
+| sg13g2_IOPadInOut30mA pad to p2c rise_transition                         | 4.92   |       | 0   | 23  | 18   | 1     | 0     | 0     | 0     | 0     | 0     | 0      | 0    |
 | sg13g2_IOPadOut30mA c2p to pad cell_fall                                 | 8.32   |       | 0   | 0   | 29   | 13    | 0     | 0     | 0     | 0     | 0     | 0      | 0    |
 | sg13g2_IOPadOut30mA c2p to pad cell_rise                                 | 6.23   |       | 0   | 0   | 42   | 0     | 0     | 0     | 0     | 0     | 0     | 0      | 0    |
 | sg13g2_IOPadOut30mA c2p to pad fall_transition                           | 3.50   |       | 0   | 41  | 1    | 0     | 0     | 0     | 0     | 0     | 0     | 0      | 0    |
@@ -340,6 +349,7 @@ The classes above 25% at ff_1p65V_3p60V_m40C have the causes below.
 | sg13g2_IOPadIn pad to p2c cell_rise                                      | 153.60 | 0.0122              | 88.6                | between 0.24 and 0.48 ns at 0.024 to 0.096 pF, between 0.48 and 0.6 ns at 0.144 to 0.192 pF, between 0.6 and 1.2 ns at 0.24 pF | between 0.096 and 0.144 pF at 0.48 ns, between 0.192 and 0.24 pF at 0.6 ns | kit table near-constant along slew while measured values change sign                                                                             |
 | sg13g2_IOPadInOut30mA c2p_en to pad three_state_disable cell_fall        | 46.32  | 19.3                | 0.00436             | none                                                                                                                           | none                                                                       | measured values offset from the kit's by a near-constant +558 ps, so the kit's delay ends near the driver current's 54% point on a straight fall |
 | sg13g2_IOPadInOut30mA c2p_en to pad three_state_disable rise_transition  | 69.62  | 19                  | 0.00493             | none                                                                                                                           | none                                                                       | kit transition table repeats its cell_rise table                                                                                                 |
+| sg13g2_IOPadInOut30mA pad to p2c cell_rise                               | 153.51 | 0.0121              | 88.6                | between 0.24 and 0.48 ns at 0.024 to 0.096 pF, between 0.48 and 0.6 ns at 0.144 to 0.192 pF, between 0.6 and 1.2 ns at 0.24 pF | between 0.096 and 0.144 pF at 0.48 ns, between 0.192 and 0.24 pF at 0.6 ns | kit table near-constant along slew while measured values change sign                                                                             |
 | sg13g2_IOPadTriOut16mA c2p_en to pad three_state_disable cell_fall       | 30.53  | 29.3                | 0.000689            | none                                                                                                                           | none                                                                       | measured values offset from the kit's by a near-constant +239 ps, so the kit's delay ends near the driver current's 46% point on a straight fall |
 | sg13g2_IOPadTriOut16mA c2p_en to pad three_state_disable fall_transition | 32.22  | 29.3                | 0.000689            | none                                                                                                                           | none                                                                       | kit transition table repeats its cell_fall table                                                                                                 |
 | sg13g2_IOPadTriOut16mA c2p_en to pad three_state_disable rise_transition | 76.72  | 22.4                | 0.000658            | none                                                                                                                           | none                                                                       | kit transition table repeats its cell_rise table                                                                                                 |
@@ -527,66 +537,74 @@ The table gives the table points run and the decks of each cell at each corner, 
 | tt_1p20V_3p30V_25C  | sg13g2_IOPadOut4mA     | 44   | 9     | 0         | 9      | 0.00             | 36.03         | 0       |
 | tt_1p20V_3p30V_25C  | sg13g2_IOPadOut30mA    | 44   | 9     | 0         | 9      | 0.00             | 87.05         | 0       |
 | tt_1p20V_3p30V_25C  | sg13g2_IOPadTriOut16mA | 102  | 25    | 0         | 25     | 0.00             | 228.09        | 0       |
-| tt_1p20V_3p30V_25C  | sg13g2_IOPadInOut30mA  | 206  | 38    | 1         | 37     | 92.61            | 825.74        | 0       |
+| tt_1p20V_3p30V_25C  | sg13g2_IOPadInOut30mA  | 238  | 42    | 2         | 40     | 251.32           | 870.39        | 1       |
 | tt_1p50V_3p30V_25C  | sg13g2_IOPadIn         | 90   | 13    | 0         | 13     | 0.00             | 33.76         | 0       |
 | tt_1p50V_3p30V_25C  | sg13g2_IOPadOut4mA     | 44   | 9     | 0         | 9      | 0.00             | 39.49         | 0       |
 | tt_1p50V_3p30V_25C  | sg13g2_IOPadOut30mA    | 44   | 9     | 0         | 9      | 0.00             | 75.55         | 0       |
 | tt_1p50V_3p30V_25C  | sg13g2_IOPadTriOut16mA | 102  | 25    | 0         | 25     | 0.00             | 207.21        | 0       |
-| tt_1p50V_3p30V_25C  | sg13g2_IOPadInOut30mA  | 206  | 38    | 1         | 37     | 114.27           | 857.17        | 0       |
+| tt_1p50V_3p30V_25C  | sg13g2_IOPadInOut30mA  | 238  | 42    | 2         | 40     | 293.54           | 904.68        | 1       |
 | ss_1p08V_3p00V_125C | sg13g2_IOPadIn         | 90   | 13    | 0         | 13     | 0.00             | 53.40         | 0       |
 | ss_1p08V_3p00V_125C | sg13g2_IOPadOut4mA     | 44   | 9     | 0         | 9      | 0.00             | 48.36         | 0       |
 | ss_1p08V_3p00V_125C | sg13g2_IOPadOut30mA    | 44   | 9     | 0         | 9      | 0.00             | 81.42         | 0       |
 | ss_1p08V_3p00V_125C | sg13g2_IOPadTriOut16mA | 102  | 25    | 0         | 25     | 0.00             | 232.15        | 0       |
-| ss_1p08V_3p00V_125C | sg13g2_IOPadInOut30mA  | 214  | 39    | 1         | 38     | 132.58           | 1067.67       | 0       |
+| ss_1p08V_3p00V_125C | sg13g2_IOPadInOut30mA  | 246  | 43    | 3         | 40     | 224.22           | 1104.68       | 1       |
 | ss_1p35V_3p00V_125C | sg13g2_IOPadIn         | 90   | 13    | 0         | 13     | 0.00             | 44.81         | 0       |
 | ss_1p35V_3p00V_125C | sg13g2_IOPadOut4mA     | 44   | 9     | 0         | 9      | 0.00             | 42.92         | 0       |
 | ss_1p35V_3p00V_125C | sg13g2_IOPadOut30mA    | 44   | 9     | 0         | 9      | 0.00             | 74.36         | 0       |
 | ss_1p35V_3p00V_125C | sg13g2_IOPadTriOut16mA | 102  | 25    | 0         | 25     | 0.00             | 137.49        | 0       |
-| ss_1p35V_3p00V_125C | sg13g2_IOPadInOut30mA  | 214  | 39    | 1         | 38     | 113.75           | 1010.69       | 0       |
+| ss_1p35V_3p00V_125C | sg13g2_IOPadInOut30mA  | 246  | 43    | 3         | 40     | 248.81           | 1064.87       | 1       |
 | ff_1p32V_3p60V_m40C | sg13g2_IOPadIn         | 90   | 13    | 0         | 13     | 0.00             | 50.86         | 0       |
 | ff_1p32V_3p60V_m40C | sg13g2_IOPadOut4mA     | 44   | 9     | 0         | 9      | 0.00             | 43.85         | 0       |
 | ff_1p32V_3p60V_m40C | sg13g2_IOPadOut30mA    | 44   | 9     | 0         | 9      | 0.00             | 79.34         | 0       |
 | ff_1p32V_3p60V_m40C | sg13g2_IOPadTriOut16mA | 102  | 25    | 0         | 25     | 0.00             | 213.61        | 0       |
-| ff_1p32V_3p60V_m40C | sg13g2_IOPadInOut30mA  | 206  | 38    | 1         | 37     | 101.44           | 800.85        | 0       |
+| ff_1p32V_3p60V_m40C | sg13g2_IOPadInOut30mA  | 238  | 42    | 1         | 41     | 104.47           | 904.27        | 0       |
 | ff_1p65V_3p60V_m40C | sg13g2_IOPadIn         | 90   | 13    | 0         | 13     | 0.00             | 28.55         | 0       |
 | ff_1p65V_3p60V_m40C | sg13g2_IOPadOut4mA     | 44   | 9     | 0         | 9      | 0.00             | 25.86         | 0       |
 | ff_1p65V_3p60V_m40C | sg13g2_IOPadOut30mA    | 44   | 9     | 0         | 9      | 0.00             | 61.57         | 0       |
 | ff_1p65V_3p60V_m40C | sg13g2_IOPadTriOut16mA | 102  | 25    | 0         | 25     | 0.00             | 204.09        | 0       |
-| ff_1p65V_3p60V_m40C | sg13g2_IOPadInOut30mA  | 206  | 38    | 1         | 37     | 112.66           | 744.46        | 0       |
+| ff_1p65V_3p60V_m40C | sg13g2_IOPadInOut30mA  | 238  | 42    | 1         | 41     | 95.43            | 822.17        | 0       |
 
-The study simulated 667.31 core-seconds and read back decks that took 7477.01 core-seconds.
+The study simulated 1217.79 core-seconds and read back decks that took 7841.49 core-seconds.
+
+The retries are listed below.
+
+- tt_1p20V_3p30V_25C, sg13g2_IOPadInOut30mA pad_to_p2c_combinational slew 0.12 second look scan tt100: gear integration after: ngspice reported in deck.log: doAnalyses: TRAN:  Timestep too small; time = 6.20224e-10, timestep = 1.76875e-24: trouble with node "d.xdut.xnclamp.xdgate.d1#internal"
+- tt_1p50V_3p30V_25C, sg13g2_IOPadInOut30mA pad_to_p2c_combinational slew 0.12 second look scan tt100: gear integration after: ngspice reported in deck.log: doAnalyses: TRAN:  Timestep too small; time = 6.20223e-10, timestep = 1.76875e-24: trouble with node "d.xdut.xnclamp.xdgate.d1#internal"
+- ss_1p08V_3p00V_125C, sg13g2_IOPadInOut30mA pad_to_p2c_combinational slew 0.12 second look scan tt1000: gear integration after: ngspice reported in deck.log: doAnalyses: TRAN:  Timestep too small; time = 6.7267e-10, timestep = 1.76875e-24: trouble with node "d.xdut.xnclamp.xdgate.d1#internal"
+- ss_1p35V_3p00V_125C, sg13g2_IOPadInOut30mA pad_to_p2c_combinational slew 0.12 second look scan tt1000: gear integration after: ngspice reported in deck.log: doAnalyses: TRAN:  Timestep too small; time = 6.7267e-10, timestep = 1.76875e-24: trouble with node "d.xdut.xnclamp.xdgate.d1#internal"
 
 ## 8. Runs per arc at ss_1p08V_3p00V_125C
 
 The table gives the decks, table points, attempts and core-seconds of each part of each cell at ss_1p08V_3p00V_125C. One deck serves one slew of an arc and sweeps its loads. Attempts and core-seconds count the decks that this study simulated.
 
-| Cell                   | Part                                 | Decks | Runs | Attempts | Core-s |
-|------------------------|--------------------------------------|-------|------|----------|--------|
-| sg13g2_IOPadIn         | pad_to_p2c_combinational             | 11    | 88   | 0        | 0.00   |
-| sg13g2_IOPadIn         | capacitance pad                      | 1     | 1    | 0        | 0.00   |
-| sg13g2_IOPadIn         | diode current                        | 1     | 1    | 0        | 0.00   |
-| sg13g2_IOPadOut4mA     | c2p_to_pad_combinational             | 7     | 42   | 0        | 0.00   |
-| sg13g2_IOPadOut4mA     | capacitance c2p                      | 1     | 1    | 0        | 0.00   |
-| sg13g2_IOPadOut4mA     | diode current                        | 1     | 1    | 0        | 0.00   |
-| sg13g2_IOPadOut30mA    | c2p_to_pad_combinational             | 7     | 42   | 0        | 0.00   |
-| sg13g2_IOPadOut30mA    | capacitance c2p                      | 1     | 1    | 0        | 0.00   |
-| sg13g2_IOPadOut30mA    | diode current                        | 1     | 1    | 0        | 0.00   |
-| sg13g2_IOPadTriOut16mA | c2p_to_pad_combinational             | 7     | 42   | 0        | 0.00   |
-| sg13g2_IOPadTriOut16mA | c2p_en_to_pad_three_state_enable     | 7     | 42   | 0        | 0.00   |
-| sg13g2_IOPadTriOut16mA | c2p_en_to_pad_three_state_disable    | 7     | 14   | 0        | 0.00   |
-| sg13g2_IOPadTriOut16mA | capacitance c2p                      | 1     | 1    | 0        | 0.00   |
-| sg13g2_IOPadTriOut16mA | capacitance c2p_en                   | 1     | 1    | 0        | 0.00   |
-| sg13g2_IOPadTriOut16mA | capacitance pad                      | 1     | 1    | 0        | 0.00   |
-| sg13g2_IOPadTriOut16mA | diode current                        | 1     | 1    | 0        | 0.00   |
-| sg13g2_IOPadInOut30mA  | c2p_to_pad_combinational             | 7     | 42   | 0        | 0.00   |
-| sg13g2_IOPadInOut30mA  | c2p_en_to_pad_three_state_enable     | 7     | 42   | 0        | 0.00   |
-| sg13g2_IOPadInOut30mA  | c2p_en_to_pad_three_state_disable    | 7     | 14   | 0        | 0.00   |
-| sg13g2_IOPadInOut30mA  | pad_to_p2c_combinational             | 11    | 88   | 0        | 0.00   |
-| sg13g2_IOPadInOut30mA  | capacitance c2p                      | 1     | 1    | 0        | 0.00   |
-| sg13g2_IOPadInOut30mA  | capacitance c2p_en                   | 1     | 1    | 0        | 0.00   |
-| sg13g2_IOPadInOut30mA  | capacitance pad                      | 1     | 1    | 0        | 0.00   |
-| sg13g2_IOPadInOut30mA  | diode current                        | 1     | 1    | 0        | 0.00   |
-| sg13g2_IOPadInOut30mA  | pad_to_p2c_combinational second look | 3     | 24   | 1        | 132.58 |
+| Cell                   | Part                                       | Decks | Runs | Attempts | Core-s |
+|------------------------|--------------------------------------------|-------|------|----------|--------|
+| sg13g2_IOPadIn         | pad_to_p2c_combinational                   | 11    | 88   | 0        | 0.00   |
+| sg13g2_IOPadIn         | capacitance pad                            | 1     | 1    | 0        | 0.00   |
+| sg13g2_IOPadIn         | diode current                              | 1     | 1    | 0        | 0.00   |
+| sg13g2_IOPadOut4mA     | c2p_to_pad_combinational                   | 7     | 42   | 0        | 0.00   |
+| sg13g2_IOPadOut4mA     | capacitance c2p                            | 1     | 1    | 0        | 0.00   |
+| sg13g2_IOPadOut4mA     | diode current                              | 1     | 1    | 0        | 0.00   |
+| sg13g2_IOPadOut30mA    | c2p_to_pad_combinational                   | 7     | 42   | 0        | 0.00   |
+| sg13g2_IOPadOut30mA    | capacitance c2p                            | 1     | 1    | 0        | 0.00   |
+| sg13g2_IOPadOut30mA    | diode current                              | 1     | 1    | 0        | 0.00   |
+| sg13g2_IOPadTriOut16mA | c2p_to_pad_combinational                   | 7     | 42   | 0        | 0.00   |
+| sg13g2_IOPadTriOut16mA | c2p_en_to_pad_three_state_enable           | 7     | 42   | 0        | 0.00   |
+| sg13g2_IOPadTriOut16mA | c2p_en_to_pad_three_state_disable          | 7     | 14   | 0        | 0.00   |
+| sg13g2_IOPadTriOut16mA | capacitance c2p                            | 1     | 1    | 0        | 0.00   |
+| sg13g2_IOPadTriOut16mA | capacitance c2p_en                         | 1     | 1    | 0        | 0.00   |
+| sg13g2_IOPadTriOut16mA | capacitance pad                            | 1     | 1    | 0        | 0.00   |
+| sg13g2_IOPadTriOut16mA | diode current                              | 1     | 1    | 0        | 0.00   |
+| sg13g2_IOPadInOut30mA  | c2p_to_pad_combinational                   | 7     | 42   | 0        | 0.00   |
+| sg13g2_IOPadInOut30mA  | c2p_en_to_pad_three_state_enable           | 7     | 42   | 0        | 0.00   |
+| sg13g2_IOPadInOut30mA  | c2p_en_to_pad_three_state_disable          | 7     | 14   | 0        | 0.00   |
+| sg13g2_IOPadInOut30mA  | pad_to_p2c_combinational                   | 11    | 88   | 0        | 0.00   |
+| sg13g2_IOPadInOut30mA  | capacitance c2p                            | 1     | 1    | 0        | 0.00   |
+| sg13g2_IOPadInOut30mA  | capacitance c2p_en                         | 1     | 1    | 0        | 0.00   |
+| sg13g2_IOPadInOut30mA  | capacitance pad                            | 1     | 1    | 0        | 0.00   |
+| sg13g2_IOPadInOut30mA  | diode current                              | 1     | 1    | 0        | 0.00   |
+| sg13g2_IOPadInOut30mA  | pad_to_p2c_combinational second look       | 3     | 24   | 1        | 95.43  |
+| sg13g2_IOPadInOut30mA  | pad_to_p2c_combinational transit-time scan | 4     | 32   | 3        | 128.79 |
 
 ## 9. One run at 30 pF at ss_1p08V_3p00V_125C
 
@@ -594,12 +612,12 @@ Each row is one transient of sg13g2_IOPadOut30mA, c2p to pad, with both edges at
 
 | Slew (ns) | Seconds | Attempts | Delay rise (ns) | Delay fall (ns) |
 |-----------|---------|----------|-----------------|-----------------|
-| 0.02      | 1.30    | 1        | 5.6181          | 5.2017          |
-| 0.1       | 1.59    | 1        | 5.6456          | 5.2140          |
-| 0.17      | 1.39    | 1        | 5.6743          | 5.2217          |
-| 0.33      | 1.20    | 1        | 5.7456          | 5.2370          |
-| 0.64      | 1.38    | 1        | 5.9030          | 5.2601          |
-| 1.26      | 1.29    | 1        | 6.2345          | 5.2956          |
-| 2.5       | 1.39    | 1        | 6.9192          | 5.3526          |
+| 0.02      | 1.34    | 1        | 5.6181          | 5.2017          |
+| 0.1       | 1.29    | 1        | 5.6456          | 5.2140          |
+| 0.17      | 1.22    | 1        | 5.6743          | 5.2217          |
+| 0.33      | 1.26    | 1        | 5.7456          | 5.2370          |
+| 0.64      | 1.26    | 1        | 5.9030          | 5.2601          |
+| 1.26      | 1.32    | 1        | 6.2345          | 5.2956          |
+| 2.5       | 0.96    | 1        | 6.9192          | 5.3526          |
 
-The mean is 1.36 s a run and the largest 1.59 s.
+The mean is 1.24 s a run and the largest 1.34 s.
