@@ -238,7 +238,7 @@ The third review ran the landed project from a clean clone as a user would, and 
    * - N1's second look (V5)
      - With the kit's ``dantenna`` card (tt 700.9 ns) the 0.12 ns pad to p2c transient of sg13g2_IOPadInOut30mA crawls at 0.3001 ns under every solver setting tried, so the repeat stopped at its count at every corner of the slice and the arc stayed out on a run that could not end.
      - Where the repeat stops at its count, a scan runs the same deck at the kit's cards with tt divided by 10000, 1000 and 100, takes every value from waveforms written at 15 digits, and passes only if every point converges, every move is resolved and grows in proportion to tt within a factor of 2 a decade, and the move at tt divided by 100, times 100, is below the second look's allowance. A pass is stated in the N1 report and the arc's Liberty comment as resting on a scaled move.
-     - ``tests/test_n1_scan.py`` (a factor of 2 just inside and past on each decade, moves in both orders, a point that does not converge, a move that can't be resolved, a garbled waveform and log). Run at the slice's 25 corners (``runs/n1_scan.md``), the scan passes at ss_1p08V_3p00V_m40C, ff_1p32V_3p60V_m40C and ff_1p65V_3p60V_m40C, where the arc is now written and passes H1. It does not converge at 20 corners and is out of proportion at the two tt corners at -40 C, and those rows in ``signoff/pending`` state its verdict.
+     - ``tests/test_n1_scan.py`` (a factor of 2 just inside and past on each decade, moves in both orders, a point that does not converge, a move that can't be resolved, a garbled waveform and log). Run at the slice's 25 corners (``runs/n1_scan.md``), the scan passes at ss_1p08V_3p00V_m40C, ff_1p32V_3p60V_m40C and ff_1p65V_3p60V_m40C, where the arc is now written, passes H1, and is taken in by K1 at the two fast corners (``runs/kit_corners.md``). It does not converge at 20 corners and is out of proportion at the two tt corners at -40 C, and those rows in ``signoff/pending`` state its verdict.
    * - empty run folders
      - A good run of sg13g2_IOPadIn left 11 empty ``h1_*`` folders under ``build/runs/<corner>/<cell>/``.
      - An H1 point runs in its own folder, which a good run removes and a failed run keeps with its log.

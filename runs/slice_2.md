@@ -90,7 +90,7 @@ No grid point was added. H1 passed on every arc at every corner of both parts wi
 
 The one arc left out at every corner is sg13g2_IOPadInOut30mA's pad to p2c, on N1, as in the first part. Its 0.12 ns deck passes 0.25 V of forward bias, and the second look with the kit's card stops at its count of 5000 time points at every corner. At ff_1p32V_3p60V_150C the 0.24 ns deck's second look stops too. Its figures per corner are listed below, as `signoff/pending` states them from the study of the part and the study of both parts confirms them. The tripping pair is pgate above iovdd at the cold corners and ngate below iovss from 85 C up, and at ss also at 25 C, where the charge that the kit card's tt would carry passes N1's 0.1% share from 85 C up.
 
-N1's second look now goes on with a transit-time scan where the kit-card repeat stops at its count, and the arc was run again at every corner with it (`runs/n1_scan.md`). At ss_1p08V_3p00V_m40C, ff_1p32V_3p60V_m40C and ff_1p65V_3p60V_m40C every run of the scan converged, each move grew 9.94 to 10.0 times a decade, and the largest move scaled to the kit's tt was cell_fall's 0.085, 0.051 and 0.025 ps, so the arc is written there. H1 passed on it at those corners with margins of 0.29, 0.53 and 0.55, its worst point cell_rise at 0.18 ns and 0.0085 pF, -1.03, -1.07 and -1.10 ps. At the other twelve corners the scan did not converge, and the arc stays out with the scan's verdict in its row. The table below keeps the figures of the part as run.
+N1's second look now goes on with a transit-time scan where the kit-card repeat stops at its count, and the arc was run again at every corner with it (`runs/n1_scan.md`). At ss_1p08V_3p00V_m40C, ff_1p32V_3p60V_m40C and ff_1p65V_3p60V_m40C every run of the scan converged, each move grew 9.94 to 10.0 times a decade, and the largest move scaled to the kit's tt was cell_fall's 0.085, 0.051 and 0.025 ps, so the arc is written there. H1 passed on it at those corners with margins of 0.29, 0.53 and 0.55, its worst point cell_rise at 0.18 ns and 0.0085 pF, -1.03, -1.07 and -1.10 ps. K1 takes it in at the two fast corners, which the kit ships (`runs/kit_corners.md` at 7ed4a47). Its cell_rise class lies 147.88% and 153.51% from the kit's, marked with its cause, a kit table near-constant along slew while the measured delay changes sign, and the cell's median falls from 8.15% to 7.56% and from 8.12% to 7.45%. At the other twelve corners the scan did not converge, and the arc stays out with the scan's verdict in its row. The table below keeps the figures of the part as run.
 
 | Corner | Forward bias | Pair | tt charge share | Second look |
 |--------|--------------|------|-----------------|-------------|
