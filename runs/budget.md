@@ -10,6 +10,7 @@ The figures below come from the runs listed below.
 | CI on 2 cores, after     | the same                                                                                                                   | 9cbd235             | 2            |
 | CI on 2 cores, with H1   | the same, with check H1 in `slipr lib`, the run cache and the fault `h1_grid_point`                                         | b74d212             | 2            |
 | CI on 2 cores, slice     | the same, after the slice's second part, K1's offset cause and the run folder lock                                          | 738fe0c             | 2            |
+| CI on 2 cores, repairs   | the same, after the third review's repairs and N1's transit-time scan                                                      | 2352371             | 2            |
 | bench, before and after  | `python3 -m slipr --build <folder> lib --workers 3`, at both commits at the same time, each with its own build folder       | c2f3766 and 038df6c | 8, 3 each    |
 | step rules               | `python3 study/step_rule.py`, reported in `runs/step_rule.md`                                                              | c9e423e             | 8, pool of 4 |
 | shipped corners          | `python3 study/kit_corners.py --workers 4`, whose report `runs/kit_corners.md` was written again at 6bf9089 from the slice's stored runs | 3664add             | 8, pool of 4 |
@@ -99,16 +100,18 @@ The table gives the core-seconds and wall time of checks C1 and D1 in the two CI
 
 ## 6. CI steps
 
-The table gives the wall time of each step of `.ci/run` on 2 cores, as the script printed it. The third run adds check H1 on every arc inside the characterisation, the run cache under `build/cache/`, which signoff's fault copies carry, and a fifth planted fault. The fourth adds no step. It runs the tests of the slice's second part, of K1's offset cause and of the run folder lock.
+The table gives the wall time of each step of `.ci/run` on 2 cores, as the script printed it. The third run adds check H1 on every arc inside the characterisation, the run cache under `build/cache/`, which signoff's fault copies carry, and a fifth planted fault. The fourth adds no step. It runs the tests of the slice's second part, of K1's offset cause and of the run folder lock. The fifth adds N1's transit-time scan to the characterisation, where sg13g2_IOPadInOut30mA's 0.12 ns pad to p2c deck stops its kit-card repeat at the typical corner.
 
-| step             | before (s) | after (s) | with H1 (s) | slice (s) | holds                                                                           |
-|------------------|------------|-----------|-------------|-----------|---------------------------------------------------------------------------------|
-| set-up           | 28         | 37        | 43          | 34        | the checkout's Python environment made afresh, packages downloaded              |
-| unit tests       | 145        | 169       | 220         | 221       | `make test`, 1,531 tests and 1 listed xfail in the second run, 1,696 and 1 in the third, 1,779 and 1 in the fourth |
-| characterisation | 628        | 571       | 736         | 589       | netlists, five pads, N1 with its second look, H1 in the third run, Liberty, K1, C1, D1, views and Y1 |
-| signoff run      | 367        | 253       | 216         | 193       | whole, with the four planted faults at 217 s in the second run, the five at 174 s in the third and at 158 s in the fourth |
-| pending list     | 1          | 1         | 1           | 1         | printing and screening `signoff/pending`                                        |
-| total            | 1169       | 1031      | 1216        | 1038      | 19 min 29 s, 17 min 11 s, 20 min 16 s and 17 min 18 s, against the 60 min bound |
+| step             | before (s) | after (s) | with H1 (s) | slice (s) | repairs (s) | holds                                                                           |
+|------------------|------------|-----------|-------------|-----------|-------------|---------------------------------------------------------------------------------|
+| set-up           | 28         | 37        | 43          | 34        | 43          | the checkout's Python environment made afresh, packages downloaded              |
+| unit tests       | 145        | 169       | 220         | 221       | 311         | `make test`, 1,531 tests and 1 listed xfail in the second run, 1,696 and 1 in the third, 1,779 and 1 in the fourth, 1,974 and 1 in the fifth |
+| characterisation | 628        | 571       | 736         | 589       | 847         | netlists, five pads, N1 with its second look, H1 in the third run, Liberty, K1, C1, D1, views and Y1 |
+| signoff run      | 367        | 253       | 216         | 193       | 168         | whole, with the four planted faults at 217 s in the second run, the five at 174 s in the third, at 158 s in the fourth and at 120 s in the fifth |
+| pending list     | 1          | 1         | 1           | 1         | 1           | printing and screening `signoff/pending`                                        |
+| total            | 1169       | 1031      | 1216        | 1038      | 1370        | 19 min 29 s, 17 min 11 s, 20 min 16 s, 17 min 18 s and 22 min 50 s, against the 60 min bound |
+
+In the fifth run sg13g2_IOPadInOut30mA took 855.69 core-seconds at the typical corner, 538 s of wall time on the two cores. Its second look took 101.65 of them, and the transit-time scan 218.51 in four decks and five attempts, most of it in the run at tt divided by 100, which stops with "Timestep too small", is retried with gear integration and stops again.
 
 In the third run the five pads took 1,077.8 core-seconds at the typical corner without H1, and H1 took 119.4 more: 7.2 for sg13g2_IOPadIn, 6.6 for sg13g2_IOPadOut4mA, 10.6 for sg13g2_IOPadOut30mA, 39.8 for sg13g2_IOPadTriOut16mA and 55.2 for sg13g2_IOPadInOut30mA. The unit tests gained the stopped and resumed study of `tests/test_study.py`, which starts a study of sg13g2_IOPadIn three times, the third read wholly from the cache. The planted faults took 43 s less with a fifth fault added. Each fault's copy carries the cache, and reads from it the decks that its patch leaves unchanged.
 
