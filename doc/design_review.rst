@@ -224,7 +224,7 @@ The third review ran the landed project from a clean clone as a user would, and 
      - Each recipe line that runs slipr, pytest or signoff hands its shell over with ``exec``, so make's SIGTERM reaches the Python process, which ends its workers and runs.
      - ``tests/test_make.py::test_sigterm_to_make_leaves_no_process`` (five processes survived before the fix) and ``::test_make_hands_each_long_command_over``.
    * - run cache integrity
-     - One changed digit in a stored result was read back without a word, and a cell_rise value of the library moved from 0.0345774 to 0.0395774 ns. A garbled file stopped the command until it was removed by hand.
+     - One changed digit in a stored result was read back without a word, and a cell_rise value of the library moved from 0.0345774 to 0.0395774 ns. A garbled file stopped every later command until the file was deleted.
      - Each stored result carries the sha256 of its results. A file that fails its digest, does not parse, carries another key or no digest is named in one line on stderr, moved to ``build/cache/aside/`` and simulated again. ``slipr cache --sign`` signs the entries stored before the digest once and says how many. It signed 3964 entries of the slice's cache here, and none on a second run.
      - ``tests/test_cache.py::test_changed_digit_and_garbled_file_give_the_clean_library`` (a real ``slipr lib`` of sg13g2_IOPadIn), ``::test_changed_digit_simulated_again``, ``::test_garbled_file_simulated_again``, ``::test_sign_signs_old_entries_once``.
    * - H1's removal of a missed arc

@@ -451,9 +451,9 @@ def scan_jobs(cell, subckts, repeats, repeat_results, dut):
     for position, ((job, _), repeat) in enumerate(zip(repeats, repeat_results)):
         if not repeat.get("_stopped"):
             continue
-        make = _Waves(job["make"])
         try:
-            names = scan.wave_deck(job["make"]())[1]
+            first = job["make"]()
+            names, blocks = scan.wave_deck(first)[1], scan.measures(first)
         except scan.ScanError as error:
             unread[position] = str(error)
             continue
@@ -462,7 +462,8 @@ def scan_jobs(cell, subckts, repeats, repeat_results, dut):
             tag = "reference" if divisor is None else f"tt{divisor:g}"
             out.append(({**job, "name": f"{job['name']} scan {tag}",
                          "folder": f"{job['folder']}_scan_{tag}",
-                         "files": {"dut.sp": text}, "read": tuple(names), "make": make},
+                         "files": {"dut.sp": text}, "read": tuple(names),
+                         "make": _Waves(job["make"]), "measures": blocks},
                         (position, divisor)))
     return out, unread
 
@@ -473,7 +474,7 @@ def run_scan(job):
     try:
         result = run_job(job)
         waves = {}
-        for block, text in zip(scan.measures(job["make"]()), result.pop("_file")):
+        for block, text in zip(job["measures"], result.pop("_file")):
             waves.update(scan.evaluate(block, text))
     except (spice.SpiceError, scan.ScanError) as error:
         attempts = getattr(error, "attempts", [])

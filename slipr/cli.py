@@ -172,7 +172,7 @@ def write_library(build, corner, cell):
 def read_back(build, corner, cell):
     """Written arcs present and left-out arcs absent, False on a problem"""
     data = tables.load(build / "tables" / corner.name / f"{cell}.json")
-    lines, problems = liberty.read_back(data, build / "lib" / corner.name / f"{cell}.lib")
+    lines, problems = views.read_back(data, build / "lib" / corner.name / f"{cell}.lib")
     for line in lines:
         print(f"lib: {line}")
     for line in problems:

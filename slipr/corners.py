@@ -107,6 +107,11 @@ def _volts(value):
     return f"{whole}p{fraction}"
 
 
+def shipped():
+    """Corners at which the kit ships its libraries, in the kit's order"""
+    return [Corner(*values) for values in KIT_CORNERS.values()]
+
+
 def parse(name):
     """Corner from a project name such as ss_1p08V_3p00V_125C, or a kit name."""
     if name in KIT_CORNERS:

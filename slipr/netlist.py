@@ -146,52 +146,51 @@ def scaled_name(kind, divisor):
     return f"slipr_{kind}_tt{divisor:g}"
 
 
-def scaled_cards(divisor):
-    """Copies of the kit's darea and dperim cards with tt divided"""
-    if not divisor > 1:
-        raise NetlistError(f"transit-time divisor {divisor!r} is not above 1")
+def _card_copies(title, subckt, names, tt_of):
+    """Copies of the kit's darea and dperim cards and of dantenna under own names
+
+    tt_of gives a card's new tt clause from the card's name and the kit's tt
+    in seconds, None where the card has none, or an empty text to remove it.
+    """
     text = kit.diode_cards().read_text()
-    lines = [f"* Copies of the kit's darea and dperim cards with tt divided by {divisor:g} (slipr.netlist)"]
-    names = {}
-    for kit_name in CARD_NAMES:
+    lines = [f"* Copies of the kit's darea and dperim cards with {title} (slipr.netlist)"]
+    for kit_name, own_name in names.items():
         card = _card(text, kit_name)
         match = re.search(r"\btt\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)", card, re.I)
-        if not match:
-            raise NetlistError(f"kit diode card {kit_name} has no tt to divide")
-        names[kit_name] = f"slipr_{kit_name}_tt{divisor:g}"
-        card = re.sub(rf"(\.MODEL\s+){kit_name}\b", rf"\g<1>{names[kit_name]}", card, flags=re.I)
-        card = _TT.sub(f" tt={float(match.group(1)) / divisor:.6e}", card)
+        clause = tt_of(kit_name, float(match.group(1)) if match else None)
+        card = re.sub(rf"(\.MODEL\s+){kit_name}\b", rf"\g<1>{own_name}", card, flags=re.I)
+        card = _TT.sub(clause, card)
         lines.append(card)
     match = re.search(r"^\.subckt\s+dantenna\b.*?^\.ends\s+dantenna", text, re.M | re.S | re.I)
     if not match:
         raise NetlistError("kit diode cards have no subcircuit dantenna")
-    body = re.sub(r"\bdantenna\b", scaled_name("dantenna", divisor), match.group(0))
+    body = re.sub(r"\bdantenna\b", subckt, match.group(0))
     for kit_name, own_name in names.items():
         body = re.sub(rf"\b{kit_name}\b", own_name, body)
     lines.append(body)
     return "\n".join(lines) + "\n"
 
 
+def scaled_cards(divisor):
+    """Copies of the kit's darea and dperim cards with tt divided"""
+    if not divisor > 1:
+        raise NetlistError(f"transit-time divisor {divisor!r} is not above 1")
+    def divided(kit_name, tt):
+        if tt is None:
+            raise NetlistError(f"kit diode card {kit_name} has no tt to divide")
+        return f" tt={tt / divisor:.6e}"
+
+    names = {kit_name: f"slipr_{kit_name}_tt{divisor:g}" for kit_name in CARD_NAMES}
+    return _card_copies(f"tt divided by {divisor:g}", scaled_name("dantenna", divisor), names,
+                        divided)
+
+
 def swapped_cards():
     """Diode cards without transit time"""
-    text = kit.diode_cards().read_text()
-    lines = ["* Copies of the kit's darea and dperim cards with tt removed (slipr.netlist)"]
-    for kit_name, own_name in CARD_NAMES.items():
-        card = _card(text, kit_name)
-        card = re.sub(rf"(\.MODEL\s+){kit_name}\b", rf"\g<1>{own_name}", card, flags=re.I)
-        card = _TT.sub("", card)
-        if re.search(r"\btt\s*=", card, re.I):
-            raise NetlistError(f"tt left in card {own_name}")
-        lines.append(card)
-    match = re.search(r"^\.subckt\s+dantenna\b.*?^\.ends\s+dantenna", text, re.M | re.S | re.I)
-    if not match:
-        raise NetlistError("kit diode cards have no subcircuit dantenna")
-    body = match.group(0)
-    body = re.sub(r"\bdantenna\b", "slipr_dantenna", body)
-    for kit_name, own_name in CARD_NAMES.items():
-        body = re.sub(rf"\b{kit_name}\b", own_name, body)
-    lines.append(body)
-    return "\n".join(lines) + "\n"
+    text = _card_copies("tt removed", SWAPPED["dantenna"], CARD_NAMES, lambda kit_name, tt: "")
+    if re.search(r"\btt\s*=", text, re.I):
+        raise NetlistError("tt left in a swapped card")
+    return text
 
 
 # ==============================================================================

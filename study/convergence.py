@@ -27,7 +27,7 @@ TABLES     = Path("build") / "tables"
 # The three-state pads' decks at these corners run in the slice, whose
 # record below covers all five pads
 CELLS      = ("sg13g2_IOPadIn", "sg13g2_IOPadOut4mA", "sg13g2_IOPadOut30mA")
-CORNERS    = tuple(corners.Corner(*values) for values in corners.KIT_CORNERS.values())
+CORNERS    = tuple(corners.shipped())
 CARD_SETS  = ("kit", "swapped")
 FIGURES    = ("delay_rise", "delay_fall", "slew_rise", "slew_fall")
 WORKERS    = 4

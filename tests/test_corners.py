@@ -149,3 +149,9 @@ def test_not_a_number_refused(vdd, iovdd, temp):
 def test_parse_names_the_corner():
     with pytest.raises(CornerError, match=r"^corner 'ff_1p32V_3p60V_151C': temperature 151 C"):
         corners.parse("ff_1p32V_3p60V_151C")
+
+
+def test_shipped_corners_are_the_kits_six_in_order():
+    found = corners.shipped()
+    assert [corner.kit_name for corner in found] == list(corners.KIT_CORNERS)
+    assert found[0].name == "tt_1p20V_3p30V_25C"

@@ -247,7 +247,7 @@ def written_library(tmp_path, missed=(ENABLE,), write=True):
 
 def test_read_back_of_a_library_without_its_missed_arc(tmp_path):
     data, path = written_library(tmp_path)
-    lines, problems = liberty.read_back(data, path)
+    lines, problems = views.read_back(data, path)
     assert problems == []
     assert lines == [f"read back {path}, 2 written arcs present",
                      f"read back {path}, {ENABLE} left out on H1 and absent"]
@@ -256,7 +256,7 @@ def test_read_back_of_a_library_without_its_missed_arc(tmp_path):
 def test_arc_the_table_file_does_not_list_fails(tmp_path):
     data, path = written_library(tmp_path, missed=())
     data["arcs"].pop(DATA)
-    (problem,) = liberty.read_back(data, path)[1]
+    (problem,) = views.read_back(data, path)[1]
     assert problem == f"{path} holds {DATA}, which the table file does not list"
 
 
@@ -264,18 +264,18 @@ def test_arc_the_table_file_does_not_list_fails(tmp_path):
 def test_present_left_out_arc_names_its_check(tmp_path, check, entry):
     data, path = written_library(tmp_path, missed=())
     data["left_out"] = {DATA: dict(entry, table=data["arcs"].pop(DATA))}
-    (problem,) = liberty.read_back(data, path)[1]
+    (problem,) = views.read_back(data, path)[1]
     assert problem == f"{path} holds {DATA}, which {check} left out"
 
 
 def test_stale_library_of_a_cell_without_arcs_fails(tmp_path):
     data, path = written_library(tmp_path, missed=(DATA, ENABLE, DISABLE), write=False)
     path.write_text("stale\n")
-    lines, problems = liberty.read_back(data, path)
+    lines, problems = views.read_back(data, path)
     assert lines == []
     assert problems == [f"{path} is there, where every arc of {TRI} is left out"]
     path.unlink()
-    lines, problems = liberty.read_back(data, path)
+    lines, problems = views.read_back(data, path)
     assert problems == []
     assert f"read back {path}, {DATA} left out on H1 and absent" in lines
 
@@ -284,4 +284,4 @@ def test_garbled_left_out_entry_fails(tmp_path):
     data, path = written_library(tmp_path)
     data["left_out"][ENABLE] = "enable"
     with pytest.raises(tables.TableError, match="left-out arcs can't be read"):
-        liberty.read_back(data, path)
+        views.read_back(data, path)

@@ -2,6 +2,7 @@
 # tests/test_n1_scan.py  N1 transit-time scan on made-up and real runs
 # ------------------------------------------------------------------------------
 
+import math
 import re
 
 import numpy as np
@@ -250,8 +251,8 @@ def test_deck_the_scan_cannot_read_fails(deck):
         scan.wave_deck(deck)
 
 
-def test_crossing_against_hand_calculation():
-    # Rising 0 to 1 V over 1 ns, 0.5 V at 0.5 ns; falling at 2.25 ns by hand
+def test_crossing_against_closed_form():
+    # 0 to 1 V over 1 ns crosses 0.5 V at 0.5 ns, and 1 to 0 V over 2 to 2.5 ns at 2.25 ns
     time = np.array([0.0, 1e-9, 2e-9, 2.5e-9])
     volts = np.array([0.0, 1.0, 1.0, 0.0])
     assert scan.crossing(time, volts, 0.5, "rise", 1) == pytest.approx(0.5e-9, rel=1e-15)
@@ -261,8 +262,8 @@ def test_crossing_against_hand_calculation():
 
 
 def test_evaluate_takes_each_measure_from_the_wave():
-    # By hand, pad at 1.65 V at 0.5 ns, p2c at 0.6 V at 1.5 ns on the way up,
-    # and at 1.08 and 0.12 V at 2.1 and 2.9 ns on the way down
+    # Straight segments put pad at 1.65 V at 0.5 ns, p2c at 0.6 V at 1.5 ns on
+    # the way up, and at 1.08 and 0.12 V at 2.1 and 2.9 ns on the way down
     (block, _) = scan.measures(TWO_LOADS)
     text = "\n".join(["0 0 0", "1e-9 3.3 0", "2e-9 3.3 1.2", "3e-9 3.3 0"])
     found = scan.evaluate(block, text)
@@ -352,8 +353,10 @@ destroy all
     found = scan.evaluate(block, result["_file"][0])
     assert abs(found["delay_rise_0"] - result["delay_rise_0"]) <= \
         diode_bias.log_unit(result["delay_rise_0"])
-    # RC edge of 1 ns behind a 1 ns ramp, by hand about 0.7 ns at the middle
-    assert 0.6e-9 < found["delay_rise_0"] < 0.8e-9
+    # After a 1 ns ramp into 1 ns of RC the output is 1 - (e - 1) exp(-t / 1 ns),
+    # which crosses 0.5 V at ln(2 (e - 1)) ns, 0.73447 ns after the input's 0.5 ns
+    assert found["delay_rise_0"] == pytest.approx((math.log(2 * (math.e - 1)) - 0.5) * 1e-9,
+                                                   rel=2e-3)
 
 
 # ==============================================================================
@@ -464,3 +467,17 @@ def test_scan_figures_from_waveforms_go_into_a_table_file():
     assert item["passes"]
     json.dumps(item)
     assert type(scan.crossing(np.array([0.0, 1.0]), np.array([0.0, 1.0]), 0.5, "rise", 1)) is float
+
+
+def test_scan_run_takes_its_measures_from_the_waveform(monkeypatch):
+    from slipr import characterise
+    deck = TWO_LOADS.split("tran 1e-12 8e-9 0 1e-12\nmeas tran delay_rise_1")[0] + ".endc\n"
+    (block,) = scan.measures(deck)
+    text = "\n".join(["0 0 0", "1e-9 3.3 0", "2e-9 3.3 1.2", "3e-9 3.3 0"])
+    monkeypatch.setattr(characterise, "run_job", lambda job: {"delay_rise_0": 1.0e-9,
+                                                              "_file": (text,)})
+    job = {"measures": [block], "rename": {"delay_rise_0": "delay_rise_7"}}
+    result = characterise.run_scan(job)
+    assert result["_waves"]["delay_rise_7"] == pytest.approx(1.0e-9, rel=1e-12)
+    assert result["_waves_at"]["delay_rise_7"] == pytest.approx(1.5e-9, rel=1e-12)
+    assert result["delay_rise_7"] == 1.0e-9 and "_file" not in result

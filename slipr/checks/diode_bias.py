@@ -270,9 +270,9 @@ def scan_look(deck, values, first, points, unread=None):
         return item
     found = dict(points)
     wanted = (None,) + scan.DIVISORS
-    if sorted(found, key=str) != sorted(wanted, key=str) or len(points) != len(wanted):
-        raise DiodeBiasError(f"{deck}: scan holds points {sorted(found, key=str)}, "
-                             f"expected {sorted(wanted, key=str)}")
+    if len(points) != len(wanted) or set(found) != set(wanted):
+        raise DiodeBiasError(f"{deck}: scan holds points {[d for d, _ in points]}, "
+                             f"expected {list(wanted)}")
     for divisor in wanted:
         result = found[divisor]
         failure = result.get("_failed") if isinstance(result, dict) else "no result"

@@ -578,7 +578,7 @@ def corner_report(corner, cells, build):
 def main(corner, cells, build):
     # Nothing to judge where the kit ships no tables
     if corner.kit_name is None:
-        shipped = [corners.Corner(*values).name for values in corners.KIT_CORNERS.values()]
+        shipped = [shipped_corner.name for shipped_corner in corners.shipped()]
         return scope.not_applied("K1", corner, "the kit ships its libraries only at "
                                  f"{scope.spoken(shipped)}", build)
 

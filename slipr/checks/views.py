@@ -119,6 +119,51 @@ def kit_liberty(corner):
 
 
 # ==============================================================================
+# Read back against the table file
+# ==============================================================================
+
+def library_arcs(path, cell):
+    """Arc keys of a written library"""
+    found = liberty_cell(path, cell)
+    return {f"{related}_to_{pin}_{kind}"
+            for pin, attrs in found["pins"].items() for related, kind, _ in attrs["arcs"]}
+
+
+def read_back(data, path):
+    """Lines and problems of a written library against its table file"""
+    cell = data["cell"]
+    path = Path(path)
+    written = set(data["arcs"])
+    entries = data.get("left_out", {})
+    if not isinstance(entries, dict) or not all(isinstance(e, dict) for e in entries.values()):
+        raise tables.TableError(f"{cell} {data['corner']}: left-out arcs can't be read")
+    left_out = {key: entry.get("check", "N1") for key, entry in entries.items()}
+
+    # A cell whose every arc is left out has no library, so a file there is stale
+    if written:
+        found = library_arcs(path, cell)
+        lines = [f"read back {path}, {len(written)} written arc{'s' if len(written) > 1 else ''} "
+                 "present"]
+    elif path.exists():
+        return [], [f"{path} is there, where every arc of {cell} is left out"]
+    else:
+        found = set()
+        lines = [f"read back {path}, no library as every arc of {cell} is left out"]
+
+    problems = [f"{path} holds {key}, which {left_out[key]} left out"
+                for key in sorted(found & set(left_out))]
+    problems += [f"{path} lacks {key}, which the table file writes"
+                 for key in sorted(written - found)]
+    problems += [f"{path} holds {key}, which the table file does not list"
+                 for key in sorted(found - written - set(left_out))]
+    if problems:
+        return [], problems
+    lines += [f"read back {path}, {key} left out on {check} and absent"
+              for key, check in left_out.items()]
+    return lines, []
+
+
+# ==============================================================================
 # Comparison
 # ==============================================================================
 
