@@ -368,9 +368,9 @@ sg13g2_IOPadInOut30mA's pad to p2c arc is the only arc of its cell that reaches 
      - ``xdut.xpclamp.xdgate``, ``dpantenna`` (tt 1 ps) in both runs
      - every value unmoved, pass
 
-The 0.24 ns repeat restores no card, so it repeats the first run's netlist and matches it to the last printed digit. The 0.12 ns repeat carries the kit's ``dantenna`` on the ngate diode. Its first transient, at 0.005 pF, stopped at 5000 time points, so the repeat did not converge, the arc stays out and ``signoff/pending`` lists it as ``N1 forward bias 327 mV, second look did not converge``. In probe runs of the same deck at 0.24 pF alone at 742b4ea, with the count of time points printed, the first run's cards took 961 time points for the whole 8.6 ns transient, and the repeat's cards reached 0.30 ns in 5000 time points, 61 fs a point on average. ``tests/cases/ngspice_stopped.py`` writes that stopped repeat's log again as ``tests/cases/ngspice_stopped.txt``. The two repeats took 102.8 core-seconds.
+The 0.24 ns repeat restores no card, so it repeats the first run's netlist and matches it to the last printed digit. The 0.12 ns repeat carries the kit's ``dantenna`` on the ngate diode. Its first transient, at 0.005 pF, stopped at 5000 time points, so the repeat did not converge, the arc stays out and ``signoff/pending`` lists it as ``N1 forward bias 327 mV, second look did not converge``. In probe runs of the same deck at 0.24 pF alone at 742b4ea, with the count of time points printed, the first run's cards took 961 time points for the whole 8.6 ns transient, and the repeat's cards reached 0.30 ns in 5000 time points, 61 fs a point on average. ``tests/cases/ngspice_stopped.py`` writes that stopped repeat's log again as ``tests/cases/ngspice_stopped.txt``. The two repeats took 102.8 core-seconds. The cell's other runs stay under the bound, with a largest forward bias of 166.732 mV on pgate in the pad capacitance run and a largest tt charge share of 3.803e-6% of the load charge.
 
-The stopped deck then takes the transit-time scan of section 5.2, over all eight loads of the 0.12 ns deck (``python3 -m slipr lib --corner tt_1p20V_3p30V_25C --cells sg13g2_IOPadInOut30mA --workers 2`` at 66b51d5). The reference and the runs at tt divided by 10000 and 1000 converge. Every value's move grows by 9.999 to 10.00 from the first to the second, and the largest is cell_fall at 0.24 pF, +3.481e-5 ps and +3.481e-4 ps. The run at tt divided by 100 stops with "Timestep too small" at 0.620 ns on the internal node of ``xdut.xnclamp.xdgate``'s ``darea`` diode. Its gear retry stops the same way at the fourth load, 0.048 pF, after the first three loads end. The scan therefore did not converge, and the arc stays out, listed as ``N1 forward bias 327 mV, transit-time scan did not converge``. A probe run of the scan's deck at the 0.24 pF load alone converged at tt divided by 100 and moved cell_fall by +3.482e-3 ps, ten times its move at tt divided by 1000. The scan's four runs took 162.0 core-seconds, 117.4 of them in the run at tt divided by 100 and its retry. ``runs/n1_scan.md`` gives the scan at every corner of the slice. The cell's other runs stay under the bound, with a largest forward bias of 166.732 mV on pgate in the pad capacitance run and a largest tt charge share of 3.803e-6% of the load charge.
+The stopped deck then takes the transit-time scan of section 5.2, over all eight loads of the 0.12 ns deck (``python3 study/kit_corners.py --workers 6`` at 7ed4a47, which runs ``slipr lib`` at this corner). The reference and the runs at tt divided by 10000 and 1000 converge. Every value's move grows by 9.999 to 10.00 from the first to the second, and the largest is cell_fall at 0.24 pF, +3.481e-5 ps and +3.481e-4 ps. The run at tt divided by 100 stops with "Timestep too small" at 0.620 ns on the internal node of ``xdut.xnclamp.xdgate``'s ``darea`` diode. Its gear retry stops the same way at the fourth load, 0.048 pF, after the first three loads end. The scan therefore did not converge, and the arc stays out, listed as ``N1 forward bias 327 mV, transit-time scan did not converge``. The scan's four runs took 226.2 core-seconds, 181.5 of them in the run at tt divided by 100 and its retry, on six workers that shared the machine. ``runs/n1_scan.md`` gives the scan at every corner of the slice.
 
 6 Check C1
 ==========
