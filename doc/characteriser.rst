@@ -238,6 +238,8 @@ The kit sets the max_capacitance of each output pad at the load where the pad's 
 
 The data and enable arcs of a pad share one load index, and a table file whose arcs differ is refused. The limit never exceeds the least last load of the pad's arcs. A pad whose data and enable arcs were all left out carries no max_capacitance. The kit's slow corners do not follow the rule for sg13g2_IOPadOut30mA and sg13g2_IOPadInOut30mA, whose slowest transition in the kit's tables lies past 1.2 ns at the kit's limit and at the first load, so that the rule's extension reaches 1.2 ns at no positive load. A project library at such a corner carries 0 pF, so that every load of that pad is flagged, and the timing tables stay usable. The core outputs (p2c) keep the last load of their arcs. In the kit's six Liberty files their slowest transition stays below 1.2 ns up to the grid's last load, and the kit's p2c limits lie past that load, so they do not follow the pads' rule.
 
+The pad arcs' load index is the external load, with the pad's own capacitance inside the characterised netlist. OpenSTA adds the pad pin's capacitance of sg13g2_IOPadTriOut16mA and sg13g2_IOPadInOut30mA to the set load, so its report_dcalc transitions on those pads fail check P2 of the architecture against direct runs at the first loads, and its max_capacitance check flags those pads from a set load that lies below max_capacitance by that capacitance.
+
 Check K1 lists each output pad's limit beside the kit's and their ratio, reported and not bound. ``slipr views`` does not compare max_capacitance with the kit. The limits at tt_1p20V_3p30V_25C are listed below beside the kit's typical values (``slipr k1`` at 9621341 on the tables of ``make lib`` at ba77b79).
 
 .. list-table::
